@@ -1,0 +1,1 @@
+"""Parameter inference from monitor ring oscillators."""
