@@ -1,0 +1,64 @@
+import argparse
+import json
+import os
+import sys
+
+from . import flow
+
+
+def default_jobs():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def library(args):
+    record = flow.build_library(args.scope, args.out, args.jobs, tuple(args.library))
+    print(json.dumps({key: record[key] for key in ("run", "ngspice_processes", "batches_reused", "transients",
+                                                    "seconds_model_load", "seconds_analyses", "seconds_wall")}))
+    for path in record["written"]:
+        print(f"wrote {path}")
+
+
+def confirm(args):
+    specs = []
+    for name in args.cell:
+        library = "hd" if name.startswith("sky130_fd_sc_hd__") else "monitor"
+        spec, recognition = flow.cell_spec(name, library)
+        _, combinational = flow.prepare(spec, recognition)
+        specs.append((spec, combinational))
+    run_id, folder = flow.new_run("confirm")
+    tally = flow.Tally()
+    flow.confirm(specs, folder, args.jobs, tally)
+    flow.write_record(folder, command="pimro confirm " + " ".join(args.cell), run=run_id, seeds=[],
+                      corners=[flow.TYPICAL], ngspice_processes=tally.processes, transients=tally.transients,
+                      seconds_model_load=round(tally.seconds_load, 2),
+                      seconds_ngspice=round(tally.seconds_total, 2))
+    print(f"confirmed {', '.join(args.cell)} at {flow.TYPICAL} (run {run_id})")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="pimro")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    sub = commands.add_parser("library", help="recognise, confirm, characterise and write Liberty for a scope")
+    sub.add_argument("--scope", default="ci", choices=("ci", "committed", "full"))
+    sub.add_argument("--out", default="build/liberty")
+    sub.add_argument("--library", nargs="+", default=["hd", "monitor"], choices=("hd", "monitor"))
+    sub.add_argument("--jobs", type=int, default=default_jobs())
+    sub.set_defaults(handler=library)
+
+    sub = commands.add_parser("confirm", help="one confirming transient per arc and state at the typical corner")
+    sub.add_argument("cell", nargs="+")
+    sub.add_argument("--jobs", type=int, default=default_jobs())
+    sub.set_defaults(handler=confirm)
+
+    args = parser.parse_args(argv)
+    try:
+        args.handler(args)
+    except (flow.FlowError, flow.SpiceError, OSError) as error:
+        print(f"pimro {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,295 @@
+import hashlib
+import json
+import os
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from datetime import datetime, timezone
+from pathlib import Path
+
+import numpy as np
+from joblib import Parallel, delayed
+
+from . import arcs as arcs_module
+from . import characterise as ch
+from .corners import corner as get_corner
+from .liberty import lef_area, write_liberty
+from .logic import recognise
+from .netlist import read_cell
+from .spice import SpiceError, pdk_root, run_batch
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+CONFIGURATIONS = {"hd": "hd_cells", "monitor": "monitor_stages"}
+TYPICAL = "tt_025C_1v80"
+
+
+class FlowError(Exception):
+    pass
+
+
+# SCOPES
+
+def read_toml(path):
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise FlowError(f"{path}: not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise FlowError(f"{path}: {error}") from None
+
+
+def scope_cells(library, scope):
+    """Cells and corners that signoff/NAME.SCOPE.toml names for one library."""
+    name = CONFIGURATIONS[library]
+    data = read_toml(ROOT / "signoff" / f"{name}.{scope}.toml")
+    limits = read_toml(ROOT / "signoff" / f"{name}.limits.toml")
+    cells = data.get("library", {}).get("cells")
+    if not cells:
+        raise FlowError(f"signoff/{name}.{scope}.toml: [library] cells is empty or missing")
+    corners = [entry["name"] for entry in limits.get("corner", [])]
+    if not corners:
+        raise FlowError(f"signoff/{name}.limits.toml: no [[corner]]")
+    return cells, corners
+
+
+def cell_spec(name, library):
+    if library == "hd":
+        netlist = BUILD / "extracted" / f"{name}.spice"
+        if not netlist.is_file():
+            raise FlowError(f"{netlist}: not found; run `signoff extract signoff/hd_cells.toml` first")
+    else:
+        netlist = ROOT / "stages" / f"{name}.spice"
+    subcircuit = read_cell(netlist, name)
+    recognition = recognise(subcircuit)
+    spec = ch.CellSpec(name, library, str(netlist), tuple(subcircuit.ports),
+                       tuple(recognition.inputs), tuple(recognition.outputs))
+    return spec, recognition
+
+
+def cell_area(spec):
+    if spec.library == "hd":
+        lef = pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
+        return lef_area(spec.name, lef)
+    # A stage has no layout yet, so its area is the drawn gate area, in um2.
+    subcircuit = read_cell(spec.netlist, spec.name)
+    return sum(device.w * device.l for device in subcircuit.mosfets)
+
+
+# BATCHES
+
+@dataclass
+class Batch:
+    name: str
+    cell: ch.CellSpec
+    runs: list
+    deck: str
+
+
+@dataclass
+class Tally:
+    processes: int = 0
+    reused: int = 0
+    transients: int = 0
+    seconds_load: float = 0.0
+    seconds_total: float = 0.0
+    batches: list = field(default_factory=list)
+
+
+def run_one(batch, folder, cache):
+    digest = hashlib.sha256(batch.deck.encode()).hexdigest()[:24]
+    stored = cache / digest / "rows.json"
+    if stored.is_file():
+        return batch.name, json.loads(stored.read_text()), None
+    try:
+        result = run_batch(batch.deck, folder / batch.name, [run.id for run in batch.runs])
+    except SpiceError as error:
+        return batch.name, None, ch.failing(batch.cell, batch.runs, error)
+    rows = {str(row["run"]): row for row in result.rows}
+    stored.parent.mkdir(parents=True, exist_ok=True)
+    stored.write_text(json.dumps(rows))
+    return batch.name, rows, (result.seconds_load, result.seconds_total, result.transients)
+
+
+def execute(batches, run_folder, jobs, tally):
+    cache = BUILD / "cache"
+    outcomes = Parallel(n_jobs=jobs, prefer="threads")(
+        delayed(run_one)(batch, run_folder / "batches", cache) for batch in batches)
+    results, errors = {}, []
+    for name, rows, info in outcomes:
+        if rows is None:
+            errors.append(f"batch {name}: {info}")
+            continue
+        results[name] = rows
+        if info is None:
+            tally.reused += 1
+        else:
+            tally.processes += 1
+            tally.seconds_load += info[0]
+            tally.seconds_total += info[1]
+            tally.transients += info[2]
+        tally.batches.append(name)
+    if errors:
+        raise FlowError("\n".join(errors))
+    return results
+
+
+# STEPS
+
+def prepare(spec, recognition):
+    states = arcs_module.enumerate_arcs(recognition)
+    (BUILD / "arcs").mkdir(parents=True, exist_ok=True)
+    arcs_module.write_arcs_json(BUILD / "arcs" / f"{spec.name}.json", recognition, states)
+    combinational = [state for state in states if state.timing_type == "combinational"]
+    return states, combinational
+
+
+def confirm(cells, run_folder, jobs, tally):
+    """One transient per arc, state and edge at the typical corner; any failure stops the cell."""
+    corner = get_corner(TYPICAL)
+    batches = []
+    for spec, states in cells:
+        runs = ch.confirm_runs(spec, states)
+        for pin in spec.outputs:
+            mine = [run for run in runs if run.pin == pin]
+            if mine:
+                batches.append(Batch(f"confirm_{spec.name}_{pin}", spec, mine,
+                                     ch.deck(spec, corner, "confirm", mine, pin)))
+    results = execute(batches, run_folder, jobs, tally)
+    confirmed = {}
+    for spec, states in cells:
+        delays = {}
+        for index, state in enumerate(states):
+            for related_edge, _ in state.edges:
+                row = results[f"confirm_{spec.name}_{state.pin}"][f"c{index}{related_edge[0]}"]
+                delays[(index, related_edge)] = max(row["delay"], 1e-12)
+        confirmed[spec.name] = delays
+    return confirmed
+
+
+def characterise(cells, corners, confirmed, grids, run_folder, jobs, tally):
+    batches, plan = [], []
+    for spec, states in cells:
+        grid = grids[spec.library]
+        for corner_name in corners[spec.library]:
+            corner = get_corner(corner_name)
+            for index, state in enumerate(states):
+                runs = ch.nldm_runs(spec, state, index, grid, confirmed[spec.name])
+                name = f"nldm_{spec.name}_{corner_name}_{index}"
+                batches.append(Batch(name, spec, runs, ch.deck(spec, corner, "nldm", runs, state.pin)))
+                plan.append((spec.name, corner_name, "nldm", index, name, runs))
+            for pin in spec.outputs:
+                runs = [run for run in ch.pincap_runs(spec, states, grid, confirmed[spec.name]) if run.pin == pin]
+                name = f"pincap_{spec.name}_{corner_name}_{pin}"
+                batches.append(Batch(name, spec, runs, ch.deck(spec, corner, "pincap", runs, pin)))
+                plan.append((spec.name, corner_name, "pincap", None, name, runs))
+    results = execute(batches, run_folder, jobs, tally)
+    return plan, results
+
+
+def assemble(spec, states, corner_name, grid, plan, results, run_id):
+    corner = get_corner(corner_name)
+    entries = []
+    capacitance_runs, capacitance_rows = [], {}
+    for cell, corner_, kind, index, name, runs in plan:
+        if cell != spec.name or corner_ != corner_name:
+            continue
+        rows = results[name]
+        if kind == "pincap":
+            capacitance_runs += runs
+            capacitance_rows.update(rows)
+            continue
+        state = states[index]
+        edges = {}
+        for related_edge, table_edge in state.edges:
+            mine = [run for run in runs if run.related_edge == related_edge]
+            edges[table_edge] = {
+                "related_edge": related_edge,
+                "delay": ch.table(mine, rows, grid, "delay").tolist(),
+                "transition": ch.table(mine, rows, grid, "transition").tolist(),
+            }
+        entries.append({
+            "related_pin": state.related_pin, "pin": state.pin, "timing_type": state.timing_type,
+            "timing_sense": state.timing_sense, "when": state.when, "side": dict(state.side),
+            "tables": edges,
+        })
+    return {
+        "cell": spec.name, "corner": corner_name, "run": run_id, "grid": grid.to_json(),
+        "states": entries,
+        "pin_capacitance": ch.pin_capacitance(spec, capacitance_runs, capacitance_rows, corner.vdd),
+    }
+
+
+# RUN RECORDS
+
+def commit_id():
+    try:
+        return subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+    except (subprocess.CalledProcessError, FileNotFoundError):
+        return "unknown"
+
+
+def new_run(command):
+    stamp = datetime.now(timezone.utc).strftime("%Y%m%dT%H%M%S")
+    run_id = f"{command.split()[0]}-{stamp}-{os.getpid()}"
+    folder = BUILD / "runs" / run_id
+    folder.mkdir(parents=True, exist_ok=True)
+    return run_id, folder
+
+
+def write_record(folder, **fields):
+    record = {"commit": commit_id(), **fields}
+    (folder / "record.json").write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    return record
+
+
+# LIBRARY
+
+def build_library(scope, out, jobs, libraries=("hd", "monitor"), command=None):
+    command = command or "pimro " + " ".join(sys.argv[1:])
+    started = time.monotonic()
+    run_id, folder = new_run("library")
+    grids = {"hd": ch.HD_GRID, "monitor": ch.STAGE_GRID}
+    cells, corners, recognitions = [], {}, {}
+    for library in libraries:
+        names, corner_names = scope_cells(library, scope)
+        corners[library] = corner_names
+        for name in names:
+            spec, recognition = cell_spec(name, library)
+            states, combinational = prepare(spec, recognition)
+            cells.append((spec, combinational))
+            recognitions[name] = (recognition, states)
+
+    tally = Tally()
+    confirmed = confirm(cells, folder, jobs, tally)
+    plan, results = characterise(cells, corners, confirmed, grids, folder, jobs, tally)
+
+    written = []
+    for spec, states in cells:
+        recognition, all_states = recognitions[spec.name]
+        groups = arcs_module.group_states(states)
+        area = cell_area(spec)
+        for corner_name in corners[spec.library]:
+            tables = assemble(spec, states, corner_name, grids[spec.library], plan, results, run_id)
+            ch.write_json(BUILD / "tables" / f"{spec.name}__{corner_name}.json", tables)
+            path = Path(out) / spec.library / f"{spec.name}__{corner_name}.lib"
+            write_liberty(path, spec.name, get_corner(corner_name), recognition, groups, tables, area,
+                          "pimro library --scope " + scope)
+            written.append(str(path))
+
+    record = write_record(
+        folder, command=command, run=run_id, scope=scope, seeds=[],
+        corners={library: corners[library] for library in corners},
+        cells=[spec.name for spec, _ in cells],
+        counts={"cells": len(cells), "states": sum(len(states) for _, states in cells),
+                "libraries": len(written)},
+        ngspice_processes=tally.processes, batches_reused=tally.reused, transients=tally.transients,
+        seconds_model_load=round(tally.seconds_load, 2), seconds_ngspice=round(tally.seconds_total, 2),
+        seconds_analyses=round(tally.seconds_total - tally.seconds_load, 2),
+        seconds_wall=round(time.monotonic() - started, 2), jobs=jobs, written=written,
+    )
+    return record

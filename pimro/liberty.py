@@ -1,0 +1,182 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .characterise import slowest
+
+PG_PINS = (
+    ("VGND", "primary_ground", 'related_bias_pin : "VNB";'),
+    ("VNB", "pwell", 'physical_connection : "device_layer";'),
+    ("VPB", "nwell", 'physical_connection : "device_layer";'),
+    ("VPWR", "primary_power", 'related_bias_pin : "VPB";'),
+)
+MAX_TRANSITION = 1.5           # ns, the top of every slew index
+
+
+class LibertyError(Exception):
+    pass
+
+
+def number(value):
+    return f"{value:.10f}" if abs(value) >= 1e-4 else f"{value:.6e}"
+
+
+def index(values):
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+def values_block(array, indent):
+    rows = [index(row) for row in np.atleast_2d(array)]
+    separator = ", \\\n" + " " * (indent + 7)
+    return f"values({separator.join(rows)});"
+
+
+def lef_area(cell, lef):
+    """Width times height from the cell's SIZE in a LEF file."""
+    text = Path(lef).read_text()
+    match = re.search(rf"MACRO {re.escape(cell)}\s.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
+    if not match:
+        raise LibertyError(f"{lef}: no SIZE for MACRO {cell}")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def state_key(state):
+    return (state["related_pin"], state["pin"], state["timing_type"], state["when"])
+
+
+def group_tables(group, tables_by_state, edge):
+    """Slowest state at each point, for one output edge of a timing group."""
+    chosen = []
+    for state in group.states:
+        key = (state.related_pin, state.pin, state.timing_type, state.when)
+        if key not in tables_by_state:
+            raise LibertyError(f"no tables for {state.related_pin}->{state.pin} {state.timing_type} "
+                               f"when '{state.when}'")
+        edges = tables_by_state[key]["tables"]
+        if edge in edges:
+            chosen.append((np.array(edges[edge]["delay"]), np.array(edges[edge]["transition"])))
+    if not chosen:
+        return None
+    delay, transition, _ = slowest(chosen)
+    return delay, transition
+
+
+def timing_group(group, tables_by_state, template, grid, indent=12):
+    pad = " " * indent
+    lines = [f"{pad}timing () {{"]
+    blocks = {}
+    for edge in ("rise", "fall"):
+        picked = group_tables(group, tables_by_state, edge)
+        if picked is None:
+            continue
+        blocks[f"cell_{edge}"] = picked[0]
+        blocks[f"{edge}_transition"] = picked[1]
+    if not blocks:
+        raise LibertyError(f"timing group {group.related_pin}->{group.pin} {group.timing_sense} has no tables")
+    for name in sorted(blocks):
+        lines += [
+            f'{pad}    {name} ("{template}") {{',
+            f"{pad}        index_1({index(grid['slews'])});",
+            f"{pad}        index_2({index(grid['loads'])});",
+            f"{pad}        {values_block(blocks[name], indent + 8)}",
+            f"{pad}    }}",
+        ]
+    lines += [
+        f'{pad}    related_pin : "{group.related_pin}";',
+        f'{pad}    timing_sense : "{group.timing_sense}";',
+        f'{pad}    timing_type : "{group.timing_type}";',
+        f"{pad}}}",
+    ]
+    return lines
+
+
+def write_liberty(path, cell, corner, recognition, groups, tables, area, command):
+    """One library holding one cell at one corner."""
+    grid = tables["grid"]
+    template = f"delay_{len(grid['slews'])}x{len(grid['loads'])}"
+    tables_by_state = {state_key(state): state for state in tables["states"]}
+    name = f"{cell}__{corner.name}"
+    vdd = corner.vdd
+    lines = [
+        f"/* Written by pimro from its own ngspice runs ({command}, run {tables['run']}). */",
+        f'library ("{name}") {{',
+        '    technology("cmos");',
+        '    delay_model : "table_lookup";',
+        '    bus_naming_style : "%s[%d]";',
+        '    time_unit : "1ns";',
+        '    voltage_unit : "1V";',
+        '    leakage_power_unit : "1nW";',
+        '    current_unit : "1mA";',
+        '    pulling_resistance_unit : "1kohm";',
+        '    capacitive_load_unit(1.0000000000, "pf");',
+        f"    default_max_transition : {number(MAX_TRANSITION)};",
+        f'    default_operating_conditions : "{corner.name}";',
+        f'    operating_conditions ("{corner.name}") {{',
+        f"        voltage : {number(vdd)};",
+        "        process : 1.0000000000;",
+        f"        temperature : {number(corner.temp)};",
+        '        tree_type : "balanced_tree";',
+        "    }",
+        f'    lu_table_template ("{template}") {{',
+        '        variable_1 : "input_net_transition";',
+        '        variable_2 : "total_output_net_capacitance";',
+        f"        index_1({index(grid['slews'])});",
+        f"        index_2({index(grid['loads'])});",
+        "    }",
+    ]
+    for net, level in (("VGND", 0.0), ("VNB", 0.0), ("VPB", vdd), ("VPWR", vdd)):
+        lines.append(f'    voltage_map("{net}", {number(level)});')
+    lines += [
+        '    driver_model : "ramp";',
+        f"    nom_process : 1.0000000000;",
+        f"    nom_temperature : {number(corner.temp)};",
+        f"    nom_voltage : {number(vdd)};",
+    ]
+    for kind in ("input_threshold_pct", "output_threshold_pct"):
+        for edge in ("fall", "rise"):
+            lines.append(f"    {kind}_{edge} : 50.000000000;")
+    lines.append("    slew_derate_from_library : 1.0000000000;")
+    for edge in ("fall", "rise"):
+        lines.append(f"    slew_lower_threshold_pct_{edge} : 20.000000000;")
+        lines.append(f"    slew_upper_threshold_pct_{edge} : 80.000000000;")
+
+    lines += [f'    cell ("{cell}") {{', f"        area : {number(area)};"]
+    for pg, kind, extra in PG_PINS:
+        lines += [f'        pg_pin ("{pg}") {{', f'            pg_type : "{kind}";', f"            {extra}",
+                  f'            voltage_name : "{pg}";', "        }"]
+    for pin in recognition.inputs:
+        caps = tables["pin_capacitance"].get(pin)
+        if caps is None:
+            raise LibertyError(f"{cell}: no capacitance measured for input {pin}")
+        lines += [
+            f'        pin ("{pin}") {{',
+            f"            capacitance : {number(max(caps['rise'], caps['fall']))};",
+            '            direction : "input";',
+            f"            fall_capacitance : {number(caps['fall'])};",
+            f"            max_transition : {number(MAX_TRANSITION)};",
+            '            related_ground_pin : "VGND";',
+            '            related_power_pin : "VPWR";',
+            f"            rise_capacitance : {number(caps['rise'])};",
+            "        }",
+        ]
+    for pin in recognition.outputs:
+        lines += [
+            f'        pin ("{pin}") {{',
+            '            direction : "output";',
+            f'            function : "{recognition.function[pin]}";',
+            f"            max_capacitance : {number(grid['loads'][-1])};",
+            '            related_ground_pin : "VGND";',
+            '            related_power_pin : "VPWR";',
+        ]
+        if recognition.three_state.get(pin):
+            lines.append(f'            three_state : "{recognition.three_state[pin]}";')
+        for group in groups:
+            if group.pin == pin:
+                lines += timing_group(group, tables_by_state, template, grid)
+        lines.append("        }")
+    lines += ["    }", "}", ""]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return path

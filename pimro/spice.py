@@ -1,0 +1,174 @@
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+
+# Lines that ngspice prints on a clean run and that match none of the failure words
+BENIGN = (
+    re.compile(r"^Note: Compatibility modes selected"),
+    re.compile(r"^Note: .*Scale is set"),
+)
+
+FAILURE = re.compile(
+    r"error|warning|fail|fatal|abort|can't|cannot|unknown|not found|no such|singular|"
+    r"timestep too small|too many iterations|no convergence|undefined|nan\b|\binf\b",
+    re.IGNORECASE,
+)
+
+ROW = re.compile(r"^PIMRO (.*)$")
+MARK = re.compile(r"^PIMRO_RUN (\S+)")
+FIELD = re.compile(r"(\w+)=(\S+)")
+
+
+class SpiceError(Exception):
+    def __init__(self, message, runs=()):
+        super().__init__(message)
+        self.runs = tuple(runs)
+
+
+@dataclass
+class BatchResult:
+    rows: list = field(default_factory=list)
+    seconds_load: float = 0.0
+    seconds_total: float = 0.0
+    transients: int = 0
+    log: str = ""
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set; it must point at the folder that holds sky130A")
+    models = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not models.is_file():
+        raise SpiceError(f"{models}: model library not found")
+    return Path(root)
+
+
+def models_file():
+    return pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def spiceinit_text():
+    source = pdk_root() / "sky130A" / "libs.tech" / "combined" / "spinit"
+    lines = [line for line in source.read_text().splitlines() if line.startswith("set ")]
+    return "\n".join(lines + ["set num_threads=1", ""])
+
+
+def header(corner, netlists):
+    lines = [
+        f".lib {models_file()} {corner.process}",
+        f".temp {corner.temp:g}",
+        # A tight truncation-error bound, because the default lets 20-80% edges under slow inputs read 30% long
+        ".option method=gear reltol=1e-3 trtol=0.15",
+    ]
+    lines += [f".include {Path(path).resolve()}" for path in netlists]
+    return "\n".join(lines)
+
+
+def render(template, **values):
+    text = (DECKS / template).read_text()
+    missing = sorted(set(re.findall(r"\{(\w+)\}", text)) - set(values))
+    if missing:
+        raise SpiceError(f"{DECKS / template}: no value for {', '.join(missing)}")
+    return text.format(**values)
+
+
+def number(text):
+    try:
+        return float(text)
+    except ValueError:
+        return text
+
+
+def parse_output(text):
+    """Rows and failure lines; each failure names the run (PIMRO_RUN mark) it follows."""
+    rows, failures = [], []
+    run = None
+    for number_, line in enumerate(text.splitlines(), 1):
+        mark = MARK.match(line.strip())
+        if mark:
+            run = mark.group(1)
+            continue
+        match = ROW.match(line.strip())
+        if match:
+            row = {key: number(value) for key, value in FIELD.findall(match.group(1))}
+            rows.append(row)
+            continue
+        if any(pattern.search(line) for pattern in BENIGN):
+            continue
+        if FAILURE.search(line):
+            failures.append((run, f"line {number_}: {line.strip()}"))
+    return rows, failures
+
+
+def check_rows(rows, expect_runs):
+    problems = []
+    seen = [str(row.get("run")) for row in rows]
+    if expect_runs is not None:
+        for run in expect_runs:
+            if seen.count(str(run)) != 1:
+                problems.append((str(run), f"{seen.count(str(run))} result rows for run {run}, expected 1"))
+        extra = sorted(set(seen) - {str(run) for run in expect_runs})
+        if extra:
+            problems.append((None, f"result rows for unknown runs {', '.join(extra)}"))
+    for row in rows:
+        run = str(row.get("run"))
+        for key, value in row.items():
+            if isinstance(value, str) and key != "run":
+                problems.append((run, f"{key}={value} is not a number"))
+        wanted = row.get("ask")
+        if wanted is not None:
+            got = row.get("readback")
+            if not isinstance(got, float) or abs(got - wanted) > 1e-6 * max(1e-3, abs(wanted)):
+                problems.append((run, f"altered value reads back {got}, asked {wanted}"))
+    return problems
+
+
+def run_batch(deck, folder, expect_runs=None, timeout=3600):
+    """Run one ngspice process on DECK in FOLDER and return its PIMRO rows."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    start = time.monotonic()
+    loaded = None
+    lines = []
+    process = subprocess.Popen(
+        ["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT, text=True, env=environment,
+    )
+    try:
+        for line in process.stdout:
+            lines.append(line)
+            if loaded is None and line.startswith("PIMRO_START"):
+                loaded = time.monotonic() - start
+            if time.monotonic() - start > timeout:
+                process.kill()
+                raise SpiceError(f"{folder}/deck.sp: ngspice ran past {timeout} s")
+        status = process.wait()
+    finally:
+        if process.poll() is None:
+            process.kill()
+    total = time.monotonic() - start
+    text = "".join(lines)
+    (folder / "ngspice.log").write_text(text)
+
+    rows, failures = parse_output(text)
+    failures += check_rows(rows, expect_runs)
+    if status != 0:
+        failures.append((None, f"ngspice exit status {status}"))
+    if loaded is None:
+        failures.append((None, "control block never started (deck did not load)"))
+    if failures:
+        shown = "\n  ".join(f"run {run}: {what}" if run else what for run, what in failures[:12])
+        more = f"\n  ... {len(failures) - 12} more" if len(failures) > 12 else ""
+        raise SpiceError(f"{folder}/deck.sp failed (log {folder}/ngspice.log):\n  {shown}{more}",
+                         runs=[run for run, _ in failures if run])
+    return BatchResult(rows, loaded, total, len(rows), text)

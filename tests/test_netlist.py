@@ -1,0 +1,123 @@
+import os
+import time
+from pathlib import Path
+
+import pytest
+
+from pimro.netlist import NetlistError, read_cell, read_netlist
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+EXTRACTED = ROOT / "build/extracted/sky130_fd_sc_hd__xnor2_1.spice"
+NFET = "sky130_fd_pr__nfet_01v8"
+
+
+def write(tmp_path, text, name="deck.spice"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def fails_at(path, line, words, name=None):
+    with pytest.raises(NetlistError) as error:
+        read_cell(path, name) if name else read_netlist(path)
+    assert str(error.value).startswith(f"{Path(path).resolve()}:{line}: ")
+    assert words in str(error.value)
+
+
+# SIZES
+
+def test_three_size_forms_read_equal():
+    cells = read_netlist(CASES / "sizes.spice")
+    devices = [(m.drain, m.gate, m.source, m.body, m.model, m.w, m.l) for cell in cells.values() for m in cell.mosfets]
+    assert len(devices) == 4
+    assert set(devices) == {("Y", "A", "VGND", "VNB", NFET, 0.65, 0.15)}
+
+
+@pytest.mark.parametrize("size, width", [("99.99", 99.99), ("100.01", None), ("0.1", 0.1), ("0.099", None),
+                                         ("100000u", 0.1), ("99999u", None), ("0.65u", None)])
+def test_size_limits(tmp_path, size, width):
+    path = write(tmp_path, f".subckt c A Y VGND VNB\nX0 Y A VGND VNB {NFET} w={size} l=0.15\n.ends\n")
+    if width:
+        assert read_cell(path, "c").mosfets[0].w == width
+    else:
+        fails_at(path, 2, "outside 0.1 um to 100 um")
+
+
+# ERRORS WITH FILE AND LINE
+
+def test_garbled_line(tmp_path):
+    fails_at(write(tmp_path, f".subckt c A Y VGND VNB\nX0 Y A VGND VNB {NFET} w=0.65 l=0.15\nQ1 what\n.ends\n"),
+             3, "cannot read line")
+
+
+def test_garbled_value(tmp_path):
+    fails_at(write(tmp_path, f".subckt c A Y VGND VNB\n\nX0 Y A VGND VNB {NFET} w=0.6.5 l=0.15\n.ends\n"),
+             3, "cannot read value")
+
+
+def test_unknown_device(tmp_path):
+    fails_at(write(tmp_path, ".subckt c A Y VGND VNB\nX0 Y A VGND VNB sky130_fd_pr__nfet_05v0 w=0.65 l=0.15\n.ends\n"),
+             2, "unknown device model")
+
+
+def test_missing_subcircuit(tmp_path):
+    fails_at(write(tmp_path, "* top\n.subckt c A Y VGND VNB VPB VPWR\nx1 A Y VGND VNB VPB VPWR inv\n.ends\n"),
+             3, "inv is not defined", "c")
+
+
+def test_missing_ends(tmp_path):
+    fails_at(write(tmp_path, f"\n.subckt c A Y VGND VNB\nX0 Y A VGND VNB {NFET} w=0.65 l=0.15\n"), 2, "has no .ends")
+
+
+def test_ends_without_subckt(tmp_path):
+    fails_at(write(tmp_path, f".subckt c A Y VGND VNB\nX0 Y A VGND VNB {NFET} w=0.65 l=0.15\n.ends\n.ends\n"),
+             4, ".ends with no open .subckt")
+
+
+def test_subckt_inside_subckt(tmp_path):
+    fails_at(write(tmp_path, ".subckt c A Y VGND VNB\n.subckt d A\n.ends\n"), 2, "missing .ends")
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(NetlistError, match=r":0: cannot read"):
+        read_netlist(tmp_path / "absent.spice")
+    fails_at(write(tmp_path, "* top\n.include absent.spice\n"), 2, "cannot read")
+
+
+def test_missing_cell():
+    with pytest.raises(NetlistError, match="no subcircuit nand3"):
+        read_cell(CASES / "nand2_cell.spice", "nand3")
+
+
+# HIERARCHY
+
+def test_include_and_flatten():
+    cell = read_cell(CASES / "and2_hier.spice", "and2_hier")
+    assert cell.ports == ["A", "B", "X", "VGND", "VNB", "VPB", "VPWR"]
+    nets = {net for m in cell.mosfets for net in (m.drain, m.gate, m.source)}
+    assert nets == {"A", "B", "nx", "X", "x1_n", "VGND", "VPWR"}
+    assert {m.name for m in cell.mosfets} >= {"x1_XN1", "x2_XP"}
+    assert Path(cell.mosfets[0].file).name == "nand2_cell.spice"
+    assert [(p.kind, p.a, p.b, p.value) for p in cell.passives] == [("C", "X", "VGND", pytest.approx(2e-15))]
+
+
+# KIT AND EXTRACTED NETLISTS
+
+def test_kit_read_time():
+    start = time.perf_counter()
+    cell = read_cell(KIT, "sky130_fd_sc_hd__ebufn_2")
+    assert time.perf_counter() - start < 1.0
+    assert len(cell.mosfets) == 12
+
+
+def test_xnor2_kit_equals_extracted():
+    def devices(cell):
+        return sorted((m.polarity, m.model, m.w, m.l, m.gate.rstrip("#"), m.body,
+                       tuple(sorted(net.rstrip("#") for net in (m.drain, m.source)))) for m in cell.mosfets)
+
+    kit = read_cell(KIT, "sky130_fd_sc_hd__xnor2_1")
+    extracted = read_cell(EXTRACTED, "sky130_fd_sc_hd__xnor2_1")
+    assert kit.ports == extracted.ports
+    assert devices(kit) == devices(extracted)
