@@ -4,6 +4,7 @@ import os
 import sys
 
 from . import flow
+from .pending import PendingError
 
 
 def default_jobs():
@@ -35,6 +36,28 @@ def confirm(args):
     print(f"confirmed {', '.join(args.cell)} at {flow.TYPICAL} (run {run_id})")
 
 
+def verdict(args):
+    """Each signoff output must end in SIGNOFF PASS or SIGNOFF OPEN."""
+    failed = []
+    for path in args.outputs:
+        try:
+            lines = [line for line in open(path).read().splitlines() if line.strip()]
+        except OSError as error:
+            failed.append(f"{path}: {error.strerror}")
+            continue
+        last = lines[-1] if lines else ""
+        print(f"{path}: {last or 'no output'}")
+        if not (last.startswith("SIGNOFF PASS") or last.startswith("SIGNOFF OPEN")):
+            failed.append(f"{path}: last line is '{last}', not SIGNOFF PASS or SIGNOFF OPEN")
+    if failed:
+        raise flow.FlowError("\n".join(failed))
+
+
+def pending(args):
+    from .pending import check
+    check(args.path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pimro")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -51,10 +74,18 @@ def main(argv=None):
     sub.add_argument("--jobs", type=int, default=default_jobs())
     sub.set_defaults(handler=confirm)
 
+    sub = commands.add_parser("verdict", help="fail unless every signoff output ends in PASS or OPEN")
+    sub.add_argument("outputs", nargs="+")
+    sub.set_defaults(handler=verdict)
+
+    sub = commands.add_parser("pending", help="print signoff/pending; fail when an accuracy gate stands on it")
+    sub.add_argument("path", nargs="?", default="signoff/pending")
+    sub.set_defaults(handler=pending)
+
     args = parser.parse_args(argv)
     try:
         args.handler(args)
-    except (flow.FlowError, flow.SpiceError, OSError) as error:
+    except (flow.FlowError, flow.SpiceError, PendingError, OSError) as error:
         print(f"pimro {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -43,17 +43,22 @@ def read_toml(path):
 
 
 def scope_cells(library, scope):
-    """Cells and corners that signoff/NAME.SCOPE.toml names for one library."""
+    """Cells, and the corners that have a `lib`, in signoff/NAME.SCOPE.toml for one library."""
     name = CONFIGURATIONS[library]
-    data = read_toml(ROOT / "signoff" / f"{name}.{scope}.toml")
+    path = ROOT / "signoff" / f"{name}.{scope}.toml"
+    data = read_toml(path)
     limits = read_toml(ROOT / "signoff" / f"{name}.limits.toml")
     cells = data.get("library", {}).get("cells")
     if not cells:
-        raise FlowError(f"signoff/{name}.{scope}.toml: [library] cells is empty or missing")
-    corners = [entry["name"] for entry in limits.get("corner", [])]
+        raise FlowError(f"{path}: [library] cells is empty or missing")
+    known = [entry["name"] for entry in limits.get("corner", [])]
+    corners = [entry["name"] for entry in data.get("corner", []) if entry.get("lib")]
+    unknown = sorted(set(corners) - set(known))
+    if unknown:
+        raise FlowError(f"{path}: corner {', '.join(unknown)} is not in signoff/{name}.limits.toml")
     if not corners:
-        raise FlowError(f"signoff/{name}.limits.toml: no [[corner]]")
-    return cells, corners
+        raise FlowError(f"{path}: no [[corner]] has a lib")
+    return cells, [corner for corner in known if corner in corners]
 
 
 def cell_spec(name, library):
