@@ -27,14 +27,18 @@ sample: extract
 paths: venv
 	pimro paths --jobs $(JOBS)
 
+# Each signoff run keeps its output and report.json as build/signoff-NAME-SCOPE.*
+SIGNOFF = signoff run signoff/$(1).toml -D scope=$(2) | tee build/signoff-$(1)-$(2).txt; \
+	cp build/signoff/$(1)/report.json build/signoff-$(1)-$(2).json
+
 signoff-ci: venv
-	signoff run signoff/hd_cells.toml -D scope=ci | tee build/signoff-hd_cells-ci.txt
-	signoff run signoff/monitor_stages.toml -D scope=ci | tee build/signoff-monitor_stages-ci.txt
+	$(call SIGNOFF,hd_cells,ci)
+	$(call SIGNOFF,monitor_stages,ci)
 	pimro verdict build/signoff-hd_cells-ci.txt build/signoff-monitor_stages-ci.txt
 
 signoff-committed: venv
-	signoff run signoff/hd_cells.toml -D scope=committed | tee build/signoff-hd_cells-committed.txt
-	signoff run signoff/monitor_stages.toml -D scope=committed | tee build/signoff-monitor_stages-committed.txt
+	$(call SIGNOFF,hd_cells,committed)
+	$(call SIGNOFF,monitor_stages,committed)
 	pimro verdict build/signoff-hd_cells-committed.txt build/signoff-monitor_stages-committed.txt
 
 pending: venv
@@ -50,8 +54,9 @@ library: extract
 	pimro library --scope full --jobs $(JOBS)
 	pimro library --scope committed --out liberty --jobs $(JOBS)
 	pimro paths --jobs $(JOBS)
-	-signoff run signoff/hd_cells.toml -D scope=full > build/signoff-hd_cells-full.txt
-	-signoff run signoff/monitor_stages.toml -D scope=full > build/signoff-monitor_stages-full.txt
+	-$(call SIGNOFF,hd_cells,full)
+	-$(call SIGNOFF,monitor_stages,full)
+	$(MAKE) --no-print-directory signoff-committed
 	pimro report --out reports/first_cells.md
 
 clean:

@@ -35,7 +35,17 @@ def geometric(low, high, count):
 
 
 HD_GRID = Grid(geometric(0.01, 1.5, 9), geometric(0.0005, 0.125, 9))
-STAGE_GRID = Grid(geometric(0.01, 1.5, 9), geometric(0.005, 0.1, 7))
+STAGE_GRID = Grid(geometric(0.01, 1.5, 9), geometric(0.015, 0.2, 7))
+STAGE_FANOUT = (1, 8)          # a stage's load index spans one to eight monitor inputs
+
+
+def check_fanout(cell, grid, capacitance):
+    """The load index of a stage must span STAGE_FANOUT times its own largest input capacitance."""
+    largest = max(max(edges.values()) for edges in capacitance.values())
+    low, high = STAGE_FANOUT[0] * largest, STAGE_FANOUT[1] * largest
+    if grid.loads[0] > low or grid.loads[-1] < high:
+        raise SpiceError(f"cell {cell}: load index {grid.loads[0]:g} to {grid.loads[-1]:g} pF does not span "
+                         f"{low:.4g} to {high:.4g} pF ({STAGE_FANOUT[0]} to {STAGE_FANOUT[1]} inputs)")
 
 
 @dataclass(frozen=True)

@@ -36,6 +36,11 @@ def confirm(args):
     print(f"confirmed {', '.join(args.cell)} at {flow.TYPICAL} (run {run_id})")
 
 
+def report(args):
+    from .report import main as report_main
+    report_main(args)
+
+
 def verdict(args):
     """Each signoff output must end in SIGNOFF PASS or SIGNOFF OPEN."""
     failed = []
@@ -73,6 +78,10 @@ def main(argv=None):
     sub.add_argument("cell", nargs="+")
     sub.add_argument("--jobs", type=int, default=default_jobs())
     sub.set_defaults(handler=confirm)
+
+    sub = commands.add_parser("report", help="write reports/first_cells.md from the last library and signoff runs")
+    sub.add_argument("--out", default="reports/first_cells.md")
+    sub.set_defaults(handler=report)
 
     sub = commands.add_parser("verdict", help="fail unless every signoff output ends in PASS or OPEN")
     sub.add_argument("outputs", nargs="+")

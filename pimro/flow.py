@@ -221,10 +221,12 @@ def assemble(spec, states, corner_name, grid, plan, results, run_id):
             "timing_sense": state.timing_sense, "when": state.when, "side": dict(state.side),
             "tables": edges,
         })
+    capacitance = ch.pin_capacitance(spec, capacitance_runs, capacitance_rows, corner.vdd)
+    if spec.library == "monitor":
+        ch.check_fanout(spec.name, grid, capacitance)
     return {
         "cell": spec.name, "corner": corner_name, "run": run_id, "grid": grid.to_json(),
-        "states": entries,
-        "pin_capacitance": ch.pin_capacitance(spec, capacitance_runs, capacitance_rows, corner.vdd),
+        "states": entries, "pin_capacitance": capacitance,
     }
 
 

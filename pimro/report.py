@@ -1,0 +1,104 @@
+import json
+from pathlib import Path
+
+from .flow import BUILD, CONFIGURATIONS, FlowError, commit_id
+
+KIT_MEDIAN_LIMIT = 10.0        # percent, reference_extracted_pct of the locked limits
+
+
+def latest_record(command, scope=None):
+    records = []
+    for path in sorted((BUILD / "runs").glob(f"{command}-*/record.json")):
+        record = json.loads(path.read_text())
+        if scope is None or record.get("scope") == scope:
+            records.append(record)
+    if not records:
+        raise FlowError(f"build/runs: no {command} record" + (f" for scope {scope}" if scope else ""))
+    return records[-1]
+
+
+def signoff_result(name, scope):
+    """Last line and figures of one saved signoff run (build/signoff-NAME-SCOPE.txt and .json)."""
+    text = BUILD / f"signoff-{name}-{scope}.txt"
+    data = BUILD / f"signoff-{name}-{scope}.json"
+    for path in (text, data):
+        if not path.is_file():
+            raise FlowError(f"{path}: not found; run signoff for scope {scope} first")
+    lines = [line for line in text.read_text().splitlines() if line.strip()]
+    if not lines or not lines[-1].startswith("SIGNOFF "):
+        raise FlowError(f"{text}: no verdict line")
+    return lines[-1], json.loads(data.read_text())
+
+
+def kit_medians(figures):
+    medians = {}
+    for key, value in figures.items():
+        if key.startswith("kit_median_error_") and key.endswith("_extracted_pct"):
+            medians[key[len("kit_median_error_"):-len("_extracted_pct")]] = value
+    return medians
+
+
+def paths_rows():
+    path = BUILD / "paths" / "paths.json"
+    if not path.is_file():
+        raise FlowError(f"{path}: not found; run pimro paths first")
+    rows = json.loads(path.read_text())
+    if not rows:
+        raise FlowError(f"{path}: no timed path")
+    return rows
+
+
+def write_report(out, scopes=("full", "committed")):
+    library = latest_record("library", "full")
+    lines = [
+        "Written by `pimro report`.",
+        "",
+        "# First cells",
+        "",
+        f"Run `{library['run']}` (`{library['command']}`, commit {library['commit'][:12]}) characterised "
+        f"{', '.join(library['cells'])}. The signoff runs below followed it on the same build.",
+        "",
+        "## Signoff verdicts",
+        "",
+        "| configuration | scope | verdict |",
+        "|---|---|---|",
+    ]
+    results = {}
+    for scope in scopes:
+        for name in CONFIGURATIONS.values():
+            verdict, data = signoff_result(name, scope)
+            results[(name, scope)] = data
+            lines.append(f"| {name} | {scope} | {verdict} |")
+
+    lines += ["", "## Kit median error", "",
+              "Median error of our delay and slew tables against the kit's tables of the same corner, "
+              f"from signoff's reference check in the full scope (limit {KIT_MEDIAN_LIMIT:g}%).", "",
+              "| corner | median error % | in the written library |", "|---|---|---|"]
+    medians = kit_medians(results[("hd_cells", "full")]["figures"])
+    if not medians:
+        raise FlowError("signoff hd_cells full: no kit median figure")
+    for corner, value in sorted(medians.items()):
+        kept = "yes" if value <= KIT_MEDIAN_LIMIT else "no, listed in signoff/pending"
+        lines.append(f"| {corner} | {value:.2f} | {kept} |")
+
+    rows = paths_rows()
+    worst = max(rows, key=lambda row: abs(row["error_pct"]))
+    lines += ["", "## Timed paths", "",
+              f"{len(rows)} arrivals compared between OpenSTA and ngspice (limit 10%). The worst is "
+              f"{worst['error_pct']:+.2f}% ({worst['library']} {worst['corner']} {worst['path']} "
+              f"{worst['edge']}: STA {worst['sta_ns']:.4f} ns, ngspice {worst['spice_ns']:.4f} ns).", ""]
+
+    total = library["seconds_ngspice"]
+    share = 100.0 * library["seconds_model_load"] / total if total else float("nan")
+    lines += ["## ngspice time", "",
+              "| processes | transients | model load s | analyses s | share in model load |",
+              "|---|---|---|---|---|",
+              f"| {library['ngspice_processes']} | {library['transients']} | {library['seconds_model_load']:.1f} | "
+              f"{library['seconds_analyses']:.1f} | {share:.0f}% |", ""]
+    Path(out).write_text("\n".join(lines))
+    return out
+
+
+def main(args):
+    write_report(args.out)
+    print(f"wrote {args.out} (commit {commit_id()[:12]})")
