@@ -21,11 +21,11 @@ extract: venv
 # CI SAMPLE
 sample: extract
 	pimro library --scope ci --jobs $(JOBS)
-	pimro paths --jobs $(JOBS)
+	pimro paths --scope ci --jobs $(JOBS)
 	$(MAKE) --no-print-directory signoff-ci
 
 paths: venv
-	pimro paths --jobs $(JOBS)
+	pimro paths --scope ci --jobs $(JOBS)
 
 # Each signoff run keeps its output and report.json as build/signoff-NAME-SCOPE.*
 SIGNOFF = signoff run signoff/$(1).toml -D scope=$(2) | tee build/signoff-$(1)-$(2).txt; \
@@ -53,7 +53,7 @@ check: test sample signoff-committed pending
 library: extract
 	pimro library --scope full --jobs $(JOBS)
 	pimro library --scope committed --out liberty --jobs $(JOBS)
-	pimro paths --jobs $(JOBS)
+	pimro paths --scope committed --jobs $(JOBS)
 	-$(call SIGNOFF,hd_cells,full)
 	-$(call SIGNOFF,monitor_stages,full)
 	$(MAKE) --no-print-directory signoff-committed

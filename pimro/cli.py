@@ -63,7 +63,28 @@ def pending(args):
     check(args.path)
 
 
+def paths(argv):
+    """Timed paths at the corners that a scope writes; other options go to pimro.paths."""
+    from . import paths as paths_module
+    parser = argparse.ArgumentParser(prog="pimro paths", add_help=False)
+    parser.add_argument("--scope", choices=("ci", "committed", "full"))
+    known, rest = parser.parse_known_args(argv)
+    if known.scope and "--corner" not in rest:
+        corners = []
+        for library in ("hd", "monitor"):
+            corners += flow.scope_cells(library, known.scope)[2]
+        rest += ["--corner", *dict.fromkeys(corners)]
+    return paths_module.main(rest)
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["paths"]:
+        try:
+            return paths(argv[1:])
+        except flow.FlowError as error:
+            print(f"pimro paths: {error}", file=sys.stderr)
+            return 1
     parser = argparse.ArgumentParser(prog="pimro")
     commands = parser.add_subparsers(dest="command", required=True)
 

@@ -1,6 +1,7 @@
 import hashlib
 import json
 import os
+import shutil
 import subprocess
 import sys
 import time
@@ -43,7 +44,7 @@ def read_toml(path):
 
 
 def scope_cells(library, scope):
-    """Cells, and the corners that have a `lib`, in signoff/NAME.SCOPE.toml for one library."""
+    """Cells, every locked corner, and the corners that have a `lib` in signoff/NAME.SCOPE.toml."""
     name = CONFIGURATIONS[library]
     path = ROOT / "signoff" / f"{name}.{scope}.toml"
     data = read_toml(path)
@@ -51,14 +52,16 @@ def scope_cells(library, scope):
     cells = data.get("library", {}).get("cells")
     if not cells:
         raise FlowError(f"{path}: [library] cells is empty or missing")
-    known = [entry["name"] for entry in limits.get("corner", [])]
-    corners = [entry["name"] for entry in data.get("corner", []) if entry.get("lib")]
-    unknown = sorted(set(corners) - set(known))
+    locked = [entry["name"] for entry in limits.get("corner", [])]
+    if not locked:
+        raise FlowError(f"signoff/{name}.limits.toml: no [[corner]]")
+    written = [entry["name"] for entry in data.get("corner", []) if entry.get("lib")]
+    unknown = sorted(set(written) - set(locked))
     if unknown:
         raise FlowError(f"{path}: corner {', '.join(unknown)} is not in signoff/{name}.limits.toml")
-    if not corners:
+    if not written:
         raise FlowError(f"{path}: no [[corner]] has a lib")
-    return cells, [corner for corner in known if corner in corners]
+    return cells, locked, [corner for corner in locked if corner in written]
 
 
 def cell_spec(name, library):
@@ -261,9 +264,9 @@ def build_library(scope, out, jobs, libraries=("hd", "monitor"), command=None):
     started = time.monotonic()
     run_id, folder = new_run("library")
     grids = {"hd": ch.HD_GRID, "monitor": ch.STAGE_GRID}
-    cells, corners, recognitions = [], {}, {}
+    cells, corners, written_corners, recognitions = [], {}, {}, {}
     for library in libraries:
-        names, corner_names = scope_cells(library, scope)
+        names, corner_names, written_corners[library] = scope_cells(library, scope)
         corners[library] = corner_names
         for name in names:
             spec, recognition = cell_spec(name, library)
@@ -275,7 +278,7 @@ def build_library(scope, out, jobs, libraries=("hd", "monitor"), command=None):
     confirmed = confirm(cells, folder, jobs, tally)
     plan, results = characterise(cells, corners, confirmed, grids, folder, jobs, tally)
 
-    written = []
+    written, measured = [], []
     for spec, states in cells:
         recognition, all_states = recognitions[spec.name]
         groups = arcs_module.group_states(states)
@@ -283,10 +286,17 @@ def build_library(scope, out, jobs, libraries=("hd", "monitor"), command=None):
         for corner_name in corners[spec.library]:
             tables = assemble(spec, states, corner_name, grids[spec.library], plan, results, run_id)
             ch.write_json(BUILD / "tables" / f"{spec.name}__{corner_name}.json", tables)
-            path = Path(out) / spec.library / f"{spec.name}__{corner_name}.lib"
+            # Every locked corner is measured into build/liberty; only the scope's corners are written to OUT.
+            path = BUILD / "liberty" / spec.library / f"{spec.name}__{corner_name}.lib"
             write_liberty(path, spec.name, get_corner(corner_name), recognition, groups, tables, area,
-                          "pimro library --scope " + scope)
-            written.append(str(path))
+                          "pimro library")
+            measured.append(str(path.relative_to(ROOT)))
+            if corner_name in written_corners[spec.library]:
+                target = Path(out) / spec.library / path.name
+                if target.resolve() != path.resolve():
+                    target.parent.mkdir(parents=True, exist_ok=True)
+                    shutil.copyfile(path, target)
+                written.append(str(target))
 
     record = write_record(
         folder, command=command, run=run_id, scope=scope, seeds=[],
@@ -297,6 +307,7 @@ def build_library(scope, out, jobs, libraries=("hd", "monitor"), command=None):
         ngspice_processes=tally.processes, batches_reused=tally.reused, transients=tally.transients,
         seconds_model_load=round(tally.seconds_load, 2), seconds_ngspice=round(tally.seconds_total, 2),
         seconds_analyses=round(tally.seconds_total - tally.seconds_load, 2),
-        seconds_wall=round(time.monotonic() - started, 2), jobs=jobs, written=written,
+        seconds_wall=round(time.monotonic() - started, 2), jobs=jobs, written=written, measured=measured,
+        written_corners=written_corners,
     )
     return record

@@ -42,10 +42,10 @@ def paths_rows():
     path = BUILD / "paths" / "paths.json"
     if not path.is_file():
         raise FlowError(f"{path}: not found; run pimro paths first")
-    rows = json.loads(path.read_text())
-    if not rows:
-        raise FlowError(f"{path}: no timed path")
-    return rows
+    data = json.loads(path.read_text())
+    if data.get("errors") or not data.get("rows"):
+        raise FlowError(f"{path}: no timed path, or a corner that did not run")
+    return data["run"], data["rows"]
 
 
 def write_report(out, scopes=("full", "committed")):
@@ -81,12 +81,13 @@ def write_report(out, scopes=("full", "committed")):
         kept = "yes" if value <= KIT_MEDIAN_LIMIT else "no, listed in signoff/pending"
         lines.append(f"| {corner} | {value:.2f} | {kept} |")
 
-    rows = paths_rows()
+    paths_run, rows = paths_rows()
     worst = max(rows, key=lambda row: abs(row["error_pct"]))
     lines += ["", "## Timed paths", "",
-              f"{len(rows)} arrivals compared between OpenSTA and ngspice (limit 10%). The worst is "
-              f"{worst['error_pct']:+.2f}% ({worst['library']} {worst['corner']} {worst['path']} "
-              f"{worst['edge']}: STA {worst['sta_ns']:.4f} ns, ngspice {worst['spice_ns']:.4f} ns).", ""]
+              f"Run `{paths_run}` compared {len(rows)} arrivals between OpenSTA and ngspice at the written "
+              f"corners (limit 10%). The worst is {worst['error_pct']:+.2f}% ({worst['library']} "
+              f"{worst['corner']} {worst['design']} {worst['path']} {worst['input_edge']} to "
+              f"{worst['output_edge']}: STA {worst['sta_ns']:.4f} ns, ngspice {worst['spice_ns']:.4f} ns).", ""]
 
     total = library["seconds_ngspice"]
     share = 100.0 * library["seconds_model_load"] / total if total else float("nan")
