@@ -130,10 +130,10 @@ def run_values(cell, run, corner):
         stop_test=">" if rising else "<",
         stop_level=f"{(0.8 + STOP_PAST) * vdd if rising else (0.2 - STOP_PAST) * vdd:.6g}",
         t_half=f"{half_time:.6g}",
-        tstep=f"{step:.4g}",
+        tstep=f"{step:.6g}",
         tstop=f"{stop_time:.6g}",
         t_end=f"{stop_time - step:.6g}",
-        tmax=f"{step:.4g}",
+        tmax=f"{step:.6g}",
         half=f"{vdd / 2:.6g}",
         in_edge=run.related_edge,
         out_edge=run.table_edge,
@@ -234,8 +234,12 @@ def pin_capacitance(cell, runs, rows, vdd):
             raise SpiceError(f"{run.describe(cell.name)}: output at {row['settled']:g} V, not settled "
                              f"at the end of the charge window")
         capacitance = abs(charge) / vdd / PF
-        pin = values.setdefault(run.related, {"rise": 0.0, "fall": 0.0})
-        pin[run.related_edge] = max(pin[run.related_edge], capacitance)
+        pin = values.setdefault(run.related, {})
+        pin[run.related_edge] = max(pin.get(run.related_edge, 0.0), capacitance)
+    for name, edges in values.items():
+        missing = {"rise", "fall"} - set(edges)
+        if missing:
+            raise SpiceError(f"cell {cell.name} pin {name}: no {' or '.join(sorted(missing))} edge measured")
     return values
 
 

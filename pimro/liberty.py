@@ -35,7 +35,8 @@ def values_block(array, indent):
 def lef_area(cell, lef):
     """Width times height from the cell's SIZE in a LEF file."""
     text = Path(lef).read_text()
-    match = re.search(rf"MACRO {re.escape(cell)}\s.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
+    block = re.search(rf"^\s*MACRO {re.escape(cell)}\s*$(.*?)^\s*END {re.escape(cell)}\s*$", text, re.S | re.M)
+    match = block and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", block.group(1))
     if not match:
         raise LibertyError(f"{lef}: no SIZE for MACRO {cell}")
     return float(match.group(1)) * float(match.group(2))

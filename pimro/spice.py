@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -21,7 +22,7 @@ FAILURE = re.compile(
 
 ROW = re.compile(r"^PIMRO (.*)$")
 MARK = re.compile(r"^PIMRO_RUN (\S+)")
-FIELD = re.compile(r"(\w+)=(\S+)")
+FIELD = re.compile(r"(\w+)=(\S*)")
 
 
 class SpiceError(Exception):
@@ -79,10 +80,12 @@ def render(template, **values):
 
 
 def number(text):
+    """A finite float, or the text itself so that the row check names it."""
     try:
-        return float(text)
+        value = float(text)
     except ValueError:
         return text
+    return value if math.isfinite(value) else text
 
 
 def parse_output(text):
@@ -121,9 +124,8 @@ def check_rows(rows, expect_runs):
         for key, value in row.items():
             if isinstance(value, str) and key != "run":
                 problems.append((run, f"{key}={value} is not a number"))
-        wanted = row.get("ask")
-        if wanted is not None:
-            got = row.get("readback")
+        wanted, got = row.get("ask"), row.get("readback")
+        if wanted is not None and isinstance(wanted, float):
             if not isinstance(got, float) or abs(got - wanted) > 1e-6 * max(1e-3, abs(wanted)):
                 problems.append((run, f"altered value reads back {got}, asked {wanted}"))
     return problems
@@ -141,7 +143,7 @@ def run_batch(deck, folder, expect_runs=None, timeout=3600):
     loaded = None
     lines = []
     process = subprocess.Popen(
-        ["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+        ["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
         stderr=subprocess.STDOUT, text=True, env=environment,
     )
     try:

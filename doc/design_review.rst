@@ -1,0 +1,153 @@
+Design review findings
+======================
+
+Each finding of the design review, and each case of the second review of the plan, needs a test or a run that covers
+it. A finding whose part is not built yet names its row in ``signoff/pending``. The rules themselves are written in
+``doc/method.rst``.
+
+The first two cells are built: the netlist reader, function recognition (with the pass-device cases of R1), arc
+enumeration, ``sky130_fd_sc_hd__xnor2_1`` and ``pimro_inv`` characterised at their three corners each, NLDM tables,
+pin capacitance, the Liberty writer, the signoff scopes and the batch runner.
+
+Design review of the architecture
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 19 7 35 34
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A pass-stage input touches only a channel, so it is the input of no CCC.
+     - high
+     - An input pin on a channel and no gate is a driven source in the CCC that it joins.
+     - ``tests/test_logic.py`` on the pass-device cases ``tests/cases/npass_inv.spice`` and ``ppass_inv.spice``. The
+       stages are not built yet (``pimro:stage:pimro_npass_inv``, ``pimro:stage:pimro_ppass_inv``).
+   * - R2
+     - Pass-device configurations are kept that cannot switch.
+     - high
+     - The switch model only proposes. ngspice settles each configuration at 1.80, 1.50 and 1.20 V, and only one that
+       works at all three is kept. The inverter after a pass device trips at 1.20 V.
+     - Not built yet (``pimro:stage:pimro_npass_inv``, ``pimro:stage:pimro_ppass_inv``).
+   * - R3
+     - Three-state arcs cannot be confirmed, and the disable sense came out inverted.
+     - high
+     - Enable bench with the output held at the opposite rail until the edge, disable bench under a resistive pull
+       until the output has moved 10% of the supply, disable sense from the disabling edge, one point against
+       signoff's arcs item.
+     - Not built yet (``pimro:three_state:arcs``, ``pimro:cell:sky130_fd_sc_hd__ebufn_2``).
+   * - R4
+     - The NMOS-pass ring was predicted 11% slow.
+     - medium
+     - Pass-stage rings are run as soon as the stages are drawn. The gate is 10% for every stage (I5-1), and a
+       configuration that misses is left out and listed by name with its measured error.
+     - Not built yet (``pimro:rings``).
+   * - R5
+     - A ring of wrapper cells held one bias generator per stage.
+     - medium
+     - Generators stay out of the stage cells, VBN and VBP are analog ports, and every ring, chain bench and virtual
+       chip has one generator per ring.
+     - Not built yet (``pimro:generator:vbn``, ``pimro:generator:vbp``, ``pimro:chips``).
+   * - R6
+     - CI signed off corners that it never builds.
+     - high
+     - Scopes ``ci``, ``committed`` and ``full``, each an included ``signoff/NAME.$scope.toml``, and one Liberty file
+       per cell and corner.
+     - ``signoff/hd_cells.toml`` and ``signoff/monitor_stages.toml`` with their three scope files, run by
+       ``.ci/run`` in the scopes that CI owns.
+   * - R7
+     - Length steps cross a slope kink at 0.150 um.
+     - high
+     - Stage devices are sized so that the whole length range stays inside one model bin and above the kink
+       (``pimro/sizing.py``). The eta0 warning turned out not to be a usable guard (see ``doc/method.rst``), so shifted
+       lengths are to be checked against that range before a run.
+     - ``tests/test_stage_sizing.py``: model bin and forward and backward slopes at both ends of the range of every
+       stage device, and a 0.65/0.15 control that shows the kink (backward 0.086, forward 0.046 ps/nm at 1.80 V).
+       The check of shifted lengths is not built yet (``pimro:shifts``).
+   * - R8
+     - ``reset`` silently undoes every ``alter``.
+     - high
+     - Each run is ``alterparam``, ``reset``, every ``alter``, ``tran``, and prints back one altered value, which the
+       runner compares with the value asked for.
+     - ``tests/test_spice.py``: read-back of one altered value per run, +50 mV on one xnor2_1 device moves the fall
+       delay, and an ``alter`` placed before ``reset`` is flagged.
+   * - R9
+     - The CI sample took two to five times its budget.
+     - high
+     - The CI sample is sized by count from measured costs, and transients stop once the output has passed its last
+       threshold.
+     - CI time on two cores (``taskset -c 0,1``): not measured yet.
+   * - R10
+     - Twenty instances of a 21-stage ring cannot meet the 15% target.
+     - high
+     - S is chosen from the mismatch floor, devices are drawn larger than the minimum, training covers plus and minus
+       four sigmas, chips are truncated at three sigmas.
+     - Not built yet (``pimro:chips``, ``pimro:estimate``). ``pimro_inv`` is drawn at 4 um and 12 um width.
+   * - R11
+     - A 200-sample fa_1 batch would need about 11 GB.
+     - high
+     - Each run saves only the measured nodes and ends with ``destroy all``.
+     - ``tests/test_spice.py``: a batch of about 30 transients peaks lower in memory with ``destroy all`` than
+       without. The memory of a 200-sample LVF batch is not measured yet (``pimro:lvf``).
+   * - R12
+     - The sigma agreement figure fails by chance or misses a factor of 2.
+     - medium
+     - Replaced by the per-point limit of I5-5.
+     - Not built yet (``pimro:sigma_agreement``, ``pimro:sigma_agreement:per_point``).
+   * - R13
+     - Short-ring results were scaled wrongly to 21 stages.
+     - medium
+     - Polynomials are fitted to the period per stage, the mean of the relative shift is kept, and the stage variance
+       is multiplied by 7/21 (I5-3).
+     - Not built yet (``pimro:estimate``, ``pimro:estimate:generator_variance``).
+
+Second review of the plan
+-------------------------
+
+The six cases were found by reading the plan, with no simulation, and each holds when read against the plan as it
+was written. Of them, only the kink behind I5-2 and the length range of I5-6 were run here, in
+``tests/test_stage_sizing.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 53 40
+
+   * - id
+     - case
+     - status
+   * - I5-1
+     - The plan let the pass-device class widen the ring-prediction gate to 20%, with its own miss as the reason, so
+       an 11% miss would ship. Ring prediction stays a 10% gate for every stage, and a configuration that misses is
+       left out of the library and listed by name with its measured error.
+     - Not built yet. Rule in ``doc/method.rst``, row ``pimro:rings``.
+   * - I5-2
+     - hd devices are drawn at 0.150 um, so length mismatch puts about half of the nfet draws below the kink, every
+       50-sample point of xnor2_1 would fail, and central differences straddle the kink. Length mismatch of such
+       devices becomes equivalent threshold and mobility shifts fitted above the kink, in both sigma methods, with one
+       point compared. The control of ``tests/test_stage_sizing.py`` shows the kink on a 0.65/0.15 nfet.
+     - Not built yet. Rule in ``doc/method.rst``, row ``pimro:lvf:hd_length_mismatch``.
+   * - I5-3
+     - The generator of a ring is shared by all its stages, yet its variance was scaled by 7/21 with the stage part,
+       which makes the modelled sigma too small and the choice of S too optimistic. The two parts are fitted
+       separately, only the stage part is scaled, and the generator part enters the choice of S.
+     - Not built yet. Rule in ``doc/method.rst``, row ``pimro:estimate:generator_variance``.
+   * - I5-4
+     - ``stop when`` cut charge and energy runs short, and internal power had neither a definition nor a check.
+     - Applies now to pin capacitance, which runs without ``stop when`` over a window that covers the whole input
+       ramp and the output settling (``decks/pincap.run``, output within 2% of its rail at the end of the window).
+       Internal power is not built. Its definition is in ``doc/method.rst``, rows ``pimro:power:internal`` and
+       ``pimro:power:internal_check``.
+   * - I5-5
+     - A class-wide sigma figure passes a halved Monte Carlo sigma at every point below about 93% of the class
+       maximum. Each point is held to 4.6 / sqrt(2(n - 1)) of its own sensitivity-based sigma with 200 samples, and
+       the check is tested with halved and doubled values.
+     - Not built yet. Rule in ``doc/method.rst``, row ``pimro:sigma_agreement:per_point``.
+   * - I5-6
+     - The length rule left out the doubled mismatch of training, which needs about 19 nm below a 0.65/0.165 device.
+       Lengths and areas are sized for 4 global sigmas plus the largest draw at twice the nominal mismatch, and both
+       ends of the range are tested for every device.
+     - Applies now to ``pimro_inv`` (``pimro/sizing.py``, ``tests/test_stage_sizing.py``).

@@ -1,0 +1,169 @@
+Method notes
+============
+
+PIMRO characterises a cell from its transistor netlist with our own ngspice runs on sky130A, using the models of
+``libs.tech/combined/sky130.lib.spice``. The hd cells are run on the netlists that ``signoff extract`` writes from the
+kit layout, and our monitor stages on their schematic netlists under ``stages/``. Every table value comes from such
+a run. A measurement that fails fails its arc, which goes on the pending list, and no value is filled in.
+
+Measurements
+------------
+
+Thresholds and units follow the shipped sky130_fd_sc_hd Liberty: delay at 50% of the supply, slew from 20% to 80%, time
+in ns and capacitance in pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - measurement
+     - definition
+   * - delay
+     - Input at 50% of the supply to output at 50% of the supply.
+   * - transition
+     - Output 20% to 80% of the supply (rise) or 80% to 20% (fall).
+   * - input ramp
+     - Straight ramp whose 20% to 80% time is the index value, so the full swing takes index / 0.6.
+   * - pin capacitance
+     - Charge drawn from the input source, divided by the supply, over a window that covers the whole input ramp and
+       the settling of the output (within 2% of its rail at the end of the window). Each input edge is measured at
+       every sensitising state. The largest value of each edge is written as ``rise_capacitance`` and
+       ``fall_capacitance``, and the larger of the two as ``capacitance``.
+   * - three-state pin capacitance
+     - As pin capacitance, taken on the output pin with its driver disabled.
+   * - leakage
+     - Total supply current times the supply, at each input vector, written per vector with its ``when``.
+   * - internal power
+     - Energy drawn from VPWR over a window that covers the input ramp and the output settling, less the load's
+       1/2 C V\ :sup:`2` share on a rising output, less leakage times the window. This follows the shipped hd
+       Liberty, which declares ``switching_power_split_model : "true"``, read here as 1/2 C V\ :sup:`2` of switching
+       energy booked to each output edge.
+
+Delay and transition runs end with ``stop when`` once the output has passed its last threshold. Charge and energy runs
+(pin capacitance, internal power) never use ``stop when``, because the supply and the input source still deliver
+charge after the 80% point. For a rising output with 100 fF at 1.80 V that remainder is 0.2 C V\ :sup:`2` = 65 fJ, and a
+1.5 ns index ramp lasts 2.5 ns, which can outlast the output edge.
+
+Batches
+-------
+
+One ngspice process serves a whole batch, because loading the models takes about 7 s. Inside the batch every run keeps
+this order:
+
+#. ``alterparam`` for the grid point,
+#. ``reset``,
+#. every ``alter`` (shifts, samples),
+#. ``tran``.
+
+``reset`` restores every instance parameter that an ``alter`` changed, so an ``alter`` placed before it is lost
+without a message. Each run therefore prints back one altered value (a device's ``delvto`` or ``l``), and the runner
+fails the run when it differs from the value asked for. Each run saves only the measured nodes and ends with
+``destroy all``.
+
+Stage sizing
+------------
+
+A length shift of a stage device must stay inside its model bin and clear of the kink at 0.150 um, where eta0 of the
+nfet_01v8 bins reaches zero and the slope of delay against length changes. The largest shift is 4 global sigmas
+(2 nm each) plus 3 sigmas of twice the nominal mismatch, because training reaches twice the nominal mismatch. The
+nominal length mismatch is 2 nm at 0.65 um x 0.15 um, scaled with one over the square root of the gate area. The rule
+and its constants are in ``pimro/sizing.py``, and ``check_length`` rejects a device whose range reaches an edge of its
+length bin or the kink.
+
+Both nfet_01v8 and pfet_01v8 have length bins with edges at 0.15, 0.18, 0.25, 0.5, 1, 2, 4, 8 and 20.2 um, and width
+bins with edges at 0.42, 0.55, 1, 3, 5 and 7 um. At 0.165 um the range allows 15 nm either side, so a device needs at
+least 1.74 um of width. We draw ``pimro_inv`` with each width well inside its bin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - w (um)
+     - l (um)
+     - mismatch sigma (nm)
+     - largest shift (nm)
+     - length range (um)
+     - margin each side (nm)
+     - model bin (w, um)
+   * - nfet_01v8
+     - 4
+     - 0.165
+     - 0.769
+     - 12.61
+     - 0.15239 to 0.17761
+     - 2.39
+     - 3 to 5
+   * - pfet_01v8
+     - 12
+     - 0.165
+     - 0.444
+     - 10.66
+     - 0.15434 to 0.17566
+     - 4.34
+     - 7 to 1010
+
+The width ratio of 3 was chosen from a one-off run of a three-stage chain at tt, 25 C (not kept as a test), where the
+middle stage gave 24.4 ps rise and 24.2 ps fall at 1.80 V, and 65.4 ps and 59.7 ps at 1.20 V.
+
+``tests/test_stage_sizing.py`` reads every device size of ``stages/*.spice`` and, in one ngspice process at tt, 25 C and
+1.80, 1.50 and 1.20 V, re-reads each device at both ends of its range and at its drawn length, each with steps of
+1 nm. Every one of these reads into the same model bin, and the forward and backward slopes of its delay agree
+within 10% of their mean, so each one-sided slope is within 5% of the central difference. In the last run the largest
+difference was 3.7% (nfet at the short end, 1.80 V). The central difference of the nfet fell from 0.164 ps/nm at the
+short end to 0.091 ps/nm at the long end (1.80 V), so the delay is far from linear in length over the training range.
+
+A control device of 0.65 um x 0.15 um, stepped by ``alter`` to 0.149 um and 0.151 um, shows the kink to the same test:
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply (V)
+     - backward slope (ps/nm)
+     - forward slope (ps/nm)
+     - difference over mean
+     - design review R7
+   * - 1.80
+     - 0.086
+     - 0.046
+     - -60%
+     - 0.136, 0.077 (-55%)
+   * - 1.50
+     - 0.078
+     - 0.036
+     - -74%
+     -
+   * - 1.20
+     - 0.066
+     - 0.019
+     - -111%
+     - 0.21, 0.073 (-97%)
+
+The eta0 warning is not a usable guard for shifted lengths. ngspice 45 prints it from the BSIM4 parameter check, which
+``set ng_nomodcheck`` in the kit's spinit turns off. Without that setting the check skips a model card when it is the
+card checked last, and a deck with a single device printed no warning after an ``alter`` of ``l`` to 0.149 um or
+0.130 um. With the kit's spinit the control devices of the sizing test at 0.149 um (eta0 = -0.0028) print nothing,
+and with the setting left out each of them prints "Eta0 = -0.00276075 is negative". The sizing test leaves the
+setting out and requires exactly those warnings. Shifted lengths must therefore be checked against the range of
+``pimro/sizing.py`` before a run.
+
+Rules for parts not built yet
+-----------------------------
+
+Each of these stands in ``signoff/pending`` until it is built.
+
+- Ring prediction is a gate at 10% for every stage, with no wider figure for any class. A configuration that misses is
+  left out of the written library and listed by name with its measured error. A miss never stands on the pending list.
+- hd devices are drawn at 0.150 um, so half of their length-mismatch draws would fall below the kink. Their length
+  mismatch is applied as equivalent threshold and mobility shifts, fitted to netlists re-read at lengths above the
+  kink. Both sigma methods (Monte Carlo and sensitivity-based) use the equivalent shifts, and one point is checked
+  against a run of the netlist re-read at a length above the kink.
+- Each ring has its own bias generator, whose mismatch moves every stage together. Stage and generator variance are
+  fitted separately, by training with generator mismatch off and on. Only the stage part is scaled by 7/21 from the
+  7-stage to the 21-stage ring, and the generator part is included when S is chosen.
+- Charge and energy runs (pin capacitance, three-state pin capacitance, internal power) run without ``stop when``, and
+  each kind is compared at one point with a second simulation.
+- The LVF sigma of each compared point must lie within 4.6 / sqrt(2(n - 1)) of its own sensitivity-based sigma, with
+  n = 200 samples at the compared points. The check is tested with halved and with doubled Monte Carlo sigmas, and
+  both must fail.
+- Stage lengths and areas are sized for 4 global sigmas plus the largest draw at twice the nominal mismatch, and both
+  ends of the range are tested for every device before a stage is characterised (built for ``pimro_inv``).
