@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: venv extract sample paths signoff-ci signoff-committed pending test check library clean
+.PHONY: venv extract build-sample sample paths signoff-ci signoff-committed pending test check library clean
 
 venv: $(BIN)/pimro
 
@@ -19,12 +19,12 @@ extract: venv
 	signoff extract signoff/hd_cells.toml
 
 # CI SAMPLE
-sample: extract
+build-sample: extract
 	pimro library --scope ci --jobs $(JOBS)
-	pimro paths --scope ci --jobs $(JOBS)
-	$(MAKE) --no-print-directory signoff-ci
 
-paths: venv
+sample: build-sample paths signoff-ci
+
+paths: build-sample
 	pimro paths --scope ci --jobs $(JOBS)
 
 # Each signoff run keeps its output and report.json as build/signoff-NAME-SCOPE.*
@@ -44,7 +44,8 @@ signoff-committed: venv
 pending: venv
 	pimro pending signoff/pending
 
-test: venv extract
+# Some tests simulate the sample library, so it is built first.
+test: build-sample
 	pytest -q
 
 check: test sample signoff-committed pending

@@ -1,4 +1,5 @@
 import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -108,6 +109,12 @@ def level_lines(cell, run, vdd):
     return "\n".join(lines)
 
 
+def round_down(value, digits=6):
+    """VALUE cut to DIGITS significant digits, never above VALUE, so that a written step stays a bound."""
+    factor = 10.0 ** (math.floor(math.log10(value)) - digits + 1)
+    return math.floor(value / factor) * factor
+
+
 def run_values(cell, run, corner):
     vdd = corner.vdd
     ramp = run.slew * NS / 0.6
@@ -118,7 +125,7 @@ def run_values(cell, run, corner):
     else:
         stop_time = TDEL + ramp + BOUND * run.estimate
     # A slow input can drive a fast output edge, so the step follows the faster of the two.
-    step = max(0.1e-12, min(ramp, run.edge_time) / STEPS)
+    step = round_down(max(0.1e-12, min(ramp, run.edge_time) / STEPS))
     low, high = 0.2 * vdd, 0.8 * vdd
     return dict(
         run=run.id,

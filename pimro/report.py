@@ -70,7 +70,9 @@ def write_report(out, scopes=("full", "committed")):
             results[(name, scope)] = data
             lines.append(f"| {name} | {scope} | {verdict} |")
 
-    lines += ["", "## Kit median error", "",
+    lines += ["", "The full scope also holds the corners that are left out of the written library, so it shows "
+              "their misses. The ci and committed scopes hold the written library only.", "",
+              "## Kit median error", "",
               "Median error of our delay and slew tables against the kit's tables of the same corner, "
               f"from signoff's reference check in the full scope (limit {KIT_MEDIAN_LIMIT:g}%).", "",
               "| corner | median error % | in the written library |", "|---|---|---|"]

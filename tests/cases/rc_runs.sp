@@ -1,0 +1,24 @@
+* RC batch, run r2 measures a level out of reach
+V1 in 0 pwl(0 0 1n 0 1.1n 1)
+R1 in out 1k
+C1 out 0 1p
+.control
+echo "PIMRO_START"
+echo "PIMRO_RUN r1"
+tran 10p 5n
+meas tran delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1
+echo "PIMRO run=r1 delay=$&delay"
+destroy all
+echo "PIMRO_RUN r2"
+tran 10p 5n
+meas tran delay trig v(in) val=0.5 rise=1 targ v(out) val=2 rise=1
+echo "PIMRO run=r2 delay=$&delay"
+destroy all
+echo "PIMRO_RUN r3"
+tran 10p 5n
+meas tran delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1
+echo "PIMRO run=r3 delay=$&delay"
+destroy all
+quit
+.endc
+.end
