@@ -3,7 +3,6 @@ VENV := .venv
 BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(BIN):$(PATH)
-export TMPDIR ?= /tmp
 
 .PHONY: venv extract build-sample sample paths signoff-ci signoff-committed pending test check library clean
 

@@ -44,6 +44,77 @@ Delay and transition runs end with ``stop when`` once the output has passed its 
 charge after the 80% point. For a rising output with 100 fF at 1.80 V that remainder is 0.2 C V\ :sup:`2` = 65 fJ, and a
 1.5 ns index ramp lasts 2.5 ns, which can outlast the output edge.
 
+Arcs and confirmation
+---------------------
+
+For each output and input, every assignment of the other inputs under which the output follows or opposes the input
+is one sensitising state, kept with its own ``when`` in ``build/arcs/CELL.json``. The Liberty groups the states of one
+related pin, output, timing type and sense into one timing group without ``when``, as the shipped hd Liberty does, and
+each table entry is the delay of the slowest state at that grid point, with the transition of that same state. A
+binate input (xnor2_1 A and B) therefore gets one ``positive_unate`` and one ``negative_unate`` group.
+
+Before any table is run, every state and input edge gets one confirming transient at tt_025C_1v80 (input slew
+0.1 ns, load 5 fF), which must cross 50% of the supply in the predicted direction within 20 times a first estimate
+of 100 ps. A state that leaves an input undriven, or a transient that fails, stops the cell with a message that names
+the cell, arc and state.
+
+Grids and simulator settings
+----------------------------
+
+The index grids cover the ranges of the shipped hd tables with geometric series:
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - input transition (ns)
+     - load (pF)
+   * - hd
+     - 9 points, 0.01 to 1.5
+     - 9 points, 0.0005 to 0.125
+   * - monitor
+     - 9 points, 0.01 to 1.5
+     - 7 points, 0.015 to 0.2, which spans one to eight inputs of ``pimro_inv`` (20.6 fF each at 1.80 V)
+
+With 9 points per axis, signoff's check between grid points passed at all three hd corners and all three stage
+supplies, so no point was added. A flow check fails a stage whose load index does not span one to eight of its own
+inputs.
+
+Every deck uses ``.option method=gear reltol=1e-3 trtol=0.15``. With the default ``trtol`` a slow input ramp
+driving a light load gave 20% to 80% output edges up to 90% long (64 ps where a 1 ps step gives 34 ps, xnor2_1 at
+0.43 ns and 1 fF). The largest time step is 1/20 of the input ramp or of the expected output edge, whichever is
+shorter. The stop time is the ramp plus 20 expected delays, scaled from the confirming run by load.
+
+Pin capacitance is taken at an input transition of 0.1 ns and the middle load of the grid, for both edges at every
+sensitising state. It is compared at one point with a second bench that charges the input from a constant current
+(``tests/test_pincap_second.py``). The two agree within 3.1% on xnor2_1 A at tt, which catches a factor of 2. Rise
+and fall capacitance of that pin differ by only 0.1%, so the comparison cannot tell a swapped edge; that test is a
+listed miss.
+
+Batches are cached by the text of their deck under ``build/cache``, so that a rebuild after a change that leaves a
+deck unchanged (the Liberty writer, the sense label of an arc) runs no simulation again. A failed batch is never
+cached.
+
+Timed paths
+-----------
+
+Yosys maps a small design onto one cell of each written library (a 4-input parity tree onto three xnor2_1, a
+5-stage chain onto ``pimro_inv``), OpenSTA times it with our Liberty, and ngspice simulates the same mapped netlist
+built from the same transistor netlists with the same input ramp (0.1 ns) and output load. ngspice holds the other
+inputs at levels under which exactly the path that OpenSTA reports switches. Arrivals must agree within 10%. OpenSTA
+gives each net the largest slew of all arcs into it, and on a binate cell without ``when`` that is often the slew of
+the other sense. This makes the hd paths up to 9% pessimistic at tt_025C_1v80, while a walk through our tables with
+each path's own slews stays within 2.7% of ngspice.
+
+Scopes and corners
+------------------
+
+``pimro library`` measures every corner of the locked limits file and writes to ``build/liberty``. A corner enters
+the written library only when the scope file of the signoff configuration gives it a ``lib``. The hd corners
+ss_100C_1v60 and ff_n40C_1v95 miss the kit median (10.3% and 13.7% against 10%, ``reports/first_cells.md``), because
+the corner models of ``libs.tech/combined`` place ss faster and ff slower than the kit's own tables. At tt the median
+is 1.9%. Both corners are left out of the written library and stand in ``signoff/pending`` with their figures.
+
 Batches
 -------
 

@@ -219,6 +219,7 @@ def evaluate(mapped, inputs, output, table, levels):
 
 
 def run_tool(command, folder, log_name):
+    # The abc pass inside synth can hang under a long TMPDIR, so the tools get the system's short one.
     environment = dict(os.environ, TMPDIR="/tmp")
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environment,

@@ -1,0 +1,91 @@
+import json
+
+import pytest
+
+from pimro import flow, report
+from pimro.flow import FlowError
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    monkeypatch.setattr(report, "BUILD", tmp_path)
+    return tmp_path
+
+
+def paths_file(build, errors):
+    rows = [
+        {"library": "hd", "corner": "tt_025C_1v80", "design": "parity4", "path": "a->y", "input_edge": "rise",
+         "output_edge": "fall", "sta_ns": 0.30, "spice_ns": 0.28, "error_pct": error}
+        for error in errors
+    ]
+    (build / "paths").mkdir()
+    (build / "paths" / "paths.json").write_text(json.dumps({"run": "paths-1", "rows": rows, "errors": []}))
+
+
+@pytest.mark.parametrize("errors", [[2.0, -8.5, 7.0], [-8.5, 7.0, 2.0], [7.0, 2.0, -8.5]])
+def test_worst_timed_path_is_the_largest_error_in_any_order(build, errors):
+    paths_file(build, errors)
+    run, rows = report.paths_rows()
+    assert run == "paths-1"
+    assert max(rows, key=lambda row: abs(row["error_pct"]))["error_pct"] == -8.5
+
+
+def test_missing_or_empty_paths_fail(build):
+    with pytest.raises(FlowError, match="not found"):
+        report.paths_rows()
+    paths_file(build, [])
+    with pytest.raises(FlowError, match="no timed path"):
+        report.paths_rows()
+
+
+def test_kit_medians_read_only_the_extracted_figures():
+    figures = {"kit_median_error_tt_025C_1v80_extracted_pct": 1.9, "kit_median_error_ss_100C_1v60_extracted_pct": 10.3,
+               "other_pct": 4.0}
+    assert report.kit_medians(figures) == {"tt_025C_1v80": 1.9, "ss_100C_1v60": 10.3}
+
+
+def test_signoff_result_needs_a_verdict_line(build):
+    (build / "signoff-hd_cells-ci.txt").write_text("PASS  lock\n")
+    (build / "signoff-hd_cells-ci.json").write_text("{}")
+    with pytest.raises(FlowError, match="no verdict"):
+        report.signoff_result("hd_cells", "ci")
+    (build / "signoff-hd_cells-ci.txt").write_text("PASS  lock\nSIGNOFF OPEN hd_cells\n")
+    assert report.signoff_result("hd_cells", "ci")[0] == "SIGNOFF OPEN hd_cells"
+    (build / "signoff-hd_cells-ci.json").unlink()
+    with pytest.raises(FlowError, match="not found"):
+        report.signoff_result("hd_cells", "ci")
+
+
+# SCOPES
+
+@pytest.fixture
+def root(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "hd_cells.limits.toml").write_text(
+        '[[corner]]\nname = "tt_025C_1v80"\n[[corner]]\nname = "ss_100C_1v60"\n')
+    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    return tmp_path / "signoff"
+
+
+def test_scope_gives_cells_locked_and_written_corners(root):
+    (root / "hd_cells.ci.toml").write_text(
+        '[library]\ncells = ["x"]\n[[corner]]\nname = "tt_025C_1v80"\nlib = ["a.lib"]\n'
+        '[[corner]]\nname = "ss_100C_1v60"\n')
+    assert flow.scope_cells("hd", "ci") == (["x"], ["tt_025C_1v80", "ss_100C_1v60"], ["tt_025C_1v80"])
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[library]\ncells = []\n', "cells is empty"),
+    ('[library]\ncells = ["x"]\n', "no \\[\\[corner\\]\\] has a lib"),
+    ('[library]\ncells = ["x"]\n[[corner]]\nname = "nokit_corner"\nlib = ["a.lib"]\n', "not in signoff"),
+    ('[library\ncells = ["x"]\n', "hd_cells.ci.toml"),
+])
+def test_bad_scope_files_fail(root, text, message):
+    (root / "hd_cells.ci.toml").write_text(text)
+    with pytest.raises(FlowError, match=message):
+        flow.scope_cells("hd", "ci")
+
+
+def test_missing_scope_file_fails(root):
+    with pytest.raises(FlowError, match="not found"):
+        flow.scope_cells("hd", "committed")
