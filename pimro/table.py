@@ -3,14 +3,16 @@ from bisect import bisect_right
 from dataclasses import dataclass, field
 from pathlib import Path
 
-TOKEN = re.compile(r"""
-    (?P<space>[ \t\r\f]+|\\\n) |
-    (?P<newline>\n) |
-    (?P<comment>/\*.*?\*/|//[^\n]*) |
-    (?P<string>"(?:\\.|\\\n|[^"\\])*") |
-    (?P<punct>[(){}:;,]) |
-    (?P<word>[^\s(){}:;,"\\]+)
-""", re.S | re.X)
+from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_multi_liberty
+from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
+from liberty.types import ArithExpression, EscapedString, WithUnit
+
+# liberty-parser keeps no line numbers, so a scan for group openings outside comments and strings places
+# every group on its line. The openings are matched in order against the groups that liberty-parser read.
+SKIPPED = r"""/\*.*?\*/|(?://|\#)[^\n]*|"(?:\\.|[^"\\])*"|'(?:\\.|[^'\\])*'"""
+GROUP_TEXT = re.compile(rf"""{SKIPPED}
+    | (?P<kind>\w+)[\s\\]*\((?:[^(){{}}"']|"(?:\\.|[^"\\])*"|'(?:\\.|[^'\\])*')*\)[\s\\]*\{{
+    | (?P<close>\}})""", re.S | re.X)
 
 SLEW_AXES = ("input_net_transition", "input_transition_time")
 LOAD_AXES = ("total_output_net_capacitance",)
@@ -26,7 +28,6 @@ class LibertyError(Exception):
 class Attribute:
     name: str
     values: list
-    line: int
 
 
 @dataclass
@@ -37,6 +38,9 @@ class Group:
     path: str
     attributes: list = field(default_factory=list)
     groups: list = field(default_factory=list)
+    text: str = field(default="", repr=False)
+    start: int = 0                 # offset of the group name
+    end: int = 0                   # offset past the closing brace
 
     def where(self):
         return f"{self.path}:{self.line}"
@@ -53,108 +57,94 @@ class Group:
         return [group for group in self.groups
                 if group.kind == kind and (name is None or (group.names and group.names[0] == name))]
 
+    def attribute_line(self, name):
+        """Line of the last NAME statement of this group outside its child groups, else the group's own line."""
+        pattern = re.compile(rf"{SKIPPED}|(?<![\w.])(?P<name>{re.escape(name)})\s*[:(]", re.S)
+        found = self.line
+        position = self.text.find("{", self.start) + 1
+        for limit, resume in [(child.start, child.end) for child in self.groups] + [(self.end, self.end)]:
+            for match in pattern.finditer(self.text, position, limit):
+                if match["name"]:
+                    found = self.line + self.text.count("\n", self.start, match.start())
+            position = resume
+        return found
+
 
 # READER
 
-def _tokens(text, path):
-    line = 1
-    position = 0
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            raise LibertyError(f"{path}:{line}: cannot read {text[position:position + 20]!r}")
-        kind = match.lastgroup
-        token = match.group()
-        if kind in ("word", "punct"):
-            yield kind, token, line
-        elif kind == "string":
-            yield kind, token[1:-1].replace("\\\n", ""), line
-        line += token.count("\n")
-        position = match.end()
-    yield "end", "", line
+def _text(value):
+    """Attribute value or group argument as a string without quotes."""
+    if isinstance(value, (EscapedString, ArithExpression)):
+        return value.value.replace("\\\n", "")
+    if isinstance(value, WithUnit):
+        return f"{value.value:.15g}{value.unit}"
+    return str(value)
 
 
-class _Parser:
-    def __init__(self, text, path):
-        self.path = path
-        self.tokens = list(_tokens(text, path))
-        self.index = 0
+def _group_places(text):
+    """Kind, line, start and end offset of every group in the order the groups open, and the unclosed ones."""
+    places, open_groups = [], []
+    line, counted = 1, 0
+    for match in GROUP_TEXT.finditer(text):
+        if match["kind"]:
+            line += text.count("\n", counted, match.start())
+            counted = match.start()
+            open_groups.append(len(places))
+            places.append([match["kind"], line, match.start(), len(text)])
+        elif match["close"] and open_groups:
+            places[open_groups.pop()][3] = match.end()
+    return places, [places[index] for index in open_groups]
 
-    def peek(self):
-        return self.tokens[self.index]
 
-    def take(self, expected=None):
-        kind, token, line = self.tokens[self.index]
-        if expected is not None and token != expected:
-            shown = token or "end of file"
-            raise LibertyError(f"{self.path}:{line}: expected '{expected}', found '{shown}'")
-        self.index += 1
-        return kind, token, line
+def _convert(source, places, text, path):
+    """Our Group from liberty-parser's, with the line of the next group opening in PLACES."""
+    kind, line, start, end = next(places, (None, 1, 0, 0))
+    if kind != source.group_name:
+        raise LibertyError(f"{path}:{line}: cannot place the {source.group_name} group that liberty-parser "
+                           f"read on a line of the file")
+    group = Group(kind, [_text(argument) for argument in source.args], line, path, text=text, start=start, end=end)
+    for attribute in source.attributes:
+        values = attribute.value if isinstance(attribute.value, list) else [attribute.value]
+        group.attributes.append(Attribute(attribute.name, [_text(value) for value in values]))
+    group.groups = [_convert(child, places, text, path) for child in source.groups]
+    return group
 
-    def value(self):
-        kind, token, line = self.take()
-        if kind not in ("word", "string"):
-            shown = token or "end of file"
-            raise LibertyError(f"{self.path}:{line}: expected a value, found '{shown}'")
-        return token
 
-    def statements(self, group, closing):
-        while True:
-            kind, token, line = self.peek()
-            if kind == "end":
-                if closing:
-                    raise LibertyError(f"{self.path}:{line}: end of file inside {group.kind} "
-                                       f"opened on line {group.line}")
-                return
-            if token == "}":
-                if not closing:
-                    raise LibertyError(f"{self.path}:{line}: '}}' without an open group")
-                self.take()
-                return
-            if kind != "word":
-                raise LibertyError(f"{self.path}:{line}: expected a name, found '{token}'")
-            self.statement(group)
-
-    def statement(self, group):
-        _, name, line = self.take()
-        kind, token, _ = self.peek()
-        if token == ":":
-            self.take()
-            values = [self.value()]
-            while self.peek()[0] in ("word", "string") and self.peek()[2] == line:
-                values.append(self.value())
-            if self.peek()[1] == ";":
-                self.take()
-            group.attributes.append(Attribute(name, [" ".join(values)], line))
-            return
-        if token != "(":
-            raise LibertyError(f"{self.path}:{line}: expected ':' or '(' after {name}, found '{token or 'end of file'}'")
-        self.take()
-        values = []
-        if self.peek()[1] != ")":
-            values.append(self.value())
-            while self.peek()[1] == ",":
-                self.take()
-                values.append(self.value())
-        self.take(")")
-        if self.peek()[1] == "{":
-            self.take()
-            child = Group(name, values, line, self.path)
-            self.statements(child, closing=True)
-            group.groups.append(child)
-            return
-        if self.peek()[1] == ";":
-            self.take()
-        group.attributes.append(Attribute(name, values, line))
+def _parse_failure(error, path, unclosed):
+    inner = getattr(error, "e", error)
+    line = error.line_num + 1 if isinstance(error, ExceptionWithLineNum) else 1
+    at_end = isinstance(inner, UnexpectedEndOfFile) or (isinstance(inner, UnexpectedToken) and inner.actual is None)
+    if at_end and unclosed:
+        kind, opened = unclosed[-1][:2]
+        return LibertyError(f"{path}:{line}: end of file inside {kind} opened on line {opened}")
+    if isinstance(inner, UnexpectedToken):
+        expected = repr("".join(inner.expected)) if isinstance(inner.expected, list) else inner.expected
+        found = "end of file" if inner.actual is None else repr("".join(inner.actual))
+        detail = f"found {found} where {expected.replace(' | ', ' or ')} was expected"
+    elif at_end:
+        detail = "unexpected end of file"
+    else:
+        detail = f"liberty-parser stopped with {type(inner).__name__} ({inner})"
+    return LibertyError(f"{path}:{line}: cannot parse Liberty, {detail}")
 
 
 def parse_liberty(text, path="<text>"):
-    top = Group("file", [], 1, str(path))
-    _Parser(text, str(path)).statements(top, closing=False)
-    libraries = top.children("library")
-    if len(libraries) != 1 or top.attributes or len(top.groups) != 1:
-        raise LibertyError(f"{path}:1: expected exactly one library group")
-    return libraries[0]
+    path = str(path)
+    places, unclosed = _group_places(text)
+    try:
+        sources = parse_multi_liberty(text)
+    except LibertyParserError as error:
+        raise _parse_failure(error, path, unclosed) from None
+    if len(sources) != 1:
+        raise LibertyError(f"{path}:1: expected exactly one library group, found {len(sources)} top-level groups")
+    remaining = iter(places)
+    library = _convert(sources[0], remaining, text, path)
+    extra = next(remaining, None)
+    if extra is not None:
+        raise LibertyError(f"{path}:{extra[1]}: {extra[0]} group opens here, but liberty-parser read no such group")
+    if library.kind != "library":
+        raise LibertyError(f"{library.where()}: expected a library group, found {library.kind}")
+    return library
 
 
 def read_liberty(path):
@@ -225,14 +215,15 @@ class Table:
         return interpolate_2d(self.indices[0], self.indices[1], self.values, points[0], points[1])
 
 
-def _numbers(attribute, group):
+def _numbers(texts, name, holder, group):
+    """Numbers of attribute NAME of HOLDER, which GROUP uses."""
     numbers = []
-    for text in attribute.values:
+    for text in texts:
         for item in text.split(","):
             try:
                 numbers.append(float(item))
             except ValueError:
-                raise LibertyError(f"{group.path}:{attribute.line}: {attribute.name} of {group.kind} "
+                raise LibertyError(f"{group.path}:{holder.attribute_line(name)}: {name} of {group.kind} "
                                    f"holds {item.strip()!r}, not a number") from None
     return numbers
 
@@ -250,12 +241,15 @@ def read_table(group, library):
         variable = template.value(f"variable_{number}") if template else None
         if variable is None:
             break
-        own = group.attribute(f"index_{number}") or template.attribute(f"index_{number}")
+        index = f"index_{number}"
+        holder = group if group.attribute(index) else template
+        own = holder.attribute(index)
         if own is None:
-            raise LibertyError(f"{group.where()}: {group.kind} has no index_{number}")
-        axis = _numbers(own, group)
+            raise LibertyError(f"{group.where()}: {group.kind} has no {index}")
+        axis = _numbers(own.values, index, holder, group)
         if not axis or any(upper <= lower for lower, upper in zip(axis, axis[1:])):
-            raise LibertyError(f"{group.path}:{own.line}: index_{number} of {group.kind} must rise strictly")
+            raise LibertyError(f"{group.path}:{holder.attribute_line(index)}: {index} of {group.kind} "
+                               f"must rise strictly")
         variables.append(variable)
         indices.append(tuple(axis))
     if len(variables) == 3:
@@ -264,13 +258,13 @@ def read_table(group, library):
     attribute = group.attribute("values")
     if attribute is None:
         raise LibertyError(f"{group.where()}: {group.kind} has no values")
-    rows = [_numbers(Attribute("values", [text], attribute.line), group) for text in attribute.values]
+    rows = [_numbers([text], "values", group, group) for text in attribute.values]
     if len(variables) == 2:
         expected = [len(indices[1])] * len(indices[0])
     else:
         expected = [len(indices[0]) if variables else 1]
     if [len(row) for row in rows] != expected:
-        raise LibertyError(f"{group.path}:{attribute.line}: {group.kind} values are "
+        raise LibertyError(f"{group.path}:{group.attribute_line('values')}: {group.kind} values are "
                            f"{len(rows)} rows of {', '.join(str(len(row)) for row in rows)}, the axes ask for "
                            f"{len(expected)} rows of {expected[0]}")
     return Table(group.kind, tuple(variables), tuple(indices), tuple(tuple(row) for row in rows), group.where())

@@ -180,7 +180,7 @@ def test_unclosed_group_fails_with_file_and_line():
 def test_stray_token_fails_with_its_line():
     text = LIBERTY.replace('area : 1.0;', 'area : 1.0;\n        ) ;')
     line = text[:text.index(") ;")].count("\n") + 1
-    with pytest.raises(LibertyError, match=rf"tiny.lib:{line}: expected a name, found '\)'"):
+    with pytest.raises(LibertyError, match=rf"tiny.lib:{line}: cannot parse Liberty"):
         parse_liberty(text, "tiny.lib")
 
 
