@@ -77,17 +77,18 @@ The index grids cover the ranges of the shipped hd tables with geometric series:
      - 7 points, 0.015 to 0.2, which spans one to eight inputs of ``pimro_inv`` (20.6 fF each at 1.80 V)
 
 With 9 points per axis, signoff's check between grid points passed at all three hd corners and all three stage
-supplies, so no point was added. A flow check fails a stage whose load index does not span one to eight of its own
+supplies (full scope after run library-20261219T203140-23839), so no point was added. A flow check fails a stage whose load index does not span one to eight of its own
 inputs.
 
 Every deck uses ``.option method=gear reltol=1e-3 trtol=0.15``. With the default ``trtol`` a slow input ramp
-driving a light load gave 20% to 80% output edges up to 90% long (64 ps where a 1 ps step gives 34 ps, xnor2_1 at
-0.43 ns and 1 fF). The largest time step is 1/20 of the input ramp or of the expected output edge, whichever is
+driving a light load gave 20% to 80% output edges up to 90% long, which signoff's arcs check found on the library of
+run library-20261219T195845-9934 (64 ps where a 1 ps step gives 34 ps, xnor2_1 at 0.43 ns and 1 fF). The largest time step is 1/20 of the input ramp or of the expected output edge, whichever is
 shorter. The stop time is the ramp plus 20 expected delays, scaled from the confirming run by load.
 
 Pin capacitance is taken at an input transition of 0.1 ns and the middle load of the grid, for both edges at every
 sensitising state. It is compared at one point with a second bench that charges the input from a constant current
-(``tests/test_pincap_second.py``). The two agree within 3.1% on xnor2_1 A at tt, which catches a factor of 2. Rise
+(``tests/test_pincap_second.py``). The two agreed within 3.1% on xnor2_1 A at tt when the test was written, which
+catches a factor of 2. Rise
 and fall capacitance of that pin differ by only 0.1%, so the comparison cannot tell a swapped edge; that test is a
 listed miss.
 
@@ -103,17 +104,20 @@ Yosys maps a small design onto one cell of each written library (a 4-input parit
 built from the same transistor netlists with the same input ramp (0.1 ns) and output load. ngspice holds the other
 inputs at levels under which exactly the path that OpenSTA reports switches. Arrivals must agree within 10%. OpenSTA
 gives each net the largest slew of all arcs into it, and on a binate cell without ``when`` that is often the slew of
-the other sense. This makes the hd paths up to 9% pessimistic at tt_025C_1v80, while a walk through our tables with
-each path's own slews stays within 2.7% of ngspice.
+the other sense. In run paths-20261219T203221-23919 this made the hd paths up to 8.85% pessimistic at tt_025C_1v80,
+while a walk through our tables with each path's own slews stayed within 1.91% of ngspice. The monitor chain agreed
+within 5.4% at all three supplies.
 
 Scopes and corners
 ------------------
 
 ``pimro library`` measures every corner of the locked limits file and writes to ``build/liberty``. A corner enters
 the written library only when the scope file of the signoff configuration gives it a ``lib``. The hd corners
-ss_100C_1v60 and ff_n40C_1v95 miss the kit median (10.3% and 13.7% against 10%, ``reports/first_cells.md``), because
-the corner models of ``libs.tech/combined`` place ss faster and ff slower than the kit's own tables. At tt the median
-is 1.9%. Both corners are left out of the written library and stand in ``signoff/pending`` with their figures.
+ss_100C_1v60 and ff_n40C_1v95 miss the kit median (10.30% and 13.72% against 10% in run
+library-20261219T203140-23839, ``reports/first_cells.md``). Signoff's own ngspice runs of the same corners agree with
+our tables, so the difference lies between the corner models of ``libs.tech/combined`` and the kit's tables. The
+median error of cell_fall is -18.9% at ss (fall_transition -20.7%), and that of cell_rise is +16.9% at ff
+(rise_transition +16.5%), from signoff's reference tables of the same run. At tt the median is 1.91%. Both corners are left out of the written library and stand in ``signoff/pending`` with their figures.
 
 Batches
 -------

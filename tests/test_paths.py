@@ -303,7 +303,7 @@ def test_hd_paths_at_tt_agree_with_ngspice(tmp_path):
 
 @pytest.mark.spice
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="measured at ss_100C_1v60: c->y rise/fall +10.05%, d->y rise/fall +10.10% "
-                   "(run paths-20261219T200933-17732); OpenSTA merges the slew of the other sense of "
+                   "(run paths-20261219T203334-24277); OpenSTA merges the slew of the other sense of "
                    "xnor2_1 into the inner net, and the walk with the path's own slews is -1.5% off")
 def test_hd_paths_at_ss_agree_with_ngspice(tmp_path):
     rows, _ = paths.time_corner("hd", "ss_100C_1v60", out=tmp_path)

@@ -1,4 +1,4 @@
-/* Written by pimro from its own ngspice runs (pimro library, run library-20261219T201649-20842). */
+/* Written by pimro from its own ngspice runs (pimro library, run library-20261219T203219-23888). */
 library ("sky130_fd_sc_hd__xnor2_1__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -92,7 +92,7 @@ library ("sky130_fd_sc_hd__xnor2_1__tt_025C_1v80") {
                     index_2("0.0005000000, 0.0009970400, 0.0019881800, 0.0039645800, 0.0079056900, 0.0157646000, 0.0314358000, 0.0626856000, 0.1250000000");
                     values("0.0363784000, 0.0394259000, 0.0453092000, 0.0566247000, 0.0784939000, 0.1212210000, 0.2055840000, 0.3731340000, 0.7067620000", \
                            "0.0397176000, 0.0427844000, 0.0486946000, 0.0600431000, 0.0819370000, 0.1246750000, 0.2090320000, 0.3765910000, 0.7102210000", \
-                           "0.0452987000, 0.0483841000, 0.0543315000, 0.0657311000, 0.0876669000, 0.1304330000, 0.2148040000, 0.3823640000, 0.7160050000", \
+                           "0.0452987000, 0.0483842000, 0.0543315000, 0.0657311000, 0.0876669000, 0.1304330000, 0.2148040000, 0.3823640000, 0.7160050000", \
                            "0.0544260000, 0.0575981000, 0.0635814000, 0.0750260000, 0.0970489000, 0.1398780000, 0.2242980000, 0.3918850000, 0.7255340000", \
                            "0.0674698000, 0.0712324000, 0.0782555000, 0.0909502000, 0.1137040000, 0.1567630000, 0.2413450000, 0.4090280000, 0.7427290000", \
                            "0.0843429000, 0.0892798000, 0.0983282000, 0.1142050000, 0.1413240000, 0.1879460000, 0.2731610000, 0.4411280000, 0.7749990000", \
@@ -107,23 +107,23 @@ library ("sky130_fd_sc_hd__xnor2_1__tt_025C_1v80") {
                            "0.0972653000, 0.1052820000, 0.1210260000, 0.1518820000, 0.2125050000, 0.3322650000, 0.5699610000, 1.0430200000, 1.9856800000", \
                            "0.1037960000, 0.1118560000, 0.1276700000, 0.1586650000, 0.2194770000, 0.3394190000, 0.5772520000, 1.0504300000, 1.9931300000", \
                            "0.1160650000, 0.1240580000, 0.1398840000, 0.1709350000, 0.2318760000, 0.3520270000, 0.5900660000, 1.0633700000, 2.0062000000", \
-                           "0.1382090000, 0.1461830000, 0.1620350000, 0.1930090000, 0.2539720000, 0.3742330000, 0.6124570000, 1.0859600000, 2.0289200000", \
+                           "0.1382080000, 0.1461830000, 0.1620350000, 0.1930090000, 0.2539720000, 0.3742330000, 0.6124570000, 1.0859600000, 2.0289200000", \
                            "0.1779810000, 0.1867750000, 0.2030200000, 0.2339240000, 0.2948060000, 0.4149990000, 0.6533610000, 1.1270900000, 2.0702500000", \
-                           "0.2396400000, 0.2501360000, 0.2699310000, 0.3060620000, 0.3708170000, 0.4915080000, 0.7300840000, 1.2040100000, 2.1474100000", \
+                           "0.2396390000, 0.2501360000, 0.2699310000, 0.3060620000, 0.3708170000, 0.4915080000, 0.7300840000, 1.2040100000, 2.1474100000", \
                            "0.3316220000, 0.3456560000, 0.3716700000, 0.4178070000, 0.4970720000, 0.6319920000, 0.8728630000, 1.3471200000, 2.2908400000", \
-                           "0.4675630000, 0.4869690000, 0.5227580000, 0.5856690000, 0.6905010000, 0.8594210000, 1.1347200000, 1.6157600000, 2.5603100000");
+                           "0.4675640000, 0.4869700000, 0.5227580000, 0.5856690000, 0.6905010000, 0.8594210000, 1.1347200000, 1.6157600000, 2.5603100000");
                 }
                 fall_transition ("delay_9x9") {
                     index_1("0.0100000000, 0.0187073000, 0.0349964000, 0.0654688000, 0.1224740000, 0.2291170000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2("0.0005000000, 0.0009970400, 0.0019881800, 0.0039645800, 0.0079056900, 0.0157646000, 0.0314358000, 0.0626856000, 0.1250000000");
                     values("0.0243093000, 0.0280148000, 0.0353180000, 0.0496905000, 0.0780786000, 0.1344350000, 0.2466690000, 0.4703610000, 0.9162660000", \
                            "0.0244253000, 0.0281399000, 0.0354442000, 0.0497995000, 0.0781514000, 0.1344650000, 0.2466740000, 0.4703640000, 0.9162680000", \
-                           "0.0245962000, 0.0282494000, 0.0355783000, 0.0498927000, 0.0782346000, 0.1345050000, 0.2466890000, 0.4703670000, 0.9162730000", \
+                           "0.0245962000, 0.0282495000, 0.0355783000, 0.0498927000, 0.0782346000, 0.1345050000, 0.2466890000, 0.4703670000, 0.9162730000", \
                            "0.0261837000, 0.0296546000, 0.0366063000, 0.0503867000, 0.0783688000, 0.1345800000, 0.2467240000, 0.4703870000, 0.9162810000", \
-                           "0.0316676000, 0.0352456000, 0.0418778000, 0.0544065000, 0.0809743000, 0.1353050000, 0.2468450000, 0.4704720000, 0.9163170000", \
+                           "0.0316676000, 0.0352456000, 0.0418778000, 0.0544065000, 0.0809743000, 0.1353050000, 0.2468450000, 0.4704720000, 0.9163160000", \
                            "0.0431671000, 0.0470257000, 0.0542640000, 0.0676271000, 0.0927300000, 0.1429190000, 0.2492770000, 0.4707270000, 0.9164670000", \
                            "0.0633110000, 0.0681183000, 0.0768847000, 0.0925166000, 0.1199410000, 0.1692120000, 0.2663930000, 0.4754790000, 0.9168290000", \
-                           "0.0962810000, 0.1026480000, 0.1142210000, 0.1342320000, 0.1675630000, 0.2227640000, 0.3198670000, 0.5101460000, 0.9263200000", \
+                           "0.0962810000, 0.1026480000, 0.1142210000, 0.1342320000, 0.1675630000, 0.2227640000, 0.3198660000, 0.5101460000, 0.9263200000", \
                            "0.1497590000, 0.1583940000, 0.1740320000, 0.2008700000, 0.2443820000, 0.3127840000, 0.4227490000, 0.6124800000, 0.9903430000");
                 }
                 rise_transition ("delay_9x9") {
@@ -133,11 +133,11 @@ library ("sky130_fd_sc_hd__xnor2_1__tt_025C_1v80") {
                            "0.0761767000, 0.0865665000, 0.1072800000, 0.1485290000, 0.2306850000, 0.3943260000, 0.7202740000, 1.3697400000, 2.6642200000", \
                            "0.0762200000, 0.0865975000, 0.1073090000, 0.1485520000, 0.2306930000, 0.3943220000, 0.7202710000, 1.3697500000, 2.6642300000", \
                            "0.0763234000, 0.0867474000, 0.1074230000, 0.1486180000, 0.2307470000, 0.3943480000, 0.7202830000, 1.3697500000, 2.6642400000", \
-                           "0.0775223000, 0.0872235000, 0.1077790000, 0.1487710000, 0.2309040000, 0.3944510000, 0.7203310000, 1.3697700000, 2.6642400000", \
-                           "0.0860210000, 0.0954412000, 0.1141270000, 0.1525150000, 0.2315710000, 0.3947510000, 0.7205070000, 1.3698600000, 2.6642900000", \
-                           "0.1085980000, 0.1182090000, 0.1366220000, 0.1717790000, 0.2447020000, 0.3993040000, 0.7211410000, 1.3701800000, 2.6643700000", \
-                           "0.1491510000, 0.1598840000, 0.1801700000, 0.2183100000, 0.2896520000, 0.4295390000, 0.7330460000, 1.3709000000, 2.6648300000", \
-                           "0.2149960000, 0.2284640000, 0.2536030000, 0.2984490000, 0.3778380000, 0.5201930000, 0.7939270000, 1.3940800000, 2.6669900000");
+                           "0.0775225000, 0.0872245000, 0.1077790000, 0.1487710000, 0.2309040000, 0.3944510000, 0.7203310000, 1.3697700000, 2.6642400000", \
+                           "0.0860210000, 0.0954413000, 0.1141270000, 0.1525150000, 0.2315710000, 0.3947510000, 0.7205070000, 1.3698600000, 2.6642900000", \
+                           "0.1085980000, 0.1182090000, 0.1366230000, 0.1717790000, 0.2447020000, 0.3993040000, 0.7211410000, 1.3701800000, 2.6643700000", \
+                           "0.1491520000, 0.1598840000, 0.1801690000, 0.2183100000, 0.2896520000, 0.4295390000, 0.7330460000, 1.3709000000, 2.6648300000", \
+                           "0.2149950000, 0.2284630000, 0.2536030000, 0.2984500000, 0.3778380000, 0.5201930000, 0.7939270000, 1.3940800000, 2.6669900000");
                 }
                 related_pin : "A";
                 timing_sense : "negative_unate";
@@ -167,7 +167,7 @@ library ("sky130_fd_sc_hd__xnor2_1__tt_025C_1v80") {
                            "0.1085880000, 0.1131520000, 0.1216870000, 0.1376330000, 0.1677130000, 0.2262540000, 0.3419660000, 0.5720230000, 1.0305600000", \
                            "0.1292530000, 0.1339940000, 0.1428160000, 0.1590090000, 0.1893620000, 0.2480310000, 0.3639540000, 0.5942030000, 1.0527900000", \
                            "0.1536870000, 0.1587880000, 0.1680300000, 0.1846540000, 0.2156080000, 0.2742560000, 0.3901430000, 0.6205160000, 1.0791700000", \
-                           "0.1764390000, 0.1822240000, 0.1924020000, 0.2100590000, 0.2416180000, 0.3005130000, 0.4159510000, 0.6466310000, 1.1054500000", \
+                           "0.1764380000, 0.1822240000, 0.1924020000, 0.2100590000, 0.2416180000, 0.3005120000, 0.4159510000, 0.6466310000, 1.1054500000", \
                            "0.1847940000, 0.1919050000, 0.2041350000, 0.2242170000, 0.2576030000, 0.3175750000, 0.4327390000, 0.6628950000, 1.1214800000");
                 }
                 fall_transition ("delay_9x9") {
@@ -175,10 +175,10 @@ library ("sky130_fd_sc_hd__xnor2_1__tt_025C_1v80") {
                     index_2("0.0005000000, 0.0009970400, 0.0019881800, 0.0039645800, 0.0079056900, 0.0157646000, 0.0314358000, 0.0626856000, 0.1250000000");
                     values("0.0234381000, 0.0269857000, 0.0338866000, 0.0473893000, 0.0743577000, 0.1292310000, 0.2405970000, 0.4639780000, 0.9096870000", \
                            "0.0235064000, 0.0270290000, 0.0339142000, 0.0474127000, 0.0743654000, 0.1292340000, 0.2405990000, 0.4639820000, 0.9096880000", \
-                           "0.0236913000, 0.0272031000, 0.0340480000, 0.0475124000, 0.0744172000, 0.1292520000, 0.2406100000, 0.4639870000, 0.9096910000", \
+                           "0.0236913000, 0.0272032000, 0.0340479000, 0.0475124000, 0.0744172000, 0.1292520000, 0.2406100000, 0.4639870000, 0.9096910000", \
                            "0.0243767000, 0.0278727000, 0.0345372000, 0.0477788000, 0.0745709000, 0.1293240000, 0.2406290000, 0.4640030000, 0.9097020000", \
                            "0.0249531000, 0.0283570000, 0.0347356000, 0.0482232000, 0.0751372000, 0.1294360000, 0.2407220000, 0.4640850000, 0.9097330000", \
-                           "0.0263980000, 0.0298377000, 0.0364372000, 0.0495583000, 0.0759245000, 0.1304550000, 0.2411690000, 0.4642950000, 0.9098290000", \
+                           "0.0263980000, 0.0298377000, 0.0364372000, 0.0495583000, 0.0759245000, 0.1304550000, 0.2411680000, 0.4642950000, 0.9098290000", \
                            "0.0317745000, 0.0348431000, 0.0411610000, 0.0534206000, 0.0792952000, 0.1324440000, 0.2428230000, 0.4652330000, 0.9102530000", \
                            "0.0401550000, 0.0433561000, 0.0493574000, 0.0610548000, 0.0855321000, 0.1366690000, 0.2443780000, 0.4673420000, 0.9124850000", \
                            "0.0518135000, 0.0554648000, 0.0621790000, 0.0741344000, 0.0967125000, 0.1452710000, 0.2485590000, 0.4686730000, 0.9147050000");
@@ -191,10 +191,10 @@ library ("sky130_fd_sc_hd__xnor2_1__tt_025C_1v80") {
                            "0.0283401000, 0.0332237000, 0.0429643000, 0.0627736000, 0.1032220000, 0.1851600000, 0.3494050000, 0.6771530000, 1.3307200000", \
                            "0.0288423000, 0.0336180000, 0.0432332000, 0.0629049000, 0.1032500000, 0.1851870000, 0.3494350000, 0.6771740000, 1.3307300000", \
                            "0.0299479000, 0.0346343000, 0.0440049000, 0.0634314000, 0.1036150000, 0.1853310000, 0.3494670000, 0.6772150000, 1.3307600000", \
-                           "0.0320306000, 0.0366573000, 0.0458094000, 0.0647482000, 0.1045500000, 0.1861610000, 0.3497510000, 0.6773070000, 1.3308200000", \
-                           "0.0351756000, 0.0398259000, 0.0487023000, 0.0670133000, 0.1060900000, 0.1871420000, 0.3507840000, 0.6777200000, 1.3310100000", \
-                           "0.0418152000, 0.0462133000, 0.0546034000, 0.0716982000, 0.1090750000, 0.1885570000, 0.3526340000, 0.6794960000, 1.3323200000", \
-                           "0.0531832000, 0.0576993000, 0.0658168000, 0.0815684000, 0.1160860000, 0.1920400000, 0.3535190000, 0.6810500000, 1.3356700000");
+                           "0.0320306000, 0.0366573000, 0.0458094000, 0.0647482000, 0.1045500000, 0.1861620000, 0.3497510000, 0.6773070000, 1.3308200000", \
+                           "0.0351758000, 0.0398260000, 0.0487024000, 0.0670134000, 0.1060900000, 0.1871420000, 0.3507840000, 0.6777200000, 1.3310100000", \
+                           "0.0418155000, 0.0462133000, 0.0546034000, 0.0716983000, 0.1090750000, 0.1885570000, 0.3526340000, 0.6794960000, 1.3323200000", \
+                           "0.0531834000, 0.0576993000, 0.0658167000, 0.0815683000, 0.1160860000, 0.1920400000, 0.3535190000, 0.6810500000, 1.3356700000");
                 }
                 related_pin : "A";
                 timing_sense : "positive_unate";
@@ -224,7 +224,7 @@ library ("sky130_fd_sc_hd__xnor2_1__tt_025C_1v80") {
                            "0.1237310000, 0.1317560000, 0.1474960000, 0.1786080000, 0.2396650000, 0.3602170000, 0.5987780000, 1.0725400000, 2.0156600000", \
                            "0.1681320000, 0.1770330000, 0.1934530000, 0.2240480000, 0.2845460000, 0.4045290000, 0.6430330000, 1.1169700000, 2.0603200000", \
                            "0.2338360000, 0.2457840000, 0.2678750000, 0.3064280000, 0.3706290000, 0.4895670000, 0.7270810000, 1.2007700000, 2.1442000000", \
-                           "0.3279700000, 0.3442130000, 0.3742540000, 0.4268190000, 0.5139730000, 0.6511680000, 0.8873920000, 1.3597800000, 2.3025600000", \
+                           "0.3279700000, 0.3442130000, 0.3742540000, 0.4268190000, 0.5139720000, 0.6511680000, 0.8873920000, 1.3597800000, 2.3025600000", \
                            "0.4660860000, 0.4879340000, 0.5283590000, 0.5998040000, 0.7189330000, 0.9063960000, 1.1894000000, 1.6606600000, 2.6012800000");
                 }
                 fall_transition ("delay_9x9") {
@@ -237,7 +237,7 @@ library ("sky130_fd_sc_hd__xnor2_1__tt_025C_1v80") {
                            "0.0269312000, 0.0304275000, 0.0369293000, 0.0493610000, 0.0752450000, 0.1294480000, 0.2408560000, 0.4641480000, 0.9097440000", \
                            "0.0387616000, 0.0426940000, 0.0500758000, 0.0633847000, 0.0882266000, 0.1375100000, 0.2433960000, 0.4644490000, 0.9098820000", \
                            "0.0589384000, 0.0640277000, 0.0731504000, 0.0889740000, 0.1162090000, 0.1651070000, 0.2608250000, 0.4697490000, 0.9103610000", \
-                           "0.0924752000, 0.0990662000, 0.1109640000, 0.1312610000, 0.1645770000, 0.2194140000, 0.3156220000, 0.5044870000, 0.9197050000", \
+                           "0.0924752000, 0.0990662000, 0.1109640000, 0.1312610000, 0.1645770000, 0.2194130000, 0.3156220000, 0.5044870000, 0.9197050000", \
                            "0.1488630000, 0.1572620000, 0.1726170000, 0.1991310000, 0.2423140000, 0.3102480000, 0.4189740000, 0.6084400000, 0.9837200000");
                 }
                 rise_transition ("delay_9x9") {
@@ -251,7 +251,7 @@ library ("sky130_fd_sc_hd__xnor2_1__tt_025C_1v80") {
                            "0.0938700000, 0.1019960000, 0.1190570000, 0.1547630000, 0.2318380000, 0.3946300000, 0.7204960000, 1.3698600000, 2.6642800000", \
                            "0.1251810000, 0.1354880000, 0.1543300000, 0.1865540000, 0.2525380000, 0.4002820000, 0.7208830000, 1.3701100000, 2.6644500000", \
                            "0.1719720000, 0.1853900000, 0.2099860000, 0.2518880000, 0.3216340000, 0.4471740000, 0.7347010000, 1.3712500000, 2.6648200000", \
-                           "0.2387290000, 0.2575370000, 0.2912490000, 0.3481790000, 0.4392000000, 0.5813680000, 0.8283230000, 1.3997100000, 2.6664500000");
+                           "0.2387290000, 0.2575370000, 0.2912490000, 0.3481790000, 0.4392000000, 0.5813670000, 0.8283230000, 1.3997100000, 2.6664500000");
                 }
                 related_pin : "B";
                 timing_sense : "negative_unate";
@@ -282,7 +282,7 @@ library ("sky130_fd_sc_hd__xnor2_1__tt_025C_1v80") {
                            "0.1318020000, 0.1365360000, 0.1453150000, 0.1615520000, 0.1921950000, 0.2508360000, 0.3667110000, 0.5968180000, 1.0553700000", \
                            "0.1552960000, 0.1603260000, 0.1694710000, 0.1859670000, 0.2167880000, 0.2757620000, 0.3921120000, 0.6224410000, 1.0810400000", \
                            "0.1757780000, 0.1815540000, 0.1916840000, 0.2090680000, 0.2402810000, 0.2993920000, 0.4148490000, 0.6460270000, 1.1048200000", \
-                           "0.1804600000, 0.1876350000, 0.1998950000, 0.2198010000, 0.2526000000, 0.3121660000, 0.4277340000, 0.6579150000, 1.1173200000");
+                           "0.1804600000, 0.1876350000, 0.1998940000, 0.2198010000, 0.2526000000, 0.3121660000, 0.4277340000, 0.6579150000, 1.1173200000");
                 }
                 fall_transition ("delay_9x9") {
                     index_1("0.0100000000, 0.0187073000, 0.0349964000, 0.0654688000, 0.1224740000, 0.2291170000, 0.4286160000, 0.8018250000, 1.5000000000");
@@ -291,11 +291,11 @@ library ("sky130_fd_sc_hd__xnor2_1__tt_025C_1v80") {
                            "0.0285148000, 0.0321843000, 0.0392962000, 0.0530733000, 0.0803012000, 0.1353410000, 0.2468190000, 0.4703680000, 0.9162680000", \
                            "0.0287572000, 0.0324320000, 0.0394483000, 0.0531840000, 0.0803511000, 0.1353620000, 0.2468270000, 0.4703680000, 0.9162730000", \
                            "0.0295318000, 0.0331518000, 0.0399855000, 0.0535783000, 0.0805655000, 0.1354400000, 0.2468440000, 0.4703880000, 0.9162810000", \
-                           "0.0303468000, 0.0337108000, 0.0406336000, 0.0540647000, 0.0811070000, 0.1357380000, 0.2469800000, 0.4704530000, 0.9163180000", \
-                           "0.0313653000, 0.0349972000, 0.0418885000, 0.0552103000, 0.0823275000, 0.1367120000, 0.2475540000, 0.4707200000, 0.9164300000", \
+                           "0.0303468000, 0.0337108000, 0.0406336000, 0.0540647000, 0.0811060000, 0.1357380000, 0.2469800000, 0.4704530000, 0.9163190000", \
+                           "0.0313653000, 0.0349972000, 0.0418885000, 0.0552103000, 0.0823290000, 0.1367120000, 0.2475540000, 0.4707200000, 0.9164300000", \
                            "0.0339544000, 0.0374563000, 0.0439647000, 0.0572006000, 0.0838472000, 0.1378050000, 0.2482970000, 0.4717890000, 0.9169790000", \
-                           "0.0405228000, 0.0441900000, 0.0509547000, 0.0632793000, 0.0883372000, 0.1403420000, 0.2491500000, 0.4725790000, 0.9184910000", \
-                           "0.0507783000, 0.0551762000, 0.0628248000, 0.0756190000, 0.0994841000, 0.1485440000, 0.2524060000, 0.4720430000, 0.9192470000");
+                           "0.0405228000, 0.0441900000, 0.0509547000, 0.0632793000, 0.0883367000, 0.1403420000, 0.2491500000, 0.4725790000, 0.9184900000", \
+                           "0.0507783000, 0.0551762000, 0.0628248000, 0.0756190000, 0.0994852000, 0.1485440000, 0.2524060000, 0.4720430000, 0.9192470000");
                 }
                 rise_transition ("delay_9x9") {
                     index_1("0.0100000000, 0.0187073000, 0.0349964000, 0.0654688000, 0.1224740000, 0.2291170000, 0.4286160000, 0.8018250000, 1.5000000000");
@@ -305,10 +305,10 @@ library ("sky130_fd_sc_hd__xnor2_1__tt_025C_1v80") {
                            "0.0284005000, 0.0332046000, 0.0429605000, 0.0627918000, 0.1032470000, 0.1851690000, 0.3494170000, 0.6771650000, 1.3307300000", \
                            "0.0289464000, 0.0335920000, 0.0433218000, 0.0629484000, 0.1032980000, 0.1851960000, 0.3494360000, 0.6771760000, 1.3307400000", \
                            "0.0303782000, 0.0349420000, 0.0442797000, 0.0636322000, 0.1037780000, 0.1852810000, 0.3495100000, 0.6771990000, 1.3307500000", \
-                           "0.0325897000, 0.0371999000, 0.0463378000, 0.0655026000, 0.1053610000, 0.1867660000, 0.3498230000, 0.6773120000, 1.3308300000", \
-                           "0.0364478000, 0.0406350000, 0.0493430000, 0.0674561000, 0.1065750000, 0.1881550000, 0.3521300000, 0.6783890000, 1.3311000000", \
-                           "0.0438611000, 0.0476443000, 0.0554841000, 0.0722440000, 0.1092530000, 0.1887920000, 0.3537420000, 0.6807370000, 1.3327700000", \
-                           "0.0560293000, 0.0602035000, 0.0678567000, 0.0827722000, 0.1163010000, 0.1920590000, 0.3539700000, 0.6830470000, 1.3368400000");
+                           "0.0325896000, 0.0371999000, 0.0463377000, 0.0655026000, 0.1053610000, 0.1867660000, 0.3498250000, 0.6773120000, 1.3308300000", \
+                           "0.0364479000, 0.0406349000, 0.0493430000, 0.0674561000, 0.1065750000, 0.1881550000, 0.3521300000, 0.6783890000, 1.3311000000", \
+                           "0.0438610000, 0.0476442000, 0.0554840000, 0.0722440000, 0.1092530000, 0.1887920000, 0.3537430000, 0.6807370000, 1.3327700000", \
+                           "0.0560295000, 0.0602036000, 0.0678566000, 0.0827722000, 0.1163010000, 0.1920590000, 0.3539700000, 0.6830460000, 1.3368400000");
                 }
                 related_pin : "B";
                 timing_sense : "positive_unate";

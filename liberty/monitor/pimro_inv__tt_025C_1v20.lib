@@ -1,4 +1,4 @@
-/* Written by pimro from its own ngspice runs (pimro library, run library-20261219T201649-20842). */
+/* Written by pimro from its own ngspice runs (pimro library, run library-20261219T203219-23888). */
 library ("pimro_inv__tt_025C_1v20") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -109,10 +109,10 @@ library ("pimro_inv__tt_025C_1v20") {
                     index_2("0.0150000000, 0.0230984000, 0.0355689000, 0.0547723000, 0.0843433000, 0.1298790000, 0.2000000000");
                     values("0.0253670000, 0.0357545000, 0.0517578000, 0.0764024000, 0.1143570000, 0.1728030000, 0.2628060000", \
                            "0.0253841000, 0.0357724000, 0.0517697000, 0.0764129000, 0.1143610000, 0.1728080000, 0.2628090000", \
-                           "0.0254339000, 0.0358363000, 0.0518163000, 0.0764427000, 0.1143850000, 0.1728190000, 0.2628150000", \
-                           "0.0260255000, 0.0359059000, 0.0518855000, 0.0765404000, 0.1144400000, 0.1728640000, 0.2628530000", \
+                           "0.0254340000, 0.0358363000, 0.0518163000, 0.0764427000, 0.1143850000, 0.1728190000, 0.2628150000", \
+                           "0.0260256000, 0.0359059000, 0.0518855000, 0.0765404000, 0.1144400000, 0.1728640000, 0.2628530000", \
                            "0.0324244000, 0.0403578000, 0.0541595000, 0.0770439000, 0.1146450000, 0.1730060000, 0.2629680000", \
-                           "0.0484085000, 0.0568093000, 0.0676851000, 0.0862038000, 0.1190500000, 0.1740190000, 0.2633440000", \
+                           "0.0484085000, 0.0568093000, 0.0676851000, 0.0862037000, 0.1190500000, 0.1740190000, 0.2633440000", \
                            "0.0744587000, 0.0857427000, 0.1002050000, 0.1187160000, 0.1440110000, 0.1899000000, 0.2690800000", \
                            "0.1188120000, 0.1337660000, 0.1529030000, 0.1773270000, 0.2083250000, 0.2478470000, 0.3101160000", \
                            "0.1967270000, 0.2164880000, 0.2415290000, 0.2734230000, 0.3139660000, 0.3656280000, 0.4308170000");
@@ -125,10 +125,10 @@ library ("pimro_inv__tt_025C_1v20") {
                            "0.0428010000, 0.0603849000, 0.0874734000, 0.1292010000, 0.1934600000, 0.2924150000, 0.4447990000", \
                            "0.0428632000, 0.0604599000, 0.0875479000, 0.1292160000, 0.1934770000, 0.2924300000, 0.4448110000", \
                            "0.0447627000, 0.0610914000, 0.0878266000, 0.1294030000, 0.1935800000, 0.2924970000, 0.4448750000", \
-                           "0.0586350000, 0.0707481000, 0.0929966000, 0.1311440000, 0.1937860000, 0.2927580000, 0.4449830000", \
+                           "0.0586350000, 0.0707481000, 0.0929966000, 0.1311440000, 0.1937850000, 0.2927580000, 0.4449830000", \
                            "0.0937033000, 0.1052540000, 0.1200530000, 0.1493460000, 0.2025490000, 0.2946990000, 0.4455600000", \
                            "0.1545630000, 0.1697660000, 0.1889240000, 0.2133010000, 0.2494050000, 0.3239140000, 0.4561770000", \
-                           "0.2633580000, 0.2834620000, 0.3088170000, 0.3407540000, 0.3811450000, 0.4313880000, 0.5304570000");
+                           "0.2633580000, 0.2834620000, 0.3088170000, 0.3407540000, 0.3811460000, 0.4313880000, 0.5304570000");
                 }
                 related_pin : "A";
                 timing_sense : "negative_unate";

@@ -1,4 +1,4 @@
-/* Written by pimro from its own ngspice runs (pimro library, run library-20261219T201649-20842). */
+/* Written by pimro from its own ngspice runs (pimro library, run library-20261219T203219-23888). */
 library ("pimro_inv__tt_025C_1v50") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -84,7 +84,7 @@ library ("pimro_inv__tt_025C_1v50") {
                     values("0.0237410000, 0.0292549000, 0.0374763000, 0.0499101000, 0.0688865000, 0.0979895000, 0.1427260000", \
                            "0.0270416000, 0.0326512000, 0.0409850000, 0.0535209000, 0.0725771000, 0.1017380000, 0.1465140000", \
                            "0.0336387000, 0.0392825000, 0.0477066000, 0.0603564000, 0.0795229000, 0.1087700000, 0.1536110000", \
-                           "0.0454856000, 0.0520903000, 0.0606528000, 0.0733672000, 0.0926320000, 0.1219900000, 0.1669210000", \
+                           "0.0454857000, 0.0520903000, 0.0606528000, 0.0733672000, 0.0926320000, 0.1219900000, 0.1669210000", \
                            "0.0621082000, 0.0714055000, 0.0830627000, 0.0980039000, 0.1175390000, 0.1469300000, 0.1919270000", \
                            "0.0848882000, 0.0982226000, 0.1150270000, 0.1358240000, 0.1616950000, 0.1940250000, 0.2390240000", \
                            "0.1151690000, 0.1345770000, 0.1587720000, 0.1887650000, 0.2253990000, 0.2705740000, 0.3260120000", \
@@ -110,9 +110,9 @@ library ("pimro_inv__tt_025C_1v50") {
                     values("0.0163743000, 0.0230895000, 0.0334378000, 0.0493763000, 0.0739231000, 0.1117250000, 0.1699370000", \
                            "0.0164167000, 0.0231226000, 0.0334520000, 0.0493927000, 0.0739302000, 0.1117320000, 0.1699410000", \
                            "0.0169688000, 0.0232087000, 0.0335249000, 0.0494316000, 0.0739526000, 0.1117560000, 0.1699600000", \
-                           "0.0219152000, 0.0268872000, 0.0354084000, 0.0499425000, 0.0740894000, 0.1118300000, 0.1699910000", \
-                           "0.0318088000, 0.0378734000, 0.0455370000, 0.0571945000, 0.0775360000, 0.1127370000, 0.1701580000", \
-                           "0.0470838000, 0.0551682000, 0.0655886000, 0.0789208000, 0.0961724000, 0.1245750000, 0.1750680000", \
+                           "0.0219151000, 0.0268872000, 0.0354084000, 0.0499425000, 0.0740894000, 0.1118300000, 0.1699910000", \
+                           "0.0318088000, 0.0378734000, 0.0455370000, 0.0571945000, 0.0775360000, 0.1127360000, 0.1701580000", \
+                           "0.0470838000, 0.0551682000, 0.0655886000, 0.0789207000, 0.0961724000, 0.1245750000, 0.1750680000", \
                            "0.0711519000, 0.0820433000, 0.0959921000, 0.1139260000, 0.1367030000, 0.1655900000, 0.2051820000", \
                            "0.1101010000, 0.1249530000, 0.1437960000, 0.1676680000, 0.1978620000, 0.2364700000, 0.2851440000", \
                            "0.1740640000, 0.1948370000, 0.2206050000, 0.2527950000, 0.2930840000, 0.3445710000, 0.4086270000");
@@ -122,7 +122,7 @@ library ("pimro_inv__tt_025C_1v50") {
                     index_2("0.0150000000, 0.0230984000, 0.0355689000, 0.0547723000, 0.0843433000, 0.1298790000, 0.2000000000");
                     values("0.0205776000, 0.0289483000, 0.0418305000, 0.0616642000, 0.0922028000, 0.1392260000, 0.2116350000", \
                            "0.0206091000, 0.0289659000, 0.0418455000, 0.0616736000, 0.0922067000, 0.1392310000, 0.2116380000", \
-                           "0.0208329000, 0.0290263000, 0.0418647000, 0.0617045000, 0.0922264000, 0.1392470000, 0.2116470000", \
+                           "0.0208329000, 0.0290263000, 0.0418646000, 0.0617045000, 0.0922264000, 0.1392470000, 0.2116470000", \
                            "0.0249153000, 0.0314898000, 0.0427143000, 0.0618257000, 0.0923170000, 0.1392690000, 0.2116800000", \
                            "0.0370039000, 0.0424802000, 0.0508541000, 0.0665943000, 0.0938578000, 0.1394550000, 0.2117860000", \
                            "0.0565265000, 0.0642282000, 0.0740281000, 0.0859690000, 0.1068900000, 0.1460280000, 0.2131800000", \
