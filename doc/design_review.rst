@@ -39,7 +39,9 @@ Design review of the architecture
      - Enable bench with the output held at the opposite rail until the edge, disable bench under a resistive pull
        until the output has moved 10% of the supply, disable sense from the disabling edge, one point against
        signoff's arcs item.
-     - Not built yet (``pimro:three_state:arcs``, ``pimro:cell:sky130_fd_sc_hd__ebufn_2``).
+     - ``tests/test_arcs.py`` recognises ebufn_2 from the kit netlist with ``three_state : "(TE_B)"``, enable
+       ``negative_unate`` and disable ``positive_unate``. The benches are not built yet (``pimro:three_state:arcs``,
+       ``pimro:cell:sky130_fd_sc_hd__ebufn_2``).
    * - R4
      - The NMOS-pass ring was predicted 11% slow.
      - medium
@@ -80,7 +82,9 @@ Design review of the architecture
      - high
      - The CI sample is sized by count from measured costs, and transients stop once the output has passed its last
        threshold.
-     - CI time on two cores (``taskset -c 0,1``): not measured yet.
+     - ``.ci/run`` on a clean clone of commit 9d3ffa3 with an empty HOME, pinned to two cores (``taskset -c 0,1``),
+       took 452 s, against 45 minutes. The per-cell transient costs of the budget are measured with the other hd
+       cells (``pimro:cell:*`` rows).
    * - R10
      - Twenty instances of a 21-stage ring cannot meet the 15% target.
      - high
