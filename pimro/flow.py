@@ -1,6 +1,7 @@
 import hashlib
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -107,8 +108,27 @@ class Tally:
     batches: list = field(default_factory=list)
 
 
+INCLUDED = re.compile(r"^\.(include|lib)\s+(\S+)", re.M | re.I)
+
+
+def cache_key(deck):
+    """Digest of the deck, of every netlist it includes and of the model library's size and time.
+
+    A netlist redrawn under the same name must not return the rows of the old one.
+    """
+    digest = hashlib.sha256(deck.encode())
+    for kind, name in INCLUDED.findall(deck):
+        path = Path(name)
+        if kind.lower() == "include":
+            digest.update(path.read_bytes())
+        else:
+            status = path.stat()
+            digest.update(f"{status.st_size}:{status.st_mtime_ns}".encode())
+    return digest.hexdigest()[:24]
+
+
 def run_one(batch, folder, cache):
-    digest = hashlib.sha256(batch.deck.encode()).hexdigest()[:24]
+    digest = cache_key(batch.deck)
     stored = cache / digest / "rows.json"
     if stored.is_file():
         return batch.name, json.loads(stored.read_text()), None

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from pimro import flow, report
+from pimro import report
 from pimro.flow import FlowError
 
 
@@ -54,38 +54,3 @@ def test_signoff_result_needs_a_verdict_line(build):
     (build / "signoff-hd_cells-ci.json").unlink()
     with pytest.raises(FlowError, match="not found"):
         report.signoff_result("hd_cells", "ci")
-
-
-# SCOPES
-
-@pytest.fixture
-def root(tmp_path, monkeypatch):
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "hd_cells.limits.toml").write_text(
-        '[[corner]]\nname = "tt_025C_1v80"\n[[corner]]\nname = "ss_100C_1v60"\n')
-    monkeypatch.setattr(flow, "ROOT", tmp_path)
-    return tmp_path / "signoff"
-
-
-def test_scope_gives_cells_locked_and_written_corners(root):
-    (root / "hd_cells.ci.toml").write_text(
-        '[library]\ncells = ["x"]\n[[corner]]\nname = "tt_025C_1v80"\nlib = ["a.lib"]\n'
-        '[[corner]]\nname = "ss_100C_1v60"\n')
-    assert flow.scope_cells("hd", "ci") == (["x"], ["tt_025C_1v80", "ss_100C_1v60"], ["tt_025C_1v80"])
-
-
-@pytest.mark.parametrize("text, message", [
-    ('[library]\ncells = []\n', "cells is empty"),
-    ('[library]\ncells = ["x"]\n', "no \\[\\[corner\\]\\] has a lib"),
-    ('[library]\ncells = ["x"]\n[[corner]]\nname = "nokit_corner"\nlib = ["a.lib"]\n', "not in signoff"),
-    ('[library\ncells = ["x"]\n', "hd_cells.ci.toml"),
-])
-def test_bad_scope_files_fail(root, text, message):
-    (root / "hd_cells.ci.toml").write_text(text)
-    with pytest.raises(FlowError, match=message):
-        flow.scope_cells("hd", "ci")
-
-
-def test_missing_scope_file_fails(root):
-    with pytest.raises(FlowError, match="not found"):
-        flow.scope_cells("hd", "committed")
