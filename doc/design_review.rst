@@ -82,8 +82,8 @@ Design review of the architecture
      - high
      - The CI sample is sized by count from measured costs, and transients stop once the output has passed its last
        threshold.
-     - ``.ci/run`` on a clean clone of commit 9d3ffa3 with an empty HOME, pinned to two cores (``taskset -c 0,1``),
-       took 452 s, against 45 minutes. The per-cell transient costs of the budget are measured with the other hd
+     - ``.ci/run`` on a clean clone of commit 02bab15 with an empty HOME, pinned to two cores (``taskset -c 0,1``),
+       took 421 s, against 45 minutes. The per-cell transient costs of the budget are measured with the other hd
        cells (``pimro:cell:*`` rows).
    * - R10
      - Twenty instances of a 21-stage ring cannot meet the 15% target.
