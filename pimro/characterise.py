@@ -115,6 +115,21 @@ def round_down(value, digits=6):
     return math.floor(value / factor) * factor
 
 
+def stop_level(vdd, rising):
+    """Output level just past the last slew threshold, where a transient may stop."""
+    return (0.8 + STOP_PAST) * vdd if rising else (0.2 - STOP_PAST) * vdd
+
+
+def input_params(names):
+    return " ".join(f"p_{name}_0=0 p_{name}_1=0" for name in names)
+
+
+def input_sources(names):
+    """One ramp source per input; each run sets its start and end level with alterparam."""
+    return "\n".join(f"V{name} {name} 0 pwl(0 'p_{name}_0' 'tdel' 'p_{name}_0' 'tdel+slew/0.6' 'p_{name}_1')"
+                     for name in names)
+
+
 def run_values(cell, run, corner):
     vdd = corner.vdd
     ramp = run.slew * NS / 0.6
@@ -135,7 +150,7 @@ def run_values(cell, run, corner):
         pin=run.pin,
         related=run.related,
         stop_test=">" if rising else "<",
-        stop_level=f"{(0.8 + STOP_PAST) * vdd if rising else (0.2 - STOP_PAST) * vdd:.6g}",
+        stop_level=f"{stop_level(vdd, rising):.6g}",
         t_half=f"{half_time:.6g}",
         tstep=f"{step:.6g}",
         tstop=f"{stop_time:.6g}",
@@ -150,10 +165,8 @@ def run_values(cell, run, corner):
 
 
 def deck(cell, corner, kind, runs, pin):
-    levels = " ".join(f"p_{name}_0=0 p_{name}_1=0" for name in cell.inputs)
-    sources = "\n".join(
-        f"V{name} {name} 0 pwl(0 'p_{name}_0' 'tdel' 'p_{name}_0' 'tdel+slew/0.6' 'p_{name}_1')"
-        for name in cell.inputs)
+    levels = input_params(cell.inputs)
+    sources = input_sources(cell.inputs)
     saves = [f"v({name})" for name in cell.inputs] + [f"v({pin})"]
     if kind == "pincap":
         saves += [f"i(V{name})" for name in cell.inputs]

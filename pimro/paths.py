@@ -524,17 +524,6 @@ def side_inputs(mapped, inputs, output, table, path, start, start_edge):
 
 # NGSPICE
 
-RUN_BLOCK = """echo "PIMRO_RUN {run}"
-{levels}
-reset
-stop when v({output}) {stop_test} {stop_level} when time > {t_half}
-tran {tstep} {tstop} 0 {tmax}
-{measures}
-echo "PIMRO run={run} {printed}"
-destroy all
-delete all"""
-
-
 @dataclass
 class SpicePath:
     run: str
@@ -561,8 +550,6 @@ def path_deck(design, corner, mapped, ports, netlist, spice_paths, inputs, outpu
                 raise PathError(f"{netlist}: port {port} of {design.cell} is neither a supply nor a mapped pin")
         lines.append(f"X{instance.name} {' '.join(nodes)} {design.cell}")
     loads = [f"C{port} {port} 0 {design.load * ch.PF:g}" for port in mapped.outputs]
-    sources = [f"V{port} {port} 0 pwl(0 'p_{port}_0' 'tdel' 'p_{port}_0' 'tdel+slew/0.6' 'p_{port}_1')"
-               for port in mapped.inputs]
     nets = list(mapped.inputs) + [instance.pins[output] for instance in mapped.instances]
     names = [net.lower() for net in nets] + [supply.lower() for supply in SUPPLIES]
     if len(set(names)) != len(names):
@@ -579,27 +566,26 @@ def path_deck(design, corner, mapped, ports, netlist, spice_paths, inputs, outpu
                 low = high = vdd * entry.sides[port]
             levels += [f"alterparam p_{port}_0={low:g}", f"alterparam p_{port}_1={high:g}"]
         delays = [stage[5] for stage in entry.sta.stages()]
-        step = max(0.1e-12, min([ramp] + [delay * ch.NS for delay in delays]) / STEPS_PER_DELAY)
+        step = ch.round_down(max(0.1e-12, min([ramp] + [delay * ch.NS for delay in delays]) / STEPS_PER_DELAY))
         measures, printed = [], []
         for index, (net, edge) in enumerate(entry.nets, 1):
             measures.append(f"meas tran arrival{index} trig v({start}) val={half:g} {start_edge}=1 "
                             f"targ v({net}) val={half:g} {edge}=1")
             printed.append(f"arrival{index}=$&arrival{index}")
         rising = end_edge == "rise"
-        blocks.append(RUN_BLOCK.format(
-            run=entry.run, levels="\n".join(levels), output=end,
-            stop_test=">" if rising else "<",
-            stop_level=f"{(0.8 + ch.STOP_PAST) * vdd if rising else (0.2 - ch.STOP_PAST) * vdd:.6g}",
-            t_half=f"{ch.TDEL + ramp / 2:.6g}", tstep=f"{step:.4g}",
-            tstop=f"{ch.TDEL + ramp + ch.BOUND * entry.sta.arrival * ch.NS:.6g}", tmax=f"{step:.4g}",
+        blocks.append(render(
+            "path.run", run=entry.run, levels="\n".join(levels), output=end,
+            stop_test=">" if rising else "<", stop_level=f"{ch.stop_level(vdd, rising):.6g}",
+            t_half=f"{ch.TDEL + ramp / 2:.6g}", tstep=f"{step:.6g}",
+            tstop=f"{ch.TDEL + ramp + ch.BOUND * entry.sta.arrival * ch.NS:.6g}", tmax=f"{step:.6g}",
             measures="\n".join(measures), printed=" ".join(printed)))
 
-    levels = " ".join(f"p_{port}_0=0 p_{port}_1=0" for port in mapped.inputs)
+    levels = ch.input_params(mapped.inputs)
     saves = " ".join(f"v({net})" for net in nets)
     return render("path.sp", design=design.top, cell=design.cell, corner=corner.name,
                   header=header(corner, [netlist]), slew=f"{design.slew * ch.NS:.6g}", tdel=f"{ch.TDEL:g}",
-                  levels=levels, vdd=f"{vdd:g}", sources="\n".join(sources), instances="\n".join(lines),
-                  loads="\n".join(loads), saves=saves, runs="\n\n".join(blocks))
+                  levels=levels, vdd=f"{vdd:g}", sources=ch.input_sources(mapped.inputs),
+                  instances="\n".join(lines), loads="\n".join(loads), saves=saves, runs="\n\n".join(blocks))
 
 
 # COMPARISON
