@@ -3,6 +3,7 @@ from dataclasses import dataclass
 
 import networkx as nx
 import sympy
+from liberty.parser import parse_boolean_function
 from sympy.logic import SOPform
 from sympy.logic.boolalg import And, Not, Or
 
@@ -59,6 +60,32 @@ def liberty_sop(names, ones, dontcares=()):
         return f"({names[index]})" if positive else f"!{names[index]}"
     return " | ".join("(" + "&".join(("" if positive else "!") + names[index] for index, positive in term) + ")"
                       for term in written)
+
+
+def liberty_ones(names, expression):
+    """Input vectors, in the order of NAMES, for which a Liberty boolean expression holds.
+
+    Returns the vectors and the names that the expression uses outside NAMES; an expression that
+    cannot be read raises LogicError.
+    """
+    try:
+        parsed = sympy.sympify(parse_boolean_function(expression))
+    except Exception as error:  # liberty-parser raises several unrelated types
+        raise LogicError(f"cannot read expression {expression!r} ({error})") from None
+    symbols = {str(symbol): symbol for symbol in parsed.free_symbols}
+    unknown = sorted(set(symbols) - set(names))
+    if unknown:
+        return None, unknown
+    ones = set()
+    for vector in itertools.product((0, 1), repeat=len(names)):
+        levels = {symbols[name]: sympy.true if bit else sympy.false
+                  for name, bit in zip(names, vector) if name in symbols}
+        value = parsed.xreplace(levels)
+        if value not in (sympy.true, sympy.false):
+            raise LogicError(f"expression {expression!r} does not evaluate at {vector}")
+        if value == sympy.true:
+            ones.add(vector)
+    return frozenset(ones), []
 
 
 def when_string(pairs):

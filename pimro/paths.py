@@ -10,13 +10,12 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-import sympy
 from joblib import Parallel, delayed
-from liberty.parser import parse_boolean_function
 
 from . import characterise as ch
 from . import table as lib
 from .corners import HD_CORNERS, STAGE_CORNERS, corner as get_corner
+from .logic import LogicError, liberty_ones
 from .netlist import NetlistError, read_cell
 from .spice import SpiceError, header, render, run_batch
 
@@ -107,21 +106,12 @@ def truth_table(liberty, cell):
         raise PathError(f"{group.where()}: cell {cell} has {len(outputs)} outputs, a path cell needs one")
     function = lib.pin_function(liberty, cell, outputs[0])
     try:
-        expression = parse_boolean_function(function)
-    except Exception as error:  # liberty-parser raises several unrelated types
-        raise PathError(f"{group.where()}: cannot read function {function!r} of {cell} ({error})") from None
-    symbols = {str(symbol): symbol for symbol in expression.free_symbols}
-    unknown = sorted(set(symbols) - set(inputs))
+        ones, unknown = liberty_ones(inputs, function)
+    except LogicError as error:
+        raise PathError(f"{group.where()}: cannot read function of {cell}: {error}") from None
     if unknown:
         raise PathError(f"{group.where()}: function of {cell} names {', '.join(unknown)}, not input pins")
-    table = {}
-    for vector in itertools.product((0, 1), repeat=len(inputs)):
-        levels = {symbols[name]: sympy.true if bit else sympy.false
-                  for name, bit in zip(inputs, vector) if name in symbols}
-        value = expression.xreplace(levels)
-        if value not in (sympy.true, sympy.false):
-            raise PathError(f"{group.where()}: function of {cell} does not evaluate at {vector}")
-        table[vector] = int(value == sympy.true)
+    table = {vector: int(vector in ones) for vector in itertools.product((0, 1), repeat=len(inputs))}
     return tuple(inputs), outputs[0], table
 
 

@@ -2,9 +2,10 @@ import itertools
 import re
 from pathlib import Path
 
-import sympy
-from liberty.parser import parse_boolean_function, parse_liberty
+from liberty.parser import parse_liberty
 from liberty.types import EscapedString
+
+from .logic import LogicError, liberty_ones
 
 TOKENS = re.compile(r'"(?:\\.|[^"\\])*"|/\*.*?\*/|//[^\n]*|[{}]', re.S)
 
@@ -50,20 +51,9 @@ def read_shipped_cell(path, cell):
 def _vectors(names, expression, where):
     """Input vectors for which a Liberty expression holds."""
     try:
-        parsed = sympy.sympify(parse_boolean_function(expression))
-    except Exception as error:
-        raise ShippedError(f"{where}: cannot read expression {expression!r} ({error})") from None
-    unknown = sorted(str(symbol) for symbol in parsed.free_symbols if str(symbol) not in names)
-    if unknown:
-        return None, unknown
-    symbols = {str(symbol): symbol for symbol in parsed.free_symbols}
-    ones = set()
-    for vector in itertools.product((0, 1), repeat=len(names)):
-        levels = {symbols[name]: sympy.true if bit else sympy.false
-                  for name, bit in zip(names, vector) if name in symbols}
-        if parsed.xreplace(levels) == sympy.true:
-            ones.add(vector)
-    return frozenset(ones), []
+        return liberty_ones(names, expression)
+    except LogicError as error:
+        raise ShippedError(f"{where}: {error}") from None
 
 
 def _show(names, vectors):

@@ -114,3 +114,13 @@ def test_liberty_sop_forms():
     assert liberty_sop(["A", "TE_B"], [(1, 0)], [(0, 1), (1, 1)]) == "(A)"
     assert liberty_sop(["A", "B"], []) == "0"
     assert liberty_sop(["A", "B"], [(0, 0), (0, 1), (1, 0), (1, 1)]) == "1"
+
+
+def test_liberty_ones_reads_an_expression_over_named_inputs():
+    from pimro.logic import liberty_ones
+    ones, unknown = liberty_ones(["A", "B"], "(!A&!B) | (A&B)")
+    assert ones == {(0, 0), (1, 1)} and unknown == []
+    assert liberty_ones(["B", "A"], "(A&!B)")[0] == {(0, 1)}
+    assert liberty_ones(["A"], "A&C") == (None, ["C"])
+    with pytest.raises(LogicError, match="cannot read"):
+        liberty_ones(["A", "B"], "(A &")
