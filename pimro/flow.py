@@ -65,13 +65,21 @@ def scope_cells(library, scope):
     return cells, locked, [corner for corner in locked if corner in written]
 
 
-def cell_spec(name, library):
+def netlist_path(name, library):
+    """The transistor netlist that is characterised and that signoff simulates."""
     if library == "hd":
         netlist = BUILD / "extracted" / f"{name}.spice"
         if not netlist.is_file():
             raise FlowError(f"{netlist}: not found; run `signoff extract signoff/hd_cells.toml` first")
-    else:
-        netlist = ROOT / "stages" / f"{name}.spice"
+        return netlist
+    netlist = ROOT / "stages" / f"{name}.spice"
+    if not netlist.is_file():
+        raise FlowError(f"{netlist}: stage netlist not found")
+    return netlist
+
+
+def cell_spec(name, library):
+    netlist = netlist_path(name, library)
     subcircuit = read_cell(netlist, name)
     recognition = recognise(subcircuit)
     spec = ch.CellSpec(name, library, str(netlist), tuple(subcircuit.ports),

@@ -15,6 +15,7 @@ from joblib import Parallel, delayed
 from . import characterise as ch
 from . import table as lib
 from .corners import HD_CORNERS, STAGE_CORNERS, corner as get_corner
+from .flow import FlowError, netlist_path
 from .logic import LogicError, liberty_ones
 from .netlist import NetlistError, read_cell
 from .spice import SpiceError, header, render, run_batch
@@ -76,18 +77,6 @@ DESIGNS = {
 }
 
 LIBRARY_CORNERS = {"hd": HD_CORNERS, "monitor": STAGE_CORNERS}
-
-
-def cell_netlist(library, cell):
-    if library == "hd":
-        path = BUILD / "extracted" / f"{cell}.spice"
-        if not path.is_file():
-            raise PathError(f"{path}: not found; run `signoff extract signoff/hd_cells.toml` first")
-        return path
-    path = ROOT / "stages" / f"{cell}.spice"
-    if not path.is_file():
-        raise PathError(f"{path}: stage netlist not found")
-    return path
 
 
 # LOGIC
@@ -647,7 +636,10 @@ def time_corner(library, corner_name, liberty_dir=BUILD / "liberty", out=BUILD /
         nets = [(by_name[stage[0]].pins[stage[3]], stage[4]) for stage in path.stages()]
         entries.append(SpicePath(name, request, path, sides, nets))
 
-    netlist = cell_netlist(library, design.cell)
+    try:
+        netlist = netlist_path(design.cell, library)
+    except FlowError as error:
+        raise PathError(str(error)) from None
     try:
         ports = read_cell(netlist, design.cell).ports
     except NetlistError as error:
