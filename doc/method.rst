@@ -74,7 +74,7 @@ The index grids cover the ranges of the shipped hd tables with geometric series:
      - 9 points, 0.0005 to 0.125
    * - monitor
      - 9 points, 0.01 to 1.5
-     - 7 points, 0.015 to 0.2, which spans one to eight inputs of ``pimro_inv`` (20.6 fF each at 1.80 V)
+     - 7 points, 0.015 to 0.2, which spans one to eight inputs of ``pimro_inv`` (20.6 fF each at 1.80 V in run library-20261219T203219-23888)
 
 With 9 points per axis, signoff's check between grid points passed at all three hd corners and all three stage
 supplies (full scope after run library-20261219T203140-23839), so no point was added. A flow check fails a stage whose load index does not span one to eight of its own
@@ -177,14 +177,15 @@ least 1.74 um of width. We draw ``pimro_inv`` with each width well inside its bi
      - 4.34
      - 7 to 1010
 
-The width ratio of 3 was chosen from a one-off run of a three-stage chain at tt, 25 C (not kept as a test), where the
-middle stage gave 24.4 ps rise and 24.2 ps fall at 1.80 V, and 65.4 ps and 59.7 ps at 1.20 V.
+The width ratio of 3 keeps rise and fall delays close. In the committed Liberty (run library-20261219T203219-23888),
+at 0.122 ns input transition and one input of load (15 fF), cell_rise is 53.6 ps and cell_fall 42.7 ps at 1.80 V,
+and 113.5 ps and 92.1 ps at 1.20 V.
 
 ``tests/test_stage_sizing.py`` reads every device size of ``stages/*.spice`` and, in one ngspice process at tt, 25 C and
 1.80, 1.50 and 1.20 V, re-reads each device at both ends of its range and at its drawn length, each with steps of
 1 nm. Every one of these reads into the same model bin, and the forward and backward slopes of its delay agree
-within 10% of their mean, so each one-sided slope is within 5% of the central difference. In the last run the largest
-difference was 3.7% (nfet at the short end, 1.80 V). The central difference of the nfet fell from 0.164 ps/nm at the
+within 10% of their mean, so each one-sided slope is within 5% of the central difference. When the test was written
+the largest difference was 3.7% (nfet at the short end, 1.80 V). The central difference of the nfet fell from 0.164 ps/nm at the
 short end to 0.091 ps/nm at the long end (1.80 V), so the delay is far from linear in length over the training range.
 
 A control device of 0.65 um x 0.15 um, stepped by ``alter`` to 0.149 um and 0.151 um, shows the kink to the same test:
