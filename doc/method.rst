@@ -178,7 +178,7 @@ least 1.74 um of width. We draw ``pimro_inv`` with each width well inside its bi
      - 7 to 1010
 
 The width ratio of 3 keeps rise and fall delays close. In the committed Liberty (run library-20261219T203219-23888),
-at 0.122 ns input transition and one input of load (15 fF), cell_rise is 53.6 ps and cell_fall 42.7 ps at 1.80 V,
+at 0.122 ns input transition and the smallest load of the index (15 fF), cell_rise is 53.6 ps and cell_fall 42.7 ps at 1.80 V,
 and 113.5 ps and 92.1 ps at 1.20 V.
 
 ``tests/test_stage_sizing.py`` reads every device size of ``stages/*.spice`` and, in one ngspice process at tt, 25 C and
