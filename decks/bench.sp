@@ -8,7 +8,8 @@ VGND VGND 0 0
 VNB VNB 0 0
 {inputs}
 XDUT {ports} {cell}
-CLOAD {pin} 0 'cload'
+{load}
+{fixture}
 .save {saves}
 .control
 echo "PIMRO_START"

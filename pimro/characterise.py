@@ -1,3 +1,4 @@
+import itertools
 import json
 import math
 from dataclasses import dataclass
@@ -5,13 +6,16 @@ from pathlib import Path
 
 import numpy as np
 
+from .logic import when_string
 from .spice import SpiceError, header, render
 
 NS = 1e-9
 PF = 1e-12
+NW = 1e-9
 
 # Bench constants
 TDEL = 50e-12                  # input held at its start level before the ramp
+HOLD_TIME = 1e-9               # an enable run holds its output at the opposite rail this long before the ramp
 FIRST_ESTIMATE = 100e-12       # expected delay at CONFIRM_SLEW and CONFIRM_LOAD before any run
 BOUND = 20                     # stop time is the ramp plus BOUND expected delays
 CONFIRM_SLEW = 0.1             # ns
@@ -20,6 +24,13 @@ PINCAP_SLEW = 0.1              # ns
 STOP_PAST = 0.05               # a transient stops this share of the supply past the last threshold
 SETTLED = 0.02                 # output within this share of its rail at the end of a charge run
 STEPS = 20                     # time steps over the input ramp or the output edge, whichever is shorter
+HOLD_LIMIT = 0.01              # a held three-state output sits this close to its rail when released
+PULL_LIMIT = 0.05              # a pulled three-state output sits this close to its driven rail before the edge
+OUTCAP_SETTLE = 1e-9           # s after the ramp of a three-state output, for the inner nodes to settle
+
+# Bench of each timing type; enable and disable arcs need a fixture on the output (decks/hold.sp, pull.sp)
+BENCHES = {"combinational": "plain", "three_state_enable": "enable", "three_state_disable": "disable"}
+FIXTURES = {"enable": "hold.sp", "disable": "pull.sp"}
 
 
 @dataclass(frozen=True)
@@ -74,6 +85,7 @@ class Run:
     when: str = ""
     estimate: float = FIRST_ESTIMATE
     edge_time: float = FIRST_ESTIMATE
+    bench: str = "plain"       # plain, enable or disable
 
     def describe(self, cell):
         state = self.when or "no side input"
@@ -94,19 +106,35 @@ def check_state(cell, state):
                          f"'{state.when}' leaves {', '.join(missing)} undriven")
 
 
+def driven_level(run, vdd):
+    """Rail that a three-state output is driven to: after an enabling edge, or before a disabling one."""
+    if run.bench == "enable":
+        return vdd if run.table_edge == "rise" else 0.0
+    return vdd if run.table_edge == "fall" else 0.0
+
+
 def level_lines(cell, run, vdd):
     start = 0.0 if run.related_edge == "rise" else vdd
     end = vdd - start
     sides = dict(run.side)
     lines = []
-    for pin in cell.inputs:
+    for pin in driven_pins(cell, run):
         if pin == run.related:
             low, high = start, end
         else:
             low = high = vdd * sides[pin]
         lines.append(f"alterparam p_{pin}_0={low:g}")
         lines.append(f"alterparam p_{pin}_1={high:g}")
+    if run.bench == "enable":
+        lines.append(f"alterparam p_hold={vdd - driven_level(run, vdd):g}")
+    elif run.bench == "disable":
+        lines.append(f"alterparam p_pull={vdd - driven_level(run, vdd):g}")
     return "\n".join(lines)
+
+
+def driven_pins(cell, run):
+    """Pins with a source in the bench: the inputs, and the output itself in a three-state capacitance run."""
+    return cell.inputs + (run.pin,) if run.kind == "outcap" else cell.inputs
 
 
 def round_down(value, digits=6):
@@ -130,18 +158,29 @@ def input_sources(names):
                      for name in names)
 
 
+def edge_start(bench):
+    """Start of the input ramp: an enable run first holds its output at the opposite rail for HOLD_TIME."""
+    return HOLD_TIME if bench == "enable" else TDEL
+
+
 def run_values(cell, run, corner):
     vdd = corner.vdd
+    if run.kind == "leakage":
+        return dict(run=run.id, levels=level_lines(cell, run, vdd), currents=current_fields(cell))
     ramp = run.slew * NS / 0.6
-    half_time = TDEL + ramp / 2
+    start = edge_start(run.bench)
+    half_time = start + ramp / 2
     rising = run.table_edge == "rise"
     if run.kind == "confirm":
         stop_time = half_time + BOUND * FIRST_ESTIMATE
+    elif run.kind == "outcap":
+        stop_time = start + ramp + OUTCAP_SETTLE
     else:
-        stop_time = TDEL + ramp + BOUND * run.estimate
+        stop_time = start + ramp + BOUND * run.estimate
     # A slow input can drive a fast output edge, so the step follows the faster of the two.
     step = round_down(max(0.1e-12, min(ramp, run.edge_time) / STEPS))
     low, high = 0.2 * vdd, 0.8 * vdd
+    driven = driven_level(run, vdd)
     return dict(
         run=run.id,
         levels=level_lines(cell, run, vdd),
@@ -152,6 +191,7 @@ def run_values(cell, run, corner):
         stop_test=">" if rising else "<",
         stop_level=f"{stop_level(vdd, rising):.6g}",
         t_half=f"{half_time:.6g}",
+        t_edge=f"{start:.6g}",
         tstep=f"{step:.6g}",
         tstop=f"{stop_time:.6g}",
         t_end=f"{stop_time - step:.6g}",
@@ -161,21 +201,45 @@ def run_values(cell, run, corner):
         out_edge=run.table_edge,
         first=f"{low if rising else high:.6g}",
         last=f"{high if rising else low:.6g}",
+        driven=f"{driven:g}",
+        toward="-" if driven > 0 else "+",
+        vdd=f"{vdd:g}",
     )
 
 
+def current_fields(cell):
+    """Echo fields of every source current of the bench, which leakage_power sums."""
+    sources = ["VPWR", "VPB", "VGND", "VNB"] + [f"V{name}" for name in cell.inputs]
+    return " ".join(f"i_{source}=$&i({source})" for source in sources)
+
+
+def template(run):
+    if run.kind in ("confirm", "nldm") and run.bench != "plain":
+        return f"{run.bench}.run"
+    return f"{run.kind}.run"
+
+
 def deck(cell, corner, kind, runs, pin):
-    levels = input_params(cell.inputs)
-    sources = input_sources(cell.inputs)
-    saves = [f"v({name})" for name in cell.inputs] + [f"v({pin})"]
-    if kind == "pincap":
-        saves += [f"i(V{name})" for name in cell.inputs]
-    blocks = [render(f"{kind}.run", **run_values(cell, run, corner)) for run in runs]
+    """One ngspice deck for RUNS, which share one kind and one bench."""
+    benches = {run.bench for run in runs}
+    if len(benches) != 1 or {run.kind for run in runs} != {kind}:
+        raise SpiceError(f"cell {cell.name}: one deck holds runs of one kind and one bench, not "
+                         f"{sorted({run.kind for run in runs})} on {sorted(benches)}")
+    bench = benches.pop()
+    driven = cell.inputs + (pin,) if kind == "outcap" else cell.inputs
+    saves = [f"v({name})" for name in driven]
+    if kind != "outcap":
+        saves.append(f"v({pin})")
+    if kind in ("pincap", "outcap"):
+        saves += [f"i(V{name})" for name in driven]
+    load = "" if kind in ("outcap", "leakage") else f"CLOAD {pin} 0 'cload'"
+    fixture = render(FIXTURES[bench], pin=pin) if bench in FIXTURES else ""
+    blocks = [render(template(run), **run_values(cell, run, corner)) for run in runs]
     return render(
         "bench.sp", kind=kind, cell=cell.name, corner=corner.name,
-        header=header(corner, [cell.netlist]), tdel=f"{TDEL:g}", levels=levels, vdd=f"{corner.vdd:g}",
-        inputs=sources, ports=" ".join(cell.ports), pin=pin, saves=" ".join(saves),
-        runs="\n".join(blocks))
+        header=header(corner, [cell.netlist]), tdel=f"{edge_start(bench):g}", levels=input_params(driven),
+        vdd=f"{corner.vdd:g}", inputs=input_sources(driven), ports=" ".join(cell.ports), load=load,
+        fixture=fixture, saves=" ".join(saves) if kind != "leakage" else "all", runs="\n".join(blocks))
 
 
 # RUN LISTS
@@ -186,7 +250,8 @@ def confirm_runs(cell, states):
         check_state(cell, state)
         for related_edge, table_edge in state.edges:
             runs.append(Run(f"c{index}{related_edge[0]}", "confirm", state.related_pin, state.pin,
-                            related_edge, table_edge, state.side, CONFIRM_SLEW, CONFIRM_LOAD, state.when))
+                            related_edge, table_edge, state.side, CONFIRM_SLEW, CONFIRM_LOAD, state.when,
+                            bench=BENCHES[state.timing_type]))
     return runs
 
 
@@ -209,23 +274,51 @@ def nldm_runs(cell, state, index, grid, confirmed):
                 runs.append(Run(f"n{index}{related_edge[0]}_{i}_{j}", "nldm", state.related_pin, state.pin,
                                 related_edge, table_edge, state.side, slew, load, state.when,
                                 estimate(confirmed[(index, related_edge)], slew, load),
-                                output_scale(confirmed[(index, related_edge)], load)))
+                                output_scale(confirmed[(index, related_edge)], load),
+                                BENCHES[state.timing_type]))
     return runs
 
 
 def pincap_runs(cell, states, grid, confirmed):
-    """Every sensitising state of every input, both edges, at one slew and a mid-grid load."""
+    """Every sensitising state of every input, both edges, at one slew and a mid-grid load.
+
+    A three-state arc is run on its own bench, so an enable pin gets its falling and rising edge from the
+    enable and disable states.
+    """
     load = grid.loads[len(grid.loads) // 2]
     runs = []
     for index, state in enumerate(states):
-        if state.timing_type != "combinational":
-            continue
         check_state(cell, state)
         for related_edge, table_edge in state.edges:
             runs.append(Run(f"p{index}{related_edge[0]}", "pincap", state.related_pin, state.pin,
                             related_edge, table_edge, state.side, PINCAP_SLEW, load, state.when,
                             estimate(confirmed[(index, related_edge)], PINCAP_SLEW, load),
-                            output_scale(confirmed[(index, related_edge)], load)))
+                            output_scale(confirmed[(index, related_edge)], load),
+                            BENCHES[state.timing_type]))
+    return runs
+
+
+def outcap_runs(cell, recognition):
+    """Both edges of a ramp on each three-state output at every input vector that disables it."""
+    runs = []
+    for pin in cell.outputs:
+        for vector, level in sorted(recognition.truth[pin].items()):
+            if level != "Z":
+                continue
+            side = tuple(zip(cell.inputs, vector))
+            for edge in ("rise", "fall"):
+                runs.append(Run(f"z{''.join(map(str, vector))}{edge[0]}", "outcap", pin, pin, edge, edge, side,
+                                PINCAP_SLEW, 0.0, when_string(side), edge_time=PINCAP_SLEW * NS / 0.6))
+    return runs
+
+
+def leakage_runs(cell):
+    """One operating point per input vector."""
+    runs = []
+    for vector in itertools.product((0, 1), repeat=len(cell.inputs)):
+        side = tuple(zip(cell.inputs, vector))
+        runs.append(Run(f"l{''.join(map(str, vector))}", "leakage", "", "", "", "", side, 0.0, 0.0,
+                        when_string(side)))
     return runs
 
 
@@ -239,27 +332,106 @@ def failing(cell, runs, error):
     return "failed: " + "; ".join(named) + f"\n{error}"
 
 
-def pin_capacitance(cell, runs, rows, vdd):
-    """Charge over swing for each run; per pin, the larger over states of each edge."""
+def fixture_level(run, row, vdd):
+    """Measured level of a three-state output at the input edge, the rail that its fixture puts it at, and the
+    largest distance allowed, or None on a plain bench."""
+    if run.bench == "enable":
+        return "held", row["held"], vdd - driven_level(run, vdd), HOLD_LIMIT
+    if run.bench == "disable":
+        return "driven", row["start"], driven_level(run, vdd), PULL_LIMIT
+    return None
+
+
+def check_levels(cell, runs, rows, vdd):
+    """A three-state output must start where its fixture puts it: held at the opposite rail when an enable
+    run releases it, and within PULL_LIMIT of its driven rail under the pull before a disable run."""
+    for run in runs:
+        found = fixture_level(run, rows[run.id], vdd)
+        if found is None:
+            continue
+        what, level, rail, limit = found
+        if abs(level - rail) > limit * vdd:
+            raise SpiceError(f"{run.describe(cell.name)}: output {what} at {level:.4g} V, more than "
+                             f"{limit:.0%} of the supply off {rail:g} V at the input edge")
+
+
+def fixture_offsets(runs, rows, vdd):
+    """Largest distance of a three-state output from its fixture's rail at the input edge, as a share of the
+    supply, per bench."""
+    offsets = {}
+    for run in runs:
+        found = fixture_level(run, rows[run.id], vdd)
+        if found is not None:
+            offsets[run.bench] = max(offsets.get(run.bench, 0.0), abs(found[1] - found[2]) / vdd)
+    return offsets
+
+
+def settled(cell, run, row, vdd):
+    """The charge window must cover the output's whole response to the input edge."""
+    level = row["settled"]
+    if run.bench == "disable":
+        # A disabled output drifts towards the pull for tens of ns, so the window only has to see the
+        # driver let go: the output off its driven rail by more than the pull alone can move it.
+        if abs(level - driven_level(run, vdd)) <= PULL_LIMIT * vdd:
+            raise SpiceError(f"{run.describe(cell.name)}: output at {level:g} V, still driven at the end of "
+                             f"the charge window")
+        return
+    target = vdd if run.table_edge == "rise" else 0.0
+    if abs(level - target) > SETTLED * vdd:
+        raise SpiceError(f"{run.describe(cell.name)}: output at {level:g} V, not settled "
+                         f"at the end of the charge window")
+
+
+def charge_capacitance(cell, run, charge, vdd):
+    # A rising source delivers current out of its + node, so ngspice reports it negative.
+    expected_sign = -1.0 if run.related_edge == "rise" else 1.0
+    if charge * expected_sign <= 0:
+        raise SpiceError(f"{run.describe(cell.name)}: charge {charge:g} C from the ramped pin has the wrong sign")
+    return abs(charge) / vdd / PF
+
+
+def larger_per_edge(cell, runs, values_of):
     values = {}
     for run in runs:
-        row = rows[run.id]
-        charge = row["charge"]
-        # A rising input draws current out of the source's + node, so ngspice reports it negative.
-        expected_sign = -1.0 if run.related_edge == "rise" else 1.0
-        if charge * expected_sign <= 0:
-            raise SpiceError(f"{run.describe(cell.name)}: input charge {charge:g} C has the wrong sign")
-        target = vdd if run.table_edge == "rise" else 0.0
-        if abs(row["settled"] - target) > SETTLED * vdd:
-            raise SpiceError(f"{run.describe(cell.name)}: output at {row['settled']:g} V, not settled "
-                             f"at the end of the charge window")
-        capacitance = abs(charge) / vdd / PF
         pin = values.setdefault(run.related, {})
-        pin[run.related_edge] = max(pin.get(run.related_edge, 0.0), capacitance)
+        pin[run.related_edge] = max(pin.get(run.related_edge, 0.0), values_of(run))
     for name, edges in values.items():
         missing = {"rise", "fall"} - set(edges)
         if missing:
             raise SpiceError(f"cell {cell.name} pin {name}: no {' or '.join(sorted(missing))} edge measured")
+    return values
+
+
+def pin_capacitance(cell, runs, rows, vdd):
+    """Charge over swing for each run; per pin, the larger over states of each edge."""
+    def value(run):
+        settled(cell, run, rows[run.id], vdd)
+        return charge_capacitance(cell, run, rows[run.id]["charge"], vdd)
+
+    return larger_per_edge(cell, runs, value)
+
+
+def output_capacitance(cell, runs, rows, vdd):
+    """Capacitance of each three-state output with its driver off; per edge, the larger over the vectors."""
+    return larger_per_edge(cell, runs, lambda run: charge_capacitance(cell, run, rows[run.id]["charge"], vdd))
+
+
+def leakage_power(cell, runs, rows, vdd):
+    """Static power per input vector in nW: every source's voltage times the current it delivers."""
+    values = []
+    for run in runs:
+        row = rows[run.id]
+        levels = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
+        levels |= {f"V{pin}": vdd * level for pin, level in run.side}
+        missing = [source for source in levels if f"i_{source}" not in row]
+        if missing:
+            raise SpiceError(f"cell {cell.name} leakage at {run.when or 'no input'}: no current of "
+                             f"{', '.join(missing)}")
+        power = -sum(level * row[f"i_{source}"] for source, level in levels.items())
+        if power <= 0:
+            raise SpiceError(f"cell {cell.name} leakage at {run.when or 'no input'}: the sources deliver "
+                             f"{power:g} W, not a positive power")
+        values.append({"when": run.when, "value": power / NW})
     return values
 
 
@@ -275,11 +447,18 @@ def table(runs, rows, grid, quantity):
 
 
 def slowest(tables):
-    """Per grid point, the delay of the slowest state and the transition of that same state."""
+    """Per grid point, the delay of the slowest state and the transition of that same state.
+
+    A disable arc has no transition (None), and then none is returned.
+    """
     delays = np.stack([delay for delay, _ in tables])
-    transitions = np.stack([transition for _, transition in tables])
     pick = np.argmax(delays, axis=0)
     rows_, columns = np.indices(pick.shape)
+    if any(transition is None for _, transition in tables):
+        if not all(transition is None for _, transition in tables):
+            raise SpiceError("slowest state: some states have a transition table and some do not")
+        return delays[pick, rows_, columns], None, pick
+    transitions = np.stack([transition for _, transition in tables])
     return delays[pick, rows_, columns], transitions[pick, rows_, columns], pick
 
 

@@ -114,6 +114,16 @@ class Tally:
     seconds_load: float = 0.0
     seconds_total: float = 0.0
     batches: list = field(default_factory=list)
+    simulated: list = field(default_factory=list)   # (cell, kind, seconds_load, seconds_total, transients)
+
+    def transient_costs(self, kind="nldm"):
+        """Mean seconds of analysis per transient of each cell, over its simulated batches of KIND."""
+        sums = {}
+        for cell, batch_kind, load, total, transients in self.simulated:
+            if batch_kind == kind:
+                seconds, count = sums.get(cell, (0.0, 0))
+                sums[cell] = (seconds + total - load, count + transients)
+        return {cell: round(seconds / count, 4) for cell, (seconds, count) in sums.items() if count}
 
 
 INCLUDED = re.compile(r"^\.(include|lib)\s+(\S+)", re.M | re.I)
@@ -155,6 +165,7 @@ def execute(batches, run_folder, jobs, tally):
     outcomes = Parallel(n_jobs=jobs, prefer="threads")(
         delayed(run_one)(batch, run_folder / "batches", cache) for batch in batches)
     results, errors = {}, []
+    cells = {batch.name: batch.cell.name for batch in batches}
     for name, rows, info in outcomes:
         if rows is None:
             errors.append(f"batch {name}: {info}")
@@ -167,6 +178,7 @@ def execute(batches, run_folder, jobs, tally):
             tally.seconds_load += info[0]
             tally.seconds_total += info[1]
             tally.transients += info[2]
+            tally.simulated.append((cells[name], name.split("_")[0], *info))
         tally.batches.append(name)
     if errors:
         raise FlowError("\n".join(errors))
@@ -179,8 +191,15 @@ def prepare(spec, recognition):
     states = arcs_module.enumerate_arcs(recognition)
     (BUILD / "arcs").mkdir(parents=True, exist_ok=True)
     arcs_module.write_arcs_json(BUILD / "arcs" / f"{spec.name}.json", recognition, states)
-    combinational = [state for state in states if state.timing_type == "combinational"]
-    return states, combinational
+    return states
+
+
+def split(runs):
+    """Runs of one kind grouped by output pin and bench, each group one deck."""
+    groups = {}
+    for run in runs:
+        groups.setdefault((run.pin, run.bench), []).append(run)
+    return groups
 
 
 def confirm(cells, run_folder, jobs, tally):
@@ -189,75 +208,91 @@ def confirm(cells, run_folder, jobs, tally):
     batches = []
     for spec, states in cells:
         runs = ch.confirm_runs(spec, states)
-        for pin in spec.outputs:
-            mine = [run for run in runs if run.pin == pin]
-            if mine:
-                batches.append(Batch(f"confirm_{spec.name}_{pin}", spec, mine,
-                                     ch.deck(spec, corner, "confirm", mine, pin)))
+        if not runs:
+            raise FlowError(f"cell {spec.name}: no arc to confirm")
+        for (pin, bench), mine in split(runs).items():
+            batches.append(Batch(f"confirm_{spec.name}_{pin}_{bench}", spec, mine,
+                                 ch.deck(spec, corner, "confirm", mine, pin)))
     results = execute(batches, run_folder, jobs, tally)
     confirmed = {}
     for spec, states in cells:
+        rows = {}
+        for batch in batches:
+            if batch.cell == spec:
+                rows |= results[batch.name]
+                ch.check_levels(spec, batch.runs, results[batch.name], corner.vdd)
         delays = {}
         for index, state in enumerate(states):
             for related_edge, _ in state.edges:
-                row = results[f"confirm_{spec.name}_{state.pin}"][f"c{index}{related_edge[0]}"]
-                delays[(index, related_edge)] = max(row["delay"], 1e-12)
+                delays[(index, related_edge)] = max(rows[f"c{index}{related_edge[0]}"]["delay"], 1e-12)
         confirmed[spec.name] = delays
     return confirmed
 
 
 def characterise(cells, corners, confirmed, grids, run_folder, jobs, tally):
     batches, plan = [], []
-    for spec, states in cells:
+
+    def add(name, spec, corner_name, kind, index, runs, pin):
+        batches.append(Batch(name, spec, runs, ch.deck(spec, get_corner(corner_name), kind, runs, pin)))
+        plan.append((spec.name, corner_name, kind, index, name, runs))
+
+    for spec, states, recognition in cells:
         grid = grids[spec.library]
         for corner_name in corners[spec.library]:
-            corner = get_corner(corner_name)
             for index, state in enumerate(states):
-                runs = ch.nldm_runs(spec, state, index, grid, confirmed[spec.name])
-                name = f"nldm_{spec.name}_{corner_name}_{index}"
-                batches.append(Batch(name, spec, runs, ch.deck(spec, corner, "nldm", runs, state.pin)))
-                plan.append((spec.name, corner_name, "nldm", index, name, runs))
-            for pin in spec.outputs:
-                runs = [run for run in ch.pincap_runs(spec, states, grid, confirmed[spec.name]) if run.pin == pin]
-                name = f"pincap_{spec.name}_{corner_name}_{pin}"
-                batches.append(Batch(name, spec, runs, ch.deck(spec, corner, "pincap", runs, pin)))
-                plan.append((spec.name, corner_name, "pincap", None, name, runs))
+                add(f"nldm_{spec.name}_{corner_name}_{index}", spec, corner_name, "nldm", index,
+                    ch.nldm_runs(spec, state, index, grid, confirmed[spec.name]), state.pin)
+            pincap = ch.pincap_runs(spec, states, grid, confirmed[spec.name])
+            for (pin, bench), runs in split(pincap).items():
+                add(f"pincap_{spec.name}_{corner_name}_{pin}_{bench}", spec, corner_name, "pincap", None, runs, pin)
+            for (pin, _), runs in split(ch.outcap_runs(spec, recognition)).items():
+                add(f"outcap_{spec.name}_{corner_name}_{pin}", spec, corner_name, "outcap", None, runs, pin)
+            add(f"leakage_{spec.name}_{corner_name}", spec, corner_name, "leakage", None, ch.leakage_runs(spec),
+                spec.outputs[0])
     results = execute(batches, run_folder, jobs, tally)
     return plan, results
 
 
 def assemble(spec, states, corner_name, grid, plan, results, run_id):
     corner = get_corner(corner_name)
-    entries = []
-    capacitance_runs, capacitance_rows = [], {}
+    entries, off_rail = [], {}
+    collected = {"pincap": ([], {}), "outcap": ([], {}), "leakage": ([], {})}
     for cell, corner_, kind, index, name, runs in plan:
         if cell != spec.name or corner_ != corner_name:
             continue
         rows = results[name]
-        if kind == "pincap":
-            capacitance_runs += runs
-            capacitance_rows.update(rows)
+        if kind in collected:
+            collected[kind][0].extend(runs)
+            collected[kind][1].update(rows)
             continue
         state = states[index]
+        ch.check_levels(spec, runs, rows, corner.vdd)
+        for bench, share in ch.fixture_offsets(runs, rows, corner.vdd).items():
+            off_rail[bench] = max(off_rail.get(bench, 0.0), share)
         edges = {}
         for related_edge, table_edge in state.edges:
             mine = [run for run in runs if run.related_edge == related_edge]
             edges[table_edge] = {
                 "related_edge": related_edge,
                 "delay": ch.table(mine, rows, grid, "delay").tolist(),
-                "transition": ch.table(mine, rows, grid, "transition").tolist(),
+                "transition": None if state.timing_type == "three_state_disable"
+                else ch.table(mine, rows, grid, "transition").tolist(),
             }
         entries.append({
             "related_pin": state.related_pin, "pin": state.pin, "timing_type": state.timing_type,
             "timing_sense": state.timing_sense, "when": state.when, "side": dict(state.side),
             "tables": edges,
         })
-    capacitance = ch.pin_capacitance(spec, capacitance_runs, capacitance_rows, corner.vdd)
+    capacitance = ch.pin_capacitance(spec, *collected["pincap"], corner.vdd)
     if spec.library == "monitor":
         ch.check_fanout(spec.name, grid, capacitance)
+    leakage = ch.leakage_power(spec, *collected["leakage"], corner.vdd)
     return {
         "cell": spec.name, "corner": corner_name, "run": run_id, "grid": grid.to_json(),
         "states": entries, "pin_capacitance": capacitance,
+        "output_capacitance": ch.output_capacitance(spec, *collected["outcap"], corner.vdd),
+        "leakage": leakage,
+        "fixture_off_rail": off_rail,
     }
 
 
@@ -292,23 +327,21 @@ def build_library(scope, out, jobs, libraries=("hd", "monitor"), command=None):
     started = time.monotonic()
     run_id, folder = new_run("library")
     grids = {"hd": ch.HD_GRID, "monitor": ch.STAGE_GRID}
-    cells, corners, written_corners, recognitions = [], {}, {}, {}
+    cells, corners, written_corners = [], {}, {}
     for library in libraries:
         names, corner_names, written_corners[library] = scope_cells(library, scope)
         corners[library] = corner_names
         for name in names:
             spec, recognition = cell_spec(name, library)
-            states, combinational = prepare(spec, recognition)
-            cells.append((spec, combinational))
-            recognitions[name] = (recognition, states)
+            states = prepare(spec, recognition)
+            cells.append((spec, states, recognition))
 
     tally = Tally()
-    confirmed = confirm(cells, folder, jobs, tally)
+    confirmed = confirm([(spec, states) for spec, states, _ in cells], folder, jobs, tally)
     plan, results = characterise(cells, corners, confirmed, grids, folder, jobs, tally)
 
     written, measured = [], []
-    for spec, states in cells:
-        recognition, all_states = recognitions[spec.name]
+    for spec, states, recognition in cells:
         groups = arcs_module.group_states(states)
         area = cell_area(spec)
         for corner_name in corners[spec.library]:
@@ -329,13 +362,14 @@ def build_library(scope, out, jobs, libraries=("hd", "monitor"), command=None):
     record = write_record(
         folder, command=command, run=run_id, scope=scope, seeds=[],
         corners={library: corners[library] for library in corners},
-        cells=[spec.name for spec, _ in cells],
-        counts={"cells": len(cells), "states": sum(len(states) for _, states in cells),
+        cells=[spec.name for spec, _, _ in cells],
+        counts={"cells": len(cells), "states": sum(len(states) for _, states, _ in cells),
                 "libraries": len(written)},
         ngspice_processes=tally.processes, batches_reused=tally.reused, transients=tally.transients,
         seconds_model_load=round(tally.seconds_load, 2), seconds_ngspice=round(tally.seconds_total, 2),
         seconds_analyses=round(tally.seconds_total - tally.seconds_load, 2),
         seconds_wall=round(time.monotonic() - started, 2), jobs=jobs, written=written, measured=measured,
+        seconds_per_nldm_transient=tally.transient_costs(),
         written_corners=written_corners,
     )
     return record

@@ -56,7 +56,8 @@ def group_tables(group, tables_by_state, edge):
                                f"when '{state.when}'")
         edges = tables_by_state[key]["tables"]
         if edge in edges:
-            chosen.append((np.array(edges[edge]["delay"]), np.array(edges[edge]["transition"])))
+            transition = edges[edge]["transition"]
+            chosen.append((np.array(edges[edge]["delay"]), None if transition is None else np.array(transition)))
     if not chosen:
         return None
     delay, transition, _ = slowest(chosen)
@@ -76,6 +77,11 @@ def timing_group(group, tables_by_state, template, grid, indent=12):
     if not blocks:
         raise LibertyError(f"timing group {group.related_pin}->{group.pin} {group.timing_sense} has no tables")
     for name in sorted(blocks):
+        if blocks[name] is None:
+            # A disabled output makes no edge of its own; the net's next edge comes from whatever drives it
+            # then. OpenSTA warns about a disable group without transitions, so a scalar zero is written.
+            lines += [f'{pad}    {name} ("scalar") {{', f'{pad}        values("{number(0.0)}");', f"{pad}    }}"]
+            continue
         lines += [
             f'{pad}    {name} ("{template}") {{',
             f"{pad}        index_1({index(grid['slews'])});",
@@ -142,7 +148,17 @@ def write_liberty(path, cell, corner, recognition, groups, tables, area, command
         lines.append(f"    slew_lower_threshold_pct_{edge} : 20.000000000;")
         lines.append(f"    slew_upper_threshold_pct_{edge} : 80.000000000;")
 
-    lines += [f'    cell ("{cell}") {{', f"        area : {number(area)};"]
+    lines += [f'    cell ("{cell}") {{']
+    leakage = tables["leakage"]
+    if not leakage:
+        raise LibertyError(f"{cell}: no leakage measured")
+    for entry in leakage:
+        lines += ["        leakage_power () {", f"            value : {number(entry['value'])};"]
+        if entry["when"]:
+            lines.append(f'            when : "{entry["when"]}";')
+        lines.append("        }")
+    lines += [f"        area : {number(area)};",
+              f"        cell_leakage_power : {number(sum(e['value'] for e in leakage) / len(leakage))};"]
     for pg, kind, extra in PG_PINS:
         lines += [f'        pg_pin ("{pg}") {{', f'            pg_type : "{kind}";', f"            {extra}",
                   f'            voltage_name : "{pg}";', "        }"]
@@ -162,8 +178,13 @@ def write_liberty(path, cell, corner, recognition, groups, tables, area, command
             "        }",
         ]
     for pin in recognition.outputs:
+        lines.append(f'        pin ("{pin}") {{')
+        if recognition.three_state.get(pin):
+            caps = tables["output_capacitance"].get(pin)
+            if caps is None:
+                raise LibertyError(f"{cell}: no capacitance measured for three-state output {pin}")
+            lines.append(f"            capacitance : {number(max(caps['rise'], caps['fall']))};")
         lines += [
-            f'        pin ("{pin}") {{',
             '            direction : "output";',
             f'            function : "{recognition.function[pin]}";',
             f"            max_capacitance : {number(grid['loads'][-1])};",

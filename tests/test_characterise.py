@@ -165,3 +165,73 @@ def test_step_never_exceeds_ramp_or_edge_share():
         if max(float(values["tstep"]), float(values["tmax"])) > limit:
             over.append(item.id)
     assert over == []
+
+
+# THREE-STATE OUTPUT CAPACITANCE, LEAKAGE, FIXTURE LEVELS
+
+TRISTATE = ch.CellSpec("ebuf_test", "hd", "ebuf_test.spice", ("A", "EN", "VGND", "VNB", "VPB", "VPWR", "Z"),
+                       ("A", "EN"), ("Z",))
+
+
+def test_output_capacitance_takes_larger_vector_per_edge():
+    from pimro.logic import Recognition
+    recognition = Recognition("ebuf_test", ["A", "EN"], ["Z"],
+                              {"Z": {(0, 0): "Z", (0, 1): "0", (1, 0): "Z", (1, 1): "1"}}, {"Z": "(A)"}, {"Z": "!EN"})
+    runs = ch.outcap_runs(TRISTATE, recognition)
+    assert [(r.id, r.side, r.related_edge) for r in runs] == [
+        ("z00r", (("A", 0), ("EN", 0)), "rise"), ("z00f", (("A", 0), ("EN", 0)), "fall"),
+        ("z10r", (("A", 1), ("EN", 0)), "rise"), ("z10f", (("A", 1), ("EN", 0)), "fall")]
+    rows = {"z00r": {"charge": -5.0e-15 * VDD}, "z00f": {"charge": 4.0e-15 * VDD},
+            "z10r": {"charge": -4.5e-15 * VDD}, "z10f": {"charge": 4.6e-15 * VDD}}
+    for ordered in (runs, runs[::-1]):
+        assert ch.output_capacitance(TRISTATE, ordered, rows, VDD)["Z"] == {
+            "rise": pytest.approx(0.005), "fall": pytest.approx(0.0046)}
+    rows["z10f"] = {"charge": -4.6e-15 * VDD}
+    with pytest.raises(SpiceError, match="wrong sign"):
+        ch.output_capacitance(TRISTATE, runs, rows, VDD)
+
+
+def leakage_row(vpwr, vpb, inputs):
+    row = {"i_VPWR": -vpwr, "i_VPB": -vpb, "i_VGND": vpwr + vpb, "i_VNB": 0.0}
+    return row | {f"i_V{pin}": -current for pin, current in inputs.items()}
+
+
+def test_leakage_sums_every_source_at_its_level():
+    runs = ch.leakage_runs(TRISTATE)
+    assert [(r.id, r.when) for r in runs] == [("l00", "!A&!EN"), ("l01", "!A&EN"), ("l10", "A&!EN"), ("l11", "A&EN")]
+    rows = {"l00": leakage_row(1e-12, 2e-12, {"A": 1e-13, "EN": 1e-13}),
+            "l01": leakage_row(1e-12, 2e-12, {"A": 0.0, "EN": 1e-13}),
+            "l10": leakage_row(3e-12, 1e-12, {"A": 2e-13, "EN": 0.0}),
+            "l11": leakage_row(1e-12, 1e-12, {"A": -1e-13, "EN": 1e-13})}
+    values = ch.leakage_power(TRISTATE, runs, rows, VDD)
+    # Inputs at 0 V deliver no power; an input at the supply adds its current times the supply
+    expected = [3e-12 * VDD, (3e-12 + 1e-13) * VDD, (4e-12 + 2e-13) * VDD, 2e-12 * VDD]
+    assert [entry["when"] for entry in values] == ["!A&!EN", "!A&EN", "A&!EN", "A&EN"]
+    assert [entry["value"] for entry in values] == pytest.approx([value / 1e-9 for value in expected])
+
+
+def test_leakage_fails_on_missing_current_or_power_that_is_not_positive():
+    (run,) = [r for r in ch.leakage_runs(TRISTATE) if r.id == "l00"]
+    row = leakage_row(1e-12, 2e-12, {"A": 0.0, "EN": 0.0})
+    del row["i_VEN"]
+    with pytest.raises(SpiceError, match="leakage at !A&!EN: no current of VEN"):
+        ch.leakage_power(TRISTATE, [run], {"l00": row}, VDD)
+    with pytest.raises(SpiceError, match="not a positive power"):
+        ch.leakage_power(TRISTATE, [run], {"l00": leakage_row(-1e-12, -2e-12, {"A": 0.0, "EN": 0.0})}, VDD)
+
+
+def test_fixture_offsets_take_the_largest_in_either_order():
+    runs = [ch.Run(f"d{k}", "nldm", "EN", "Z", "fall", "fall", (("A", 1),), 0.1, 0.005, "A", bench="disable")
+            for k in range(2)]
+    rows = {"d0": {"start": 0.97 * VDD}, "d1": {"start": 0.98 * VDD}}
+    for ordered in (runs, runs[::-1]):
+        assert ch.fixture_offsets(ordered, rows, VDD) == {"disable": pytest.approx(0.03)}
+
+
+def test_slowest_of_disable_tables_has_no_transition():
+    first, second = np.array([[1.0, 4.0]]), np.array([[2.0, 3.0]])
+    for tables in ([(first, None), (second, None)], [(second, None), (first, None)]):
+        delay, transition, _ = ch.slowest(tables)
+        assert delay.tolist() == [[2.0, 4.0]] and transition is None
+    with pytest.raises(SpiceError, match="some states have a transition table"):
+        ch.slowest([(first, None), (second, np.array([[0.1, 0.2]]))])

@@ -57,3 +57,20 @@ def test_cache_key_follows_the_included_netlist(tmp_path):
 def test_cache_key_fails_on_a_missing_netlist(tmp_path):
     with pytest.raises(OSError):
         flow.cache_key(f".include {tmp_path / 'missing.spice'}\n")
+
+
+# STEPS
+
+def test_confirm_fails_on_a_cell_with_nothing_to_run(tmp_path):
+    from pimro import characterise as ch
+    spec = ch.CellSpec("tie_test", "hd", "tie_test.spice", ("VGND", "VNB", "VPB", "VPWR", "Y"), (), ("Y",))
+    with pytest.raises(FlowError, match="cell tie_test: no arc to confirm"):
+        flow.confirm([(spec, [])], tmp_path, 1, flow.Tally())
+
+
+def test_transient_cost_is_the_mean_over_batches_of_one_kind():
+    tally = flow.Tally()
+    tally.simulated = [("a", "nldm", 7.0, 17.0, 100), ("a", "nldm", 7.0, 12.0, 100), ("a", "pincap", 7.0, 50.0, 2),
+                       ("b", "nldm", 7.0, 8.0, 10)]
+    assert tally.transient_costs() == {"a": 0.075, "b": 0.1}
+    assert tally.transient_costs("leakage") == {}

@@ -8,7 +8,7 @@ from liberty.parser import parse_liberty
 from pimro.arcs import enumerate_arcs, group_states
 from pimro.corners import corner
 from pimro.liberty import LibertyError, lef_area, write_liberty
-from pimro.logic import Recognition
+from pimro.logic import Recognition, when_string
 
 CELL = "a21oi_test"
 CORNER = corner("ss_100C_1v60")
@@ -38,8 +38,10 @@ def synthetic_tables(states):
         entries.append({"related_pin": state.related_pin, "pin": state.pin, "timing_type": state.timing_type,
                         "timing_sense": state.timing_sense, "when": state.when, "side": dict(state.side),
                         "tables": edges})
+    leakage = [{"when": when_string(zip(["A1", "A2", "B1"], vector)), "value": 0.001 * (index + 1)}
+               for index, vector in enumerate(itertools.product((0, 1), repeat=3))]
     return {"cell": CELL, "corner": CORNER.name, "run": "test-run", "grid": GRID, "states": entries,
-            "pin_capacitance": CAPACITANCE}
+            "pin_capacitance": CAPACITANCE, "output_capacitance": {}, "leakage": leakage}
 
 
 def expected_tables(tables, related_pin, edge):
@@ -154,6 +156,71 @@ def test_missing_state_tables_fail(tmp_path, design):
     assert len(tables["states"]) == len(design[3]["states"]) - 1
     with pytest.raises(LibertyError, match=r"no tables for B1->Y combinational when '!A1&A2'"):
         written(tmp_path, design, tables=tables)
+
+
+# LEAKAGE
+
+def test_leakage_per_vector_and_its_mean(tmp_path, design):
+    cell = parse_liberty(written(tmp_path, design)).get_group("cell", CELL)
+    groups = cell.get_groups("leakage_power")
+    assert [(text(group["when"]), group["value"]) for group in groups] == [
+        (entry["when"], pytest.approx(entry["value"], abs=1e-12)) for entry in design[3]["leakage"]]
+    assert cell["cell_leakage_power"] == pytest.approx(0.0045, abs=1e-12)
+
+
+def test_missing_leakage_fails(tmp_path, design):
+    with pytest.raises(LibertyError, match="no leakage measured"):
+        written(tmp_path, design, tables=dict(design[3], leakage=[]))
+
+
+# THREE-STATE OUTPUT
+
+def three_state_design():
+    """Y = A when EN is high, Z when EN is low, with fake tables."""
+    truth = {(0, 0): "Z", (0, 1): "0", (1, 0): "Z", (1, 1): "1"}
+    found = Recognition("tbuf_test", ["A", "EN"], ["Y"], {"Y": truth}, {"Y": "(A)"}, {"Y": "!EN"})
+    states = enumerate_arcs(found)
+    generator = np.random.default_rng(3)
+    shape = (len(GRID["slews"]), len(GRID["loads"]))
+    entries = []
+    for state in states:
+        edges = {}
+        for related_edge, table_edge in state.edges:
+            disable = state.timing_type == "three_state_disable"
+            edges[table_edge] = {"related_edge": related_edge,
+                                 "delay": generator.uniform(0.05, 0.5, shape).round(6).tolist(),
+                                 "transition": None if disable else generator.uniform(0.02, 0.3, shape).round(6).tolist()}
+        entries.append({"related_pin": state.related_pin, "pin": state.pin, "timing_type": state.timing_type,
+                        "timing_sense": state.timing_sense, "when": state.when, "tables": edges})
+    tables = {"run": "test-run", "grid": GRID, "states": entries,
+              "pin_capacitance": {"A": {"rise": 0.002, "fall": 0.002}, "EN": {"rise": 0.004, "fall": 0.0041}},
+              "output_capacitance": {"Y": {"rise": 0.0052, "fall": 0.0047}},
+              "leakage": [{"when": "!A&!EN", "value": 0.003}]}
+    return found, group_states(states), tables
+
+
+def test_three_state_output_has_capacitance_and_disable_delays(tmp_path):
+    found, groups, tables = three_state_design()
+    path = write_liberty(tmp_path / "tbuf.lib", "tbuf_test", CORNER, found, groups, tables, 5.0, "test")
+    output = parse_liberty(path.read_text()).get_group("cell", "tbuf_test").get_group("pin", "Y")
+    assert output["capacitance"] == pytest.approx(0.0052, abs=1e-10)
+    assert text(output["three_state"]) == "!EN"
+    kinds = {text(group["timing_type"]): group for group in output.get_groups("timing")}
+    assert set(kinds) == {"combinational", "three_state_enable", "three_state_disable"}
+    disable = kinds["three_state_disable"]
+    for edge in ("rise", "fall"):
+        assert disable.get_group(f"cell_{edge}").get_array("index_1")[0] == pytest.approx(GRID["slews"])
+        scalar = disable.get_group(f"{edge}_transition")
+        assert [text(arg) for arg in scalar.args] == ["scalar"]
+        assert scalar.get_array("values").tolist() == [[0.0]]
+    assert kinds["three_state_enable"].get_group("rise_transition").get_array("values").shape == (3, 4)
+
+
+def test_three_state_output_without_capacitance_fails(tmp_path):
+    found, groups, tables = three_state_design()
+    with pytest.raises(LibertyError, match="no capacitance measured for three-state output Y"):
+        write_liberty(tmp_path / "tbuf.lib", "tbuf_test", CORNER, found, groups, dict(tables, output_capacitance={}),
+                      5.0, "test")
 
 
 # AREA
