@@ -5,6 +5,7 @@ import sys
 
 from . import flow
 from .pending import PendingError
+from .shipped import ShippedError
 
 
 def default_jobs():
@@ -24,8 +25,7 @@ def confirm(args):
     for name in args.cell:
         library = "hd" if name.startswith("sky130_fd_sc_hd__") else "monitor"
         spec, recognition = flow.cell_spec(name, library)
-        _, combinational = flow.prepare(spec, recognition)
-        specs.append((spec, combinational))
+        specs.append((spec, flow.prepare(spec, recognition)))
     run_id, folder = flow.new_run("confirm")
     tally = flow.Tally()
     flow.confirm(specs, folder, args.jobs, tally)
@@ -56,6 +56,14 @@ def verdict(args):
             failed.append(f"{path}: last line is '{last}', not SIGNOFF PASS or SIGNOFF OPEN")
     if failed:
         raise flow.FlowError("\n".join(failed))
+
+
+def compare(args):
+    from .shipped import compare_scope
+    folders = args.liberty or (["liberty", "build/liberty"] if args.scope == "committed" else ["build/liberty"])
+    for line in compare_scope(args.scope, folders, args.pending):
+        print(line)
+    print(f"shipped structure: every difference of scope {args.scope} stands in {args.pending}")
 
 
 def pending(args):
@@ -100,13 +108,20 @@ def main(argv=None):
     sub.add_argument("--jobs", type=int, default=default_jobs())
     sub.set_defaults(handler=confirm)
 
-    sub = commands.add_parser("report", help="write reports/first_cells.md from the last library and signoff runs")
-    sub.add_argument("--out", default="reports/first_cells.md")
+    sub = commands.add_parser("report", help="write reports/library.md from the last library and signoff runs")
+    sub.add_argument("--out", default="reports/library.md")
     sub.set_defaults(handler=report)
 
     sub = commands.add_parser("verdict", help="fail unless every signoff output ends in PASS or OPEN")
     sub.add_argument("outputs", nargs="+")
     sub.set_defaults(handler=verdict)
+
+    sub = commands.add_parser("compare", help="compare the structure of the hd cells with the shipped Liberty")
+    sub.add_argument("--scope", default="committed", choices=("ci", "committed", "full"))
+    sub.add_argument("--liberty", nargs="+", help="folders of our Liberty, each with hd/CELL__CORNER.lib "
+                     "(default: liberty and build/liberty for committed, else build/liberty)")
+    sub.add_argument("--pending", default="signoff/pending")
+    sub.set_defaults(handler=compare)
 
     sub = commands.add_parser("pending", help="print signoff/pending; fail when an accuracy gate stands on it")
     sub.add_argument("path", nargs="?", default="signoff/pending")
@@ -115,7 +130,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.handler(args)
-    except (flow.FlowError, flow.SpiceError, PendingError, OSError) as error:
+    except (flow.FlowError, flow.SpiceError, PendingError, ShippedError, OSError) as error:
         print(f"pimro {args.command}: {error}", file=sys.stderr)
         return 1
     return 0
