@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 
-.PHONY: venv extract build-sample sample paths signoff-ci signoff-committed pending test check library clean
+.PHONY: venv extract build-sample sample paths signoff-ci signoff-committed compare pending test check library clean
 
 venv: $(BIN)/pimro
 
@@ -15,7 +15,7 @@ $(BIN)/pimro: pyproject.toml
 	touch $@
 
 extract: venv
-	signoff extract signoff/hd_cells.toml
+	signoff extract signoff/hd_cells.toml -D scope=committed
 
 # CI SAMPLE
 build-sample: extract
@@ -40,6 +40,10 @@ signoff-committed: venv
 	$(call SIGNOFF,monitor_stages,committed)
 	pimro verdict build/signoff-hd_cells-committed.txt build/signoff-monitor_stages-committed.txt
 
+# Structure of every hd cell of the committed scope against the shipped Liberty
+compare: extract
+	pimro compare --scope committed
+
 pending: venv
 	pimro pending signoff/pending
 
@@ -47,7 +51,7 @@ pending: venv
 test: build-sample
 	pytest -q
 
-check: test sample signoff-committed pending
+check: test sample signoff-committed compare pending
 
 # WHOLE LIBRARY
 library: extract
@@ -57,7 +61,7 @@ library: extract
 	-$(call SIGNOFF,hd_cells,full)
 	-$(call SIGNOFF,monitor_stages,full)
 	$(MAKE) --no-print-directory signoff-committed
-	pimro report --out reports/first_cells.md
+	pimro report --out reports/library.md
 
 clean:
 	rm -rf build
