@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 
 from .flow import BUILD, CONFIGURATIONS, FlowError, commit_id
@@ -38,6 +39,19 @@ def kit_medians(figures):
     return medians
 
 
+FURTHEST = re.compile(r"(\S+) is furthest, at ([\d.]+%)")
+
+
+def furthest_cells(data):
+    """Corner -> the cell that signoff's reference check names as furthest from the kit, with its error."""
+    found = {}
+    for item in data.get("checks", {}).get("reference", {}).get("items", []):
+        match = FURTHEST.search(item.get("text", ""))
+        if match and item["name"].endswith("/extracted"):
+            found[item["name"].split("/")[0]] = f"{match[1]} ({match[2]})"
+    return found
+
+
 def paths_rows():
     path = BUILD / "paths" / "paths.json"
     if not path.is_file():
@@ -53,7 +67,7 @@ def write_report(out, scopes=("full", "committed")):
     lines = [
         "Written by `pimro report`.",
         "",
-        "# First cells",
+        "# Library",
         "",
         f"Run `{library['run']}` (`{library['command']}`, commit {library['commit'][:12]}) characterised "
         f"{', '.join(library['cells'])}. The signoff runs below followed it on the same build.",
@@ -75,13 +89,14 @@ def write_report(out, scopes=("full", "committed")):
               "## Kit median error", "",
               "Median error of our delay and slew tables against the kit's tables of the same corner, "
               f"from signoff's reference check in the full scope (limit {KIT_MEDIAN_LIMIT:g}%).", "",
-              "| corner | median error % | in the written library |", "|---|---|---|"]
+              "| corner | median error % | furthest cell | in the written library |", "|---|---|---|---|"]
     medians = kit_medians(results[("hd_cells", "full")]["figures"])
     if not medians:
         raise FlowError("signoff hd_cells full: no kit median figure")
+    furthest = furthest_cells(results[("hd_cells", "full")])
     for corner, value in sorted(medians.items()):
         kept = "yes" if value <= KIT_MEDIAN_LIMIT else "no, listed in signoff/pending"
-        lines.append(f"| {corner} | {value:.2f} | {kept} |")
+        lines.append(f"| {corner} | {value:.2f} | {furthest.get(corner, 'not given')} | {kept} |")
 
     paths_run, rows = paths_rows()
     worst = max(rows, key=lambda row: abs(row["error_pct"]))
@@ -98,6 +113,15 @@ def write_report(out, scopes=("full", "committed")):
               "|---|---|---|---|---|",
               f"| {library['ngspice_processes']} | {library['transients']} | {library['seconds_model_load']:.1f} | "
               f"{library['seconds_analyses']:.1f} | {share:.0f}% |", ""]
+    costs = library.get("seconds_per_nldm_transient")
+    if not costs:
+        raise FlowError(f"run {library['run']}: no cost per transient in its record")
+    lines += ["## Cost of one transient", "",
+              f"Mean analysis time of one NLDM transient (with `stop when`), over every grid point, state and corner "
+              f"that run `{library['run']}` simulated, {library['jobs']} jobs at once.", "",
+              "| cell | ms per transient |", "|---|---|"]
+    lines += [f"| {cell} | {1000 * seconds:.0f} |" for cell, seconds in sorted(costs.items())]
+    lines.append("")
     Path(out).write_text("\n".join(lines))
     return out
 

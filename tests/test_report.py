@@ -54,3 +54,12 @@ def test_signoff_result_needs_a_verdict_line(build):
     (build / "signoff-hd_cells-ci.json").unlink()
     with pytest.raises(FlowError, match="not found"):
         report.signoff_result("hd_cells", "ci")
+
+
+def test_furthest_cell_per_corner_from_the_reference_items():
+    data = {"checks": {"reference": {"items": [
+        {"name": "ss_100C_1v60/extracted", "text": "11.593 % (at most 10), the median of 8208 entries; "
+                                                   "sky130_fd_sc_hd__mux2i_2 is furthest, at 22.9%"},
+        {"name": "tt_025C_1v80/extracted", "text": "6.8 % (at most 10), the median of 9000 entries"}]}}}
+    assert report.furthest_cells(data) == {"ss_100C_1v60": "sky130_fd_sc_hd__mux2i_2 (22.9%)"}
+    assert report.furthest_cells({}) == {}

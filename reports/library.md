@@ -1,8 +1,8 @@
 Written by `pimro report`.
 
-# First cells
+# Library
 
-Run `library-20261219T203140-23839` (`pimro library --scope full --jobs 8`, commit fcf50812a411) characterised sky130_fd_sc_hd__xnor2_1, pimro_inv. The signoff runs below followed it on the same build.
+Run `library-20261219T223653-11463` (`pimro library --scope full --jobs 8`, commit 3ed0171525f7) characterised sky130_fd_sc_hd__a2bb2oi_1, sky130_fd_sc_hd__mux2i_2, sky130_fd_sc_hd__xnor2_1, sky130_fd_sc_hd__maj3_1, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__ebufn_2, pimro_inv. The signoff runs below followed it on the same build.
 
 ## Signoff verdicts
 
@@ -19,18 +19,32 @@ The full scope also holds the corners that are left out of the written library, 
 
 Median error of our delay and slew tables against the kit's tables of the same corner, from signoff's reference check in the full scope (limit 10%).
 
-| corner | median error % | in the written library |
-|---|---|---|
-| ff_n40C_1v95 | 13.72 | no, listed in signoff/pending |
-| ss_100C_1v60 | 10.30 | no, listed in signoff/pending |
-| tt_025C_1v80 | 1.91 | yes |
+| corner | median error % | furthest cell | in the written library |
+|---|---|---|---|
+| ff_n40C_1v95 | 19.89 | sky130_fd_sc_hd__fa_1 (29.6%) | no, listed in signoff/pending |
+| ss_100C_1v60 | 11.59 | sky130_fd_sc_hd__mux2i_2 (22.9%) | no, listed in signoff/pending |
+| tt_025C_1v80 | 6.80 | sky130_fd_sc_hd__mux2i_2 (10.4%) | yes |
 
 ## Timed paths
 
-Run `paths-20261219T203221-23919` compared 22 arrivals between OpenSTA and ngspice at the written corners (limit 10%). The worst is +8.85% (hd tt_025C_1v80 parity4 c->y rise to fall: STA 0.2642 ns, ngspice 0.2427 ns).
+Run `paths-20261219T224646-12243` compared 22 arrivals between OpenSTA and ngspice at the written corners (limit 10%). The worst is +8.85% (hd tt_025C_1v80 parity4 c->y rise to fall: STA 0.2642 ns, ngspice 0.2427 ns).
 
 ## ngspice time
 
 | processes | transients | model load s | analyses s | share in model load |
 |---|---|---|---|---|
-| 18 | 2346 | 133.1 | 120.6 | 52% |
+| 220 | 24754 | 1833.8 | 2709.3 | 40% |
+
+## Cost of one transient
+
+Mean analysis time of one NLDM transient (with `stop when`), over every grid point, state and corner that run `library-20261219T223653-11463` simulated, 8 jobs at once.
+
+| cell | ms per transient |
+|---|---|
+| pimro_inv | 31 |
+| sky130_fd_sc_hd__a2bb2oi_1 | 77 |
+| sky130_fd_sc_hd__ebufn_2 | 113 |
+| sky130_fd_sc_hd__fa_1 | 153 |
+| sky130_fd_sc_hd__maj3_1 | 82 |
+| sky130_fd_sc_hd__mux2i_2 | 93 |
+| sky130_fd_sc_hd__xnor2_1 | 67 |
