@@ -1,13 +1,14 @@
 Design review findings
 ======================
 
-Each finding of the design review, and each case of the second review of the plan, needs a test or a run that covers
-it. A finding whose part is not built yet names its row in ``signoff/pending``. The rules themselves are written in
-``doc/method.rst``.
+Each finding of the design review, of the second review of the plan and of the review of the third turn needs a test
+or a run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``. The rules
+themselves are written in ``doc/method.rst``.
 
-The first two cells are built: the netlist reader, function recognition (with the pass-device cases of R1), arc
-enumeration, ``sky130_fd_sc_hd__xnor2_1`` and ``pimro_inv`` characterised at their three corners each, NLDM tables,
-pin capacitance, the Liberty writer, the signoff scopes and the batch runner.
+Built so far: the netlist reader, function recognition (with the pass-device cases of R1), arc enumeration with
+three-state arcs, the six hd cells and ``pimro_inv`` characterised at their three corners each, NLDM tables, pin
+capacitance, the enable and disable benches, three-state output capacitance, leakage per input vector, the Liberty
+writer, the comparison with the shipped Liberty, the signoff scopes and the batch runner.
 
 Design review of the architecture
 ---------------------------------
@@ -39,13 +40,16 @@ Design review of the architecture
      - Enable bench with the output held at the opposite rail until the edge, disable bench under a resistive pull
        until the output has moved 10% of the supply, disable sense from the disabling edge, one point against
        signoff's arcs item.
-     - ``tests/test_arcs.py`` recognises ebufn_2 from the kit netlist with ``three_state : "(TE_B)"``, enable
-       ``negative_unate`` and disable ``positive_unate``. The benches are not built yet (``pimro:three_state:arcs``,
-       ``pimro:cell:sky130_fd_sc_hd__ebufn_2``).
+     - ``tests/test_arcs.py`` derives the senses of ebufn_2 from its netlist by hand and checks the enumerated arcs
+       against them. ``pimro confirm`` runs the enable and disable states on their benches. ``tests/test_three_state.py``
+       tests the pull and hold checks and the 10% move just inside and just past their limits, and
+       ``tests/test_three_state_second.py`` compares the disable delays with a second bench. signoff's arcs check
+       passed every enable item at all three corners in run library-20261219T223151-10743, and the shipped-Liberty
+       comparison (``pimro compare``) finds the same senses and timing types for ebufn_2.
    * - R4
      - The NMOS-pass ring was predicted 11% slow.
      - medium
-     - Pass-stage rings are run as soon as the stages are drawn. The gate is 10% for every stage (I5-1), and a
+     - Pass-stage rings are run as soon as the stages are drawn. The gate is 10% for every stage (S1), and a
        configuration that misses is left out and listed by name with its measured error.
      - Not built yet (``pimro:rings``).
    * - R5
@@ -82,9 +86,9 @@ Design review of the architecture
      - high
      - The CI sample is sized by count from measured costs, and transients stop once the output has passed its last
        threshold.
-     - ``.ci/run`` on a clean clone of commit 02bab15 with an empty HOME, pinned to two cores (``taskset -c 0,1``),
-       took 421 s, against 45 minutes. The per-cell transient costs of the budget are measured with the other hd
-       cells (``pimro:cell:*`` rows).
+     - The CI sample is xnor2_1 and ebufn_2 at all three hd corners and ``pimro_inv`` at its three supplies. The cost
+       of one transient of each hd cell is in ``reports/library.md`` and ``doc/method.rst``, and the time of
+       ``.ci/run`` on two cores is in the budget of ``doc/method.rst``.
    * - R10
      - Twenty instances of a 21-stage ring cannot meet the 15% target.
      - high
@@ -100,58 +104,104 @@ Design review of the architecture
    * - R12
      - The sigma agreement figure fails by chance or misses a factor of 2.
      - medium
-     - Replaced by the per-point limit of I5-5.
+     - Replaced by the per-point limit of S5.
      - Not built yet (``pimro:sigma_agreement``, ``pimro:sigma_agreement:per_point``).
    * - R13
      - Short-ring results were scaled wrongly to 21 stages.
      - medium
      - Polynomials are fitted to the period per stage, the mean of the relative shift is kept, and the stage variance
-       is multiplied by 7/21 (I5-3).
+       is multiplied by 7/21 (S3).
      - Not built yet (``pimro:estimate``, ``pimro:estimate:generator_variance``).
 
 Second review of the plan
 -------------------------
 
 The six cases were found by reading the plan, with no simulation, and each holds when read against the plan as it
-was written. Of them, only the kink behind I5-2 and the length range of I5-6 were run here, in
-``tests/test_stage_sizing.py``.
+was written. Of them, only the kink behind S2 and the length range of S6 were run here, in
+``tests/test_stage_sizing.py``. The review gave no severities, so they are ours.
 
 .. list-table::
    :header-rows: 1
-   :widths: 7 53 40
+   :widths: 5 40 7 48
 
    * - id
      - case
+     - severity
      - status
-   * - I5-1
+   * - S1
      - The plan let the pass-device class widen the ring-prediction gate to 20%, with its own miss as the reason, so
        an 11% miss would ship. Ring prediction stays a 10% gate for every stage, and a configuration that misses is
        left out of the library and listed by name with its measured error.
+     - high
      - Not built yet. Rule in ``doc/method.rst``, row ``pimro:rings``.
-   * - I5-2
+   * - S2
      - hd devices are drawn at 0.150 um, so length mismatch puts about half of the nfet draws below the kink, every
        50-sample point of xnor2_1 would fail, and central differences straddle the kink. Length mismatch of such
        devices becomes equivalent threshold and mobility shifts fitted above the kink, in both sigma methods, with one
        point compared. The control of ``tests/test_stage_sizing.py`` shows the kink on a 0.65/0.15 nfet.
+     - high
      - Not built yet. Rule in ``doc/method.rst``, row ``pimro:lvf:hd_length_mismatch``.
-   * - I5-3
+   * - S3
      - The generator of a ring is shared by all its stages, yet its variance was scaled by 7/21 with the stage part,
        which makes the modelled sigma too small and the choice of S too optimistic. The two parts are fitted
        separately, only the stage part is scaled, and the generator part enters the choice of S.
+     - medium
      - Not built yet. Rule in ``doc/method.rst``, row ``pimro:estimate:generator_variance``.
-   * - I5-4
+   * - S4
      - ``stop when`` cut charge and energy runs short, and internal power had neither a definition nor a check.
-     - Applies now to pin capacitance, which runs without ``stop when`` over a window that covers the whole input
-       ramp and the output settling (``decks/pincap.run``, output within 2% of its rail at the end of the window).
+     - medium
+     - Applies now to pin capacitance and three-state output capacitance, which run without ``stop when`` over a
+       window that covers the whole input ramp and the output settling (``decks/pincap.run``, ``decks/outcap.run``).
        Internal power is not built. Its definition is in ``doc/method.rst``, rows ``pimro:power:internal`` and
        ``pimro:power:internal_check``.
-   * - I5-5
+   * - S5
      - A class-wide sigma figure passes a halved Monte Carlo sigma at every point below about 93% of the class
        maximum. Each point is held to 4.6 / sqrt(2(n - 1)) of its own sensitivity-based sigma with 200 samples, and
        the check is tested with halved and doubled values.
+     - high
      - Not built yet. Rule in ``doc/method.rst``, row ``pimro:sigma_agreement:per_point``.
-   * - I5-6
+   * - S6
      - The length rule left out the doubled mismatch of training, which needs about 19 nm below a 0.65/0.165 device.
        Lengths and areas are sized for 4 global sigmas plus the largest draw at twice the nominal mismatch, and both
        ends of the range are tested for every device.
+     - high
      - Applies now to ``pimro_inv`` (``pimro/sizing.py``, ``tests/test_stage_sizing.py``).
+
+Review of the third turn
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 7 48
+
+   * - id
+     - finding
+     - severity
+     - status
+   * - T1
+     - Without ``reset`` between runs, ``stop`` conditions pile up and ``delete all`` also clears the ``.save`` list.
+       Each run deletes its stops, sets its own ``save`` list and prints its last time point and vector count, which
+       the runner checks.
+     - high
+     - Not built yet: every run still sets its grid point with ``alterparam`` and ``reset``, which keeps it clear of
+       this fault. Row ``pimro:runner:no_reset``.
+   * - T2
+     - A rule by terminal type or count cannot tell a ground pin from a pass stage's channel input. Every port gets
+       a declared role, from the kit's LEF, a stage data file or the options of ``pimro read``.
+     - high
+     - Not built yet: the supply names VPWR, VGND, VPB and VNB are fixed. Row ``pimro:netlist:port_roles``.
+   * - T3
+     - The switch model called a pass device with a level restorer sequential or dropped it. Fights are decided by
+       ratioed strengths from W/L, and initial states that still disagree go to an ngspice DC sweep up and down.
+     - high
+     - Not built yet: a fight gives X, and a loop through gates is rejected. Row ``pimro:logic:ratioed_fights``.
+   * - T4
+     - The generator's mismatch is not averaged over the ring, so the floor of the estimate missed 5% by far.
+       Generator devices have at least 21 times the gate area of the stage device whose current they set.
+     - high
+     - Not built yet (``pimro:generator:vbn``, ``pimro:generator:vbp``).
+   * - T5
+     - Energy runs without an early stop were in no budget. They stop once the input ramp is over and the output has
+       settled within 1% of its rail, the full grid runs only in ``make library``, and CI takes one point per arc.
+     - medium
+     - Not built yet (``pimro:power:internal``).

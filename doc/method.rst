@@ -30,9 +30,18 @@ in ns and capacitance in pF.
        every sensitising state. The largest value of each edge is written as ``rise_capacitance`` and
        ``fall_capacitance``, and the larger of the two as ``capacitance``.
    * - three-state pin capacitance
-     - As pin capacitance, taken on the output pin with its driver disabled.
+     - Charge drawn by a ramp on the output pin (0.1 ns) with its driver disabled, over the ramp and 1 ns after it,
+       divided by the supply. Every input vector that disables the output is run with both edges, and the largest
+       value is written as the pin's ``capacitance``.
+   * - enable delay and transition
+     - As delay and transition, with the output held at the opposite rail until the enabling edge starts (see
+       Three-state arcs).
+   * - disable delay
+     - Input at 50% of the supply to the output having moved 10% of the supply from its level at the start of the
+       input ramp, under a 200 kOhm pull to the opposite rail.
    * - leakage
-     - Total supply current times the supply, at each input vector, written per vector with its ``when``.
+     - Power delivered by every source of the bench at an operating point, at each input vector, written per vector
+       with its ``when``. ``cell_leakage_power`` is the mean over the vectors (see Leakage).
    * - internal power
      - Energy drawn from VPWR over a window that covers the input ramp and the output settling, less the load's
        1/2 C V\ :sup:`2` share on a rising output, less leakage times the window. This follows the shipped hd
@@ -55,8 +64,130 @@ binate input (xnor2_1 A and B) therefore gets one ``positive_unate`` and one ``n
 
 Before any table is run, every state and input edge gets one confirming transient at tt_025C_1v80 (input slew
 0.1 ns, load 5 fF), which must cross 50% of the supply in the predicted direction within 20 times a first estimate
-of 100 ps. A state that leaves an input undriven, or a transient that fails, stops the cell with a message that names
-the cell, arc and state.
+of 100 ps. Three-state states are confirmed on their own benches (see Three-state arcs). A cell with no arc to confirm,
+a state that leaves an input undriven, or a transient that fails stops the cell with a message that names the cell,
+arc and state.
+
+Three-state arcs
+----------------
+
+A three-state output (``three_state`` in Liberty, the vectors where the switch model gives Z) gets a
+``three_state_enable`` and a ``three_state_disable`` group for each input that moves it between Z and a driven level.
+The sense follows the edge of that input which enables or disables the output. For ebufn_2, TE_B falling enables Z
+and TE_B rising disables it, so the enable group is ``negative_unate`` and the disable group ``positive_unate``, as in
+the shipped Liberty. Both have their own bench, which adds a fixture on the output to the plain bench:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - bench
+     - fixture (``decks/``)
+     - check on the measured level
+   * - enable
+     - ``hold.sp``: a switch (1 Ohm) to the rail opposite to the driven level. The output starts free at the disabled
+       operating point, is held from 1 ps on and is released at the start of the input ramp, 1 ns later.
+     - The output is within 1% of the supply of the held rail at the release.
+   * - disable
+     - ``pull.sp``: 200 kOhm to the opposite rail, for the whole run. ``disable.run`` measures the level at the start
+       of the ramp and the delay to a 10% move from it, and stops the run 25% of the supply off the driven rail.
+     - The driven output is within 5% of the supply of its rail before the edge.
+
+A disabled output keeps its charge, and with leakage alone it sits at 0.45 V or 1.34 V in ebufn_2 (design review
+R3), so neither edge could be measured without a fixture. The pull moved the driven level of ebufn_2 by at most 2.15%
+of the supply at tt_025C_1v80, 2.92% at ss_100C_1v60 and 1.84% at ff_n40C_1v95 (run library-20261219T225021-13016,
+``fixture_off_rail`` in ``build/tables``). A stronger pull would leave the driven output short of its rail before the
+edge, which the 5% check catches. The disable delay is mostly the pull's time constant with the load.
+
+The hold time of the enable bench sets the delay. While the output is held at 0 V with A high, the node between the
+series pull-up devices of ebufn_2 (``a_320_309``) leaks away through the pfets that A turns on, and the less charge it
+keeps, the slower the output rises once enabled. Our first bench took the operating point with the output already
+held, which is an infinitely long hold. signoff's arcs check, which starts an enabled output at the other rail, then
+measured 71.86 ps where our table gave 76.03 ps (tt, 65 ps input, 0.5 fF), and 139.2 ps against 147.7 ps at ss (run
+library-20261219T220856-9045). With the hold of 1 ns from the disabled operating point, the same points gave
+71.35 ps against 71.63 ps and 138.2 ps against 138.8 ps, and every enable item of the check passed at all three corners
+(run library-20261219T225021-13016). A hold of 1 ns stands for a bus that another driver turned around within the
+previous nanosecond.
+
+One point of each three-state table against signoff's arcs item, in that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - table
+     - input transition, load
+     - ours (ps)
+     - signoff's ngspice (ps)
+   * - tt_025C_1v80
+     - enable ``cell_rise``
+     - 65.47 ps, 0.5 fF
+     - 71.35
+     - 71.63
+   * - tt_025C_1v80
+     - enable ``cell_fall``
+     - 801.8 ps, 0.5 fF
+     - 331.6
+     - 331.8
+   * - tt_025C_1v80
+     - enable ``rise_transition``
+     - 65.47 ps, 0.5 fF
+     - 37.76
+     - 37.33
+   * - tt_025C_1v80
+     - enable ``fall_transition``
+     - 801.8 ps, 0.5 fF
+     - 35.96
+     - 35.26
+
+signoff notes that it does not simulate ``three_state_disable`` entries, so the disable tables have no such item.
+
+A disabled output makes no edge of its own, because the net's next edge comes from whatever drives it then. The
+``three_state_disable`` group therefore holds ``cell_rise`` (0 to Z) and ``cell_fall`` (1 to Z) tables and scalar
+transitions of zero. OpenSTA warns about a disable group without transitions.
+
+The enable input's capacitance comes from the enable states (falling edge of TE_B) and the disable states (rising
+edge), each on its own bench. The charge is integrated from the start of the input ramp, so that the jump of the held
+output at 1 ps does not enter it. A disable run's window ends while the pull is still moving the output, so it only
+has to show that the driver has let go: the output more than 5% of the supply off its driven rail.
+
+signoff's arcs check does not simulate ``three_state_disable`` groups, and it does not compare the capacitance of a
+three-state output. ``tests/test_three_state_second.py`` therefore compares, on ebufn_2 at tt, the disable delays
+(0.122 ns input, 0.5 fF) with a second bench whose waveforms are measured in Python, and the output capacitance with a
+constant-current drive of the disabled output. ``tests/test_three_state.py`` puts a switch-level three-state stage
+(``tests/cases/switch_tristate.spice``) just inside and just past the 5% pull check, and its output just short of and
+just past the 10% move.
+
+Leakage
+-------
+
+Leakage is taken at an operating point for every input vector, in one ngspice process per cell and corner
+(``decks/leakage.run``). The power is the sum over every source of the bench of its voltage times the current it
+delivers: VPWR and VPB at the supply, VGND and VNB at 0 V (so they add nothing), and each input source at its level.
+At an operating point this equals the power dissipated in the cell. In the hd cells most of it comes from VPB, the
+reverse-biased junctions of the n-well. A disabled three-state output floats at the operating point.
+
+``gmin`` is lowered from the default 1e-12 S to 1e-15 S for these runs. ngspice places gmin across every junction,
+and at 1.8 V the default adds 1.8 pA to each reverse-biased one, which is as much as the leakage itself. For ebufn_2
+at !A&!TE_B (tt) ``tests/test_three_state_second.py`` measured 18.48 pW at 1e-12 S, 5.537 pW at 1e-15 S and 5.524 pW at
+1e-18 S when it was written, and it fails if the default comes within a factor of 2 of our value. signoff's arcs
+check prints the same two figures for that vector.
+
+``cell_leakage_power`` is the mean over all input vectors. ``tests/test_three_state_second.py`` compares the largest
+leakage of ebufn_2 at tt with the mean source power of a 20 ns held transient. That vector lies apart from every other
+vector of the cell, so a value written under the wrong ``when`` fails as well as a factor of 2.
+
+Comparison with the shipped Liberty
+-----------------------------------
+
+``pimro compare`` reads the shipped sky130_fd_sc_hd Liberty of each locked corner with liberty-parser and compares
+every hd cell of a scope with it: our structure from the netlist (recognition and arcs), and each Liberty file of that
+cell and corner, committed under ``liberty/`` or built under ``build/liberty``. It compares pins and directions, the function of each output as a truth
+table over the driven vectors, ``three_state``, each timing group's related pin, timing type and sense, the ``when``
+conditions of ``leakage_power`` as sets of input vectors, and the ``when`` conditions of ``internal_power``. No table
+value is read. A difference must stand in ``signoff/pending`` as ``pimro:shipped:CELL:ITEM``, and a row that holds no
+difference fails too. Internal power is not built, so the two TE_B groups of ebufn_2 (``when A`` and ``when !A``) are
+the one difference today. CI runs the comparison for the committed scope.
 
 Grids and simulator settings
 ----------------------------
@@ -76,8 +207,8 @@ The index grids cover the ranges of the shipped hd tables with geometric series:
      - 9 points, 0.01 to 1.5
      - 7 points, 0.015 to 0.2, which spans one to eight inputs of ``pimro_inv`` (20.6 fF each at 1.80 V in run library-20261219T203219-23888)
 
-With 9 points per axis, signoff's check between grid points passed at all three hd corners and all three stage
-supplies (full scope after run library-20261219T203140-23839), so no point was added. A flow check fails a stage whose load index does not span one to eight of its own
+With 9 points per axis, signoff's check between grid points passed for all six hd cells at all three hd corners and
+at all three stage supplies (full scope after run library-20261219T225021-13016), so no point was added. A flow check fails a stage whose load index does not span one to eight of its own
 inputs.
 
 Every deck uses ``.option method=gear reltol=1e-3 trtol=0.15``. With the default ``trtol`` a slow input ramp
@@ -112,12 +243,57 @@ Scopes and corners
 ------------------
 
 ``pimro library`` measures every corner of the locked limits file and writes to ``build/liberty``. A corner enters
-the written library only when the scope file of the signoff configuration gives it a ``lib``. The hd corners
-ss_100C_1v60 and ff_n40C_1v95 miss the kit median (10.30% and 13.72% against 10% in run
-library-20261219T203140-23839, ``reports/first_cells.md``). Signoff's own ngspice runs of the same corners agree with
-our tables, so the difference lies between the corner models of ``libs.tech/combined`` and the kit's tables. The
-median error of cell_fall is -18.9% at ss (fall_transition -20.7%), and that of cell_rise is +16.9% at ff
-(rise_transition +16.5%), from signoff's reference tables of the same run. At tt the median is 1.91%. Both corners are left out of the written library and stand in ``signoff/pending`` with their figures.
+the written library only when the scope file of the signoff configuration gives it a ``lib``.
+
+With the six hd cells, the kit median is 6.80% at tt_025C_1v80, 11.59% at ss_100C_1v60 and 19.89% at ff_n40C_1v95
+against a limit of 10% (run library-20261219T225021-13016, ``reports/library.md``). signoff's own ngspice runs of the
+same corners agree with our tables (all 738 items of its arcs check passed), so the difference lies between the
+corner models of ``libs.tech/combined`` and the kit's tables. Our tables are faster than the kit's at ss (median
+-16.3% for cell_fall) and slower at ff (+23.3% for cell_rise), by signoff's reference tables after run
+library-20261219T223151-10743, whose delay and slew tables equal those of the run above. mux2i_2 (22.9%) and fa_1
+(29.6%) lie furthest.
+Both corners are left out of the written library and stand in ``signoff/pending`` with their figures.
+
+The CI sample is xnor2_1 and ebufn_2 at all three hd corners and ``pimro_inv`` at its three supplies, which covers a
+binate cell, the three-state benches and a stage. The committed scope holds all six hd cells at tt_025C_1v80, and CI
+rebuilds the two sample cells and compares them with the committed files.
+
+Budget
+------
+
+The cost of one NLDM transient (with ``stop when`` and the ``reset`` before it) is the mean over every grid point,
+state and corner of run library-20261219T225021-13016, which ran 8 batches at once on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sensitising states
+     - ms per transient
+   * - ``pimro_inv``
+     - 1
+     - 36
+   * - xnor2_1
+     - 4
+     - 63
+   * - a2bb2oi_1
+     - 12
+     - 73
+   * - maj3_1
+     - 6
+     - 86
+   * - mux2i_2
+     - 6
+     - 96
+   * - ebufn_2
+     - 5
+     - 113
+   * - fa_1
+     - 18
+     - 151
+
+The whole run took 24,754 transients in 220 ngspice processes, 1,809 s of model load and 2,685 s of analyses, 580 s
+on the wall. fa_1 alone is 8,748 of those transients at three corners, which is why it stays out of the CI sample.
 
 Batches
 -------

@@ -1,4 +1,4 @@
-/* Written by pimro from its own ngspice runs (pimro library, run library-20261219T203219-23888). */
+/* Written by pimro from its own ngspice runs (pimro library, run library-20261219T230003-13368). */
 library ("sky130_fd_sc_hd__xnor2_1__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -41,7 +41,24 @@ library ("sky130_fd_sc_hd__xnor2_1__tt_025C_1v80") {
     slew_lower_threshold_pct_rise : 20.000000000;
     slew_upper_threshold_pct_rise : 80.000000000;
     cell ("sky130_fd_sc_hd__xnor2_1") {
+        leakage_power () {
+            value : 0.0003398254;
+            when : "!A&!B";
+        }
+        leakage_power () {
+            value : 0.0055855854;
+            when : "!A&B";
+        }
+        leakage_power () {
+            value : 0.0030499110;
+            when : "A&!B";
+        }
+        leakage_power () {
+            value : 0.0056283552;
+            when : "A&B";
+        }
         area : 8.7584000000;
+        cell_leakage_power : 0.0036509192;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";

@@ -1,4 +1,4 @@
-/* Written by pimro from its own ngspice runs (pimro library, run library-20261219T203219-23888). */
+/* Written by pimro from its own ngspice runs (pimro library, run library-20261219T230003-13368). */
 library ("pimro_inv__tt_025C_1v20") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -41,7 +41,16 @@ library ("pimro_inv__tt_025C_1v20") {
     slew_lower_threshold_pct_rise : 20.000000000;
     slew_upper_threshold_pct_rise : 80.000000000;
     cell ("pimro_inv") {
+        leakage_power () {
+            value : 0.0009810239;
+            when : "!A";
+        }
+        leakage_power () {
+            value : 0.0069654251;
+            when : "A";
+        }
         area : 2.6400000000;
+        cell_leakage_power : 0.0039732245;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";

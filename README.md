@@ -1,6 +1,6 @@
 # PIMRO
 
-PIMRO (parameter inference from monitor ring oscillators) reads the transistor netlist of a standard cell or a monitor stage, recognises its function and timing arcs, confirms every arc in ngspice, characterises it and writes Liberty that OpenSTA and Yosys read. Later steps (sensitivities, monitor selection and die estimates) are listed in `signoff/pending` until they are built.
+PIMRO (parameter inference from monitor ring oscillators) reads the transistor netlist of a standard cell or a monitor stage, recognises its function and timing arcs (three-state arcs included), confirms every arc in ngspice, characterises it and writes Liberty that OpenSTA and Yosys read: NLDM delay and transition tables, pin capacitance, three-state output capacitance and leakage per input vector. Later steps (internal power, LVF, sensitivities, monitor selection and die estimates) are listed in `signoff/pending` until they are built.
 
 Every number comes from our own ngspice runs on sky130A, with the models of `libs.tech/combined/sky130.lib.spice`.
 
@@ -13,7 +13,9 @@ make sample       # set-up, then the CI sample: characterise, write Liberty, tim
 bash .ci/run      # set-up, then every test and check that CI runs
 ```
 
-Both create `.venv` with the Python dependencies (numpy, scipy, networkx, sympy, liberty-parser, joblib, pytest). ngspice 45, OpenSTA (`sta`), Yosys and sky130A under `$PDK_ROOT` are taken as installed on the machine. `make library` builds every cell at every corner, rewrites the committed Liberty under `liberty/` and writes `reports/first_cells.md`.
+Both create `.venv` with the Python dependencies (numpy, scipy, networkx, sympy, liberty-parser, joblib, pytest). ngspice 45, OpenSTA (`sta`), Yosys and sky130A under `$PDK_ROOT` are taken as installed on the machine. `make library` builds every cell at every corner, rewrites the committed Liberty under `liberty/` and writes `reports/library.md`.
+
+`pimro compare` compares the structure of every hd cell (pins, functions, `three_state`, timing groups and the `when` conditions of power) with the shipped sky130_fd_sc_hd Liberty of each corner. CI runs it on the committed scope, and it fails on any difference that is not a `pimro:shipped:CELL:ITEM` row of `signoff/pending`.
 
 ## Sign-off
 

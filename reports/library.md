@@ -2,7 +2,7 @@ Written by `pimro report`.
 
 # Library
 
-Run `library-20261219T223653-11463` (`pimro library --scope full --jobs 8`, commit 3ed0171525f7) characterised sky130_fd_sc_hd__a2bb2oi_1, sky130_fd_sc_hd__mux2i_2, sky130_fd_sc_hd__xnor2_1, sky130_fd_sc_hd__maj3_1, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__ebufn_2, pimro_inv. The signoff runs below followed it on the same build.
+Run `library-20261219T225021-13016` (`pimro library --scope full --jobs 8`, commit cc19fef02a16) characterised sky130_fd_sc_hd__a2bb2oi_1, sky130_fd_sc_hd__mux2i_2, sky130_fd_sc_hd__xnor2_1, sky130_fd_sc_hd__maj3_1, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__ebufn_2, pimro_inv. The signoff runs below followed it on the same build.
 
 ## Signoff verdicts
 
@@ -27,24 +27,24 @@ Median error of our delay and slew tables against the kit's tables of the same c
 
 ## Timed paths
 
-Run `paths-20261219T224646-12243` compared 22 arrivals between OpenSTA and ngspice at the written corners (limit 10%). The worst is +8.85% (hd tt_025C_1v80 parity4 c->y rise to fall: STA 0.2642 ns, ngspice 0.2427 ns).
+Run `paths-20261219T230011-13399` compared 22 arrivals between OpenSTA and ngspice at the written corners (limit 10%). The worst is +8.85% (hd tt_025C_1v80 parity4 c->y rise to fall: STA 0.2642 ns, ngspice 0.2427 ns).
 
 ## ngspice time
 
 | processes | transients | model load s | analyses s | share in model load |
 |---|---|---|---|---|
-| 220 | 24754 | 1833.8 | 2709.3 | 40% |
+| 220 | 24754 | 1809.0 | 2685.2 | 40% |
 
 ## Cost of one transient
 
-Mean analysis time of one NLDM transient (with `stop when`), over every grid point, state and corner that run `library-20261219T223653-11463` simulated, 8 jobs at once.
+Mean analysis time of one NLDM transient (with `stop when`), over every grid point, state and corner that run `library-20261219T225021-13016` simulated, 8 jobs at once.
 
 | cell | ms per transient |
 |---|---|
-| pimro_inv | 31 |
-| sky130_fd_sc_hd__a2bb2oi_1 | 77 |
+| pimro_inv | 36 |
+| sky130_fd_sc_hd__a2bb2oi_1 | 73 |
 | sky130_fd_sc_hd__ebufn_2 | 113 |
-| sky130_fd_sc_hd__fa_1 | 153 |
-| sky130_fd_sc_hd__maj3_1 | 82 |
-| sky130_fd_sc_hd__mux2i_2 | 93 |
-| sky130_fd_sc_hd__xnor2_1 | 67 |
+| sky130_fd_sc_hd__fa_1 | 151 |
+| sky130_fd_sc_hd__maj3_1 | 86 |
+| sky130_fd_sc_hd__mux2i_2 | 96 |
+| sky130_fd_sc_hd__xnor2_1 | 63 |
