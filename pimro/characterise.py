@@ -118,7 +118,7 @@ def level_lines(cell, run, vdd):
     end = vdd - start
     sides = dict(run.side)
     lines = []
-    for pin in driven_pins(cell, run):
+    for pin in source_pins(cell, run.kind, run.pin):
         if pin == run.related:
             low, high = start, end
         else:
@@ -132,9 +132,9 @@ def level_lines(cell, run, vdd):
     return "\n".join(lines)
 
 
-def driven_pins(cell, run):
+def source_pins(cell, kind, pin):
     """Pins with a source in the bench: the inputs, and the output itself in a three-state capacitance run."""
-    return cell.inputs + (run.pin,) if run.kind == "outcap" else cell.inputs
+    return cell.inputs + (pin,) if kind == "outcap" else cell.inputs
 
 
 def round_down(value, digits=6):
@@ -226,7 +226,7 @@ def deck(cell, corner, kind, runs, pin):
         raise SpiceError(f"cell {cell.name}: one deck holds runs of one kind and one bench, not "
                          f"{sorted({run.kind for run in runs})} on {sorted(benches)}")
     bench = benches.pop()
-    driven = cell.inputs + (pin,) if kind == "outcap" else cell.inputs
+    driven = source_pins(cell, kind, pin)
     saves = [f"v({name})" for name in driven]
     if kind != "outcap":
         saves.append(f"v({pin})")
