@@ -141,6 +141,7 @@ One point of each three-state table against signoff's arcs item, in that run:
      - 35.26
 
 signoff notes that it does not simulate ``three_state_disable`` entries, so the disable tables have no such item.
+That stands as a ``tool:`` row of ``signoff/pending``, and the second bench below stands in for it.
 
 A disabled output makes no edge of its own, because the net's next edge comes from whatever drives it then. The
 ``three_state_disable`` group therefore holds ``cell_rise`` (0 to Z) and ``cell_fall`` (1 to Z) tables and scalar
