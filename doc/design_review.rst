@@ -40,11 +40,11 @@ Design review of the architecture
      - Enable bench with the output held at the opposite rail until the edge, disable bench under a resistive pull
        until the output has moved 10% of the supply, disable sense from the disabling edge, one point against
        signoff's arcs item.
-     - ``tests/test_arcs.py`` derives the senses of ebufn_2 from its netlist by hand and checks the enumerated arcs
-       against them. ``pimro confirm`` runs the enable and disable states on their benches. ``tests/test_three_state.py``
+     - ``tests/test_arcs.py`` reasons the senses of ebufn_2 out of its netlist, device by device, and checks the
+       enumerated arcs against them. ``pimro confirm`` runs the enable and disable states on their benches. ``tests/test_three_state.py``
        tests the pull and hold checks and the 10% move just inside and just past their limits, and
        ``tests/test_three_state_second.py`` compares the disable delays with a second bench. signoff's arcs check
-       passed every enable item at all three corners in run library-20261219T223151-10743, and the shipped-Liberty
+       passed every enable item at all three corners in run library-20261219T225021-13016, and the shipped-Liberty
        comparison (``pimro compare``) finds the same senses and timing types for ebufn_2.
    * - R4
      - The NMOS-pass ring was predicted 11% slow.

@@ -96,12 +96,12 @@ def test_json_missing_or_garbled(tmp_path, ebufn2):
 
 
 def test_ebufn2_senses_follow_the_netlist():
-    """ebufn_2 by hand. TE_B drives the inverter to a_214_47 and the gates of the series pfets from VPWR; a_214_47
-    drives the series nfets from VGND. A drives the inverter to a_27_47, which gates the pfets and nfets on Z.
-    With TE_B high both series stacks are off, so Z floats: three_state is TE_B. With TE_B low, A high turns the
-    pfets on Z on (Z = 1) and A low the nfets (Z = 0). TE_B falling therefore enables Z (negative_unate, Z rises
-    with A high and falls with A low), and TE_B rising disables it (positive_unate, Z leaves 1 with A high and 0
-    with A low)."""
+    """The reasoning on the ebufn_2 netlist, written out. TE_B drives the inverter to a_214_47 and the gates of
+    the series pfets from VPWR; a_214_47 drives the series nfets from VGND. A drives the inverter to a_27_47,
+    which gates the pfets and nfets on Z. With TE_B high both series stacks are off, so Z floats: three_state is
+    TE_B. With TE_B low, A high turns the pfets on Z on (Z = 1) and A low the nfets (Z = 0). TE_B falling
+    therefore enables Z (negative_unate, Z rises with A high and falls with A low), and TE_B rising disables it
+    (positive_unate, Z leaves 1 with A high and 0 with A low)."""
     netlist = ROOT / "build/extracted/sky130_fd_sc_hd__ebufn_2.spice"
     cell = read_cell(netlist, "sky130_fd_sc_hd__ebufn_2")
 
@@ -118,7 +118,7 @@ def test_ebufn2_senses_follow_the_netlist():
 
     recognition = recognise(cell)
     assert (recognition.function["Z"], recognition.three_state["Z"]) == ("(A)", "(TE_B)")
-    by_hand = [
+    reasoned = [
         ("TE_B", "three_state_disable", "positive_unate", "!A", (("rise", "rise"),)),
         ("TE_B", "three_state_disable", "positive_unate", "A", (("rise", "fall"),)),
         ("TE_B", "three_state_enable", "negative_unate", "!A", (("fall", "fall"),)),
@@ -126,4 +126,4 @@ def test_ebufn2_senses_follow_the_netlist():
     ]
     found = sorted((s.related_pin, s.timing_type, s.timing_sense, s.when, s.edges)
                    for s in enumerate_arcs(recognition) if s.related_pin == "TE_B")
-    assert found == by_hand
+    assert found == reasoned
