@@ -9,7 +9,6 @@ from liberty.types import EscapedString
 from .logic import LogicError, liberty_ones, when_string
 
 TOKENS = re.compile(r'"(?:\\.|[^"\\])*"|/\*.*?\*/|//[^\n]*|[{}]', re.S)
-ITEMS = ("pins", "function", "three_state", "timing", "leakage", "internal_power")
 
 
 class ShippedError(Exception):
@@ -126,7 +125,8 @@ def _show(names, vectors):
 
 
 def compare(ours, shipped):
-    """Differences between two structures, as (item, text) with item one of ITEMS; empty when they agree."""
+    """Differences between two structures as (item, text), the item being pins, function, three_state, timing,
+    leakage or internal_power; empty when they agree."""
     differences = []
     for name in sorted(set(ours.directions) | set(shipped.directions)):
         here, there = ours.directions.get(name), shipped.directions.get(name)
