@@ -28,7 +28,7 @@ HOLD_LIMIT = 0.01              # a held three-state output sits this close to it
 PULL_LIMIT = 0.05              # a pulled three-state output sits this close to its driven rail before the edge
 OUTCAP_SETTLE = 1e-9           # s after the ramp of a three-state output, for the inner nodes to settle
 
-# Bench of each timing type; enable and disable arcs need a fixture on the output (decks/hold.sp, pull.sp)
+# Bench of each timing type, with the fixture that enable and disable runs put on the output
 BENCHES = {"combinational": "plain", "three_state_enable": "enable", "three_state_disable": "disable"}
 FIXTURES = {"enable": "hold.sp", "disable": "pull.sp"}
 
@@ -412,7 +412,7 @@ def pin_capacitance(cell, runs, rows, vdd):
 
 
 def output_capacitance(cell, runs, rows, vdd):
-    """Capacitance of each three-state output with its driver off; per edge, the larger over the vectors."""
+    """Capacitance of each three-state output with its driver off, the larger over the vectors for each edge."""
     return larger_per_edge(cell, runs, lambda run: charge_capacitance(cell, run, rows[run.id]["charge"], vdd))
 
 

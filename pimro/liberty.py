@@ -78,8 +78,8 @@ def timing_group(group, tables_by_state, template, grid, indent=12):
         raise LibertyError(f"timing group {group.related_pin}->{group.pin} {group.timing_sense} has no tables")
     for name in sorted(blocks):
         if blocks[name] is None:
-            # A disabled output makes no edge of its own; the net's next edge comes from whatever drives it
-            # then. OpenSTA warns about a disable group without transitions, so a scalar zero is written.
+            # A disabled output makes no edge of its own, because the net's next edge comes from whatever
+            # drives it then. OpenSTA warns about a disable group without transitions, so a scalar zero is written.
             lines += [f'{pad}    {name} ("scalar") {{', f'{pad}        values("{number(0.0)}");', f"{pad}    }}"]
             continue
         lines += [

@@ -204,7 +204,7 @@ def test_leakage_sums_every_source_at_its_level():
             "l10": leakage_row(3e-12, 1e-12, {"A": 2e-13, "EN": 0.0}),
             "l11": leakage_row(1e-12, 1e-12, {"A": -1e-13, "EN": 1e-13})}
     values = ch.leakage_power(TRISTATE, runs, rows, VDD)
-    # Inputs at 0 V deliver no power; an input at the supply adds its current times the supply
+    # Inputs at 0 V deliver no power, and an input at the supply adds its current times the supply
     expected = [3e-12 * VDD, (3e-12 + 1e-13) * VDD, (4e-12 + 2e-13) * VDD, 2e-12 * VDD]
     assert [entry["when"] for entry in values] == ["!A&!EN", "!A&EN", "A&!EN", "A&EN"]
     assert [entry["value"] for entry in values] == pytest.approx([value / 1e-9 for value in expected])

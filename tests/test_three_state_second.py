@@ -108,7 +108,7 @@ def test_leakage_agrees_with_a_held_transient(written, second):
 
 
 def test_leakage_needs_the_lowered_gmin(written, second):
-    """ngspice's default gmin adds about as much current as the leakage itself; a thousand times less changes
+    """ngspice's default gmin adds about as much current as the leakage itself, and a thousand times less changes
     nothing that matters."""
     _, leakage, _ = written
     when, by_gmin = second[3], second[4]
