@@ -244,17 +244,6 @@ def deck(cell, corner, kind, runs, pin):
 
 # RUN LISTS
 
-def confirm_runs(cell, states):
-    runs = []
-    for index, state in enumerate(states):
-        check_state(cell, state)
-        for related_edge, table_edge in state.edges:
-            runs.append(Run(f"c{index}{related_edge[0]}", "confirm", state.related_pin, state.pin,
-                            related_edge, table_edge, state.side, CONFIRM_SLEW, CONFIRM_LOAD, state.when,
-                            bench=BENCHES[state.timing_type]))
-    return runs
-
-
 def estimate(confirmed, slew, load):
     """Expected delay at a grid point, scaled from the confirming run by load and input ramp."""
     return confirmed * max(1.0, load / CONFIRM_LOAD) + 0.5 * slew * NS / 0.6
@@ -265,17 +254,32 @@ def output_scale(confirmed, load):
     return confirmed * max(1.0, load / CONFIRM_LOAD)
 
 
+def state_run(identifier, kind, state, edges, slew, load, confirmed=None):
+    """One run of a sensitising state on the bench of its timing type, timed from its confirmed delay."""
+    related_edge, table_edge = edges
+    timing = {} if confirmed is None else {"estimate": estimate(confirmed, slew, load),
+                                           "edge_time": output_scale(confirmed, load)}
+    return Run(identifier, kind, state.related_pin, state.pin, related_edge, table_edge, state.side, slew, load,
+               state.when, bench=BENCHES[state.timing_type], **timing)
+
+
+def confirm_runs(cell, states):
+    runs = []
+    for index, state in enumerate(states):
+        check_state(cell, state)
+        for edges in state.edges:
+            runs.append(state_run(f"c{index}{edges[0][0]}", "confirm", state, edges, CONFIRM_SLEW, CONFIRM_LOAD))
+    return runs
+
+
 def nldm_runs(cell, state, index, grid, confirmed):
     check_state(cell, state)
     runs = []
-    for related_edge, table_edge in state.edges:
+    for edges in state.edges:
         for i, slew in enumerate(grid.slews):
             for j, load in enumerate(grid.loads):
-                runs.append(Run(f"n{index}{related_edge[0]}_{i}_{j}", "nldm", state.related_pin, state.pin,
-                                related_edge, table_edge, state.side, slew, load, state.when,
-                                estimate(confirmed[(index, related_edge)], slew, load),
-                                output_scale(confirmed[(index, related_edge)], load),
-                                BENCHES[state.timing_type]))
+                runs.append(state_run(f"n{index}{edges[0][0]}_{i}_{j}", "nldm", state, edges, slew, load,
+                                      confirmed[(index, edges[0])]))
     return runs
 
 
@@ -289,12 +293,9 @@ def pincap_runs(cell, states, grid, confirmed):
     runs = []
     for index, state in enumerate(states):
         check_state(cell, state)
-        for related_edge, table_edge in state.edges:
-            runs.append(Run(f"p{index}{related_edge[0]}", "pincap", state.related_pin, state.pin,
-                            related_edge, table_edge, state.side, PINCAP_SLEW, load, state.when,
-                            estimate(confirmed[(index, related_edge)], PINCAP_SLEW, load),
-                            output_scale(confirmed[(index, related_edge)], load),
-                            BENCHES[state.timing_type]))
+        for edges in state.edges:
+            runs.append(state_run(f"p{index}{edges[0][0]}", "pincap", state, edges, PINCAP_SLEW, load,
+                                  confirmed[(index, edges[0])]))
     return runs
 
 
