@@ -87,8 +87,8 @@ Design review of the architecture
      - The CI sample is sized by count from measured costs, and transients stop once the output has passed its last
        threshold.
      - The CI sample is xnor2_1 and ebufn_2 at all three hd corners and ``pimro_inv`` at its three supplies. The cost
-       of one transient of each hd cell is in ``reports/library.md`` and ``doc/method.rst``, and the time of
-       ``.ci/run`` on two cores is in the budget of ``doc/method.rst``.
+       of one transient of each hd cell is in ``reports/library.md`` and ``doc/method.rst``. ``.ci/run`` on a clean
+       clone of commit a67c125 with an empty HOME, pinned to two cores, passed in 749 s against 45 minutes.
    * - R10
      - Twenty instances of a 21-stage ring cannot meet the 15% target.
      - high

@@ -296,9 +296,10 @@ state and corner of run library-20261219T225021-13016, which ran 8 batches at on
 The whole run took 24,754 transients in 220 ngspice processes, 1,809 s of model load and 2,685 s of analyses, 580 s
 on the wall. fa_1 alone is 8,748 of those transients at three corners, which is why it stays out of the CI sample.
 
-``.ci/run`` on a clean clone of commit d3769b8, pinned to two cores (``taskset -c 0,1``) with an empty HOME, passed in
-862 s against 45 minutes. Its library run of the CI sample took 435 s on the wall for 3,886 transients in 62 ngspice
-processes (523 s of model load, 329 s of analyses on the two cores), and pytest took 164 s.
+``.ci/run`` on a clean clone of commit a67c125, pinned to two cores (``taskset -c 0,1``) with an empty HOME, passed in
+749 s against 45 minutes, and pytest took 128 s of it. Its library run of the CI sample ran 3,886 transients in 62
+ngspice processes. An earlier clean run of commit d3769b8 took 862 s, with 435 s on the wall for that library run
+(523 s of model load and 329 s of analyses on the two cores).
 
 Batches
 -------
