@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .logic import when_string
+from .roles import Roles
 from .spice import SpiceError, header, render
 
 NS = 1e-9
@@ -68,6 +69,11 @@ class CellSpec:
     ports: tuple
     inputs: tuple
     outputs: tuple
+    supplies: tuple = ()       # (pin, pg_type); empty for the kit's VPWR, VGND, VPB and VNB
+
+    def bench_ports(self):
+        """The bench net of each port: a supply goes to the bench rail of its type."""
+        return Roles(self.supplies, (), (), "").bench_ports(self.ports) if self.supplies else self.ports
 
 
 @dataclass(frozen=True)
@@ -238,7 +244,7 @@ def deck(cell, corner, kind, runs, pin):
     return render(
         "bench.sp", kind=kind, cell=cell.name, corner=corner.name,
         header=header(corner, [cell.netlist]), tdel=f"{edge_start(bench):g}", levels=input_params(driven),
-        vdd=f"{corner.vdd:g}", inputs=input_sources(driven), ports=" ".join(cell.ports), load=load,
+        vdd=f"{corner.vdd:g}", inputs=input_sources(driven), ports=" ".join(cell.bench_ports()), load=load,
         fixture=fixture, saves=" ".join(saves) if kind != "leakage" else "all", runs="\n".join(blocks))
 
 

@@ -15,6 +15,7 @@ import numpy as np
 from joblib import Parallel, delayed
 
 from . import arcs as arcs_module
+from . import roles
 from . import characterise as ch
 from .corners import corner as get_corner
 from .liberty import lef_area, write_liberty
@@ -78,19 +79,30 @@ def netlist_path(name, library):
     return netlist
 
 
+def kit_lef():
+    return pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
+
+
+def cell_roles(subcircuit, library):
+    """Port roles: the kit's LEF for hd cells, the stage data file for our stages."""
+    if library == "hd":
+        return roles.from_lef(subcircuit, kit_lef())
+    return roles.from_stage_file(subcircuit, ROOT / "stages" / f"{subcircuit.name}.toml")
+
+
 def cell_spec(name, library):
     netlist = netlist_path(name, library)
     subcircuit = read_cell(netlist, name)
-    recognition = recognise(subcircuit)
+    declared = cell_roles(subcircuit, library)
+    recognition = recognise(subcircuit, roles=declared)
     spec = ch.CellSpec(name, library, str(netlist), tuple(subcircuit.ports),
-                       tuple(recognition.inputs), tuple(recognition.outputs))
+                       tuple(recognition.inputs), tuple(recognition.outputs), declared.supplies)
     return spec, recognition
 
 
 def cell_area(spec):
     if spec.library == "hd":
-        lef = pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
-        return lef_area(spec.name, lef)
+        return lef_area(spec.name, kit_lef())
     # A stage has no layout yet, so its area is the drawn gate area, in um2.
     subcircuit = read_cell(spec.netlist, spec.name)
     return sum(device.w * device.l for device in subcircuit.mosfets)

@@ -5,12 +5,8 @@ import numpy as np
 
 from .characterise import slowest
 
-PG_PINS = (
-    ("VGND", "primary_ground", 'related_bias_pin : "VNB";'),
-    ("VNB", "pwell", 'physical_connection : "device_layer";'),
-    ("VPB", "nwell", 'physical_connection : "device_layer";'),
-    ("VPWR", "primary_power", 'related_bias_pin : "VPB";'),
-)
+KIT_SUPPLIES = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
+WELL_OF = {"primary_ground": "pwell", "primary_power": "nwell"}
 MAX_TRANSITION = 1.5           # ns, the top of every slew index
 
 
@@ -132,8 +128,10 @@ def write_liberty(path, cell, corner, recognition, groups, tables, area, command
         f"        index_2({index(grid['loads'])});",
         "    }",
     ]
-    for net, level in (("VGND", 0.0), ("VNB", 0.0), ("VPB", vdd), ("VPWR", vdd)):
-        lines.append(f'    voltage_map("{net}", {number(level)});')
+    supplies = dict(sorted((recognition.supplies or KIT_SUPPLIES).items()))
+    pin_of = {kind: pin for pin, kind in supplies.items()}
+    for net, kind in supplies.items():
+        lines.append(f'    voltage_map("{net}", {number(vdd if kind in ("primary_power", "nwell") else 0.0)});')
     lines += [
         '    driver_model : "ramp";',
         f"    nom_process : 1.0000000000;",
@@ -159,9 +157,15 @@ def write_liberty(path, cell, corner, recognition, groups, tables, area, command
         lines.append("        }")
     lines += [f"        area : {number(area)};",
               f"        cell_leakage_power : {number(sum(e['value'] for e in leakage) / len(leakage))};"]
-    for pg, kind, extra in PG_PINS:
-        lines += [f'        pg_pin ("{pg}") {{', f'            pg_type : "{kind}";', f"            {extra}",
-                  f'            voltage_name : "{pg}";', "        }"]
+    for pg, kind in supplies.items():
+        lines += [f'        pg_pin ("{pg}") {{', f'            pg_type : "{kind}";']
+        if kind in WELL_OF and WELL_OF[kind] in pin_of:
+            lines.append(f'            related_bias_pin : "{pin_of[WELL_OF[kind]]}";')
+        elif kind not in WELL_OF:
+            lines.append('            physical_connection : "device_layer";')
+        lines += [f'            voltage_name : "{pg}";', "        }"]
+    related = [f'            related_ground_pin : "{pin_of["primary_ground"]}";',
+               f'            related_power_pin : "{pin_of["primary_power"]}";']
     for pin in recognition.inputs:
         caps = tables["pin_capacitance"].get(pin)
         if caps is None:
@@ -172,8 +176,7 @@ def write_liberty(path, cell, corner, recognition, groups, tables, area, command
             '            direction : "input";',
             f"            fall_capacitance : {number(caps['fall'])};",
             f"            max_transition : {number(MAX_TRANSITION)};",
-            '            related_ground_pin : "VGND";',
-            '            related_power_pin : "VPWR";',
+            *related,
             f"            rise_capacitance : {number(caps['rise'])};",
             "        }",
         ]
@@ -188,8 +191,7 @@ def write_liberty(path, cell, corner, recognition, groups, tables, area, command
             '            direction : "output";',
             f'            function : "{recognition.function[pin]}";',
             f"            max_capacitance : {number(grid['loads'][-1])};",
-            '            related_ground_pin : "VGND";',
-            '            related_power_pin : "VPWR";',
+            *related,
         ]
         if recognition.three_state.get(pin):
             lines.append(f'            three_state : "{recognition.three_state[pin]}";')

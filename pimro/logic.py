@@ -1,5 +1,5 @@
 import itertools
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import networkx as nx
 import sympy
@@ -7,8 +7,9 @@ from liberty.parser import parse_boolean_function
 from sympy.logic import SOPform
 from sympy.logic.boolalg import And, Not, Or
 
-SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
-RAILS = {"VPWR": "1", "VPB": "1", "VGND": "0", "VNB": "0"}
+from .roles import from_options
+
+BIAS_LEVELS = {"VPWR": "1", "VGND": "0"}
 STRONG, DEGRADED = 2, 1
 UNDECIDED_LIMIT = 12  # gates at X or Z inside one CCC, each tried on and off
 
@@ -25,6 +26,7 @@ class Recognition:
     truth: dict[str, dict[tuple[int, ...], str]]
     function: dict[str, str]
     three_state: dict[str, str | None]
+    supplies: dict[str, str] = field(default_factory=dict)   # pin to pg_type
 
 
 @dataclass
@@ -111,7 +113,12 @@ def _components(cell, fixed):
     return components, owner
 
 
-def _classify(cell, fixed, components, owner):
+def _classify(cell, fixed, components, owner, signals):
+    """Inputs and outputs among the signal ports.
+
+    A port on a channel that reaches a rail is an output. A port on a channel alone is a channel input
+    only when it is declared, because a ground pin sits on one source or drain in the same way.
+    """
     gates = {device.gate for device in cell.mosfets}
     pins = [port for port in cell.ports if port not in fixed]
     inputs, outputs = [], []
@@ -119,13 +126,16 @@ def _classify(cell, fixed, components, owner):
         on_channel = pin in owner
         railed = on_channel and any({d.drain, d.source} & set(fixed) for d in components[owner[pin]].devices)
         if not on_channel and pin not in gates:
-            raise LogicError(f"{cell.name}: pin {pin} touches no device")
-        if railed:
+            raise LogicError(f"{cell.name}: port {pin} touches no device")
+        if railed and pin not in signals:
             outputs.append(pin)
-        else:
-            inputs.append(pin)
-            if on_channel:
-                components[owner[pin]].sources.add(pin)
+            continue
+        if on_channel and pin not in gates and pin not in signals:
+            raise LogicError(f"{cell.name}: port {pin} reaches no gate and no rail, and is not declared; declare "
+                             f"it as a supply, a bias pin or a signal (a channel input, --signal {pin})")
+        inputs.append(pin)
+        if on_channel:
+            components[owner[pin]].sources.add(pin)
     return inputs, outputs
 
 
@@ -193,21 +203,30 @@ def _evaluate(cell, component, levels):
             for net in outcomes[0]}
 
 
-def recognise(cell, bias={}):
+def recognise(cell, bias={}, roles=None):
     """Truth table, function and three-state condition of every output pin of a combinational cell.
 
-    Z vectors are don't-cares of the function. X vectors (fights) are left out of it, so a caller that
-    needs a working cell checks truth for X.
+    BIAS gives each bias pin its level (VPWR or VGND). ROLES default to the supplies VPWR, VGND, VPB
+    and VNB among the ports, with the pins of BIAS as bias pins. Z vectors are don't-cares of the
+    function. X vectors (fights) are left out of it, so a caller that needs a working cell checks truth
+    for X.
     """
+    roles = roles or from_options(cell, bias=tuple(bias))
+    rails = roles.rails()
     for pin, level in bias.items():
-        if level not in ("VPWR", "VGND"):
+        if level not in BIAS_LEVELS:
             raise LogicError(f"{cell.name}: bias level {level} on {pin} is not built (only VPWR and VGND, not Vbn or Vbp)")
-        if pin not in cell.ports or pin in SUPPLIES:
+        if pin not in cell.ports or pin in rails:
             raise LogicError(f"{cell.name}: bias pin {pin} is not a signal port")
-    fixed = {net: RAILS[net] for net in SUPPLIES} | {pin: RAILS[level] for pin, level in bias.items()}
+        if pin not in roles.bias:
+            raise LogicError(f"{cell.name}: {pin} takes a bias level but is not declared a bias pin ({roles.source})")
+    unset = [pin for pin in roles.bias if pin not in bias]
+    if unset:
+        raise LogicError(f"{cell.name}: bias pin {', '.join(unset)} has no level; give each bias pin VPWR or VGND")
+    fixed = rails | {pin: BIAS_LEVELS[level] for pin, level in bias.items()}
 
     components, owner = _components(cell, fixed)
-    inputs, outputs = _classify(cell, fixed, components, owner)
+    inputs, outputs = _classify(cell, fixed, components, owner, set(roles.signals))
     if not outputs:
         raise LogicError(f"{cell.name}: no output pin driven from a rail")
     order = _order(cell, components, owner)
@@ -226,7 +245,7 @@ def recognise(cell, bias={}):
         floating = [v for v, level in truth[pin].items() if level == "Z"]
         function[pin] = liberty_sop(inputs, ones, floating)
         three_state[pin] = liberty_sop(inputs, floating) if floating else None
-    return Recognition(cell.name, inputs, outputs, truth, function, three_state)
+    return Recognition(cell.name, inputs, outputs, truth, function, three_state, dict(roles.supplies))
 
 
 def _floating(component, levels):

@@ -1,15 +1,12 @@
+import functools
 import re
 from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-MODELS = {
-    "sky130_fd_pr__nfet_01v8": "n",
-    "sky130_fd_pr__nfet_01v8_lvt": "n",
-    "sky130_fd_pr__pfet_01v8": "p",
-    "sky130_fd_pr__pfet_01v8_hvt": "p",
-    "sky130_fd_pr__pfet_01v8_lvt": "p",
-}
+from .spice import models_file
+
+KIT_PREFIX = "sky130_fd_pr__"
 SIZE_RANGE = (Decimal("0.1"), Decimal("100"))  # um
 SUFFIXES = {"t": "1e12", "g": "1e9", "meg": "1e6", "k": "1e3", "m": "1e-3", "u": "1e-6", "n": "1e-9", "p": "1e-12",
             "f": "1e-15", "a": "1e-18"}
@@ -75,6 +72,66 @@ class _Block:
     line: int
     cards: list[_Card] = field(default_factory=list)
     params: dict[str, Decimal] = field(default_factory=dict)
+
+
+# KIT DEVICES
+
+@functools.cache
+def kit_devices(library=None):
+    """Polarity ("n" or "p") of every four-terminal MOSFET subcircuit that the kit's model files define.
+
+    The files are those that the tt section of the combined model library includes. A subcircuit takes
+    the type of the nmos or pmos models inside it, or of the subcircuits it places.
+    """
+    library = Path(library or models_file())
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise NetlistError(f"{library}:0: cannot read the kit's model library ({error.strerror})") from None
+    section = re.search(r"^\.lib\s+tt\s*$(.*?)^\.endl", text, re.M | re.S | re.I)
+    if not section:
+        raise NetlistError(f"{library}:0: no .lib tt section")
+    defined = {}
+    for name in re.findall(r"^\.include\s+(\S+)", section.group(1), re.M | re.I):
+        path = library.parent / name.strip("'\"")
+        try:
+            lines = path.read_text().splitlines()
+        except OSError as error:
+            raise NetlistError(f"{library}:0: cannot read {path} ({error.strerror})") from None
+        current = None
+        for line in lines:
+            words = _split(line)
+            if not words:
+                continue
+            key = words[0].lower()
+            if key == ".subckt" and len(words) > 1:
+                ports = [word for word in words[2:] if "=" not in word]
+                current = defined.setdefault(words[1].lower(), (len(ports), set(), set()))
+            elif key == ".ends":
+                current = None
+            elif current and key == ".model" and len(words) > 2 and words[2].lower() in ("nmos", "pmos"):
+                current[1].add(words[2][0].lower())
+            elif current and key[0] == "x":
+                placed = [word for word in words[1:] if "=" not in word]
+                if placed:
+                    current[2].add(placed[-1].lower())
+
+    def polarity(name, seen=()):
+        count, types, placed = defined[name]
+        found = set(types)
+        for child in placed - set(seen):
+            if child in defined:
+                found |= polarity(child, seen + (name,))
+        return found
+
+    devices = {}
+    for name, (count, _, _) in defined.items():
+        types = polarity(name)
+        if count == 4 and len(types) == 1:
+            devices[name] = types.pop()
+    if not devices:
+        raise NetlistError(f"{library}:0: no MOSFET subcircuit found in the files of its tt section")
+    return devices
 
 
 # READING CARDS
@@ -189,7 +246,7 @@ def _mosfet(card, nodes, model, values, block, params):
             card.fail(f"unknown device parameter {key}")
     if set(sizes) != {"w", "l"}:
         card.fail("device needs w and l")
-    return Mosfet(card.words[0], *nodes, model, MODELS[model], sizes["w"], sizes["l"], card.file, card.line)
+    return Mosfet(card.words[0], *nodes, model, kit_devices()[model], sizes["w"], sizes["l"], card.file, card.line)
 
 
 def _parse_block(block, blocks, params, parsed):
@@ -203,16 +260,19 @@ def _parse_block(block, blocks, params, parsed):
         values = {word.partition("=")[0].lower(): word.partition("=")[2] for word in words if "=" in word}
         if any(not key or not text for key, text in values.items()):
             card.fail("cannot read key=value")
-        if letter in "mx":
+        if letter == "m":
+            card.fail(f"M card {words[0]}: devices must be X instances of the kit's subcircuits "
+                      f"({KIT_PREFIX}nfet_01v8, {KIT_PREFIX}pfet_01v8 and the others its model files define)")
+        if letter == "x":
             if len(plain) < 3:
                 card.fail("device line needs nodes and a model or subcircuit")
             target = plain[-1].lower()
-            if target in MODELS:
+            if target in kit_devices():
                 if len(plain) != 6:
                     card.fail(f"{target} needs 4 nodes, has {len(plain) - 2}")
                 mosfets.append(_mosfet(card, plain[1:5], target, values, block, params))
-            elif letter == "m" or target.startswith("sky130_fd_pr__"):
-                card.fail(f"unknown device model {plain[-1]}")
+            elif target.startswith(KIT_PREFIX):
+                card.fail(f"{plain[-1]} is not a MOSFET subcircuit of the kit's model files")
             elif target not in blocks:
                 card.fail(f"subcircuit {plain[-1]} is not defined")
             else:

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from pimro.arcs import ArcError, enumerate_arcs, group_states, read_arcs_json, side_levels, write_arcs_json
+from pimro.roles import from_options
 from pimro.logic import Recognition, recognise
 from pimro.netlist import read_cell
 
@@ -60,7 +61,8 @@ def test_ebufn2_three_state_arcs(ebufn2):
 
 
 def test_one_input_cell_has_empty_when():
-    recognition = recognise(read_cell(CASES / "npass_inv.spice", "npass_inv"), {"NGATE": "VPWR"})
+    cell = read_cell(CASES / "npass_inv.spice", "npass_inv")
+    recognition = recognise(cell, {"NGATE": "VPWR"}, from_options(cell, bias=("NGATE",), signals=("A",)))
     (state,) = enumerate_arcs(recognition)
     assert (state.when, state.side, state.timing_sense, state.edges) == ("", (), "negative_unate", NEGATIVE)
 

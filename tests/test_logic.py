@@ -6,6 +6,7 @@ import pytest
 
 from pimro.logic import LogicError, liberty_sop, recognise
 from pimro.netlist import Mosfet, Subcircuit, read_cell
+from pimro.roles import RoleError, from_options
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -25,8 +26,13 @@ def cell_of(*devices):
 
 # PASS STAGES
 
+def pass_stage(name, gate, level):
+    cell = read_cell(CASES / f"{name}.spice", name)
+    return recognise(cell, {gate: level}, from_options(cell, bias=(gate,), signals=("A",)))
+
+
 def test_npass_input_is_a_driven_source():
-    recognition = recognise(read_cell(CASES / "npass_inv.spice", "npass_inv"), {"NGATE": "VPWR"})
+    recognition = pass_stage("npass_inv", "NGATE", "VPWR")
     assert recognition.inputs == ["A"]
     assert recognition.outputs == ["Y"]
     assert recognition.truth["Y"] == {(0,): "1", (1,): "0"}
@@ -35,20 +41,20 @@ def test_npass_input_is_a_driven_source():
 
 
 def test_ppass_input_is_a_driven_source():
-    recognition = recognise(read_cell(CASES / "ppass_inv.spice", "ppass_inv"), {"PGATE": "VGND"})
+    recognition = pass_stage("ppass_inv", "PGATE", "VGND")
     assert (recognition.inputs, recognition.outputs) == (["A"], ["Y"])
     assert recognition.truth["Y"] == {(0,): "1", (1,): "0"}
 
 
 def test_pass_device_off_leaves_the_inverter_undecided():
-    recognition = recognise(read_cell(CASES / "npass_inv.spice", "npass_inv"), {"NGATE": "VGND"})
+    recognition = pass_stage("npass_inv", "NGATE", "VGND")
     assert recognition.truth["Y"] == {(0,): "X", (1,): "X"}
 
 
 def test_bias_levels_not_built():
     with pytest.raises(LogicError, match="Vbn"):
-        recognise(read_cell(CASES / "npass_inv.spice", "npass_inv"), {"NGATE": "Vbn"})
-    with pytest.raises(LogicError, match="not a signal port"):
+        pass_stage("npass_inv", "NGATE", "Vbn")
+    with pytest.raises(RoleError, match="PGATE is not a port"):
         recognise(read_cell(CASES / "npass_inv.spice", "npass_inv"), {"PGATE": "VPWR"})
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from pimro.netlist import NetlistError, read_cell, read_netlist
+from pimro.netlist import NetlistError, kit_devices, read_cell, read_netlist
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -31,7 +31,7 @@ def fails_at(path, line, words, name=None):
 def test_three_size_forms_read_equal():
     cells = read_netlist(CASES / "sizes.spice")
     devices = [(m.drain, m.gate, m.source, m.body, m.model, m.w, m.l) for cell in cells.values() for m in cell.mosfets]
-    assert len(devices) == 4
+    assert len(devices) == 3
     assert set(devices) == {("Y", "A", "VGND", "VNB", NFET, 0.65, 0.15)}
 
 
@@ -59,7 +59,27 @@ def test_garbled_value(tmp_path):
 
 def test_unknown_device(tmp_path):
     fails_at(write(tmp_path, ".subckt c A Y VGND VNB\nX0 Y A VGND VNB sky130_fd_pr__nfet_05v0 w=0.65 l=0.15\n.ends\n"),
-             2, "unknown device model")
+             2, "not a MOSFET subcircuit of the kit's model files")
+
+
+def test_m_card_fails_at_its_line():
+    fails_at(CASES / "m_card.spice", 3, "devices must be X instances of the kit's subcircuits", "m_inv")
+
+
+def test_device_types_come_from_the_kit_model_files(tmp_path):
+    devices = kit_devices()
+    assert devices["sky130_fd_pr__nfet_01v8"] == "n" and devices["sky130_fd_pr__pfet_01v8_hvt"] == "p"
+    # g5v0d10v5 was outside the reader's old fixed table; g5v0d16v0 places a _base subcircuit
+    assert devices["sky130_fd_pr__nfet_g5v0d10v5"] == "n" and devices["sky130_fd_pr__pfet_g5v0d16v0"] == "p"
+    path = write(tmp_path, ".subckt c A Y VGND VPWR\nX0 Y A VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n"
+                           "X1 Y A VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5\n.ends\n")
+    assert [m.polarity for m in read_cell(path, "c").mosfets] == ["n", "p"]
+
+
+def test_model_library_without_tt_section_fails(tmp_path):
+    library = write(tmp_path, "* no sections\n.lib ss\n.endl\n", "models.lib.spice")
+    with pytest.raises(NetlistError, match="no .lib tt section"):
+        kit_devices(library)
 
 
 def test_missing_subcircuit(tmp_path):

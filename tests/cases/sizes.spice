@@ -1,4 +1,4 @@
-* One pull-down written in the three size forms and an M line
+* One pull-down written in the three size forms
 .PARAM wn=0.65 ln=0.15
 .SUBCKT kit_form A Y VGND VNB
 X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
@@ -9,7 +9,4 @@ X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82
 .ends
 .subckt stage_form A Y VGND VNB
 X0 Y A VGND VNB SKY130_FD_PR__NFET_01V8 W = wn L={ln}
-.ends
-.subckt m_form A Y VGND VNB
-M0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends

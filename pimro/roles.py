@@ -1,0 +1,177 @@
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+DEFAULT_SUPPLIES = {"VPWR": "power", "VGND": "ground", "VPB": "nwell", "VNB": "pwell"}
+PG_TYPES = {"power": "primary_power", "ground": "primary_ground", "nwell": "nwell", "pwell": "pwell"}
+RAIL = {"primary_power": "1", "nwell": "1", "primary_ground": "0", "pwell": "0"}
+BENCH_NET = {"primary_power": "VPWR", "nwell": "VPB", "primary_ground": "VGND", "pwell": "VNB"}
+
+
+class RoleError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Roles:
+    supplies: tuple            # (pin, pg_type) in port order
+    bias: tuple                # pins that take a fixed level per configuration
+    signals: tuple             # channel inputs, declared because no terminal rule finds them
+    source: str                # where the roles were declared
+
+    def supply(self, pg_type):
+        """The pin of PG_TYPE, or None."""
+        return next((pin for pin, kind in self.supplies if kind == pg_type), None)
+
+    def rails(self):
+        return {pin: RAIL[kind] for pin, kind in self.supplies}
+
+    def bench_ports(self, ports):
+        """Nets of the bench for the cell's ports: each supply on the bench rail of its type."""
+        nets = dict((pin, BENCH_NET[kind]) for pin, kind in self.supplies)
+        return tuple(nets.get(port, port) for port in ports)
+
+
+# SUPPLY TYPES
+
+def _supply_type(cell, pin, source, use=None):
+    """pg_type of a supply pin; USE (power or ground, as the LEF gives it) or else the terminals it reaches.
+
+    A pin that reaches device bodies alone is a well pin.
+    """
+    channel, body = set(), set()
+    for device in cell.mosfets:
+        if pin in (device.drain, device.source):
+            channel.add(device.polarity)
+        if pin == device.body:
+            body.add(device.polarity)
+    if not channel | body:
+        raise RoleError(f"{source}: supply {pin} of {cell.name} reaches no device")
+    if use:
+        if channel:
+            return PG_TYPES[use]
+        return "nwell" if use == "power" else "pwell"
+    polarities = channel or body
+    if len(polarities) > 1 or (channel and body and channel != body):
+        raise RoleError(f"{source}: supply {pin} of {cell.name} reaches both nfet and pfet terminals, so its "
+                        f"type cannot be told; declare it as {pin}=power, {pin}=ground, {pin}=nwell or {pin}=pwell")
+    polarity = next(iter(polarities))
+    if channel:
+        return "primary_power" if polarity == "p" else "primary_ground"
+    return "nwell" if polarity == "p" else "pwell"
+
+
+def _supplies(cell, declared, source, uses=False):
+    """(pin, pg_type) for each declared supply, in port order; DECLARED maps a pin to a type or None.
+
+    With USES, power and ground are the LEF's USE, which a pin on bodies alone turns into a well type.
+    """
+    ports = {port.lower(): port for port in cell.ports}
+    found = {}
+    for name, kind in declared.items():
+        pin = ports.get(name.lower())
+        if pin is None:
+            raise RoleError(f"{source}: supply {name} is not a port of {cell.name} "
+                            f"(ports {' '.join(cell.ports)})")
+        if kind in ("power", "ground") and uses:
+            found[pin] = _supply_type(cell, pin, source, kind)
+        else:
+            found[pin] = PG_TYPES[kind] if kind else _supply_type(cell, pin, source)
+    kinds = [kind for kind in found.values()]
+    for kind in ("primary_power", "primary_ground"):
+        if kinds.count(kind) != 1:
+            raise RoleError(f"{source}: {cell.name} needs exactly one {kind.split('_')[1]} supply, "
+                            f"found {kinds.count(kind)} ({', '.join(sorted(found)) or 'no supply'})")
+    for kind in ("nwell", "pwell"):
+        if kinds.count(kind) > 1:
+            raise RoleError(f"{source}: {cell.name} has {kinds.count(kind)} {kind} pins")
+    return tuple((port, found[port]) for port in cell.ports if port in found)
+
+
+def _pins(cell, names, what, source):
+    ports = {port.lower(): port for port in cell.ports}
+    pins = []
+    for name in names:
+        if name.lower() not in ports:
+            raise RoleError(f"{source}: {what} {name} is not a port of {cell.name} (ports {' '.join(cell.ports)})")
+        pins.append(ports[name.lower()])
+    return tuple(pins)
+
+
+def _roles(cell, supplies, bias, signals, source, uses=False):
+    rails = _supplies(cell, supplies, source, uses)
+    bias_pins, signal_pins = _pins(cell, bias, "bias pin", source), _pins(cell, signals, "signal", source)
+    taken = [pin for pin, _ in rails] + list(bias_pins) + list(signal_pins)
+    twice = sorted({pin for pin in taken if taken.count(pin) > 1})
+    if twice:
+        raise RoleError(f"{source}: {', '.join(twice)} of {cell.name} declared in more than one role")
+    return Roles(rails, bias_pins, signal_pins, source)
+
+
+# DECLARATIONS
+
+def parse_supply(text):
+    """PIN or PIN=TYPE (power, ground, nwell, pwell), as --supply takes it."""
+    name, _, kind = text.partition("=")
+    if not re.fullmatch(r"[A-Za-z_][\w\[\]]*", name) or (kind and kind not in PG_TYPES):
+        raise RoleError(f"--supply {text}: write PIN or PIN=TYPE with TYPE one of {', '.join(PG_TYPES)}")
+    return name, kind or None
+
+
+def from_options(cell, supplies=None, bias=(), signals=(), source="options"):
+    """Roles of a netlist of the user's own; the default supplies are those of the four that are ports."""
+    if supplies:
+        declared = dict(parse_supply(text) for text in supplies)
+    else:
+        present = {port.lower() for port in cell.ports}
+        declared = {name: kind for name, kind in DEFAULT_SUPPLIES.items() if name.lower() in present}
+    return _roles(cell, declared, bias, signals, source)
+
+
+def lef_supplies(cell_name, lef):
+    """Pins that the kit's LEF marks USE POWER or USE GROUND (power or ground), and where the MACRO is."""
+    lef = Path(lef)
+    try:
+        text = lef.read_text()
+    except OSError as error:
+        raise RoleError(f"{lef}:0: cannot read ({error.strerror})") from None
+    block = re.search(rf"^\s*MACRO {re.escape(cell_name)}\s*$(.*?)^\s*END {re.escape(cell_name)}\s*$",
+                      text, re.S | re.M)
+    if not block:
+        raise RoleError(f"{lef}:0: no MACRO {cell_name}")
+    line = text.count("\n", 0, block.start()) + 1
+    pins = re.findall(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", block.group(1), re.S | re.M)
+    supplies = {}
+    for name, body in pins:
+        use = re.search(r"^\s*USE (POWER|GROUND)\s*;", body, re.M)
+        if use:
+            supplies[name] = use.group(1).lower()
+    if not supplies:
+        raise RoleError(f"{lef}:{line}: MACRO {cell_name} has no pin with USE POWER or USE GROUND")
+    return supplies, f"{lef}:{line}"
+
+
+def from_lef(cell, lef):
+    supplies, source = lef_supplies(cell.name, lef)
+    return _roles(cell, supplies, (), (), source, uses=True)
+
+
+def from_stage_file(cell, path):
+    """Roles from a stage's data file: [ports] supply, bias and signal lists."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise RoleError(f"{path}:0: stage data file not found") from None
+    except tomllib.TOMLDecodeError as error:
+        line = re.search(r"line (\d+)", str(error))
+        raise RoleError(f"{path}:{line.group(1) if line else 0}: {error}") from None
+    ports = data.get("ports")
+    if not isinstance(ports, dict) or not isinstance(ports.get("supply"), list):
+        raise RoleError(f"{path}:0: no [ports] table with a supply list")
+    unknown = sorted(set(ports) - {"supply", "bias", "signal"})
+    if unknown:
+        raise RoleError(f"{path}:0: unknown key {', '.join(unknown)} in [ports]")
+    declared = dict(parse_supply(text) for text in ports["supply"])
+    return _roles(cell, declared, ports.get("bias", []), ports.get("signal", []), str(path))
