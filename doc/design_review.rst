@@ -189,7 +189,12 @@ Review of the third turn
      - A rule by terminal type or count cannot tell a ground pin from a pass stage's channel input. Every port gets
        a declared role, from the kit's LEF, a stage data file or the options of ``pimro read``.
      - high
-     - Not built yet: the supply names VPWR, VGND, VPB and VNB are fixed. Row ``pimro:netlist:port_roles``.
+     - Fixed in ``pimro/roles.py``. Supplies of hd cells are the pins that the kit's LEF marks ``USE POWER`` or
+       ``USE GROUND``, our stages declare supply, bias and signal pins in ``stages/NAME.toml``, and ``pimro read``
+       and ``pimro characterise`` take ``--supply``, ``--bias`` and ``--signal``. A port on a channel alone that
+       is not declared stops recognition with its name. Tests: ``tests/test_roles.py`` (LEF, stage file, types
+       from the devices), ``tests/test_cli.py`` (a NAND with VDD and VSS characterised and read by OpenSTA and
+       Yosys, an undeclared channel input, a declared one).
    * - T3
      - The switch model called a pass device with a level restorer sequential or dropped it. Fights are decided by
        ratioed strengths from W/L, and initial states that still disagree go to an ngspice DC sweep up and down.

@@ -53,6 +53,22 @@ Delay and transition runs end with ``stop when`` once the output has passed its 
 charge after the 80% point. For a rising output with 100 fF at 1.80 V that remainder is 0.2 C V\ :sup:`2` = 65 fJ, and a
 1.5 ns index ramp lasts 2.5 ns, which can outlast the output edge.
 
+Netlists and port roles
+-----------------------
+
+The reader takes X instances of the kit's MOSFET subcircuits. Their types come from the kit's model files: every
+four-terminal subcircuit defined by a file of the ``tt`` section of ``libs.tech/combined/sky130.lib.spice`` is an
+nfet or a pfet by the ``nmos`` or ``pmos`` models it holds or the subcircuits it places (21 types). An M card is
+rejected at its line, because the kit defines no MOSFET models that ngspice could place from it.
+
+Every port has a declared role. The supplies of an hd cell are the pins that the kit's LEF marks ``USE POWER`` or
+``USE GROUND``, our stages list supply, bias and signal pins in ``stages/NAME.toml``, and a netlist of the user's own
+takes ``--supply``, ``--bias`` and ``--signal`` (VPWR, VGND, VPB and VNB by default). A supply on device bodies alone
+is a well pin (``nwell`` for pfet bodies, ``pwell`` for nfet bodies), and a supply on a source or drain is the
+primary power or ground. These types give the Liberty ``pg_pin`` groups and the bench rail that each supply is wired
+to. A port that sits on a channel and reaches no gate and no rail is an input only when it is declared a signal,
+because an undeclared one cannot be told from a ground pin by its terminals (design review T2).
+
 Arcs and confirmation
 ---------------------
 
@@ -66,7 +82,8 @@ Before any table is run, every state and input edge gets one confirming transien
 0.1 ns, load 5 fF), which must cross 50% of the supply in the predicted direction within 20 times a first estimate
 of 100 ps. Three-state states are confirmed on their own benches (see Three-state arcs). A cell with no arc to confirm,
 a state that leaves an input undriven, or a transient that fails stops the cell with a message that names the cell,
-arc and state.
+arc and state. A cell whose output only floats for some vectors (a pull-up network alone) is a three-state cell and
+is confirmed through its enable and disable arcs (``tests/cases/pullup_only.spice``).
 
 Three-state arcs
 ----------------
@@ -173,6 +190,11 @@ and at 1.8 V the default adds 1.8 pA to each reverse-biased one, which is as muc
 at !A&!TE_B (tt) ``tests/test_three_state_second.py`` measured 18.48 pW at 1e-12 S, 5.537 pW at 1e-15 S and 5.524 pW at
 1e-18 S when it was written, and it fails if the default comes within a factor of 2 of our value. signoff's arcs
 check prints the same two figures for that vector.
+
+A vector that leaves no path from a supply to ground draws only gmin currents, whose sum can come out of either
+sign. A sum down to minus gmin times the supply squared (3.24e-15 W at 1.80 V) is written as zero, with the sum kept
+in the tables file, and a sum below it fails the cell. The pull-up of ``tests/cases/pullup_only.spice`` with A high
+gave -2.65e-17 W.
 
 ``cell_leakage_power`` is the mean over all input vectors. ``tests/test_three_state_second.py`` compares the largest
 leakage of ebufn_2 at tt with the mean source power of a 20 ns held transient. That vector lies apart from every other

@@ -27,6 +27,7 @@ SETTLED = 0.02                 # output within this share of its rail at the end
 STEPS = 20                     # time steps over the input ramp or the output edge, whichever is shorter
 HOLD_LIMIT = 0.01              # a held three-state output sits this close to its rail when released
 PULL_LIMIT = 0.05              # a pulled three-state output sits this close to its driven rail before the edge
+LEAKAGE_GMIN = 1e-15          # S, the gmin of decks/leakage.run
 OUTCAP_SETTLE = 1e-9           # s after the ramp of a three-state output, for the inner nodes to settle
 
 # Bench of each timing type, with the fixture that enable and disable runs put on the output
@@ -54,7 +55,10 @@ STAGE_FANOUT = (1, 8)          # a stage's load index spans one to eight monitor
 
 def check_fanout(cell, grid, capacitance):
     """The load index of a stage must span STAGE_FANOUT times its own largest input capacitance."""
-    largest = max(max(edges.values()) for edges in capacitance.values())
+    if not any(capacitance.values()):
+        raise SpiceError(f"cell {cell}: no input capacitance measured, so the fan-out of its load index cannot "
+                         f"be checked")
+    largest = max(max(edges.values()) for edges in capacitance.values() if edges)
     low, high = STAGE_FANOUT[0] * largest, STAGE_FANOUT[1] * largest
     if grid.loads[0] > low or grid.loads[-1] < high:
         raise SpiceError(f"cell {cell}: load index {grid.loads[0]:g} to {grid.loads[-1]:g} pF does not span "
@@ -435,10 +439,17 @@ def leakage_power(cell, runs, rows, vdd):
             raise SpiceError(f"cell {cell.name} leakage at {run.when or 'no input'}: no current of "
                              f"{', '.join(missing)}")
         power = -sum(level * row[f"i_{source}"] for source, level in levels.items())
-        if power <= 0:
+        # A vector that leaves no path from supply to ground (a floating output of a pull-up alone) draws
+        # nothing but the currents of gmin, which can sum to either sign. Within that resolution the
+        # power is written as zero, with the sum kept beside it.
+        floor = LEAKAGE_GMIN * vdd ** 2
+        if power < -floor:
             raise SpiceError(f"cell {cell.name} leakage at {run.when or 'no input'}: the sources deliver "
-                             f"{power:g} W, not a positive power")
-        values.append({"when": run.when, "value": power / NW})
+                             f"{power:g} W, a negative power beyond the {floor:g} W that gmin can make")
+        entry = {"when": run.when, "value": max(power, 0.0) / NW}
+        if power < 0:
+            entry["summed"] = power / NW
+        values.append(entry)
     return values
 
 

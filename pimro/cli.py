@@ -2,17 +2,48 @@ import argparse
 import json
 import os
 import sys
+import traceback
 
 from . import flow
+from .arcs import ArcError
+from .corners import CornerError
+from .liberty import LibertyError
+from .logic import LogicError
+from .netlist import NetlistError
 from .pending import PendingError
+from .roles import RoleError
 from .shipped import ShippedError
+from .spice import SpiceError, require_ngspice
+
+ERRORS = (flow.FlowError, SpiceError, PendingError, ShippedError, NetlistError, LogicError, ArcError, LibertyError,
+          RoleError, CornerError, OSError)
+SCOPES = ("ci", "committed", "full")
 
 
 def default_jobs():
     return max(1, len(os.sched_getaffinity(0)))
 
 
+def jobs_count(text):
+    """--jobs: a whole number of at least 1."""
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} is not a number of jobs; give 1 or more")
+    return value
+
+
+def add_jobs(parser):
+    parser.add_argument("--jobs", type=jobs_count, default=default_jobs(), metavar="N",
+                        help="ngspice processes at once, one thread each (default: the cores this process may use)")
+
+
+# COMMANDS
+
 def library(args):
+    require_ngspice()
     record = flow.build_library(args.scope, args.out, args.jobs, tuple(args.library))
     print(json.dumps({key: record[key] for key in ("run", "ngspice_processes", "batches_reused", "transients",
                                                     "seconds_model_load", "seconds_analyses", "seconds_wall")}))
@@ -21,19 +52,54 @@ def library(args):
 
 
 def confirm(args):
-    specs = []
-    for name in args.cell:
-        library = "hd" if name.startswith("sky130_fd_sc_hd__") else "monitor"
-        spec, recognition = flow.cell_spec(name, library)
-        specs.append((spec, flow.prepare(spec, recognition)))
+    require_ngspice()
+    command = "pimro confirm " + " ".join(args.cell)
     run_id, folder = flow.new_run("confirm")
-    tally = flow.Tally()
-    flow.confirm(specs, folder, args.jobs, tally)
-    flow.write_record(folder, command="pimro confirm " + " ".join(args.cell), run=run_id, seeds=[],
-                      corners=[flow.TYPICAL], ngspice_processes=tally.processes, transients=tally.transients,
-                      seconds_model_load=round(tally.seconds_load, 2),
+    try:
+        specs = []
+        for name in args.cell:
+            library = "hd" if name.startswith("sky130_fd_sc_hd__") else "monitor"
+            spec, recognition = flow.cell_spec(name, library)
+            specs.append((spec, flow.prepare(spec, recognition)))
+        tally = flow.Tally("pimro confirm")
+        flow.confirm(specs, folder, args.jobs, tally)
+    except Exception as error:
+        flow.record_failure(folder, run_id, command, error, cells=args.cell)
+        raise
+    flow.write_record(folder, command=command, run=run_id, seeds=[], corners=[flow.TYPICAL],
+                      cells=args.cell, ngspice_processes=tally.processes, batches_reused=tally.reused,
+                      transients=tally.transients, seconds_model_load=round(tally.seconds_load, 2),
                       seconds_ngspice=round(tally.seconds_total, 2))
-    print(f"confirmed {', '.join(args.cell)} at {flow.TYPICAL} (run {run_id})")
+    print(f"confirmed {', '.join(args.cell)} at {flow.TYPICAL}: {len(tally.batches)} batches, "
+          f"{tally.transients} transients in {tally.processes} ngspice processes, {tally.reused} batches taken "
+          f"from the cache (run {run_id})")
+
+
+def read(args):
+    from .readout import describe
+    for line in describe(args.netlist, args.cell, args.supply, args.bias, args.signal):
+        print(line)
+
+
+def characterise(args):
+    from . import characterise as ch
+    from .roles import from_options
+    require_ngspice()
+    grid = ch.Grid(tuple(args.slews), tuple(args.loads)) if args.slews or args.loads else ch.HD_GRID
+    if not (args.slews and args.loads) and (args.slews or args.loads):
+        raise flow.FlowError("give both --slews and --loads, or neither (the hd grid)")
+    for name, values in (("--slews", grid.slews), ("--loads", grid.loads)):
+        if len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0:
+            raise flow.FlowError(f"{name} needs two or more positive values in rising order")
+    command = "pimro " + " ".join(sys.argv[1:])
+    record = flow.characterise_netlist(
+        args.netlist, args.cell, args.corner, args.out, args.jobs,
+        lambda cell: from_options(cell, args.supply, args.bias, args.signal, "command line"), grid, command)
+    print(f"characterised {record['cell']} at {record['corner']}: {record['transients']} transients in "
+          f"{record['ngspice_processes']} ngspice processes, {record['batches_reused']} batches taken from the "
+          f"cache (run {record['run']})")
+    for path in record["written"]:
+        print(f"wrote {path}")
 
 
 def report(args):
@@ -55,7 +121,7 @@ def verdict(args):
         if not (last.startswith("SIGNOFF PASS") or last.startswith("SIGNOFF OPEN")):
             failed.append(f"{path}: last line is '{last}', not SIGNOFF PASS or SIGNOFF OPEN")
     if failed:
-        raise flow.FlowError("\n".join(failed))
+        raise flow.FlowError("; ".join(failed))
 
 
 def compare(args):
@@ -75,8 +141,10 @@ def paths(argv):
     """Timed paths at the corners that a scope writes; other options go to pimro.paths."""
     from . import paths as paths_module
     parser = argparse.ArgumentParser(prog="pimro paths", add_help=False)
-    parser.add_argument("--scope", choices=("ci", "committed", "full"))
+    parser.add_argument("--scope", choices=SCOPES)
     known, rest = parser.parse_known_args(argv)
+    if "-h" not in rest and "--help" not in rest:
+        require_ngspice()
     if known.scope and "--corner" not in rest:
         corners = []
         for library in ("hd", "monitor"):
@@ -85,53 +153,118 @@ def paths(argv):
     return paths_module.main(rest)
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv[:1] == ["paths"]:
-        try:
-            return paths(argv[1:])
-        except flow.FlowError as error:
-            print(f"pimro paths: {error}", file=sys.stderr)
-            return 1
-    parser = argparse.ArgumentParser(prog="pimro")
-    commands = parser.add_subparsers(dest="command", required=True)
+# PARSER
+
+def parser():
+    top = argparse.ArgumentParser(
+        prog="pimro", description="Recognise, characterise and write Liberty for cells from their transistor "
+        "netlists, with ngspice on sky130A.", epilog="Errors print one line, pimro COMMAND: message; "
+        "--debug (anywhere on the line) adds the traceback.")
+    top.add_argument("--debug", action="store_true", help="print the traceback of an error")
+    commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    sub = commands.add_parser("read", help="print the components, functions and arcs of a netlist's cell",
+                              description="With no --cell, list the subcircuits of NETLIST.")
+    sub.add_argument("netlist", help="SPICE file of subcircuits built from sky130_fd_pr X instances")
+    sub.add_argument("--cell", help="subcircuit to read")
+    add_roles(sub, "PIN takes VPWR and VGND in turn and every assignment is shown")
+    sub.set_defaults(handler=read)
+
+    sub = commands.add_parser("characterise", help="confirm, characterise and write Liberty for one cell of a "
+                              "netlist at one corner")
+    sub.add_argument("netlist", help="SPICE file of subcircuits built from sky130_fd_pr X instances")
+    sub.add_argument("--cell", required=True, help="subcircuit to characterise")
+    sub.add_argument("--corner", required=True, help="a corner of the locked limits files, e.g. tt_025C_1v80")
+    sub.add_argument("--out", required=True, help="folder for CELL__CORNER.lib, CELL.arcs.json and "
+                     "CELL__CORNER.tables.json")
+    sub.add_argument("--slews", type=float, nargs="+", metavar="NS",
+                     help="input transition index in ns (default: the hd grid)")
+    sub.add_argument("--loads", type=float, nargs="+", metavar="PF",
+                     help="output load index in pF (default: the hd grid)")
+    add_roles(sub, "not taken: tie bias pins in a wrapper subcircuit")
+    add_jobs(sub)
+    sub.set_defaults(handler=characterise)
 
     sub = commands.add_parser("library", help="recognise, confirm, characterise and write Liberty for a scope")
-    sub.add_argument("--scope", default="ci", choices=("ci", "committed", "full"))
-    sub.add_argument("--out", default="build/liberty")
-    sub.add_argument("--library", nargs="+", default=["hd", "monitor"], choices=("hd", "monitor"))
-    sub.add_argument("--jobs", type=int, default=default_jobs())
+    sub.add_argument("--scope", default="ci", choices=SCOPES, help="cells and corners of signoff/NAME.SCOPE.toml")
+    sub.add_argument("--out", default="build/liberty", help="folder for LIBRARY/CELL__CORNER.lib")
+    sub.add_argument("--library", nargs="+", default=["hd", "monitor"], choices=("hd", "monitor"),
+                     help="libraries to build")
+    add_jobs(sub)
     sub.set_defaults(handler=library)
 
     sub = commands.add_parser("confirm", help="one confirming transient per arc and state at the typical corner")
-    sub.add_argument("cell", nargs="+")
-    sub.add_argument("--jobs", type=int, default=default_jobs())
+    sub.add_argument("cell", nargs="+", help="hd cells (sky130_fd_sc_hd__NAME) or monitor stages")
+    add_jobs(sub)
     sub.set_defaults(handler=confirm)
 
+    commands.add_parser("paths", help="timed paths: OpenSTA against ngspice (pimro paths --help)", add_help=False)
+
     sub = commands.add_parser("report", help="write reports/library.md from the last library and signoff runs")
-    sub.add_argument("--out", default="reports/library.md")
+    sub.add_argument("--out", default="reports/library.md", help="report file")
     sub.set_defaults(handler=report)
 
     sub = commands.add_parser("verdict", help="fail unless every signoff output ends in PASS or OPEN")
-    sub.add_argument("outputs", nargs="+")
+    sub.add_argument("outputs", nargs="+", help="saved outputs of signoff run")
     sub.set_defaults(handler=verdict)
 
     sub = commands.add_parser("compare", help="compare the structure of the hd cells with the shipped Liberty")
-    sub.add_argument("--scope", default="committed", choices=("ci", "committed", "full"))
+    sub.add_argument("--scope", default="committed", choices=SCOPES, help="cells of signoff/hd_cells.SCOPE.toml")
     sub.add_argument("--liberty", nargs="+", help="folders of our Liberty, each with hd/CELL__CORNER.lib "
                      "(default: liberty and build/liberty for committed, else build/liberty)")
-    sub.add_argument("--pending", default="signoff/pending")
+    sub.add_argument("--pending", default="signoff/pending", help="the pending list")
     sub.set_defaults(handler=compare)
 
     sub = commands.add_parser("pending", help="print signoff/pending; fail when an accuracy gate stands on it")
-    sub.add_argument("path", nargs="?", default="signoff/pending")
+    sub.add_argument("path", nargs="?", default="signoff/pending", help="the pending list")
     sub.set_defaults(handler=pending)
+    return top
 
-    args = parser.parse_args(argv)
+
+def supply_pin(text):
+    """--supply: PIN or PIN=TYPE."""
+    from .roles import parse_supply
     try:
+        parse_supply(text)
+    except RoleError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+    return text
+
+
+def add_roles(sub, bias_help):
+    sub.add_argument("--supply", nargs="+", metavar="PIN[=TYPE]", type=supply_pin,
+                     help="supply pins, TYPE one of power, ground, nwell, pwell, else found from the devices "
+                     "(default: those of VPWR, VGND, VPB and VNB that are ports)")
+    sub.add_argument("--bias", nargs="+", default=[], metavar="PIN", help=f"bias pins; {bias_help}")
+    sub.add_argument("--signal", nargs="+", default=[], metavar="PIN",
+                     help="channel inputs: signal pins that reach a source or drain and no gate")
+
+
+def one_line(error):
+    lines = [line.strip() for line in str(error).splitlines() if line.strip()] or [type(error).__name__]
+    more = f" (and {len(lines) - 1} more lines; --debug prints them)" if len(lines) > 1 else ""
+    return lines[0] + more
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    debug = "--debug" in argv
+    argv = [word for word in argv if word != "--debug"]
+    command = argv[0] if argv and not argv[0].startswith("-") else "pimro"
+    try:
+        if argv[:1] == ["paths"]:
+            return paths(argv[1:])
+        args = parser().parse_args(argv)
         args.handler(args)
-    except (flow.FlowError, flow.SpiceError, PendingError, ShippedError, OSError) as error:
-        print(f"pimro {args.command}: {error}", file=sys.stderr)
+    except ERRORS as error:
+        if debug:
+            traceback.print_exc()
+        print(f"pimro {command}: {one_line(error)}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        if debug:
+            traceback.print_exc()
+        print(f"pimro {command}: internal error, {type(error).__name__}: {one_line(error)}", file=sys.stderr)
         return 1
     return 0
 

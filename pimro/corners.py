@@ -24,8 +24,12 @@ HD_CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 STAGE_CORNERS = ("tt_025C_1v80", "tt_025C_1v50", "tt_025C_1v20")
 
 
+class CornerError(Exception):
+    pass
+
+
 def corner(name):
     try:
         return CORNERS[name]
     except KeyError:
-        raise KeyError(f"unknown corner {name!r}; known: {', '.join(CORNERS)}") from None
+        raise CornerError(f"unknown corner {name!r}; known: {', '.join(CORNERS)}") from None

@@ -7,16 +7,15 @@ import subprocess
 import sys
 import time
 import tomllib
+import traceback
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
-import numpy as np
-from joblib import Parallel, delayed
-
 from . import arcs as arcs_module
-from . import roles
 from . import characterise as ch
+from . import roles
 from .corners import corner as get_corner
 from .liberty import lef_area, write_liberty
 from .logic import recognise
@@ -70,12 +69,19 @@ def netlist_path(name, library):
     """The transistor netlist that is characterised and that signoff simulates."""
     if library == "hd":
         netlist = BUILD / "extracted" / f"{name}.spice"
-        if not netlist.is_file():
-            raise FlowError(f"{netlist}: not found; run `signoff extract signoff/hd_cells.toml` first")
-        return netlist
+        if netlist.is_file():
+            return netlist
+        kit = pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+        if re.search(rf"^\.subckt\s+{re.escape(name)}\s", kit.read_text(), re.M | re.I):
+            raise FlowError(f"{netlist}: not found; {name} is a kit cell, and its netlist is written by "
+                            f"`signoff extract signoff/hd_cells.toml` (make extract)")
+        raise FlowError(f"no netlist of a cell named {name}: not in {netlist.parent} and not a subcircuit of {kit}")
     netlist = ROOT / "stages" / f"{name}.spice"
     if not netlist.is_file():
-        raise FlowError(f"{netlist}: stage netlist not found")
+        stages = sorted(path.stem for path in (ROOT / "stages").glob("*.spice"))
+        raise FlowError(f"no netlist of a stage named {name}: {netlist} does not exist (stages: "
+                        f"{', '.join(stages) or 'none'}); for a netlist of your own use "
+                        f"`pimro characterise NETLIST --cell NAME`")
     return netlist
 
 
@@ -120,6 +126,7 @@ class Batch:
 
 @dataclass
 class Tally:
+    label: str = "pimro"       # progress lines start with this
     processes: int = 0
     reused: int = 0
     transients: int = 0
@@ -142,15 +149,23 @@ INCLUDED = re.compile(r"^\.(include|lib)\s+(\S+)", re.M | re.I)
 
 
 def cache_key(deck):
-    """Digest of the deck, of every netlist it includes and of the model library's size and time.
+    """Digest of the deck, of every netlist it includes (and those include) and of the model library's
+    size and time.
 
     A netlist redrawn under the same name must not return the rows of the old one.
     """
     digest = hashlib.sha256(deck.encode())
-    for kind, name in INCLUDED.findall(deck):
-        path = Path(name)
+    pending, seen = [(kind, Path(name)) for kind, name in INCLUDED.findall(deck)], set()
+    while pending:
+        kind, path = pending.pop(0)
         if kind.lower() == "include":
-            digest.update(path.read_bytes())
+            if path.resolve() in seen:
+                continue
+            seen.add(path.resolve())
+            text = path.read_bytes()
+            digest.update(text)
+            pending += [(inner, path.parent / name.strip("'\""))
+                        for inner, name in INCLUDED.findall(text.decode(errors="replace"))]
         else:
             status = path.stat()
             digest.update(f"{status.st_size}:{status.st_mtime_ns}".encode())
@@ -173,25 +188,32 @@ def run_one(batch, folder, cache):
 
 
 def execute(batches, run_folder, jobs, tally):
+    """Run or reuse every batch, one thread per batch, and print a line to stderr as each one ends."""
     cache = BUILD / "cache"
-    outcomes = Parallel(n_jobs=jobs, prefer="threads")(
-        delayed(run_one)(batch, run_folder / "batches", cache) for batch in batches)
     results, errors = {}, []
     cells = {batch.name: batch.cell.name for batch in batches}
-    for name, rows, info in outcomes:
-        if rows is None:
-            errors.append(f"batch {name}: {info}")
-            continue
-        results[name] = rows
-        if info is None:
-            tally.reused += 1
-        else:
-            tally.processes += 1
-            tally.seconds_load += info[0]
-            tally.seconds_total += info[1]
-            tally.transients += info[2]
-            tally.simulated.append((cells[name], name.split("_")[0], *info))
-        tally.batches.append(name)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(run_one, batch, run_folder / "batches", cache) for batch in batches]
+        for done, future in enumerate(as_completed(futures), 1):
+            name, rows, info = future.result()
+            if rows is None:
+                errors.append(f"batch {name}: {info}")
+                state = "failed"
+            else:
+                results[name] = rows
+                if info is None:
+                    tally.reused += 1
+                    state = "reused"
+                else:
+                    tally.processes += 1
+                    tally.seconds_load += info[0]
+                    tally.seconds_total += info[1]
+                    tally.transients += info[2]
+                    tally.simulated.append((cells[name], name.split("_")[0], *info))
+                    state = "done"
+                tally.batches.append(name)
+            print(f"{tally.label}: batch {name} {state}, {done} of {len(batches)}, "
+                  f"{tally.transients} transients so far", file=sys.stderr, flush=True)
     if errors:
         raise FlowError("\n".join(errors))
     return results
@@ -327,17 +349,58 @@ def new_run(command):
 
 
 def write_record(folder, **fields):
-    record = {"commit": commit_id(), **fields}
+    record = {"commit": commit_id(), "status": "passed", **fields}
     (folder / "record.json").write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
     return record
+
+
+def record_failure(folder, run_id, command, error, **fields):
+    """The run record of a failed run: the error's text and where it was raised."""
+    where = traceback.extract_tb(error.__traceback__)
+    return write_record(folder, command=command, run=run_id, status="failed", **fields,
+                        error=f"{type(error).__name__}: {error}",
+                        raised_at=f"{where[-1].filename}:{where[-1].lineno}" if where else "")
+
+
+# OUTPUT FOLDERS
+
+def publish(out, files):
+    """Move FILES (name inside OUT to a finished source file) into OUT once every one of them is ready.
+
+    The files are copied into a folder beside OUT and then renamed into place, so a failure before this
+    point leaves OUT as it was and a failure inside it leaves no half-written file.
+    """
+    out = Path(out)
+    staging = out.parent / f".{out.name}.partial-{os.getpid()}"
+    shutil.rmtree(staging, ignore_errors=True)
+    try:
+        for name, source in files.items():
+            (staging / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(source, staging / name)
+        placed = []
+        for name in files:
+            (out / name).parent.mkdir(parents=True, exist_ok=True)
+            os.replace(staging / name, out / name)
+            placed.append(str(out / name))
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    return placed
 
 
 # LIBRARY
 
 def build_library(scope, out, jobs, libraries=("hd", "monitor"), command=None):
     command = command or "pimro " + " ".join(sys.argv[1:])
-    started = time.monotonic()
     run_id, folder = new_run("library")
+    try:
+        return _build_library(scope, out, jobs, libraries, command, run_id, folder)
+    except Exception as error:
+        record_failure(folder, run_id, command, error, scope=scope, out=str(out))
+        raise
+
+
+def _build_library(scope, out, jobs, libraries, command, run_id, folder):
+    started = time.monotonic()
     grids = {"hd": ch.HD_GRID, "monitor": ch.STAGE_GRID}
     cells, corners, written_corners = [], {}, {}
     for library in libraries:
@@ -348,28 +411,27 @@ def build_library(scope, out, jobs, libraries=("hd", "monitor"), command=None):
             states = prepare(spec, recognition)
             cells.append((spec, states, recognition))
 
-    tally = Tally()
+    tally = Tally("pimro library")
     confirmed = confirm([(spec, states) for spec, states, _ in cells], folder, jobs, tally)
     plan, results = characterise(cells, corners, confirmed, grids, folder, jobs, tally)
 
-    written, measured = [], []
+    # Every locked corner is measured into build/liberty; only the scope's corners are written to OUT.
+    measured, written = {}, {}
     for spec, states, recognition in cells:
         groups = arcs_module.group_states(states)
         area = cell_area(spec)
         for corner_name in corners[spec.library]:
             tables = assemble(spec, states, corner_name, grids[spec.library], plan, results, run_id)
             ch.write_json(BUILD / "tables" / f"{spec.name}__{corner_name}.json", tables)
-            # Every locked corner is measured into build/liberty; only the scope's corners are written to OUT.
-            path = BUILD / "liberty" / spec.library / f"{spec.name}__{corner_name}.lib"
-            write_liberty(path, spec.name, get_corner(corner_name), recognition, groups, tables, area,
-                          "pimro library")
-            measured.append(str(path.relative_to(ROOT)))
+            name = f"{spec.library}/{spec.name}__{corner_name}.lib"
+            path = write_liberty(folder / "liberty" / name, spec.name, get_corner(corner_name), recognition,
+                                 groups, tables, area, "pimro library")
+            measured[name] = path
             if corner_name in written_corners[spec.library]:
-                target = Path(out) / spec.library / path.name
-                if target.resolve() != path.resolve():
-                    target.parent.mkdir(parents=True, exist_ok=True)
-                    shutil.copyfile(path, target)
-                written.append(str(target))
+                written[name] = path
+    measured_paths = publish(BUILD / "liberty", measured)
+    written_paths = publish(out, written) if Path(out).resolve() != (BUILD / "liberty").resolve() \
+        else [str(BUILD / "liberty" / name) for name in written]
 
     record = write_record(
         folder, command=command, run=run_id, scope=scope, seeds=[],
@@ -380,8 +442,79 @@ def build_library(scope, out, jobs, libraries=("hd", "monitor"), command=None):
         ngspice_processes=tally.processes, batches_reused=tally.reused, transients=tally.transients,
         seconds_model_load=round(tally.seconds_load, 2), seconds_ngspice=round(tally.seconds_total, 2),
         seconds_analyses=round(tally.seconds_total - tally.seconds_load, 2),
-        seconds_wall=round(time.monotonic() - started, 2), jobs=jobs, written=written, measured=measured,
+        seconds_wall=round(time.monotonic() - started, 2), jobs=jobs, written=written_paths,
+        measured=[str(Path(path).relative_to(ROOT)) for path in measured_paths],
         seconds_per_nldm_transient=tally.transient_costs(),
         written_corners=written_corners,
     )
     return record
+
+
+# ONE NETLIST OF THE USER'S OWN
+
+def locked_corners():
+    """Corners of the locked limits files, in their order."""
+    names = []
+    for name in CONFIGURATIONS.values():
+        limits = read_toml(ROOT / "signoff" / f"{name}.limits.toml")
+        names += [entry["name"] for entry in limits.get("corner", [])]
+    return list(dict.fromkeys(names))
+
+
+def characterise_netlist(netlist, cell_name, corner_name, out, jobs, declared, grid, command):
+    """Confirm and characterise one cell of a netlist at one corner and write its Liberty, arcs and tables
+    into OUT."""
+    run_id, folder = new_run("characterise")
+    try:
+        return _characterise_netlist(netlist, cell_name, corner_name, out, jobs, declared, grid, command,
+                                     run_id, folder)
+    except Exception as error:
+        record_failure(folder, run_id, command, error, netlist=str(netlist), cell=cell_name, corner=corner_name,
+                       out=str(out))
+        raise
+
+
+def _characterise_netlist(netlist, cell_name, corner_name, out, jobs, declared, grid, command, run_id, folder):
+    started = time.monotonic()
+    locked = locked_corners()
+    if corner_name not in locked:
+        raise FlowError(f"corner {corner_name} is in no locked limits file (corners: {', '.join(locked)})")
+    subcircuit = read_cell(netlist, cell_name)
+    declared = declared(subcircuit)
+    if declared.bias:
+        raise FlowError(f"{subcircuit.file}:{subcircuit.line}: {subcircuit.name} has bias pins "
+                        f"({', '.join(declared.bias)}); a cell is characterised with every bias pin tied in a "
+                        f"wrapper subcircuit, so write one that ties them and characterise that")
+    recognition = recognise(subcircuit, roles=declared)
+    spec = ch.CellSpec(subcircuit.name, "user", str(Path(netlist).resolve()), tuple(subcircuit.ports),
+                       tuple(recognition.inputs), tuple(recognition.outputs), declared.supplies)
+    states = arcs_module.enumerate_arcs(recognition)
+    if not states:
+        raise FlowError(f"{subcircuit.file}:{subcircuit.line}: cell {subcircuit.name} has no arc (no output "
+                        f"follows an input), so there is nothing to characterise")
+
+    tally = Tally("pimro characterise")
+    confirmed = confirm([(spec, states)], folder, jobs, tally)
+    plan, results = characterise([(spec, states, recognition)], {"user": [corner_name]}, confirmed,
+                                 {"user": grid}, folder, jobs, tally)
+    tables = assemble(spec, states, corner_name, grid, plan, results, run_id)
+
+    stem = f"{spec.name}__{corner_name}"
+    files = {
+        f"{stem}.lib": write_liberty(folder / "out" / f"{stem}.lib", spec.name, get_corner(corner_name),
+                                     recognition, arcs_module.group_states(states), tables, cell_area(spec),
+                                     "pimro characterise"),
+        f"{spec.name}.arcs.json": folder / "out" / f"{spec.name}.arcs.json",
+        f"{stem}.tables.json": folder / "out" / f"{stem}.tables.json",
+    }
+    arcs_module.write_arcs_json(files[f"{spec.name}.arcs.json"], recognition, states)
+    ch.write_json(files[f"{stem}.tables.json"], tables)
+    placed = publish(out, files)
+    return write_record(
+        folder, command=command, run=run_id, seeds=[], netlist=str(netlist), cell=spec.name, corner=corner_name,
+        grid=grid.to_json(), roles={"supplies": dict(declared.supplies), "signals": list(declared.signals),
+                                    "declared_in": declared.source},
+        counts={"states": len(states)}, ngspice_processes=tally.processes, batches_reused=tally.reused,
+        transients=tally.transients, seconds_model_load=round(tally.seconds_load, 2),
+        seconds_ngspice=round(tally.seconds_total, 2), seconds_wall=round(time.monotonic() - started, 2),
+        jobs=jobs, written=placed)

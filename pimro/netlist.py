@@ -334,5 +334,6 @@ def read_netlist(path):
 def read_cell(path, name):
     blocks, params = _read(path)
     if name.lower() not in blocks:
-        raise NetlistError(f"{path}:0: no subcircuit {name}")
+        found = ", ".join(block.name for block in blocks.values()) or "none"
+        raise NetlistError(f"{path}:0: no subcircuit {name} (subcircuits: {found})")
     return _build(name.lower(), blocks, params, {})

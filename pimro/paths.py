@@ -7,10 +7,9 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
-
-from joblib import Parallel, delayed
 
 from . import characterise as ch
 from . import table as lib
@@ -690,10 +689,18 @@ def run_paths(library, corners, jobs, liberty_dir=BUILD / "liberty", out=BUILD /
     for name in corners:
         if name not in LIBRARY_CORNERS[library]:
             raise PathError(f"corner {name} is not a corner of the {library} library")
-    outcomes = Parallel(n_jobs=jobs, prefer="threads")(
-        delayed(_attempt)(library, name, liberty_dir, out) for name in corners)
+    outcomes = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(_attempt, library, name, liberty_dir, out): name for name in corners}
+        for done, future in enumerate(as_completed(futures), 1):
+            name = futures[future]
+            outcomes[name] = future.result()
+            result, spent, error = outcomes[name]
+            print(f"pimro paths: batch {library} {name} {'failed' if error else 'done'}, {done} of {len(corners)}, "
+                  f"{spent.get('transients', 0)} transients", file=sys.stderr, flush=True)
     rows, errors = [], []
-    for name, (result, spent, error) in zip(corners, outcomes):
+    for name in corners:
+        result, spent, error = outcomes[name]
         if error:
             errors.append(f"{library} {name}: {error}")
             continue
@@ -785,11 +792,16 @@ def main(argv=None):
     from . import flow
 
     parser = argparse.ArgumentParser(prog="pimro paths", description="timed paths: OpenSTA against ngspice")
-    parser.add_argument("--library", nargs="+", default=["hd", "monitor"], choices=sorted(DESIGNS))
+    parser.add_argument("--scope", choices=("ci", "committed", "full"),
+                        help="time the corners that the scope writes (read by pimro before this parser)")
+    parser.add_argument("--library", nargs="+", default=["hd", "monitor"], choices=sorted(DESIGNS),
+                        help="libraries whose designs are timed")
     parser.add_argument("--corner", nargs="+", help="corners to time (default: every corner of each library)")
     parser.add_argument("--liberty", default=str(BUILD / "liberty"), help="folder holding LIBRARY/CELL__CORNER.lib")
-    parser.add_argument("--out", default=str(BUILD / "paths"))
-    parser.add_argument("--jobs", type=int, default=max(1, len(os.sched_getaffinity(0))))
+    parser.add_argument("--out", default=str(BUILD / "paths"),
+                        help="folder for report.md, paths.json and one work folder per library and corner")
+    from .cli import add_jobs
+    add_jobs(parser)
     args = parser.parse_args(argv)
     command = "pimro paths " + " ".join(sys.argv[1:] if argv is None else argv)
 
@@ -812,7 +824,9 @@ def main(argv=None):
         except PathError as error:
             errors.append(str(error))
 
-    out = Path(args.out)
+    # A run that could not time every corner leaves the previous report as it was and writes its own
+    # beside its run record.
+    out = Path(args.out) if rows and not errors else record_folder
     out.mkdir(parents=True, exist_ok=True)
     (out / "paths.json").write_text(json.dumps({"run": run_id, "command": command, "rows": rows,
                                                 "errors": errors}, indent=1) + "\n")
@@ -825,7 +839,8 @@ def main(argv=None):
                       transients=sum(value["transients"] for value in costs.values()),
                       seconds_model_load=round(sum(value["ngspice_load"] for value in costs.values()), 2),
                       seconds_ngspice=round(sum(value["ngspice"] for value in costs.values()), 2),
-                      seconds_wall=round(time.monotonic() - started, 2))
+                      seconds_wall=round(time.monotonic() - started, 2),
+                      status="passed" if rows and not errors and not failing else "failed")
 
     if rows:
         print(format_table(rows))
@@ -834,6 +849,9 @@ def main(argv=None):
               f"{top['input_edge']}/{top['output_edge']}); {len(failing)} of {len(rows)} paths fail")
     for error in errors:
         print(f"pimro paths: {error}", file=sys.stderr)
+    if out == record_folder:
+        print(f"pimro paths: {args.out}/report.md and paths.json left as they were; this run's are in {out}",
+              file=sys.stderr)
     print(f"wrote {out / 'report.md'} and {out / 'paths.json'} (run {run_id})")
     return 1 if failing or errors or not rows else 0
 

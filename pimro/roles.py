@@ -46,12 +46,13 @@ def _supply_type(cell, pin, source, use=None):
             channel.add(device.polarity)
         if pin == device.body:
             body.add(device.polarity)
-    if not channel | body:
-        raise RoleError(f"{source}: supply {pin} of {cell.name} reaches no device")
     if use:
-        if channel:
+        if channel or not body:
             return PG_TYPES[use]
         return "nwell" if use == "power" else "pwell"
+    if not channel | body:
+        raise RoleError(f"{source}: supply {pin} of {cell.name} reaches no device, so its type cannot be told; "
+                        f"declare it as {pin}=power, {pin}=ground, {pin}=nwell or {pin}=pwell")
     polarities = channel or body
     if len(polarities) > 1 or (channel and body and channel != body):
         raise RoleError(f"{source}: supply {pin} of {cell.name} reaches both nfet and pfet terminals, so its "

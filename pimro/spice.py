@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import time
 from dataclasses import dataclass, field
@@ -48,6 +49,14 @@ def pdk_root():
     if not models.is_file():
         raise SpiceError(f"{models}: model library not found")
     return Path(root)
+
+
+def require_ngspice():
+    """Every command that may simulate fails here, before any work, when ngspice cannot be started."""
+    missing = [tool for tool in ("ngspice", "stdbuf") if shutil.which(tool) is None]
+    if missing:
+        raise SpiceError(f"{' and '.join(missing)} not found on PATH; this command runs ngspice 45 "
+                         f"(with stdbuf from coreutils)")
 
 
 def models_file():
@@ -133,6 +142,7 @@ def check_rows(rows, expect_runs):
 
 def run_batch(deck, folder, expect_runs=None, timeout=3600):
     """Run one ngspice process on DECK in FOLDER and return its PIMRO rows."""
+    require_ngspice()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text())

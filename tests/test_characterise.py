@@ -210,14 +210,28 @@ def test_leakage_sums_every_source_at_its_level():
     assert [entry["value"] for entry in values] == pytest.approx([value / 1e-9 for value in expected])
 
 
-def test_leakage_fails_on_missing_current_or_power_that_is_not_positive():
+def test_leakage_fails_on_missing_current_or_negative_power():
     (run,) = [r for r in ch.leakage_runs(TRISTATE) if r.id == "l00"]
     row = leakage_row(1e-12, 2e-12, {"A": 0.0, "EN": 0.0})
     del row["i_VEN"]
     with pytest.raises(SpiceError, match="leakage at !A&!EN: no current of VEN"):
         ch.leakage_power(TRISTATE, [run], {"l00": row}, VDD)
-    with pytest.raises(SpiceError, match="not a positive power"):
+    with pytest.raises(SpiceError, match="a negative power"):
         ch.leakage_power(TRISTATE, [run], {"l00": leakage_row(-1e-12, -2e-12, {"A": 0.0, "EN": 0.0})}, VDD)
+    floor = ch.LEAKAGE_GMIN * VDD ** 2
+    with pytest.raises(SpiceError, match="a negative power beyond"):
+        ch.leakage_power(TRISTATE, [run], {"l00": leakage_row(-1.01 * floor / VDD, 0.0, {"A": 0.0, "EN": 0.0})},
+                         VDD)
+
+
+def test_leakage_within_the_gmin_floor_is_zero():
+    (run,) = [r for r in ch.leakage_runs(TRISTATE) if r.id == "l00"]
+    floor = ch.LEAKAGE_GMIN * VDD ** 2
+    (entry,) = ch.leakage_power(TRISTATE, [run], {"l00": leakage_row(-0.99 * floor / VDD, 0.0,
+                                                                     {"A": 0.0, "EN": 0.0})}, VDD)
+    assert entry["value"] == 0.0 and entry["summed"] == pytest.approx(-0.99 * floor / 1e-9)
+    (entry,) = ch.leakage_power(TRISTATE, [run], {"l00": leakage_row(0.0, 0.0, {"A": 0.0, "EN": 0.0})}, VDD)
+    assert entry == {"when": "!A&!EN", "value": 0.0}
 
 
 def test_fixture_offsets_take_the_largest_in_either_order():

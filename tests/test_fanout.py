@@ -17,3 +17,9 @@ def test_grid_spanning_one_to_eight_inputs_passes():
 def test_grid_short_of_the_fanout_range_fails(caps):
     with pytest.raises(SpiceError, match="does not span"):
         check_fanout("stage", GRID, caps)
+
+
+@pytest.mark.parametrize("caps", [{}, {"A": {}}])
+def test_stage_with_no_input_capacitance_fails_by_name(caps):
+    with pytest.raises(SpiceError, match="cell pullup_stage: no input capacitance measured"):
+        check_fanout("pullup_stage", GRID, caps)

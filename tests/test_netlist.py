@@ -66,14 +66,12 @@ def test_m_card_fails_at_its_line():
     fails_at(CASES / "m_card.spice", 3, "devices must be X instances of the kit's subcircuits", "m_inv")
 
 
-def test_device_types_come_from_the_kit_model_files(tmp_path):
+def test_device_types_come_from_the_kit_model_files():
     devices = kit_devices()
     assert devices["sky130_fd_pr__nfet_01v8"] == "n" and devices["sky130_fd_pr__pfet_01v8_hvt"] == "p"
     # g5v0d10v5 was outside the reader's old fixed table; g5v0d16v0 places a _base subcircuit
     assert devices["sky130_fd_pr__nfet_g5v0d10v5"] == "n" and devices["sky130_fd_pr__pfet_g5v0d16v0"] == "p"
-    path = write(tmp_path, ".subckt c A Y VGND VPWR\nX0 Y A VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n"
-                           "X1 Y A VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5\n.ends\n")
-    assert [m.polarity for m in read_cell(path, "c").mosfets] == ["n", "p"]
+    assert [m.polarity for m in read_cell(CASES / "hv_inv.spice", "hv_inv").mosfets] == ["n", "p"]
 
 
 def test_model_library_without_tt_section_fails(tmp_path):

@@ -1,0 +1,87 @@
+import itertools
+
+from .arcs import ArcError, enumerate_arcs
+from .logic import LogicError, _components, recognise
+from .netlist import read_cell, read_netlist
+from .roles import from_options
+
+BIAS_LEVELS = ("VPWR", "VGND")     # Vbn and Vbp are not built
+
+
+def describe(netlist, cell_name=None, supplies=None, bias=(), signals=()):
+    """Lines that `pimro read` prints: the subcircuits of NETLIST, or one cell's components, functions
+    and arcs, and with bias pins every assignment of them."""
+    if not cell_name:
+        cells = read_netlist(netlist)
+        lines = [f"{len(cells)} subcircuits in {netlist}:"]
+        for cell in cells.values():
+            lines.append(f"  {cell.name} ({cell.file}:{cell.line}): ports {' '.join(cell.ports)}, "
+                         f"{len(cell.mosfets)} devices")
+        return lines
+
+    cell = read_cell(netlist, cell_name)
+    roles = from_options(cell, supplies, bias, signals, "command line")
+    lines = [f"cell {cell.name} ({cell.file}:{cell.line}), {len(cell.mosfets)} devices",
+             "ports: " + ", ".join(f"{pin} {kind}" for pin, kind in roles.supplies)
+             + "".join(f", {pin} bias" for pin in roles.bias) + "".join(f", {pin} channel input"
+                                                                      for pin in roles.signals)]
+    fixed = roles.rails() | {pin: "bias" for pin in roles.bias}
+    components, _ = _components(cell, fixed)
+    lines.append(f"channel-connected components: {len(components)}")
+    for index, component in enumerate(components):
+        lines.append(f"  {index}: nets {' '.join(sorted(component.nets))}; gates "
+                     f"{' '.join(sorted(component.inputs)) or '-'}; devices "
+                     f"{' '.join(device.name for device in component.devices)}")
+    if not roles.bias:
+        return lines + _function_and_arcs(cell, {}, roles)
+
+    lines.append(f"bias assignments ({' '.join(roles.bias)} at VPWR or VGND; Vbn and Vbp are not built):")
+    failures = []
+    for levels in itertools.product(BIAS_LEVELS, repeat=len(roles.bias)):
+        assignment = dict(zip(roles.bias, levels))
+        title = " ".join(f"{pin}={level}" for pin, level in assignment.items())
+        try:
+            recognition = recognise(cell, assignment, roles)
+        except LogicError as error:
+            failures.append(str(error))
+            lines.append(f"  {title}: dropped, {error}")
+            continue
+        reason = _dropped(recognition)
+        if reason:
+            lines.append(f"  {title}: dropped, {reason}")
+            continue
+        lines.append(f"  {title}: proposed")
+        lines += ["    " + line for line in _function_and_arcs(cell, assignment, roles, recognition)]
+    # The same error under every assignment belongs to the cell, not to a configuration.
+    if len(failures) == len(BIAS_LEVELS) ** len(roles.bias) and len(set(failures)) == 1:
+        raise LogicError(failures[0])
+    return lines
+
+
+def _dropped(recognition):
+    """Why the switch model drops an assignment, or None when it proposes it."""
+    for pin in recognition.outputs:
+        fights = [vector for vector, level in recognition.truth[pin].items() if level == "X"]
+        if fights:
+            return f"{pin} is X at {len(fights)} input vectors"
+    try:
+        if not enumerate_arcs(recognition):
+            return "no output depends on a signal input"
+    except ArcError as error:
+        return str(error)
+    return None
+
+
+def _function_and_arcs(cell, assignment, roles, recognition=None):
+    recognition = recognition or recognise(cell, assignment, roles)
+    lines = [f"inputs: {' '.join(recognition.inputs) or '-'}; outputs: {' '.join(recognition.outputs)}"]
+    for pin in recognition.outputs:
+        three_state = recognition.three_state.get(pin)
+        lines.append(f"function {pin} = {recognition.function[pin]}"
+                     + (f", three_state {three_state}" if three_state else ""))
+    states = enumerate_arcs(recognition)
+    lines.append(f"arcs: {len(states)} sensitising states")
+    for state in states:
+        lines.append(f"  {state.related_pin} -> {state.pin} {state.timing_type} {state.timing_sense} "
+                     f"when \"{state.when}\"")
+    return lines

@@ -13,9 +13,39 @@ make sample       # set-up, then the CI sample: characterise, write Liberty, tim
 bash .ci/run      # set-up, then every test and check that CI runs
 ```
 
-Both create `.venv` with the Python dependencies (numpy, scipy, networkx, sympy, liberty-parser, joblib, pytest). ngspice 45, OpenSTA (`sta`), Yosys and sky130A under `$PDK_ROOT` are taken as installed on the machine. `make library` builds every cell at every corner, rewrites the committed Liberty under `liberty/` and writes `reports/library.md`.
+Both create `.venv` with the Python dependencies (numpy, networkx, sympy, liberty-parser, pytest). ngspice 45, OpenSTA (`sta`), Yosys and sky130A under `$PDK_ROOT` are taken as installed on the machine. `make library` builds every cell at every corner, rewrites the committed Liberty under `liberty/` and writes `reports/library.md`.
 
 `pimro compare` compares the structure of every hd cell (pins, functions, `three_state`, timing groups and the `when` conditions of power) with the shipped sky130_fd_sc_hd Liberty of each corner. CI runs it on the committed scope, and it fails on any difference that is not a `pimro:shipped:CELL:ITEM` row of `signoff/pending`.
+
+## A netlist of your own
+
+`pimro read` shows what PIMRO makes of a cell, and `pimro characterise` writes its Liberty at one corner. Both work on the two-input NAND of `tests/cases/nand2_cell.spice`:
+
+```
+.venv/bin/pimro read tests/cases/nand2_cell.spice                 # the subcircuits of the file
+.venv/bin/pimro read tests/cases/nand2_cell.spice --cell nand2    # components, functions and arcs
+.venv/bin/pimro characterise tests/cases/nand2_cell.spice --cell nand2 --corner tt_025C_1v80 --out build/nand2
+```
+
+`read` prints the port roles, the channel-connected components, the function and `three_state` condition of each output, and every arc with its related pin, timing type, sense and `when`. With `--bias PIN`, every assignment of the bias pins to VPWR and VGND is shown, proposed or dropped with its reason. It runs no simulation unless a fight or a loop of the switch model has to be settled by an ngspice DC sweep.
+
+`characterise` confirms every arc in ngspice, characterises the cell on the hd grid (or the one given by `--slews` and `--loads`) at a corner of the locked limits files, and writes into `--out`:
+
+| file | contents |
+|---|---|
+| `CELL__CORNER.lib` | Liberty: NLDM tables, pin capacitance, leakage per input vector |
+| `CELL.arcs.json` | truth tables and every sensitising state with its `when` |
+| `CELL__CORNER.tables.json` | every measured table, per state |
+
+The files are written beside `--out` and moved in only when all of them are ready, so a failed run leaves `--out` as it was. The run record (`build/runs/characterise-.../record.json`) is written for every run, failed ones included, with the error. Each finished ngspice batch prints one progress line to standard error.
+
+An input netlist must follow these rules:
+- Devices are X instances of the kit's MOSFET subcircuits (`sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8_hvt` and the others that the kit's model files define), not M cards.
+- Sizes are written as the kit writes them: `w=0.65 l=0.15` in micrometres, or `w=650000u l=150000u` under the kit's scale. A size outside 0.1 um to 100 um is an error.
+- The netlist may use `.subckt`, `.ends`, `.include`, `.param`, R and C lines and `+` continuations.
+- Supply pins are VPWR, VGND, VPB and VNB by default. Other names are declared with `--supply`, for example `--supply VDD VSS`, and a type (`power`, `ground`, `nwell`, `pwell`) is given as `VDD=power` where the devices cannot tell it. A signal pin that reaches a source or drain and no gate (the input of a pass device) is declared with `--signal`.
+
+Every error prints one line, `pimro COMMAND: FILE:LINE: message` (or the cell in place of file and line), and exits with status 1. `--debug` adds the traceback. `pimro --help` lists every command.
 
 ## Sign-off
 
@@ -27,7 +57,7 @@ The project needs the `signoff` command of this machine. It judges the libraries
 |---|---|
 | `pimro/` | the Python package and the `pimro` command |
 | `decks/` | ngspice deck templates |
-| `stages/` | our monitor stage netlists |
+| `stages/` | our monitor stage netlists, each with a data file that declares its port roles |
 | `sta/`, `synth/` | OpenSTA Tcl and Yosys scripts for the timed paths |
 | `signoff/` | signoff configurations, locked limits, `pending` |
 | `liberty/` | committed Liberty, one file per cell and corner, written by `make library` |
