@@ -284,3 +284,24 @@ def test_progress_line_per_batch(capsys, tmp_path):
     assert len(lines) == 2
     assert re.fullmatch(r"pimro confirm: batch confirm_nand2_Y_\w+ done, 1 of 2, 4 transients so far", lines[0])
     assert re.fullmatch(r"pimro confirm: batch confirm_nand2_Y_\w+ done, 2 of 2, 8 transients so far", lines[1])
+
+
+# THE README'S EXAMPLE
+
+def test_readme_nand2_is_read_and_characterised(capsys, tmp_path):
+    netlist = str(CASES / "nand2_cell.spice")
+    status, out, _ = run(capsys, "read", netlist)
+    assert status == 0 and "nand2 (" in out and "ports A B Y VGND VNB VPB VPWR, 4 devices" in out
+    status, out, _ = run(capsys, "read", netlist, "--cell", "nand2")
+    assert status == 0
+    assert "function Y = (!A) | (!B)" in out
+    assert 'A -> Y combinational negative_unate when "B"' in out and 'B -> Y combinational negative_unate when "A"' in out
+    status, out, err = run(capsys, "characterise", netlist, "--cell", "nand2", "--corner", "tt_025C_1v80", "--out",
+                           str(tmp_path / "nand2"), "--jobs", "2")
+    assert status == 0, err
+    assert sorted(path.name for path in (tmp_path / "nand2").iterdir()) == [
+        "nand2.arcs.json", "nand2__tt_025C_1v80.lib", "nand2__tt_025C_1v80.tables.json"]
+    record = json.loads((flow.BUILD / "runs" / re.search(r"\(run (\S+)\)", out).group(1) / "record.json").read_text())
+    assert record["status"] == "passed" and record["cell"] == "nand2"
+    report = read_by_tools(tmp_path / "nand2" / "nand2__tt_025C_1v80.lib", "nand2", tmp_path)
+    assert "Y output function=!A+!B" in report
