@@ -199,7 +199,13 @@ Review of the third turn
      - The switch model called a pass device with a level restorer sequential or dropped it. Fights are decided by
        ratioed strengths from W/L, and initial states that still disagree go to an ngspice DC sweep up and down.
      - high
-     - Not built yet: a fight gives X, and a loop through gates is rejected. Row ``pimro:logic:ratioed_fights``.
+     - Fixed in ``pimro/logic.py`` and ``pimro/sweep.py``. Loops are relaxed from X to a fixed point, fights of
+       strong drives are decided at a W/L ratio of 4 (pfets over a mobility ratio of 4.36), and what stays X is
+       settled by a slow ngspice transient that takes each input away and back, because ``.dc`` did not hold the
+       state of ``tests/cases/nor_latch.spice`` (Method notes, Pass logic and fights). Tests:
+       ``tests/test_logic.py`` (the T3 stage with its restorer recognised as Y = !A with no ngspice run, fights
+       just past and just inside the ratio in both orders, series and parallel pulls, a transmission-gate mux
+       and XOR, the latch rejected through ngspice, both constants measured again in ngspice).
    * - T4
      - The generator's mismatch is not averaged over the ring, so the floor of the estimate missed 5% by far.
        Generator devices have at least 21 times the gate area of the stage device whose current they set.

@@ -69,6 +69,31 @@ primary power or ground. These types give the Liberty ``pg_pin`` groups and the 
 to. A port that sits on a channel and reaches no gate and no rail is an input only when it is declared a signal,
 because an undeclared one cannot be told from a ground pin by its terminals (design review T2).
 
+Pass logic and fights
+---------------------
+
+We recognise pass-transistor and transmission-gate logic with the same switch model as static CMOS. Groups of
+channel-connected components that gate each other are evaluated round by round until nothing changes, with every
+net of the loop starting at X, so a level found this way holds in every stable state of the loop. When both rails
+reach a net at full strength, the two sides are compared as a resistive divider of W/L conductances, each pfet's
+divided by a mobility ratio of 4.36 (drain current of nfet_01v8 over pfet_01v8 at W/L 1/0.15, 1.8 V on the gate and
+0.1 V on the drain, tt). The fight is decided only when one side is at least four times stronger.
+``tests/test_logic.py`` measures both constants again in one ngspice operating point: 114.68 uA over 26.30 uA
+(4.360), and at four times the strength the fought node sat at 0.181 V when the nfet wins and 1.707 V when the pfet
+wins (10.1% and 5.1% of the supply from the winning rail). Two degraded drives are never decided by size, because
+each is a source follower.
+
+An output still at X, from a closer fight or from a loop whose level depends on its state, is settled in ngspice
+at tt_025C_1v80, in one process per cell. Each such vector is held for 10 ns, and then every input in turn is taken
+to its other level and back, with the outputs read at the start and after each round trip. Readings within 10% of a
+rail give the truth entry. Readings that differ by more than 10% of the supply after different input histories mark
+the cell as sequential, and it is rejected. This replaces the DC sweep up and down of design review T3, because
+ngspice's ``.dc`` did not hold a latch's state: on ``tests/cases/nor_latch.spice``, with S swept from 1.8 V down to
+0 V and R at 0 V, Q left the set level near S = 0.78 V and ended at the metastable 0.785 V, with steps of 0.1, 0.01
+and 0.001 V alike. ``tests/test_logic.py`` rejects that latch through the slow transient (Q reads 0.785, 1.800 and
+0.000 V at S=0 R=0). A net that floats in one of the tries is reported X without a sweep, because its DC level comes
+from leakage alone. None of the six hd cells needs a sweep.
+
 Arcs and confirmation
 ---------------------
 

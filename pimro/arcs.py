@@ -99,6 +99,7 @@ def read_arcs_json(path):
         header = document["recognition"]
         header["truth"] = {pin: {tuple(int(bit) for bit in key): level for key, level in table.items()}
                            for pin, table in header["truth"].items()}
+        header["swept"] = [tuple(vector) for vector in header.get("swept", [])]
         states = [ArcState(**(entry | {"side": tuple(tuple(pair) for pair in entry["side"]),
                                        "edges": tuple(tuple(pair) for pair in entry["edges"])}))
                   for entry in document["arcs"]]

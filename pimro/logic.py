@@ -1,17 +1,33 @@
 import itertools
+import os
 from dataclasses import dataclass, field
 
 import networkx as nx
+import numpy as np
 import sympy
 from liberty.parser import parse_boolean_function
 from sympy.logic import SOPform
 from sympy.logic.boolalg import And, Not, Or
 
 from .roles import from_options
+from .sweep import FOLDER, Sweep
 
 BIAS_LEVELS = {"VPWR": "1", "VGND": "0"}
 STRONG, DEGRADED = 2, 1
-UNDECIDED_LIMIT = 12  # gates at X or Z inside one CCC, each tried on and off
+UNDECIDED_LIMIT = 12  # gate nets at X, Z or U in one CCC, each tried at 0 and 1
+RELAX_LIMIT = 64      # rounds over one loop group
+
+# Drain current of nfet_01v8 over pfet_01v8 at W/L 1/0.15, |Vgs| 1.8 V and |Vds| 0.1 V, tt, 25 C
+# (114.7 uA over 26.3 uA in ngspice; 4.33 at W/L 1/1).
+MOBILITY_RATIO = 4.36
+
+# A fight between strong drives is decided when one side conducts this many times more. At this ratio
+# the fought node of twelve nfet and pfet pairs sat 7.5% to 11.9% of the supply from the winning rail.
+RATIO_LIMIT = 4
+
+# Sweep levels, as shares of the supply
+RAIL_BAND = 0.1       # a reading this close to a rail is a logic level
+HYSTERESIS = 0.1      # readings of one vector further apart than this mean the cell holds state
 
 
 class LogicError(Exception):
@@ -27,6 +43,7 @@ class Recognition:
     function: dict[str, str]
     three_state: dict[str, str | None]
     supplies: dict[str, str] = field(default_factory=dict)   # pin to pg_type
+    swept: list = field(default_factory=list)                 # vectors settled by ngspice
 
 
 @dataclass
@@ -139,19 +156,30 @@ def _classify(cell, fixed, components, owner, signals):
     return inputs, outputs
 
 
-def _order(cell, components, owner):
+def _groups(components, owner):
+    """CCCs in evaluation order as (members, loop) groups; a loop group's members gate each other.
+
+    A loop group is evaluated from a member that a gate or a driven source outside the group reaches,
+    following the gate connections, so that a round mostly sees levels found earlier in it.
+    """
     graph = nx.DiGraph()
     graph.add_nodes_from(range(len(components)))
     for index, component in enumerate(components):
         for net in component.inputs:
             if net in owner and net not in components[owner[net]].sources:
                 graph.add_edge(owner[net], index)
-    try:
-        return list(nx.topological_sort(graph))
-    except nx.NetworkXUnfeasible:
-        loop = nx.find_cycle(graph)
-        nets = sorted({net for edge in loop for net in components[edge[0]].nets & components[edge[1]].inputs})
-        raise LogicError(f"{cell.name}: loop through gates at {', '.join(nets)}, the cell is sequential") from None
+    condensed = nx.condensation(graph)
+    groups = []
+    for node in nx.topological_sort(condensed):
+        members = condensed.nodes[node]["members"]
+        if len(members) == 1 and not graph.has_edge(*members, *members):
+            groups.append((list(members), False))
+            continue
+        entered = [index for index in sorted(members) if components[index].sources
+                   or any(owner.get(net) not in members for net in components[index].inputs)]
+        start = entered[0] if entered else min(members)
+        groups.append((list(nx.dfs_preorder_nodes(graph.subgraph(members), start)), True))
+    return groups
 
 
 # SWITCH-LEVEL EVALUATION
@@ -180,36 +208,142 @@ def _settle(component, levels, on):
                     best[other] = strength
                     frontier.append(other)
         reach[value] = best
-    result = {}
+    result, fought = {}, []
     for net in component.nets - component.sources:
         one, zero = reach["1"].get(net, 0), reach["0"].get(net, 0)
-        result[net] = "Z" if one == zero == 0 else "X" if one == zero else "1" if one > zero else "0"
+        if one == zero == STRONG:
+            fought.append(net)
+        else:
+            result[net] = "Z" if one == zero == 0 else "X" if one == zero else "1" if one > zero else "0"
+    if fought:
+        result |= _divide(component, levels, on, fought)
+    return result
+
+
+def _divide(component, levels, on, fought):
+    """Levels of the nets in FOUGHT, each reached strongly from both values, from a resistive divider.
+
+    Every conducting channel is a conductance of W/L, divided by MOBILITY_RATIO for a PMOS, so series
+    devices add as resistances and parallel paths as conductances. Every net at 1 is tied to 1 and every
+    net at 0 to 0. A net is decided when its divider voltage puts one side RATIO_LIMIT times stronger than
+    the other, and is X otherwise. Fights of degraded drives never come here, because each is a source
+    follower whose current falls away before its rail, whatever its size.
+    """
+    terminal = {"0": ("terminal", "0"), "1": ("terminal", "1")}
+
+    def node(net):
+        return net if net in component.nets and net not in component.sources else terminal[levels[net]]
+
+    graph = nx.Graph()
+    for device in on:
+        ends = node(device.drain), node(device.source)
+        if ends[0] == ends[1]:
+            continue
+        conductance = device.w / device.l / (1.0 if device.polarity == "n" else MOBILITY_RATIO)
+        if graph.has_edge(*ends):
+            graph.edges[ends]["conductance"] += conductance
+        else:
+            graph.add_edge(*ends, conductance=conductance)
+
+    result = {}
+    for net in fought:
+        if net in result:
+            continue
+        part = nx.node_connected_component(graph, net)
+        free = sorted(part - set(terminal.values()))
+        index = {name: position for position, name in enumerate(free)}
+        matrix, drive = np.zeros((len(free), len(free))), np.zeros(len(free))
+        for a, b, conductance in graph.subgraph(part).edges(data="conductance"):
+            for here, there in ((a, b), (b, a)):
+                if here not in index:
+                    continue
+                matrix[index[here], index[here]] += conductance
+                if there in index:
+                    matrix[index[here], index[there]] -= conductance
+                elif there == terminal["1"]:
+                    drive[index[here]] += conductance
+        for name, voltage in zip(free, np.linalg.solve(matrix, drive)):
+            if name in fought:
+                result[name] = ("1" if voltage >= RATIO_LIMIT / (RATIO_LIMIT + 1) else
+                                "0" if voltage <= 1 / (RATIO_LIMIT + 1) else "X")
     return result
 
 
 def _evaluate(cell, component, levels):
-    decided, undecided = [], []
-    for device in component.devices:
-        gate = levels[device.gate]
-        if gate in "XZ":
-            undecided.append(device)
-        elif (gate == "1") == (device.polarity == "n"):
-            decided.append(device)
+    """Levels of the nets of one CCC, with every gate net at X, Z or U tried at 0 and at 1.
+
+    A net that differs between the tries is X, or U when a try leaves it floating or a floating gate
+    takes part. U reads as X in the truth table but is never swept, because a floating node's DC level
+    comes from leakage.
+    """
+    undecided = sorted({device.gate for device in component.devices if levels[device.gate] in "XZU"})
     if len(undecided) > UNDECIDED_LIMIT:
-        raise LogicError(f"{cell.name}: {len(undecided)} gates at X or Z in one component, too many to try")
-    outcomes = [_settle(component, levels, decided + [d for d, on in zip(undecided, pattern) if on])
-                for pattern in itertools.product((0, 1), repeat=len(undecided))]
-    return {net: outcomes[0][net] if all(o[net] == outcomes[0][net] for o in outcomes) else "X"
-            for net in outcomes[0]}
+        raise LogicError(f"{cell.name}: {len(undecided)} gate nets at X or Z in one component, too many to try")
+    floating = any(levels[net] in "ZU" for net in undecided)
+    outcomes = []
+    for pattern in itertools.product("01", repeat=len(undecided)):
+        gates = levels | dict(zip(undecided, pattern))
+        on = [device for device in component.devices if (gates[device.gate] == "1") == (device.polarity == "n")]
+        outcomes.append(_settle(component, levels, on))
+    result = {}
+    for net in outcomes[0]:
+        seen = {outcome[net] for outcome in outcomes}
+        result[net] = seen.pop() if len(seen) == 1 else "U" if floating or "Z" in seen else "X"
+    return result
 
 
-def recognise(cell, bias={}, roles=None):
+def _relax(cell, components, members, levels, inputs, vector):
+    """Levels of a loop group of CCCs, relaxed to a fixed point with every net of the group first at X.
+
+    X stands for every state at once. A round can only turn an X into a level, because a gate that
+    leaves X takes one of the two settings that were both tried, so the rounds end at the least fixed
+    point, and every stable state of the loop agrees with each level found there. Two starts, all 0 and
+    all 1, would not be sound: a state that neither start falls into goes unseen, and the order of
+    evaluation picks the state that each start falls into.
+    """
+    state = {net: "X" for index in members for net in components[index].nets - components[index].sources}
+    for _ in range(RELAX_LIMIT):
+        changed = set()
+        for index in members:
+            known = levels | state
+            result = _evaluate(cell, components[index], known | _floating(components[index], known))
+            changed |= {net for net, level in result.items() if state[net] != level}
+            state |= result
+        if not changed:
+            return state
+    raise LogicError(f"{cell.name}: loop through {', '.join(sorted(changed))} does not settle in {RELAX_LIMIT} "
+                     f"rounds at {_vector_text(inputs, vector)}")
+
+
+def _swept_level(cell, pin, inputs, vector, volts, vdd):
+    """Truth entry from the readings of one output at one vector after different input histories."""
+    if max(volts) - min(volts) > HYSTERESIS * vdd:
+        shown = ", ".join(f"{value:.3f}" for value in volts)
+        raise LogicError(f"{cell.name}: {pin} reads {shown} V at {_vector_text(inputs, vector)} after different "
+                         f"input histories (hysteresis), the cell is sequential")
+    if min(volts) >= (1 - RAIL_BAND) * vdd:
+        return "1"
+    if max(volts) <= RAIL_BAND * vdd:
+        return "0"
+    return "X"
+
+
+def _vector_text(inputs, vector):
+    return " ".join(f"{pin}={bit}" for pin, bit in zip(inputs, vector)) or "no input"
+
+
+def recognise(cell, bias={}, roles=None, sweep=None):
     """Truth table, function and three-state condition of every output pin of a combinational cell.
 
     BIAS gives each bias pin its level (VPWR or VGND). ROLES default to the supplies VPWR, VGND, VPB
     and VNB among the ports, with the pins of BIAS as bias pins. Z vectors are don't-cares of the
     function. X vectors (fights) are left out of it, so a caller that needs a working cell checks truth
     for X.
+
+    Vectors at which the switch model leaves an output at X, from an undecided fight or a loop whose
+    level depends on its state, are settled by SWEEP, called as sweep(cell, nets, inputs, outputs,
+    vectors) and returning Readings. The default runs ngspice in build/sweep/CELL-PID at tt. A cell that
+    needs no sweep runs no ngspice.
     """
     roles = roles or from_options(cell, bias=tuple(bias))
     rails = roles.rails()
@@ -229,15 +363,35 @@ def recognise(cell, bias={}, roles=None):
     inputs, outputs = _classify(cell, fixed, components, owner, set(roles.signals))
     if not outputs:
         raise LogicError(f"{cell.name}: no output pin driven from a rail")
-    order = _order(cell, components, owner)
+    groups = _groups(components, owner)
 
+    # SWITCH MODEL
     truth = {pin: {} for pin in outputs}
     for vector in itertools.product((0, 1), repeat=len(inputs)):
         levels = dict(fixed) | {pin: str(bit) for pin, bit in zip(inputs, vector)}
-        for index in order:
-            levels |= _evaluate(cell, components[index], levels | _floating(components[index], levels))
+        for members, loop in groups:
+            if loop:
+                levels |= _relax(cell, components, members, levels, inputs, vector)
+            else:
+                component = components[members[0]]
+                levels |= _evaluate(cell, component, levels | _floating(component, levels))
         for pin in outputs:
             truth[pin][vector] = levels[pin]
+
+    # SWEEP
+    swept = [vector for vector in truth[outputs[0]] if any(truth[pin][vector] == "X" for pin in outputs)]
+    if swept:
+        if sweep is None:
+            sweep = Sweep(FOLDER / f"{cell.name}-{os.getpid()}")
+        nets = [bias.get(port, net) for port, net in zip(cell.ports, roles.bench_ports(cell.ports))]
+        readings = sweep(cell, nets, inputs, outputs, swept)
+        for vector in swept:
+            for pin in outputs:
+                if truth[pin][vector] == "X":
+                    truth[pin][vector] = _swept_level(cell, pin, inputs, vector, readings.volts[vector][pin],
+                                                      readings.vdd)
+    truth = {pin: {vector: "X" if level == "U" else level for vector, level in table.items()}
+             for pin, table in truth.items()}
 
     function, three_state = {}, {}
     for pin in outputs:
@@ -245,7 +399,7 @@ def recognise(cell, bias={}, roles=None):
         floating = [v for v, level in truth[pin].items() if level == "Z"]
         function[pin] = liberty_sop(inputs, ones, floating)
         three_state[pin] = liberty_sop(inputs, floating) if floating else None
-    return Recognition(cell.name, inputs, outputs, truth, function, three_state, dict(roles.supplies))
+    return Recognition(cell.name, inputs, outputs, truth, function, three_state, dict(roles.supplies), swept)
 
 
 def _floating(component, levels):

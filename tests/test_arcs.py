@@ -1,12 +1,14 @@
 import os
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from pimro.arcs import ArcError, enumerate_arcs, group_states, read_arcs_json, side_levels, write_arcs_json
-from pimro.roles import from_options
 from pimro.logic import Recognition, recognise
 from pimro.netlist import read_cell
+from pimro.roles import from_options
+from pimro.sweep import Sweep
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -67,9 +69,16 @@ def test_one_input_cell_has_empty_when():
     assert (state.when, state.side, state.timing_sense, state.edges) == ("", (), "negative_unate", NEGATIVE)
 
 
-def test_fight_stops_arcs():
+def test_fight_stops_arcs(tmp_path):
     with pytest.raises(ArcError, match="X"):
-        enumerate_arcs(recognise(read_cell(CASES / "fight.spice", "fight")))
+        enumerate_arcs(recognise(read_cell(CASES / "fight.spice", "fight"), sweep=Sweep(tmp_path)))
+
+
+def test_json_round_trip_keeps_swept_vectors(tmp_path, ebufn2):
+    found = replace(ebufn2, swept=[(0, 1), (1, 1)])
+    write_arcs_json(tmp_path / "arcs.json", found, [])
+    header, _ = read_arcs_json(tmp_path / "arcs.json")
+    assert Recognition(**header) == found
 
 
 def test_json_round_trip(tmp_path, ebufn2):

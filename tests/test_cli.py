@@ -21,7 +21,7 @@ def run(capsys, *argv):
 
 
 def error_line(err, command):
-    lines = [line for line in err.splitlines() if not line.startswith(f"pimro {command}: batch ")]
+    lines = [line for line in err.splitlines() if not re.match(rf"pimro( {command})?: batch ", line)]
     assert len(lines) == 1, err
     assert lines[0].startswith(f"pimro {command}: ")
     return lines[0]

@@ -1,0 +1,16 @@
+* PIMRO sweep: {cell} at {corner}
+{header}
+{params}
+VPWR VPWR 0 {vdd}
+VPB VPB 0 {vdd}
+VGND VGND 0 0
+VNB VNB 0 0
+{inputs}
+XDUT {ports} {cell}
+.save {saves}
+.control
+echo "PIMRO_START"
+{runs}
+quit
+.endc
+.end

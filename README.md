@@ -27,7 +27,7 @@ Both create `.venv` with the Python dependencies (numpy, networkx, sympy, libert
 .venv/bin/pimro characterise tests/cases/nand2_cell.spice --cell nand2 --corner tt_025C_1v80 --out build/nand2
 ```
 
-`read` prints the port roles, the channel-connected components, the function and `three_state` condition of each output, and every arc with its related pin, timing type, sense and `when`. With `--bias PIN`, every assignment of the bias pins to VPWR and VGND is shown, proposed or dropped with its reason. It runs no simulation unless a fight or a loop of the switch model has to be settled by an ngspice DC sweep.
+`read` prints the port roles, the channel-connected components, the function and `three_state` condition of each output, and every arc with its related pin, timing type, sense and `when`. With `--bias PIN`, every assignment of the bias pins to VPWR and VGND is shown, proposed or dropped with its reason. It runs no simulation unless a fight or a loop of the switch model has to be settled in ngspice (Method notes, Pass logic and fights).
 
 `characterise` confirms every arc in ngspice, characterises the cell on the hd grid (or the one given by `--slews` and `--loads`) at a corner of the locked limits files, and writes into `--out`:
 
