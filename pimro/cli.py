@@ -250,7 +250,7 @@ def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     debug = "--debug" in argv
     argv = [word for word in argv if word != "--debug"]
-    command = argv[0] if argv and not argv[0].startswith("-") else "pimro"
+    command = f"pimro {argv[0]}" if argv and not argv[0].startswith("-") else "pimro"
     try:
         if argv[:1] == ["paths"]:
             return paths(argv[1:])
@@ -259,12 +259,12 @@ def main(argv=None):
     except ERRORS as error:
         if debug:
             traceback.print_exc()
-        print(f"pimro {command}: {one_line(error)}", file=sys.stderr)
+        print(f"{command}: {one_line(error)}", file=sys.stderr)
         return 1
     except Exception as error:
         if debug:
             traceback.print_exc()
-        print(f"pimro {command}: internal error, {type(error).__name__}: {one_line(error)}", file=sys.stderr)
+        print(f"{command}: internal error, {type(error).__name__}: {one_line(error)}", file=sys.stderr)
         return 1
     return 0
 
