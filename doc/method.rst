@@ -259,10 +259,13 @@ With 9 points per axis, signoff's check between grid points passed for all six h
 at all three stage supplies (full scope after run library-20261219T225021-13016), so no point was added. A flow check fails a stage whose load index does not span one to eight of its own
 inputs.
 
-Every deck uses ``.option method=gear reltol=1e-3 trtol=0.15``. With the default ``trtol`` a slow input ramp
+Every deck uses ``.option method=gear reltol=1e-4 trtol=0.15``. With the default ``trtol`` a slow input ramp
 driving a light load gave 20% to 80% output edges up to 90% long, which signoff's arcs check found on the library of
-run library-20261219T195845-9934 (64 ps where a 1 ps step gives 34 ps, xnor2_1 at 0.43 ns and 1 fF). The largest time step is 1/20 of the input ramp or of the expected output edge, whichever is
-shorter. The stop time is the ramp plus 20 expected delays, scaled from the confirming run by load.
+run library-20261219T195845-9934 (64 ps where a 1 ps step gives 34 ps, xnor2_1 at 0.43 ns and 1 fF). The largest
+time step is 1/20 of the input ramp or of the expected output edge, whichever is shorter. The stop time is the ramp
+plus 20 expected delays, scaled from the confirming run by load. The leakage operating points keep ``reltol=1e-3``,
+because at 1e-4 two of them at ff_n40C_1v95 did not converge (xnor2_1 at A&B and mux2i_2 at !A0&A1&!S, run
+library-20261220T012859-30035).
 
 Pin capacitance is taken at an input transition of 0.1 ns and the middle load of the grid, for both edges at every
 sensitising state. It is compared at one point with a second bench that charges the input from a constant current
@@ -274,6 +277,62 @@ listed miss.
 Batches are cached by the text of their deck under ``build/cache``, so that a rebuild after a change that leaves a
 deck unchanged (the Liberty writer, the sense label of an arc) runs no simulation again. A failed batch is never
 cached.
+
+Transition accuracy
+-------------------
+
+With ``reltol=1e-3`` our transitions were up to 9.5 ps (7.5%) longer than those of a run with a fixed largest
+step of 0.5 ps and ``reltol=1e-4``, while delays agreed within 0.8%. ``tools/deck_options.py`` ran every NLDM grid
+point of every state of xnor2_1, ebufn_2 (plain, enable and disable benches) and ``pimro_inv`` at tt_025C_1v80,
+1,260 transients per setting, under each setting below and that reference (run deck-options-20261220T014207-30751,
+``reports/deck_options.md``). Halving the reference's step from 1 ps moved no delay by more than 0.12 ps and no
+transition by more than 0.03 ps. A point passes within 1 ps or 1% of the reference. The time is the analysis time
+per transient with 3 batches at once, model load excluded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - worst transition error
+     - points outside
+     - ms per transient
+   * - ``reltol=1e-3``, step 1/20 (the former decks)
+     - +9.52 ps, +7.48%
+     - 75
+     - 81
+   * - step 1/40
+     - +3.19 ps, +2.46%
+     - 8
+     - 122
+   * - step 1/80
+     - +2.74 ps, +1.08%
+     - 1
+     - 202
+   * - ``trtol=7`` (default)
+     - +35.15 ps, +13.87%
+     - 161
+     - 89
+   * - ``method=trap``
+     - +5.09 ps, +5.92%
+     - 18
+     - 83
+   * - ``reltol=1e-4``, step 1/20 (kept)
+     - +4.01 ps, +1.96%
+     - 0
+     - 90
+   * - fixed 1 ps step, ``reltol=1e-4``
+     - +0.03 ps, +0.17%
+     - 0
+     - 224
+
+The error comes from the solution at ``reltol=1e-3`` and, to a lesser part, from ``meas`` interpolating linearly
+between few time points. On the fall transition of xnor2_1 at 0.80 ns and 62.7 fF (the point the issue named), the
+former setting read 510.15 ps against 505.24 ps, of which 1.87 ps came from interpolation and 3.03 ps from the
+solution, with 12 time points inside the edge and an output up to 3.0 mV off the reference. At ``reltol=1e-4`` the
+edge holds 25 time points, and the reading is 506.33 ps. The kept setting takes 927 Newton iterations per transient
+against 778, about 11% more time, which the study puts at 29 s of the CI run on two cores. Its largest transition
+errors are 4.01 ps, which is 0.29% of 1,392.6 ps (xnor2_1 B->Y rise at 1.5 ns and 62.7 fF), and 1.96%, which is
+0.80 ps (xnor2_1 A->Y rise at 0.80 ns and 0.5 fF).
 
 Timed paths
 -----------

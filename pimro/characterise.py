@@ -99,6 +99,8 @@ class Run:
 
     def describe(self, cell):
         state = self.when or "no side input"
+        if self.kind == "leakage":
+            return f"cell {cell} leakage at {self.when or 'no input'}"
         return (f"cell {cell} arc {self.related}->{self.pin} ({self.related_edge} in, {self.table_edge} out) "
                 f"state {state} slew {self.slew:g} ns load {self.load:g} pF")
 
