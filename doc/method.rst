@@ -352,13 +352,14 @@ Scopes and corners
 ``pimro library`` measures every corner of the locked limits file and writes to ``build/liberty``. A corner enters
 the written library only when the scope file of the signoff configuration gives it a ``lib``.
 
-With the six hd cells, the kit median is 6.80% at tt_025C_1v80, 11.59% at ss_100C_1v60 and 19.89% at ff_n40C_1v95
-against a limit of 10% (run library-20261219T225021-13016, ``reports/library.md``). signoff's own ngspice runs of the
-same corners agree with our tables (all 738 items of its arcs check passed), so the difference lies between the
-corner models of ``libs.tech/combined`` and the kit's tables. Our tables are faster than the kit's at ss (median
--16.3% for cell_fall) and slower at ff (+23.3% for cell_rise), by signoff's reference tables after run
-library-20261219T223151-10743, whose delay and slew tables equal those of the run above. mux2i_2 (22.9%) and fa_1
-(29.6%) lie furthest.
+With the six hd cells, the kit median is 6.64% at tt_025C_1v80, 11.72% at ss_100C_1v60 and 19.65% at ff_n40C_1v95
+against a limit of 10% (run library-20261220T021423-1525 at ``reltol=1e-4``, ``reports/library.md``). With
+``reltol=1e-3`` they were 6.80%, 11.59% and 19.89% (run library-20261219T225021-13016). signoff's own ngspice runs of
+the same corners agree with our tables (all 738 items of its arcs check passed in both runs), so the difference
+lies between the corner models of ``libs.tech/combined`` and the kit's tables. Our tables are faster than the kit's
+at ss (median -16.3% for cell_fall) and slower at ff (+23.3% for cell_rise), by signoff's reference tables after run
+library-20261219T223151-10743 at ``reltol=1e-3``. mux2i_2 (22.9%) and fa_1 (29.5%) lie furthest. Timed paths at ss
+reach +10.09% and at ff +7.60% (run paths-20261220T023431-2536).
 Both corners are left out of the written library and stand in ``signoff/pending`` with their figures.
 
 The CI sample is xnor2_1 and ebufn_2 at all three hd corners and ``pimro_inv`` at its three supplies, which covers a
@@ -369,7 +370,11 @@ Budget
 ------
 
 The cost of one NLDM transient (with ``stop when`` and the ``reset`` before it) is the mean over every grid point,
-state and corner of run library-20261219T225021-13016, which ran 8 batches at once on 8 cores:
+state and corner of run library-20261219T225021-13016 (``reltol=1e-3``), which ran 8 batches at once on 8 cores
+with nothing else on the machine. The deck-option study puts ``reltol=1e-4`` at about 11% more time per transient.
+The two library runs at ``reltol=1e-4`` (library-20261220T014818-31643 and library-20261220T021423-1525) shared the
+machine with three processes of that study, and their model loads took 3,487 s and 3,402 s against 1,809 s, so their
+costs per transient in ``reports/library.md`` do not compare with these:
 
 .. list-table::
    :header-rows: 1

@@ -1,4 +1,4 @@
-/* Written by pimro from its own ngspice runs (pimro library, run library-20261219T230003-13368). */
+/* Written by pimro from its own ngspice runs (pimro library, run library-20261220T023149-1968). */
 library ("pimro_inv__tt_025C_1v20") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -72,13 +72,13 @@ library ("pimro_inv__tt_025C_1v20") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0180754167;
+            capacitance : 0.0180976667;
             direction : "input";
-            fall_capacitance : 0.0180754167;
+            fall_capacitance : 0.0180928333;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0180650000;
+            rise_capacitance : 0.0180976667;
         }
         pin ("Y") {
             direction : "output";
@@ -90,54 +90,54 @@ library ("pimro_inv__tt_025C_1v20") {
                 cell_fall ("delay_9x7") {
                     index_1("0.0100000000, 0.0187073000, 0.0349964000, 0.0654688000, 0.1224740000, 0.2291170000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2("0.0150000000, 0.0230984000, 0.0355689000, 0.0547723000, 0.0843433000, 0.1298790000, 0.2000000000");
-                    values("0.0341947000, 0.0423627000, 0.0547423000, 0.0736562000, 0.1026770000, 0.1472950000, 0.2159540000", \
-                           "0.0385243000, 0.0467945000, 0.0592588000, 0.0782341000, 0.1072970000, 0.1519430000, 0.2206210000", \
-                           "0.0467905000, 0.0551724000, 0.0677499000, 0.0868183000, 0.1159510000, 0.1606450000, 0.2293560000", \
-                           "0.0627167000, 0.0710818000, 0.0837702000, 0.1029450000, 0.1321750000, 0.1769430000, 0.2457060000", \
-                           "0.0921011000, 0.1015610000, 0.1140950000, 0.1333040000, 0.1626360000, 0.2074940000, 0.2763310000", \
-                           "0.1384610000, 0.1522930000, 0.1695710000, 0.1909350000, 0.2199890000, 0.2648690000, 0.3337450000", \
-                           "0.2109070000, 0.2315110000, 0.2569330000, 0.2881290000, 0.3262260000, 0.3727340000, 0.4415670000", \
-                           "0.3238940000, 0.3554350000, 0.3938400000, 0.4401130000, 0.4959010000, 0.5628970000, 0.6439210000", \
-                           "0.4981940000, 0.5481250000, 0.6077410000, 0.6784010000, 0.7619910000, 0.8610910000, 0.9790130000");
+                    values("0.0341965000, 0.0423618000, 0.0547425000, 0.0736636000, 0.1026880000, 0.1473060000, 0.2159660000", \
+                           "0.0385565000, 0.0468170000, 0.0592634000, 0.0782494000, 0.1073180000, 0.1519660000, 0.2206450000", \
+                           "0.0468736000, 0.0552480000, 0.0678022000, 0.0868571000, 0.1159920000, 0.1606880000, 0.2294000000", \
+                           "0.0627815000, 0.0712402000, 0.0839144000, 0.1030820000, 0.1322910000, 0.1770470000, 0.2458040000", \
+                           "0.0921210000, 0.1016450000, 0.1143660000, 0.1336370000, 0.1629560000, 0.2077580000, 0.2765760000", \
+                           "0.1384630000, 0.1523100000, 0.1696840000, 0.1912330000, 0.2205830000, 0.2654940000, 0.3342860000", \
+                           "0.2109030000, 0.2315010000, 0.2569780000, 0.2882530000, 0.3266220000, 0.3738860000, 0.4427980000", \
+                           "0.3238990000, 0.3554480000, 0.3938340000, 0.4402250000, 0.4960170000, 0.5636430000, 0.6454310000", \
+                           "0.4981970000, 0.5481240000, 0.6077470000, 0.6784090000, 0.7620690000, 0.8611700000, 0.9799820000");
                 }
                 cell_rise ("delay_9x7") {
                     index_1("0.0100000000, 0.0187073000, 0.0349964000, 0.0654688000, 0.1224740000, 0.2291170000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2("0.0150000000, 0.0230984000, 0.0355689000, 0.0547723000, 0.0843433000, 0.1298790000, 0.2000000000");
-                    values("0.0477804000, 0.0607659000, 0.0804439000, 0.1104860000, 0.1565510000, 0.2273440000, 0.3362600000", \
-                           "0.0524794000, 0.0655610000, 0.0853341000, 0.1154610000, 0.1615910000, 0.2324330000, 0.3413830000", \
-                           "0.0615967000, 0.0747273000, 0.0945982000, 0.1248260000, 0.1710530000, 0.2419690000, 0.3509750000", \
-                           "0.0792907000, 0.0923722000, 0.1122950000, 0.1426030000, 0.1889400000, 0.2599580000, 0.3690480000", \
-                           "0.1135170000, 0.1262780000, 0.1460420000, 0.1763130000, 0.2226840000, 0.2937800000, 0.4029850000", \
-                           "0.1761950000, 0.1909140000, 0.2102300000, 0.2402530000, 0.2864330000, 0.3574720000, 0.4666820000", \
-                           "0.2776940000, 0.3004520000, 0.3280430000, 0.3610900000, 0.4067570000, 0.4774070000, 0.5864430000", \
-                           "0.4409230000, 0.4768270000, 0.5197520000, 0.5706210000, 0.6305720000, 0.7035950000, 0.8118360000", \
-                           "0.7026100000, 0.7604640000, 0.8287610000, 0.9085710000, 1.0015000000, 1.1094900000, 1.2359700000");
+                    values("0.0478055000, 0.0607928000, 0.0804708000, 0.1105130000, 0.1565780000, 0.2273710000, 0.3362870000", \
+                           "0.0525402000, 0.0656239000, 0.0854018000, 0.1155290000, 0.1616600000, 0.2325000000, 0.3414510000", \
+                           "0.0617257000, 0.0748643000, 0.0947386000, 0.1249740000, 0.1712030000, 0.2421220000, 0.3511290000", \
+                           "0.0794882000, 0.0925949000, 0.1124840000, 0.1427970000, 0.1891370000, 0.2601620000, 0.3692540000", \
+                           "0.1135840000, 0.1265160000, 0.1462910000, 0.1765660000, 0.2229380000, 0.2940520000, 0.4032450000", \
+                           "0.1762190000, 0.1909910000, 0.2104050000, 0.2405610000, 0.2867140000, 0.3577620000, 0.4670180000", \
+                           "0.2776870000, 0.3004430000, 0.3281300000, 0.3613800000, 0.4072370000, 0.4778250000, 0.5869460000", \
+                           "0.4409240000, 0.4768210000, 0.5197810000, 0.5707780000, 0.6312450000, 0.7041410000, 0.8127210000", \
+                           "0.7026170000, 0.7604600000, 0.8287430000, 0.9085750000, 1.0016300000, 1.1100300000, 1.2366100000");
                 }
                 fall_transition ("delay_9x7") {
                     index_1("0.0100000000, 0.0187073000, 0.0349964000, 0.0654688000, 0.1224740000, 0.2291170000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2("0.0150000000, 0.0230984000, 0.0355689000, 0.0547723000, 0.0843433000, 0.1298790000, 0.2000000000");
-                    values("0.0253670000, 0.0357545000, 0.0517578000, 0.0764024000, 0.1143570000, 0.1728030000, 0.2628060000", \
-                           "0.0253841000, 0.0357724000, 0.0517697000, 0.0764129000, 0.1143610000, 0.1728080000, 0.2628090000", \
-                           "0.0254340000, 0.0358363000, 0.0518163000, 0.0764427000, 0.1143850000, 0.1728190000, 0.2628150000", \
-                           "0.0260256000, 0.0359059000, 0.0518855000, 0.0765404000, 0.1144400000, 0.1728640000, 0.2628530000", \
-                           "0.0324244000, 0.0403578000, 0.0541595000, 0.0770439000, 0.1146450000, 0.1730060000, 0.2629680000", \
-                           "0.0484085000, 0.0568093000, 0.0676851000, 0.0862037000, 0.1190500000, 0.1740190000, 0.2633440000", \
-                           "0.0744587000, 0.0857427000, 0.1002050000, 0.1187160000, 0.1440110000, 0.1899000000, 0.2690800000", \
-                           "0.1188120000, 0.1337660000, 0.1529030000, 0.1773270000, 0.2083250000, 0.2478470000, 0.3101160000", \
-                           "0.1967270000, 0.2164880000, 0.2415290000, 0.2734230000, 0.3139660000, 0.3656280000, 0.4308170000");
+                    values("0.0253669000, 0.0357551000, 0.0517561000, 0.0764035000, 0.1143570000, 0.1728030000, 0.2628060000", \
+                           "0.0253796000, 0.0357748000, 0.0517712000, 0.0764130000, 0.1143640000, 0.1728070000, 0.2628080000", \
+                           "0.0253840000, 0.0357779000, 0.0517916000, 0.0764407000, 0.1143840000, 0.1728210000, 0.2628190000", \
+                           "0.0259124000, 0.0357859000, 0.0517992000, 0.0764581000, 0.1144100000, 0.1728730000, 0.2628470000", \
+                           "0.0323505000, 0.0401900000, 0.0538770000, 0.0769559000, 0.1144570000, 0.1729000000, 0.2629170000", \
+                           "0.0483377000, 0.0566995000, 0.0675284000, 0.0859074000, 0.1183720000, 0.1735760000, 0.2629810000", \
+                           "0.0744300000, 0.0856386000, 0.1000690000, 0.1182060000, 0.1432980000, 0.1885520000, 0.2682080000", \
+                           "0.1187950000, 0.1337510000, 0.1527520000, 0.1770200000, 0.2079080000, 0.2464880000, 0.3080630000", \
+                           "0.1967340000, 0.2165040000, 0.2415100000, 0.2733250000, 0.3135360000, 0.3651070000, 0.4299970000");
                 }
                 rise_transition ("delay_9x7") {
                     index_1("0.0100000000, 0.0187073000, 0.0349964000, 0.0654688000, 0.1224740000, 0.2291170000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2("0.0150000000, 0.0230984000, 0.0355689000, 0.0547723000, 0.0843433000, 0.1298790000, 0.2000000000");
-                    values("0.0427403000, 0.0603427000, 0.0874451000, 0.1291810000, 0.1934460000, 0.2924050000, 0.4447940000", \
-                           "0.0427532000, 0.0603462000, 0.0874513000, 0.1291850000, 0.1934490000, 0.2924080000, 0.4447950000", \
-                           "0.0428010000, 0.0603849000, 0.0874734000, 0.1292010000, 0.1934600000, 0.2924150000, 0.4447990000", \
-                           "0.0428632000, 0.0604599000, 0.0875479000, 0.1292160000, 0.1934770000, 0.2924300000, 0.4448110000", \
-                           "0.0447627000, 0.0610914000, 0.0878266000, 0.1294030000, 0.1935800000, 0.2924970000, 0.4448750000", \
-                           "0.0586350000, 0.0707481000, 0.0929966000, 0.1311440000, 0.1937850000, 0.2927580000, 0.4449830000", \
-                           "0.0937033000, 0.1052540000, 0.1200530000, 0.1493460000, 0.2025490000, 0.2946990000, 0.4455600000", \
-                           "0.1545630000, 0.1697660000, 0.1889240000, 0.2133010000, 0.2494050000, 0.3239140000, 0.4561770000", \
-                           "0.2633580000, 0.2834620000, 0.3088170000, 0.3407540000, 0.3811460000, 0.4313880000, 0.5304570000");
+                    values("0.0427404000, 0.0603418000, 0.0874459000, 0.1291800000, 0.1934460000, 0.2924060000, 0.4447940000", \
+                           "0.0427461000, 0.0603470000, 0.0874511000, 0.1291850000, 0.1934480000, 0.2924080000, 0.4447940000", \
+                           "0.0427824000, 0.0603585000, 0.0874722000, 0.1291960000, 0.1934590000, 0.2924150000, 0.4448000000", \
+                           "0.0427701000, 0.0603877000, 0.0875244000, 0.1292120000, 0.1934990000, 0.2924360000, 0.4448050000", \
+                           "0.0446398000, 0.0608110000, 0.0875613000, 0.1292920000, 0.1935830000, 0.2925230000, 0.4448730000", \
+                           "0.0585846000, 0.0705900000, 0.0924810000, 0.1303760000, 0.1937130000, 0.2927450000, 0.4450040000", \
+                           "0.0936270000, 0.1049530000, 0.1197970000, 0.1484770000, 0.2014120000, 0.2936730000, 0.4451420000", \
+                           "0.1545690000, 0.1697150000, 0.1888140000, 0.2124890000, 0.2486010000, 0.3210630000, 0.4532900000", \
+                           "0.2633680000, 0.2834640000, 0.3088150000, 0.3405990000, 0.3800440000, 0.4304160000, 0.5267750000");
                 }
                 related_pin : "A";
                 timing_sense : "negative_unate";

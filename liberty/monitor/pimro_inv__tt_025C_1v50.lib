@@ -1,4 +1,4 @@
-/* Written by pimro from its own ngspice runs (pimro library, run library-20261219T230003-13368). */
+/* Written by pimro from its own ngspice runs (pimro library, run library-20261220T023149-1968). */
 library ("pimro_inv__tt_025C_1v50") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -72,13 +72,13 @@ library ("pimro_inv__tt_025C_1v50") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0195832000;
+            capacitance : 0.0195914000;
             direction : "input";
-            fall_capacitance : 0.0195656667;
+            fall_capacitance : 0.0195766000;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0195832000;
+            rise_capacitance : 0.0195914000;
         }
         pin ("Y") {
             direction : "output";
@@ -90,54 +90,54 @@ library ("pimro_inv__tt_025C_1v50") {
                 cell_fall ("delay_9x7") {
                     index_1("0.0100000000, 0.0187073000, 0.0349964000, 0.0654688000, 0.1224740000, 0.2291170000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2("0.0150000000, 0.0230984000, 0.0355689000, 0.0547723000, 0.0843433000, 0.1298790000, 0.2000000000");
-                    values("0.0237410000, 0.0292549000, 0.0374763000, 0.0499101000, 0.0688865000, 0.0979895000, 0.1427260000", \
-                           "0.0270416000, 0.0326512000, 0.0409850000, 0.0535209000, 0.0725771000, 0.1017380000, 0.1465140000", \
-                           "0.0336387000, 0.0392825000, 0.0477066000, 0.0603564000, 0.0795229000, 0.1087700000, 0.1536110000", \
-                           "0.0454857000, 0.0520903000, 0.0606528000, 0.0733672000, 0.0926320000, 0.1219900000, 0.1669210000", \
-                           "0.0621082000, 0.0714055000, 0.0830627000, 0.0980039000, 0.1175390000, 0.1469300000, 0.1919270000", \
-                           "0.0848882000, 0.0982226000, 0.1150270000, 0.1358240000, 0.1616950000, 0.1940250000, 0.2390240000", \
-                           "0.1151690000, 0.1345770000, 0.1587720000, 0.1887650000, 0.2253990000, 0.2705740000, 0.3260120000", \
-                           "0.1530960000, 0.1818580000, 0.2173750000, 0.2607830000, 0.3136620000, 0.3778790000, 0.4557970000", \
-                           "0.1949400000, 0.2383450000, 0.2914190000, 0.3556080000, 0.4328750000, 0.5257950000, 0.6375500000");
+                    values("0.0237546000, 0.0292674000, 0.0374891000, 0.0499229000, 0.0689014000, 0.0980072000, 0.1427440000", \
+                           "0.0270725000, 0.0326833000, 0.0410134000, 0.0535444000, 0.0726027000, 0.1017690000, 0.1465460000", \
+                           "0.0337053000, 0.0393490000, 0.0477751000, 0.0604033000, 0.0795663000, 0.1088230000, 0.1536700000", \
+                           "0.0455845000, 0.0522135000, 0.0607856000, 0.0734951000, 0.0927433000, 0.1220840000, 0.1670220000", \
+                           "0.0621534000, 0.0715410000, 0.0834334000, 0.0982846000, 0.1177250000, 0.1471250000, 0.1921190000", \
+                           "0.0849035000, 0.0982583000, 0.1151520000, 0.1362170000, 0.1622850000, 0.1944800000, 0.2394520000", \
+                           "0.1151870000, 0.1346060000, 0.1588380000, 0.1889160000, 0.2258860000, 0.2713310000, 0.3270280000", \
+                           "0.1530930000, 0.1818810000, 0.2174050000, 0.2608580000, 0.3138980000, 0.3786190000, 0.4574480000", \
+                           "0.1949370000, 0.2383390000, 0.2914120000, 0.3556250000, 0.4329020000, 0.5261390000, 0.6387300000");
                 }
                 cell_rise ("delay_9x7") {
                     index_1("0.0100000000, 0.0187073000, 0.0349964000, 0.0654688000, 0.1224740000, 0.2291170000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2("0.0150000000, 0.0230984000, 0.0355689000, 0.0547723000, 0.0843433000, 0.1298790000, 0.2000000000");
-                    values("0.0253238000, 0.0315852000, 0.0409859000, 0.0552525000, 0.0770555000, 0.1105060000, 0.1619310000", \
-                           "0.0294112000, 0.0357028000, 0.0451641000, 0.0595000000, 0.0813655000, 0.1148660000, 0.1663280000", \
-                           "0.0375250000, 0.0437580000, 0.0532114000, 0.0675888000, 0.0895189000, 0.1230810000, 0.1745990000", \
-                           "0.0530845000, 0.0593611000, 0.0687232000, 0.0830449000, 0.1049750000, 0.1385930000, 0.1901640000", \
-                           "0.0770770000, 0.0863860000, 0.0979977000, 0.1124810000, 0.1343030000, 0.1678670000, 0.2194400000", \
-                           "0.1127450000, 0.1266690000, 0.1437020000, 0.1645850000, 0.1898660000, 0.2232680000, 0.2745710000", \
-                           "0.1652380000, 0.1864030000, 0.2121020000, 0.2429630000, 0.2802840000, 0.3249430000, 0.3786790000", \
-                           "0.2418410000, 0.2740550000, 0.3130950000, 0.3598490000, 0.4153390000, 0.4810180000, 0.5591570000", \
-                           "0.3525760000, 0.4016080000, 0.4610680000, 0.5320400000, 0.6160410000, 0.7147810000, 0.8314480000");
+                    values("0.0253471000, 0.0316098000, 0.0410111000, 0.0552785000, 0.0770814000, 0.1105320000, 0.1619560000", \
+                           "0.0294654000, 0.0357567000, 0.0452180000, 0.0595536000, 0.0814210000, 0.1149220000, 0.1663850000", \
+                           "0.0375755000, 0.0438226000, 0.0532868000, 0.0676714000, 0.0896002000, 0.1231710000, 0.1746890000", \
+                           "0.0531498000, 0.0594101000, 0.0687873000, 0.0831175000, 0.1050760000, 0.1386950000, 0.1902740000", \
+                           "0.0771599000, 0.0865108000, 0.0980549000, 0.1125610000, 0.1344200000, 0.1679890000, 0.2195810000", \
+                           "0.1127720000, 0.1267860000, 0.1439470000, 0.1647900000, 0.1899250000, 0.2232890000, 0.2748060000", \
+                           "0.1652380000, 0.1863900000, 0.2122150000, 0.2433350000, 0.2805380000, 0.3249460000, 0.3788490000", \
+                           "0.2418450000, 0.2740650000, 0.3131180000, 0.3599670000, 0.4157430000, 0.4817450000, 0.5599100000", \
+                           "0.3525720000, 0.4016100000, 0.4610560000, 0.5321480000, 0.6163100000, 0.7152460000, 0.8318380000");
                 }
                 fall_transition ("delay_9x7") {
                     index_1("0.0100000000, 0.0187073000, 0.0349964000, 0.0654688000, 0.1224740000, 0.2291170000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2("0.0150000000, 0.0230984000, 0.0355689000, 0.0547723000, 0.0843433000, 0.1298790000, 0.2000000000");
-                    values("0.0163743000, 0.0230895000, 0.0334378000, 0.0493763000, 0.0739231000, 0.1117250000, 0.1699370000", \
-                           "0.0164167000, 0.0231226000, 0.0334520000, 0.0493927000, 0.0739302000, 0.1117320000, 0.1699410000", \
-                           "0.0169688000, 0.0232087000, 0.0335249000, 0.0494316000, 0.0739526000, 0.1117560000, 0.1699600000", \
-                           "0.0219151000, 0.0268872000, 0.0354084000, 0.0499425000, 0.0740894000, 0.1118300000, 0.1699910000", \
-                           "0.0318088000, 0.0378734000, 0.0455370000, 0.0571945000, 0.0775360000, 0.1127360000, 0.1701580000", \
-                           "0.0470838000, 0.0551682000, 0.0655886000, 0.0789207000, 0.0961724000, 0.1245750000, 0.1750680000", \
-                           "0.0711519000, 0.0820433000, 0.0959921000, 0.1139260000, 0.1367030000, 0.1655900000, 0.2051820000", \
-                           "0.1101010000, 0.1249530000, 0.1437960000, 0.1676680000, 0.1978620000, 0.2364700000, 0.2851440000", \
-                           "0.1740640000, 0.1948370000, 0.2206050000, 0.2527950000, 0.2930840000, 0.3445710000, 0.4086270000");
+                    values("0.0163700000, 0.0230894000, 0.0334369000, 0.0493764000, 0.0739219000, 0.1117250000, 0.1699370000", \
+                           "0.0163746000, 0.0230965000, 0.0334507000, 0.0493875000, 0.0739295000, 0.1117290000, 0.1699430000", \
+                           "0.0168832000, 0.0231699000, 0.0334551000, 0.0494076000, 0.0739564000, 0.1117580000, 0.1699520000", \
+                           "0.0217881000, 0.0266384000, 0.0352867000, 0.0498768000, 0.0739670000, 0.1117960000, 0.1700040000", \
+                           "0.0317716000, 0.0376740000, 0.0452802000, 0.0568348000, 0.0773197000, 0.1123780000, 0.1700610000", \
+                           "0.0470265000, 0.0550726000, 0.0653844000, 0.0783854000, 0.0952894000, 0.1238970000, 0.1746040000", \
+                           "0.0710972000, 0.0820089000, 0.0958101000, 0.1135520000, 0.1359280000, 0.1639250000, 0.2035060000", \
+                           "0.1100890000, 0.1249630000, 0.1437610000, 0.1674020000, 0.1975350000, 0.2349500000, 0.2829160000", \
+                           "0.1740650000, 0.1948380000, 0.2205310000, 0.2527130000, 0.2929790000, 0.3438560000, 0.4078110000");
                 }
                 rise_transition ("delay_9x7") {
                     index_1("0.0100000000, 0.0187073000, 0.0349964000, 0.0654688000, 0.1224740000, 0.2291170000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2("0.0150000000, 0.0230984000, 0.0355689000, 0.0547723000, 0.0843433000, 0.1298790000, 0.2000000000");
-                    values("0.0205776000, 0.0289483000, 0.0418305000, 0.0616642000, 0.0922028000, 0.1392260000, 0.2116350000", \
-                           "0.0206091000, 0.0289659000, 0.0418455000, 0.0616736000, 0.0922067000, 0.1392310000, 0.2116380000", \
-                           "0.0208329000, 0.0290263000, 0.0418646000, 0.0617045000, 0.0922264000, 0.1392470000, 0.2116470000", \
-                           "0.0249153000, 0.0314898000, 0.0427143000, 0.0618257000, 0.0923170000, 0.1392690000, 0.2116800000", \
-                           "0.0370039000, 0.0424802000, 0.0508541000, 0.0665943000, 0.0938578000, 0.1394550000, 0.2117860000", \
-                           "0.0565265000, 0.0642282000, 0.0740281000, 0.0859690000, 0.1068900000, 0.1460280000, 0.2131800000", \
-                           "0.0889873000, 0.0993854000, 0.1125190000, 0.1290270000, 0.1493410000, 0.1785670000, 0.2336470000", \
-                           "0.1422420000, 0.1571130000, 0.1754670000, 0.1983040000, 0.2261540000, 0.2611510000, 0.3050980000", \
-                           "0.2282100000, 0.2508970000, 0.2779290000, 0.3102580000, 0.3498220000, 0.3981210000, 0.4576270000");
+                    values("0.0205801000, 0.0289434000, 0.0418306000, 0.0616643000, 0.0922028000, 0.1392260000, 0.2116360000", \
+                           "0.0205838000, 0.0289538000, 0.0418423000, 0.0616717000, 0.0922093000, 0.1392300000, 0.2116390000", \
+                           "0.0206718000, 0.0289634000, 0.0418540000, 0.0617092000, 0.0922362000, 0.1392400000, 0.2116450000", \
+                           "0.0247328000, 0.0312384000, 0.0425761000, 0.0617193000, 0.0922848000, 0.1392650000, 0.2116650000", \
+                           "0.0367281000, 0.0421329000, 0.0504478000, 0.0660632000, 0.0934978000, 0.1393510000, 0.2117530000", \
+                           "0.0563927000, 0.0637762000, 0.0733492000, 0.0854296000, 0.1065690000, 0.1454690000, 0.2126830000", \
+                           "0.0888925000, 0.0991857000, 0.1119530000, 0.1281170000, 0.1485870000, 0.1772950000, 0.2319060000", \
+                           "0.1422570000, 0.1570430000, 0.1752200000, 0.1974100000, 0.2250320000, 0.2593220000, 0.3031240000", \
+                           "0.2282110000, 0.2509140000, 0.2779540000, 0.3101910000, 0.3489760000, 0.3960490000, 0.4544150000");
                 }
                 related_pin : "A";
                 timing_sense : "negative_unate";

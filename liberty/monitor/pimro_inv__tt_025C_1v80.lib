@@ -1,4 +1,4 @@
-/* Written by pimro from its own ngspice runs (pimro library, run library-20261219T230003-13368). */
+/* Written by pimro from its own ngspice runs (pimro library, run library-20261220T023149-1968). */
 library ("pimro_inv__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -72,13 +72,13 @@ library ("pimro_inv__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0206213889;
+            capacitance : 0.0206310000;
             direction : "input";
-            fall_capacitance : 0.0205909444;
+            fall_capacitance : 0.0206231111;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0206213889;
+            rise_capacitance : 0.0206310000;
         }
         pin ("Y") {
             direction : "output";
@@ -90,54 +90,54 @@ library ("pimro_inv__tt_025C_1v80") {
                 cell_fall ("delay_9x7") {
                     index_1("0.0100000000, 0.0187073000, 0.0349964000, 0.0654688000, 0.1224740000, 0.2291170000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2("0.0150000000, 0.0230984000, 0.0355689000, 0.0547723000, 0.0843433000, 0.1298790000, 0.2000000000");
-                    values("0.0192392000, 0.0237504000, 0.0304359000, 0.0404715000, 0.0557067000, 0.0790048000, 0.1147680000", \
-                           "0.0218947000, 0.0264429000, 0.0332134000, 0.0433540000, 0.0586885000, 0.0820662000, 0.1178880000", \
-                           "0.0272750000, 0.0319405000, 0.0387204000, 0.0489240000, 0.0643620000, 0.0878412000, 0.1237480000", \
-                           "0.0344131000, 0.0408461000, 0.0491816000, 0.0597708000, 0.0752266000, 0.0987890000, 0.1347880000", \
-                           "0.0427493000, 0.0515992000, 0.0629304000, 0.0775435000, 0.0957905000, 0.1196410000, 0.1556810000", \
-                           "0.0511017000, 0.0634967000, 0.0794284000, 0.0993543000, 0.1244970000, 0.1559370000, 0.1953800000", \
-                           "0.0575050000, 0.0744918000, 0.0963614000, 0.1241840000, 0.1591740000, 0.2023760000, 0.2567470000", \
-                           "0.0578662000, 0.0807340000, 0.1104170000, 0.1484890000, 0.1965120000, 0.2565530000, 0.3310830000", \
-                           "0.0438363000, 0.0743677000, 0.1141180000, 0.1653380000, 0.2305450000, 0.3129050000, 0.4159810000");
+                    values("0.0192472000, 0.0237598000, 0.0304464000, 0.0404817000, 0.0557176000, 0.0790177000, 0.1147830000", \
+                           "0.0219103000, 0.0264603000, 0.0332315000, 0.0433734000, 0.0587097000, 0.0820882000, 0.1179150000", \
+                           "0.0273265000, 0.0319792000, 0.0387603000, 0.0489657000, 0.0644027000, 0.0878845000, 0.1237980000", \
+                           "0.0345002000, 0.0409808000, 0.0492813000, 0.0598489000, 0.0753209000, 0.0988716000, 0.1348720000", \
+                           "0.0427611000, 0.0517422000, 0.0632355000, 0.0777884000, 0.0960187000, 0.1198310000, 0.1558440000", \
+                           "0.0511354000, 0.0635481000, 0.0795157000, 0.0996729000, 0.1249540000, 0.1564480000, 0.1956110000", \
+                           "0.0575095000, 0.0745163000, 0.0964256000, 0.1243580000, 0.1594260000, 0.2031510000, 0.2572610000", \
+                           "0.0578620000, 0.0807446000, 0.1104460000, 0.1484950000, 0.1968130000, 0.2572600000, 0.3323920000", \
+                           "0.0438371000, 0.0743673000, 0.1141220000, 0.1652960000, 0.2306740000, 0.3133880000, 0.4170840000");
                 }
                 cell_rise ("delay_9x7") {
                     index_1("0.0100000000, 0.0187073000, 0.0349964000, 0.0654688000, 0.1224740000, 0.2291170000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2("0.0150000000, 0.0230984000, 0.0355689000, 0.0547723000, 0.0843433000, 0.1298790000, 0.2000000000");
-                    values("0.0181564000, 0.0224546000, 0.0288867000, 0.0386037000, 0.0534041000, 0.0760696000, 0.1108800000", \
-                           "0.0217790000, 0.0260497000, 0.0324932000, 0.0422534000, 0.0571110000, 0.0798284000, 0.1146800000", \
-                           "0.0289859000, 0.0331733000, 0.0395411000, 0.0492887000, 0.0641739000, 0.0869336000, 0.1218330000", \
-                           "0.0393432000, 0.0454420000, 0.0530904000, 0.0628677000, 0.0776599000, 0.1004050000, 0.1353260000", \
-                           "0.0536029000, 0.0623302000, 0.0732484000, 0.0867490000, 0.1033890000, 0.1259620000, 0.1607970000", \
-                           "0.0730947000, 0.0854867000, 0.1011090000, 0.1204360000, 0.1442480000, 0.1731020000, 0.2090660000", \
-                           "0.1001200000, 0.1173590000, 0.1393980000, 0.1668950000, 0.2006100000, 0.2419960000, 0.2923420000", \
-                           "0.1393080000, 0.1624770000, 0.1925280000, 0.2308550000, 0.2788000000, 0.3376010000, 0.4090680000", \
-                           "0.1987380000, 0.2292050000, 0.2691220000, 0.3207180000, 0.3865110000, 0.4690350000, 0.5705650000");
+                    values("0.0181719000, 0.0224743000, 0.0289063000, 0.0386239000, 0.0534258000, 0.0760921000, 0.1109040000", \
+                           "0.0217991000, 0.0260799000, 0.0325258000, 0.0422907000, 0.0571467000, 0.0798647000, 0.1147170000", \
+                           "0.0289946000, 0.0331879000, 0.0395827000, 0.0493384000, 0.0642149000, 0.0869827000, 0.1218820000", \
+                           "0.0393726000, 0.0454601000, 0.0531032000, 0.0628686000, 0.0777097000, 0.1004610000, 0.1353840000", \
+                           "0.0536579000, 0.0623909000, 0.0733034000, 0.0867956000, 0.1033800000, 0.1260240000, 0.1608850000", \
+                           "0.0731125000, 0.0855775000, 0.1012180000, 0.1205540000, 0.1442330000, 0.1731010000, 0.2090970000", \
+                           "0.1001440000, 0.1174070000, 0.1394490000, 0.1670070000, 0.2009270000, 0.2422310000, 0.2923250000", \
+                           "0.1393080000, 0.1625020000, 0.1925710000, 0.2309550000, 0.2789240000, 0.3378800000, 0.4094980000", \
+                           "0.1987360000, 0.2292060000, 0.2691640000, 0.3208480000, 0.3866400000, 0.4691660000, 0.5710120000");
                 }
                 fall_transition ("delay_9x7") {
                     index_1("0.0100000000, 0.0187073000, 0.0349964000, 0.0654688000, 0.1224740000, 0.2291170000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2("0.0150000000, 0.0230984000, 0.0355689000, 0.0547723000, 0.0843433000, 0.1298790000, 0.2000000000");
-                    values("0.0129900000, 0.0183247000, 0.0265485000, 0.0392171000, 0.0587267000, 0.0887746000, 0.1350460000", \
-                           "0.0130172000, 0.0183675000, 0.0265786000, 0.0392380000, 0.0587408000, 0.0887848000, 0.1350500000", \
-                           "0.0152634000, 0.0195486000, 0.0269959000, 0.0392802000, 0.0587916000, 0.0888199000, 0.1350740000", \
-                           "0.0215932000, 0.0259827000, 0.0318463000, 0.0420819000, 0.0596491000, 0.0889325000, 0.1351530000", \
-                           "0.0309382000, 0.0368638000, 0.0444969000, 0.0541615000, 0.0681975000, 0.0933180000, 0.1361610000", \
-                           "0.0446405000, 0.0528733000, 0.0633225000, 0.0765968000, 0.0930009000, 0.1141960000, 0.1494950000", \
-                           "0.0645532000, 0.0758702000, 0.0903533000, 0.1086120000, 0.1313530000, 0.1596200000, 0.1945710000", \
-                           "0.0946314000, 0.1098890000, 0.1295430000, 0.1546280000, 0.1863050000, 0.2248350000, 0.2739410000", \
-                           "0.1421340000, 0.1621880000, 0.1883270000, 0.2221480000, 0.2649240000, 0.3192880000, 0.3861950000");
+                    values("0.0129814000, 0.0183222000, 0.0265492000, 0.0392169000, 0.0587278000, 0.0887739000, 0.1350460000", \
+                           "0.0129801000, 0.0183269000, 0.0265587000, 0.0392361000, 0.0587404000, 0.0887814000, 0.1350530000", \
+                           "0.0151335000, 0.0195114000, 0.0269333000, 0.0392427000, 0.0587681000, 0.0888196000, 0.1350690000", \
+                           "0.0214514000, 0.0257753000, 0.0316168000, 0.0419119000, 0.0595036000, 0.0888445000, 0.1351150000", \
+                           "0.0308667000, 0.0367240000, 0.0442314000, 0.0537791000, 0.0678976000, 0.0930340000, 0.1359150000", \
+                           "0.0445300000, 0.0527596000, 0.0630788000, 0.0759414000, 0.0924235000, 0.1135370000, 0.1489870000", \
+                           "0.0645152000, 0.0758008000, 0.0902545000, 0.1081060000, 0.1306530000, 0.1586030000, 0.1937360000", \
+                           "0.0946301000, 0.1098460000, 0.1295380000, 0.1545060000, 0.1857330000, 0.2243120000, 0.2720340000", \
+                           "0.1421280000, 0.1621850000, 0.1882970000, 0.2218960000, 0.2648690000, 0.3185360000, 0.3845280000");
                 }
                 rise_transition ("delay_9x7") {
                     index_1("0.0100000000, 0.0187073000, 0.0349964000, 0.0654688000, 0.1224740000, 0.2291170000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2("0.0150000000, 0.0230984000, 0.0355689000, 0.0547723000, 0.0843433000, 0.1298790000, 0.2000000000");
-                    values("0.0143894000, 0.0201607000, 0.0290307000, 0.0426893000, 0.0637172000, 0.0960953000, 0.1459490000", \
-                           "0.0144281000, 0.0201785000, 0.0290549000, 0.0427041000, 0.0637262000, 0.0961007000, 0.1459520000", \
-                           "0.0169359000, 0.0215794000, 0.0294720000, 0.0427586000, 0.0637444000, 0.0961208000, 0.1459650000", \
-                           "0.0242627000, 0.0281195000, 0.0342435000, 0.0453768000, 0.0643679000, 0.0962064000, 0.1460130000", \
-                           "0.0349590000, 0.0405338000, 0.0476035000, 0.0567262000, 0.0720481000, 0.0997165000, 0.1464930000", \
-                           "0.0511628000, 0.0591123000, 0.0688842000, 0.0811182000, 0.0966856000, 0.1180190000, 0.1578140000", \
-                           "0.0743979000, 0.0860702000, 0.1004810000, 0.1177990000, 0.1389600000, 0.1655750000, 0.1984870000", \
-                           "0.1081500000, 0.1247510000, 0.1457370000, 0.1715920000, 0.2025800000, 0.2395220000, 0.2838780000", \
-                           "0.1600210000, 0.1822180000, 0.2112010000, 0.2482470000, 0.2934360000, 0.3482210000, 0.4131210000");
+                    values("0.0143924000, 0.0201600000, 0.0290314000, 0.0426919000, 0.0637180000, 0.0960954000, 0.1459490000", \
+                           "0.0143955000, 0.0201616000, 0.0290469000, 0.0427065000, 0.0637278000, 0.0961016000, 0.1459520000", \
+                           "0.0168352000, 0.0214417000, 0.0293846000, 0.0427137000, 0.0637484000, 0.0961125000, 0.1459690000", \
+                           "0.0240768000, 0.0278729000, 0.0340315000, 0.0451603000, 0.0643135000, 0.0961698000, 0.1460220000", \
+                           "0.0347128000, 0.0402718000, 0.0473266000, 0.0563113000, 0.0718622000, 0.0993768000, 0.1463170000", \
+                           "0.0509243000, 0.0586648000, 0.0683707000, 0.0805635000, 0.0959262000, 0.1177070000, 0.1572010000", \
+                           "0.0742794000, 0.0857850000, 0.0999575000, 0.1171520000, 0.1381580000, 0.1641080000, 0.1975790000", \
+                           "0.1081410000, 0.1246340000, 0.1453440000, 0.1707450000, 0.2012640000, 0.2380600000, 0.2822630000", \
+                           "0.1599890000, 0.1822080000, 0.2110490000, 0.2477230000, 0.2925290000, 0.3464010000, 0.4102730000");
                 }
                 related_pin : "A";
                 timing_sense : "negative_unate";
