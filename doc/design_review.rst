@@ -190,8 +190,9 @@ Review of the third turn
        a declared role, from the kit's LEF, a stage data file or the options of ``pimro read``.
      - high
      - Fixed in ``pimro/roles.py``. Supplies of hd cells are the pins that the kit's LEF marks ``USE POWER`` or
-       ``USE GROUND``, our stages declare supply, bias and signal pins in ``stages/NAME.toml``, and ``pimro read``
-       and ``pimro characterise`` take ``--supply``, ``--bias`` and ``--signal``. A port on a channel alone that
+       ``USE GROUND``, our stages declare supply, bias and signal pins in ``stages/NAME.toml``, ``pimro read``
+       takes ``--supply``, ``--bias`` and ``--signal``, and ``pimro characterise`` takes ``--supply`` and
+       ``--signal`` (a cell with bias pins is refused there until its wrapper cell ties them). A port on a channel alone that
        is not declared stops recognition with its name. Tests: ``tests/test_roles.py`` (LEF, stage file, types
        from the devices), ``tests/test_cli.py`` (a NAND with VDD and VSS characterised and read by OpenSTA and
        Yosys, an undeclared channel input, a declared one).

@@ -126,6 +126,7 @@ def counters(log):
                 run[name] = float(match.group(1))
     return found
 
+
 @contextlib.contextmanager
 def applied(setting):
     """Deck options and time step of SETTING in every deck that pimro.characterise builds meanwhile."""
@@ -383,7 +384,8 @@ def report(run_id, commit, seconds, values, errors, costs, counts, convergence, 
     names = [cell.name.removeprefix("sky130_fd_sc_hd__") for cell in CELLS]
     reference = values[REFERENCE.name][0]
     current = errors[CURRENT.name]["transition"]
-    longer = sum(values[CURRENT.name][0][key]["transition"] > reference[key]["transition"] for key in current["outside"])
+    longer = sum(values[CURRENT.name][0][key]["transition"] > reference[key]["transition"]
+                 for key in current["outside"])
     total = sum(counts.values())
     lines = [
         f"Written by `{COMMAND}` (run `{run_id}`, commit {commit[:12]}, {seconds / 60:.0f} min with {JOBS} ngspice "
