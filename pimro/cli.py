@@ -85,9 +85,9 @@ def characterise(args):
     from . import characterise as ch
     from .roles import from_options
     require_ngspice()
-    grid = ch.Grid(tuple(args.slews), tuple(args.loads)) if args.slews or args.loads else ch.HD_GRID
-    if not (args.slews and args.loads) and (args.slews or args.loads):
+    if bool(args.slews) != bool(args.loads):
         raise flow.FlowError("give both --slews and --loads, or neither (the hd grid)")
+    grid = ch.Grid(tuple(args.slews), tuple(args.loads)) if args.slews else ch.HD_GRID
     for name, values in (("--slews", grid.slews), ("--loads", grid.loads)):
         if len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0:
             raise flow.FlowError(f"{name} needs two or more positive values in rising order")

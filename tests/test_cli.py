@@ -305,3 +305,24 @@ def test_readme_nand2_is_read_and_characterised(capsys, tmp_path):
     assert record["status"] == "passed" and record["cell"] == "nand2"
     report = read_by_tools(tmp_path / "nand2" / "nand2__tt_025C_1v80.lib", "nand2", tmp_path)
     assert "Y output function=!A+!B" in report
+
+
+@pytest.mark.parametrize("grid, message", [
+    (["--slews", "0.01", "0.5"], "give both --slews and --loads, or neither"),
+    (["--loads", "0.001", "0.01"], "give both --slews and --loads, or neither"),
+    (["--slews", "0.5", "0.01", "--loads", "0.001", "0.01"], "--slews needs two or more positive values in rising order"),
+    (["--slews", "0.01", "0.5", "--loads", "0.001"], "--loads needs two or more positive values in rising order"),
+    (["--slews", "0", "0.5", "--loads", "0.001", "0.01"], "--slews needs two or more positive values"),
+])
+def test_grid_options_are_checked(capsys, grid, message):
+    status, _, err = run(capsys, "characterise", str(CASES / "nand2_cell.spice"), "--cell", "nand2", "--corner",
+                         "tt_025C_1v80", "--out", "unused", *grid)
+    assert status == 1 and error_line(err, "characterise").startswith(f"pimro characterise: {message}")
+
+
+def test_corner_outside_the_limits_files_fails(capsys, tmp_path):
+    status, _, err = run(capsys, "characterise", str(CASES / "nand2_cell.spice"), "--cell", "nand2", "--corner",
+                         "nokit_corner", "--out", str(tmp_path / "out"))
+    assert status == 1
+    assert error_line(err, "characterise").startswith("pimro characterise: corner nokit_corner is in no locked limits file")
+    assert not (tmp_path / "out").exists()
