@@ -284,7 +284,7 @@ Transition accuracy
 With ``reltol=1e-3`` our transitions were up to 9.5 ps (7.5%) longer than those of a run with a fixed largest
 step of 0.5 ps and ``reltol=1e-4``, while delays agreed within 0.8%. ``tools/deck_options.py`` ran every NLDM grid
 point of every state of xnor2_1, ebufn_2 (plain, enable and disable benches) and ``pimro_inv`` at tt_025C_1v80,
-1,260 transients per setting, under each setting below and that reference (run deck-options-20261220T014207-30751,
+1,260 transients per setting, under each setting below and that reference (run deck-options-20261220T024729-3739,
 ``reports/deck_options.md``). Halving the reference's step from 1 ps moved no delay by more than 0.12 ps and no
 transition by more than 0.03 ps. A point passes within 1 ps or 1% of the reference. The time is the analysis time
 per transient with 3 batches at once, model load excluded.
@@ -299,38 +299,40 @@ per transient with 3 batches at once, model load excluded.
    * - ``reltol=1e-3``, step 1/20 (the former decks)
      - +9.52 ps, +7.48%
      - 75
-     - 81
+     - 91
    * - step 1/40
      - +3.19 ps, +2.46%
      - 8
-     - 122
+     - 123
    * - step 1/80
      - +2.74 ps, +1.08%
      - 1
-     - 202
+     - 197
    * - ``trtol=7`` (default)
      - +35.15 ps, +13.87%
      - 161
-     - 89
+     - 90
    * - ``method=trap``
      - +5.09 ps, +5.92%
      - 18
-     - 83
+     - 87
    * - ``reltol=1e-4``, step 1/20 (kept)
      - +4.01 ps, +1.96%
      - 0
-     - 90
+     - 102
    * - fixed 1 ps step, ``reltol=1e-4``
      - +0.03 ps, +0.17%
      - 0
-     - 224
+     - 227
 
 The error comes from the solution at ``reltol=1e-3`` and, to a lesser part, from ``meas`` interpolating linearly
 between few time points. On the fall transition of xnor2_1 at 0.80 ns and 62.7 fF (the point the issue named), the
 former setting read 510.15 ps against 505.24 ps, of which 1.87 ps came from interpolation and 3.03 ps from the
 solution, with 12 time points inside the edge and an output up to 3.0 mV off the reference. At ``reltol=1e-4`` the
-edge holds 25 time points, and the reading is 506.33 ps. The kept setting takes 927 Newton iterations per transient
-against 778, about 11% more time, which the study puts at 29 s of the CI run on two cores. Its largest transition
+edge holds 25 time points, and the reading is 506.33 ps. That point was +0.97% long with the former decks, so it
+passed alone, and 75 other transitions did not. The kept setting takes 927 Newton iterations per transient against
+778 (+19%) and about 12% more wall time over three passes each, which the study puts at no more than 29 s of the CI
+run on two cores. Its largest transition
 errors are 4.01 ps, which is 0.29% of 1,392.6 ps (xnor2_1 B->Y rise at 1.5 ns and 62.7 fF), and 1.96%, which is
 0.80 ps (xnor2_1 A->Y rise at 0.80 ns and 0.5 fF).
 
@@ -371,7 +373,7 @@ Budget
 
 The cost of one NLDM transient (with ``stop when`` and the ``reset`` before it) is the mean over every grid point,
 state and corner of run library-20261219T225021-13016 (``reltol=1e-3``), which ran 8 batches at once on 8 cores
-with nothing else on the machine. The deck-option study puts ``reltol=1e-4`` at about 11% more time per transient.
+with nothing else on the machine. The deck-option study puts ``reltol=1e-4`` at about 12% more time per transient.
 The two library runs at ``reltol=1e-4`` (library-20261220T014818-31643 and library-20261220T021423-1525) shared the
 machine with three processes of that study, and their model loads took 3,487 s and 3,402 s against 1,809 s, so their
 costs per transient in ``reports/library.md`` do not compare with these:

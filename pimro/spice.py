@@ -74,7 +74,7 @@ def header(corner, netlists):
         f".lib {models_file()} {corner.process}",
         f".temp {corner.temp:g}",
         # A tight truncation-error bound, because the default lets 20-80% edges under slow inputs read 30% long.
-        # reltol 1e-4 puts every transition within 1 ps or 1% of a 0.5 ps run for 11% more time
+        # reltol 1e-4 puts every transition within 1 ps or 1% of a 0.5 ps run for 12% more time
         # (reports/deck_options.md).
         ".option method=gear reltol=1e-4 trtol=0.15",
     ]

@@ -27,7 +27,7 @@ REPORT = ROOT / "reports" / "deck_options.md"
 COMMAND = ".venv/bin/python tools/deck_options.py"
 JOBS = 3
 LOADS = []                     # 1-minute load average as each batch ends
-REPEATS = 2                    # extra timing passes of the current and the chosen setting
+REPEATS = 2                    # extra timing passes of the former and the chosen setting
 
 LIMIT_PS = 1.0                 # a point passes within this many ps
 LIMIT_SHARE = 0.01             # or within this share of the reference
@@ -35,7 +35,7 @@ LIMIT_SHARE = 0.01             # or within this share of the reference
 # CI
 CI_CORNERS = 3                 # each cell of the sample runs these same benches at three corners
 CI_CORES = 2
-CI_SECONDS = 816               # present clean CI
+CI_SECONDS = 816               # clean CI with the former decks
 CI_LIMIT = 45 * 60
 COST_RUN = "library-20261219T225021-13016"
 COST_MS = {"sky130_fd_sc_hd__xnor2_1": 63, "sky130_fd_sc_hd__ebufn_2": 113, "pimro_inv": 36}  # 8 jobs, 8 cores
@@ -74,9 +74,9 @@ class Setting:
 
 
 GEAR_FINE = "method=gear reltol=1e-4 trtol=0.15"
-CURRENT = Setting("current")
+FORMER = Setting("reltol 1e-3 (former)")  # the decks before issue 7
 SETTINGS = (
-    CURRENT,
+    FORMER,
     Setting("steps 40", steps=40),
     Setting("steps 80", steps=80),
     Setting("reltol 1e-4", options=GEAR_FINE),
@@ -168,10 +168,10 @@ class Batch:
 
 
 def confirmed_delays(spec, states, folder):
-    """Confirming delays with the current decks, so every setting runs a point to the same stop time."""
+    """Confirming delays with the former decks, so every setting runs a point to the same stop time."""
     delays = {}
     for (pin, bench), runs in flow.split(ch.confirm_runs(spec, states)).items():
-        with applied(CURRENT):
+        with applied(FORMER):
             deck = ch.deck(spec, CORNER, "confirm", runs, pin)
         result = spice.run_batch(deck, folder / f"confirm_{spec.name}_{bench}", [run.id for run in runs])
         delays |= {row["run"]: row["delay"] for row in result.rows}
@@ -192,6 +192,9 @@ def cell_runs(folder, stride):
     return found
 
 
+FOLDER_NAME = re.compile(r"[^\w.-]+")
+
+
 def batches_of(settings, runs_of_cells, repeat=0):
     """One batch per setting, cell and bench, as the flow splits them."""
     batches = []
@@ -199,7 +202,7 @@ def batches_of(settings, runs_of_cells, repeat=0):
         with applied(setting):
             for cell, spec, runs in runs_of_cells:
                 for (pin, bench), mine in flow.split(runs).items():
-                    name = f"{setting.name.replace(' ', '').replace(',', '_')}_{cell.name}_{bench}"
+                    name = f"{FOLDER_NAME.sub('_', setting.name).strip('_')}_{cell.name}_{bench}"
                     name += f"_repeat{repeat}" if repeat else ""
                     deck = after_tran(ch.deck(spec, CORNER, "nldm", mine, pin), "rusage traniter tranpoints trantime")
                     batches.append(Batch(name, setting, cell, spec, mine, deck, repeat))
@@ -294,10 +297,10 @@ def per_transient(costs, what, cell=None):
 
 def ci_added(costs, name, counts):
     """Seconds that setting NAME adds to CI: the library run's cost of each cell scaled by our ratio of Newton
-    iterations of NAME to the current decks, over the CI's transients and cores."""
+    iterations of NAME to the former decks, over the CI's transients and cores."""
     return sum(CI_CORNERS * counts[cell] * COST_MS[cell] / 1e3
                * (per_transient(costs[name], "iterations", cell)
-                  / per_transient(costs[CURRENT.name], "iterations", cell) - 1)
+                  / per_transient(costs[FORMER.name], "iterations", cell) - 1)
                for cell in COST_MS) / CI_CORES
 
 
@@ -383,9 +386,9 @@ def error_rows(settings, errors, quantity):
 def report(run_id, commit, seconds, values, errors, costs, counts, convergence, repeats, parts, chosen):
     names = [cell.name.removeprefix("sky130_fd_sc_hd__") for cell in CELLS]
     reference = values[REFERENCE.name][0]
-    current = errors[CURRENT.name]["transition"]
-    longer = sum(values[CURRENT.name][0][key]["transition"] > reference[key]["transition"]
-                 for key in current["outside"])
+    former = errors[FORMER.name]["transition"]
+    longer = sum(values[FORMER.name][0][key]["transition"] > reference[key]["transition"]
+                 for key in former["outside"])
     total = sum(counts.values())
     lines = [
         f"Written by `{COMMAND}` (run `{run_id}`, commit {commit[:12]}, {seconds / 60:.0f} min with {JOBS} ngspice "
@@ -397,12 +400,13 @@ def report(run_id, commit, seconds, values, errors, costs, counts, convergence, 
         f"and disable benches) and `pimro_inv` at {CORNER.name}, {total} transients per setting, under each setting "
         f"below and under a reference with a fixed largest step of {REFERENCE.fixed * 1e12:g} ps and "
         f"`{REFERENCE.options}`. Each point gets the same stop time under every setting, from confirming runs with "
-        f"the current decks. The disable bench measures delay only.",
+        f"the former decks. The disable bench measures delay only.",
         "",
         f"A point passes when it is within {LIMIT_PS:g} ps or {LIMIT_SHARE:.0%} of the reference. The limit used "
         f"is the largest, over the points, of the smaller of |error| / {LIMIT_PS:g} ps and |error| / "
         f"{LIMIT_SHARE:.0%}, so a value above 1 means a point outside. Errors are ours minus the reference, each "
-        f"largest one with its own point. A largest step of 1/20 of ramp or edge is the current rule, the shorter "
+        f"largest one with its own point. The former decks use `{FORMER.options}`. A largest step of 1/20 of ramp "
+        f"or edge is the rule of `pimro/characterise.py` (`STEPS`), the shorter "
         f"of the input ramp (0 to 100%) and the output edge estimate (`edge_time`) over 20, and 1/40 of edge "
         f"adds a cap of that estimate over 40.",
         "",
@@ -417,7 +421,7 @@ def report(run_id, commit, seconds, values, errors, costs, counts, convergence, 
         "",
         *error_rows((*SETTINGS, FINE), errors, "transition"),
         "",
-        f"Under the current decks {len(current['outside'])} transitions lie outside the limit, and {longer} of them "
+        f"Under the former decks {len(former['outside'])} transitions lie outside the limit, and {longer} of them "
         f"are longer than the reference.",
         "",
         "## Delay error",
@@ -430,12 +434,12 @@ def report(run_id, commit, seconds, values, errors, costs, counts, convergence, 
         f"excluded) over its transients, with {JOBS} batches at once. The 1-minute load average of the machine "
         f"({os.cpu_count()} cores) was {np.mean(LOADS):.1f} on average and {max(LOADS):.1f} at most as batches ended, "
         f"our own included. "
-        + (f"The current and the chosen setting were run {REPEATS} more times, mixed with each other, and their "
+        + (f"The former and the chosen setting were run {REPEATS} more times, mixed with each other, and their "
            f"figures are the mean over all passes. " if repeats else "")
         + f"Because wall time varies between passes of one setting, settings are compared by ngspice's Newton "
         f"iterations per transient, which do not. The added CI time scales the cost of each cell in run {COST_RUN} ("
         + ", ".join(f"{name} {COST_MS[cell.name]} ms" for name, cell in zip(names, CELLS))
-        + f", 8 jobs on 8 cores) by the ratio of iterations of the setting to the current one, over the "
+        + f", 8 jobs on 8 cores) by the ratio of iterations of the setting to the former one, over the "
         f"{CI_CORNERS * total} NLDM transients of the CI sample ({CI_CORNERS} corners) on {CI_CORES} cores. The "
         f"`reset` before each transient does not scale with iterations, so this overstates a change.",
         "",
@@ -471,7 +475,7 @@ def report(run_id, commit, seconds, values, errors, costs, counts, convergence, 
         "the part of the error that comes from interpolation. The rest comes from the setting's solution itself, "
         "whose largest voltage error over the edge is shown. Where the largest step over the edge equals tmax, "
         "tmax sets the time points there, and where it is smaller, ngspice's truncation-error control does. The "
-        "first point is the one of the issue, and the others are the largest errors of the current decks in ps "
+        "first point is the one of the issue, and the others are the largest errors of the former decks in ps "
         "and in %.",
         "",
         "| point | setting | reference ps | setting ps | from interpolation ps | from the solution ps "
@@ -486,7 +490,7 @@ def report(run_id, commit, seconds, values, errors, costs, counts, convergence, 
     lines += ["", "## Choice", ""]
     if chosen is None:
         lines.append("No setting with `method=gear`, which the architecture fixes, brings every point within the "
-                     "limit, so the current setting stays.")
+                     "limit, so the former setting stays.")
     else:
         added = ci_added(costs, chosen.name, counts)
         verdict = "within" if CI_SECONDS + added <= CI_LIMIT else "past"
@@ -495,7 +499,7 @@ def report(run_id, commit, seconds, values, errors, costs, counts, convergence, 
             f"limit is {chosen.name} (`{chosen.options}`, "
             f"{chosen.step_text()}), with {errors[chosen.name]['transition']['used']:.2f} of the limit used on "
             f"transition and {errors[chosen.name]['delay']['used']:.2f} on delay. It adds {added:+.0f} s to the "
-            f"present {CI_SECONDS} s of CI, {verdict} the {CI_LIMIT // 60} minutes.")
+            f"{CI_SECONDS} s of the clean CI run with the former decks, {verdict} the {CI_LIMIT // 60} minutes.")
     return "\n".join(lines) + "\n"
 
 
@@ -533,24 +537,24 @@ def main():
 
     # TIMING REPEATS
     repeats = None
-    if chosen is not None and chosen != CURRENT:
+    if chosen is not None and chosen != FORMER:
         extra = [batch for repeat in range(1, REPEATS + 1)
-                 for batch in batches_of((CURRENT, chosen), runs_of_cells, repeat)]
+                 for batch in batches_of((FORMER, chosen), runs_of_cells, repeat)]
         run_all(extra, folder)
         batches += extra
         values, costs = measured(batches)
         change = max(abs(found[repeat][key][quantity] - found[0][key][quantity])
-                     for found in (values[CURRENT.name], values[chosen.name]) for repeat in found
+                     for found in (values[FORMER.name], values[chosen.name]) for repeat in found
                      for key in found[repeat] for quantity in found[repeat][key])
-        repeats = {"passes": [(setting.name, repeat) for repeat in range(REPEATS + 1) for setting in (CURRENT, chosen)],
+        repeats = {"passes": [(setting.name, repeat) for repeat in range(REPEATS + 1) for setting in (FORMER, chosen)],
                    "change_ps": change * 1e12}
 
     # WAVEFORMS
-    current = errors[CURRENT.name]["transition"]
+    former = errors[FORMER.name]["transition"]
     issue = [key for key in reference if (key[0], key[1], key[3], key[5], key[6], key[7]) == ISSUE_POINT]
-    points = dict.fromkeys((*issue, current["worst_ps"][1], current["worst_share"][1]))
+    points = dict.fromkeys((*issue, former["worst_ps"][1], former["worst_share"][1]))
     parts = [(key, setting.name, decompose(batches, values, key, setting, folder))
-             for key in points for setting in dict.fromkeys((CURRENT, chosen or CURRENT))]
+             for key in points for setting in dict.fromkeys((FORMER, chosen or FORMER))]
 
     seconds = time.monotonic() - started
     record = {
