@@ -61,7 +61,8 @@ The project needs the `signoff` command of this machine. It judges the libraries
 | `sta/`, `synth/` | OpenSTA Tcl and Yosys scripts for the timed paths |
 | `signoff/` | signoff configurations, locked limits, `pending` |
 | `liberty/` | committed Liberty, one file per cell and corner, written by `make library` |
-| `reports/` | short reports written by `pimro`, each naming its run |
+| `reports/` | short reports written by `pimro` or a study in `tools/`, each naming its run |
+| `tools/` | studies behind a setting, such as `deck_options.py` for the simulator options |
 | `doc/` | method notes and `design_review.rst` |
 | `tests/` | pytest, with `cases/` (our inputs) and `faults/` (planted faults) |
 
