@@ -409,10 +409,12 @@ costs per transient in ``reports/library.md`` do not compare with these:
 The whole run took 24,754 transients in 220 ngspice processes, 1,809 s of model load and 2,685 s of analyses, 580 s
 on the wall. fa_1 alone is 8,748 of those transients at three corners, which is why it stays out of the CI sample.
 
-``.ci/run`` on a clean clone of commit a67c125, pinned to two cores (``taskset -c 0,1``) with an empty HOME, passed in
-749 s against 45 minutes, and pytest took 128 s of it. Its library run of the CI sample ran 3,886 transients in 62
-ngspice processes. An earlier clean run of commit d3769b8 took 862 s, with 435 s on the wall for that library run
-(523 s of model load and 329 s of analyses on the two cores).
+``.ci/run`` on a clean clone of commit b278422, pinned to two cores (``taskset -c 0,1``) with an empty HOME, passed in
+1,287 s against 45 minutes. Its library run of the CI sample (run library-20261220T031628-5500) ran 3,886 transients
+in 62 ngspice processes in 545 s on the wall (650 s of model load and 419 s of analyses on the two cores), and pytest
+took 406 s, of which the new ngspice tests of the command line, the recognition sweep and the switch-model constants
+are most of the growth from 128 s. The clean run of commit a67c125, before ``reltol=1e-4`` and those tests, passed in
+749 s.
 
 Batches
 -------
