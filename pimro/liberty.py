@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from .characterise import slowest
+from .roles import RoleError, lef_macro
 
 KIT_SUPPLIES = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
 WELL_OF = {"primary_ground": "pwell", "primary_power": "nwell"}
@@ -30,9 +31,11 @@ def values_block(array, indent):
 
 def lef_area(cell, lef):
     """Width times height from the cell's SIZE in a LEF file."""
-    text = Path(lef).read_text()
-    block = re.search(rf"^\s*MACRO {re.escape(cell)}\s*$(.*?)^\s*END {re.escape(cell)}\s*$", text, re.S | re.M)
-    match = block and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", block.group(1))
+    try:
+        body, _ = lef_macro(cell, lef)
+    except RoleError as error:
+        raise LibertyError(str(error)) from None
+    match = body and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", body)
     if not match:
         raise LibertyError(f"{lef}: no SIZE for MACRO {cell}")
     return float(match.group(1)) * float(match.group(2))

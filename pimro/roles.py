@@ -1,3 +1,4 @@
+import functools
 import re
 import tomllib
 from dataclasses import dataclass
@@ -130,22 +131,36 @@ def from_options(cell, supplies=None, bias=(), signals=(), source="options"):
     return _roles(cell, declared, bias, signals, source)
 
 
-def lef_supplies(cell_name, lef):
-    """Pins that the kit's LEF marks USE POWER or USE GROUND (power or ground), and where the MACRO is."""
+@functools.cache
+def _lef_text(path, stamp):
+    return Path(path).read_text()
+
+
+def lef_macro(cell_name, lef):
+    """Body of MACRO CELL_NAME in a LEF file and the line the MACRO starts on, or None and 0 when the file
+    has no such MACRO; the file is read once."""
     lef = Path(lef)
     try:
-        text = lef.read_text()
+        status = lef.stat()
+        text = _lef_text(str(lef), (status.st_size, status.st_mtime_ns))
     except OSError as error:
         raise RoleError(f"{lef}:0: cannot read ({error.strerror})") from None
     block = re.search(rf"^\s*MACRO {re.escape(cell_name)}\s*$(.*?)^\s*END {re.escape(cell_name)}\s*$",
                       text, re.S | re.M)
     if not block:
+        return None, 0
+    return block.group(1), text.count("\n", 0, block.start()) + 1
+
+
+def lef_supplies(cell_name, lef):
+    """Pins that the kit's LEF marks USE POWER or USE GROUND (power or ground), and where the MACRO is."""
+    body, line = lef_macro(cell_name, lef)
+    if body is None:
         raise RoleError(f"{lef}:0: no MACRO {cell_name}")
-    line = text.count("\n", 0, block.start()) + 1
-    pins = re.findall(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", block.group(1), re.S | re.M)
+    pins = re.findall(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", body, re.S | re.M)
     supplies = {}
-    for name, body in pins:
-        use = re.search(r"^\s*USE (POWER|GROUND)\s*;", body, re.M)
+    for name, pin_body in pins:
+        use = re.search(r"^\s*USE (POWER|GROUND)\s*;", pin_body, re.M)
         if use:
             supplies[name] = use.group(1).lower()
     if not supplies:

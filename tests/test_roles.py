@@ -4,7 +4,7 @@ import pytest
 
 from pimro import flow
 from pimro.netlist import Mosfet, Subcircuit, read_cell
-from pimro.roles import RoleError, from_lef, from_options, from_stage_file
+from pimro.roles import RoleError, from_lef, from_options, from_stage_file, lef_supplies
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -88,3 +88,17 @@ def test_two_power_pins_fail():
         device("n", "Y", "A", "VSS", "VSS", "n")], [], "", 0)
     with pytest.raises(RoleError, match="needs exactly one power supply, found 2"):
         from_options(cell, ["VDD", "VDD2", "VSS"])
+
+
+# ONE READER OF THE LEF
+
+def test_lef_area_and_supplies_read_one_macro(tmp_path):
+    from pimro.liberty import LibertyError, lef_area
+    assert lef_area("sky130_fd_sc_hd__xnor2_1", flow.kit_lef()) == pytest.approx(3.22 * 2.72)
+    lef = tmp_path / "cells.lef"
+    lef.write_text("MACRO c\n  PIN VPWR\n    USE POWER ;\n  END VPWR\nEND c\n")
+    with pytest.raises(LibertyError, match=r"cells.lef: no SIZE for MACRO c"):
+        lef_area("c", lef)
+    assert lef_supplies("c", lef) == ({"VPWR": "power"}, f"{lef}:1")
+    with pytest.raises(LibertyError, match=r"missing.lef:0: cannot read"):
+        lef_area("c", tmp_path / "missing.lef")
