@@ -78,7 +78,8 @@ net of the loop starting at X, so a level found this way holds in every stable s
 reach a net at full strength, the two sides are compared as a resistive divider of W/L conductances, each pfet's
 divided by a mobility ratio of 4.36 (drain current of nfet_01v8 over pfet_01v8 at W/L 1/0.15, 1.8 V on the gate and
 0.1 V on the drain, tt). The fight is decided only when one side is at least four times stronger.
-``tests/test_logic.py`` measures both constants again in one ngspice operating point: 114.68 uA over 26.30 uA
+``tests/test_logic.py`` (``test_mobility_ratio_and_ratio_limit_against_ngspice``) measures both constants again in
+one ngspice operating point, which every CI run repeats. Its run of 20 December gave 114.68 uA over 26.30 uA
 (4.360), and at four times the strength the fought node sat at 0.181 V when the nfet wins and 1.707 V when the pfet
 wins (10.1% and 5.1% of the supply from the winning rail). Two degraded drives are never decided by size, because
 each is a source follower.
@@ -89,8 +90,9 @@ to its other level and back, with the outputs read at the start and after each r
 rail give the truth entry. Readings that differ by more than 10% of the supply after different input histories mark
 the cell as sequential, and it is rejected. This replaces the DC sweep up and down of design review T3, because
 ngspice's ``.dc`` did not hold a latch's state: on ``tests/cases/nor_latch.spice``, with S swept from 1.8 V down to
-0 V and R at 0 V, Q left the set level near S = 0.78 V and ended at the metastable 0.785 V, with steps of 0.1, 0.01
-and 0.001 V alike. ``tests/test_logic.py`` rejects that latch through the slow transient (Q reads 0.785, 1.800 and
+0 V and R at 0 V in steps of 0.01 V, Q left the set level near S = 0.78 V and ended at the metastable 0.785 V
+(``test_dc_sweep_loses_the_latch_state``, ``tests/cases/latch_dc.sp``, which every CI run repeats; steps of 0.1 V
+and 0.001 V behaved alike in runs that were not kept). ``tests/test_logic.py`` rejects that latch through the slow transient (Q reads 0.785, 1.800 and
 0.000 V at S=0 R=0). A net that floats in one of the tries is reported X without a sweep, because its DC level comes
 from leakage alone. None of the six hd cells needs a sweep.
 
@@ -219,7 +221,7 @@ check prints the same two figures for that vector.
 A vector that leaves no path from a supply to ground draws only gmin currents, whose sum can come out of either
 sign. A sum down to minus gmin times the supply squared (3.24e-15 W at 1.80 V) is written as zero, with the sum kept
 in the tables file, and a sum below it fails the cell. The pull-up of ``tests/cases/pullup_only.spice`` with A high
-gave -2.65e-17 W.
+gave -2.65e-17 W (run characterise-20261220T002402-23948, under the former check, which failed it).
 
 ``cell_leakage_power`` is the mean over all input vectors. ``tests/test_three_state_second.py`` compares the largest
 leakage of ebufn_2 at tt with the mean source power of a 20 ns held transient. That vector lies apart from every other

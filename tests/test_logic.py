@@ -336,3 +336,15 @@ def test_mobility_ratio_and_ratio_limit_against_ngspice(tmp_path):
     assert -row["i_n"] / row["i_p"] == pytest.approx(MOBILITY_RATIO, rel=0.02)
     assert row["y_n"] < 0.12 * 1.8
     assert row["y_p"] > 0.88 * 1.8
+
+
+def test_dc_sweep_loses_the_latch_state(tmp_path):
+    """Why the settling step is a slow transient: .dc, swept from the set state, does not keep it."""
+    from pimro.corners import corner
+    from pimro.spice import header, run_batch
+
+    deck = (CASES / "latch_dc.sp").read_text().format(header=header(corner("tt_025C_1v80"), []),
+                                                      netlist=CASES / "nor_latch.spice")
+    (row,) = run_batch(deck, tmp_path, ["dc"]).rows
+    assert row["q_set"] > 0.9 * 1.8
+    assert row["q_end"] < 0.9 * 1.8
