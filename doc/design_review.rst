@@ -206,7 +206,8 @@ Review of the third turn
        state of ``tests/cases/nor_latch.spice`` (Method notes, Pass logic and fights). Tests:
        ``tests/test_logic.py`` (the T3 stage with its restorer recognised as Y = !A with no ngspice run, fights
        just past and just inside the ratio in both orders, series and parallel pulls, a transmission-gate mux
-       and XOR, the latch rejected through ngspice, both constants measured again in ngspice).
+       and XOR, the latch rejected through ngspice, both constants measured again in ngspice, and
+       ``test_dc_sweep_loses_the_latch_state`` for the reason the sweep was replaced).
    * - T4
      - The generator's mismatch is not averaged over the ring, so the floor of the estimate missed 5% by far.
        Generator devices have at least 21 times the gate area of the stage device whose current they set.
