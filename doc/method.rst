@@ -62,7 +62,7 @@ nfet or a pfet by the ``nmos`` or ``pmos`` models it holds or the subcircuits it
 rejected at its line, because the kit defines no MOSFET models that ngspice could place from it.
 
 Every port has a declared role. The supplies of an hd cell are the pins that the kit's LEF marks ``USE POWER`` or
-``USE GROUND``, our stages list supply, bias and signal pins in ``stages/NAME.toml``, and a netlist of the user's own
+``USE GROUND``, our stages and generators declare port roles in ``stages/ports.toml``, and a netlist of the user's own
 takes ``--supply``, ``--bias`` and ``--signal`` (VPWR, VGND, VPB and VNB by default). A supply on device bodies alone
 is a well pin (``nwell`` for pfet bodies, ``pwell`` for nfet bodies), and a supply on a source or drain is the
 primary power or ground. These types give the Liberty ``pg_pin`` groups and the bench rail that each supply is wired

@@ -90,10 +90,10 @@ def kit_lef():
 
 
 def cell_roles(subcircuit, library):
-    """Port roles: the kit's LEF for hd cells, the stage data file for our stages."""
+    """Port roles: the kit's LEF for hd cells, stages/ports.toml for our stages."""
     if library == "hd":
         return roles.from_lef(subcircuit, kit_lef())
-    return roles.from_stage_file(subcircuit, ROOT / "stages" / f"{subcircuit.name}.toml")
+    return roles.from_stage_file(subcircuit)
 
 
 def cell_spec(name, library):

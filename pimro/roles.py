@@ -8,6 +8,7 @@ DEFAULT_SUPPLIES = {"VPWR": "power", "VGND": "ground", "VPB": "nwell", "VNB": "p
 PG_TYPES = {"power": "primary_power", "ground": "primary_ground", "nwell": "nwell", "pwell": "pwell"}
 RAIL = {"primary_power": "1", "nwell": "1", "primary_ground": "0", "pwell": "0"}
 BENCH_NET = {"primary_power": "VPWR", "nwell": "VPB", "primary_ground": "VGND", "pwell": "VNB"}
+STAGE_FILE = Path(__file__).resolve().parent.parent / "stages" / "ports.toml"
 
 
 class RoleError(Exception):
@@ -20,6 +21,9 @@ class Roles:
     bias: tuple                # pins that take a fixed level per configuration
     signals: tuple             # channel inputs, declared because no terminal rule finds them
     source: str                # where the roles were declared
+    inputs: tuple = ()         # signal inputs on gates
+    outputs: tuple = ()
+    bias_outputs: tuple = ()   # analog outputs of a bias generator
 
     def supply(self, pg_type):
         """The pin of PG_TYPE, or None."""
@@ -113,11 +117,11 @@ def _roles(cell, supplies, bias, signals, source, uses=False):
 
 # DECLARATIONS
 
-def parse_supply(text):
+def parse_supply(text, source="--supply"):
     """PIN or PIN=TYPE (power, ground, nwell, pwell), as --supply takes it."""
     name, _, kind = text.partition("=")
     if not re.fullmatch(r"[A-Za-z_][\w\[\]]*", name) or (kind and kind not in PG_TYPES):
-        raise RoleError(f"--supply {text}: write PIN or PIN=TYPE with TYPE one of {', '.join(PG_TYPES)}")
+        raise RoleError(f"{source} {text}: write PIN or PIN=TYPE with TYPE one of {', '.join(PG_TYPES)}")
     return name, kind or None
 
 
@@ -173,21 +177,88 @@ def from_lef(cell, lef):
     return _roles(cell, supplies, (), (), source, uses=True)
 
 
-def from_stage_file(cell, path):
-    """Roles from a stage's data file: [ports] supply, bias and signal lists."""
+# STAGE DATA FILE
+
+STAGE_KEYS = {"supply": "supply", "bias": "bias pin", "input": "input", "channel_input": "channel input",
+              "output": "output", "bias_output": "bias output"}
+TOML_STRING = re.compile(r'"(?:[^"\\\n]|\\.)*"|\'[^\'\n]*\'|#.*')
+
+
+def _stage_layout(text):
+    """Line of each table header, and of each key of a table with the lines of the strings of its value.
+
+    tomllib keeps no positions, so this scans the text: a header is a line [NAME], a key a line KEY =, and a
+    value runs on to the next key or header.
+    """
+    tables, strings = {}, None
+    for number, line in enumerate(text.splitlines(), 1):
+        header = re.fullmatch(r"\s*\[\s*([^\[\]]+?)\s*\]\s*(#.*)?", line)
+        if header:
+            keys = {}
+            tables[header.group(1).strip("\"'")] = (number, keys)
+            strings = None
+            continue
+        key = re.match(r"\s*([\w-]+|\"[^\"]*\")\s*=", line)
+        if key and tables:
+            strings = []
+            keys[key.group(1).strip('"')] = (number, strings)
+            line = line[key.end():]
+        if strings is not None:
+            strings += [number for token in TOML_STRING.findall(line) if token[0] != "#"]
+    return tables
+
+
+def from_stage_file(cell, path=STAGE_FILE):
+    """Roles of a stage or generator from its table in the stage data file, which declares every port."""
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        text = path.read_text()
     except FileNotFoundError:
         raise RoleError(f"{path}:0: stage data file not found") from None
+    try:
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        line = re.search(r"line (\d+)", str(error))
-        raise RoleError(f"{path}:{line.group(1) if line else 0}: {error}") from None
-    ports = data.get("ports")
-    if not isinstance(ports, dict) or not isinstance(ports.get("supply"), list):
-        raise RoleError(f"{path}:0: no [ports] table with a supply list")
-    unknown = sorted(set(ports) - {"supply", "bias", "signal"})
-    if unknown:
-        raise RoleError(f"{path}:0: unknown key {', '.join(unknown)} in [ports]")
-    declared = dict(parse_supply(text) for text in ports["supply"])
-    return _roles(cell, declared, ports.get("bias", []), ports.get("signal", []), str(path))
+        found = re.fullmatch(r"(.*) \(at (?:line (\d+), column \d+|end of document)\)", str(error), re.S)
+        message, number = (found.group(1), found.group(2) or text.count("\n") + 1) if found else (error, 0)
+        raise RoleError(f"{path}:{number}: {message}") from None
+
+    table = data.get(cell.name)
+    if not isinstance(table, dict):
+        cells = sorted(name for name, value in data.items() if isinstance(value, dict))
+        raise RoleError(f"{path}:0: no table [{cell.name}] (cells {', '.join(cells) or 'none'})")
+    header, keys = _stage_layout(text).get(cell.name, (0, {}))
+
+    def line(key, index=None):
+        number, strings = keys.get(key, (header, []))
+        return strings[index] if index is not None and index < len(strings) else number
+
+    # Keys in file order, so that of two roles of a pin the second is the one refused.
+    ports = {port.lower(): port for port in cell.ports}
+    declared, roles = {}, {key: [] for key in STAGE_KEYS}
+    for key, value in table.items():
+        if key not in STAGE_KEYS:
+            raise RoleError(f"{path}:{line(key)}: unknown key {key} in [{cell.name}] (keys {', '.join(STAGE_KEYS)})")
+        if not isinstance(value, list) or not all(isinstance(item, str) for item in value):
+            raise RoleError(f"{path}:{line(key)}: {key} of [{cell.name}] is not a list of strings")
+        for index, item in enumerate(value):
+            name, kind = parse_supply(item, f"{path}:{line(key, index)}: supply") if key == "supply" else (item, None)
+            pin = ports.get(name.lower())
+            if pin is None:
+                raise RoleError(f"{path}:{line(key, index)}: {STAGE_KEYS[key]} {name} is not a port of {cell.name} "
+                                f"(ports {' '.join(cell.ports)})")
+            if pin in declared:
+                first_key, first_index = declared[pin]
+                raise RoleError(f"{path}:{line(key, index)}: {pin} of {cell.name} is declared {STAGE_KEYS[key]} "
+                                f"here and {STAGE_KEYS[first_key]} on line {line(first_key, first_index)}")
+            declared[pin] = key, index
+            roles[key].append((pin, kind) if key == "supply" else pin)
+
+    if "supply" not in table:
+        raise RoleError(f"{path}:{header}: [{cell.name}] has no supply list")
+    missing = [port for port in cell.ports if port not in declared]
+    if missing:
+        raise RoleError(f"{path}:{header}: {' '.join(missing)} of {cell.name} declared in no role "
+                        f"(keys {', '.join(STAGE_KEYS)})")
+    rails = _supplies(cell, dict(roles["supply"]), f"{path}:{line('supply')}")
+    return Roles(rails, tuple(roles["bias"]), tuple(roles["channel_input"]), f"{path}:{header}",
+                 tuple(roles["input"]), tuple(roles["output"]), tuple(roles["bias_output"]))

@@ -1,10 +1,11 @@
+import re
 from pathlib import Path
 
 import pytest
 
 from pimro import flow
 from pimro.netlist import Mosfet, Subcircuit, read_cell
-from pimro.roles import RoleError, from_lef, from_options, from_stage_file, lef_supplies
+from pimro.roles import STAGE_FILE, RoleError, from_lef, from_options, from_stage_file, lef_supplies
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -38,27 +39,63 @@ def test_lef_without_the_macro_or_its_supplies_fails(tmp_path):
         from_lef(cell, tmp_path / "missing.lef")
 
 
-# STAGES FROM THEIR DATA FILE
+# STAGES FROM THE DATA FILE
 
-def test_stage_supplies_come_from_the_data_file():
-    cell = read_cell(ROOT / "stages/pimro_inv.spice", "pimro_inv")
-    roles = from_stage_file(cell, ROOT / "stages/pimro_inv.toml")
+def test_every_stage_port_has_a_role_in_the_data_file():
+    for netlist in sorted((ROOT / "stages").glob("*.spice")):
+        cell = read_cell(netlist, netlist.stem)
+        roles = from_stage_file(cell)
+        assert roles.source.startswith(f"{STAGE_FILE}:")
+        declared = ([pin for pin, _ in roles.supplies] + list(roles.bias) + list(roles.signals) + list(roles.inputs)
+                    + list(roles.outputs) + list(roles.bias_outputs))
+        assert sorted(declared) == sorted(cell.ports), cell.name
+
+
+def test_stage_roles_are_those_declared():
+    roles = from_stage_file(read_cell(ROOT / "stages/pimro_inv.spice", "pimro_inv"))
     assert sorted(roles.supplies) == sorted(KIT_SUPPLIES) and roles.bias == () and roles.signals == ()
+    assert roles.inputs == ("A",) and roles.outputs == ("Y",)
+    roles = from_stage_file(read_cell(ROOT / "stages/pimro_npass_inv.spice", "pimro_npass_inv"))
+    assert roles.bias == ("NGATE",) and roles.signals == ("A",) and roles.inputs == () and roles.outputs == ("Y",)
+    roles = from_stage_file(read_cell(ROOT / "stages/pimro_vbn_gen.spice", "pimro_vbn_gen"))
+    assert roles.bias_outputs == ("VBN",) and roles.supply("nwell") is None
 
 
-@pytest.mark.parametrize("text, message", [
-    ("[ports]\nsupply = [\"VGND=ground\", \n", r"stage.toml:\d+: "),
-    ("[other]\n", r"stage.toml:0: no \[ports\] table with a supply list"),
-    ("[ports]\nsupply = [\"VGND\"]\ninput = [\"A\"]\n", r"stage.toml:0: unknown key input in \[ports\]"),
-    ("[ports]\nsupply = [\"VGND=ground\", \"VPWR=power\", \"VDD=power\"]\n", r"supply VDD is not a port"),
+PORTS = """# roles of two cells
+[other]
+supply = ["VGND=ground"]
+
+[nand2]
+supply = [
+    "VGND=ground", "VNB=pwell",
+    "VPB=nwell", "VPWR=power",
+]
+input = ["A", "B"]  # two inputs
+output = ["Y"]
+"""
+
+
+@pytest.mark.parametrize("old, new, line, message", [
+    (None, None, 0, "stage data file not found"),
+    ('["A", "B"]', '["A" "B"]', 10, "Unclosed array"),
+    ("[nand2]", "[nand3]", 0, r"no table \[nand2\] \(cells nand3, other\)"),
+    ("output =", "outputs =", 11, r"unknown key outputs in \[nand2\]"),
+    ('["Y"]', '"Y"', 11, r"output of \[nand2\] is not a list of strings"),
+    ("VPWR=power", "VDD=power", 8, r"supply VDD is not a port of nand2 \(ports A B Y VGND VNB VPB VPWR\)"),
+    ('output = ["Y"]', 'output = ["Y"]\nbias = [\n    "A",\n]', 13,
+     r"A of nand2 is declared bias pin here and input on line 10"),
+    ('["A", "B"]', '["A"]', 5, r"B of nand2 declared in no role"),
 ])
-def test_garbled_stage_file_fails_with_its_name(tmp_path, text, message):
+def test_stage_file_fault_names_the_file_and_line(tmp_path, old, new, line, message):
     cell = read_cell(CASES / "nand2_cell.spice", "nand2")
-    (tmp_path / "stage.toml").write_text(text)
-    with pytest.raises(RoleError, match=message):
-        from_stage_file(cell, tmp_path / "stage.toml")
-    with pytest.raises(RoleError, match="stage data file not found"):
-        from_stage_file(cell, tmp_path / "missing.toml")
+    path = tmp_path / "ports.toml"
+    if old:
+        assert old in PORTS
+        path.write_text(PORTS.replace(old, new))
+    with pytest.raises(RoleError) as error:
+        from_stage_file(cell, path)
+    assert str(error.value).startswith(f"{path}:{line}: ")
+    assert re.search(message, str(error.value))
 
 
 # TYPES FROM THE DEVICES
