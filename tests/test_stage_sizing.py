@@ -20,6 +20,11 @@ LOAD_PER_UM = 2.0  # fF per um of width under test
 STEPS = (-1, 0, 1)
 POINTS = ("lmin", "nominal", "lmax")
 
+# Devices from this length on switch in tens of nanoseconds at 1.20 V (the pfet_01v8 at 3/6 takes 47 ns),
+# so their benches run in a deck of their own with every time stretched by LONG_SCALE.
+LONG_LENGTH = 0.5
+LONG_SCALE = 300
+
 # R7 CONTROL
 # Fall delay slopes (ps/nm) of a 0.65/0.15 nfet_01v8 below and above 0.150 um as the design review
 # reports them. Its bench is not given. In a one-off run of this bench the slope difference moved by
@@ -35,7 +40,7 @@ FAILURE = re.compile(r"error|warning|fatal|fail|abort|cannot|can't|not found|sin
 NO_MODEL = re.compile(r"^Error: no model available for w=\s*(\S+) l=\s*(\S+?)\.?$")
 CHECKING = re.compile(r"^Checking parameters for BSIM [\d.]+ model (x\d+):")
 ETA0 = re.compile(r"^Warning: Eta0 = (\S+) is negative\.$")
-DELAY = re.compile(r"^PIMRO delay bench=(\d+) value=(\S+)$")
+DELAY = re.compile(r"^delay(\d+) = (\S+)$")
 SHOWMOD = re.compile(r"^\s*model\s+(x\d+):(\S+)$")
 BOUND = re.compile(r"^\s*(lmin|lmax|wmin|wmax)\s+(\S+)$")
 
@@ -151,22 +156,24 @@ def benches():
             for point, centre in zip(POINTS, (lmin, size[3], lmax)):
                 for step in STEPS:
                     rows.append(dict(vdd=corner.vdd, size=size, point=point, step=step,
-                                     length=round(centre + step * SLOPE_STEP, 6), parsed=None))
+                                     length=round(centre + step * SLOPE_STEP, 6), parsed=None,
+                                     scale=LONG_SCALE if size[3] >= LONG_LENGTH else 1))
         for step in STEPS:
             rows.append(dict(vdd=corner.vdd, size=CONTROL, point="control", step=step,
-                             length=CONTROL_LENGTHS[step], parsed=CONTROL[3]))
+                             length=CONTROL_LENGTHS[step], parsed=CONTROL[3], scale=1))
     return corners[0], rows
 
 
-def deck(corner, rows):
+def deck(corner, rows, scale=1):
     models = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     lines = ["* PIMRO stage sizing: delay slopes and model bins at the ends of each length range",
              f".lib {models} {corner.process}", f".temp {corner.temp:g}", ".option method=gear"]
     saves, alters, measures, bins = [], [], [], []
     for vdd in sorted({row["vdd"] for row in rows}):
         supply = f"{round(vdd * 100)}"
+        times = [f"{time * scale:g}p" for time in (100, 180, 600, 680)]
         lines += [f"VDD{supply} vdd{supply} 0 {vdd}",
-                  f"VIN{supply} in{supply} 0 PWL(0 0 100p 0 180p {vdd} 600p {vdd} 680p 0)"]
+                  f"VIN{supply} in{supply} 0 PWL(0 0 {times[0]} 0 {times[1]} {vdd} {times[2]} {vdd} {times[3]} 0)"]
         saves.append(f"v(in{supply})")
 
     for index, row in enumerate(rows):
@@ -184,12 +191,15 @@ def deck(corner, rows):
         edge, output = ("rise", "fall") if polarity == "n" else ("fall", "rise")
         measures += [f"meas tran d{index} trig v(in{supply}) val={half:g} {edge}=1 "
                      f"targ v(y{index}) val={half:g} {output}=1",
-                     f'echo "PIMRO delay bench={index} value=$&d{index}"']
+                     f"let delay{index} = d{index}", f"print delay{index}"]
         bins.append(f"showmod m.x{index}.m{model} : lmin lmax wmin wmax")
 
     # Only the control devices are altered. ngspice keeps their parse-time bin and prints "no model
     # available" for each of them, which the warning test expects.
-    control = ["set num_threads=1", *alters, "tran 0.1p 1.1n 0 0.2p", *measures, *bins, "quit"]
+    # print under numdgt keeps 12 digits, where echo keeps 6, which on a 47 ns delay is 0.1 ps of a 1 ps step.
+    control = ["set num_threads=1", "set numdgt=12", *alters,
+               f"tran {0.1 * scale:g}p {1100 * scale:g}p 0 {0.2 * scale:g}p",
+               *measures, *bins, "quit"]
     return "\n".join(lines + [".save " + " ".join(saves), ".control", *control, ".endc", ".end", ""])
 
 
@@ -228,17 +238,29 @@ def parse(text, rows):
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("stage_sizing")
+    """Both decks at once, one ngspice process each, with their results under the index of the whole list."""
     corner, rows = benches()
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "deck.sp").write_text(deck(corner, rows))
-    process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                             env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=900)
-    (folder / "ngspice.log").write_text(process.stdout + process.stderr)
-    assert process.returncode == 0, f"ngspice exit status {process.returncode}, log {folder / 'ngspice.log'}"
-    result = parse(process.stdout + "\n" + process.stderr, rows)
-    assert not result["missing"], f"no delay or bin for benches {result['missing']}, log {folder / 'ngspice.log'}"
-    result.update(rows=rows, folder=folder)
+    started = []
+    for scale in sorted({row["scale"] for row in rows}):
+        folder = tmp_path_factory.mktemp(f"stage_sizing_{scale}")
+        chosen = [index for index, row in enumerate(rows) if row["scale"] == scale]
+        (folder / ".spiceinit").write_text(spiceinit())
+        (folder / "deck.sp").write_text(deck(corner, [rows[index] for index in chosen], scale))
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
+        started.append((folder, chosen, process))
+    result = dict(delays={}, bins={}, eta0={}, no_model=[], unexpected=[], missing=[])
+    for folder, chosen, process in started:
+        output, _ = process.communicate(timeout=900)
+        (folder / "ngspice.log").write_text(output)
+        assert process.returncode == 0, f"ngspice exit status {process.returncode}, log {folder / 'ngspice.log'}"
+        part = parse(output, [rows[index] for index in chosen])
+        assert not part["missing"], f"no delay or bin for benches {part['missing']}, log {folder / 'ngspice.log'}"
+        for key in ("delays", "bins", "eta0"):
+            result[key] |= {chosen[local]: value for local, value in part[key].items()}
+        result["no_model"] += part["no_model"]
+        result["unexpected"] += [f"{folder.name} {line}" for line in part["unexpected"]]
+    result.update(rows=rows, folder=started[0][0].parent)
     return result
 
 
