@@ -6,6 +6,7 @@ import traceback
 
 from . import flow
 from .arcs import ArcError
+from .configure import ConfigureError
 from .corners import CornerError
 from .liberty import LibertyError
 from .logic import LogicError
@@ -15,7 +16,7 @@ from .roles import RoleError
 from .shipped import ShippedError
 from .spice import SpiceError, require_ngspice
 
-ERRORS = (flow.FlowError, SpiceError, PendingError, ShippedError, NetlistError, LogicError, ArcError, LibertyError,
+ERRORS = (ConfigureError, flow.FlowError, SpiceError, PendingError, ShippedError, NetlistError, LogicError, ArcError, LibertyError,
           RoleError, CornerError, OSError)
 SCOPES = ("ci", "committed", "full")
 
@@ -102,6 +103,12 @@ def characterise(args):
         print(f"wrote {path}")
 
 
+def configure(args):
+    from .configure import main as configure_main
+    require_ngspice()
+    configure_main(args.stage, args.jobs, args.check, "pimro " + " ".join(sys.argv[1:]))
+
+
 def report(args):
     from .report import main as report_main
     report_main(args)
@@ -184,6 +191,17 @@ def parser():
     add_roles(sub, "not taken: tie bias pins in a wrapper subcircuit")
     add_jobs(sub)
     sub.set_defaults(handler=characterise)
+
+    sub = commands.add_parser("configure", help="settle every bias assignment of the monitor stages at 1.80, 1.50 "
+                              "and 1.20 V and write stages/configurations.toml and reports/configurations.md")
+    sub.add_argument("--stage", nargs="+", default=[], metavar="NAME",
+                     help="stages to settle (default: every stage of stages/ports.toml); with some stages only, "
+                     "the files are written into the run folder")
+    sub.add_argument("--check", action="store_true",
+                     help="write nothing outside the run folder and fail when the kept configurations differ "
+                     "from stages/configurations.toml")
+    add_jobs(sub)
+    sub.set_defaults(handler=configure)
 
     sub = commands.add_parser("library", help="recognise, confirm, characterise and write Liberty for a scope")
     sub.add_argument("--scope", default="ci", choices=SCOPES, help="cells and corners of signoff/NAME.SCOPE.toml")

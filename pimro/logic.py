@@ -13,6 +13,7 @@ from .roles import from_options
 from .sweep import FOLDER, Sweep
 
 BIAS_LEVELS = {"VPWR": "1", "VGND": "0"}
+ANALOG_LEVELS = ("VBN", "VBP")   # generator outputs, real voltages of a BiasPoint
 STRONG, DEGRADED = 2, 1
 UNDECIDED_LIMIT = 12  # gate nets at X, Z or U in one CCC, each tried at 0 and 1
 RELAX_LIMIT = 64      # rounds over one loop group
@@ -188,7 +189,32 @@ def _passes(device, value):
     return STRONG if (device.polarity == "n") == (value == "0") else DEGRADED
 
 
-def _settle(component, levels, on):
+def _conducts(device, gates, scale):
+    if device.name in scale:
+        return scale[device.name] > 0
+    return (gates[device.gate] == "1") == (device.polarity == "n")
+
+
+def _analog_scale(cell, analog, point):
+    """Share of full gate drive of each device whose gate sits at an analog bias level.
+
+    A device conducts when its gate-source voltage against its own rail passes the threshold of its
+    type, and its conductance in a fight is its overdrive over the overdrive at a full gate.
+    """
+    scale = {}
+    for device in cell.mosfets:
+        if device.gate not in analog:
+            continue
+        volts = analog[device.gate]
+        if device.polarity == "n":
+            drive, threshold = volts, point.vthn
+        else:
+            drive, threshold = point.vdd - volts, point.vthp
+        scale[device.name] = max(0.0, (drive - threshold) / (point.vdd - threshold))
+    return scale
+
+
+def _settle(component, levels, on, scale):
     """Value of every net of one CCC from the strongest conducting path to a rail or a driven source."""
     reach = {}
     for value in "01":
@@ -216,11 +242,11 @@ def _settle(component, levels, on):
         else:
             result[net] = "Z" if one == zero == 0 else "X" if one == zero else "1" if one > zero else "0"
     if fought:
-        result |= _divide(component, levels, on, fought)
+        result |= _divide(component, levels, on, fought, scale)
     return result
 
 
-def _divide(component, levels, on, fought):
+def _divide(component, levels, on, fought, scale):
     """Levels of the nets in FOUGHT, each reached strongly from both values, from a resistive divider.
 
     Every conducting channel is a conductance of W/L, divided by MOBILITY_RATIO for a PMOS, so series
@@ -240,6 +266,7 @@ def _divide(component, levels, on, fought):
         if ends[0] == ends[1]:
             continue
         conductance = device.w / device.l / (1.0 if device.polarity == "n" else MOBILITY_RATIO)
+        conductance *= scale.get(device.name, 1.0)
         if graph.has_edge(*ends):
             graph.edges[ends]["conductance"] += conductance
         else:
@@ -269,7 +296,7 @@ def _divide(component, levels, on, fought):
     return result
 
 
-def _evaluate(cell, component, levels):
+def _evaluate(cell, component, levels, scale):
     """Levels of the nets of one CCC, with every gate net at X, Z or U tried at 0 and at 1.
 
     A net that differs between the tries is X, or U when a try leaves it floating or a floating gate
@@ -283,8 +310,8 @@ def _evaluate(cell, component, levels):
     outcomes = []
     for pattern in itertools.product("01", repeat=len(undecided)):
         gates = levels | dict(zip(undecided, pattern))
-        on = [device for device in component.devices if (gates[device.gate] == "1") == (device.polarity == "n")]
-        outcomes.append(_settle(component, levels, on))
+        on = [device for device in component.devices if _conducts(device, gates, scale)]
+        outcomes.append(_settle(component, levels, on, scale))
     result = {}
     for net in outcomes[0]:
         seen = {outcome[net] for outcome in outcomes}
@@ -292,7 +319,7 @@ def _evaluate(cell, component, levels):
     return result
 
 
-def _relax(cell, components, members, levels, inputs, vector):
+def _relax(cell, components, members, levels, inputs, vector, scale):
     """Levels of a loop group of CCCs, relaxed to a fixed point with every net of the group first at X.
 
     X stands for every state at once. A round can only turn an X into a level, because a gate that
@@ -306,7 +333,7 @@ def _relax(cell, components, members, levels, inputs, vector):
         changed = set()
         for index in members:
             known = levels | state
-            result = _evaluate(cell, components[index], known | _floating(components[index], known))
+            result = _evaluate(cell, components[index], known | _floating(components[index], known), scale)
             changed |= {net for net, level in result.items() if state[net] != level}
             state |= result
         if not changed:
@@ -332,32 +359,43 @@ def _vector_text(inputs, vector):
     return " ".join(f"{pin}={bit}" for pin, bit in zip(inputs, vector)) or "no input"
 
 
-def recognise(cell, bias={}, roles=None, sweep=None):
+def recognise(cell, bias={}, roles=None, sweep=None, point=None):
     """Truth table, function and three-state condition of every output pin of a combinational cell.
 
-    BIAS gives each bias pin its level (VPWR or VGND). ROLES default to the supplies VPWR, VGND, VPB
-    and VNB among the ports, with the pins of BIAS as bias pins. Z vectors are don't-cares of the
-    function. X vectors (fights) are left out of it, so a caller that needs a working cell checks truth
-    for X.
+    BIAS gives each bias pin its level: VPWR or VGND, or VBN or VBP, the generator outputs that POINT
+    (a bias.BiasPoint) gives in volts. ROLES default to the supplies VPWR, VGND, VPB and VNB among the
+    ports, with the pins of BIAS as bias pins. Z vectors are don't-cares of the function. X vectors
+    (fights) are left out of it, so a caller that needs a working cell checks truth for X.
 
     Vectors at which the switch model leaves an output at X, from an undecided fight or a loop whose
     level depends on its state, are settled by SWEEP, called as sweep(cell, nets, inputs, outputs,
-    vectors) and returning Readings. The default runs ngspice in build/sweep/CELL-PID at tt. A cell that
-    needs no sweep runs no ngspice.
+    vectors) and returning Readings. The default runs ngspice in build/sweep/CELL-PID at tt. With SWEEP
+    False those vectors stay X. A cell that needs no sweep runs no ngspice.
     """
     roles = roles or from_options(cell, bias=tuple(bias))
     rails = roles.rails()
+    analog = {}
     for pin, level in bias.items():
-        if level not in BIAS_LEVELS:
-            raise LogicError(f"{cell.name}: bias level {level} on {pin} is not built (only VPWR and VGND, not Vbn or Vbp)")
+        if level not in BIAS_LEVELS and level not in ANALOG_LEVELS:
+            raise LogicError(f"{cell.name}: bias level {level} on {pin} is not one of "
+                             f"{', '.join([*BIAS_LEVELS, *ANALOG_LEVELS])}")
         if pin not in cell.ports or pin in rails:
             raise LogicError(f"{cell.name}: bias pin {pin} is not a signal port")
         if pin not in roles.bias:
             raise LogicError(f"{cell.name}: {pin} takes a bias level but is not declared a bias pin ({roles.source})")
+        if level in ANALOG_LEVELS:
+            if point is None:
+                raise LogicError(f"{cell.name}: {pin} at {level} needs the generator levels of a supply")
+            if any(pin in (device.drain, device.source) for device in cell.mosfets):
+                raise LogicError(f"{cell.name}: bias pin {pin} reaches a channel, so it cannot take the "
+                                 f"generator level {level}")
+            analog[pin] = point.level(level)
     unset = [pin for pin in roles.bias if pin not in bias]
     if unset:
-        raise LogicError(f"{cell.name}: bias pin {', '.join(unset)} has no level; give each bias pin VPWR or VGND")
-    fixed = rails | {pin: BIAS_LEVELS[level] for pin, level in bias.items()}
+        raise LogicError(f"{cell.name}: bias pin {', '.join(unset)} has no level; give each bias pin one of "
+                         f"{', '.join([*BIAS_LEVELS, *ANALOG_LEVELS])}")
+    fixed = rails | {pin: BIAS_LEVELS.get(level, "A") for pin, level in bias.items()}
+    scale = _analog_scale(cell, analog, point) if analog else {}
 
     components, owner = _components(cell, fixed)
     inputs, outputs = _classify(cell, fixed, components, owner, set(roles.signals))
@@ -371,16 +409,16 @@ def recognise(cell, bias={}, roles=None, sweep=None):
         levels = dict(fixed) | {pin: str(bit) for pin, bit in zip(inputs, vector)}
         for members, loop in groups:
             if loop:
-                levels |= _relax(cell, components, members, levels, inputs, vector)
+                levels |= _relax(cell, components, members, levels, inputs, vector, scale)
             else:
                 component = components[members[0]]
-                levels |= _evaluate(cell, component, levels | _floating(component, levels))
+                levels |= _evaluate(cell, component, levels | _floating(component, levels), scale)
         for pin in outputs:
             truth[pin][vector] = levels[pin]
 
     # SWEEP
     swept = [vector for vector in truth[outputs[0]] if any(truth[pin][vector] == "X" for pin in outputs)]
-    if swept:
+    if swept and sweep is not False:
         if sweep is None:
             sweep = Sweep(FOLDER / f"{cell.name}-{os.getpid()}")
         nets = [bias.get(port, net) for port, net in zip(cell.ports, roles.bench_ports(cell.ports))]

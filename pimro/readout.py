@@ -1,9 +1,13 @@
 import itertools
+import os
 
 from .arcs import ArcError, enumerate_arcs
 from .logic import LogicError, _components, recognise
 from .netlist import read_cell, read_netlist
-from .roles import from_options
+from .roles import STAGE_FILE, from_options, from_stage_file
+from .spice import DECKS
+
+ROOT = DECKS.parent
 
 BIAS_LEVELS = ("VPWR", "VGND")     # Vbn and Vbp are not built
 
@@ -13,6 +17,8 @@ def describe(netlist, cell_name=None, supplies=None, bias=(), signals=()):
     and arcs, and with bias pins every assignment of them."""
     if not cell_name:
         cells = read_netlist(netlist)
+        if len(cells) == 1 and not (supplies or bias or signals) and next(iter(cells)) in stage_names():
+            return _stage(next(iter(cells.values())))
         lines = [f"{len(cells)} subcircuits in {netlist}:"]
         for cell in cells.values():
             lines.append(f"  {cell.name} ({cell.file}:{cell.line}): ports {' '.join(cell.ports)}, "
@@ -20,6 +26,8 @@ def describe(netlist, cell_name=None, supplies=None, bias=(), signals=()):
         return lines
 
     cell = read_cell(netlist, cell_name)
+    if not (supplies or bias or signals) and cell.name in stage_names():
+        return _stage(cell)
     roles = from_options(cell, supplies, bias, signals, "command line")
     lines = [f"cell {cell.name} ({cell.file}:{cell.line}), {len(cell.mosfets)} devices",
              "ports: " + ", ".join(f"{pin} {kind}" for pin, kind in roles.supplies)
@@ -55,6 +63,54 @@ def describe(netlist, cell_name=None, supplies=None, bias=(), signals=()):
     # The same error under every assignment belongs to the cell, not to a configuration.
     if len(failures) == len(BIAS_LEVELS) ** len(roles.bias) and len(set(failures)) == 1:
         raise LogicError(failures[0])
+    return lines
+
+
+def stage_names():
+    from .configure import stage_names as names
+    return names() + [name for name in _generators()]
+
+
+def _generators():
+    import tomllib
+    data = tomllib.loads(STAGE_FILE.read_text()) if STAGE_FILE.is_file() else {}
+    return [name for name, table in data.items() if isinstance(table, dict) and table.get("bias_output")]
+
+
+def _stage(cell):
+    """A stage of stages/ports.toml: its roles from there, and with bias pins every assignment of Vdd, Vss,
+    Vbn and Vbp as the switch model judges it at each supply of the specification."""
+    from .bias import measure_all
+    from .configure import propose
+    from .corners import STAGE_CORNERS
+    roles = from_stage_file(cell)
+    lines = [f"cell {cell.name} ({cell.file}:{cell.line}), {len(cell.mosfets)} devices, ports from {roles.source}",
+             "ports: " + ", ".join([f"{pin} {kind}" for pin, kind in roles.supplies]
+                                   + [f"{pin} bias" for pin in roles.bias]
+                                   + [f"{pin} input" for pin in roles.inputs]
+                                   + [f"{pin} channel input" for pin in roles.signals]
+                                   + [f"{pin} output" for pin in roles.outputs]
+                                   + [f"{pin} bias output" for pin in roles.bias_outputs])]
+    if not roles.bias and not roles.bias_outputs:
+        return lines + _function_and_arcs(cell, {}, roles)
+    points = measure_all(list(STAGE_CORNERS), ROOT / "build" / "read" / f"{cell.name}-{os.getpid()}", "pimro read")
+    if roles.bias_outputs:
+        (pin,) = roles.bias_outputs
+        return lines + ["a bias generator with no logic; " + pin + " at " + ", ".join(
+            f"{point.vdd:.2f} V: {point.level(pin):.3f} V" for point in points.values())]
+    lines.append("bias levels: " + "; ".join(f"{point.vdd:.2f} V: Vbn {point.vbn:.3f} V, Vbp {point.vbp:.3f} V"
+                                            for point in points.values()))
+    proposals = propose(cell, roles, points)
+    lines.append(f"assignments of {' '.join(roles.bias)} (in this order):")
+    for proposal in proposals:
+        title = proposal.assignment.text()
+        if proposal.proposed:
+            lines.append(f"  {proposal.assignment.name} ({title}): proposed, {proposal.function}, "
+                         + ", ".join(proposal.arcs))
+        else:
+            lines.append(f"  {proposal.assignment.name} ({title}): dropped, {proposal.reason()}")
+    count = sum(proposal.proposed for proposal in proposals)
+    lines.append(f"{count} of {len(proposals)} assignments proposed; `pimro configure` settles them in ngspice")
     return lines
 
 

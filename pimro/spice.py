@@ -99,11 +99,30 @@ def number(text):
     return value if math.isfinite(value) else text
 
 
+# A failed stepping method that the next method recovers, within RECOVERY lines
+STEPPING_FAILED = re.compile(r"^Warning: (Dynamic gmin|True gmin|spice3 gmin) stepping failed$")
+STEPPING_DONE = re.compile(r"^Note: (True gmin|spice3 gmin|Source) stepping completed$")
+RECOVERY = 3
+
+
+def recovered(lines, index):
+    """Whether line INDEX is a stepping failure that a later stepping method recovered."""
+    if not STEPPING_FAILED.match(lines[index].strip()):
+        return False
+    for line in lines[index + 1:index + 1 + RECOVERY]:
+        if STEPPING_DONE.match(line.strip()):
+            return True
+        if STEPPING_FAILED.match(line.strip()) or not line.strip().startswith("Note:"):
+            return False
+    return False
+
+
 def parse_output(text):
     """Rows and failure lines; each failure names the run (PIMRO_RUN mark) it follows."""
     rows, failures = [], []
     run = None
-    for number_, line in enumerate(text.splitlines(), 1):
+    lines = text.splitlines()
+    for number_, line in enumerate(lines, 1):
         mark = MARK.match(line.strip())
         if mark:
             run = mark.group(1)
@@ -113,7 +132,7 @@ def parse_output(text):
             row = {key: number(value) for key, value in FIELD.findall(match.group(1))}
             rows.append(row)
             continue
-        if any(pattern.search(line) for pattern in BENIGN):
+        if any(pattern.search(line) for pattern in BENIGN) or recovered(lines, number_ - 1):
             continue
         if FAILURE.search(line):
             failures.append((run, f"line {number_}: {line.strip()}"))

@@ -241,8 +241,8 @@ def test_jobs_below_one_are_rejected_by_the_parser(capsys, command, jobs):
 def test_help_lists_every_command_and_every_option_has_help(capsys):
     parser = cli.parser()
     (commands,) = [action for action in parser._actions if action.dest == "command"]
-    assert set(commands.choices) == {"read", "characterise", "library", "confirm", "paths", "report", "verdict",
-                                     "compare", "pending"}
+    assert set(commands.choices) == {"read", "characterise", "configure", "library", "confirm", "paths", "report",
+                                     "verdict", "compare", "pending"}
     with pytest.raises(SystemExit):
         cli.main(["--help"])
     listed = capsys.readouterr().out
@@ -260,7 +260,8 @@ def test_help_lists_every_command_and_every_option_has_help(capsys):
 
 @pytest.mark.parametrize("name, expected", [
     ("pimro_nosuch_inv", r"no netlist of a stage named pimro_nosuch_inv: \S+/stages/pimro_nosuch_inv.spice "
-                         r"does not exist \(stages: pimro_inv\)"),
+                         r"does not exist \(stages: pimro_cmos_load_inv, pimro_custom_inv, pimro_inv, "
+                         r"pimro_npass_inv, pimro_ppass_inv, pimro_starved_inv, pimro_vbn_gen, pimro_vbp_gen\)"),
     ("sky130_fd_sc_hd__nosuch_1", r"no netlist of a cell named sky130_fd_sc_hd__nosuch_1: not in \S+/build/extracted "
                                   r"and not a subcircuit of \S+sky130_fd_sc_hd.spice"),
 ])
@@ -326,3 +327,24 @@ def test_corner_outside_the_limits_files_fails(capsys, tmp_path):
     assert status == 1
     assert error_line(err, "characterise").startswith("pimro characterise: corner nokit_corner is in no locked limits file")
     assert not (tmp_path / "out").exists()
+
+
+# MONITOR STAGES
+
+def test_configure_names_an_unknown_stage(capsys):
+    status, _, err = run(capsys, "configure", "--stage", "pimro_nosuch_inv")
+    assert status == 1
+    assert re.search(r"stages/ports.toml: no stage pimro_nosuch_inv with an output \(stages: pimro_inv, ",
+                     error_line(err, "configure")), err
+
+
+@pytest.mark.spice
+def test_read_prints_each_assignment_of_a_stage(capsys):
+    status, out, err = run(capsys, "read", str(Path(__file__).parent.parent / "stages/pimro_npass_inv.spice"))
+    assert status == 0, err
+    assert "ports: VGND primary_ground, VNB pwell, VPB nwell, VPWR primary_power, NGATE bias, A channel input, " \
+           "Y output" in out
+    assert "pimro_npass_inv_vdd (NGATE=vdd): proposed, Y = !A, A -> Y combinational negative_unate" in out
+    assert "pimro_npass_inv_vss (NGATE=vss): dropped, Y is X at A=0 at 1.80 V, 1.50 V, 1.20 V" in out
+    assert "2 of 4 assignments proposed" in out
+    assert "pimro read: batch bias_tt_025C_1v80 done, 1 of 1" in err

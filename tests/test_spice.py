@@ -70,6 +70,27 @@ def test_failure_line_names_run(line):
     assert len(rows) == 3
 
 
+RECOVERED = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+             "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+
+
+@pytest.mark.parametrize("text, failed", [
+    (RECOVERED, []),
+    ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+     "Note: Starting source stepping\nNote: Source stepping completed\n", ["Warning: Dynamic gmin stepping failed"]),
+    ("Warning: True gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\n",
+     ["Warning: True gmin stepping failed", "Warning: source stepping failed"]),
+    ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: a\nNote: b\n"
+     "Note: True gmin stepping completed\n", ["Warning: Dynamic gmin stepping failed"]),
+    ("Warning: Dynamic gmin stepping failed\n", ["Warning: Dynamic gmin stepping failed"]),
+])
+def test_stepping_failure_passes_only_when_the_next_method_converges(text, failed):
+    """ngspice falls back from one stepping method to the next; only a fallback that completes within three
+    lines makes the failure line harmless."""
+    _, failures = parse_output(log(text))
+    assert [what.split(": ", 1)[1] for _, what in failures] == failed
+
+
 def test_missing_duplicate_and_unknown_rows_fail():
     rows = [row("r1"), row("r1"), row("r9")]
     assert check_rows(rows, ["r1", "r2"]) == [
