@@ -4,7 +4,8 @@ BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 
-.PHONY: venv extract build-sample sample paths signoff-ci signoff-committed compare pending test check library clean
+.PHONY: venv extract build-sample sample paths configure configure-check signoff-ci signoff-committed compare pending test \
+	check library clean
 
 venv: $(BIN)/pimro
 
@@ -25,6 +26,15 @@ sample: build-sample paths signoff-ci
 
 paths: build-sample
 	pimro paths --scope ci --jobs $(JOBS)
+
+# MONITOR STAGE CONFIGURATIONS
+# Writes stages/configurations.toml and reports/configurations.md; the check settles every stage again and
+# compares the kept configurations with the committed file.
+configure: venv
+	pimro configure --jobs $(JOBS)
+
+configure-check: venv
+	pimro configure --check --jobs $(JOBS)
 
 # Each signoff run keeps its output and report.json as build/signoff-NAME-SCOPE.*
 SIGNOFF = signoff run signoff/$(1).toml -D scope=$(2) | tee build/signoff-$(1)-$(2).txt; \
@@ -51,7 +61,7 @@ pending: venv
 test: build-sample
 	pytest -q
 
-check: test sample signoff-committed compare pending
+check: test sample configure-check signoff-committed compare pending
 
 # WHOLE LIBRARY
 library: extract

@@ -8,7 +8,10 @@ themselves are written in ``doc/method.rst``.
 Built so far: the netlist reader, function recognition (with the pass-device cases of R1), arc enumeration with
 three-state arcs, the six hd cells and ``pimro_inv`` characterised at their three corners each, NLDM tables, pin
 capacitance, the enable and disable benches, three-state output capacitance, leakage per input vector, the Liberty
-writer, the comparison with the shipped Liberty, the signoff scopes and the batch runner.
+writer, the comparison with the shipped Liberty, the signoff scopes and the batch runner. The monitor stages and
+the two bias generators are drawn in ``stages/`` (``doc/stages.rst``), and ``pimro configure`` settles the bias
+configurations of the stages at their three supplies. The wrapper cells of the configurations, their Liberty and
+the rings are not built yet.
 
 Design review of the architecture
 ---------------------------------
@@ -27,13 +30,24 @@ Design review of the architecture
      - high
      - An input pin on a channel and no gate is a driven source in the CCC that it joins.
      - ``tests/test_logic.py`` on the pass-device cases ``tests/cases/npass_inv.spice`` and ``ppass_inv.spice``. The
-       stages are not built yet (``pimro:stage:pimro_npass_inv``, ``pimro:stage:pimro_ppass_inv``).
+       drawn pass stages, restorers included, are recognised as Y = !A with A as their channel input:
+       ``pimro read stages/pimro_npass_inv.spice --cell pimro_npass_inv`` shows this with NGATE at Vdd, and run
+       configure-20261220T054130-13489 proposed and kept ``pimro_npass_inv_vdd`` and ``pimro_ppass_inv_vss``. Their
+       Liberty waits for the wrapper cells (``pimro:stage:pimro_npass_inv:liberty``,
+       ``pimro:stage:pimro_ppass_inv:liberty``).
    * - R2
      - Pass-device configurations are kept that cannot switch.
      - high
      - The switch model only proposes. ngspice settles each configuration at 1.80, 1.50 and 1.20 V, and only one that
-       works at all three is kept. The inverter after a pass device trips at 1.20 V.
-     - Not built yet (``pimro:stage:pimro_npass_inv``, ``pimro:stage:pimro_ppass_inv``).
+       works at all three is kept. The inverter after a pass device is skewed towards the degraded level and has a
+       level restorer, so that it trips at 1.20 V.
+     - ``pimro configure``. Run configure-20261220T054130-13489 settled every proposal at the three supplies and kept
+       91 configurations (``reports/configurations.md``, ``stages/configurations.toml``), and CI compares a new run
+       with the committed file (``pimro configure --check``).
+       ``tests/test_stages.py::test_switch_model_against_ngspice_at_1v80`` finds the one proposal that ngspice
+       rejects at 1.80 V (``pimro_npass_inv_bp``) and no other. The settle-limit tests of ``tests/test_configure.py``
+       take the DC readings just inside and just past the 10% limit on each side, and check that each transient
+       edge starts beyond one of the 20% and 80% thresholds and reaches past the other.
    * - R3
      - Three-state arcs cannot be confirmed, and the disable sense came out inverted.
      - high
@@ -57,7 +71,10 @@ Design review of the architecture
      - medium
      - Generators stay out of the stage cells, VBN and VBP are analog ports, and every ring, chain bench and virtual
        chip has one generator per ring.
-     - Not built yet (``pimro:generator:vbn``, ``pimro:generator:vbp``, ``pimro:chips``).
+     - The generators are drawn as cells of their own (``stages/pimro_vbn_gen.spice``, ``stages/pimro_vbp_gen.spice``).
+       The wrapper cells with VBN and VBP ports, the generators as signoff fixtures, the rings and the chips are not
+       built yet (``pimro:wrapper_cells``, ``pimro:generator:vbn:signoff``, ``pimro:generator:vbp:signoff``,
+       ``pimro:rings``, ``pimro:chips``).
    * - R6
      - CI signed off corners that it never builds.
      - high
@@ -190,7 +207,7 @@ Review of the third turn
        a declared role, from the kit's LEF, a stage data file or the options of ``pimro read``.
      - high
      - Fixed in ``pimro/roles.py``. Supplies of hd cells are the pins that the kit's LEF marks ``USE POWER`` or
-       ``USE GROUND``, our stages declare supply, bias and signal pins in ``stages/NAME.toml``, ``pimro read``
+       ``USE GROUND``, our stages declare the role of every port in ``stages/ports.toml``, ``pimro read``
        takes ``--supply``, ``--bias`` and ``--signal``, and ``pimro characterise`` takes ``--supply`` and
        ``--signal`` (a cell with bias pins is refused there until its wrapper cell ties them). A port on a channel alone that
        is not declared stops recognition with its name. Tests: ``tests/test_roles.py`` (LEF, stage file, types
@@ -203,16 +220,23 @@ Review of the third turn
      - Fixed in ``pimro/logic.py`` and ``pimro/sweep.py``. Loops are relaxed from X to a fixed point, fights of
        strong drives are decided at a W/L ratio of 4 (pfets over a mobility ratio of 4.36), and what stays X is
        settled by a slow ngspice transient that takes each input away and back, because ``.dc`` did not hold the
-       state of ``tests/cases/nor_latch.spice`` (Method notes, Pass logic and fights). Tests:
-       ``tests/test_logic.py`` (the T3 stage with its restorer recognised as Y = !A with no ngspice run, fights
-       just past and just inside the ratio in both orders, series and parallel pulls, a transmission-gate mux
+       state of ``tests/cases/nor_latch.spice`` (Method notes, Pass logic and fights). The restorers of
+       ``pimro_npass_inv`` and ``pimro_ppass_inv`` have about a tenth of their pass device's strength, and both
+       stages are recognised as Y = !A with the pass gate at its full level (run configure-20261220T054130-13489).
+       Tests: ``tests/test_logic.py`` (the T3 stage with its restorer recognised as Y = !A with no ngspice run,
+       fights just past and just inside the ratio in both orders, series and parallel pulls, a transmission-gate mux
        and XOR, the latch rejected through ngspice, both constants measured again in ngspice, and
-       ``test_dc_sweep_loses_the_latch_state`` for the reason the sweep was replaced).
+       ``test_dc_sweep_loses_the_latch_state`` for the reason the sweep was replaced), and
+       ``tests/test_configure.py::test_weak_pass_device_leaves_the_restorer_fight_undecided`` (the drawn
+       ``pimro_npass_inv`` decided with NGATE at Vdd, and left undecided with the pass device at Vbn).
    * - T4
      - The generator's mismatch is not averaged over the ring, so the floor of the estimate missed 5% by far.
        Generator devices have at least 21 times the gate area of the stage device whose current they set.
      - high
-     - Not built yet (``pimro:generator:vbn``, ``pimro:generator:vbp``).
+     - Applies now to ``pimro_vbn_gen`` and ``pimro_vbp_gen``, whose devices have 15 and 18 um\ :sup:`2` of gate
+       area against 21 times the 0.66 um\ :sup:`2` of the largest bias-gated stage device
+       (``tests/test_stages.py::test_generator_devices_outweigh_every_bias_gated_device``, ``doc/stages.rst``). The
+       choice of S from the measured generator variance is not built yet (``pimro:estimate:generator_variance``).
    * - T5
      - Energy runs without an early stop were in no budget. They stop once the input ramp is over and the output has
        settled within 1% of its rail, the full grid runs only in ``make library``, and CI takes one point per arc.

@@ -1,0 +1,563 @@
+Monitor stages
+==============
+
+A monitor stage is one stage of a ring oscillator. Our stages follow the ring components of Table 1 of "Extracting
+Device-Parameter Variations with RO-Based Sensors" (Shinkai, Hashimoto and Onoye, section 4.1 and the Appendix),
+drawn on sky130_fd_pr devices with sizes of our own. The netlists are in ``stages/``, one subcircuit per file.
+
+Every stage inverts, and it is cut at a full-swing node. A pass device passes a degraded level, so a pass stage
+begins at the pass device's channel and ends at the inverter output behind it, and the degraded level stays inside.
+Both A and Y then swing rail to rail, every Liberty pin is an ordinary digital pin, and a ring made of these cells
+is the same circuit as the ring on the die.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - stage
+     - component in Table 1 of the paper
+     - bias pins
+   * - ``pimro_inv``
+     - RO#1, normal inverter
+     - none
+   * - ``pimro_npass_inv``
+     - RO#2, inverter followed by an NMOS transistor
+     - NGATE
+   * - ``pimro_ppass_inv``
+     - RO#3, inverter followed by a PMOS transistor
+     - PGATE
+   * - ``pimro_cmos_load_inv``
+     - RO#4, inverter followed by CMOS-controlled loads
+     - CAPN, CAPP
+   * - ``pimro_starved_inv``
+     - RO#6, current-starved inverter followed by a PMOS-controlled load
+     - INVN, CAPP
+   * - ``pimro_custom_inv``
+     - RO#8, customised inverter
+     - INVN, INVP, CAPN, CAPP
+
+RO#5 differs from RO#4 only in its sizes, and RO#7 is the complement of RO#6. Neither has a stage of its own.
+
+Every device length keeps its whole shift range inside one model bin and above the kink at 0.150 um
+(``pimro/sizing.py``, Method notes). ``tests/test_stage_sizing.py`` checks the rule and compares forward and
+backward delay slopes at both ends of the length range of every device size in ``stages/``. Devices of 0.5 um and
+longer switch slowly at 1.20 V, so they run in a deck of their own with every time stretched. Devices whose gate is
+a bias pin are kept small, because the generator devices must outweigh them in area (see Bias generators).
+
+Port roles
+----------
+
+``stages/ports.toml`` declares the role of every port of the stages and generators. Bias pins are listed in the
+order in which a configuration name gives their levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - role
+     - meaning
+   * - ``supply``
+     - A rail, with its type: ``power``, ``ground``, ``nwell`` or ``pwell``.
+   * - ``input``
+     - Signal input on the gates of the first inverter.
+   * - ``channel_input``
+     - Signal input on the channel of a pass device, which reaches no gate.
+   * - ``bias``
+     - Gate of a pass, starving or load switch device, set to Vdd, Vss, Vbn or Vbp by the configuration.
+   * - ``output``
+     - Signal output.
+   * - ``bias_output``
+     - Output of a bias generator.
+
+Every stage has the supplies VPWR (``power``), VGND (``ground``), VPB (``nwell``) and VNB (``pwell``). The port
+tables below leave them out.
+
+Stages
+------
+
+pimro_inv
+~~~~~~~~~
+
+The plain inverter is the reference stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - pin
+     - role
+   * - A
+     - input
+   * - Y
+     - output
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 8 8 60
+
+   * - instance
+     - type
+     - W (um)
+     - L (um)
+     - purpose
+   * - XN
+     - nfet
+     - 4
+     - 0.165
+     - Pull-down.
+   * - XP
+     - pfet
+     - 12
+     - 0.165
+     - Pull-up.
+
+pimro_npass_inv
+~~~~~~~~~~~~~~~
+
+A reaches the inverter input N1 through an NMOS pass device gated by NGATE. The pass device is smaller than the
+inverter devices, so its own variation sets most of the stage delay, as the paper's Appendix says of RO#2. At 1.20 V
+an NMOS pass device lifts N1 to well under half the supply (design review R2 and T3). The inverter is therefore
+skewed low to trip on the degraded high level, and a PMOS restorer gated by Y pulls N1 to VPWR once Y has fallen.
+
+The restorer has about a tenth of the pass device's strength, counting a pfet's W/L divided by the mobility ratio of
+the switch model (Method notes, Pass logic and fights). The pass device wins the fight when A falls, and the ratio
+is well past the four times that the switch model needs to decide the fight from W/L.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - pin
+     - role
+   * - A
+     - channel input
+   * - NGATE
+     - bias
+   * - Y
+     - output
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 8 8 60
+
+   * - instance
+     - type
+     - W (um)
+     - L (um)
+     - purpose
+   * - XPASS
+     - nfet
+     - 1
+     - 0.215
+     - Pass device from A to N1, gated by NGATE.
+   * - XN
+     - nfet
+     - 4
+     - 0.165
+     - Inverter pull-down, strong.
+   * - XP
+     - pfet
+     - 1
+     - 0.215
+     - Inverter pull-up, weak.
+   * - XR
+     - pfet
+     - 0.42
+     - 0.215
+     - Level restorer from VPWR to N1, gated by Y.
+
+pimro_ppass_inv
+~~~~~~~~~~~~~~~
+
+This is the complement of ``pimro_npass_inv``. A PMOS pass device gated by PGATE passes a degraded low level, the
+inverter is skewed high with a weak, long nfet, and an NMOS restorer gated by Y pulls N1 to VGND once Y has risen.
+The restorer again has about a tenth of the pass device's strength.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - pin
+     - role
+   * - A
+     - channel input
+   * - PGATE
+     - bias
+   * - Y
+     - output
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 8 8 60
+
+   * - instance
+     - type
+     - W (um)
+     - L (um)
+     - purpose
+   * - XPASS
+     - pfet
+     - 4
+     - 0.165
+     - Pass device from A to N1, gated by PGATE.
+   * - XP
+     - pfet
+     - 8
+     - 0.165
+     - Inverter pull-up, strong.
+   * - XN
+     - nfet
+     - 0.42
+     - 0.75
+     - Inverter pull-down, weak.
+   * - XR
+     - nfet
+     - 0.42
+     - 0.75
+     - Level restorer from VGND to N1, gated by Y.
+
+pimro_cmos_load_inv
+~~~~~~~~~~~~~~~~~~~
+
+The inverter of ``pimro_inv`` drives two switched MOS capacitors. An NMOS switch on CAPN connects Y to an nfet
+capacitor on VGND, and a PMOS switch on CAPP connects Y to a pfet capacitor on VPWR. The paper's Appendix explains the
+intent for RO#4: when Vthn rises the inverter slows down, but the load seen through the NMOS switch shrinks as the
+switch's resistance rises, so the two cancel and the stage leans towards length. The same argument applies to Vthp
+and the PMOS load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - pin
+     - role
+   * - A
+     - input
+   * - CAPN
+     - bias
+   * - CAPP
+     - bias
+   * - Y
+     - output
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 8 8 60
+
+   * - instance
+     - type
+     - W (um)
+     - L (um)
+     - purpose
+   * - XN
+     - nfet
+     - 4
+     - 0.165
+     - Inverter pull-down.
+   * - XP
+     - pfet
+     - 12
+     - 0.165
+     - Inverter pull-up.
+   * - XSN
+     - nfet
+     - 1
+     - 0.215
+     - Load switch from Y to CN, gated by CAPN.
+   * - XCN
+     - nfet
+     - 2
+     - 0.75
+     - Load capacitor, gate on CN, source, drain and body on VGND.
+   * - XSP
+     - pfet
+     - 1
+     - 0.215
+     - Load switch from Y to CP, gated by CAPP.
+   * - XCP
+     - pfet
+     - 2
+     - 0.75
+     - Load capacitor, gate on CP, source, drain and body on VPWR.
+
+pimro_starved_inv
+~~~~~~~~~~~~~~~~~
+
+A starving nfet on INVN sits in series below the inverter pull-down, and Y carries the PMOS-switched load of
+``pimro_cmos_load_inv``. With the PMOS load and the Vbn generator, the paper's RO#6 mitigates length and Vthp
+variation and gains sensitivity to Vthn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - pin
+     - role
+   * - A
+     - input
+   * - INVN
+     - bias
+   * - CAPP
+     - bias
+   * - Y
+     - output
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 8 8 60
+
+   * - instance
+     - type
+     - W (um)
+     - L (um)
+     - purpose
+   * - XP
+     - pfet
+     - 12
+     - 0.165
+     - Inverter pull-up.
+   * - XN
+     - nfet
+     - 4
+     - 0.165
+     - Inverter pull-down, to NS.
+   * - XSTARVE
+     - nfet
+     - 4
+     - 0.165
+     - Starving device from NS to VGND, gated by INVN.
+   * - XSP
+     - pfet
+     - 1
+     - 0.215
+     - Load switch from Y to CP, gated by CAPP.
+   * - XCP
+     - pfet
+     - 2
+     - 0.75
+     - Load capacitor on VPWR.
+
+pimro_custom_inv
+~~~~~~~~~~~~~~~~
+
+RO#8 starves the inverter on both sides and carries both switched loads. Its bias pins follow the paper's order
+(INVN, INVP, CAPN, CAPP), which is also the order of the levels in a configuration name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - pin
+     - role
+   * - A
+     - input
+   * - INVN, INVP, CAPN, CAPP
+     - bias
+   * - Y
+     - output
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 8 8 60
+
+   * - instance
+     - type
+     - W (um)
+     - L (um)
+     - purpose
+   * - XSTARVEP
+     - pfet
+     - 4
+     - 0.165
+     - Starving device from VPWR to PS, gated by INVP.
+   * - XP
+     - pfet
+     - 12
+     - 0.165
+     - Inverter pull-up, from PS.
+   * - XN
+     - nfet
+     - 4
+     - 0.165
+     - Inverter pull-down, to NS.
+   * - XSTARVEN
+     - nfet
+     - 4
+     - 0.165
+     - Starving device from NS to VGND, gated by INVN.
+   * - XSN, XCN
+     - nfet
+     - 1, 2
+     - 0.215, 0.75
+     - NMOS-switched load on CAPN, as in ``pimro_cmos_load_inv``.
+   * - XSP, XCP
+     - pfet
+     - 1, 2
+     - 0.215, 0.75
+     - PMOS-switched load on CAPP, as in ``pimro_cmos_load_inv``.
+
+Bias generators
+---------------
+
+The paper's Vbn generator gives a level that falls as Vthn rises and depends little on Ln. Ours is an nfet follower
+from VPWR over a weak nfet pull-down gated by VPWR. A higher threshold in the follower lowers VBN. Both devices are
+long, so a length shift moves both currents alike. ``pimro_vbp_gen`` is the complement, with pfets and the rails
+swapped, and its level rises as Vthp rises. The generators are cells of their own and are not placed inside a
+stage, because a ring has one generator for all its stages (design review R5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - pin
+     - ``pimro_vbn_gen``
+     - ``pimro_vbp_gen``
+   * - VBN
+     - bias output
+     -
+   * - VBP
+     -
+     - bias output
+   * - VPWR
+     - supply, power
+     - supply, power
+   * - VGND
+     - supply, ground
+     - supply, ground
+   * - VNB
+     - supply, pwell
+     -
+   * - VPB
+     -
+     - supply, nwell
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 8 8 54
+
+   * - instance
+     - type
+     - W (um)
+     - L (um)
+     - purpose
+   * - ``pimro_vbn_gen`` XFOLLOW
+     - nfet
+     - 20
+     - 0.75
+     - Follower, gate and drain on VPWR, source on VBN.
+   * - ``pimro_vbn_gen`` XPULL
+     - nfet
+     - 3
+     - 6
+     - Weak pull-down from VBN to VGND, gated by VPWR.
+   * - ``pimro_vbp_gen`` XFOLLOW
+     - pfet
+     - 20
+     - 0.75
+     - Follower, gate and drain on VGND, source on VBP.
+   * - ``pimro_vbp_gen`` XPULL
+     - pfet
+     - 3
+     - 6
+     - Weak pull-up from VPWR to VBP, gated by VGND.
+
+A generator's mismatch is not averaged over the 21 stages of a ring, so every generator device has at least 21
+times the gate area of the largest stage device whose gate is a bias pin (design review T4). That device is 0.66
+um\ :sup:`2` (the starving devices and the pass device of ``pimro_ppass_inv``), and the generator devices have 15 and
+18 um\ :sup:`2` against the 13.9 um\ :sup:`2` needed
+(``tests/test_stages.py::test_generator_devices_outweigh_every_bias_gated_device``).
+``tests/test_stages.py::test_vbn_at_1v80_from_the_generator_device_currents`` holds VBN at 1.80 V within 1% of the
+level at which the currents of the two devices, each simulated alone, are equal.
+
+Configurations
+--------------
+
+Each bias pin can be set to Vdd, Vss, Vbn or Vbp, so a stage with k bias pins has 4\ :sup:`k` assignments.
+``pimro configure`` (``pimro/configure.py``) judges every assignment with the switch model and then settles every
+proposal in ngspice at 1.80, 1.50 and 1.20 V.
+
+The levels come from one operating point of a pair of generators per supply (``decks/bias.sp``, ``pimro/bias.py``).
+The same deck measures the thresholds of a minimum nfet and pfet (0.42/0.15 um) by extrapolation from the largest
+transconductance. In the switch model a device whose gate sits at Vbn or Vbp conducts when its gate-source voltage
+against its own rail passes the threshold of its type, and its strength in a fight is scaled by its overdrive over
+the overdrive at a full gate (``_analog_scale`` in ``pimro/logic.py``). An assignment is proposed when, at every
+supply, Y is driven at both levels of A and depends on A.
+
+Every proposal of a stage is then settled in one ngspice process, with one bench per supply in one deck
+(``decks/settle.*``), each stage loaded by a copy of itself, and without ``reset`` between assignments. At each
+supply a DC sweep of A must bring Y within 10% of each rail, and after each edge of A, Y must cross 20%, 50% and 80%
+of the supply within 200 ns. A configuration is kept only when it works at all three supplies.
+
+Run configure-20261220T054130-13489 measured thresholds of 0.744 V (nfet) and 0.715 V (pfet) and these levels:
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply
+     - Vbn
+     - Vbp
+   * - 1.80 V
+     - 0.901 V
+     - 1.211 V
+   * - 1.50 V
+     - 0.673 V
+     - 1.112 V
+   * - 1.20 V
+     - 0.454 V
+     - 0.973 V
+
+An nfet gated by Vbn is below its threshold at 1.50 and 1.20 V, and a pfet gated by Vbp is below its threshold at
+every supply. The switch model drops those assignments, because Y floats or stays undecided there. The
+generators are used across types instead. An nfet at Vbp and a pfet at Vbn conduct at every supply with part of a
+full drive, and these are the starving settings that are kept (INVN at Vdd or Vbp, INVP at Vss or Vbn).
+
+This follows from sky130's thresholds and the 1.20 V supply, not from our sizes. A level that falls as the
+threshold rises comes from a follower, so it stays about one threshold or more below the supply (Vbn) or above
+ground (Vbp). A device of the generator's own type can then conduct only when the supply exceeds about twice its
+threshold, which is 1.49 V for the nfet and 1.43 V for the pfet with the thresholds of that run. At 1.20 V such a
+generator leaves a device of its own type under the threshold that the switch model uses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - assignments
+     - proposed
+     - kept
+   * - ``pimro_inv``
+     - 1
+     - 1
+     - 1
+   * - ``pimro_npass_inv``
+     - 4
+     - 2
+     - 1
+   * - ``pimro_ppass_inv``
+     - 4
+     - 1
+     - 1
+   * - ``pimro_cmos_load_inv``
+     - 16
+     - 16
+     - 16
+   * - ``pimro_starved_inv``
+     - 16
+     - 8
+     - 8
+   * - ``pimro_custom_inv``
+     - 256
+     - 64
+     - 64
+
+The run kept 91 configurations. The pass stages keep only a full gate (``pimro_npass_inv_vdd`` and
+``pimro_ppass_inv_vss``), because a pass device at a generator level keeps only part of its drive. With NGATE at
+Vbn (at 1.80 V) or PGATE at Vbn it no longer outweighs the restorer four times, and the switch model leaves the fight
+undecided (``tests/test_configure.py::test_weak_pass_device_leaves_the_restorer_fight_undecided`` for NGATE). With
+NGATE at Vbp the switch model proposes the stage, but the pass device lifts N1 too little, and ngspice rejects it.
+At 1.80 V, Y fell only to 1.545 V after A rose. This is the one proposal of the run that ngspice rejected, and
+``tests/test_stages.py::test_switch_model_against_ngspice_at_1v80`` expects this rejection at 1.80 V and no other.
+
+The kept configurations and the measured levels are in ``stages/configurations.toml``, and
+``reports/configurations.md`` lists every dropped assignment with its reason and levels. ``pimro configure --check``
+compares a new run with the committed file, and CI runs it. Each kept configuration is to become a wrapper cell with
+its own Liberty, which is not built yet (``pimro:wrapper_cells``).

@@ -17,6 +17,8 @@ Both create `.venv` with the Python dependencies (numpy, networkx, sympy, libert
 
 `pimro compare` compares the structure of every hd cell (pins, functions, `three_state`, timing groups and the `when` conditions of power) with the shipped sky130_fd_sc_hd Liberty of each corner. CI runs it on the committed scope, and it fails on any difference that is not a `pimro:shipped:CELL:ITEM` row of `signoff/pending`.
 
+`pimro configure` settles every bias assignment of the monitor stages in ngspice at 1.80, 1.50 and 1.20 V and writes the kept configurations to `stages/configurations.toml` and the dropped ones, with their reasons, to `reports/configurations.md`. `pimro configure --check` writes nothing outside its run folder and fails when the kept configurations differ from the committed file, as CI does. The stages, their sizes and their configurations are described in `doc/stages.rst`.
+
 ## A netlist of your own
 
 `pimro read` shows what PIMRO makes of a cell, and `pimro characterise` writes its Liberty at one corner. Both work on the two-input NAND of `tests/cases/nand2_cell.spice`:
@@ -57,13 +59,13 @@ The project needs the `signoff` command of this machine. It judges the libraries
 |---|---|
 | `pimro/` | the Python package and the `pimro` command |
 | `decks/` | ngspice deck templates |
-| `stages/` | our monitor stage netlists, each with a data file that declares its port roles |
+| `stages/` | our monitor stage and bias generator netlists, and `ports.toml`, which declares the role of each of their ports |
 | `sta/`, `synth/` | OpenSTA Tcl and Yosys scripts for the timed paths |
 | `signoff/` | signoff configurations, locked limits, `pending` |
 | `liberty/` | committed Liberty, one file per cell and corner, written by `make library` |
 | `reports/` | short reports written by `pimro` or a study in `tools/`, each naming its run |
 | `tools/` | studies behind a setting, such as `deck_options.py` for the simulator options |
-| `doc/` | method notes and `design_review.rst` |
+| `doc/` | method notes, `stages.rst` (monitor stages and bias generators) and `design_review.rst` |
 | `tests/` | pytest, with `cases/` (our inputs) and `faults/` (planted faults) |
 
 Run records go to `build/runs/RUN/record.json`.
