@@ -14,8 +14,8 @@ from .bias import measure_all
 from .corners import STAGE_CORNERS
 from .corners import corner as get_corner
 from .logic import LogicError, recognise
-from .netlist import read_cell, read_netlist
-from .spice import DECKS, SpiceError, header, render, run_batch
+from .netlist import read_cell
+from .spice import DECKS, header, render, run_batch
 
 ROOT = DECKS.parent
 STAGES = ROOT / "stages"

@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,7 +10,6 @@ from pimro.configure import (DATA, HIGH, LOW, RAIL_SHARE, Assignment, ConfigureE
 from pimro.logic import LogicError, recognise
 from pimro.spice import SpiceError
 
-ROOT = Path(__file__).parent.parent
 
 # Levels like those the generators give, with thresholds of a minimum device
 POINTS = {

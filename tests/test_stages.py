@@ -3,8 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from pimro import bias as bias_module
 from pimro import configure
-from pimro.bias import GENERATORS, measure_all
+from pimro.bias import GENERATORS
 from pimro.corners import corner as get_corner
 from pimro.netlist import read_cell
 from pimro.roles import from_stage_file
@@ -82,32 +83,94 @@ def test_switch_model_against_ngspice_at_1v80(settled_at_1v80):
     assert proposed > len(rejected), "every proposal was rejected"
 
 
-# VBN AGAINST THE DEVICE CURRENTS
+# SECOND SIMULATION OF A SETTLED READING
 
 @pytest.mark.spice
-def test_vbn_at_1v80_from_the_generator_device_currents(tmp_path):
-    """Each generator device alone, its source or drain swept where VBN would be: the level at which the
-    follower's current equals the pull-down's is the hand figure for VBN."""
+def test_rejected_pass_stage_reading_against_a_bench_of_its_own(settled_at_1v80, tmp_path):
+    """The lowest Y after A rises, for NGATE at Vbp, from a plain deck with one stage, its load and sources."""
+    points, results, _ = settled_at_1v80
+    point = points[TYPICAL]
+    readings, _ = results["pimro_npass_inv"].settled[("pimro_npass_inv_bp", TYPICAL)]
     corner = get_corner(TYPICAL)
-    cell = read_cell(ROOT / "stages/pimro_vbn_gen.spice", "pimro_vbn_gen")
-    follow, pull = (next(d for d in cell.mosfets if d.name == name) for name in ("XFOLLOW", "XPULL"))
+    rise, fall = configure.FIRST, configure.FIRST + configure.EDGE + configure.WINDOW
+    stop = fall + configure.EDGE + configure.WINDOW
+    ports = "A NGATE VGND VNB VPB VPWR Y"
     deck = "\n".join([
-        "* PIMRO Vbn from the device currents", header(corner, []),
-        f"VDD VDD 0 {corner.vdd:g}", "VUP UP 0 0", "VDOWN DOWN 0 0",
-        f"XF VDD VDD UP 0 {follow.model} w={follow.w:g} l={follow.l:g}",
-        f"XP DOWN VDD 0 0 {pull.model} w={pull.w:g} l={pull.l:g}",
+        "* PIMRO second bench of pimro_npass_inv with NGATE at Vbp",
+        header(corner, [ROOT / "stages/pimro_npass_inv.spice"]),
+        f"VPWR VPWR 0 {corner.vdd:g}", f"VPB VPB 0 {corner.vdd:g}", "VGND VGND 0 0", "VNB VNB 0 0",
+        f"VG NGATE 0 {point.vbp:.6g}",
+        f"VA A 0 pwl(0 0 {rise:g} 0 {rise + configure.EDGE:g} {corner.vdd:g} {fall:g} {corner.vdd:g} "
+        f"{fall + configure.EDGE:g} 0)",
+        f"XDUT {ports} pimro_npass_inv", f"XLOAD {ports.replace('A ', 'Y ', 1).replace(' Y', ' YL')} pimro_npass_inv",
+        ".control", 'echo "PIMRO_START"', 'echo "PIMRO_RUN tran"', f"tran 1n {stop:g}",
+        f"meas tran lowest min v(Y) from={rise:g} to={fall:g}", 'echo "PIMRO run=tran lowest=$&lowest"', "quit",
+        ".endc", ".end", ""])
+    row = run_batch(deck, tmp_path, ["tran"]).rows[0]
+    assert readings.first_min == pytest.approx(row["lowest"], rel=0.01), \
+        f"settled {readings.first_min:.4f} V, own bench {row['lowest']:.4f} V"
+
+
+# GENERATOR LEVELS AGAINST THE DEVICE CURRENTS
+
+@pytest.mark.spice
+@pytest.mark.parametrize("generator, field, sign", [("pimro_vbn_gen", "vbn", 1), ("pimro_vbp_gen", "vbp", -1)])
+def test_generator_level_at_1v80_from_its_device_currents(settled_at_1v80, tmp_path, generator, field, sign):
+    """Each generator device alone, with its source or drain swept where the output would be: the level at
+    which the follower's current equals the pull's is the hand figure for the output."""
+    corner = get_corner(TYPICAL)
+    cell = read_cell(ROOT / "stages" / f"{generator}.spice", generator)
+    follow, pull = (next(d for d in cell.mosfets if d.name == name) for name in ("XFOLLOW", "XPULL"))
+    if sign > 0:
+        devices = [f"XF VDD VDD OUT 0 {follow.model} w={follow.w:g} l={follow.l:g}",
+                   f"XP DOWN VDD 0 0 {pull.model} w={pull.w:g} l={pull.l:g}"]
+    else:
+        devices = [f"XF 0 0 OUT VDD {follow.model} w={follow.w:g} l={follow.l:g}",
+                   f"XP DOWN 0 VDD VDD {pull.model} w={pull.w:g} l={pull.l:g}"]
+    deck = "\n".join([
+        f"* PIMRO {field} from the device currents", header(corner, []),
+        f"VDD VDD 0 {corner.vdd:g}", "VOUT OUT 0 0", "VDOWN DOWN 0 0", *devices,
         ".control", 'echo "PIMRO_START"', 'echo "PIMRO_RUN sweep"',
-        f"dc VUP 0 {corner.vdd:g} 0.001", "wrdata follow.txt i(VUP)", "destroy all",
-        f"dc VDOWN 0 {corner.vdd:g} 0.001", "wrdata pull.txt -i(VDOWN)", 'echo "PIMRO run=sweep"', "quit",
+        f"dc VOUT 0 {corner.vdd:g} 0.001", "wrdata follow.txt i(VOUT)", "destroy all",
+        f"dc VDOWN 0 {corner.vdd:g} 0.001", "wrdata pull.txt i(VDOWN)", 'echo "PIMRO run=sweep"', "quit",
         ".endc", ".end", ""])
     run_batch(deck, tmp_path, ["sweep"])
     volts, follower = np.loadtxt(tmp_path / "follow.txt", ndmin=2).T
-    _, down = np.loadtxt(tmp_path / "pull.txt", ndmin=2).T
-    difference = follower - down
+    _, pulled = np.loadtxt(tmp_path / "pull.txt", ndmin=2).T
+    # Current into the output node from each device, with the sign of the follower's
+    difference = follower + pulled
     crossing = np.flatnonzero(np.diff(np.sign(difference)))
     assert crossing.size == 1, f"the device currents cross {crossing.size} times"
     k = crossing[0]
     hand = volts[k] - difference[k] * (volts[k + 1] - volts[k]) / (difference[k + 1] - difference[k])
 
-    simulated = measure_all([TYPICAL], tmp_path / "bias")[TYPICAL].vbn
-    assert simulated == pytest.approx(hand, rel=0.01), f"Vbn {simulated:.4f} V, from the currents {hand:.4f} V"
+    simulated = getattr(settled_at_1v80[0][TYPICAL], field)
+    assert simulated == pytest.approx(hand, rel=0.01), f"{field} {simulated:.4f} V, from the currents {hand:.4f} V"
+
+
+# THRESHOLDS AGAINST NGSPICE'S OWN DERIVATIVE
+
+@pytest.mark.spice
+def test_thresholds_against_a_finer_sweep_reduced_in_ngspice(settled_at_1v80, tmp_path):
+    """The largest-transconductance extrapolation again, on a 1 mV sweep, with the derivative, the peak and the
+    tangent all taken by ngspice."""
+    corner = get_corner(TYPICAL)
+    point = settled_at_1v80[0][TYPICAL]
+    drain, (width, length) = bias_module.DRAIN, bias_module.MINIMUM
+    lines = ["* PIMRO thresholds reduced in ngspice", header(corner, []), f"VD D 0 {drain:g}", "VG G 0 0",
+             f"XN D G 0 0 sky130_fd_pr__nfet_01v8 w={width:g} l={length:g}", f"VDP DP 0 -{drain:g}", "VGP GP 0 0",
+             f"XP DP GP 0 0 sky130_fd_pr__pfet_01v8 w={width:g} l={length:g}",
+             ".control", 'echo "PIMRO_START"', 'echo "PIMRO_RUN thresholds"']
+    fields = []
+    for kind, source, gate, current, sweep in (("n", "VG", "G", "-i(VD)", f"0 {corner.vdd:g} 0.001"),
+                                               ("p", "VGP", "GP", "i(VDP)", f"0 -{corner.vdd:g} -0.001")):
+        lines += [f"dc {source} {sweep}", f"let gate = abs(v({gate}))", f"let amps = abs({current})",
+                  "let slope = deriv(amps) / deriv(gate)", "let peak = vecmax(slope)",
+                  "let top = slope >= peak", "let at_gate = vecmax(gate * top)", "let at_amps = vecmax(amps * top)",
+                  f"let vt_{kind} = at_gate - at_amps / peak - {drain / 2:g}", f'set vt_{kind} = "$&vt_{kind}"',
+                  "destroy all"]
+        fields.append(f"vt_{kind}=$vt_{kind}")
+    lines += [f'echo "PIMRO run=thresholds {" ".join(fields)}"', "quit", ".endc", ".end", ""]
+    row = run_batch("\n".join(lines), tmp_path / "reduced", ["thresholds"]).rows[0]
+    assert point.vthn == pytest.approx(row["vt_n"], abs=0.005)
+    assert point.vthp == pytest.approx(row["vt_p"], abs=0.005)
