@@ -556,6 +556,8 @@ undecided (``tests/test_configure.py::test_weak_pass_device_leaves_the_restorer_
 NGATE at Vbp the switch model proposes the stage, but the pass device lifts N1 too little, and ngspice rejects it.
 At 1.80 V, Y fell only to 1.545 V after A rose. This is the one proposal of the run that ngspice rejected, and
 ``tests/test_stages.py::test_switch_model_against_ngspice_at_1v80`` expects this rejection at 1.80 V and no other.
+In the other direction, ``test_switch_model_drops_nothing_that_works_at_1v80`` settles the 169 assignments that the
+switch model drops at 1.80 V, and none of them works there. The drops at 1.50 and 1.20 V are not settled.
 
 The kept configurations and the measured levels are in ``stages/configurations.toml``, and
 ``reports/configurations.md`` lists every dropped assignment with its reason and levels. ``pimro configure --check``

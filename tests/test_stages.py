@@ -83,6 +83,23 @@ def test_switch_model_against_ngspice_at_1v80(settled_at_1v80):
     assert proposed > len(rejected), "every proposal was rejected"
 
 
+@pytest.mark.spice
+def test_switch_model_drops_nothing_that_works_at_1v80(settled_at_1v80, tmp_path):
+    """Every assignment that the switch model drops at 1.80 V, settled there all the same."""
+    points, results, _ = settled_at_1v80
+    point = points[TYPICAL]
+    working = []
+    for name, result in results.items():
+        dropped = [proposal.assignment for proposal in result.proposals if not proposal.proposed]
+        if not dropped:
+            continue
+        cell, roles = configure.stage_cell(name)
+        readings, _ = configure.settle(cell, roles, [point], dropped, tmp_path / name)
+        working += [assignment.name for assignment in dropped
+                    if configure.judge(point.vdd, True, readings[(assignment.name, TYPICAL)]) is None]
+    assert not working, f"the switch model drops assignments that work in ngspice at 1.80 V: {working}"
+
+
 # SECOND SIMULATION OF A SETTLED READING
 
 @pytest.mark.spice
