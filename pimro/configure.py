@@ -159,6 +159,11 @@ def propose(cell, roles, points):
             except LogicError as error:
                 proposal.reasons[corner_name] = str(error).removeprefix(f"{cell.name}: ")
                 continue
+            declared = (sorted(roles.inputs + roles.signals), sorted(roles.outputs))
+            if (sorted(recognition.inputs), sorted(recognition.outputs)) != declared:
+                raise ConfigureError(f"{roles.source}: {cell.name} is declared with inputs {declared[0]} and outputs "
+                                     f"{declared[1]}, but its devices give inputs {recognition.inputs} and outputs "
+                                     f"{recognition.outputs}")
             reason = switch_reason(recognition)
             proposal.reasons[corner_name] = reason
             if reason is None and not proposal.function:

@@ -8,6 +8,7 @@ from pimro.bias import BiasPoint, threshold
 from pimro.configure import (DATA, HIGH, LOW, RAIL_SHARE, Assignment, ConfigureError, Levels, judge, propose,
                              read_data, stage_cell)
 from pimro.logic import LogicError, recognise
+from pimro.roles import from_stage_file
 from pimro.spice import SpiceError
 
 
@@ -201,3 +202,14 @@ def test_rows_read_into_levels_by_configuration_and_supply():
 def test_short_missing_or_garbled_rows_fail(rows, words):
     with pytest.raises(ConfigureError, match=words):
         configure.read_levels(rows, [Assignment("s", ("P",), ("VPWR",))], [POINTS["tt_025C_1v80"]], "f")
+
+
+def test_declared_roles_must_match_the_devices(tmp_path):
+    cell, _ = stage_cell("pimro_inv")
+    ports = tmp_path / "ports.toml"
+    ports.write_text('[pimro_inv]\nsupply = ["VGND=ground", "VNB=pwell", "VPB=nwell", "VPWR=power"]\n'
+                     'input = ["Y"]\noutput = ["A"]\n')
+    roles = from_stage_file(cell, ports)
+    with pytest.raises(ConfigureError, match=r"ports.toml:1: pimro_inv is declared with inputs \['Y'\] and outputs "
+                                             r"\['A'\], but its devices give inputs \['A'\] and outputs \['Y'\]"):
+        propose(cell, roles, {"tt_025C_1v80": POINTS["tt_025C_1v80"]})
