@@ -148,7 +148,7 @@ def switch_reason(recognition):
 def propose(cell, roles, points):
     """Every assignment of the bias pins, judged by the switch model at the supply of each bias point.
 
-    An output left at X stays X, because settling every proposal in ngspice follows.
+    An output left at X stays X and drops the assignment; the recognition sweep is not run.
     """
     proposals = []
     for assignment in assignments(cell.name, roles):

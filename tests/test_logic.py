@@ -86,8 +86,8 @@ def test_restorer_with_the_pass_device_off_floats_and_is_not_swept():
     assert recognition.truth["Y"] == {(0,): "X", (1,): "X"}
 
 
-def test_bias_levels_not_built():
-    with pytest.raises(LogicError, match="Vbn"):
+def test_unknown_bias_level_or_pin_fails():
+    with pytest.raises(LogicError, match="bias level Vbn on NGATE is not one of VPWR, VGND, VBN, VBP"):
         pass_stage("npass_inv", "NGATE", "Vbn")
     with pytest.raises(RoleError, match="PGATE is not a port"):
         recognise(read_cell(CASES / "npass_inv.spice", "npass_inv"), {"PGATE": "VPWR"})
