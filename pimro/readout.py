@@ -9,7 +9,7 @@ from .spice import DECKS
 
 ROOT = DECKS.parent
 
-BIAS_LEVELS = ("VPWR", "VGND")     # Vbn and Vbp are not built
+BIAS_LEVELS = ("VPWR", "VGND")     # a netlist of the user's own has no generator levels
 
 
 def describe(netlist, cell_name=None, supplies=None, bias=(), signals=()):
@@ -43,7 +43,8 @@ def describe(netlist, cell_name=None, supplies=None, bias=(), signals=()):
     if not roles.bias:
         return lines + _function_and_arcs(cell, {}, roles)
 
-    lines.append(f"bias assignments ({' '.join(roles.bias)} at VPWR or VGND; Vbn and Vbp are not built):")
+    lines.append(f"bias assignments ({' '.join(roles.bias)} at VPWR or VGND; Vbn and Vbp apply to the stages of "
+                 f"stages/ports.toml):")
     failures = []
     for levels in itertools.product(BIAS_LEVELS, repeat=len(roles.bias)):
         assignment = dict(zip(roles.bias, levels))
