@@ -411,6 +411,12 @@ costs per transient in ``reports/library.md`` do not compare with these:
 The whole run took 24,754 transients in 220 ngspice processes, 1,809 s of model load and 2,685 s of analyses, 580 s
 on the wall. fa_1 alone is 8,748 of those transients at three corners, which is why it stays out of the CI sample.
 
+``.ci/run`` on a clean clone of commit 5f4f47d, pinned to two cores (``taskset -c 0,1``) with an empty HOME, passed in
+1,060 s. Its library run of the CI sample (run library-20261220T054333-13913) took 398 s on the wall, pytest took
+362 s, and the configuration check (run configure-20261220T055743-15681) settled 276 assignment and supply pairs
+of the six stages in 6 ngspice processes in 85 s on the wall (43 s of model load and 105 s of ngspice time on the
+two cores).
+
 ``.ci/run`` on a clean clone of commit b278422, pinned to two cores (``taskset -c 0,1``) with an empty HOME, passed in
 1,287 s against 45 minutes. Its library run of the CI sample (run library-20261220T031628-5500) ran 3,886 transients
 in 62 ngspice processes in 545 s on the wall (650 s of model load and 419 s of analyses on the two cores), and pytest
