@@ -98,14 +98,19 @@ class Levels:
 
 # PORT ROLES
 
-def stage_names(path=None):
-    """Stages of the port file that have a signal output, in file order."""
+def stage_tables(path=None):
+    """Table of each stage and generator of the port file, in file order."""
     path = Path(path or roles_module.STAGE_FILE)
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ConfigureError(f"{path}:0: cannot read ({error})") from None
-    return [name for name, table in data.items() if isinstance(table, dict) and table.get("output")]
+    return {name: table for name, table in data.items() if isinstance(table, dict)}
+
+
+def stage_names(path=None):
+    """Stages of the port file that have a signal output, in file order."""
+    return [name for name, table in stage_tables(path).items() if table.get("output")]
 
 
 def stage_cell(name):
@@ -495,8 +500,8 @@ def main(stages, jobs, check=False, command="pimro configure"):
     """Settle the stages (every stage of the port file when STAGES is empty) and write the data file and
     report, or with CHECK compare the kept configurations with the committed data file."""
     from . import flow
-    names = list(stages) or stage_names()
     known = stage_names()
+    names = list(stages) or known
     unknown = [name for name in names if name not in known]
     if unknown:
         raise ConfigureError(f"{roles_module.STAGE_FILE}: no stage {', '.join(unknown)} with an output "

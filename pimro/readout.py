@@ -17,7 +17,7 @@ def describe(netlist, cell_name=None, supplies=None, bias=(), signals=()):
     and arcs, and with bias pins every assignment of them."""
     if not cell_name:
         cells = read_netlist(netlist)
-        if len(cells) == 1 and not (supplies or bias or signals) and next(iter(cells)) in stage_names():
+        if len(cells) == 1 and not (supplies or bias or signals) and next(iter(cells)) in declared_cells():
             return _stage(next(iter(cells.values())))
         lines = [f"{len(cells)} subcircuits in {netlist}:"]
         for cell in cells.values():
@@ -26,7 +26,7 @@ def describe(netlist, cell_name=None, supplies=None, bias=(), signals=()):
         return lines
 
     cell = read_cell(netlist, cell_name)
-    if not (supplies or bias or signals) and cell.name in stage_names():
+    if not (supplies or bias or signals) and cell.name in declared_cells():
         return _stage(cell)
     roles = from_options(cell, supplies, bias, signals, "command line")
     lines = [f"cell {cell.name} ({cell.file}:{cell.line}), {len(cell.mosfets)} devices",
@@ -67,15 +67,10 @@ def describe(netlist, cell_name=None, supplies=None, bias=(), signals=()):
     return lines
 
 
-def stage_names():
-    from .configure import stage_names as names
-    return names() + [name for name in _generators()]
-
-
-def _generators():
-    import tomllib
-    data = tomllib.loads(STAGE_FILE.read_text()) if STAGE_FILE.is_file() else {}
-    return [name for name, table in data.items() if isinstance(table, dict) and table.get("bias_output")]
+def declared_cells():
+    """Stages and generators whose port roles stages/ports.toml declares."""
+    from .configure import stage_tables
+    return list(stage_tables()) if STAGE_FILE.is_file() else []
 
 
 def _stage(cell):

@@ -1,3 +1,4 @@
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -88,15 +89,17 @@ def test_switch_model_drops_nothing_that_works_at_1v80(settled_at_1v80, tmp_path
     """Every assignment that the switch model drops at 1.80 V, settled there all the same."""
     points, results, _ = settled_at_1v80
     point = points[TYPICAL]
-    working = []
-    for name, result in results.items():
-        dropped = [proposal.assignment for proposal in result.proposals if not proposal.proposed]
-        if not dropped:
-            continue
+
+    def settle_dropped(name):
+        dropped = [proposal.assignment for proposal in results[name].proposals if not proposal.proposed]
         cell, roles = configure.stage_cell(name)
         readings, _ = configure.settle(cell, roles, [point], dropped, tmp_path / name)
-        working += [assignment.name for assignment in dropped
-                    if configure.judge(point.vdd, True, readings[(assignment.name, TYPICAL)]) is None]
+        return [assignment.name for assignment in dropped
+                if configure.judge(point.vdd, True, readings[(assignment.name, TYPICAL)]) is None]
+
+    # One ngspice process per stage, two at once as in CI
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        working = [name for found in pool.map(settle_dropped, results) for name in found]
     assert not working, f"the switch model drops assignments that work in ngspice at 1.80 V: {working}"
 
 
