@@ -1,6 +1,6 @@
 * PIMRO settle: {stage} at {corners}
 {header}
-* One bench per supply, all driven from VSW, which runs from 0 to 1
+* Every bench is driven from VSW, which runs from 0 to 1
 VSW SW 0 dc 0 pwl(0 0 {first} 0 {first_end} 1 {second} 1 {second_end} 0)
 {benches}
 .save {saves}

@@ -14,7 +14,7 @@ from .sweep import FOLDER, Sweep
 
 BIAS_LEVELS = {"VPWR": "1", "VGND": "0"}
 ANALOG_LEVELS = ("VBN", "VBP")   # generator outputs, real voltages of a BiasPoint
-STRONG, DEGRADED = 2, 1
+STRONG, DEGRADED, WEAK = 3, 2, 1
 UNDECIDED_LIMIT = 12  # gate nets at X, Z or U in one CCC, each tried at 0 and 1
 RELAX_LIMIT = 64      # rounds over one loop group
 
@@ -185,21 +185,25 @@ def _groups(components, owner):
 
 # SWITCH-LEVEL EVALUATION
 
-def _passes(device, value):
+def _passes(device, value, scale):
+    if scale.get(device.name) == 0:
+        return WEAK
     return STRONG if (device.polarity == "n") == (value == "0") else DEGRADED
 
 
 def _conducts(device, gates, scale):
     if device.name in scale:
-        return scale[device.name] > 0
+        return True
     return (gates[device.gate] == "1") == (device.polarity == "n")
 
 
 def _analog_scale(cell, analog, point):
     """Share of full gate drive of each device whose gate sits at an analog bias level.
 
-    A device conducts when its gate-source voltage against its own rail passes the threshold of its
-    type, and its conductance in a fight is its overdrive over the overdrive at a full gate.
+    Every such device conducts. Past the threshold of its type its conductance in a fight is its
+    overdrive over the overdrive at a full gate. Below it the share is zero and the device drives
+    weakly: it sets a node that nothing else drives and loses every fight, because a starving device
+    under its threshold still switches a stage, only slowly.
     """
     scale = {}
     for device in cell.mosfets:
@@ -229,7 +233,7 @@ def _settle(component, levels, on, scale):
                 other = device.source if net == device.drain else device.drain
                 if other not in component.nets or other in component.sources:
                     continue
-                strength = min(best[net], _passes(device, value))
+                strength = min(best[net], _passes(device, value, scale))
                 if strength > best.get(other, 0):
                     best[other] = strength
                     frontier.append(other)
@@ -267,6 +271,8 @@ def _divide(component, levels, on, fought, scale):
             continue
         conductance = device.w / device.l / (1.0 if device.polarity == "n" else MOBILITY_RATIO)
         conductance *= scale.get(device.name, 1.0)
+        if conductance == 0:
+            continue
         if graph.has_edge(*ends):
             graph.edges[ends]["conductance"] += conductance
         else:
@@ -340,6 +346,29 @@ def _relax(cell, components, members, levels, inputs, vector, scale):
             return state
     raise LogicError(f"{cell.name}: loop through {', '.join(sorted(changed))} does not settle in {RELAX_LIMIT} "
                      f"rounds at {_vector_text(inputs, vector)}")
+
+
+def input_reaches(cell, fixed, pin, output):
+    """Whether PIN can move OUTPUT at all: a net reached from PIN through the gate of a device or along a
+    channel that no rail-level gate holds off. FIXED maps supplies and bias pins to "0", "1" or an analog
+    level, and a device at an analog level counts as conducting."""
+    held_off = {device.name for device in cell.mosfets
+                if fixed.get(device.gate) in ("0", "1") and (fixed[device.gate] == "1") != (device.polarity == "n")}
+    reached, frontier = {pin}, [pin]
+    while frontier:
+        net = frontier.pop()
+        for device in cell.mosfets:
+            if device.gate == net:
+                ends = (device.drain, device.source)
+            elif net in (device.drain, device.source) and device.name not in held_off:
+                ends = (device.source if net == device.drain else device.drain,)
+            else:
+                continue
+            for end in ends:
+                if end not in fixed and end not in reached:
+                    reached.add(end)
+                    frontier.append(end)
+    return output in reached
 
 
 def _swept_level(cell, pin, inputs, vector, volts, vdd):

@@ -101,8 +101,10 @@ def _stage(cell):
     for proposal in proposals:
         title = proposal.assignment.text()
         if proposal.proposed:
-            lines.append(f"  {proposal.assignment.name} ({title}): proposed, {proposal.function}, "
-                         + ", ".join(proposal.arcs))
+            dropped = proposal.reason()
+            lines.append(f"  {proposal.assignment.name} ({title}): proposed, "
+                         + ", ".join([proposal.function, *proposal.arcs])
+                         + (f"; dropped where {dropped}" if dropped else ""))
         else:
             lines.append(f"  {proposal.assignment.name} ({title}): dropped, {proposal.reason()}")
     count = sum(proposal.proposed for proposal in proposals)

@@ -1,14 +1,16 @@
+import itertools
 import math
 
 import numpy as np
 import pytest
 
-from pimro import configure
+from pimro import configure, logic
 from pimro.bias import BiasPoint, threshold
 from pimro.configure import (DATA, HIGH, LOW, RAIL_SHARE, Assignment, ConfigureError, Levels, judge, propose,
                              read_data, stage_cell)
 from pimro.logic import LogicError, recognise
-from pimro.roles import from_stage_file
+from pimro.netlist import Mosfet, Subcircuit
+from pimro.roles import from_options, from_stage_file
 from pimro.spice import SpiceError
 
 
@@ -77,26 +79,71 @@ def test_names_carry_the_levels_in_pin_order():
 
 
 def test_custom_stage_proposals():
-    """INVN must pull down and INVP pull up at every supply; Vbn is under the nfet threshold at 1.50 V and
-    Vbp leaves the pfet under its threshold at every supply."""
+    """Every starving setting that conducts at all is proposed, at every supply; INVN at Vss or INVP at Vdd
+    leaves Y floating, which no level rescues."""
     cell, roles = stage_cell("pimro_custom_inv")
     proposals = propose(cell, roles, POINTS)
     assert len(proposals) == 256
     kept = {tuple(p.assignment.levels[:2]) for p in proposals if p.proposed}
-    assert kept == {("VPWR", "VGND"), ("VPWR", "VBN"), ("VBP", "VGND"), ("VBP", "VBN")}
-    assert sum(p.proposed for p in proposals) == 64
+    assert kept == set(itertools.product(("VPWR", "VBN", "VBP"), ("VGND", "VBN", "VBP")))
+    assert sum(p.proposed for p in proposals) == 144
+    assert all(p.proposed_at(corner) for p in proposals if p.proposed for corner in POINTS)
     dropped = {p.assignment.name: p.reason() for p in proposals if not p.proposed}
-    assert dropped["pimro_custom_inv_bn_vss_vdd_vdd"] == "Y floats at A=1 at 1.50 V, 1.20 V"
-    assert dropped["pimro_custom_inv_vdd_bp_vdd_vdd"] == "Y floats at A=0 at 1.80 V, 1.50 V, 1.20 V"
+    assert dropped["pimro_custom_inv_vss_vss_vdd_vdd"] == "Y floats at A=1 at 1.80 V, 1.50 V, 1.20 V"
+    assert dropped["pimro_custom_inv_vdd_vdd_vdd_vdd"] == "Y floats at A=0 at 1.80 V, 1.50 V, 1.20 V"
     assert {p.function for p in proposals if p.proposed} == {"Y = !A"}
 
 
-@pytest.mark.parametrize("margin, conducts", [(1e-3, True), (-1e-3, False)])
-def test_generator_level_just_past_the_threshold(margin, conducts):
+def test_near_threshold_stage_is_proposed_at_1v20():
+    """INVN at Vbn sits 0.29 V under the nfet threshold at 1.20 V; the starving device still conducts."""
+    cell, roles = stage_cell("pimro_starved_inv")
+    point = POINTS["tt_025C_1v20"]
+    assert point.vbn < point.vthn
+    (proposal,) = [p for p in propose(cell, roles, {"tt_025C_1v20": point})
+                   if p.assignment.levels == ("VBN", "VPWR")]
+    assert proposal.proposed_at("tt_025C_1v20") and proposal.function == "Y = !A" and proposal.inverting
+
+
+def test_pass_stage_at_a_generator_level_goes_to_ngspice():
+    """NGATE at Vbn leaves the restorer fight undecided, which the switch model proposes; NGATE at Vss
+    holds the pass device off, so A reaches nothing."""
+    cell, roles = stage_cell("pimro_npass_inv")
+    proposals = {p.assignment.name: p for p in propose(cell, roles, POINTS)}
+    weak = proposals["pimro_npass_inv_bn"]
+    assert weak.proposed_at("tt_025C_1v80") and weak.function.startswith("Y is X at A=0")
+    assert weak.inverting is True
+    off = proposals["pimro_npass_inv_vss"]
+    assert not off.proposed and "does not depend on A" in off.reason()
+
+
+@pytest.mark.parametrize("margin, share", [(1e-3, True), (-1e-3, False)])
+def test_generator_level_just_past_the_threshold(margin, share):
+    """Past its threshold a starving device drives with a share of a full gate; just under it, it still
+    drives Y, weakly."""
     cell, roles = stage_cell("pimro_starved_inv")
     point = BiasPoint("tt_025C_1v50", 1.5, 0.744 + margin, 1.0, 0.744, 0.715)
     recognition = recognise(cell, {"INVN": "VBN", "CAPP": "VPWR"}, roles, False, point)
-    assert recognition.truth["Y"][(1,)] == ("0" if conducts else "Z")
+    assert recognition.truth["Y"] == {(0,): "1", (1,): "0"}
+    scale = logic._analog_scale(cell, {"INVN": point.vbn}, point)
+    assert (scale["XSTARVE"] > 0) is share
+
+
+def test_weak_device_loses_a_fight_and_drives_alone():
+    """A device under its threshold against a rail-gated device, in both orders of the two rails."""
+    point = BiasPoint("tt_025C_1v50", 1.5, 0.5, 1.0, 0.744, 0.715)
+    for weak_rail, strong_rail, strong_level in (("VGND", "VPWR", "1"), ("VPWR", "VGND", "0")):
+        devices = [Mosfet("XW", "Y", "B", weak_rail if weak_rail == "VGND" else "VPWR", "VNB",
+                          "sky130_fd_pr__nfet_01v8", "n", 10.0, 0.15, "", 0),
+                   Mosfet("XS", "Y", "A", strong_rail, "VNB" if strong_rail == "VGND" else "VPB",
+                          "sky130_fd_pr__nfet_01v8" if strong_rail == "VGND" else "sky130_fd_pr__pfet_01v8",
+                          "n" if strong_rail == "VGND" else "p", 0.42, 0.15, "", 0)]
+        cell = Subcircuit("weak", ["A", "B", "Y", "VGND", "VNB", "VPB", "VPWR"], devices, [], "", 0)
+        roles = from_options(cell, bias=("B",))
+        truth = recognise(cell, {"B": "VBN"}, roles, False, point).truth["Y"]
+        on = (1,) if strong_rail == "VGND" else (0,)
+        off = (0,) if strong_rail == "VGND" else (1,)
+        assert truth[on] == strong_level
+        assert truth[off] == ("0" if weak_rail == "VGND" else "1")
 
 
 def test_generator_level_needs_a_bias_point_and_a_gate():
@@ -114,6 +161,13 @@ def test_weak_pass_device_leaves_the_restorer_fight_undecided():
     assert recognition.truth["Y"][(0,)] == "X"
     recognition = recognise(cell, {"NGATE": "VPWR"}, roles, False, POINTS["tt_025C_1v80"])
     assert recognition.truth["Y"] == {(0,): "1", (1,): "0"}
+
+
+@pytest.mark.parametrize("level, reaches", [("VPWR", True), ("VBN", True), ("VGND", False)])
+def test_input_reaches_the_output_past_the_pass_device(level, reaches):
+    cell, roles = stage_cell("pimro_npass_inv")
+    fixed = roles.rails() | {"NGATE": logic.BIAS_LEVELS.get(level, "A")}
+    assert logic.input_reaches(cell, fixed, "A", "Y") is reaches
 
 
 # THRESHOLDS
@@ -137,26 +191,206 @@ def test_garbled_threshold_sweep_fails(volts, amps, words):
         threshold(volts, amps)
 
 
+# SETTLING WINDOWS
+
+def test_windows_grow_by_decades_with_a_thousandth_step():
+    assert configure.WINDOWS == (200e-9, 2e-6, 20e-6, 200e-6, 2e-3)
+    assert all(b == pytest.approx(10 * a) for a, b in zip(configure.WINDOWS, configure.WINDOWS[1:]))
+    assert configure.STEPS == 1000
+
+
+@pytest.mark.parametrize("inverting", [True, False])
+def test_crossing_just_past_each_level_on_each_edge(inverting):
+    """Each of the four readings that the window test takes, just short of and just past its level."""
+    vdd, edge = 1.2, 1e-4
+    hi, lo = HIGH * vdd, LOW * vdd
+    if inverting:
+        base = dict(before=hi + edge, first_min=lo - edge, first_max=vdd, between=lo - edge, second_min=0.0,
+                    second_max=hi + edge)
+        short = {"before": hi - edge, "first_min": lo + edge, "between": lo + edge, "second_max": hi - edge}
+    else:
+        base = dict(before=lo - edge, first_min=0.0, first_max=hi + edge, between=hi + edge, second_min=lo - edge,
+                    second_max=vdd)
+        short = {"before": lo + edge, "first_max": hi - edge, "between": hi - edge, "second_min": lo + edge}
+    dc = dict(dc_low=vdd, dc_high=0.0) if inverting else dict(dc_low=0.0, dc_high=vdd)
+    passing = Levels(**dc, **base)
+    assert configure.crossed(vdd, passing)
+    assert judge(vdd, inverting, passing) is None
+    for name, value in short.items():
+        failing = Levels(**dc, **(base | {name: value}))
+        assert not configure.crossed(vdd, failing), name
+        assert judge(vdd, inverting, failing) is not None, name
+
+
+def test_sense_comes_from_the_dc_levels_when_the_switch_model_left_x():
+    vdd = 1.8
+    assert judge(vdd, None, levels(vdd)) is None
+    assert "DC: Y" in judge(vdd, False, levels(vdd))
+
+
+# RESULT ROWS
+
+BENCH = configure.Bench("0", "tt_025C_1v80", 1.8, "s", "s")
+SWITCHING = dict(before_0=1.8, first_min_0=0.0, first_max_0=1.8, between_0=0.0, second_min_0=0.0,
+                 second_max_0=1.8)
+SLOW = dict(before_0=1.8, first_min_0=1.0, first_max_0=1.8, between_0=1.0, second_min_0=1.0, second_max_0=1.1)
+
+
+def window_row(index, readings, **changes):
+    _, stop = configure.window_times(configure.WINDOWS[index - 1])
+    return {"run": f"r0w{index}", "last_time": stop, **readings, **changes}
+
+
+def timing_row(index, **changes):
+    values = dict(first_delay=2e-9, second_delay=5e-9, first_edge=3e-9, second_edge=7e-9)
+    return {"run": f"r0w{index}b0", **values, **changes}
+
+
+def proposal(inverting=True):
+    return configure.Proposal(Assignment("s", (), ()), {"tt_025C_1v80": None}, inverting=inverting)
+
+
+def settled(rows, inverting=True):
+    dc = {"run": "r0", "dc_low_0": 1.8, "dc_high_0": 0.0}
+    return configure.read_settled([dc, *rows], [proposal(inverting)], [BENCH], "f")[("s", "0")]
+
+
+def test_first_crossing_in_the_third_window_is_kept_with_that_window():
+    found = settled([window_row(1, SLOW), window_row(2, SLOW), window_row(3, SWITCHING), timing_row(3)])
+    assert found.reason is None and found.window == configure.WINDOWS[2]
+    # An inverting stage falls on the first edge
+    assert found.timing == configure.Timing(20e-6, 5e-9, 2e-9, 7e-9, 3e-9)
+
+
+def test_following_stage_rises_on_the_first_edge():
+    readings = dict(before_0=0.0, first_min_0=0.0, first_max_0=1.8, between_0=1.8, second_min_0=0.0,
+                    second_max_0=1.8)
+    dc = {"run": "r0", "dc_low_0": 0.0, "dc_high_0": 1.8}
+    found = configure.read_settled([dc, window_row(1, readings), timing_row(1)], [proposal(False)], [BENCH],
+                                   "f")[("s", "0")]
+    assert found.timing == configure.Timing(200e-9, 2e-9, 5e-9, 3e-9, 7e-9)
+
+
+def test_no_crossing_in_any_window_names_the_last():
+    found = settled([window_row(index, SLOW) for index in range(1, 6)])
+    assert found.timing is None and found.window == configure.WINDOWS[-1]
+    assert found.reason.startswith("transient: Y from 1.800 V fell only to 1.000 V")
+    assert found.reason.endswith("by the end of the last window (2 ms)")
+
+
+def test_dc_failure_ends_the_windows():
+    dc = {"run": "r0", "dc_low_0": 1.5, "dc_high_0": 0.0}
+    found = configure.read_settled([dc, window_row(1, SLOW)], [proposal()], [BENCH], "f")[("s", "0")]
+    assert found.reason.startswith("DC: Y 1.500 V at A 0 V") and found.window is None
+
+
+@pytest.mark.parametrize("rows, words", [
+    ([window_row(1, SLOW)], "windows ended at window 1 while the bench"),
+    ([window_row(1, SWITCHING)], "no timing row r0w1b0"),
+    ([window_row(1, SWITCHING, last_time=1e-7), timing_row(1)], "window 1 ended at 1e-07 s"),
+    ([window_row(1, SWITCHING, last_time="x"), timing_row(1)], "window 1 ended at x s"),
+    ([], "no transient result row"),
+    ([window_row(1, SLOW), window_row(3, SWITCHING)], "follow a missing window"),
+    ([window_row(1, SWITCHING, between_0="failed"), timing_row(1)], "not all numbers"),
+    ([window_row(1, SWITCHING), timing_row(1, first_edge=None)], "not all numbers"),
+    ([window_row(1, SWITCHING), timing_row(1, first_delay=-1e-12)], "not positive"),
+])
+def test_short_missing_or_garbled_rows_fail(rows, words):
+    with pytest.raises(ConfigureError, match=words):
+        settled(rows)
+
+
+def test_missing_dc_row_fails():
+    with pytest.raises(ConfigureError, match="no DC result row for run r0"):
+        configure.read_settled([window_row(1, SWITCHING)], [proposal()], [BENCH], "f")
+
+
 # DATA FILE
 
+TIMING = configure.Timing(2e-7, 4.1e-11, 4.3e-11, 2.5e-11, 3.4e-11)
+
+
+def result_with(pairs, extremes=None):
+    """A stage result whose assignments settle at the supplies of PAIRS, a {levels: [corners]}."""
+    pins = ("INVN", "CAPP")
+    result = configure.StageResult("pimro_starved_inv", pins, [])
+    for bias_levels, corners in pairs.items():
+        assignment = Assignment("pimro_starved_inv", pins, bias_levels)
+        result.proposals.append(configure.Proposal(assignment, {corner: None for corner in POINTS}, "Y = !A", [], True))
+        for corner in POINTS:
+            works = corner in corners
+            result.settled[(assignment.name, corner)] = configure.Settled(
+                levels(1.8), 2e-7, None if works else "transient: slow", TIMING if works else None)
+            if works:
+                result.extremes[(assignment.name, corner)] = (extremes or {}).get((assignment.name, corner), [])
+    return result
+
+
+def test_pair_kept_at_1v80_only_is_a_candidate_there_and_not_in_the_library(tmp_path):
+    result = result_with({("VBN", "VPWR"): ["tt_025C_1v80"], ("VPWR", "VPWR"): list(POINTS)})
+    assert result.candidates() == {"pimro_starved_inv_bn_vdd": ["tt_025C_1v80"],
+                                   "pimro_starved_inv_vdd_vdd": list(POINTS)}
+    assert result.library(list(POINTS)) == ["pimro_starved_inv_vdd_vdd"]
+    path = tmp_path / "configurations.toml"
+    configure.write_data(path, "run-x", POINTS, {"pimro_starved_inv": result})
+    (near, full) = read_data(path)["pimro_starved_inv"]
+    assert near.name == "pimro_starved_inv_bn_vdd" and near.corners == ["tt_025C_1v80"]
+    assert not near.in_library() and full.in_library()
+    assert near.bias == {"INVN": "VBN", "CAPP": "VPWR"}
+    assert near.timings["tt_025C_1v80"] == TIMING
+    assert configure.compare_data(path, {"pimro_starved_inv": result}) == []
+
+
+def test_pair_that_fails_one_extreme_is_no_candidate():
+    name = "pimro_starved_inv_bn_vdd"
+    result = result_with({("VBN", "VPWR"): list(POINTS)},
+                         {(name, "tt_025C_1v20"): [("vthp+4s/high", "DC: Y 0.828 V at A 0 V, below 1.080 V")]})
+    assert result.candidates() == {name: ["tt_025C_1v80", "tt_025C_1v50"]}
+    rows = configure._dropped_rows(result, list(POINTS))
+    assert rows == [(f"`{name}`", "1.20 V", "training range, 1 of 16 extremes: vthp+4s/high: DC: Y 0.828 V at A 0 V, "
+                     "below 1.080 V", configure._levels_text(levels(1.8)), "200 ns")]
+
+
+def test_differences_from_the_committed_pool_both_ways(tmp_path):
+    path = tmp_path / "configurations.toml"
+    configure.write_data(path, "run-x", POINTS, {"pimro_starved_inv": result_with({("VBN", "VPWR"): list(POINTS)})})
+    now = result_with({("VBN", "VPWR"): ["tt_025C_1v80", "tt_025C_1v50"], ("VPWR", "VPWR"): ["tt_025C_1v80"]})
+    assert configure.compare_data(path, {"pimro_starved_inv": now}) == [
+        f"pimro_starved_inv_vdd_vdd at tt_025C_1v80 is a candidate now and not in {path}",
+        f"pimro_starved_inv_bn_vdd at tt_025C_1v20 is in {path} and not a candidate now"]
+
+
 def test_committed_data_file_reads():
-    kept = read_data(DATA)
-    assert kept["pimro_inv"] == [("pimro_inv", {})]
-    name, assignment = kept["pimro_custom_inv"][0]
-    assert name.startswith("pimro_custom_inv_") and list(assignment) == ["INVN", "INVP", "CAPN", "CAPP"]
-    for stage, configurations in kept.items():
-        assert configurations, f"{stage} keeps no configuration"
+    pool = read_data(DATA)
+    assert [candidate.name for candidate in pool["pimro_inv"]] == ["pimro_inv"]
+    assert pool["pimro_inv"][0].in_library()
+    for stage, candidates in pool.items():
+        assert candidates, f"{stage} has no candidate"
+
+
+ENTRY = ('{ corner = "tt_025C_1v80", window = 2.0e-07, rise_delay = 4.1e-11, fall_delay = 4.3e-11, '
+         'rise_edge = 2.5e-11, fall_edge = 3.4e-11 }')
 
 
 @pytest.mark.parametrize("text, expected", [
     (None, r"cf.toml:0: configuration data file not found"),
     ('[stage.pimro_npass_inv]\npins = ["NGATE"\n', r"cf.toml:\d: "),
-    ('[stage.pimro_npass_inv]\npins = ["NGATE"]\n', r"cf.toml:1: \[stage.pimro_npass_inv\] needs pins and kept"),
-    ('[stage.pimro_npass_inv]\npins = ["NGATE"]\nkept = [\n  "pimro_npass_inv_vdd",\n  "pimro_npass_inv_hi",\n]\n',
+    ('[stage.pimro_npass_inv]\npins = "NGATE"\n', r"cf.toml:1: \[stage.pimro_npass_inv\] needs pins"),
+    ('[stage.pimro_npass_inv]\npins = ["NGATE"]\nkept = []\n', r"cf.toml:1: .* has kept that is not pins"),
+    ('[stage.pimro_npass_inv]\npins = ["NGATE"]\n\n[stage.pimro_npass_inv.candidates]\n'
+     f'pimro_npass_inv_hi = [\n  {ENTRY},\n]\n',
      r"cf.toml:5: pimro_npass_inv_hi is not pimro_npass_inv followed by one of vdd, vss, bn, bp"),
-    ('[stage.pimro_npass_inv]\npins = ["NGATE"]\nkept = [\n  "pimro_npass_inv_vdd",\n  "pimro_npass_inv_vdd",\n]\n',
-     r"cf.toml:5: pimro_npass_inv_vdd is listed twice"),
-    ('[stage.pimro_npass_inv]\npins = ["NGATE"]\nkept = ["pimro_npass_inv_vdd_vss"]\n', r"cf.toml:3: .* for each of NGATE"),
+    ('[stage.pimro_npass_inv]\npins = ["NGATE"]\n\n[stage.pimro_npass_inv.candidates]\n'
+     f'pimro_npass_inv_vdd = [\n  {ENTRY},\n  {ENTRY},\n]\n', r"cf.toml:7: pimro_npass_inv_vdd lists tt_025C_1v80 twice"),
+    ('[stage.pimro_npass_inv]\npins = ["NGATE"]\n\n[stage.pimro_npass_inv.candidates]\n'
+     f'pimro_npass_inv_vdd = [\n  {ENTRY.replace("1v80", "1v10")},\n]\n', r"cf.toml:6: .*'tt_025C_1v10' is not one of"),
+    ('[stage.pimro_npass_inv]\npins = ["NGATE"]\n\n[stage.pimro_npass_inv.candidates]\n'
+     f'pimro_npass_inv_vdd = [\n  {ENTRY.replace("4.1e-11", "-4.1e-11")},\n]\n', r"cf.toml:6: .* not all positive"),
+    ('[stage.pimro_npass_inv]\npins = ["NGATE"]\n\n[stage.pimro_npass_inv.candidates]\n'
+     f'pimro_npass_inv_vdd = [\n  {ENTRY.replace(", fall_edge = 3.4e-11", "")},\n]\n',
+     r"cf.toml:6: pimro_npass_inv_vdd needs corner and window"),
+    ('[stage.pimro_npass_inv]\npins = ["NGATE"]\n\n[stage.pimro_npass_inv.candidates]\n'
+     'pimro_npass_inv_vdd = []\n', r"cf.toml:5: pimro_npass_inv_vdd needs a list of one table per supply"),
     ('[bias.x]\nvdd = 1.8\n', r"cf.toml:0: no \[stage.NAME\] table"),
 ])
 def test_garbled_data_file_fails_with_its_line(tmp_path, text, expected):
@@ -176,32 +410,6 @@ def test_dropped_assignments_group_into_patterns():
     assert configure._pattern(members[:2]) == "2 of s: INVN=vss, CAPP=vdd\\|vss"
     scattered = [members[0], Assignment("s", pins, ("VPWR", "VGND"))]
     assert configure._pattern(scattered) == "`s_vss_vdd`, `s_vdd_vss`"
-
-
-# RESULT ROWS
-
-def row(end, **changes):
-    values = {f"{name}_0": 1.0 for name in Levels.FIELDS}
-    return {"run": "r0", "end": end, **values, **changes}
-
-
-def test_rows_read_into_levels_by_configuration_and_supply():
-    chosen = [Assignment("s", ("P",), ("VPWR",))]
-    stop = configure.FIRST + 2 * (configure.EDGE + configure.WINDOW)
-    found = configure.read_levels([row(stop)], chosen, [POINTS["tt_025C_1v80"]], "f")
-    assert found[("s_vdd", "tt_025C_1v80")] == Levels(*([1.0] * len(Levels.FIELDS)))
-
-
-@pytest.mark.parametrize("rows, words", [
-    ([row(configure.FIRST + configure.WINDOW)], "ended at"),
-    ([row("x")], "ended at"),
-    ([], "no result row for s_vdd"),
-    ([row(1.0, between_0="failed")], "not all numbers"),
-    ([row(1.0, between_0=None)], "not all numbers"),
-])
-def test_short_missing_or_garbled_rows_fail(rows, words):
-    with pytest.raises(ConfigureError, match=words):
-        configure.read_levels(rows, [Assignment("s", ("P",), ("VPWR",))], [POINTS["tt_025C_1v80"]], "f")
 
 
 def test_declared_roles_must_match_the_devices(tmp_path):

@@ -16,10 +16,10 @@ ROOT = Path(__file__).parent.parent
 RING = 21              # stages of the longest ring; the generator's mismatch is not averaged over them
 TYPICAL = "tt_025C_1v80"
 
-# Proposals of the switch model at 1.80 V that ngspice rejects there, with the words of the reason. With
-# NGATE at Vbp (1.21 V) the pass device lifts its node by only Vbp less its threshold, so the inverter
-# never trips within the window, though its DC sweep passes.
-REJECTED_AT_1V80 = {"pimro_npass_inv_bp": "fell only to"}
+# Proposals of the switch model at 1.80 V that ngspice rejects there, with the words of the reason. A pass
+# device at a generator level fights its restorer, which the switch model leaves to ngspice, and the
+# restorer holds N1 so that Y never reaches the far rail.
+REJECTED_AT_1V80 = {"pimro_npass_inv_bn": "DC: Y", "pimro_ppass_inv_bn": "DC: Y", "pimro_ppass_inv_bp": "DC: Y"}
 
 
 # GENERATOR AREAS (design review T4)
@@ -62,8 +62,9 @@ def test_largest_gated_device_in_either_order():
 
 @pytest.fixture(scope="module")
 def settled_at_1v80(tmp_path_factory):
+    """Every proposal settled at its nominal levels at 1.80 V, without the training range."""
     folder = tmp_path_factory.mktemp("configure_1v80")
-    return configure.configure(configure.stage_names(), [TYPICAL], folder, jobs=2, label="test")
+    return configure.configure(configure.stage_names(), [TYPICAL], folder, jobs=2, label="test", training=False)
 
 
 @pytest.mark.spice
@@ -71,9 +72,9 @@ def test_switch_model_against_ngspice_at_1v80(settled_at_1v80):
     _, results, _ = settled_at_1v80
     rejected = {}
     for result in results.values():
-        for (name, _), (_, reason) in result.settled.items():
-            if reason:
-                rejected[name] = reason
+        for (name, _), settled in result.settled.items():
+            if settled.reason:
+                rejected[name] = settled.reason
     unlisted = {name: reason for name, reason in rejected.items() if name not in REJECTED_AT_1V80}
     assert not unlisted, f"ngspice rejects proposals that are not listed: {unlisted}"
     kept = {name for name in REJECTED_AT_1V80 if name not in rejected}
@@ -91,11 +92,11 @@ def test_switch_model_drops_nothing_that_works_at_1v80(settled_at_1v80, tmp_path
     point = points[TYPICAL]
 
     def settle_dropped(name):
-        dropped = [proposal.assignment for proposal in results[name].proposals if not proposal.proposed]
+        dropped = [proposal for proposal in results[name].proposals if not proposal.proposed]
         cell, roles = configure.stage_cell(name)
-        readings, _ = configure.settle(cell, roles, [point], dropped, tmp_path / name)
-        return [assignment.name for assignment in dropped
-                if configure.judge(point.vdd, True, readings[(assignment.name, TYPICAL)]) is None]
+        found, _ = configure.settle(cell, roles, [point], dropped, tmp_path / name)
+        return [proposal.assignment.name for proposal in dropped
+                if found[(proposal.assignment.name, TYPICAL)].reason is None]
 
     # One ngspice process per stage, two at once as in CI
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -103,32 +104,43 @@ def test_switch_model_drops_nothing_that_works_at_1v80(settled_at_1v80, tmp_path
     assert not working, f"the switch model drops assignments that work in ngspice at 1.80 V: {working}"
 
 
-# SECOND SIMULATION OF A SETTLED READING
+# SECOND SIMULATION OF A SETTLE TRANSIENT
 
 @pytest.mark.spice
-def test_rejected_pass_stage_reading_against_a_bench_of_its_own(settled_at_1v80, tmp_path):
-    """The lowest Y after A rises, for NGATE at Vbp, from a plain deck with one stage, its load and sources."""
+def test_slow_pass_stage_timing_against_a_bench_of_its_own(settled_at_1v80, tmp_path):
+    """NGATE at Vbp crosses only in the second window, with a fall 1,000 times slower than its rise. Its
+    delays and edges again from a plain deck with one stage, its load and sources, a step ten times finer,
+    and each figure measured by trig and targ."""
     points, results, _ = settled_at_1v80
     point = points[TYPICAL]
-    readings, _ = results["pimro_npass_inv"].settled[("pimro_npass_inv_bp", TYPICAL)]
+    settled = results["pimro_npass_inv"].settled[("pimro_npass_inv_bp", TYPICAL)]
+    assert settled.reason is None and settled.window == configure.WINDOWS[1]
     corner = get_corner(TYPICAL)
-    rise, fall = configure.FIRST, configure.FIRST + configure.EDGE + configure.WINDOW
-    stop = fall + configure.EDGE + configure.WINDOW
+    vdd, rise = corner.vdd, configure.FIRST
+    fall, stop = configure.window_times(settled.window)
     ports = "A NGATE VGND VNB VPB VPWR Y"
+    half, low, high = vdd / 2, configure.LOW * vdd, configure.HIGH * vdd
     deck = "\n".join([
         "* PIMRO second bench of pimro_npass_inv with NGATE at Vbp",
         header(corner, [ROOT / "stages/pimro_npass_inv.spice"]),
-        f"VPWR VPWR 0 {corner.vdd:g}", f"VPB VPB 0 {corner.vdd:g}", "VGND VGND 0 0", "VNB VNB 0 0",
+        f"VPWR VPWR 0 {vdd:g}", f"VPB VPB 0 {vdd:g}", "VGND VGND 0 0", "VNB VNB 0 0",
         f"VG NGATE 0 {point.vbp:.6g}",
-        f"VA A 0 pwl(0 0 {rise:g} 0 {rise + configure.EDGE:g} {corner.vdd:g} {fall:g} {corner.vdd:g} "
-        f"{fall + configure.EDGE:g} 0)",
+        f"VA A 0 pwl(0 0 {rise:.12g} 0 {rise + configure.EDGE:.12g} {vdd:g} {fall:.12g} {vdd:g} "
+        f"{fall + configure.EDGE:.12g} 0)",
         f"XDUT {ports} pimro_npass_inv", f"XLOAD {ports.replace('A ', 'Y ', 1).replace(' Y', ' YL')} pimro_npass_inv",
-        ".control", 'echo "PIMRO_START"', 'echo "PIMRO_RUN tran"', f"tran 1n {stop:g}",
-        f"meas tran lowest min v(Y) from={rise:g} to={fall:g}", 'echo "PIMRO run=tran lowest=$&lowest"', "quit",
-        ".endc", ".end", ""])
+        ".control", 'echo "PIMRO_START"', 'echo "PIMRO_RUN tran"',
+        f"tran {settled.window / configure.STEPS / 10:.12g} {stop:.12g}",
+        f"meas tran fall_delay trig v(A) val={half:g} rise=1 targ v(Y) val={half:g} fall=1",
+        f"meas tran rise_delay trig v(A) val={half:g} fall=1 targ v(Y) val={half:g} rise=1",
+        f"meas tran fall_edge trig v(Y) val={high:g} fall=1 targ v(Y) val={low:g} fall=1",
+        f"meas tran rise_edge trig v(Y) val={low:g} rise=1 targ v(Y) val={high:g} rise=1",
+        'echo "PIMRO run=tran fall_delay=$&fall_delay rise_delay=$&rise_delay fall_edge=$&fall_edge '
+        'rise_edge=$&rise_edge"', "quit", ".endc", ".end", ""])
     row = run_batch(deck, tmp_path, ["tran"]).rows[0]
-    assert readings.first_min == pytest.approx(row["lowest"], rel=0.01), \
-        f"settled {readings.first_min:.4f} V, own bench {row['lowest']:.4f} V"
+    for name in ("fall_delay", "rise_delay", "fall_edge", "rise_edge"):
+        assert getattr(settled.timing, name) == pytest.approx(row[name], rel=0.1), \
+            f"{name}: settled {getattr(settled.timing, name):.4g} s, own bench {row[name]:.4g} s"
+    assert settled.timing.fall_delay > 100 * settled.timing.rise_delay
 
 
 # GENERATOR LEVELS AGAINST THE DEVICE CURRENTS
