@@ -2,13 +2,13 @@
 {header}
 * One pair of generators per supply
 {benches}
-* Minimum devices for the thresholds, each at |Vds| {vds} V
+* Starving devices for the thresholds, each at |Vds| {vds} V
 VDN DN 0 {vds}
 VGN GN 0 0
-XMINN DN GN 0 0 sky130_fd_pr__nfet_01v8 w={width} l={length}
+XSTARVEN DN GN 0 0 {nmodel} w={nwidth} l={nlength}
 VDP DP 0 -{vds}
 VGP GP 0 0
-XMINP DP GP 0 0 sky130_fd_pr__pfet_01v8 w={width} l={length}
+XSTARVEP DP GP 0 0 {pmodel} w={pwidth} l={plength}
 .control
 echo "PIMRO_START"
 echo "PIMRO_RUN op"

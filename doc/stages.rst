@@ -400,10 +400,10 @@ Bias generators
 ---------------
 
 The paper's Vbn generator gives a level that falls as Vthn rises and depends little on Ln. Ours is an nfet follower
-from VPWR over a weak nfet pull-down gated by VPWR. A higher threshold in the follower lowers VBN. Both devices are
-long, so a length shift moves both currents alike. ``pimro_vbp_gen`` is the complement, with pfets and the rails
-swapped, and its level rises as Vthp rises. The generators are cells of their own and are not placed inside a
-stage, because a ring has one generator for all its stages (design review R5).
+from VPWR over a weak nfet pull-down gated by VPWR, so a higher threshold in the follower lowers VBN. ``pimro_vbp_gen``
+is the complement, a pfet follower from VGND over a weak pfet pull-up gated by VGND, and VBP rises as the pfet
+threshold magnitude rises. The generators are cells of their own and are not placed inside a stage, because a ring
+has one generator for all its stages (design review R5).
 
 .. list-table::
    :header-rows: 1
@@ -431,6 +431,14 @@ stage, because a ring has one generator for all its stages (design review R5).
      -
      - supply, nwell
 
+The two generators must be complementary in overdrive. At each supply, the overdrive of a starving nfet gated at
+Vbn (Vbn - Vthn) and that of a starving pfet gated at Vbp ((Vdd - Vbp) - \|Vthp\|) must agree within 50 mV. The
+thresholds are those of the starving devices themselves (nfet_01v8 4/0.165 for ``XSTARVE`` and ``XSTARVEN``,
+pfet_01v8 4/0.165 for ``XSTARVEP``, named in ``STARVING`` of ``pimro/bias.py``). Each is extrapolated from the
+largest transconductance at \|Vds\| 50 mV, with source and body at their rails. The Vbn generator sets the levels,
+because near-threshold bias is what makes a starved stage sensitive. Its overdrive is +0.19 V at 1.80 V and below
+threshold at 1.50 and 1.20 V, and the Vbp generator is sized to match it.
+
 .. list-table::
    :header-rows: 1
    :widths: 20 10 8 8 54
@@ -452,22 +460,86 @@ stage, because a ring has one generator for all its stages (design review R5).
      - Weak pull-down from VBN to VGND, gated by VPWR.
    * - ``pimro_vbp_gen`` XFOLLOW
      - pfet
-     - 20
-     - 0.75
+     - 90
+     - 0.19
      - Follower, gate and drain on VGND, source on VBP.
    * - ``pimro_vbp_gen`` XPULL
      - pfet
-     - 3
-     - 6
+     - 1.2
+     - 12
      - Weak pull-up from VPWR to VBP, gated by VGND.
+
+Both devices of ``pimro_vbn_gen`` are long, so a length shift moves both currents alike and VBN depends little on
+it. The pfet generator cannot copy these sizes. Its first version had the sizes of ``pimro_vbn_gen`` and gave a VBP of
+1.211 V at 1.80 V (run configure-20261220T054130-13489). Against the thresholds below, that left the starving pfet
+0.23 V under its threshold while the nfet at Vbn was 0.19 V over its own. A long pfet's threshold sits well above
+that of the 0.165 um starving pfet, and the follower's source is also about 1 V below its well at 1.80 V. We
+therefore sized the pfet generator as follows:
+
+- The follower is short and wide, so that it runs in weak inversion with a threshold close to the starving pfet's.
+  In a one-off sizing sweep with pull-ups of at most 12 um, the largest overdrive difference over the three supplies
+  was 24 mV with a 0.19 um follower, 41 mV at 0.20 um and 73 mV at 0.22 um, and 27 mV at 0.165 um in the bin below.
+  At 0.19 um the follower's length range still clears the lower edge of the 0.18 to 0.25 um bin
+  (``pimro/sizing.py``).
+- The pull-up is long and narrow. A weaker one would bring the two overdrives a little closer, but the delay-slope
+  bench of ``tests/test_stage_sizing.py`` must switch every device size of ``stages/`` at 1.20 V within its
+  stretched window, which leaves 138 ns after the input edge. In a one-off run of that bench's inverter, a 1.2/12 um
+  pfet took 103 ns and a 0.75/19 um pfet 178 ns.
+
+The short follower has a cost. VBP now follows the pfet length, where VBN does not. In a one-off run at 1.80 V, a
+length 8 nm longer on both generator devices raised VBP by 18.8 mV and moved VBN by -0.3 mV, and the same shift on
+the starving pfet raised its threshold magnitude by 11.4 mV. The pfet overdrive at Vbp therefore falls by about
+30 mV for that shift, against 12 mV with the first generator.
+
+Run bias-20261220T102721-10503 (``pimro.bias.measure_all`` at the three stage supplies, tt, 25 C) measured
+thresholds of 0.711 V (nfet) and 0.816 V (pfet) and these levels:
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply
+     - Vbn
+     - Vbp
+     - nfet overdrive at Vbn
+     - pfet overdrive at Vbp
+     - difference
+   * - 1.80 V
+     - 0.901 V
+     - 0.818 V
+     - +0.190 V
+     - +0.166 V
+     - +24 mV
+   * - 1.50 V
+     - 0.673 V
+     - 0.737 V
+     - -0.038 V
+     - -0.053 V
+     - +15 mV
+   * - 1.20 V
+     - 0.454 V
+     - 0.618 V
+     - -0.258 V
+     - -0.235 V
+     - -23 mV
+
+``tests/test_stages.py`` holds these figures as follows:
+
+- ``test_generators_are_complementary_at_every_supply`` measures the three supplies again and fails when the
+  overdrives differ by more than 50 mV at any of them (``check_complementary`` in ``pimro/bias.py``).
+- ``test_generator_level_at_1v80_from_its_device_currents`` holds VBN and VBP at 1.80 V within 1% of the level at
+  which the currents of the two devices, each simulated alone, are equal.
+- ``test_thresholds_against_a_finer_sweep_reduced_in_ngspice`` holds both thresholds within 5 mV of the same
+  extrapolation on a 1 mV sweep, reduced by ngspice's ``deriv``, and
+  ``test_overdrive_at_1v80_from_the_devices_alone`` holds both overdrives within 5 mV of those two figures combined.
+- ``test_generator_levels_follow_their_thresholds_at_1v80`` raises the threshold magnitude of both devices of each
+  generator by 20 mV (``delvto``). VBN must fall and VBP rise, each by more than half the shift and less than the
+  whole of it. They moved by 15.0 and 13.9 mV.
 
 A generator's mismatch is not averaged over the 21 stages of a ring, so every generator device has at least 21
 times the gate area of the largest stage device whose gate is a bias pin (design review T4). That device is 0.66
 um\ :sup:`2` (the starving devices and the pass device of ``pimro_ppass_inv``), and the generator devices have 15 and
-18 um\ :sup:`2` against the 13.9 um\ :sup:`2` needed
-(``tests/test_stages.py::test_generator_devices_outweigh_every_bias_gated_device``).
-``tests/test_stages.py::test_vbn_at_1v80_from_the_generator_device_currents`` holds VBN at 1.80 V within 1% of the
-level at which the currents of the two devices, each simulated alone, are equal.
+18 um\ :sup:`2` (``pimro_vbn_gen``) and 17.1 and 14.4 um\ :sup:`2` (``pimro_vbp_gen``) against the 13.9 um\ :sup:`2`
+needed (``tests/test_stages.py::test_generator_devices_outweigh_every_bias_gated_device``).
 
 Configurations
 --------------
@@ -477,7 +549,7 @@ Each bias pin can be set to Vdd, Vss, Vbn or Vbp, so a stage with k bias pins ha
 proposal in ngspice at 1.80, 1.50 and 1.20 V.
 
 The levels come from one operating point of a pair of generators per supply (``decks/bias.sp``, ``pimro/bias.py``).
-The same deck measures the thresholds of a minimum nfet and pfet (0.42/0.15 um) by extrapolation from the largest
+The same deck measures the thresholds of the starving nfet and pfet (4/0.165 um) by extrapolation from the largest
 transconductance. In the switch model a device whose gate sits at Vbn or Vbp conducts when its gate-source voltage
 against its own rail passes the threshold of its type, and its strength in a fight is scaled by its overdrive over
 the overdrive at a full gate (``_analog_scale`` in ``pimro/logic.py``). An assignment is proposed when, at every

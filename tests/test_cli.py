@@ -346,5 +346,6 @@ def test_read_prints_each_assignment_of_a_stage(capsys):
            "Y output" in out
     assert "pimro_npass_inv_vdd (NGATE=vdd): proposed, Y = !A, A -> Y combinational negative_unate" in out
     assert "pimro_npass_inv_vss (NGATE=vss): dropped, Y is X at A=0 at 1.80 V, 1.50 V, 1.20 V" in out
-    assert "2 of 4 assignments proposed" in out
+    assert "pimro_npass_inv_bp (NGATE=bp): dropped, Y is X at A=0 at 1.80 V, 1.50 V, 1.20 V" in out
+    assert "1 of 4 assignments proposed" in out
     assert "pimro read: batch bias_tt_025C_1v80 done, 1 of 1" in err

@@ -137,6 +137,13 @@ def test_garbled_threshold_sweep_fails(volts, amps, words):
         threshold(volts, amps)
 
 
+def test_overdrives_of_the_first_generator_levels():
+    """Run configure-20261220T054130-13489 at 1.80 V, with the thresholds of the minimum devices it used."""
+    point = BiasPoint("tt_025C_1v80", 1.80, 0.901, 1.211, 0.744, 0.715)
+    assert point.overdrive_n == pytest.approx(0.157, abs=1e-9)
+    assert point.overdrive_p == pytest.approx(-0.126, abs=1e-9)
+
+
 # DATA FILE
 
 def test_committed_data_file_reads():

@@ -6,11 +6,12 @@ import pytest
 
 from pimro import bias as bias_module
 from pimro import configure
-from pimro.bias import GENERATORS
+from pimro.bias import GENERATORS, BiasPoint
+from pimro.corners import STAGE_CORNERS
 from pimro.corners import corner as get_corner
 from pimro.netlist import read_cell
 from pimro.roles import from_stage_file
-from pimro.spice import header, run_batch
+from pimro.spice import SpiceError, header, run_batch
 
 ROOT = Path(__file__).parent.parent
 RING = 21              # stages of the longest ring; the generator's mismatch is not averaged over them
@@ -133,64 +134,197 @@ def test_rejected_pass_stage_reading_against_a_bench_of_its_own(settled_at_1v80,
 
 # GENERATOR LEVELS AGAINST THE DEVICE CURRENTS
 
-@pytest.mark.spice
-@pytest.mark.parametrize("generator, field, sign", [("pimro_vbn_gen", "vbn", 1), ("pimro_vbp_gen", "vbp", -1)])
-def test_generator_level_at_1v80_from_its_device_currents(settled_at_1v80, tmp_path, generator, field, sign):
-    """Each generator device alone, with its source or drain swept where the output would be: the level at
-    which the follower's current equals the pull's is the hand figure for the output."""
-    corner = get_corner(TYPICAL)
-    cell = read_cell(ROOT / "stages" / f"{generator}.spice", generator)
-    follow, pull = (next(d for d in cell.mosfets if d.name == name) for name in ("XFOLLOW", "XPULL"))
-    if sign > 0:
-        devices = [f"XF VDD VDD OUT 0 {follow.model} w={follow.w:g} l={follow.l:g}",
-                   f"XP DOWN VDD 0 0 {pull.model} w={pull.w:g} l={pull.l:g}"]
-    else:
-        devices = [f"XF 0 0 OUT VDD {follow.model} w={follow.w:g} l={follow.l:g}",
-                   f"XP DOWN 0 VDD VDD {pull.model} w={pull.w:g} l={pull.l:g}"]
-    deck = "\n".join([
-        f"* PIMRO {field} from the device currents", header(corner, []),
-        f"VDD VDD 0 {corner.vdd:g}", "VOUT OUT 0 0", "VDOWN DOWN 0 0", *devices,
-        ".control", 'echo "PIMRO_START"', 'echo "PIMRO_RUN sweep"',
-        f"dc VOUT 0 {corner.vdd:g} 0.001", "wrdata follow.txt i(VOUT)", "destroy all",
-        f"dc VDOWN 0 {corner.vdd:g} 0.001", "wrdata pull.txt i(VDOWN)", 'echo "PIMRO run=sweep"', "quit",
-        ".endc", ".end", ""])
-    run_batch(deck, tmp_path, ["sweep"])
-    volts, follower = np.loadtxt(tmp_path / "follow.txt", ndmin=2).T
-    _, pulled = np.loadtxt(tmp_path / "pull.txt", ndmin=2).T
-    # Current into the output node from each device, with the sign of the follower's
-    difference = follower + pulled
-    crossing = np.flatnonzero(np.diff(np.sign(difference)))
-    assert crossing.size == 1, f"the device currents cross {crossing.size} times"
-    k = crossing[0]
-    hand = volts[k] - difference[k] * (volts[k + 1] - volts[k]) / (difference[k + 1] - difference[k])
+@pytest.fixture(scope="module")
+def bias_points(tmp_path_factory):
+    return bias_module.measure(list(STAGE_CORNERS), tmp_path_factory.mktemp("bias"))
 
-    simulated = getattr(settled_at_1v80[0][TYPICAL], field)
+
+def stage_device(stage, name):
+    cell = read_cell(ROOT / "stages" / f"{stage}.spice", stage)
+    return next(device for device in cell.mosfets if device.name == name)
+
+
+def crossing(volts, amps):
+    """Where a current that changes sign once crosses zero, by linear interpolation."""
+    found = np.flatnonzero(np.diff(np.sign(amps)))
+    assert found.size == 1, f"the current changes sign {found.size} times"
+    k = found[0]
+    return volts[k] - amps[k] * (volts[k + 1] - volts[k]) / (amps[k + 1] - amps[k])
+
+
+@pytest.fixture(scope="module")
+def devices_alone(tmp_path_factory):
+    """At 1.80 V, each generator device alone with its source or drain swept where the output would be, and
+    each starving device alone in a 1 mV threshold sweep whose derivative, peak and tangent ngspice takes."""
+    folder = tmp_path_factory.mktemp("devices_alone")
+    corner = get_corner(TYPICAL)
+    vdd, drain = corner.vdd, bias_module.DRAIN
+    lines = ["* PIMRO generator and starving devices alone", header(corner, []), f"VDD VDD 0 {vdd:g}"]
+    for kind, generator in zip("np", GENERATORS):
+        cell = read_cell(ROOT / "stages" / f"{generator}.spice", generator)
+        follow, pull = (next(d for d in cell.mosfets if d.name == name) for name in ("XFOLLOW", "XPULL"))
+        lines += [f"VOUT{kind} OUT{kind} 0 0", f"VDOWN{kind} DOWN{kind} 0 0"]
+        if kind == "n":
+            lines += [f"XF{kind} VDD VDD OUT{kind} 0 {follow.model} w={follow.w:g} l={follow.l:g}",
+                      f"XP{kind} DOWN{kind} VDD 0 0 {pull.model} w={pull.w:g} l={pull.l:g}"]
+        else:
+            lines += [f"XF{kind} 0 0 OUT{kind} VDD {follow.model} w={follow.w:g} l={follow.l:g}",
+                      f"XP{kind} DOWN{kind} 0 VDD VDD {pull.model} w={pull.w:g} l={pull.l:g}"]
+    starving = {"n": stage_device("pimro_starved_inv", "XSTARVE"), "p": stage_device("pimro_custom_inv", "XSTARVEP")}
+    for kind, device in starving.items():
+        sign = "" if kind == "n" else "-"
+        lines += [f"VD{kind} D{kind} 0 {sign}{drain:g}", f"VG{kind} G{kind} 0 0",
+                  f"XS{kind} D{kind} G{kind} 0 0 {device.model} w={device.w:g} l={device.l:g}"]
+    lines += [".control", 'echo "PIMRO_START"', 'echo "PIMRO_RUN alone"']
+    for kind in "np":
+        lines += [f"dc VOUT{kind} 0 {vdd:g} 0.001", f"wrdata follow_{kind}.txt i(VOUT{kind})", "destroy all",
+                  f"dc VDOWN{kind} 0 {vdd:g} 0.001", f"wrdata pull_{kind}.txt i(VDOWN{kind})", "destroy all"]
+    fields = []
+    for kind, current, sweep in (("n", "-i(VDn)", f"0 {vdd:g} 0.001"), ("p", "i(VDp)", f"0 -{vdd:g} -0.001")):
+        lines += [f"dc VG{kind} {sweep}", f"let gate = abs(v(G{kind}))", f"let amps = abs({current})",
+                  "let slope = deriv(amps) / deriv(gate)", "let peak = vecmax(slope)",
+                  "let top = slope >= peak", "let at_gate = vecmax(gate * top)", "let at_amps = vecmax(amps * top)",
+                  f"let vt_{kind} = at_gate - at_amps / peak - {drain / 2:g}", f'set vt_{kind} = "$&vt_{kind}"',
+                  "destroy all"]
+        fields.append(f"vt_{kind}=$vt_{kind}")
+    lines += [f'echo "PIMRO run=alone {" ".join(fields)}"', "quit", ".endc", ".end", ""]
+    row = run_batch("\n".join(lines), folder, ["alone"]).rows[0]
+
+    found = {"vdd": vdd, "vthn": row["vt_n"], "vthp": row["vt_p"]}
+    for kind, field in zip("np", ("vbn", "vbp")):
+        volts, follower = np.loadtxt(folder / f"follow_{kind}.txt", ndmin=2).T
+        _, pulled = np.loadtxt(folder / f"pull_{kind}.txt", ndmin=2).T
+        # Current into the output node from each device, with the sign of the follower's
+        found[field] = crossing(volts, follower + pulled)
+    return found
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("field", ["vbn", "vbp"])
+def test_generator_level_at_1v80_from_its_device_currents(bias_points, devices_alone, field):
+    """The level at which the follower's current equals the pull's is the hand figure for the output."""
+    simulated, hand = getattr(bias_points[TYPICAL], field), devices_alone[field]
     assert simulated == pytest.approx(hand, rel=0.01), f"{field} {simulated:.4f} V, from the currents {hand:.4f} V"
 
 
 # THRESHOLDS AGAINST NGSPICE'S OWN DERIVATIVE
 
 @pytest.mark.spice
-def test_thresholds_against_a_finer_sweep_reduced_in_ngspice(settled_at_1v80, tmp_path):
-    """The largest-transconductance extrapolation again, on a 1 mV sweep, with the derivative, the peak and the
-    tangent all taken by ngspice."""
+def test_thresholds_against_a_finer_sweep_reduced_in_ngspice(bias_points, devices_alone):
+    """The largest-transconductance extrapolation again, on the starving devices in a 1 mV sweep, with the
+    derivative, the peak and the tangent all taken by ngspice."""
+    point = bias_points[TYPICAL]
+    assert point.vthn == pytest.approx(devices_alone["vthn"], abs=0.005)
+    assert point.vthp == pytest.approx(devices_alone["vthp"], abs=0.005)
+
+
+# GENERATOR THRESHOLD DEVICES
+
+def test_thresholds_come_from_the_starving_devices():
+    for kind, stage, name in (("n", "pimro_starved_inv", "XSTARVE"), ("n", "pimro_custom_inv", "XSTARVEN"),
+                              ("p", "pimro_custom_inv", "XSTARVEP")):
+        device, own = bias_module.starving_device(kind), stage_device(stage, name)
+        assert (device.model, device.polarity, device.w, device.l) == (own.model, kind, own.w, own.l)
+
+
+@pytest.mark.parametrize("named, words", [
+    ((("pimro_starved_inv", "XSTARVE"), ("pimro_npass_inv", "XPASS")), "differ in model or size"),
+    ((("pimro_npass_inv", "XPASS"), ("pimro_starved_inv", "XSTARVE")), "differ in model or size"),
+    ((("pimro_starved_inv", "XSTARVEN"),), "has no device XSTARVEN"),
+    ((("pimro_custom_inv", "XSTARVEP"),), "is a pfet, not an nfet"),
+    ((), "no starving nfet"),
+])
+def test_starving_devices_missing_or_unequal_fail(named, words):
+    with pytest.raises(SpiceError, match=words):
+        bias_module.starving_device("n", {"n": named})
+
+
+# GENERATOR OVERDRIVES
+
+def apart(difference, vdd=1.5, overdrive=0.1):
+    """A bias point whose nfet overdrive exceeds the pfet's by DIFFERENCE volts."""
+    vthn, vthp = 0.711, 0.816
+    return BiasPoint(f"tt_025C_{vdd:.2f}".replace(".", "v"), vdd, vthn + overdrive + difference,
+                     vdd - vthp - overdrive, vthn, vthp)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_overdrive_at_1v80_from_the_devices_alone(bias_points, devices_alone, kind):
+    found = devices_alone
+    hand = found["vbn"] - found["vthn"] if kind == "n" else found["vdd"] - found["vbp"] - found["vthp"]
+    simulated = getattr(bias_points[TYPICAL], f"overdrive_{kind}")
+    assert simulated == pytest.approx(hand, abs=0.005), f"{kind}fet overdrive {simulated:+.4f} V, alone {hand:+.4f} V"
+
+
+@pytest.mark.spice
+def test_generators_are_complementary_at_every_supply(bias_points):
+    assert set(bias_points) == set(STAGE_CORNERS)
+    bias_module.check_complementary(bias_points)
+
+    # Near threshold, as a starved stage needs
+    assert bias_points["tt_025C_1v80"].overdrive_n > 0
+    assert bias_points["tt_025C_1v20"].overdrive_n < 0
+
+
+@pytest.mark.parametrize("difference, agrees", [(0.0499, True), (0.0501, False), (-0.0499, True), (-0.0501, False)])
+def test_overdrives_just_inside_and_past_the_limit(difference, agrees):
+    """Positive differences have the nfet ahead, negative ones the pfet."""
+    point = apart(difference)
+    assert bias_module.overdrive_difference(point) == pytest.approx(difference, abs=1e-9)
+    if agrees:
+        bias_module.check_complementary([point])
+    else:
+        with pytest.raises(SpiceError, match="tt_025C_1v50: nfet at Vbn"):
+            bias_module.check_complementary([point])
+
+
+def test_one_supply_past_the_limit_fails_in_either_order():
+    good, bad = apart(0.0, vdd=1.8), apart(-0.06, vdd=1.2)
+    for points in ([good, bad], [bad, good], {good.corner: good, bad.corner: bad}):
+        with pytest.raises(SpiceError, match=r"tt_025C_1v20: .* -60\.0 mV apart$"):
+            bias_module.check_complementary(points)
+
+
+@pytest.mark.parametrize("field, value", [("vbn", None), ("vbp", float("nan")), ("vthn", "0.711"),
+                                          ("vthp", float("inf")), ("vdd", True)])
+def test_garbled_bias_point_fails(field, value):
+    point = BiasPoint(**(apart(0.0).__dict__ | {field: value}))
+    with pytest.raises(SpiceError, match=f"{field}=.* is not a number"):
+        bias_module.check_complementary([point])
+
+
+def test_no_bias_point_fails():
+    with pytest.raises(SpiceError, match="no bias point"):
+        bias_module.check_complementary({})
+
+
+# GENERATOR SENSE
+
+@pytest.mark.spice
+def test_generator_levels_follow_their_thresholds_at_1v80(tmp_path):
+    """A threshold magnitude 20 mV higher in both devices of a generator lowers VBN and raises VBP. The
+    follower's body stays at the rail, so its output moves by less than the shift."""
     corner = get_corner(TYPICAL)
-    point = settled_at_1v80[0][TYPICAL]
-    drain, (width, length) = bias_module.DRAIN, bias_module.MINIMUM
-    lines = ["* PIMRO thresholds reduced in ngspice", header(corner, []), f"VD D 0 {drain:g}", "VG G 0 0",
-             f"XN D G 0 0 sky130_fd_pr__nfet_01v8 w={width:g} l={length:g}", f"VDP DP 0 -{drain:g}", "VGP GP 0 0",
-             f"XP DP GP 0 0 sky130_fd_pr__pfet_01v8 w={width:g} l={length:g}",
-             ".control", 'echo "PIMRO_START"', 'echo "PIMRO_RUN thresholds"']
-    fields = []
-    for kind, source, gate, current, sweep in (("n", "VG", "G", "-i(VD)", f"0 {corner.vdd:g} 0.001"),
-                                               ("p", "VGP", "GP", "i(VDP)", f"0 -{corner.vdd:g} -0.001")):
-        lines += [f"dc {source} {sweep}", f"let gate = abs(v({gate}))", f"let amps = abs({current})",
-                  "let slope = deriv(amps) / deriv(gate)", "let peak = vecmax(slope)",
-                  "let top = slope >= peak", "let at_gate = vecmax(gate * top)", "let at_amps = vecmax(amps * top)",
-                  f"let vt_{kind} = at_gate - at_amps / peak - {drain / 2:g}", f'set vt_{kind} = "$&vt_{kind}"',
-                  "destroy all"]
-        fields.append(f"vt_{kind}=$vt_{kind}")
-    lines += [f'echo "PIMRO run=thresholds {" ".join(fields)}"', "quit", ".endc", ".end", ""]
-    row = run_batch("\n".join(lines), tmp_path / "reduced", ["thresholds"]).rows[0]
-    assert point.vthn == pytest.approx(row["vt_n"], abs=0.005)
-    assert point.vthp == pytest.approx(row["vt_p"], abs=0.005)
+    shift = 0.02
+    netlists = [ROOT / "stages" / f"{name}.spice" for name in GENERATORS]
+    devices = [(f"@m.xvbn.{name}.msky130_fd_pr__nfet_01v8[delvto]", shift) for name in ("xfollow", "xpull")]
+    # A pfet's delvto moves by minus the change of its threshold magnitude
+    devices += [(f"@m.xvbp.{name}.msky130_fd_pr__pfet_01v8[delvto]", -shift) for name in ("xfollow", "xpull")]
+    lines = ["* PIMRO generator levels with shifted thresholds", header(corner, netlists),
+             f"VPWR VPWR 0 {corner.vdd:g}", "XVBN VBN 0 0 VPWR pimro_vbn_gen", "XVBP VBP 0 VPWR VPWR pimro_vbp_gen",
+             ".control", 'echo "PIMRO_START"', 'echo "PIMRO_RUN nominal"', "op",
+             'echo "PIMRO run=nominal vbn=$&v(VBN) vbp=$&v(VBP)"', "destroy all", 'echo "PIMRO_RUN shifted"']
+    for k, (device, change) in enumerate(devices):
+        lines += [f"let parsed{k} = {device}", f"let ask{k} = parsed{k} + {change:g}", f"alter {device} = $&ask{k}",
+                  f"let readback{k} = {device}"]
+    checks = " ".join(f"ask{k}=$&ask{k} back{k}=$&readback{k}" for k in range(len(devices)))
+    lines += ["op", f'echo "PIMRO run=shifted vbn=$&v(VBN) vbp=$&v(VBP) {checks}"', "quit", ".endc", ".end", ""]
+    nominal, shifted = run_batch("\n".join(lines), tmp_path, ["nominal", "shifted"]).rows
+    for k in range(len(devices)):
+        assert shifted[f"back{k}"] == pytest.approx(shifted[f"ask{k}"], abs=1e-9), devices[k][0]
+
+    fall = nominal["vbn"] - shifted["vbn"]
+    rise = shifted["vbp"] - nominal["vbp"]
+    assert shift / 2 < fall < shift, f"VBN fell by {fall * 1000:.2f} mV for a {shift * 1000:g} mV higher Vthn"
+    assert shift / 2 < rise < shift, f"VBP rose by {rise * 1000:.2f} mV for a {shift * 1000:g} mV higher |Vthp|"
