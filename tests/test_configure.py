@@ -14,11 +14,11 @@ from pimro.roles import from_options, from_stage_file
 from pimro.spice import SpiceError
 
 
-# Levels like those the generators give, with thresholds of a minimum device
+# Levels like those the generators give, with the thresholds of the starving devices
 POINTS = {
-    "tt_025C_1v80": BiasPoint("tt_025C_1v80", 1.80, 0.901, 1.211, 0.744, 0.715),
-    "tt_025C_1v50": BiasPoint("tt_025C_1v50", 1.50, 0.673, 1.112, 0.744, 0.715),
-    "tt_025C_1v20": BiasPoint("tt_025C_1v20", 1.20, 0.454, 0.973, 0.744, 0.715),
+    "tt_025C_1v80": BiasPoint("tt_025C_1v80", 1.80, 0.901, 0.818, 0.711, 0.816),
+    "tt_025C_1v50": BiasPoint("tt_025C_1v50", 1.50, 0.673, 0.737, 0.711, 0.816),
+    "tt_025C_1v20": BiasPoint("tt_025C_1v20", 1.20, 0.454, 0.618, 0.711, 0.816),
 }
 
 
@@ -189,6 +189,13 @@ def test_threshold_of_a_linear_curve():
 def test_garbled_threshold_sweep_fails(volts, amps, words):
     with pytest.raises(SpiceError, match=words):
         threshold(volts, amps)
+
+
+def test_overdrives_of_the_first_generator_levels():
+    """Run configure-20261220T054130-13489 at 1.80 V, with the thresholds of the minimum devices it used."""
+    point = BiasPoint("tt_025C_1v80", 1.80, 0.901, 1.211, 0.744, 0.715)
+    assert point.overdrive_n == pytest.approx(0.157, abs=1e-9)
+    assert point.overdrive_p == pytest.approx(-0.126, abs=1e-9)
 
 
 # SETTLING WINDOWS
