@@ -527,6 +527,157 @@ and with the setting left out each of them prints "Eta0 = -0.00276075 is negativ
 setting out and requires exactly those warnings. Shifted lengths must therefore be checked against the range of
 ``pimro/sizing.py`` before a run.
 
+Threshold mismatch
+------------------
+
+The kit draws threshold mismatch for each instance. Its ``tt_mm`` section sets ``MC_MM_SWITCH=1``, and the
+nfet_01v8 and pfet_01v8 subcircuits of ``continuous/models_fet.spice`` then add
+sw_mm_vth0_MODEL x AGAUSS(0,1,1) / sqrt(l w mult) to the ``delvto`` of their BSIM4 instance, with l and w in um. The
+matching constants in ``continuous/models_global.spice`` are 3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8.
+In the nfet the term is part of ``swx_vth``, which the subcircuit multiplies by a geometry factor,
+(0.064/l + 0.992)(0.245/w + 0.965)(0.056/(w l) + 0.999), so the nfet sigma at 4/0.165 is 1.53 times the constant over
+sqrt(W L). The pfet term is not scaled. The oxide mismatch line of both subcircuits is commented out, so ``delvto``
+is the only parameter drawn per instance.
+
+ngspice 45 evaluates AGAUSS while it reads the netlist, once for every X instance that it expands, so each instance
+gets its own draw. The draws come from one generator in netlist order, and ``.option seed=N`` in the deck sets its
+seed. ``set rndseed=N`` in ``.spiceinit`` does not reach these draws, and two processes with it draw differently.
+Both are tested on the two-instance deck ``tests/cases/agauss_draws.sp`` (``test_option_seed_fixes_the_draws`` and
+``test_spiceinit_rndseed_does_not_fix_the_draws`` in ``tests/test_mismatch.py``). The same sizes, count and seed give
+the same deck and so the same draws in any process, and ``run_batch`` needs no seed of its own.
+
+``threshold_sigmas`` in ``pimro/mismatch.py`` places 200 instances of every requested size in one deck at ``tt_mm``
+and 25 C. The nfets share a gate source and a drain source at 50 mV, the pfets share a gate at minus the same voltage
+and a drain at -50 mV, and every instance has its own current-sense source. One DC sweep of the gate from 0 to 1.8 V
+in 5 mV steps serves all of them. Each threshold is the magnitude that ``bias.threshold`` extrapolates from the
+instance's own sweep, and the sigma is the sample standard deviation. The call fails with the file named when a sweep
+is missing or garbled, when fewer thresholds than instances are read, when a threshold lies outside the sweep, and
+when a sigma is not a number or below 10 uV. At ``tt``, without mismatch, the instances of a size read exactly the
+same threshold, and ``test_corner_without_mismatch_fails`` requires the call to fail there. Every draw and threshold
+is kept in ``thresholds.tsv`` of the run folder.
+
+The extrapolated threshold moves by 0.87 to 0.99 of ``delvto`` over the stage sizes, least for the short pfets, and a
+straight-line fit against the draw leaves less than 0.5% of its spread (``test_threshold_follows_the_draw``). The
+measured sigma of every stage and generator device size is listed below with the kit's ``delvto`` sigma at that size.
+Both come from ``test_every_stage_size_measured`` and ``test_sigma_against_kit_hand_calculation`` at seed 1, and
+because the seed is fixed every run of the tests gives the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - w (um)
+     - l (um)
+     - used as
+     - measured sigma (mV)
+     - kit delvto sigma (mV)
+     - ratio
+   * - nfet_01v8
+     - 0.42
+     - 0.75
+     - XN, XR of pimro_ppass_inv
+     - 12.22
+     - 11.74
+     - 1.041
+   * - nfet_01v8
+     - 1
+     - 0.215
+     - pass device, load switches
+     - 14.99
+     - 14.23
+     - 1.054
+   * - nfet_01v8
+     - 2
+     - 0.75
+     - load capacitors
+     - 3.29
+     - 3.33
+     - 0.987
+   * - nfet_01v8
+     - 3
+     - 6
+     - pull-down of pimro_vbn_gen
+     - 0.75
+     - 0.83
+     - 0.903
+   * - nfet_01v8
+     - 4
+     - 0.165
+     - inverter and starving devices
+     - 6.53
+     - 6.34
+     - 1.030
+   * - nfet_01v8
+     - 20
+     - 0.75
+     - follower of pimro_vbn_gen
+     - 0.98
+     - 0.91
+     - 1.071
+   * - pfet_01v8
+     - 0.42
+     - 0.215
+     - restorer of pimro_npass_inv
+     - 16.33
+     - 19.49
+     - 0.838
+   * - pfet_01v8
+     - 1
+     - 0.215
+     - XP of pimro_npass_inv, load switches
+     - 12.47
+     - 12.63
+     - 0.987
+   * - pfet_01v8
+     - 2
+     - 0.75
+     - load capacitors
+     - 4.89
+     - 4.78
+     - 1.023
+   * - pfet_01v8
+     - 3
+     - 6
+     - pull-up of pimro_vbp_gen
+     - 1.33
+     - 1.38
+     - 0.962
+   * - pfet_01v8
+     - 4
+     - 0.165
+     - starving device, pass device of pimro_ppass_inv
+     - 6.49
+     - 7.21
+     - 0.900
+   * - pfet_01v8
+     - 8
+     - 0.165
+     - XP of pimro_ppass_inv
+     - 4.48
+     - 5.10
+     - 0.879
+   * - pfet_01v8
+     - 12
+     - 0.165
+     - inverter pull-ups
+     - 3.67
+     - 4.16
+     - 0.882
+   * - pfet_01v8
+     - 20
+     - 0.75
+     - follower of pimro_vbp_gen
+     - 1.50
+     - 1.51
+     - 0.993
+
+The test holds every ratio between 0.72 and 1.15, which is the slope bracket of 0.85 to 1.0 widened by three
+sampling errors of a sigma from 200 instances (5% each). A halved or doubled sigma falls outside at every size, and so
+would an nfet sigma that left out the geometry factor at 4/0.165.
+
+The measurement of all 14 sizes (2,800 instances) took 13.3 s to load the models and read the netlist, against
+4.5 s for a deck of 20 instances, and 46.0 s for the sweep.
+
 Rules for parts not built yet
 -----------------------------
 
