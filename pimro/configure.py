@@ -11,7 +11,7 @@ from pathlib import Path
 from . import extremes as extremes_module
 from . import roles as roles_module
 from .arcs import ArcError, enumerate_arcs
-from .bias import GENERATORS, measure_all
+from .bias import AGREEMENT, GENERATORS, check_complementary, measure_all
 from .corners import STAGE_CORNERS
 from .corners import corner as get_corner
 from .logic import BIAS_LEVELS, LogicError, input_reaches, recognise
@@ -653,6 +653,7 @@ def configure(names, corner_names, folder, jobs=1, label="pimro configure", trai
     CORNER_NAMES. Returns the bias points, the results by stage and the costs."""
     folder = Path(folder)
     points = measure_all(corner_names, folder, label)
+    check_complementary(points)
     point_list = list(points.values())
     results, cells = {}, {}
     for name in names:
@@ -672,8 +673,12 @@ def configure(names, corner_names, folder, jobs=1, label="pimro configure", trai
             generators = {pin: _generator(name) for pin, name in zip(("VBN", "VBP"), GENERATORS)}
             levels_future = pool.submit(extremes_module.generator_levels, generators, corner_names,
                                         folder / "generators")
-            sizes = extremes_module.sizes(cell for cell, _ in cells.values())
-            sigmas_future = pool.submit(threshold_sigmas, sizes, folder / "mismatch")
+            sizes = set()
+            for name, (cell, roles) in cells.items():
+                (output,) = roles.outputs
+                results[name].sides = extremes_module.current_devices(cell, roles, output)
+                sizes |= extremes_module.weakened_sizes(cell, results[name].sides)
+            sigmas_future = pool.submit(threshold_sigmas, sorted(sizes), folder / "mismatch")
         for name, index, chunk, future in futures:
             found, result = future.result()
             results[name].settled |= found
@@ -687,9 +692,6 @@ def configure(names, corner_names, folder, jobs=1, label="pimro configure", trai
 
         pending = []
         for name in names:
-            cell, roles = cells[name]
-            (output,) = roles.outputs
-            results[name].sides = extremes_module.current_devices(cell, roles, output)
             chosen = [p for p in results[name].proposals
                       if any(results[name].settles(p.assignment.name, corner_name) for corner_name in corner_names)]
             pending += [(name, index, chunk) for index, chunk in enumerate(_chunks(chosen))]
@@ -910,11 +912,14 @@ def write_report(path, run_id, points, results, costs):
              f"that passes everywhere is a candidate monitor at its supply, and an assignment that is a candidate "
              f"at every supply goes into the Liberty library.", "",
              "## Bias levels", "",
-             "Generator outputs from one operating point per supply, and the thresholds of the biased devices.", "",
-             "| supply | Vbn | Vbp | Vthn | Vthp |", "|---|---|---|---|---|"]
+             "Generator outputs from one operating point per supply, and the thresholds of the starving devices "
+             "(4/0.165 um, |Vds| 50 mV, extrapolated from the largest transconductance). The overdrive is the "
+             "gate-source voltage of a starving device at its generator level less its threshold, and the two "
+             f"must agree within {AGREEMENT * 1e3:.0f} mV at every supply.", "",
+             "| supply | Vbn | Vbp | Vthn | Vthp | nfet at Vbn | pfet at Vbp |", "|---|---|---|---|---|---|---|"]
     for point in points.values():
         lines.append(f"| {point.vdd:.2f} V | {point.vbn:.3f} V | {point.vbp:.3f} V | {point.vthn:.3f} V | "
-                     f"{point.vthp:.3f} V |")
+                     f"{point.vthp:.3f} V | {point.overdrive_n * 1e3:+.0f} mV | {point.overdrive_p * 1e3:+.0f} mV |")
     lines += ["", "## Candidates", "",
               "Pairs kept at each supply, with the assignments that are candidates at every supply (the library) "
               "and the slowest kept stage delay at each supply (the larger of the rise and fall delay at fan-out "

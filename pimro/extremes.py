@@ -204,7 +204,7 @@ def generator_levels(generators, corner_names, folder):
     return levels
 
 
-def sizes(cells):
-    """(model, w, l) of every device of CELLS, once each."""
-    return sorted({(device.model, device.w, device.l) for cell in cells for device in cell.mosfets})
-
+def weakened_sizes(cell, sides):
+    """(model, w, l) of every device of CELL that takes the mismatch on either side."""
+    names = sides["high"] | sides["low"]
+    return {(device.model, device.w, device.l) for device in cell.mosfets if device.name in names}

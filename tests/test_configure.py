@@ -1,17 +1,24 @@
+import dataclasses
 import itertools
 import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from pimro import configure, logic
+from pimro import bias as bias_module
+from pimro import configure, extremes, logic
 from pimro.bias import BiasPoint, threshold
 from pimro.configure import (DATA, HIGH, LOW, RAIL_SHARE, Assignment, ConfigureError, Levels, judge, propose,
                              read_data, stage_cell)
 from pimro.logic import LogicError, recognise
-from pimro.netlist import Mosfet, Subcircuit
+from pimro.mismatch import threshold_sigmas
+from pimro.netlist import Mosfet, Subcircuit, read_cell
 from pimro.roles import from_options, from_stage_file
 from pimro.spice import SpiceError
+
+CASES = Path(__file__).parent / "cases"
 
 
 # Levels like those the generators give, with the thresholds of the starving devices
@@ -428,3 +435,63 @@ def test_declared_roles_must_match_the_devices(tmp_path):
     with pytest.raises(ConfigureError, match=r"ports.toml:1: pimro_inv is declared with inputs \['Y'\] and outputs "
                                              r"\['A'\], but its devices give inputs \['A'\] and outputs \['Y'\]"):
         propose(cell, roles, {"tt_025C_1v80": POINTS["tt_025C_1v80"]})
+
+
+# NGSPICE
+
+def case_stage(name, bias=(), netlist=None):
+    cell = read_cell(CASES / f"{netlist or name}.spice", name)
+    return cell, dataclasses.replace(from_options(cell, bias=bias), inputs=("A",), outputs=("Y",))
+
+
+@pytest.mark.spice
+def test_windows_name_where_each_bench_crossed(tmp_path):
+    """Heavy loads: one inverter first crosses in the third window (20 us), the other in none, which names
+    the last window."""
+    point = BiasPoint("tt_025C_1v80", 1.8, 0.9, 0.8, 0.71, 0.82)
+
+    def settle(name):
+        cell, roles = case_stage(name, netlist="slow_inv")
+        proposal = configure.Proposal(Assignment(name, (), ()), {point.corner: None}, inverting=True)
+        found, _ = configure.settle(cell, roles, [point], [proposal], tmp_path / name)
+        return found[(name, point.corner)]
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        slow, stuck = pool.map(settle, ("slow_inv", "stuck_inv"))
+    assert slow.reason is None and slow.window == configure.WINDOWS[2]
+    assert configure.WINDOWS[1] < slow.timing.fall_delay < slow.timing.rise_delay < configure.WINDOWS[2]
+    assert stuck.timing is None and stuck.window == configure.WINDOWS[-1]
+    assert stuck.reason.startswith("transient: Y from 1.800 V fell only to")
+    assert stuck.reason.endswith("by the end of the last window (2 ms)")
+
+
+@pytest.mark.spice
+def test_pair_that_fails_one_extreme_is_dropped_with_it_named(tmp_path):
+    """The ratioed case settles at nominal and at every extreme but one: the nfet threshold four sigmas up
+    with its weakened low side. Four sigmas down with the same side passes."""
+    cell, roles = case_stage("ratioed_inv", bias=("INVN", "LOAD"))
+    corner = "tt_025C_1v80"
+    generators = {pin: configure._generator(name) for pin, name in zip(("VBN", "VBP"), bias_module.GENERATORS)}
+    sides = extremes.current_devices(cell, roles, "Y")
+    assert sides == {"high": {"XL"}, "low": {"XN", "XS"}}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        points_future = pool.submit(bias_module.measure_all, [corner], tmp_path / "bias")
+        levels_future = pool.submit(extremes.generator_levels, generators, [corner], tmp_path / "generators")
+        points = points_future.result()
+        sigmas_future = pool.submit(threshold_sigmas, sorted(extremes.weakened_sizes(cell, sides)), tmp_path / "mm")
+        proposal = configure.Proposal(Assignment("ratioed_inv", roles.bias, ("VBN", "VGND")), {corner: None},
+                                      inverting=True)
+        settled_future = pool.submit(configure.settle, cell, roles, [points[corner]], [proposal], tmp_path / "settle")
+        found, _ = configure.settle_extremes(cell, roles, [points[corner]], [proposal], sigmas_future.result(),
+                                             levels_future.result(), tmp_path / "extremes")
+        settled, _ = settled_future.result()
+    result = configure.StageResult("ratioed_inv", roles.bias, [proposal], settled)
+    assert result.settles(proposal.assignment.name, corner)
+    configure._judge_extremes(result, [proposal], found, points)
+    ((name, reason),) = result.extremes[(proposal.assignment.name, corner)]
+    assert name == "vthn+4s/low" and reason.startswith("DC: Y") and "at A 1.80 V, above 0.180 V" in reason
+    low, high = found[(proposal.assignment.name, corner, "vthn-4s/low")]
+    assert configure.judge_dc(1.8, True, low, high) is None
+    assert result.candidates() == {}
+    (row,) = configure._dropped_rows(result, [corner])
+    assert "training range, 1 of 16 extremes: vthn+4s/low: DC: Y" in row[2]

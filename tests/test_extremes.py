@@ -117,7 +117,7 @@ def test_every_extreme_of_every_stage_stays_in_range(tmp_path):
     """The copies that pimro configure writes: every device inside its sizing range at every extreme."""
     for name in configure.stage_names():
         cell, roles = configure.stage_cell(name)
-        sigmas = {size: SIGMA for size in extremes.sizes([cell])}
+        sigmas = {(device.model, device.w, device.l): SIGMA for device in cell.mosfets}
         configure.extreme_netlist(cell, roles, sigmas, tmp_path / f"{name}.spice")
         text = (tmp_path / f"{name}.spice").read_text()
         assert text.count(".subckt") == 16 + 8

@@ -19,8 +19,9 @@ TYPICAL = "tt_025C_1v80"
 
 # Proposals of the switch model at 1.80 V that ngspice rejects there, with the words of the reason. A pass
 # device at a generator level fights its restorer, which the switch model leaves to ngspice, and the
-# restorer holds N1 so that Y never reaches the far rail.
-REJECTED_AT_1V80 = {"pimro_npass_inv_bn": "DC: Y", "pimro_ppass_inv_bn": "DC: Y", "pimro_ppass_inv_bp": "DC: Y"}
+# restorer holds N1 so that Y never reaches the far rail, or never leaves it once A has moved.
+REJECTED_AT_1V80 = {"pimro_npass_inv_bn": "DC: Y", "pimro_npass_inv_bp": "rose only to", "pimro_ppass_inv_bn": "DC: Y",
+                    "pimro_ppass_inv_bp": "DC: Y"}
 
 
 # GENERATOR AREAS (design review T4)
@@ -105,30 +106,47 @@ def test_switch_model_drops_nothing_that_works_at_1v80(settled_at_1v80, tmp_path
     assert not working, f"the switch model drops assignments that work in ngspice at 1.80 V: {working}"
 
 
+@pytest.mark.spice
+def test_near_threshold_stage_kept_and_pass_gate_at_vbn_dropped_at_1v20(tmp_path):
+    """INVN at Vbn, under the nfet threshold at 1.20 V, is a candidate there after the training range too;
+    NGATE at Vbn, which the switch model proposes, is dropped by ngspice."""
+    corner = "tt_025C_1v20"
+    points, results, _ = configure.configure(["pimro_starved_inv", "pimro_npass_inv"], [corner], tmp_path, jobs=2,
+                                             label="test")
+    assert points[corner].vbn < points[corner].vthn
+    starved, npass = results["pimro_starved_inv"], results["pimro_npass_inv"]
+    assert starved.proposal("pimro_starved_inv_bn_vdd").proposed_at(corner)
+    assert starved.candidate("pimro_starved_inv_bn_vdd", corner)
+    assert starved.extremes[("pimro_starved_inv_bn_vdd", corner)] == []
+    assert npass.proposal("pimro_npass_inv_bn").proposed_at(corner)
+    settled = npass.settled[("pimro_npass_inv_bn", corner)]
+    assert settled.reason and not npass.candidate("pimro_npass_inv_bn", corner)
+
+
 # SECOND SIMULATION OF A SETTLE TRANSIENT
 
 @pytest.mark.spice
-def test_slow_pass_stage_timing_against_a_bench_of_its_own(settled_at_1v80, tmp_path):
-    """NGATE at Vbp crosses only in the second window, with a fall 1,000 times slower than its rise. Its
-    delays and edges again from a plain deck with one stage, its load and sources, a step ten times finer,
-    and each figure measured by trig and targ."""
+def test_starved_stage_timing_against_a_bench_of_its_own(settled_at_1v80, tmp_path):
+    """INVN at Vbp falls about eight times slower than it rises. Its delays and edges again from a plain
+    deck with one stage, its load and sources, a step ten times finer, and each figure measured by trig
+    and targ, which also catches a swapped edge."""
     points, results, _ = settled_at_1v80
     point = points[TYPICAL]
-    settled = results["pimro_npass_inv"].settled[("pimro_npass_inv_bp", TYPICAL)]
-    assert settled.reason is None and settled.window == configure.WINDOWS[1]
+    settled = results["pimro_starved_inv"].settled[("pimro_starved_inv_bp_vdd", TYPICAL)]
+    assert settled.reason is None
     corner = get_corner(TYPICAL)
     vdd, rise = corner.vdd, configure.FIRST
     fall, stop = configure.window_times(settled.window)
-    ports = "A NGATE VGND VNB VPB VPWR Y"
+    ports = "A CAPP INVN VGND VNB VPB VPWR Y"
     half, low, high = vdd / 2, configure.LOW * vdd, configure.HIGH * vdd
     deck = "\n".join([
-        "* PIMRO second bench of pimro_npass_inv with NGATE at Vbp",
-        header(corner, [ROOT / "stages/pimro_npass_inv.spice"]),
+        "* PIMRO second bench of pimro_starved_inv with INVN at Vbp",
+        header(corner, [ROOT / "stages/pimro_starved_inv.spice"]),
         f"VPWR VPWR 0 {vdd:g}", f"VPB VPB 0 {vdd:g}", "VGND VGND 0 0", "VNB VNB 0 0",
-        f"VG NGATE 0 {point.vbp:.6g}",
+        f"VG INVN 0 {point.vbp:.6g}", f"VC CAPP 0 {vdd:g}",
         f"VA A 0 pwl(0 0 {rise:.12g} 0 {rise + configure.EDGE:.12g} {vdd:g} {fall:.12g} {vdd:g} "
         f"{fall + configure.EDGE:.12g} 0)",
-        f"XDUT {ports} pimro_npass_inv", f"XLOAD {ports.replace('A ', 'Y ', 1).replace(' Y', ' YL')} pimro_npass_inv",
+        f"XDUT {ports} pimro_starved_inv", f"XLOAD Y CAPP INVN VGND VNB VPB VPWR YL pimro_starved_inv",
         ".control", 'echo "PIMRO_START"', 'echo "PIMRO_RUN tran"',
         f"tran {settled.window / configure.STEPS / 10:.12g} {stop:.12g}",
         f"meas tran fall_delay trig v(A) val={half:g} rise=1 targ v(Y) val={half:g} fall=1",
@@ -141,7 +159,7 @@ def test_slow_pass_stage_timing_against_a_bench_of_its_own(settled_at_1v80, tmp_
     for name in ("fall_delay", "rise_delay", "fall_edge", "rise_edge"):
         assert getattr(settled.timing, name) == pytest.approx(row[name], rel=0.1), \
             f"{name}: settled {getattr(settled.timing, name):.4g} s, own bench {row[name]:.4g} s"
-    assert settled.timing.fall_delay > 100 * settled.timing.rise_delay
+    assert settled.timing.fall_delay > 4 * settled.timing.rise_delay
 
 
 # GENERATOR LEVELS AGAINST THE DEVICE CURRENTS
