@@ -11,7 +11,7 @@ from pathlib import Path
 from . import extremes as extremes_module
 from . import roles as roles_module
 from .arcs import ArcError, enumerate_arcs
-from .bias import AGREEMENT, GENERATORS, check_complementary, measure_all
+from .bias import AGREEMENT, GENERATORS, check_complementary, measure_all, starving_device
 from .corners import STAGE_CORNERS
 from .corners import corner as get_corner
 from .logic import BIAS_LEVELS, LogicError, input_reaches, recognise
@@ -357,11 +357,12 @@ def _window(run, benches, index):
                  f"(second_max_{k} ge {hi:g})) or ((before_{k} le {lo:g}) and (first_max_{k} ge {hi:g}) and "
                  f"(between_{k} ge {hi:g}) and (second_min_{k} le {lo:g}))")
         timings += [f"let crossed_{k} = {cross}", f"if crossed_{k}"]
+        # Differences taken by meas itself keep their digits; a crossing time of meas has seven.
         for edge, start in (("first", FIRST), ("second", second)):
-            for level, volts in (("20", lo), ("50", mid), ("80", hi)):
-                timings.append(f"meas tran {edge}{level}_{k} when {out}={volts:g} cross=1 td={start:.12g}")
-            timings += [f"let {edge}_delay_{k} = {edge}50_{k} - {start + EDGE / 2:.12g}",
-                        f"let {edge}_edge_{k} = abs({edge}80_{k} - {edge}20_{k})"]
+            after = f"cross=1 td={start:.12g}"
+            timings += [f"meas tran {edge}_delay_{k} trig at={start + EDGE / 2:.12g} targ {out} val={mid:g} {after}",
+                        f"meas tran {edge}_span_{k} trig {out} val={lo:g} {after} targ {out} val={hi:g} {after}",
+                        f"let {edge}_edge_{k} = abs({edge}_span_{k})"]
         timings += [f'echo "PIMRO run={run}w{index + 1}b{k} first_delay=$&first_delay_{k} '
                     f'second_delay=$&second_delay_{k} first_edge=$&first_edge_{k} second_edge=$&second_edge_{k}"',
                     "end"]
@@ -897,6 +898,7 @@ def _dropped_rows(result, corner_names):
 def write_report(path, run_id, points, results, costs):
     corner_names = list(points)
     sigmas = costs["sigmas"]
+    starving = {kind: starving_device(kind) for kind in "np"}
     lines = ["# Monitor stage configurations", "",
              f"Run {run_id} (`pimro configure`). Each assignment of Vdd, Vss, Vbn and Vbp to the bias pins of a "
              "stage is judged by the switch model at each supply, in which every device gated at a generator level "
@@ -913,7 +915,8 @@ def write_report(path, run_id, points, results, costs):
              f"at every supply goes into the Liberty library.", "",
              "## Bias levels", "",
              "Generator outputs from one operating point per supply, and the thresholds of the starving devices "
-             "(4/0.165 um, |Vds| 50 mV, extrapolated from the largest transconductance). The overdrive is the "
+             f"({', '.join(f'{kind}fet {device.w:g}/{device.l:g} um' for kind, device in starving.items())}, "
+             "|Vds| 50 mV, extrapolated from the largest transconductance). The overdrive is the "
              "gate-source voltage of a starving device at its generator level less its threshold, and the two "
              f"must agree within {AGREEMENT * 1e3:.0f} mV at every supply.", "",
              "| supply | Vbn | Vbp | Vthn | Vthp | nfet at Vbn | pfet at Vbp |", "|---|---|---|---|---|---|---|"]
@@ -956,6 +959,14 @@ def write_report(path, run_id, points, results, costs):
         if result.sides:
             lines.append(f"| `{result.stage}` | {' '.join(sorted(result.sides['high']))} | "
                          f"{' '.join(sorted(result.sides['low']))} |")
+    generator_levels = costs["generator_levels"]
+    lines += ["", "Generator levels at each global shift, which the stage under test and its load also take:", "",
+              "| shift | " + " | ".join(f"Vbn at {supply_text(c)} | Vbp at {supply_text(c)}" for c in corner_names)
+              + " |", "|---" * (1 + 2 * len(corner_names)) + "|"]
+    for label in sorted({extreme.global_name for extreme in extremes_module.EXTREMES}):
+        lines.append(f"| {label} | " + " | ".join(f"{generator_levels[(label, c)]['VBN']:.3f} V | "
+                                                  f"{generator_levels[(label, c)]['VBP']:.3f} V"
+                                                  for c in corner_names) + " |")
     lines += ["", "| device | threshold mismatch sigma |", "|---|---|"]
     for (model, w, l), sigma in sorted(sigmas.items()):
         lines.append(f"| {model.removeprefix('sky130_fd_pr__')} {w:g}/{l:g} | {sigma * 1e3:.2f} mV |")
