@@ -296,6 +296,12 @@ def judge_dc(vdd, inverting, dc_low, dc_high, output="Y", input_pin="A"):
     return None
 
 
+def rail_margin(vdd, inverting, dc_low, dc_high):
+    """How far, in volts, the nearer of the two DC levels lies inside its limit; negative past it."""
+    high, low = (dc_low, dc_high) if inverting else (dc_high, dc_low)
+    return min(high - (1 - RAIL_SHARE) * vdd, RAIL_SHARE * vdd - low)
+
+
 def judge(vdd, inverting, levels, output="Y", input_pin="A"):
     """Why a settled configuration fails, or None when it works.
 
@@ -603,6 +609,7 @@ class StageResult:
     settled: dict = field(default_factory=dict)     # (configuration, corner) to Settled
     extremes: dict = field(default_factory=dict)    # (configuration, corner) to [(extreme, reason)] that fail
     sides: dict = field(default_factory=dict)       # output level to the devices the mismatch weakens
+    margins: dict = field(default_factory=dict)     # (configuration, corner) to (least rail margin, extreme)
 
     def proposal(self, name):
         return next(proposal for proposal in self.proposals if proposal.assignment.name == name)
@@ -724,13 +731,15 @@ def _judge_extremes(result, chosen, found, points):
             if inverting is None:
                 levels = result.settled[(name, corner_name)].levels
                 inverting = levels.dc_low > levels.dc_high
-            failures = []
+            failures, margins = [], []
             for extreme in extremes_module.EXTREMES:
                 low, high = found[(name, corner_name, extreme.name)]
                 reason = judge_dc(point.vdd, inverting, low, high)
                 if reason:
                     failures.append((extreme.name, reason))
+                margins.append((rail_margin(point.vdd, inverting, low, high), extreme.name))
             result.extremes[(name, corner_name)] = failures
+            result.margins[(name, corner_name)] = min(margins)
 
 
 # DATA FILE
@@ -959,6 +968,15 @@ def write_report(path, run_id, points, results, costs):
         if result.sides:
             lines.append(f"| `{result.stage}` | {' '.join(sorted(result.sides['high']))} | "
                          f"{' '.join(sorted(result.sides['low']))} |")
+    lines += ["", "The least margin to the rail rule over the extremes of every candidate at each supply, and the "
+              "pair and extreme where it falls:", "", "| supply | least margin | pair | extreme |", "|---|---|---|---|"]
+    for corner_name in corner_names:
+        found = [(margin, extreme, name) for result in results.values()
+                 for (name, corner), (margin, extreme) in result.margins.items()
+                 if corner == corner_name and result.candidate(name, corner)]
+        if found:
+            margin, extreme, name = min(found)
+            lines.append(f"| {supply_text(corner_name)} | {margin * 1e3:.0f} mV | `{name}` | {extreme} |")
     generator_levels = costs["generator_levels"]
     lines += ["", "Generator levels at each global shift, which the stage under test and its load also take:", "",
               "| shift | " + " | ".join(f"Vbn at {supply_text(c)} | Vbp at {supply_text(c)}" for c in corner_names)

@@ -495,3 +495,13 @@ def test_pair_that_fails_one_extreme_is_dropped_with_it_named(tmp_path):
     assert result.candidates() == {}
     (row,) = configure._dropped_rows(result, [corner])
     assert "training range, 1 of 16 extremes: vthn+4s/low: DC: Y" in row[2]
+
+
+@pytest.mark.parametrize("inverting, low, high, margin", [
+    (True, 1.75, 0.15, 0.18 - 0.15),     # the low level is nearer its limit
+    (True, 1.63, 0.02, 1.63 - 1.62),     # the high level is nearer
+    (False, 0.02, 1.63, 1.63 - 1.62),
+    (True, 1.60, 0.02, 1.60 - 1.62),     # past the limit
+])
+def test_rail_margin_takes_the_nearer_level(inverting, low, high, margin):
+    assert configure.rail_margin(1.8, inverting, low, high) == pytest.approx(margin)

@@ -1,6 +1,6 @@
 # Monitor stage configurations
 
-Run configure-20261220T104838-15575 (`pimro configure`). Each assignment of Vdd, Vss, Vbn and Vbp to the bias pins of a stage is judged by the switch model at each supply, in which every device gated at a generator level conducts, weakly below its threshold. It drops only an output that the input cannot reach, that floats at some input, or that does not depend on the input. Every proposal is settled by ngspice at each supply: a DC sweep of the input must bring the output within 10% of each rail, and a transient must cross 20%, 50% and 80% on both edges. The transient window grows by decades from 200 ns to 2 ms, with a largest step of a thousandth of the window, until both edges have crossed. A pair that settles is settled again at each of the 16 extremes of its training range (one global parameter at plus or minus four sigmas, with the devices that hold one output level at three sigmas of twice their nominal mismatch in the weakening direction) against the same rail rule on a DC sweep. A pair that passes everywhere is a candidate monitor at its supply, and an assignment that is a candidate at every supply goes into the Liberty library.
+Run configure-20261220T105411-15779 (`pimro configure`). Each assignment of Vdd, Vss, Vbn and Vbp to the bias pins of a stage is judged by the switch model at each supply, in which every device gated at a generator level conducts, weakly below its threshold. It drops only an output that the input cannot reach, that floats at some input, or that does not depend on the input. Every proposal is settled by ngspice at each supply: a DC sweep of the input must bring the output within 10% of each rail, and a transient must cross 20%, 50% and 80% on both edges. The transient window grows by decades from 200 ns to 2 ms, with a largest step of a thousandth of the window, until both edges have crossed. A pair that settles is settled again at each of the 16 extremes of its training range (one global parameter at plus or minus four sigmas, with the devices that hold one output level at three sigmas of twice their nominal mismatch in the weakening direction) against the same rail rule on a DC sweep. A pair that passes everywhere is a candidate monitor at its supply, and an assignment that is a candidate at every supply goes into the Liberty library.
 
 ## Bias levels
 
@@ -39,6 +39,19 @@ The devices that hold each output level take the mismatch. Their nominal thresho
 | `pimro_starved_inv` | XP | XN XSTARVE |
 | `pimro_custom_inv` | XP XSTARVEP | XN XSTARVEN |
 
+Generator levels at each global shift, which the stage under test and its load also take:
+
+| shift | Vbn at 1.80 V | Vbp at 1.80 V | Vbn at 1.50 V | Vbp at 1.50 V | Vbn at 1.20 V | Vbp at 1.20 V |
+|---|---|---|---|---|---|---|
+| ln+4s | 0.900 V | 0.818 V | 0.673 V | 0.737 V | 0.453 V | 0.618 V |
+| ln-4s | 0.901 V | 0.818 V | 0.673 V | 0.737 V | 0.454 V | 0.618 V |
+| lp+4s | 0.901 V | 0.837 V | 0.673 V | 0.754 V | 0.454 V | 0.636 V |
+| lp-4s | 0.901 V | 0.794 V | 0.673 V | 0.716 V | 0.454 V | 0.598 V |
+| vthn+4s | 0.840 V | 0.818 V | 0.614 V | 0.737 V | 0.398 V | 0.618 V |
+| vthn-4s | 0.962 V | 0.818 V | 0.733 V | 0.737 V | 0.511 V | 0.618 V |
+| vthp+4s | 0.901 V | 0.875 V | 0.673 V | 0.788 V | 0.454 V | 0.652 V |
+| vthp-4s | 0.901 V | 0.759 V | 0.673 V | 0.684 V | 0.454 V | 0.579 V |
+
 | device | threshold mismatch sigma |
 |---|---|
 | nfet_01v8 0.42/0.75 | 12.22 mV |
@@ -76,4 +89,4 @@ Levels are the output in volts with the input at 0 V and at the supply (DC), and
 
 ## Cost
 
-Settling: 8 ngspice processes settled 537 assignment and supply pairs in 274 s of ngspice time, 51 s of it loading the models. Training range: 8 processes settled 8400 pairs at extremes in 463 s, 63 s of it loading the models.
+Settling: 8 ngspice processes settled 537 assignment and supply pairs in 290 s of ngspice time, 52 s of it loading the models. Training range: 8 processes settled 8400 pairs at extremes in 473 s, 61 s of it loading the models.
