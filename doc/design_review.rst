@@ -1,17 +1,18 @@
 Design review findings
 ======================
 
-Each finding of the design review, of the second review of the plan and of the review of the third turn needs a test
-or a run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``. The rules
-themselves are written in ``doc/method.rst``.
+Each finding of the design review, of the second review of the plan, of the review of the third turn and of the
+review of the near-threshold change needs a test or a run that covers it. A finding whose part is not built yet
+names its row in ``signoff/pending``. The rules themselves are written in ``doc/method.rst``.
 
 Built so far: the netlist reader, function recognition (with the pass-device cases of R1), arc enumeration with
 three-state arcs, the six hd cells and ``pimro_inv`` characterised at their three corners each, NLDM tables, pin
 capacitance, the enable and disable benches, three-state output capacitance, leakage per input vector, the Liberty
 writer, the comparison with the shipped Liberty, the signoff scopes and the batch runner. The monitor stages and
-the two bias generators are drawn in ``stages/`` (``doc/stages.rst``), and ``pimro configure`` settles the bias
-configurations of the stages at their three supplies. The wrapper cells of the configurations, their Liberty and
-the rings are not built yet.
+the two bias generators, complementary in overdrive, are drawn in ``stages/`` (``doc/stages.rst``), and
+``pimro configure`` settles every bias assignment of the stages at their three supplies, in windows that grow by
+decades, and again at the extremes of the training range, and writes the candidate pool. The wrapper cells of the
+configurations, their Liberty and the rings are not built yet.
 
 Design review of the architecture
 ---------------------------------
@@ -41,13 +42,14 @@ Design review of the architecture
      - The switch model only proposes. ngspice settles each configuration at 1.80, 1.50 and 1.20 V, and only one that
        works at all three is kept. The inverter after a pass device is skewed towards the degraded level and has a
        level restorer, so that it trips at 1.20 V.
-     - ``pimro configure``. Run configure-20261220T054130-13489 settled every proposal at the three supplies and kept
-       91 configurations (``reports/configurations.md``, ``stages/configurations.toml``), and CI compares a new run
-       with the committed file (``pimro configure --check``).
-       ``tests/test_stages.py::test_switch_model_against_ngspice_at_1v80`` finds the one proposal that ngspice
-       rejects at 1.80 V (``pimro_npass_inv_bp``) and no other. The settle-limit tests of ``tests/test_configure.py``
-       take the DC readings just inside and just past the 10% limit on each side, and check that each transient
-       edge starts beyond one of the 20% and 80% thresholds and reaches past the other.
+     - ``pimro configure``. Run configure-20261220T110127-16142 settled every proposal at the three supplies and at
+       the extremes of its training range and kept 175 candidate pairs at each supply (``reports/configurations.md``,
+       ``stages/configurations.toml``), and CI compares a new run with the committed file
+       (``pimro configure --check``). ``tests/test_stages.py::test_switch_model_against_ngspice_at_1v80`` finds the
+       four proposals that ngspice rejects at 1.80 V, every pass device at a generator level, and no other. The
+       settle-limit tests of ``tests/test_configure.py`` take the DC readings just inside and just past the 10% limit
+       on each side, and check that each transient edge starts beyond one of the 20% and 80% thresholds and reaches
+       past the other.
    * - R3
      - Three-state arcs cannot be confirmed, and the disable sense came out inverted.
      - high
@@ -222,7 +224,7 @@ Review of the third turn
        settled by a slow ngspice transient that takes each input away and back, because ``.dc`` did not hold the
        state of ``tests/cases/nor_latch.spice`` (Method notes, Pass logic and fights). The restorers of
        ``pimro_npass_inv`` and ``pimro_ppass_inv`` have about a tenth of their pass device's strength, and both
-       stages are recognised as Y = !A with the pass gate at its full level (run configure-20261220T054130-13489).
+       stages are recognised as Y = !A with the pass gate at its full level (run configure-20261220T110127-16142).
        Tests: ``tests/test_logic.py`` (the T3 stage with its restorer recognised as Y = !A with no ngspice run,
        fights just past and just inside the ratio in both orders, series and parallel pulls, a transmission-gate mux
        and XOR, the latch rejected through ngspice, both constants measured again in ngspice, and
@@ -233,8 +235,8 @@ Review of the third turn
      - The generator's mismatch is not averaged over the ring, so the floor of the estimate missed 5% by far.
        Generator devices have at least 21 times the gate area of the stage device whose current they set.
      - high
-     - Applies now to ``pimro_vbn_gen`` and ``pimro_vbp_gen``, whose devices have 15 and 18 um\ :sup:`2` of gate
-       area against 21 times the 0.66 um\ :sup:`2` of the largest bias-gated stage device
+     - Applies now to ``pimro_vbn_gen`` and ``pimro_vbp_gen``, whose devices have 15 and 18 um\ :sup:`2` and 17.1
+       and 14.4 um\ :sup:`2` of gate area against 21 times the 0.66 um\ :sup:`2` of the largest bias-gated stage device
        (``tests/test_stages.py::test_generator_devices_outweigh_every_bias_gated_device``, ``doc/stages.rst``). The
        choice of S from the measured generator variance is not built yet (``pimro:estimate:generator_variance``).
    * - T5
@@ -242,3 +244,58 @@ Review of the third turn
        settled within 1% of its rail, the full grid runs only in ``make library``, and CI takes one point per arc.
      - medium
      - Not built yet (``pimro:power:internal``).
+
+Review of the near-threshold change
+-----------------------------------
+
+The review found that the slow stages, which the configuration step now keeps, break the characterisation's time
+step and slew grid, that a candidate can stop inverting inside its training range, and that fixed settling steps are
+slow. Its text gives U4 as minor and no severity for the others, so those are ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 7 48
+
+   * - id
+     - finding
+     - severity
+     - status
+   * - U1
+     - A characterisation step tied to a 10 ps ramp follows a 64 us edge with about 10\ :sup:`8` time points, and
+       confirmation stops before the edge. The expected delay and edge of each configuration and supply come from
+       its settle transient, and the step is tied to the ramp while it lasts and to that edge after it.
+     - high
+     - The settle transient's delays and output edges are in ``stages/configurations.toml`` for every candidate
+       (run configure-20261220T110127-16142).
+       ``tests/test_stages.py::test_starved_stage_timing_against_a_bench_of_its_own`` compares one candidate's four
+       figures with a plain bench at a ten times finer step within 10%, and
+       ``tests/test_configure.py`` maps the first and second edge to fall and rise by the sense in both orders. The
+       time step of the characterisation is not built yet (``pimro:stage_library:slow_stages``).
+   * - U2
+     - The hd slew grid ends far below the transitions of slow stages, so OpenSTA extrapolates off the table in ring
+       prediction. Each configuration gets its own grid at each supply, from its settle transient.
+     - high
+     - The figures the grids need are written as for U1. The grids are not built yet
+       (``pimro:stage_library:slow_stages``).
+   * - U3
+     - A candidate that settles at nominal stops inverting inside the training range. Every candidate is settled again
+       at the extremes of its range, and a pair that fails is dropped with the extreme named.
+     - high
+     - Fixed in ``pimro/configure.py`` and ``pimro/extremes.py``: 16 extremes per pair (each global parameter at plus
+       and minus four sigmas, with the devices that hold one output level at three sigmas of twice their tt_mm
+       mismatch, weakened), judged by the 10% rail rule on a DC sweep (``doc/stages.rst``, Training range).
+       ``tests/test_configure.py::test_pair_that_fails_one_extreme_is_dropped_with_it_named`` drops a ratioed case at
+       exactly one extreme and passes the opposite sign, and
+       ``tests/test_stages.py::test_near_threshold_stage_kept_and_pass_gate_at_vbn_dropped_at_1v20`` keeps INVN at Vbn
+       at 1.20 V through every extreme. With the complementary generators, no candidate of run
+       configure-20261220T110127-16142 fails at an extreme, and the nearer DC level of every candidate stays within
+       1 mV of its rail there (the report's least margins). The transient windows are not run at the extremes
+       (``pimro:configure:extremes_transient``).
+   * - U4
+     - A fixed 1 ns step made a 200 us settling window take 21.8 s. Each window has a largest step of a thousandth of
+       its length.
+     - low
+     - Fixed in ``pimro/configure.py`` (``WINDOWS``, ``STEPS``), tested by
+       ``tests/test_configure.py::test_windows_grow_by_decades_with_a_thousandth_step``. In run
+       configure-20261220T110127-16142 the slowest candidate crossed in the 2 us window, and the settling of all 537
+       proposed pairs took 269 s of ngspice time, 49 s of it loading the models.

@@ -477,22 +477,23 @@ that of the 0.165 um starving pfet, and the follower's source is also about 1 V 
 therefore sized the pfet generator as follows:
 
 - The follower is short and wide, so that it runs in weak inversion with a threshold close to the starving pfet's.
-  In a one-off sizing sweep with pull-ups of at most 12 um, the largest overdrive difference over the three supplies
-  was 24 mV with a 0.19 um follower, 41 mV at 0.20 um and 73 mV at 0.22 um, and 27 mV at 0.165 um in the bin below.
+  In a sizing sweep that was not kept, with pull-ups of at most 12 um, the largest overdrive difference over the three
+  supplies was 24 mV with a 0.19 um follower, 41 mV at 0.20 um and 73 mV at 0.22 um, and 27 mV at 0.165 um in the bin below.
   At 0.19 um the follower's length range still clears the lower edge of the 0.18 to 0.25 um bin
   (``pimro/sizing.py``).
 - The pull-up is long and narrow. A weaker one would bring the two overdrives a little closer, but the delay-slope
   bench of ``tests/test_stage_sizing.py`` must switch every device size of ``stages/`` at 1.20 V within its
-  stretched window, which leaves 138 ns after the input edge. In a one-off run of that bench's inverter, a 1.2/12 um
-  pfet took 103 ns and a 0.75/19 um pfet 178 ns.
+  stretched window, which leaves 138 ns after the input edge. In a run of that bench's inverter that was not kept, a
+  1.2/12 um pfet took 103 ns and a 0.75/19 um pfet 178 ns.
 
-The short follower has a cost. VBP now follows the pfet length, where VBN does not. In a one-off run at 1.80 V, a
-length 8 nm longer on both generator devices raised VBP by 18.8 mV and moved VBN by -0.3 mV, and the same shift on
-the starving pfet raised its threshold magnitude by 11.4 mV. The pfet overdrive at Vbp therefore falls by about
-30 mV for that shift, against 12 mV with the first generator.
+The short follower has a cost. VBP now follows the pfet length, where VBN does not. In run
+configure-20261220T110127-16142, every pfet 8 nm longer raised VBP at 1.80 V from 0.818 V to 0.837 V, while every
+nfet 8 nm longer moved VBN by less than 1 mV (the generator levels of ``reports/configurations.md``). In a run that
+was not kept, the same shift on the starving pfet raised its threshold magnitude by 11.4 mV, so the pfet overdrive
+at Vbp falls by about 30 mV for that shift, against 12 mV with the first generator.
 
-Run bias-20261220T102721-10503 (``pimro.bias.measure_all`` at the three stage supplies, tt, 25 C) measured
-thresholds of 0.711 V (nfet) and 0.816 V (pfet) and these levels:
+Run configure-20261220T110127-16142 (tt, 25 C) measured thresholds of 0.711 V (nfet) and 0.816 V (pfet) and these
+levels:
 
 .. list-table::
    :header-rows: 1
@@ -545,49 +546,105 @@ Configurations
 --------------
 
 Each bias pin can be set to Vdd, Vss, Vbn or Vbp, so a stage with k bias pins has 4\ :sup:`k` assignments.
-``pimro configure`` (``pimro/configure.py``) judges every assignment with the switch model and then settles every
-proposal in ngspice at 1.80, 1.50 and 1.20 V.
+``pimro configure`` (``pimro/configure.py``) judges every assignment with the switch model, settles every proposal in
+ngspice at 1.80, 1.50 and 1.20 V, and settles every pair that works there again at the extremes of its training
+range. Each (assignment, supply) pair that passes all three steps is a candidate monitor at that supply, and an
+assignment that is a candidate at all three supplies goes into the Liberty library, because signoff judges every
+cell of a library at every corner.
 
-The levels come from one operating point of a pair of generators per supply (``decks/bias.sp``, ``pimro/bias.py``).
-The same deck measures the thresholds of the starving nfet and pfet (4/0.165 um) by extrapolation from the largest
-transconductance. In the switch model a device whose gate sits at Vbn or Vbp conducts when its gate-source voltage
-against its own rail passes the threshold of its type, and its strength in a fight is scaled by its overdrive over
-the overdrive at a full gate (``_analog_scale`` in ``pimro/logic.py``). An assignment is proposed when, at every
-supply, Y is driven at both levels of A and depends on A.
+In the switch model a device whose gate sits at Vbn or Vbp always conducts. Past the threshold of its type its
+strength in a fight is its overdrive over that of a full gate. Below the threshold it drives weakly, so it sets a
+node that nothing else drives and loses every fight (``_analog_scale`` in ``pimro/logic.py``). A starving device
+under its threshold still switches its stage, only slowly, so it is never a reason to drop an assignment. The switch
+model drops only what no level can rescue:
 
-Every proposal of a stage is then settled in one ngspice process, with one bench per supply in one deck
-(``decks/settle.*``), each stage loaded by a copy of itself, and without ``reset`` between assignments. At each
-supply a DC sweep of A must bring Y within 10% of each rail, and after each edge of A, Y must cross 20%, 50% and 80%
-of the supply within 200 ns. A configuration is kept only when it works at all three supplies.
+- an output that the input cannot reach, because a bias pin at a rail holds off every channel from the input
+  (NGATE at Vss, PGATE at Vdd; ``input_reaches`` in ``pimro/logic.py``);
+- an output that floats at some input (INVN at Vss, INVP at Vdd);
+- an output that does not depend on the input.
 
-Run configure-20261220T054130-13489 measured thresholds of 0.744 V (nfet) and 0.715 V (pfet) and these levels:
+An output that a fight or a loop leaves at X is proposed, and ngspice decides it. This is how the pass devices at a
+generator level reach ngspice.
+
+Settling
+~~~~~~~~
+
+Every proposal is settled in ngspice with one bench per supply in one deck (``decks/settle.*``), each stage loaded
+by a copy of itself, and without ``reset`` between assignments. One process serves up to 48 assignments of a stage.
+At each supply a DC sweep of A must bring Y within 10% of each rail, and after each edge of A, Y must cross 20%, 50%
+and 80% of the supply.
+
+Near-threshold stages switch in tens of picoseconds to tens of microseconds per edge, so the transient runs in
+windows that grow by decades from 200 ns to 2 ms, five in all. The input rises 1 ns into the window and falls one
+window later, and each window has a largest time step of a thousandth of its length. The deck moves on to the next
+window only while some bench has neither crossed on both edges nor failed its DC rule, so most assignments need one
+window. A bench keeps the first window in which it crossed, with its delays (input 50% to output 50%) and output edges
+(20% to 80%) at that window's step. ``stages/configurations.toml`` holds these for every candidate, and the stage
+library takes its grids and time steps from them. A pair that has not crossed by the end of the 2 ms window is
+dropped with its levels.
+
+Training range
+~~~~~~~~~~~~~~
+
+Training draws global shifts up to four sigmas and mismatch up to twice its nominal sigma, so a pair must still be an
+inverter there (design review U3). Every pair that settles is settled again at 16 extremes. Each extreme is one
+global parameter at plus or minus four sigmas (80 mV on Vthn or Vthp, 8 nm on Ln or Lp) on every device of its type
+in the stage, its load and both generators. On top of it, the devices that hold one output level take three sigmas
+of twice their nominal mismatch in the weakening direction, that is, threshold magnitude and length both up. Each of
+the two levels is weakened in turn, because weakening the devices of both levels together would also weaken the
+leakage that the held level fights.
+
+The devices that hold a level are found from the netlist (``current_devices`` in ``pimro/extremes.py``). A device on
+a channel path from Y to VPWR holds Y high and one to VGND holds it low, and a device to a channel input holds both.
+The paths of each internal net that gates such a device are followed in turn with the sense that the gate has
+through it, which finds the pass device and the restorer of a pass stage. Load switches, whose far node reaches no
+rail, are left out.
 
 .. list-table::
    :header-rows: 1
 
-   * - supply
-     - Vbn
-     - Vbp
-   * - 1.80 V
-     - 0.901 V
-     - 1.211 V
-   * - 1.50 V
-     - 0.673 V
-     - 1.112 V
-   * - 1.20 V
-     - 0.454 V
-     - 0.973 V
+   * - stage
+     - holds Y high
+     - holds Y low
+   * - ``pimro_inv``, ``pimro_cmos_load_inv``
+     - XP
+     - XN
+   * - ``pimro_starved_inv``
+     - XP
+     - XN, XSTARVE
+   * - ``pimro_custom_inv``
+     - XP, XSTARVEP
+     - XN, XSTARVEN
+   * - ``pimro_npass_inv``
+     - XP, XPASS
+     - XN, XPASS, XR
+   * - ``pimro_ppass_inv``
+     - XP, XPASS, XR
+     - XN, XPASS
 
-An nfet gated by Vbn is below its threshold at 1.50 and 1.20 V, and a pfet gated by Vbp is below its threshold at
-every supply. The switch model drops those assignments, because Y floats or stays undecided there. The
-generators are used across types instead. An nfet at Vbp and a pfet at Vbn conduct at every supply with part of a
-full drive, and these are the starving settings that are kept (INVN at Vdd or Vbp, INVP at Vss or Vbn).
+A threshold shift is a DC source in series with the gate, with the gate of an nfet lower and that of a pfet higher
+by the shift. A length shift is written into a shifted copy of the stage netlist, and every shifted length is checked
+against the range of ``pimro/sizing.py`` before the run, because the kit's spinit hides the eta0 warning. The
+nominal threshold mismatch sigma of each device comes from the kit's ``tt_mm`` draws (``pimro/mismatch.py``, Method
+notes, Threshold mismatch), and the length mismatch sigma from ``pimro/sizing.py``. The generator levels at each
+global shift come from one operating point of both generators per supply, with the generators shifted too. The
+generators take no mismatch, because their devices have at least 21 times the area of the stage devices whose
+current they set. At every extreme the DC sweep of A must meet the same 10% rail rule, and a pair that fails at any
+extreme is dropped with the extreme named. The transient windows are not run at the extremes. At the measured cost
+of the settling runs they would take about 3,400 s of ngspice time per run of ``pimro configure``, which CI cannot
+afford, so this part stands in ``signoff/pending`` as ``pimro:configure:extremes_transient``.
 
-This follows from sky130's thresholds and the 1.20 V supply, not from our sizes. A level that falls as the
-threshold rises comes from a follower, so it stays about one threshold or more below the supply (Vbn) or above
-ground (Vbp). A device of the generator's own type can then conduct only when the supply exceeds about twice its
-threshold, which is 1.49 V for the nfet and 1.43 V for the pfet with the thresholds of that run. At 1.20 V such a
-generator leaves a device of its own type under the threshold that the switch model uses.
+``tests/test_configure.py::test_pair_that_fails_one_extreme_is_dropped_with_it_named`` settles a ratioed case
+(``tests/cases/ratioed_inv.spice``) that passes at nominal and at 15 extremes, and fails only with the nfet threshold
+four sigmas up and its low side weakened. The same shift four sigmas down passes.
+
+Results
+~~~~~~~
+
+Run configure-20261220T110127-16142 measured the levels of the Bias generators section and kept 175 candidate pairs at
+each supply, against 91 configurations that the switch model of the first generators and a 200 ns window had kept.
+Every candidate is one at all three supplies, so the library holds the same 175 assignments. The slowest stage
+delay is the larger of the rise and fall delay at fan-out one.
 
 .. list-table::
    :header-rows: 1
@@ -595,43 +652,69 @@ generator leaves a device of its own type under the threshold that the switch mo
    * - stage
      - assignments
      - proposed
-     - kept
+     - candidates at each supply
+     - slowest at 1.80 V
+     - slowest at 1.50 V
+     - slowest at 1.20 V
    * - ``pimro_inv``
      - 1
      - 1
      - 1
+     - 40.8 ps
+     - 52 ps
+     - 76.6 ps
    * - ``pimro_npass_inv``
      - 4
-     - 2
+     - 3
      - 1
+     - 170 ps
+     - 528 ps
+     - 7.98 ns
    * - ``pimro_ppass_inv``
      - 4
+     - 3
      - 1
-     - 1
+     - 398 ps
+     - 2.86 ns
+     - 26.8 ns
    * - ``pimro_cmos_load_inv``
      - 16
      - 16
      - 16
+     - 44.1 ps
+     - 55.3 ps
+     - 83.3 ps
    * - ``pimro_starved_inv``
      - 16
-     - 8
-     - 8
+     - 12
+     - 12
+     - 420 ps
+     - 3.7 ns
+     - 513 ns
    * - ``pimro_custom_inv``
      - 256
-     - 64
-     - 64
+     - 144
+     - 144
+     - 2.22 ns
+     - 12.4 ns
+     - 580 ns
 
-The run kept 91 configurations. The pass stages keep only a full gate (``pimro_npass_inv_vdd`` and
-``pimro_ppass_inv_vss``), because a pass device at a generator level keeps only part of its drive. With NGATE at
-Vbn (at 1.80 V) or PGATE at Vbn it no longer outweighs the restorer four times, and the switch model leaves the fight
-undecided (``tests/test_configure.py::test_weak_pass_device_leaves_the_restorer_fight_undecided`` for NGATE). With
-NGATE at Vbp the switch model proposes the stage, but the pass device lifts N1 too little, and ngspice rejects it.
-At 1.80 V, Y fell only to 1.545 V after A rose. This is the one proposal of the run that ngspice rejected, and
-``tests/test_stages.py::test_switch_model_against_ngspice_at_1v80`` expects this rejection at 1.80 V and no other.
-In the other direction, ``test_switch_model_drops_nothing_that_works_at_1v80`` settles the 169 assignments that the
-switch model drops at 1.80 V, and none of them works there. The drops at 1.50 and 1.20 V are not settled.
+Every starving setting that conducts at all is a candidate, including INVN at Vbn and INVP at Vbp, which are under
+their thresholds at 1.50 and 1.20 V. At 1.20 V, 84 pairs first cross in the 2 us window and none needs a later one.
+No candidate fails at an extreme of its training range, and the nearer DC level of every candidate stays within 1 mV
+of its rail at every extreme (the least margins of ``reports/configurations.md``). The complementary generators are
+the reason: the pfet at Vbp is 235 mV under its threshold at 1.20 V, where the first generator's 0.973 V would have
+left it 589 mV under.
 
-The kept configurations and the measured levels are in ``stages/configurations.toml``, and
-``reports/configurations.md`` lists every dropped assignment with its reason and levels. ``pimro configure --check``
-compares a new run with the committed file, and CI runs it. Each kept configuration is to become a wrapper cell with
-its own Liberty, which is not built yet (``pimro:wrapper_cells``).
+The pass stages keep only a full gate (``pimro_npass_inv_vdd`` and ``pimro_ppass_inv_vss``). A pass device at a
+generator level fights its restorer, and the switch model proposes it with Y at X. ngspice rejects all four at
+every supply: the restorer holds N1 so that Y never reaches its far rail (for example NGATE at Vbn, with Y at
+0.330 V for A at 0 V at 1.80 V), or holds Y once A has moved (NGATE at Vbp at 1.80 V, no rise within 2 ms).
+``tests/test_stages.py::test_switch_model_against_ngspice_at_1v80`` expects exactly these four rejections at
+1.80 V. In the other direction, ``test_switch_model_drops_nothing_that_works_at_1v80`` settles every assignment
+that the switch model drops at 1.80 V, and none of them works there. The drops at 1.50 and 1.20 V are not settled.
+
+The candidates and the measured levels are in ``stages/configurations.toml``, and ``reports/configurations.md``
+lists every dropped pair with its reason, levels and window. ``pimro configure --check`` compares the candidates of
+a new run with the committed file, and CI runs it. Each library assignment is to become a wrapper cell with its own
+Liberty, which is not built yet (``pimro:wrapper_cells``).

@@ -17,7 +17,7 @@ Both create `.venv` with the Python dependencies (numpy, networkx, sympy, libert
 
 `pimro compare` compares the structure of every hd cell (pins, functions, `three_state`, timing groups and the `when` conditions of power) with the shipped sky130_fd_sc_hd Liberty of each corner. CI runs it on the committed scope, and it fails on any difference that is not a `pimro:shipped:CELL:ITEM` row of `signoff/pending`.
 
-`pimro configure` settles every bias assignment of the monitor stages in ngspice at 1.80, 1.50 and 1.20 V and writes the kept configurations to `stages/configurations.toml` and the dropped ones, with their reasons, to `reports/configurations.md`. `pimro configure --check` writes nothing outside its run folder and fails when the kept configurations differ from the committed file, as CI does. The stages, their sizes and their configurations are described in `doc/stages.rst`.
+`pimro configure` judges every bias assignment of the monitor stages with the switch model, settles each proposal in ngspice at 1.80, 1.50 and 1.20 V in transient windows that grow by decades from 200 ns to 2 ms, and settles each pair that works again at the 16 extremes of its training range. Every (assignment, supply) pair that passes is a candidate monitor, written with the window it crossed in and its delays and output edges to `stages/configurations.toml`, and every dropped pair goes with its reason to `reports/configurations.md`. An assignment that is a candidate at all three supplies goes into the Liberty library. `pimro configure --check` writes nothing outside its run folder and fails when the candidates differ from the committed file, as CI does. The stages, their sizes and their configurations are described in `doc/stages.rst`.
 
 ## A netlist of your own
 

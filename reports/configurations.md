@@ -1,6 +1,6 @@
 # Monitor stage configurations
 
-Run configure-20261220T105411-15779 (`pimro configure`). Each assignment of Vdd, Vss, Vbn and Vbp to the bias pins of a stage is judged by the switch model at each supply, in which every device gated at a generator level conducts, weakly below its threshold. It drops only an output that the input cannot reach, that floats at some input, or that does not depend on the input. Every proposal is settled by ngspice at each supply: a DC sweep of the input must bring the output within 10% of each rail, and a transient must cross 20%, 50% and 80% on both edges. The transient window grows by decades from 200 ns to 2 ms, with a largest step of a thousandth of the window, until both edges have crossed. A pair that settles is settled again at each of the 16 extremes of its training range (one global parameter at plus or minus four sigmas, with the devices that hold one output level at three sigmas of twice their nominal mismatch in the weakening direction) against the same rail rule on a DC sweep. A pair that passes everywhere is a candidate monitor at its supply, and an assignment that is a candidate at every supply goes into the Liberty library.
+Run configure-20261220T110127-16142 (`pimro configure`). Each assignment of Vdd, Vss, Vbn and Vbp to the bias pins of a stage is judged by the switch model at each supply, in which every device gated at a generator level conducts, weakly below its threshold. It drops only an output that the input cannot reach, that floats at some input, or that does not depend on the input. Every proposal is settled by ngspice at each supply: a DC sweep of the input must bring the output within 10% of each rail, and a transient must cross 20%, 50% and 80% on both edges. The transient window grows by decades from 200 ns to 2 ms, with a largest step of a thousandth of the window, until both edges have crossed. A pair that settles is settled again at each of the 16 extremes of its training range (one global parameter at plus or minus four sigmas, with the devices that hold one output level at three sigmas of twice their nominal mismatch in the weakening direction) against the same rail rule on a DC sweep. A pair that passes everywhere is a candidate monitor at its supply, and an assignment that is a candidate at every supply goes into the Liberty library.
 
 ## Bias levels
 
@@ -38,6 +38,14 @@ The devices that hold each output level take the mismatch. Their nominal thresho
 | `pimro_cmos_load_inv` | XP | XN |
 | `pimro_starved_inv` | XP | XN XSTARVE |
 | `pimro_custom_inv` | XP XSTARVEP | XN XSTARVEN |
+
+The least margin to the rail rule over the extremes of every candidate at each supply, and the pair and extreme where it falls:
+
+| supply | least margin | pair | extreme |
+|---|---|---|---|
+| 1.80 V | 180 mV | `pimro_ppass_inv_vss` | vthp-4s/low |
+| 1.50 V | 150 mV | `pimro_starved_inv_bn_vss` | vthn+4s/low |
+| 1.20 V | 119 mV | `pimro_starved_inv_bn_vss` | vthn+4s/low |
 
 Generator levels at each global shift, which the stage under test and its load also take:
 
@@ -89,4 +97,4 @@ Levels are the output in volts with the input at 0 V and at the supply (DC), and
 
 ## Cost
 
-Settling: 8 ngspice processes settled 537 assignment and supply pairs in 290 s of ngspice time, 52 s of it loading the models. Training range: 8 processes settled 8400 pairs at extremes in 473 s, 61 s of it loading the models.
+Settling: 8 ngspice processes settled 537 assignment and supply pairs in 269 s of ngspice time, 49 s of it loading the models. Training range: 8 processes settled 8400 pairs at extremes in 423 s, 53 s of it loading the models.
