@@ -478,8 +478,8 @@ therefore sized the pfet generator as follows:
 
 - The follower is short and wide, so that it runs in weak inversion with a threshold close to the starving pfet's.
   In a sizing sweep that was not kept, with pull-ups of at most 12 um, the largest overdrive difference over the three
-  supplies was 24 mV with a 0.19 um follower, 41 mV at 0.20 um and 73 mV at 0.22 um, and 27 mV at 0.165 um in the bin below.
-  At 0.19 um the follower's length range still clears the lower edge of the 0.18 to 0.25 um bin
+  supplies was 24 mV with a 0.19 um follower, 41 mV at 0.20 um and 73 mV at 0.22 um, and 27 mV at 0.165 um in the
+  bin below. At 0.19 um the follower's length range still clears the lower edge of the 0.18 to 0.25 um bin
   (``pimro/sizing.py``).
 - The pull-up is long and narrow. A weaker one would bring the two overdrives a little closer, but the delay-slope
   bench of ``tests/test_stage_sizing.py`` must switch every device size of ``stages/`` at 1.20 V within its
