@@ -84,9 +84,9 @@ def current_devices(cell, roles, output):
     terminals |= {pin: "input" for pin in (*roles.signals, *roles.inputs)}
     devices = {device.name: device for device in cell.mosfets}
     sides = {"high": set(), "low": set()}
-    todo, seen = [(output, 1)], set()
-    while todo:
-        net, parity = todo.pop()
+    frontier, seen = [(output, 1)], set()
+    while frontier:
+        net, parity = frontier.pop()
         if (net, parity) in seen:
             continue
         seen.add((net, parity))
@@ -102,7 +102,7 @@ def current_devices(cell, roles, output):
                 follows = (device.polarity == "n") == (kind == "power")
                 gate_parities = (parity if follows else -parity,)
             if device.gate not in cell.ports:
-                todo += [(device.gate, gate_parity) for gate_parity in gate_parities]
+                frontier += [(device.gate, gate_parity) for gate_parity in gate_parities]
     return {side: frozenset(names) for side, names in sides.items()}
 
 
