@@ -411,6 +411,14 @@ costs per transient in ``reports/library.md`` do not compare with these:
 The whole run took 24,754 transients in 220 ngspice processes, 1,809 s of model load and 2,685 s of analyses, 580 s
 on the wall. fa_1 alone is 8,748 of those transients at three corners, which is why it stays out of the CI sample.
 
+``.ci/run`` on a clean clone of commit 923c871, pinned to two cores (``taskset -c 0,1``) with an empty HOME, passed in
+1,498 s. pytest took 537 s (582 passed, 2 xfailed), and the configuration check (run
+configure-20261220T112913-17966) took 459 s on the wall. It settled 537 assignment and supply pairs in their windows
+and 8,400 pairs at the extremes of their training range, with 839 s of ngspice time on the two cores, 116 s of it
+loading the models. The full run configure-20261220T110127-16142 on eight cores gives the split: 269 s of ngspice
+time for the settling (49 s of model load) and 423 s for the extremes (53 s of model load), besides one process for
+the threshold mismatch (about 13 s of model load and 25 s of sweep) and one for the generator levels.
+
 ``.ci/run`` on a clean clone of commit 5f4f47d, pinned to two cores (``taskset -c 0,1``) with an empty HOME, passed in
 1,060 s. Its library run of the CI sample (run library-20261220T054333-13913) took 398 s on the wall, pytest took
 362 s, and the configuration check (run configure-20261220T055743-15681) settled 276 assignment and supply pairs
