@@ -15,6 +15,7 @@ from .bias import AGREEMENT, GENERATORS, check_complementary, measure_all, starv
 from .corners import STAGE_CORNERS
 from .corners import corner as get_corner
 from .logic import BIAS_LEVELS, LogicError, input_reaches, recognise
+from .mismatch import threshold_sigmas
 from .netlist import read_cell
 from .spice import DECKS, header, render, run_batch
 
@@ -677,7 +678,6 @@ def configure(names, corner_names, folder, jobs=1, label="pimro configure", trai
                                                     folder / f"settle_{name}_{index}"))
                    for name, index, chunk in batches]
         if training:
-            from .mismatch import threshold_sigmas
             generators = {pin: _generator(name) for pin, name in zip(("VBN", "VBP"), GENERATORS)}
             levels_future = pool.submit(extremes_module.generator_levels, generators, corner_names,
                                         folder / "generators")
