@@ -553,11 +553,10 @@ def extreme_benches(cell, points):
     return benches
 
 
-def extreme_netlist(cell, roles, sigmas, path):
+def extreme_netlist(cell, sides, sigmas, path):
     """Shifted copies of the stage for every extreme: the stage under test with its global shift and the
-    weakened devices of one output level, and its load with the global shift alone."""
-    (output,) = roles.outputs
-    sides = extremes_module.current_devices(cell, roles, output)
+    weakened devices of one output level (SIDES, from extremes.current_devices), and its load with the
+    global shift alone."""
     texts, loads = [], {}
     for extreme in extremes_module.EXTREMES:
         weakened = sides[extreme.side]
@@ -571,17 +570,16 @@ def extreme_netlist(cell, roles, sigmas, path):
                 cell, extremes_module.variant_name(cell, extreme.global_name), shifts)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(texts + list(loads.values())) + "\n")
-    return sides
 
 
-def settle_extremes(cell, roles, points, chosen, sigmas, generator_levels, folder):
+def settle_extremes(cell, roles, sides, points, chosen, sigmas, generator_levels, folder):
     """DC readings of every proposal of CHOSEN at every extreme of the training range, at every bias point,
     from one ngspice process, as {(name, corner, extreme name): (low, high)}."""
     if not chosen:
         return {}, None
     folder = Path(folder)
     netlist = folder / "extremes.spice"
-    extreme_netlist(cell, roles, sigmas, netlist)
+    extreme_netlist(cell, sides, sigmas, netlist)
     benches = extreme_benches(cell, points)
     extreme_of = {bench.label: extremes_module.EXTREMES[int(bench.label.split("_")[1])] for bench in benches}
     runs = []
@@ -704,8 +702,9 @@ def configure(names, corner_names, folder, jobs=1, label="pimro configure", trai
                       if any(results[name].settles(p.assignment.name, corner_name) for corner_name in corner_names)]
             pending += [(name, index, chunk) for index, chunk in enumerate(_chunks(chosen))]
         training_tally = Tally(f"{label} (training range)", len(pending))
-        futures = [(name, index, chunk, pool.submit(settle_extremes, *cells[name], point_list, chunk, sigmas,
-                                                    generator_levels, folder / f"extremes_{name}_{index}"))
+        futures = [(name, index, chunk, pool.submit(settle_extremes, *cells[name], results[name].sides,
+                                                    point_list, chunk, sigmas, generator_levels,
+                                                    folder / f"extremes_{name}_{index}"))
                    for name, index, chunk in pending]
         for name, index, chunk, future in futures:
             found, result = future.result()

@@ -482,8 +482,8 @@ def test_pair_that_fails_one_extreme_is_dropped_with_it_named(tmp_path):
         proposal = configure.Proposal(Assignment("ratioed_inv", roles.bias, ("VBN", "VGND")), {corner: None},
                                       inverting=True)
         settled_future = pool.submit(configure.settle, cell, roles, [points[corner]], [proposal], tmp_path / "settle")
-        found, _ = configure.settle_extremes(cell, roles, [points[corner]], [proposal], sigmas_future.result(),
-                                             levels_future.result(), tmp_path / "extremes")
+        found, _ = configure.settle_extremes(cell, roles, sides, [points[corner]], [proposal],
+                                             sigmas_future.result(), levels_future.result(), tmp_path / "extremes")
         settled, _ = settled_future.result()
     result = configure.StageResult("ratioed_inv", roles.bias, [proposal], settled)
     assert result.settles(proposal.assignment.name, corner)

@@ -118,6 +118,6 @@ def test_every_extreme_of_every_stage_stays_in_range(tmp_path):
     for name in configure.stage_names():
         cell, roles = configure.stage_cell(name)
         sigmas = {(device.model, device.w, device.l): SIGMA for device in cell.mosfets}
-        configure.extreme_netlist(cell, roles, sigmas, tmp_path / f"{name}.spice")
+        configure.extreme_netlist(cell, current_devices(cell, roles, "Y"), sigmas, tmp_path / f"{name}.spice")
         text = (tmp_path / f"{name}.spice").read_text()
         assert text.count(".subckt") == 16 + 8
