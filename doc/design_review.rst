@@ -230,7 +230,10 @@ Review of the third turn
        and XOR, the latch rejected through ngspice, both constants measured again in ngspice, and
        ``test_dc_sweep_loses_the_latch_state`` for the reason the sweep was replaced), and
        ``tests/test_configure.py::test_weak_pass_device_leaves_the_restorer_fight_undecided`` (the drawn
-       ``pimro_npass_inv`` decided with NGATE at Vdd, and left undecided with the pass device at Vbn).
+       ``pimro_npass_inv`` decided with NGATE at Vdd, and left undecided with the pass device at Vbn). A fight
+       between a pull-up and a pull-down is also a static path from supply to ground, which fails recognition of a
+       netlist of the user's own unless it is read with ``--ratioed``, when ngspice settles it whatever the ratio
+       gave (Method notes, Static paths; ``tests/test_static.py``). A restorer that fights an input is no such path.
    * - T4
      - The generator's mismatch is not averaged over the ring, so the floor of the estimate missed 5% by far.
        Generator devices have at least 21 times the gate area of the stage device whose current they set.

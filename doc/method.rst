@@ -94,7 +94,31 @@ ngspice's ``.dc`` did not hold a latch's state: on ``tests/cases/nor_latch.spice
 (``test_dc_sweep_loses_the_latch_state``, ``tests/cases/latch_dc.sp``, which every CI run repeats; steps of 0.1 V
 and 0.001 V behaved alike in runs that were not kept). ``tests/test_logic.py`` rejects that latch through the slow transient (Q reads 0.785, 1.800 and
 0.000 V at S=0 R=0). A net that floats in one of the tries is reported X without a sweep, because its DC level comes
-from leakage alone. None of the six hd cells needs a sweep.
+from leakage alone. None of the six hd cells needs a sweep. A gate net that no channel reaches and that is no port
+is an error that names the net and the device, because its level would come from leakage too
+(``tests/cases/floating_gate.spice``).
+
+Static paths
+------------
+
+After the switch model has settled a vector, the devices whose gates sit at their on level are searched for a path
+from a supply (or a bias pin tied to one) at 1 to one at 0 through internal nets. An input pin ends the search,
+because its driver holds it, so a restorer that fights a pass device is no static path. A cell with such a vector
+fails recognition unless it is read with ``--ratioed``. The error names the first such vector, the devices of the
+shortest path and the current from VPWR at that vector, from one ngspice process that holds the vector as the
+sweep above does. With ``--ratioed``, every such vector goes through that sweep, whatever the switch model made of
+the fight, and every output that is not floating must rest within 10% of the supply from a rail. A charge run of
+``characterise`` that ends at such a vector then takes the resting level, not the rail, as the level the output must
+settle to.
+
+The current is the reading of the transient 10 ns after its start. ``tests/test_static.py``
+(``test_static_current_and_level_agree_with_an_operating_point``) compares it and the resting level with a ``.op`` of
+the same netlists in a second ngspice process, within 1% and 2 mV. The kit's hd cells have no static path and no
+undriven gate: of the 367 subcircuits of ``sky130_fd_sc_hd.spice`` that are built from MOSFETs alone, the switch
+model recognises 330, and the other 37 (fill, tap, decap and kapwr cells) fail on their supply pins or have no output
+(``test_kit_cells_have_no_static_path_and_no_undriven_gate``, in every CI run). Our monitor stages are ratioed
+by design in some configurations, so their proposals keep the switch model's levels and ``pimro configure`` settles
+each one in ngspice, and the bias generators are never recognised.
 
 Arcs and confirmation
 ---------------------

@@ -3,7 +3,7 @@ import json
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
-from pimro.logic import when_string
+from pimro.logic import StaticPath, when_string
 
 EDGES = {
     "positive_unate": (("rise", "rise"), ("fall", "fall")),
@@ -89,6 +89,7 @@ def write_arcs_json(path, recognition, states):
     header = asdict(recognition)
     header["truth"] = {pin: {"".join(map(str, vector)): level for vector, level in table.items()}
                        for pin, table in recognition.truth.items()}
+    header["static"] = {"".join(map(str, vector)): asdict(path) for vector, path in recognition.static.items()}
     document = {"recognition": header, "arcs": [asdict(state) for state in states]}
     Path(path).write_text(json.dumps(document, indent=1) + "\n")
 
@@ -100,6 +101,9 @@ def read_arcs_json(path):
         header["truth"] = {pin: {tuple(int(bit) for bit in key): level for key, level in table.items()}
                            for pin, table in header["truth"].items()}
         header["swept"] = [tuple(vector) for vector in header.get("swept", [])]
+        header["static"] = {tuple(int(bit) for bit in key): StaticPath(
+            tuple(item["devices"]), item["power"], item["ground"], item["amps"],
+            tuple(tuple(pair) for pair in item["volts"])) for key, item in header.get("static", {}).items()}
         states = [ArcState(**(entry | {"side": tuple(tuple(pair) for pair in entry["side"]),
                                        "edges": tuple(tuple(pair) for pair in entry["edges"])}))
                   for entry in document["arcs"]]

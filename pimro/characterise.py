@@ -74,6 +74,7 @@ class CellSpec:
     inputs: tuple
     outputs: tuple
     supplies: tuple = ()       # (pin, pg_type); empty for the kit's VPWR, VGND, VPB and VNB
+    rests: tuple = ()          # (input vector, output pin, volts) where a ratioed output rests off its rail
 
     def bench_ports(self):
         """The bench net of each port: a supply goes to the bench rail of its type."""
@@ -390,6 +391,10 @@ def settled(cell, run, row, vdd):
                              f"the charge window")
         return
     target = vdd if run.table_edge == "rise" else 0.0
+    if cell.rests:
+        sides = dict(run.side) | {run.related: 1 if run.related_edge == "rise" else 0}
+        vector = tuple(sides.get(pin) for pin in cell.inputs)
+        target = next((volts for rest, pin, volts in cell.rests if rest == vector and pin == run.pin), target)
     if abs(level - target) > SETTLED * vdd:
         raise SpiceError(f"{run.describe(cell.name)}: output at {level:g} V, not settled "
                          f"at the end of the charge window")

@@ -78,7 +78,7 @@ def confirm(args):
 
 def read(args):
     from .readout import describe
-    for line in describe(args.netlist, args.cell, args.supply, args.bias, args.signal):
+    for line in describe(args.netlist, args.cell, args.supply, args.bias, args.signal, args.ratioed):
         print(line)
 
 
@@ -95,7 +95,8 @@ def characterise(args):
     command = "pimro " + " ".join(sys.argv[1:])
     record = flow.characterise_netlist(
         args.netlist, args.cell, args.corner, args.out, args.jobs,
-        lambda cell: from_options(cell, args.supply, args.bias, args.signal, "command line"), grid, command)
+        lambda cell: from_options(cell, args.supply, args.bias, args.signal, "command line"), grid, command,
+        args.ratioed)
     print(f"characterised {record['cell']} at {record['corner']}: {record['transients']} transients in "
           f"{record['ngspice_processes']} ngspice processes, {record['batches_reused']} batches taken from the "
           f"cache (run {record['run']})")
@@ -256,6 +257,9 @@ def add_roles(sub, bias_help):
     sub.add_argument("--bias", nargs="+", default=[], metavar="PIN", help=f"bias pins; {bias_help}")
     sub.add_argument("--signal", nargs="+", default=[], metavar="PIN",
                      help="channel inputs: signal pins that reach a source or drain and no gate")
+    sub.add_argument("--ratioed", action="store_true",
+                     help="accept input vectors that leave a conducting path from a supply to ground (ratioed "
+                     "logic); each is settled in ngspice and must reach a logic level")
 
 
 def one_line(error):

@@ -242,7 +242,7 @@ def propose(cell, roles, points):
                    or input_reaches(cell, fixed, declared[0][0], declared[1][0]))
         for corner_name, point in points.items():
             try:
-                recognition = recognise(cell, assignment.bias, roles, False, point)
+                recognition = recognise(cell, assignment.bias, roles, False, point, static="accept")
             except LogicError as error:
                 proposal.reasons[corner_name] = str(error).removeprefix(f"{cell.name}: ")
                 continue

@@ -21,6 +21,7 @@ from .liberty import lef_area, write_liberty
 from .logic import recognise
 from .netlist import read_cell
 from .spice import SpiceError, pdk_root, run_batch
+from .sweep import Sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -100,7 +101,8 @@ def cell_spec(name, library):
     netlist = netlist_path(name, library)
     subcircuit = read_cell(netlist, name)
     declared = cell_roles(subcircuit, library)
-    recognition = recognise(subcircuit, roles=declared)
+    # A stage configuration may be ratioed; `pimro configure` settled each one in ngspice at every supply.
+    recognition = recognise(subcircuit, roles=declared, static="accept" if library == "monitor" else "fail")
     spec = ch.CellSpec(name, library, str(netlist), tuple(subcircuit.ports),
                        tuple(recognition.inputs), tuple(recognition.outputs), declared.supplies)
     return spec, recognition
@@ -461,20 +463,21 @@ def locked_corners():
     return list(dict.fromkeys(names))
 
 
-def characterise_netlist(netlist, cell_name, corner_name, out, jobs, declared, grid, command):
+def characterise_netlist(netlist, cell_name, corner_name, out, jobs, declared, grid, command, ratioed=False):
     """Confirm and characterise one cell of a netlist at one corner and write its Liberty, arcs and tables
     into OUT."""
     run_id, folder = new_run("characterise")
     try:
         return _characterise_netlist(netlist, cell_name, corner_name, out, jobs, declared, grid, command,
-                                     run_id, folder)
+                                     run_id, folder, ratioed)
     except Exception as error:
         record_failure(folder, run_id, command, error, netlist=str(netlist), cell=cell_name, corner=corner_name,
                        out=str(out))
         raise
 
 
-def _characterise_netlist(netlist, cell_name, corner_name, out, jobs, declared, grid, command, run_id, folder):
+def _characterise_netlist(netlist, cell_name, corner_name, out, jobs, declared, grid, command, run_id, folder,
+                          ratioed):
     started = time.monotonic()
     locked = locked_corners()
     if corner_name not in locked:
@@ -485,9 +488,12 @@ def _characterise_netlist(netlist, cell_name, corner_name, out, jobs, declared, 
         raise FlowError(f"{subcircuit.file}:{subcircuit.line}: {subcircuit.name} has bias pins "
                         f"({', '.join(declared.bias)}); a cell is characterised with every bias pin tied in a "
                         f"wrapper subcircuit, so write one that ties them and characterise that")
-    recognition = recognise(subcircuit, roles=declared)
+    # Fights and static paths are settled at the corner of the run, where a ratioed output rests.
+    recognition = recognise(subcircuit, roles=declared, sweep=Sweep(folder / "sweep", corner_name),
+                            static="settle" if ratioed else "fail")
+    rests = tuple((vector, pin, volts) for vector, path in recognition.static.items() for pin, volts in path.volts)
     spec = ch.CellSpec(subcircuit.name, "user", str(Path(netlist).resolve()), tuple(subcircuit.ports),
-                       tuple(recognition.inputs), tuple(recognition.outputs), declared.supplies)
+                       tuple(recognition.inputs), tuple(recognition.outputs), declared.supplies, rests)
     states = arcs_module.enumerate_arcs(recognition)
     if not states:
         raise FlowError(f"{subcircuit.file}:{subcircuit.line}: cell {subcircuit.name} has no arc (no output "
@@ -514,6 +520,7 @@ def _characterise_netlist(netlist, cell_name, corner_name, out, jobs, declared, 
         folder, command=command, run=run_id, seeds=[], netlist=str(netlist), cell=spec.name, corner=corner_name,
         grid=grid.to_json(), roles={"supplies": dict(declared.supplies), "signals": list(declared.signals),
                                     "declared_in": declared.source},
+        ratioed=ratioed, static_vectors=len(recognition.static),
         counts={"states": len(states)}, ngspice_processes=tally.processes, batches_reused=tally.reused,
         transients=tally.transients, seconds_model_load=round(tally.seconds_load, 2),
         seconds_ngspice=round(tally.seconds_total, 2), seconds_wall=round(time.monotonic() - started, 2),

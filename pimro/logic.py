@@ -1,5 +1,6 @@
 import itertools
 import os
+from collections import deque
 from dataclasses import dataclass, field
 
 import networkx as nx
@@ -31,8 +32,21 @@ RAIL_BAND = 0.1       # a reading this close to a rail is a logic level
 HYSTERESIS = 0.1      # readings of one vector further apart than this mean the cell holds state
 
 
+STATIC_RULES = ("fail", "settle", "accept")
+
+
 class LogicError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class StaticPath:
+    """A conducting path from a power net to a ground net at one settled input vector."""
+    devices: tuple             # device names, from the power net to the ground net
+    power: str
+    ground: str
+    amps: float | None = None  # drawn from VPWR in ngspice at the vector
+    volts: tuple = ()          # (output pin, settled level) in ngspice
 
 
 @dataclass
@@ -45,6 +59,7 @@ class Recognition:
     three_state: dict[str, str | None]
     supplies: dict[str, str] = field(default_factory=dict)   # pin to pg_type
     swept: list = field(default_factory=list)                 # vectors settled by ngspice
+    static: dict = field(default_factory=dict)                # vector to StaticPath
 
 
 @dataclass
@@ -338,14 +353,13 @@ def _relax(cell, components, members, levels, inputs, vector, scale):
     for _ in range(RELAX_LIMIT):
         changed = set()
         for index in members:
-            known = levels | state
-            result = _evaluate(cell, components[index], known | _floating(components[index], known), scale)
+            result = _evaluate(cell, components[index], levels | state, scale)
             changed |= {net for net, level in result.items() if state[net] != level}
             state |= result
         if not changed:
             return state
     raise LogicError(f"{cell.name}: loop through {', '.join(sorted(changed))} does not settle in {RELAX_LIMIT} "
-                     f"rounds at {_vector_text(inputs, vector)}")
+                     f"round{'' if RELAX_LIMIT == 1 else 's'} at {_vector_text(inputs, vector)}")
 
 
 def input_reaches(cell, fixed, pin, output):
@@ -371,6 +385,53 @@ def input_reaches(cell, fixed, pin, output):
     return output in reached
 
 
+def _static_path(cell, levels, fixed, inputs, scale):
+    """The shortest path of conducting devices from a net fixed at 1 to a net fixed at 0, or None.
+
+    FIXED holds the supplies and the bias pins tied to a rail. The path runs through internal nets only,
+    because an input pin is held by its own driver, so a restorer that fights an input is not a path.
+    A device conducts when its gate is at its on level or at an analog bias level.
+    """
+    conducting = [device for device in cell.mosfets if device.name in scale
+                  or levels.get(device.gate) == ("1" if device.polarity == "n" else "0")]
+    starts = sorted(net for net, level in fixed.items() if level == "1")
+    parent = {net: None for net in starts}
+    frontier = deque(starts)
+    while frontier:
+        net = frontier.popleft()
+        for device in conducting:
+            if net not in (device.drain, device.source):
+                continue
+            other = device.source if net == device.drain else device.drain
+            if other in parent:
+                continue
+            parent[other] = (net, device.name)
+            if fixed.get(other) == "0":
+                devices, end = [], other
+                while parent[end]:
+                    end, name = parent[end]
+                    devices.append(name)
+                return StaticPath(tuple(reversed(devices)), end, other)
+            if other not in fixed and other not in inputs:
+                frontier.append(other)
+    return None
+
+
+def _static_text(cell, inputs, static, vdd=None, amps=None):
+    """Why a cell fails the static path rule, at its first static vector."""
+    vector, path = next(iter(static.items()))
+    drawn = (f"ngspice draws {amps_text(amps)} from {path.power} there at {vdd:.2f} V" if amps is not None
+             else "its current was not measured (no ngspice run was allowed)")
+    return (f"{cell.name}: at {_vector_text(inputs, vector)} a conducting path joins {path.power} to {path.ground} "
+            f"through {' '.join(path.devices)}, and {drawn}; {len(static)} of {2 ** len(inputs)} input vectors "
+            f"{'has' if len(static) == 1 else 'have'} such a path. A cell that is ratioed by design is read "
+            f"with --ratioed")
+
+
+def amps_text(amps):
+    return f"{amps * 1e6:.3g} uA" if abs(amps) >= 1e-6 else f"{amps * 1e9:.3g} nA"
+
+
 def _swept_level(cell, pin, inputs, vector, volts, vdd):
     """Truth entry from the readings of one output at one vector after different input histories."""
     if max(volts) - min(volts) > HYSTERESIS * vdd:
@@ -388,7 +449,7 @@ def _vector_text(inputs, vector):
     return " ".join(f"{pin}={bit}" for pin, bit in zip(inputs, vector)) or "no input"
 
 
-def recognise(cell, bias={}, roles=None, sweep=None, point=None):
+def recognise(cell, bias={}, roles=None, sweep=None, point=None, static="fail"):
     """Truth table, function and three-state condition of every output pin of a combinational cell.
 
     BIAS gives each bias pin its level: VPWR or VGND, or VBN or VBP, the generator outputs that POINT
@@ -400,7 +461,15 @@ def recognise(cell, bias={}, roles=None, sweep=None, point=None):
     level depends on its state, are settled by SWEEP, called as sweep(cell, nets, inputs, outputs,
     vectors) and returning Readings. The default runs ngspice in build/sweep/CELL-PID at tt. With SWEEP
     False those vectors stay X. A cell that needs no sweep runs no ngspice.
+
+    STATIC says what happens at a vector whose settled state leaves a conducting path from a supply or
+    tied bias pin at 1 to one at 0. "fail" raises, naming the vector, the devices of the path and the
+    current that SWEEP reads there. "settle" accepts ratioed logic: every such vector is settled by SWEEP,
+    and each output that is not floating must read within RAIL_BAND of a rail. "accept" keeps the levels
+    of the switch model, for stages whose configurations are settled in ngspice later.
     """
+    if static not in STATIC_RULES:
+        raise LogicError(f"{cell.name}: static path rule {static!r} is not one of {', '.join(STATIC_RULES)}")
     roles = roles or from_options(cell, bias=tuple(bias))
     rails = roles.rails()
     analog = {}
@@ -427,6 +496,10 @@ def recognise(cell, bias={}, roles=None, sweep=None, point=None):
     scale = _analog_scale(cell, analog, point) if analog else {}
 
     components, owner = _components(cell, fixed)
+    for device in cell.mosfets:
+        if device.gate not in owner and device.gate not in fixed and device.gate not in cell.ports:
+            raise LogicError(f"{cell.name}: net {device.gate} is the gate of {device.name} ({device.file}:"
+                             f"{device.line}) and nothing drives it (it is no port and reaches no channel)")
     inputs, outputs = _classify(cell, fixed, components, owner, set(roles.signals))
     if not outputs:
         raise LogicError(f"{cell.name}: no output pin driven from a rail")
@@ -434,29 +507,58 @@ def recognise(cell, bias={}, roles=None, sweep=None, point=None):
 
     # SWITCH MODEL
     truth = {pin: {} for pin in outputs}
+    paths = {}
     for vector in itertools.product((0, 1), repeat=len(inputs)):
         levels = dict(fixed) | {pin: str(bit) for pin, bit in zip(inputs, vector)}
         for members, loop in groups:
             if loop:
                 levels |= _relax(cell, components, members, levels, inputs, vector, scale)
             else:
-                component = components[members[0]]
-                levels |= _evaluate(cell, component, levels | _floating(component, levels), scale)
+                levels |= _evaluate(cell, components[members[0]], levels, scale)
         for pin in outputs:
             truth[pin][vector] = levels[pin]
+        path = _static_path(cell, levels, {net: level for net, level in fixed.items() if level in "01"},
+                            set(inputs), scale)
+        if path:
+            paths[vector] = path
+
+    if sweep is None:
+        sweep = Sweep(FOLDER / f"{cell.name}-{os.getpid()}")
+    nets = [bias.get(port, net) for port, net in zip(cell.ports, roles.bench_ports(cell.ports))]
+
+    # STATIC PATHS
+    if paths and static == "fail":
+        if sweep is False:
+            raise LogicError(_static_text(cell, inputs, paths))
+        first = next(iter(paths))
+        readings = sweep(cell, nets, inputs, outputs, [first])
+        raise LogicError(_static_text(cell, inputs, paths, readings.vdd, _current(cell, readings, first)))
 
     # SWEEP
-    swept = [vector for vector in truth[outputs[0]] if any(truth[pin][vector] == "X" for pin in outputs)]
+    settled = list(paths) if static == "settle" else []
+    swept = [vector for vector in truth[outputs[0]]
+             if vector in settled or any(truth[pin][vector] == "X" for pin in outputs)]
     if swept and sweep is not False:
-        if sweep is None:
-            sweep = Sweep(FOLDER / f"{cell.name}-{os.getpid()}")
-        nets = [bias.get(port, net) for port, net in zip(cell.ports, roles.bench_ports(cell.ports))]
         readings = sweep(cell, nets, inputs, outputs, swept)
         for vector in swept:
             for pin in outputs:
-                if truth[pin][vector] == "X":
+                if truth[pin][vector] == "X" or (vector in settled and truth[pin][vector] != "Z"):
                     truth[pin][vector] = _swept_level(cell, pin, inputs, vector, readings.volts[vector][pin],
                                                       readings.vdd)
+        for vector in settled:
+            volts = tuple((pin, readings.volts[vector][pin][0]) for pin in outputs if truth[pin][vector] != "Z")
+            amps = _current(cell, readings, vector)
+            for pin, level in volts:
+                if truth[pin][vector] == "X":
+                    raise LogicError(f"{cell.name}: at {_vector_text(inputs, vector)}, where a conducting path "
+                                     f"joins {paths[vector].power} to {paths[vector].ground}, {pin} settles at "
+                                     f"{level:.3f} V with {amps_text(amps)} from VPWR, further than "
+                                     f"{RAIL_BAND:.0%} of {readings.vdd:.2f} V from a rail, so it is no logic level")
+            paths[vector] = StaticPath(paths[vector].devices, paths[vector].power, paths[vector].ground, amps,
+                                       volts)
+    elif settled:
+        raise LogicError(f"{cell.name}: vectors with a conducting path from a supply to ground must be settled "
+                         f"in ngspice, and no sweep was allowed")
     truth = {pin: {vector: "X" if level == "U" else level for vector, level in table.items()}
              for pin, table in truth.items()}
 
@@ -466,9 +568,12 @@ def recognise(cell, bias={}, roles=None, sweep=None, point=None):
         floating = [v for v, level in truth[pin].items() if level == "Z"]
         function[pin] = liberty_sop(inputs, ones, floating)
         three_state[pin] = liberty_sop(inputs, floating) if floating else None
-    return Recognition(cell.name, inputs, outputs, truth, function, three_state, dict(roles.supplies), swept)
+    return Recognition(cell.name, inputs, outputs, truth, function, three_state, dict(roles.supplies), swept,
+                       paths)
 
 
-def _floating(component, levels):
-    """Gates driven by no component (an internal net with no channel) count as floating."""
-    return {net: "Z" for net in component.inputs if net not in levels}
+def _current(cell, readings, vector):
+    amps = readings.amps.get(vector)
+    if not isinstance(amps, float):
+        raise LogicError(f"{cell.name}: the sweep gave no current from VPWR at {vector}")
+    return amps

@@ -2,7 +2,7 @@ import itertools
 import os
 
 from .arcs import ArcError, enumerate_arcs
-from .logic import LogicError, _components, recognise
+from .logic import LogicError, _components, _vector_text, amps_text, recognise
 from .netlist import read_cell, read_netlist
 from .roles import STAGE_FILE, from_options, from_stage_file
 from .spice import DECKS
@@ -12,24 +12,30 @@ ROOT = DECKS.parent
 BIAS_LEVELS = ("VPWR", "VGND")     # a netlist of the user's own has no generator levels
 
 
-def describe(netlist, cell_name=None, supplies=None, bias=(), signals=()):
+def plural(count, word, many=None):
+    return f"{count} {word if count == 1 else many or word + 's'}"
+
+
+def describe(netlist, cell_name=None, supplies=None, bias=(), signals=(), ratioed=False):
     """Lines that `pimro read` prints: the subcircuits of NETLIST, or one cell's components, functions
-    and arcs, and with bias pins every assignment of them."""
+    and arcs, and with bias pins every assignment of them. With RATIOED, a vector that leaves a conducting
+    path from a supply to ground is settled in ngspice and shown with its level and current."""
+    static = "settle" if ratioed else "fail"
     if not cell_name:
         cells = read_netlist(netlist)
         if len(cells) == 1 and not (supplies or bias or signals) and next(iter(cells)) in declared_cells():
             return _stage(next(iter(cells.values())))
-        lines = [f"{len(cells)} subcircuits in {netlist}:"]
+        lines = [f"{plural(len(cells), 'subcircuit')} in {netlist}:"]
         for cell in cells.values():
             lines.append(f"  {cell.name} ({cell.file}:{cell.line}): ports {' '.join(cell.ports)}, "
-                         f"{len(cell.mosfets)} devices")
+                         f"{plural(len(cell.mosfets), 'device')}")
         return lines
 
     cell = read_cell(netlist, cell_name)
     if not (supplies or bias or signals) and cell.name in declared_cells():
         return _stage(cell)
     roles = from_options(cell, supplies, bias, signals, "command line")
-    lines = [f"cell {cell.name} ({cell.file}:{cell.line}), {len(cell.mosfets)} devices",
+    lines = [f"cell {cell.name} ({cell.file}:{cell.line}), {plural(len(cell.mosfets), 'device')}",
              "ports: " + ", ".join(f"{pin} {kind}" for pin, kind in roles.supplies)
              + "".join(f", {pin} bias" for pin in roles.bias) + "".join(f", {pin} channel input"
                                                                       for pin in roles.signals)]
@@ -41,7 +47,7 @@ def describe(netlist, cell_name=None, supplies=None, bias=(), signals=()):
                      f"{' '.join(sorted(component.inputs)) or '-'}; devices "
                      f"{' '.join(device.name for device in component.devices)}")
     if not roles.bias:
-        return lines + _function_and_arcs(cell, {}, roles)
+        return lines + _function_and_arcs(cell, {}, roles, static=static)
 
     lines.append(f"bias assignments ({' '.join(roles.bias)} at VPWR or VGND; Vbn and Vbp apply to the stages of "
                  f"stages/ports.toml):")
@@ -50,7 +56,7 @@ def describe(netlist, cell_name=None, supplies=None, bias=(), signals=()):
         assignment = dict(zip(roles.bias, levels))
         title = " ".join(f"{pin}={level}" for pin, level in assignment.items())
         try:
-            recognition = recognise(cell, assignment, roles)
+            recognition = recognise(cell, assignment, roles, static=static)
         except LogicError as error:
             failures.append(str(error))
             lines.append(f"  {title}: dropped, {error}")
@@ -80,7 +86,8 @@ def _stage(cell):
     from .configure import propose
     from .corners import STAGE_CORNERS
     roles = from_stage_file(cell)
-    lines = [f"cell {cell.name} ({cell.file}:{cell.line}), {len(cell.mosfets)} devices, ports from {roles.source}",
+    lines = [f"cell {cell.name} ({cell.file}:{cell.line}), {plural(len(cell.mosfets), 'device')}, ports from "
+             f"{roles.source}",
              "ports: " + ", ".join([f"{pin} {kind}" for pin, kind in roles.supplies]
                                    + [f"{pin} bias" for pin in roles.bias]
                                    + [f"{pin} input" for pin in roles.inputs]
@@ -108,7 +115,8 @@ def _stage(cell):
         else:
             lines.append(f"  {proposal.assignment.name} ({title}): dropped, {proposal.reason()}")
     count = sum(proposal.proposed for proposal in proposals)
-    lines.append(f"{count} of {len(proposals)} assignments proposed; `pimro configure` settles them in ngspice")
+    lines.append(f"{count} of {plural(len(proposals), 'assignment')} proposed; `pimro configure` settles them in "
+                 f"ngspice")
     return lines
 
 
@@ -117,7 +125,7 @@ def _dropped(recognition):
     for pin in recognition.outputs:
         fights = [vector for vector, level in recognition.truth[pin].items() if level == "X"]
         if fights:
-            return f"{pin} is X at {len(fights)} input vectors"
+            return f"{pin} is X at {plural(len(fights), 'input vector')}"
     try:
         if not enumerate_arcs(recognition):
             return "no output depends on a signal input"
@@ -126,15 +134,22 @@ def _dropped(recognition):
     return None
 
 
-def _function_and_arcs(cell, assignment, roles, recognition=None):
-    recognition = recognition or recognise(cell, assignment, roles)
+def _function_and_arcs(cell, assignment, roles, recognition=None, static="fail"):
+    recognition = recognition or recognise(cell, assignment, roles, static=static)
     lines = [f"inputs: {' '.join(recognition.inputs) or '-'}; outputs: {' '.join(recognition.outputs)}"]
     for pin in recognition.outputs:
         three_state = recognition.three_state.get(pin)
         lines.append(f"function {pin} = {recognition.function[pin]}"
                      + (f", three_state {three_state}" if three_state else ""))
+    if recognition.static:
+        lines.append(f"static current at {plural(len(recognition.static), 'input vector')} (accepted with "
+                     f"--ratioed; ngspice at tt, 25 C, 1.80 V):")
+        for vector, path in recognition.static.items():
+            levels = ", ".join(f"{pin} at {volts:.3f} V" for pin, volts in path.volts)
+            lines.append(f"  {_vector_text(recognition.inputs, vector)}: {levels}, {amps_text(path.amps)} from "
+                         f"{path.power} through {' '.join(path.devices)}")
     states = enumerate_arcs(recognition)
-    lines.append(f"arcs: {len(states)} sensitising states")
+    lines.append(f"arcs: {plural(len(states), 'sensitising state')}")
     for state in states:
         lines.append(f"  {state.related_pin} -> {state.pin} {state.timing_type} {state.timing_sense} "
                      f"when \"{state.when}\"")

@@ -132,7 +132,30 @@ def from_options(cell, supplies=None, bias=(), signals=(), source="options"):
     else:
         present = {port.lower() for port in cell.ports}
         declared = {name: kind for name, kind in DEFAULT_SUPPLIES.items() if name.lower() in present}
+        missing = [name for name in ("VPWR", "VGND") if name not in declared]
+        if missing:
+            taken = {name.lower() for name in declared} | {pin.lower() for pin in [*bias, *signals]}
+            found = [port for port in supply_candidates(cell) if port.lower() not in taken]
+            names = ", ".join(found[:-1]) + " and " + found[-1] if len(found) > 1 else "".join(found)
+            hint = (f"{names} could be {'a supply' if len(found) == 1 else 'supplies'}, so declare "
+                    f"{'it' if len(found) == 1 else 'them'} with --supply {' '.join(found)}" if found
+                    else "declare the supply pins with --supply")
+            where = f"{cell.file}:{cell.line}" if cell.file else source
+            raise RoleError(f"{where}: {cell.name} has no port {' or '.join(missing)}, the default supply names "
+                            f"(VPWR, VGND, VPB, VNB); {hint}")
     return _roles(cell, declared, bias, signals, source)
+
+
+def supply_candidates(cell):
+    """Ports that reach no gate and only terminals of one device type, as a supply or well pin does."""
+    found = []
+    for port in cell.ports:
+        if any(device.gate == port for device in cell.mosfets):
+            continue
+        types = {device.polarity for device in cell.mosfets if port in (device.drain, device.source, device.body)}
+        if len(types) == 1:
+            found.append(port)
+    return found
 
 
 @functools.cache

@@ -1,5 +1,5 @@
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .corners import corner as get_corner
@@ -18,6 +18,7 @@ STEPS = 100                    # time steps per segment
 class Readings:
     vdd: float
     volts: dict                # vector to output pin to readings: at the start, then after each input's round trip
+    amps: dict = field(default_factory=dict)   # vector to the current drawn from VPWR at the first reading
 
 
 @dataclass(frozen=True)
@@ -26,8 +27,9 @@ class Sweep:
 
     Each vector is one run. The inputs start at the vector and are held for a segment, then each input in
     turn ramps to its other level, is held, ramps back and is held again. Every output is read at the
-    start and after each round trip, so a cell that holds state shows two levels at one vector. The run is
-    a slow transient and not a DC sweep up and down, because ngspice's .dc does not keep a latch's state:
+    start and after each round trip, so a cell that holds state shows two levels at one vector. The
+    current drawn from VPWR is read at the start. The run is a slow transient and not a DC sweep up and
+    down, because ngspice's .dc does not keep a latch's state:
     on nor_latch, with S swept from 1.8 V down to 0 V and R at 0 V, Q left the set level near S = 0.78 V
     and ended on the metastable level of 0.785 V, with steps of 0.1, 0.01 and 0.001 V alike.
     """
@@ -45,12 +47,13 @@ class Sweep:
         deck = render(
             "sweep.sp", cell=cell.name, corner=corner.name, header=header(corner, [netlist]), params=params,
             vdd=f"{corner.vdd:g}", inputs=_sources(inputs, corner.vdd), ports=" ".join(nets),
-            saves=" ".join(f"v({pin})" for pin in outputs),
+            saves=" ".join([f"v({pin})" for pin in outputs] + ["i(VPWR)"]),
             runs="\n".join(_run(run, vector, outputs) for run, vector in zip(runs, vectors)))
         result = run_batch(deck, self.folder, runs)
-        print(f"pimro: batch sweep_{cell.name} done, 1 of 1, {result.transients} transients", file=sys.stderr,
-              flush=True)
-        return Readings(corner.vdd, read_rows(cell.name, result.rows, vectors, outputs, len(inputs)))
+        print(f"pimro: batch sweep_{cell.name} done, 1 of 1, {result.transients} "
+              f"transient{'' if result.transients == 1 else 's'}", file=sys.stderr, flush=True)
+        volts, amps = read_rows(cell.name, result.rows, vectors, outputs, len(inputs))
+        return Readings(corner.vdd, volts, amps)
 
 
 def _sources(inputs, vdd):
@@ -67,7 +70,8 @@ def _sources(inputs, vdd):
 
 def _run(run, vector, outputs):
     stop = SEGMENT * (1 + 4 * len(vector))
-    readings, fields = [], []
+    readings = [f"meas tran supply find i(VPWR) at={SEGMENT:g}"]
+    fields = ["supply=$&supply"]
     for step in range(len(vector) + 1):
         for position, pin in enumerate(outputs):
             name = f"r{step}_{position}"
@@ -80,13 +84,18 @@ def _run(run, vector, outputs):
 
 
 def read_rows(cell, rows, vectors, outputs, count):
-    """Readings per vector and output from the result rows; a missing or unreadable reading fails."""
+    """Readings per vector and output, and the current drawn from VPWR per vector, from the result rows; a
+    missing or unreadable reading fails."""
     by_run = {str(row.get("run")): row for row in rows}
-    volts = {}
+    volts, amps = {}, {}
     for index, vector in enumerate(vectors):
         row = by_run.get(f"v{index}")
         if row is None:
             raise SpiceError(f"cell {cell}: sweep run v{index} gave no result row")
+        supply = row.get("supply")
+        if not isinstance(supply, float):
+            raise SpiceError(f"cell {cell}: sweep run v{index} current from VPWR is {supply!r}, not a number")
+        amps[vector] = -supply   # a source that delivers current reads negative
         volts[vector] = {}
         for position, pin in enumerate(outputs):
             values = []
@@ -97,4 +106,4 @@ def read_rows(cell, rows, vectors, outputs, count):
                                      f"is {value!r}, not a number")
                 values.append(value)
             volts[vector][pin] = tuple(values)
-    return volts
+    return volts, amps

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from pimro.arcs import ArcError, enumerate_arcs, group_states, read_arcs_json, side_levels, write_arcs_json
-from pimro.logic import Recognition, recognise
+from pimro.logic import Recognition, StaticPath, recognise
 from pimro.netlist import read_cell
 from pimro.roles import from_options
 from pimro.sweep import Sweep
@@ -71,11 +71,18 @@ def test_one_input_cell_has_empty_when():
 
 def test_fight_stops_arcs(tmp_path):
     with pytest.raises(ArcError, match="X"):
-        enumerate_arcs(recognise(read_cell(CASES / "fight.spice", "fight"), sweep=Sweep(tmp_path)))
+        enumerate_arcs(recognise(read_cell(CASES / "fight.spice", "fight"), sweep=Sweep(tmp_path), static="accept"))
 
 
 def test_json_round_trip_keeps_swept_vectors(tmp_path, ebufn2):
     found = replace(ebufn2, swept=[(0, 1), (1, 1)])
+    write_arcs_json(tmp_path / "arcs.json", found, [])
+    header, _ = read_arcs_json(tmp_path / "arcs.json")
+    assert Recognition(**header) == found
+
+
+def test_json_round_trip_keeps_static_paths(tmp_path, ebufn2):
+    found = replace(ebufn2, static={(1, 0): StaticPath(("XP", "XN"), "VPWR", "VGND", 7.5e-5, (("Z", 0.061),))})
     write_arcs_json(tmp_path / "arcs.json", found, [])
     header, _ = read_arcs_json(tmp_path / "arcs.json")
     assert Recognition(**header) == found

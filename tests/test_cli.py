@@ -124,7 +124,9 @@ def test_publish_moves_every_file_or_none(tmp_path):
     (["read", str(CASES / "npass_inv.spice"), "--cell", "npass_inv", "--bias", "NGATE"], "read",
      r"^pimro read: npass_inv: port A reaches no gate and no rail, and is not declared"),
     (["read", str(CASES / "fight.spice"), "--cell", "fight"], "read",
-     r"^pimro read: fight: Y is X with A at X/0 and B, arcs need a decided output$"),
+     r"^pimro read: fight: at A=0 B=1 a conducting path joins VPWR to VGND through XP XF, and ngspice draws "
+     r"1\d\d uA from VPWR there at 1.80 V; 1 of 4 input vectors has such a path\. A cell that is ratioed by design is "
+     r"read with --ratioed$"),
     (["read", str(CASES / "nand2_cell.spice"), "--cell", "nosuch"], "read",
      r"nand2_cell.spice:0: no subcircuit nosuch \(subcircuits: nand2\)$"),
 ])
@@ -160,7 +162,9 @@ def test_supplies_named_otherwise_are_declared(capsys, tmp_path):
     netlist = str(CASES / "nand2_vdd.spice")
     status, _, err = run(capsys, "read", netlist, "--cell", "nand2_vdd")
     assert status == 1
-    assert "needs exactly one power supply, found 0" in error_line(err, "read")
+    assert error_line(err, "read") == (
+        f"pimro read: {netlist}:2: nand2_vdd has no port VPWR or VGND, the default supply names (VPWR, VGND, VPB, "
+        f"VNB); VDD and VSS could be supplies, so declare them with --supply VDD VSS")
     status, out, _ = run(capsys, "read", netlist, "--cell", "nand2_vdd", "--supply", "VDD", "VSS")
     assert status == 0
     assert "ports: VDD primary_power, VSS primary_ground" in out

@@ -146,7 +146,7 @@ def test_weak_device_loses_a_fight_and_drives_alone():
                           "n" if strong_rail == "VGND" else "p", 0.42, 0.15, "", 0)]
         cell = Subcircuit("weak", ["A", "B", "Y", "VGND", "VNB", "VPB", "VPWR"], devices, [], "", 0)
         roles = from_options(cell, bias=("B",))
-        truth = recognise(cell, {"B": "VBN"}, roles, False, point).truth["Y"]
+        truth = recognise(cell, {"B": "VBN"}, roles, False, point, static="accept").truth["Y"]
         on = (1,) if strong_rail == "VGND" else (0,)
         off = (0,) if strong_rail == "VGND" else (1,)
         assert truth[on] == strong_level

@@ -96,12 +96,12 @@ def test_unknown_bias_level_or_pin_fails():
 # STRENGTHS
 
 def test_strong_zero_beats_degraded_one():
-    recognition = recognise(cell_of(device("up", "Y", "VPWR", "VPWR", "n"), device("down", "Y", "A", "VGND", "n")))
+    recognition = recognise(cell_of(device("up", "Y", "VPWR", "VPWR", "n"), device("down", "Y", "A", "VGND", "n")), static="accept")
     assert recognition.truth["Y"] == {(0,): "1", (1,): "0"}
 
 
 def test_strong_one_beats_degraded_zero():
-    recognition = recognise(cell_of(device("down", "Y", "VGND", "VGND", "p"), device("up", "Y", "A", "VPWR", "p")))
+    recognition = recognise(cell_of(device("down", "Y", "VGND", "VGND", "p"), device("up", "Y", "A", "VPWR", "p")), static="accept")
     assert recognition.truth["Y"] == {(0,): "1", (1,): "0"}
 
 
@@ -109,7 +109,8 @@ def test_degraded_fight_is_never_decided_by_size():
     """The nfet pull-up conducts 8.7 times the pfet pull-down, past the ratio, yet the fight goes to the sweep."""
     sweep = Fixed(0.9, 0.9)
     recognition = recognise(cell_of(device("up", "Y", "VPWR", "VPWR", "n", w=2.0),
-                                    device("down", "Y", "A", "VGND", "p")), sweep=sweep)
+                                    device("down", "Y", "A", "VGND", "p")), sweep=sweep,
+                            static="accept")
     assert recognition.truth["Y"] == {(0,): "X", (1,): "1"}
     assert sweep.asked == [(["A", "Y", "VGND", "VNB", "VPB", "VPWR"], [(0,)])]
 
@@ -117,7 +118,7 @@ def test_degraded_fight_is_never_decided_by_size():
 def test_fight_inside_the_ratio_goes_to_the_sweep():
     """pfet_01v8_hvt 1/0.15 against nfet 0.65/0.15 is a ratio of 2.83, so A=0 B=1 is settled by the sweep."""
     sweep = Fixed(0.4, 0.4, 0.4)
-    recognition = recognise(read_cell(CASES / "fight.spice", "fight"), sweep=sweep)
+    recognition = recognise(read_cell(CASES / "fight.spice", "fight"), sweep=sweep, static="accept")
     assert recognition.truth["Y"] == {(0, 0): "1", (0, 1): "X", (1, 0): "0", (1, 1): "0"}
     assert recognition.swept == [(0, 1)]
     assert sweep.asked[0][1] == [(0, 1)]
@@ -143,14 +144,14 @@ def ratio_cell(winner, factor, series=1, parallel=1):
 
 @pytest.mark.parametrize("winner,level,fought", [("n", "0", (1,)), ("p", "1", (0,))])
 def test_fight_just_past_the_ratio_is_decided(winner, level, fought):
-    recognition = recognise(ratio_cell(winner, 1.05), sweep=refuse)
+    recognition = recognise(ratio_cell(winner, 1.05), sweep=refuse, static="accept")
     assert recognition.truth["Y"][fought] == level
 
 
 @pytest.mark.parametrize("winner,fought", [("n", (1,)), ("p", (0,))])
 def test_fight_just_inside_the_ratio_goes_to_the_sweep(winner, fought):
     sweep = Fixed(0.9, 0.9)
-    recognition = recognise(ratio_cell(winner, 0.95), sweep=sweep)
+    recognition = recognise(ratio_cell(winner, 0.95), sweep=sweep, static="accept")
     assert recognition.truth["Y"][fought] == "X"
     assert recognition.swept == [fought]
 
@@ -159,14 +160,14 @@ def test_fight_just_inside_the_ratio_goes_to_the_sweep(winner, fought):
 def test_series_devices_add_as_resistances(winner, fought):
     """Two devices in series, each 1.05 times past the limit alone, make half the ratio together."""
     sweep = Fixed(0.9, 0.9)
-    recognition = recognise(ratio_cell(winner, 1.05, series=2), sweep=sweep)
+    recognition = recognise(ratio_cell(winner, 1.05, series=2), sweep=sweep, static="accept")
     assert recognition.swept == [fought]
 
 
 @pytest.mark.parametrize("winner,level,fought", [("n", "0", (1,)), ("p", "1", (0,))])
 def test_parallel_paths_add_as_conductances(winner, level, fought):
     """Two devices in parallel, each 0.55 of the limit alone, are 1.1 times past it together."""
-    recognition = recognise(ratio_cell(winner, 0.55, parallel=2), sweep=refuse)
+    recognition = recognise(ratio_cell(winner, 0.55, parallel=2), sweep=refuse, static="accept")
     assert recognition.truth["Y"][fought] == level
 
 
@@ -204,14 +205,14 @@ def test_latch_is_sequential(tmp_path):
 @pytest.mark.parametrize("volts", [(0.05, 1.75, 0.05), (1.75, 0.05, 1.75)])
 def test_different_levels_after_different_histories_are_sequential(volts):
     with pytest.raises(LogicError, match="A=0 B=1 after different input histories"):
-        recognise(read_cell(CASES / "fight.spice", "fight"), sweep=Fixed(*volts))
+        recognise(read_cell(CASES / "fight.spice", "fight"), sweep=Fixed(*volts), static="accept")
 
 
 @pytest.mark.parametrize("volts,level", [
     ((0.17, 0.17, 0.17), "0"), ((0.19, 0.19, 0.19), "X"), ((1.63, 1.63, 1.63), "1"), ((1.61, 1.61, 1.61), "X"),
     ((0.02, 0.17, 0.02), "0"), ((0.02, 0.19, 0.02), "X"), ((1.78, 1.63, 1.78), "1")])
 def test_sweep_levels_within_a_tenth_of_a_rail(volts, level):
-    recognition = recognise(read_cell(CASES / "fight.spice", "fight"), sweep=Fixed(*volts))
+    recognition = recognise(read_cell(CASES / "fight.spice", "fight"), sweep=Fixed(*volts), static="accept")
     assert recognition.truth["Y"][(0, 1)] == level
 
 
@@ -222,7 +223,7 @@ def test_relaxation_stops_at_its_round_limit(monkeypatch):
     monkeypatch.setattr(logic, "RELAX_LIMIT", 2)
     assert recognise(cell, {"NGATE": "VPWR"}, roles, refuse).function["Y"] == "!A"
     monkeypatch.setattr(logic, "RELAX_LIMIT", 1)
-    with pytest.raises(LogicError, match="loop through Y, n1 does not settle in 1 rounds at A=0"):
+    with pytest.raises(LogicError, match="loop through Y, n1 does not settle in 1 round at A=0"):
         recognise(cell, {"NGATE": "VPWR"}, roles, refuse)
 
 
@@ -242,14 +243,16 @@ def test_failing_sweep_deck_fails(tmp_path):
 
 
 def test_sweep_rows_that_cannot_be_read_fail():
-    rows = [{"run": "v0", "r0_0": 0.01, "r1_0": 0.02}]
-    assert read_rows("fight", rows, [(0, 1)], ["Y"], 1) == {(0, 1): {"Y": (0.01, 0.02)}}
+    rows = [{"run": "v0", "supply": -2.5e-5, "r0_0": 0.01, "r1_0": 0.02}]
+    assert read_rows("fight", rows, [(0, 1)], ["Y"], 1) == ({(0, 1): {"Y": (0.01, 0.02)}}, {(0, 1): 2.5e-5})
     with pytest.raises(SpiceError, match="r2_0 of Y is None"):
         read_rows("fight", rows, [(0, 1)], ["Y"], 2)
     with pytest.raises(SpiceError, match=r"r1_0 of Y is '\$&r1_0'"):
-        read_rows("fight", [{"run": "v0", "r0_0": 0.01, "r1_0": "$&r1_0"}], [(0, 1)], ["Y"], 1)
+        read_rows("fight", [{"run": "v0", "supply": 0.0, "r0_0": 0.01, "r1_0": "$&r1_0"}], [(0, 1)], ["Y"], 1)
     with pytest.raises(SpiceError, match="run v1 gave no result row"):
         read_rows("fight", rows, [(0, 1), (1, 1)], ["Y"], 1)
+    with pytest.raises(SpiceError, match="current from VPWR is None"):
+        read_rows("fight", [{"run": "v0", "r0_0": 0.01, "r1_0": 0.02}], [(0, 1)], ["Y"], 1)
 
 
 # TRANSMISSION GATES

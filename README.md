@@ -29,7 +29,9 @@ Both create `.venv` with the Python dependencies (numpy, networkx, sympy, libert
 .venv/bin/pimro characterise tests/cases/nand2_cell.spice --cell nand2 --corner tt_025C_1v80 --out build/nand2
 ```
 
-`read` prints the port roles, the channel-connected components, the function and `three_state` condition of each output, and every arc with its related pin, timing type, sense and `when`. With `--bias PIN`, every assignment of the bias pins to VPWR and VGND is shown, proposed or dropped with its reason. It runs no simulation unless a fight or a loop of the switch model has to be settled in ngspice (Method notes, Pass logic and fights).
+`read` prints the port roles, the channel-connected components, the function and `three_state` condition of each output, and every arc with its related pin, timing type, sense and `when`. With `--bias PIN`, every assignment of the bias pins to VPWR and VGND is shown, proposed or dropped with its reason. It runs no simulation unless a fight or a loop of the switch model has to be settled in ngspice, or a static path has to be measured (Method notes, Pass logic and fights).
+
+An input vector whose settled state leaves a conducting path from a power supply to a ground supply fails recognition. The error names the vector, the devices of the path and the current that ngspice draws from the supply there. Ratioed logic (a pseudo-NMOS inverter, a pull-up that a stronger pull-down overrides) is accepted with `--ratioed` on `read` and `characterise`. Each such vector is then settled in ngspice (at tt for `read`, at the corner for `characterise`), every output must rest within 10% of the supply from a rail, and `read` prints the resting level and the static current of each vector. The bias generators of `stages/` draw static current by design and are not recognised as logic.
 
 `characterise` confirms every arc in ngspice, characterises the cell on the hd grid (or the one given by `--slews` and `--loads`) at a corner of the locked limits files, and writes into `--out`:
 
