@@ -1,10 +1,13 @@
 import argparse
 import json
 import os
+import signal
 import sys
+import threading
 import traceback
+from pathlib import Path
 
-from . import flow
+from . import flow, spice
 from .arcs import ArcError
 from .configure import ConfigureError
 from .corners import CornerError
@@ -264,16 +267,50 @@ def one_line(error):
     return lines[0] + more
 
 
+def interrupted_line(command, records):
+    ended, left = spice.reap_ended()
+    line = f"{command}: interrupted, {len(ended)} ngspice {'process' if len(ended) == 1 else 'processes'} ended"
+    if ended:
+        line += f" (pids {', '.join(map(str, ended))})"
+    if left:
+        line += f", {len(left)} still running (pids {', '.join(map(str, left))})"
+    if not records:
+        return line + "; no run record written"
+    shown = []
+    for path in records:
+        try:
+            shown.append(str(path.relative_to(Path.cwd())))
+        except ValueError:
+            shown.append(str(path))
+    return line + f"; run record {', '.join(shown)}"
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     debug = "--debug" in argv
     argv = [word for word in argv if word != "--debug"]
     command = f"pimro {argv[0]}" if argv and not argv[0].startswith("-") else "pimro"
+    first_run = len(flow.RUNS)
+    spice.clear_interrupt()
+    installed = threading.current_thread() is threading.main_thread()
+    if installed:
+        previous = signal.signal(signal.SIGINT, spice.on_interrupt)
     try:
         if argv[:1] == ["paths"]:
             return paths(argv[1:])
         args = parser().parse_args(argv)
         args.handler(args)
+    except KeyboardInterrupt:
+        if debug:
+            traceback.print_exc()
+        spice.interrupt()
+        try:
+            records = flow.close_interrupted(first_run, "pimro " + " ".join(argv))
+        except OSError as error:
+            print(f"{interrupted_line(command, [])}: {one_line(error)}", file=sys.stderr)
+            return 130
+        print(interrupted_line(command, records), file=sys.stderr)
+        return 130
     except ERRORS as error:
         if debug:
             traceback.print_exc()
@@ -284,6 +321,9 @@ def main(argv=None):
             traceback.print_exc()
         print(f"{command}: internal error, {type(error).__name__}: {one_line(error)}", file=sys.stderr)
         return 1
+    finally:
+        if installed:
+            signal.signal(signal.SIGINT, signal.SIG_DFL if previous is None else previous)
     return 0
 
 

@@ -1049,7 +1049,7 @@ def main(stages, jobs, check=False, command="pimro configure"):
         if whole and not check:
             flow.publish(DATA.parent, {DATA.name: folder / DATA.name})
             flow.publish(REPORT.parent, {REPORT.name: folder / REPORT.name})
-    except Exception as error:
+    except BaseException as error:
         flow.record_failure(folder, run_id, command, error, stages=names)
         raise
     counts = {}

@@ -16,6 +16,7 @@ from pathlib import Path
 from . import arcs as arcs_module
 from . import characterise as ch
 from . import roles
+from . import spice
 from .corners import corner as get_corner
 from .liberty import lef_area, write_liberty
 from .logic import recognise
@@ -188,11 +189,16 @@ def run_one(batch, folder, cache):
 
 
 def execute(batches, run_folder, jobs, tally):
-    """Run or reuse every batch, one thread per batch, and print a line to stderr as each one ends."""
+    """Run or reuse every batch, one thread per batch, and print a line to stderr as each one ends.
+
+    On an interrupt the queued batches are cancelled and the live ones killed, and it returns without waiting
+    for them.
+    """
     cache = BUILD / "cache"
     results, errors = {}, []
     cells = {batch.name: batch.cell.name for batch in batches}
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    pool = ThreadPoolExecutor(max_workers=jobs)
+    try:
         futures = [pool.submit(run_one, batch, run_folder / "batches", cache) for batch in batches]
         for done, future in enumerate(as_completed(futures), 1):
             name, rows, info = future.result()
@@ -214,6 +220,13 @@ def execute(batches, run_folder, jobs, tally):
                 tally.batches.append(name)
             print(f"{tally.label}: batch {name} {state}, {done} of {len(batches)}, "
                   f"{tally.transients} transients so far", file=sys.stderr, flush=True)
+    except BaseException as error:
+        interrupted = isinstance(error, KeyboardInterrupt)
+        if interrupted:
+            spice.interrupt()
+        pool.shutdown(wait=not interrupted, cancel_futures=True)
+        raise
+    pool.shutdown()
     if errors:
         raise FlowError("\n".join(errors))
     return results
@@ -340,11 +353,25 @@ def commit_id():
         return "unknown"
 
 
+RUNS = []       # (run id, folder) of every run this process has started
+
+
 def new_run(command):
     stamp = datetime.now(timezone.utc).strftime("%Y%m%dT%H%M%S")
-    run_id = f"{command.split()[0]}-{stamp}-{os.getpid()}"
-    folder = BUILD / "runs" / run_id
-    folder.mkdir(parents=True, exist_ok=True)
+    run_id = base = f"{command.split()[0]}-{stamp}-{os.getpid()}"
+    (BUILD / "runs").mkdir(parents=True, exist_ok=True)
+
+    # Two runs of one process within a second would otherwise share a folder and one record.
+    for count in range(2, 1000):
+        folder = BUILD / "runs" / run_id
+        try:
+            folder.mkdir()
+            break
+        except FileExistsError:
+            run_id = f"{base}-{count}"
+    else:
+        raise FlowError(f"{BUILD / 'runs'}: no free folder for run {base}")
+    RUNS.append((run_id, folder))
     return run_id, folder
 
 
@@ -355,14 +382,64 @@ def write_record(folder, **fields):
 
 
 def record_failure(folder, run_id, command, error, **fields):
-    """The run record of a failed run: the error's text and where it was raised."""
+    """The run record of a failed or interrupted run: the error's text and where it was raised."""
     where = traceback.extract_tb(error.__traceback__)
+    raised_at = f"{where[-1].filename}:{where[-1].lineno}" if where else ""
+    if isinstance(error, KeyboardInterrupt):
+        return record_interrupt(folder, run_id, command, raised_at=raised_at, **fields)
     return write_record(folder, command=command, run=run_id, status="failed", **fields,
-                        error=f"{type(error).__name__}: {error}",
-                        raised_at=f"{where[-1].filename}:{where[-1].lineno}" if where else "")
+                        error=f"{type(error).__name__}: {error}", raised_at=raised_at)
+
+
+def record_interrupt(folder, run_id, command, **fields):
+    return write_record(folder, command=command, run=run_id, status="interrupted", **fields,
+                        error="interrupted", ngspice_ended=sorted(spice.ENDED))
+
+
+def close_interrupted(first, command):
+    """Records of the runs from RUNS[FIRST:], writing an interrupted one for each run that has none yet."""
+    records = []
+    for run_id, folder in RUNS[first:]:
+        if not (folder / "record.json").is_file():
+            record_interrupt(folder, run_id, command)
+        records.append(folder / "record.json")
+    return records
 
 
 # OUTPUT FOLDERS
+
+def writable(folder):
+    return os.access(folder, os.W_OK | os.X_OK)
+
+
+def check_out(out, inside=()):
+    """Fail, before any simulation, when OUT cannot take the files that publish will move there.
+
+    OUT must be a writable folder or not exist yet, each existing OUT/NAME of INSIDE a writable folder, and
+    the nearest existing folder above OUT writable too, because the files are staged beside OUT.
+    """
+    out = Path(out)
+    try:
+        if out.exists() and not out.is_dir():
+            raise FlowError(f"{out}: exists and is not a folder")
+        above = out.absolute().parent
+        while not above.exists():
+            above = above.parent
+        if not above.is_dir():
+            raise FlowError(f"{above}: not a folder, so {out} cannot be made")
+        if not writable(above):
+            raise FlowError(f"{above}: folder is not writable (the files for {out} are staged there)")
+        if out.is_dir() and not writable(out):
+            raise FlowError(f"{out}: folder is not writable")
+        for name in inside:
+            folder = out / name
+            if folder.exists() and not folder.is_dir():
+                raise FlowError(f"{folder}: exists and is not a folder")
+            if folder.is_dir() and not writable(folder):
+                raise FlowError(f"{folder}: folder is not writable")
+    except OSError as error:
+        raise FlowError(f"{out}: cannot be checked ({error.strerror or error})") from None
+
 
 def publish(out, files):
     """Move FILES (name inside OUT to a finished source file) into OUT once every one of them is ready.
@@ -394,13 +471,15 @@ def build_library(scope, out, jobs, libraries=("hd", "monitor"), command=None):
     run_id, folder = new_run("library")
     try:
         return _build_library(scope, out, jobs, libraries, command, run_id, folder)
-    except Exception as error:
+    except BaseException as error:
         record_failure(folder, run_id, command, error, scope=scope, out=str(out))
         raise
 
 
 def _build_library(scope, out, jobs, libraries, command, run_id, folder):
     started = time.monotonic()
+    check_out(out, libraries)
+    check_out(BUILD / "liberty", libraries)
     grids = {"hd": ch.HD_GRID, "monitor": ch.STAGE_GRID}
     cells, corners, written_corners = [], {}, {}
     for library in libraries:
@@ -468,7 +547,7 @@ def characterise_netlist(netlist, cell_name, corner_name, out, jobs, declared, g
     try:
         return _characterise_netlist(netlist, cell_name, corner_name, out, jobs, declared, grid, command,
                                      run_id, folder)
-    except Exception as error:
+    except BaseException as error:
         record_failure(folder, run_id, command, error, netlist=str(netlist), cell=cell_name, corner=corner_name,
                        out=str(out))
         raise
@@ -476,6 +555,7 @@ def characterise_netlist(netlist, cell_name, corner_name, out, jobs, declared, g
 
 def _characterise_netlist(netlist, cell_name, corner_name, out, jobs, declared, grid, command, run_id, folder):
     started = time.monotonic()
+    check_out(out)
     locked = locked_corners()
     if corner_name not in locked:
         raise FlowError(f"corner {corner_name} is in no locked limits file (corners: {', '.join(locked)})")

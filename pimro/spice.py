@@ -32,6 +32,53 @@ class SpiceError(Exception):
         self.runs = tuple(runs)
 
 
+class Interrupted(KeyboardInterrupt):
+    """A batch that was refused or ended because an interrupt was asked for."""
+
+
+# LIVE PROCESSES
+
+LIVE = {}       # pid: Popen of every ngspice that run_batch has started and not yet reaped
+ENDED = {}      # pid: Popen of every ngspice that interrupt() killed
+stopping = False
+
+
+def interrupt():
+    """Refuse every batch from now on and kill each live ngspice by its process id."""
+    global stopping
+    stopping = True
+    for pid, process in list(LIVE.items()):
+        if process.poll() is None:
+            process.kill()
+            ENDED[pid] = process
+
+
+def clear_interrupt():
+    global stopping
+    stopping = False
+    ENDED.clear()
+
+
+def on_interrupt(signum, frame):
+    """SIGINT handler: the first signal raises KeyboardInterrupt in the main thread, later ones only kill
+    processes again, so that the run record can still be written."""
+    first = not stopping
+    interrupt()
+    if first:
+        raise KeyboardInterrupt
+
+
+def reap_ended(timeout=10):
+    """Pids that interrupt() killed, and those of them still running after TIMEOUT seconds."""
+    left = []
+    for pid, process in list(ENDED.items()):
+        try:
+            process.wait(timeout)
+        except subprocess.TimeoutExpired:
+            left.append(pid)
+    return sorted(ENDED), left
+
+
 @dataclass
 class BatchResult:
     rows: list = field(default_factory=list)
@@ -164,6 +211,8 @@ def check_rows(rows, expect_runs):
 def run_batch(deck, folder, expect_runs=None, timeout=3600):
     """Run one ngspice process on DECK in FOLDER and return its PIMRO rows."""
     require_ngspice()
+    if stopping:
+        raise Interrupted(f"{folder}/deck.sp: not started, the run was interrupted")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text())
@@ -173,11 +222,18 @@ def run_batch(deck, folder, expect_runs=None, timeout=3600):
     start = time.monotonic()
     loaded = None
     lines = []
+    # A session of its own keeps a terminal's Ctrl-C away from ngspice, so that only interrupt() ends it and
+    # the batch is reported as interrupted, not as failed.
     process = subprocess.Popen(
         ["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
-        stderr=subprocess.STDOUT, text=True, env=environment,
+        stderr=subprocess.STDOUT, text=True, env=environment, start_new_session=True,
     )
+    LIVE[process.pid] = process
     try:
+        # An interrupt between the check above and the registration has not seen this process.
+        if stopping:
+            process.kill()
+            ENDED[process.pid] = process
         for line in process.stdout:
             lines.append(line)
             if loaded is None and line.startswith("PIMRO_START"):
@@ -189,6 +245,10 @@ def run_batch(deck, folder, expect_runs=None, timeout=3600):
     finally:
         if process.poll() is None:
             process.kill()
+            process.wait()
+        LIVE.pop(process.pid, None)
+    if status != 0 and process.pid in ENDED:
+        raise Interrupted(f"{folder}/deck.sp: ngspice ended by the interrupt")
     total = time.monotonic() - start
     text = "".join(lines)
     (folder / "ngspice.log").write_text(text)

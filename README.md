@@ -39,7 +39,7 @@ Both create `.venv` with the Python dependencies (numpy, networkx, sympy, libert
 | `CELL.arcs.json` | truth tables and every sensitising state with its `when` |
 | `CELL__CORNER.tables.json` | every measured table, per state |
 
-The files are written beside `--out` and moved in only when all of them are ready, so a failed run leaves `--out` as it was. The run record (`build/runs/characterise-.../record.json`) is written for every run, failed ones included, with the error. Each finished ngspice batch prints one progress line to standard error.
+The files are written beside `--out` and moved in only when all of them are ready, so a failed run leaves `--out` as it was. The run record (`build/runs/characterise-.../record.json`) is written for every run, failed ones included, with the error. Each finished ngspice batch prints one progress line to standard error. `--out` is checked before the first simulation, and a path that names a file, or a folder that cannot be written (`--out` itself or the nearest existing folder above it, where the files are staged), stops the run with one line naming it. An interrupt (Ctrl-C or SIGINT) starts no further batch and kills the running ngspice processes by their process ids, then the run record is written with `status: interrupted`, one line naming it is printed and the command exits with status 130, leaving `--out` as it was.
 
 An input netlist must follow these rules:
 - Devices are X instances of the kit's MOSFET subcircuits (`sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8_hvt` and the others that the kit's model files define), not M cards.
