@@ -6,14 +6,11 @@ from .logic import LogicError, _components, _vector_text, amps_text, recognise
 from .netlist import read_cell, read_netlist
 from .roles import STAGE_FILE, from_options, from_stage_file
 from .spice import DECKS
+from .text import plural
 
 ROOT = DECKS.parent
 
 BIAS_LEVELS = ("VPWR", "VGND")     # a netlist of the user's own has no generator levels
-
-
-def plural(count, word, many=None):
-    return f"{count} {word if count == 1 else many or word + 's'}"
 
 
 def describe(netlist, cell_name=None, supplies=None, bias=(), signals=(), ratioed=False):
