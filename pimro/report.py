@@ -15,6 +15,9 @@ def latest_record(command, scope=None):
             records.append(record)
     if not records:
         raise FlowError(f"build/runs: no {command} record" + (f" for scope {scope}" if scope else ""))
+    if records[-1].get("status") != "passed":
+        raise FlowError(f"build/runs/{records[-1].get('run')}: the last {command} run is {records[-1].get('status')}, "
+                        f"so there is no library to report; run it again")
     return records[-1]
 
 

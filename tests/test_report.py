@@ -63,3 +63,18 @@ def test_furthest_cell_per_corner_from_the_reference_items():
         {"name": "tt_025C_1v80/extracted", "text": "6.8 % (at most 10), the median of 9000 entries"}]}}}
     assert report.furthest_cells(data) == {"ss_100C_1v60": "sky130_fd_sc_hd__mux2i_2 (22.9%)"}
     assert report.furthest_cells({}) == {}
+
+
+@pytest.mark.parametrize("last", ["interrupted", "failed"])
+def test_report_refuses_a_library_run_that_did_not_pass(build, last):
+    for index, status in enumerate(["passed", last]):
+        folder = build / "runs" / f"library-20261220T00000{index}-1"
+        folder.mkdir(parents=True)
+        (folder / "record.json").write_text(json.dumps({"run": folder.name, "status": status, "scope": "full"}))
+    with pytest.raises(FlowError, match=f"library-20261220T000001-1: the last library run is {last}"):
+        report.latest_record("library", "full")
+
+    folder = build / "runs" / "library-20261220T000002-1"
+    folder.mkdir()
+    (folder / "record.json").write_text(json.dumps({"run": folder.name, "status": "passed", "scope": "full"}))
+    assert report.latest_record("library", "full")["run"] == folder.name
