@@ -167,7 +167,7 @@ def stage_tables(path=None):
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ConfigureError(f"{path}:0: cannot read ({error})") from None
+        raise ConfigureError(f"{path}: cannot read ({error})") from None
     return {name: table for name, table in data.items() if isinstance(table, dict)}
 
 
@@ -790,10 +790,11 @@ def read_data(path=DATA):
         text = path.read_text()
         data = tomllib.loads(text)
     except FileNotFoundError:
-        raise ConfigureError(f"{path}:0: configuration data file not found; `pimro configure` writes it") from None
+        raise ConfigureError(f"{path}: configuration data file not found; `pimro configure` writes it") from None
     except tomllib.TOMLDecodeError as error:
-        line = re.search(r"line (\d+)", str(error))
-        raise ConfigureError(f"{path}:{line.group(1) if line else 0}: {error}") from None
+        line = re.search(r"line (\d+)|end of document", str(error))
+        number = line and (line.group(1) or text.count("\n") + 1)
+        raise ConfigureError(f"{path}{f':{number}' if number else ''}: {error}") from None
     lines = text.splitlines()
 
     def line_of(pattern, after=0):
@@ -804,7 +805,7 @@ def read_data(path=DATA):
 
     stages = data.get("stage")
     if not isinstance(stages, dict) or not stages:
-        raise ConfigureError(f"{path}:0: no [stage.NAME] table")
+        raise ConfigureError(f"{path}: no [stage.NAME] table")
     tags = {tag: level for level, tag in TAGS.items()}
     found = {}
     for stage, table in stages.items():

@@ -87,17 +87,17 @@ def kit_devices(library=None):
     try:
         text = library.read_text()
     except OSError as error:
-        raise NetlistError(f"{library}:0: cannot read the kit's model library ({error.strerror})") from None
+        raise NetlistError(f"{library}: cannot read the kit's model library ({error.strerror})") from None
     section = re.search(r"^\.lib\s+tt\s*$(.*?)^\.endl", text, re.M | re.S | re.I)
     if not section:
-        raise NetlistError(f"{library}:0: no .lib tt section")
+        raise NetlistError(f"{library}: no .lib tt section")
     defined = {}
     for name in re.findall(r"^\.include\s+(\S+)", section.group(1), re.M | re.I):
         path = library.parent / name.strip("'\"")
         try:
             lines = path.read_text().splitlines()
         except OSError as error:
-            raise NetlistError(f"{library}:0: cannot read {path} ({error.strerror})") from None
+            raise NetlistError(f"{library}: cannot read {path} ({error.strerror})") from None
         current = None
         for line in lines:
             words = _split(line)
@@ -130,7 +130,7 @@ def kit_devices(library=None):
         if count == 4 and len(types) == 1:
             devices[name] = types.pop()
     if not devices:
-        raise NetlistError(f"{library}:0: no MOSFET subcircuit found in the files of its tt section")
+        raise NetlistError(f"{library}: no MOSFET subcircuit found in the files of its tt section")
     return devices
 
 
@@ -141,7 +141,7 @@ def _cards(path, including=None):
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
-        where = f"{including.file}:{including.line}" if including else f"{path}:0"
+        where = f"{including.file}:{including.line}" if including else f"{path}"
         raise NetlistError(f"{where}: cannot read {path} ({getattr(error, 'strerror', None) or error})") from None
     cards = []
     for number, raw in enumerate(text.splitlines(), 1):
@@ -237,6 +237,11 @@ def _mosfet(card, nodes, model, values, block, params):
     for key, text in values.items():
         value = _value(card, text, block.params, params)
         if key in ("w", "l"):
+            shown = text if NUMBER.fullmatch(text) else f"{text} ({float(value):g})"
+            if value < 0:
+                card.fail(f"{key}={shown} is negative")
+            if value == 0:
+                card.fail(f"{key}={shown} is zero")
             if not SIZE_RANGE[0] <= value <= SIZE_RANGE[1]:
                 card.fail(f"{key}={text} reads as {value} um, outside 0.1 um to 100 um (unit read wrongly?)")
             sizes[key] = float(value)
@@ -335,5 +340,5 @@ def read_cell(path, name):
     blocks, params = _read(path)
     if name.lower() not in blocks:
         found = ", ".join(block.name for block in blocks.values()) or "none"
-        raise NetlistError(f"{path}:0: no subcircuit {name} (subcircuits: {found})")
+        raise NetlistError(f"{Path(path).resolve()}: no subcircuit {name} (subcircuits: {found})")
     return _build(name.lower(), blocks, params, {})

@@ -148,7 +148,7 @@ def lef_macro(cell_name, lef):
         status = lef.stat()
         text = _lef_text(str(lef), (status.st_size, status.st_mtime_ns))
     except OSError as error:
-        raise RoleError(f"{lef}:0: cannot read ({error.strerror})") from None
+        raise RoleError(f"{lef}: cannot read ({error.strerror})") from None
     block = re.search(rf"^\s*MACRO {re.escape(cell_name)}\s*$(.*?)^\s*END {re.escape(cell_name)}\s*$",
                       text, re.S | re.M)
     if not block:
@@ -160,7 +160,7 @@ def lef_supplies(cell_name, lef):
     """Pins that the kit's LEF marks USE POWER or USE GROUND (power or ground), and where the MACRO is."""
     body, line = lef_macro(cell_name, lef)
     if body is None:
-        raise RoleError(f"{lef}:0: no MACRO {cell_name}")
+        raise RoleError(f"{lef}: no MACRO {cell_name}")
     pins = re.findall(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", body, re.S | re.M)
     supplies = {}
     for name, pin_body in pins:
@@ -214,18 +214,18 @@ def from_stage_file(cell, path=STAGE_FILE):
     try:
         text = path.read_text()
     except FileNotFoundError:
-        raise RoleError(f"{path}:0: stage data file not found") from None
+        raise RoleError(f"{path}: stage data file not found") from None
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         found = re.fullmatch(r"(.*) \(at (?:line (\d+), column \d+|end of document)\)", str(error), re.S)
-        message, number = (found.group(1), found.group(2) or text.count("\n") + 1) if found else (error, 0)
-        raise RoleError(f"{path}:{number}: {message}") from None
+        message, number = (found.group(1), found.group(2) or text.count("\n") + 1) if found else (error, None)
+        raise RoleError(f"{path}{f':{number}' if number else ''}: {message}") from None
 
     table = data.get(cell.name)
     if not isinstance(table, dict):
         cells = sorted(name for name, value in data.items() if isinstance(value, dict))
-        raise RoleError(f"{path}:0: no table [{cell.name}] (cells {', '.join(cells) or 'none'})")
+        raise RoleError(f"{path}: no table [{cell.name}] (cells {', '.join(cells) or 'none'})")
     header, keys = _stage_layout(text).get(cell.name, (0, {}))
 
     def line(key, index=None):

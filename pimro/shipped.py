@@ -27,10 +27,10 @@ def read_cell_group(path, cell, text=None):
         try:
             text = Path(path).read_text()
         except (OSError, UnicodeDecodeError) as error:
-            raise ShippedError(f"{path}:0: cannot read Liberty ({error})") from None
+            raise ShippedError(f"{path}: cannot read Liberty ({error})") from None
     start = re.search(r'\bcell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text)
     if not start:
-        raise ShippedError(f"{path}:0: no cell {cell}")
+        raise ShippedError(f"{path}: no cell {cell}")
     line = text.count("\n", 0, start.start()) + 1
     depth, end = 0, None
     for token in TOKENS.finditer(text, start.end() - 1):
@@ -215,7 +215,7 @@ def compare_scope(scope, liberty_folders, pending_path):
         try:
             text = path.read_text()
         except (OSError, UnicodeDecodeError) as error:
-            raise ShippedError(f"{path}:0: cannot read shipped Liberty ({error})") from None
+            raise ShippedError(f"{path}: cannot read shipped Liberty ({error})") from None
         for cell in cells:
             shipped = from_liberty(path, cell, text)
             ours = [netlists[cell]]

@@ -151,7 +151,7 @@ def read_liberty(path):
     try:
         text = Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
-        raise LibertyError(f"{path}:0: cannot read Liberty ({error})") from None
+        raise LibertyError(f"{path}: cannot read Liberty ({error})") from None
     return parse_liberty(text, path)
 
 

@@ -126,7 +126,8 @@ def test_publish_moves_every_file_or_none(tmp_path):
     (["read", str(CASES / "fight.spice"), "--cell", "fight"], "read",
      r"^pimro read: fight: Y is X with A at X/0 and B, arcs need a decided output$"),
     (["read", str(CASES / "nand2_cell.spice"), "--cell", "nosuch"], "read",
-     r"nand2_cell.spice:0: no subcircuit nosuch \(subcircuits: nand2\)$"),
+     rf"^pimro read: {re.escape(str((CASES / 'nand2_cell.spice').resolve()))}: no subcircuit nosuch "
+     r"\(subcircuits: nand2\)$"),
 ])
 def test_errors_are_one_line_with_the_traceback_only_under_debug(capsys, argv, command, expected):
     status, _, err = run(capsys, *argv)

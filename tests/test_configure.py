@@ -387,7 +387,7 @@ ENTRY = ('{ corner = "tt_025C_1v80", window = 2.0e-07, rise_delay = 4.1e-11, fal
 
 
 @pytest.mark.parametrize("text, expected", [
-    (None, r"cf.toml:0: configuration data file not found"),
+    (None, r"cf.toml: configuration data file not found"),
     ('[stage.pimro_npass_inv]\npins = ["NGATE"\n', r"cf.toml:\d: "),
     ('[stage.pimro_npass_inv]\npins = "NGATE"\n', r"cf.toml:1: \[stage.pimro_npass_inv\] needs pins"),
     ('[stage.pimro_npass_inv]\npins = ["NGATE"]\nkept = []\n', r"cf.toml:1: .* has kept that is not pins"),
@@ -405,7 +405,7 @@ ENTRY = ('{ corner = "tt_025C_1v80", window = 2.0e-07, rise_delay = 4.1e-11, fal
      r"cf.toml:6: pimro_npass_inv_vdd needs corner and window"),
     ('[stage.pimro_npass_inv]\npins = ["NGATE"]\n\n[stage.pimro_npass_inv.candidates]\n'
      'pimro_npass_inv_vdd = []\n', r"cf.toml:5: pimro_npass_inv_vdd needs a list of one table per supply"),
-    ('[bias.x]\nvdd = 1.8\n', r"cf.toml:0: no \[stage.NAME\] table"),
+    ('[bias.x]\nvdd = 1.8\n', r"cf.toml: no \[stage.NAME\] table"),
 ])
 def test_garbled_data_file_fails_with_its_line(tmp_path, text, expected):
     path = tmp_path / "cf.toml"

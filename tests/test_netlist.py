@@ -52,6 +52,15 @@ def test_garbled_line(tmp_path):
              3, "cannot read line")
 
 
+@pytest.mark.parametrize("cell, message", [("negative_width", "w=-1 is negative"), ("zero_length", "l=0 is zero"),
+                                           ("negative_name", "w=wneg (-0.35) is negative")])
+def test_negative_or_zero_size_says_so(cell, message):
+    with pytest.raises(NetlistError) as error:
+        read_cell(CASES / "size_sign.spice", cell)
+    assert str(error.value).endswith(f": {message}")
+    assert "unit" not in str(error.value)
+
+
 def test_garbled_value(tmp_path):
     fails_at(write(tmp_path, f".subckt c A Y VGND VNB\n\nX0 Y A VGND VNB {NFET} w=0.6.5 l=0.15\n.ends\n"),
              3, "cannot read value")
@@ -76,8 +85,9 @@ def test_device_types_come_from_the_kit_model_files():
 
 def test_model_library_without_tt_section_fails(tmp_path):
     library = write(tmp_path, "* no sections\n.lib ss\n.endl\n", "models.lib.spice")
-    with pytest.raises(NetlistError, match="no .lib tt section"):
+    with pytest.raises(NetlistError) as error:
         kit_devices(library)
+    assert str(error.value) == f"{library}: no .lib tt section"
 
 
 def test_missing_subcircuit(tmp_path):
@@ -98,15 +108,18 @@ def test_subckt_inside_subckt(tmp_path):
     fails_at(write(tmp_path, ".subckt c A Y VGND VNB\n.subckt d A\n.ends\n"), 2, "missing .ends")
 
 
-def test_missing_file(tmp_path):
-    with pytest.raises(NetlistError, match=r":0: cannot read"):
+def test_missing_file_has_no_line(tmp_path):
+    with pytest.raises(NetlistError) as error:
         read_netlist(tmp_path / "absent.spice")
+    assert str(error.value).startswith(f"{tmp_path / 'absent.spice'}: cannot read ")
     fails_at(write(tmp_path, "* top\n.include absent.spice\n"), 2, "cannot read")
 
 
-def test_missing_cell():
-    with pytest.raises(NetlistError, match="no subcircuit nand3"):
-        read_cell(CASES / "nand2_cell.spice", "nand3")
+def test_missing_cell_gives_the_absolute_path(monkeypatch):
+    monkeypatch.chdir(CASES)
+    with pytest.raises(NetlistError) as error:
+        read_cell("nand2_cell.spice", "nand3")
+    assert str(error.value) == f"{CASES.resolve() / 'nand2_cell.spice'}: no subcircuit nand3 (subcircuits: nand2)"
 
 
 # HIERARCHY

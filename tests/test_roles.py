@@ -30,7 +30,7 @@ def test_lef_without_the_macro_or_its_supplies_fails(tmp_path):
     cell = read_cell(CASES / "nand2_cell.spice", "nand2")
     lef = tmp_path / "cells.lef"
     lef.write_text("VERSION 5.7 ;\nMACRO other\nEND other\n")
-    with pytest.raises(RoleError, match=r"cells.lef:0: no MACRO nand2"):
+    with pytest.raises(RoleError, match=r"cells.lef: no MACRO nand2"):
         from_lef(cell, lef)
     lef.write_text("VERSION 5.7 ;\nMACRO nand2\n  PIN A\n    USE SIGNAL ;\n  END A\nEND nand2\n")
     with pytest.raises(RoleError, match=r"cells.lef:2: MACRO nand2 has no pin with USE POWER or USE GROUND"):
@@ -76,9 +76,9 @@ output = ["Y"]
 
 
 @pytest.mark.parametrize("old, new, line, message", [
-    (None, None, 0, "stage data file not found"),
+    (None, None, None, "stage data file not found"),
     ('["A", "B"]', '["A" "B"]', 10, "Unclosed array"),
-    ("[nand2]", "[nand3]", 0, r"no table \[nand2\] \(cells nand3, other\)"),
+    ("[nand2]", "[nand3]", None, r"no table \[nand2\] \(cells nand3, other\)"),
     ("output =", "outputs =", 11, r"unknown key outputs in \[nand2\]"),
     ('["Y"]', '"Y"', 11, r"output of \[nand2\] is not a list of strings"),
     ("VPWR=power", "VDD=power", 8, r"supply VDD is not a port of nand2 \(ports A B Y VGND VNB VPB VPWR\)"),
@@ -94,7 +94,7 @@ def test_stage_file_fault_names_the_file_and_line(tmp_path, old, new, line, mess
         path.write_text(PORTS.replace(old, new))
     with pytest.raises(RoleError) as error:
         from_stage_file(cell, path)
-    assert str(error.value).startswith(f"{path}:{line}: ")
+    assert str(error.value).startswith(f"{path}:{line}: " if line else f"{path}: ")
     assert re.search(message, str(error.value))
 
 
@@ -137,5 +137,5 @@ def test_lef_area_and_supplies_read_one_macro(tmp_path):
     with pytest.raises(LibertyError, match=r"cells.lef: no SIZE for MACRO c"):
         lef_area("c", lef)
     assert lef_supplies("c", lef) == ({"VPWR": "power"}, f"{lef}:1")
-    with pytest.raises(LibertyError, match=r"missing.lef:0: cannot read"):
+    with pytest.raises(LibertyError, match=r"missing.lef: cannot read"):
         lef_area("c", tmp_path / "missing.lef")

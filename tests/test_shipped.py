@@ -105,7 +105,7 @@ def test_internal_power_whens_in_either_order():
 # MISSING OR GARBLED SHIPPED LIBERTY
 
 def test_missing_shipped_file_fails(tmp_path):
-    with pytest.raises(ShippedError, match="absent.lib:0: cannot read"):
+    with pytest.raises(ShippedError, match="absent.lib: cannot read"):
         from_liberty(tmp_path / "absent.lib", XNOR2)
 
 
