@@ -175,6 +175,12 @@ def _scan(path, blocks, params, open_files):
             if name.lower() in blocks:
                 first = blocks[name.lower()]
                 card.fail(f"subcircuit {name} defined twice (first at {first.file}:{first.line})")
+            ports = {}
+            for port in card.words[2:]:
+                if port.lower() in ports:
+                    same = "" if port == ports[port.lower()] else f" (as {ports[port.lower()]}, ngspice ignores case)"
+                    card.fail(f"port {port} is listed twice{same}")
+                ports[port.lower()] = port
             block = _Block(name, card.words[2:], card.file, card.line)
             blocks[name.lower()] = block
         elif key == ".ends":

@@ -122,6 +122,12 @@ def test_missing_cell_gives_the_absolute_path(monkeypatch):
     assert str(error.value) == f"{CASES.resolve() / 'nand2_cell.spice'}: no subcircuit nand3 (subcircuits: nand2)"
 
 
+@pytest.mark.parametrize("case, port", [("port_twice", "A is listed twice"),
+                                        ("port_case", "a is listed twice (as A, ngspice ignores case)")])
+def test_port_listed_twice(case, port):
+    fails_at(CASES / f"{case}.spice", 2, f"port {port}", case)
+
+
 # HIERARCHY
 
 def test_include_and_flatten():
