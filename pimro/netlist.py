@@ -11,6 +11,10 @@ SIZE_RANGE = (Decimal("0.1"), Decimal("100"))  # um
 SUFFIXES = {"t": "1e12", "g": "1e9", "meg": "1e6", "k": "1e3", "m": "1e-3", "u": "1e-6", "n": "1e-9", "p": "1e-12",
             "f": "1e-15", "a": "1e-18"}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
+
+# ngspice 45, under the kit's spinit (ngbehavior=hsa), ends a line at ";" or "//" anywhere and at "$" after a
+# space, tab or comma. "--" starts no comment.
+COMMENT = re.compile(r";|//|(?<=[ \t,])\$")
 IGNORED_KEYS = {"ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd", "mult", "m", "nf"}
 
 
@@ -148,6 +152,16 @@ def _cards(path, including=None):
         line = raw.strip()
         if not line or line.startswith("*"):
             continue
+
+        # ngspice warns on a leading "$" and drops the line, which fails the run
+        if line.startswith("$"):
+            raise NetlistError(f"{path}:{number}: a line may not begin with $ (begin a comment line with *)")
+        comment = COMMENT.search(line)
+        if comment:
+            line = line[:comment.start()].rstrip()
+        if not line:
+            continue
+
         if line.startswith("+"):
             if not cards:
                 raise NetlistError(f"{path}:{number}: continuation line with no line before it")

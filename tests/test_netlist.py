@@ -4,7 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from pimro.netlist import NetlistError, kit_devices, read_cell, read_netlist
+from pimro.corners import corner
+from pimro.netlist import NetlistError, _cards, kit_devices, read_cell, read_netlist
+from pimro.spice import header, run_batch
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -128,6 +130,40 @@ def test_port_listed_twice(case, port):
     fails_at(CASES / f"{case}.spice", 2, f"port {port}", case)
 
 
+# COMMENTS
+
+def test_inline_comments_read():
+    cell = read_cell(CASES / "inline_comments.spice", "inline_comments")
+    assert cell.ports == ["A", "Y", "VGND", "VNB", "VPB", "VPWR"]
+    assert [(m.name, m.model, m.w, m.l) for m in cell.mosfets] == [
+        ("XN", NFET, 0.65, 0.15), ("XP", "sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15), ("XK", NFET, 0.42, 0.15)]
+    assert [(p.name, p.a, p.b, p.value) for p in cell.passives] == [("R1", "A", "n$1", 10e3),
+                                                                    ("R2", "n$1", "VGND", 20e3)]
+
+
+@pytest.mark.parametrize("line, words", [
+    ("X1 a b ; c", ["X1", "a", "b"]),
+    ("X1 a b;c", ["X1", "a", "b"]),
+    ("X1 a // c", ["X1", "a"]),
+    ("X1 a//b c", ["X1", "a"]),
+    ("X1 a $ c", ["X1", "a"]),
+    ("X1 a\t$c", ["X1", "a"]),
+    ("X1 a,$ c", ["X1", "a,"]),
+    ("X1 a$b $c", ["X1", "a$b"]),
+    ("X1 a -- c", ["X1", "a", "--", "c"]),
+    ("X1 w = 1", ["X1", "w=1"]),
+])
+def test_comment_rule(tmp_path, line, words):
+    assert [card.words for card in _cards(write(tmp_path, f"{line}\n+ m=1 ; n\n   // only a comment\n"))] == [
+        words + ["m=1"]]
+
+
+def test_line_beginning_with_dollar(tmp_path):
+    with pytest.raises(NetlistError) as error:
+        _cards(write(tmp_path, "* top\n  $ comment\n"))
+    assert str(error.value) == f"{tmp_path / 'deck.spice'}:2: a line may not begin with $ (begin a comment line with *)"
+
+
 # HIERARCHY
 
 def test_include_and_flatten():
@@ -158,3 +194,51 @@ def test_xnor2_kit_equals_extracted():
     extracted = read_cell(EXTRACTED, "sky130_fd_sc_hd__xnor2_1")
     assert kit.ports == extracted.ports
     assert devices(kit) == devices(extracted)
+
+
+# NGSPICE READS THE SAME
+
+@pytest.fixture(scope="module")
+def ngspice_reading(tmp_path_factory):
+    """Widths, lengths, values and the current drawn from A, as ngspice reads the cases."""
+    names = ("inline_comments",)
+    cells = [read_cell(CASES / f"{name}.spice", name) for name in names]
+    lines = ["* PIMRO reader cases", header(corner("tt_025C_1v80"), [CASES / f"{name}.spice" for name in names]),
+             "VPWR VPWR 0 1.8", "VGND VGND 0 0"]
+    lines += [f"VA{index} A{index} 0 1.8\nX{index} A{index} Y{index} VGND VGND VPWR VPWR {cell.name}"
+              for index, cell in enumerate(cells)]
+    lines += [".control", 'echo "PIMRO_START"', "op"]
+    runs = []
+    for index, cell in enumerate(cells):
+        for m in cell.mosfets:
+            device = f"@m.x{index}.{m.name}.m{m.model}".lower()
+            runs.append(f"{cell.name}.{m.name}")
+            lines += [f"let width = {device}[w]", f"let length = {device}[l]",
+                      f'echo "PIMRO run={runs[-1]} w=$&width l=$&length"']
+        for p in cell.passives:
+            runs.append(f"{cell.name}.{p.name}")
+            quantity = {"R": "resistance", "C": "capacitance"}[p.kind]
+            lines += [f"let value = @{p.kind.lower()}.x{index}.{p.name}[{quantity}]".lower(),
+                      f'echo "PIMRO run={runs[-1]} value=$&value"']
+        runs.append(f"{cell.name}.current")
+        lines += [f"let current = -va{index}#branch", f'echo "PIMRO run={runs[-1]} current=$&current"']
+    lines += ["quit", ".endc", ".end", ""]
+    result = run_batch("\n".join(lines), tmp_path_factory.mktemp("reader") / "run", runs)
+    return {cell.name: cell for cell in cells}, {row["run"]: row for row in result.rows}
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("name", ["inline_comments"])
+def test_ngspice_reads_the_same(ngspice_reading, name):
+    cells, rows = ngspice_reading
+    cell = cells[name]
+    digits = 1e-5  # echo prints six digits
+    for m in cell.mosfets:
+        row = rows[f"{name}.{m.name}"]
+        assert (row["w"], row["l"]) == (pytest.approx(m.w * 1e-6, rel=digits), pytest.approx(m.l * 1e-6, rel=digits))
+    for p in cell.passives:
+        assert rows[f"{name}.{p.name}"]["value"] == pytest.approx(p.value, rel=digits)
+
+    # A sees only the resistors to VGND, in series through n$1 in the comment case
+    path = sum(p.value for p in cell.passives if p.name in ("R1", "R2"))
+    assert rows[f"{name}.current"]["current"] == pytest.approx(1.8 / path, rel=digits)
