@@ -10,11 +10,17 @@ KIT_PREFIX = "sky130_fd_pr__"
 SIZE_RANGE = (Decimal("0.1"), Decimal("100"))  # um
 SUFFIXES = {"t": "1e12", "g": "1e9", "meg": "1e6", "k": "1e3", "m": "1e-3", "u": "1e-6", "n": "1e-9", "p": "1e-12",
             "f": "1e-15", "a": "1e-18"}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
+MIL = Decimal("25.4e-6")
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)", re.I)
+NAME = re.compile(r"[a-z_]\w*", re.I)
+TOKEN = re.compile(r"\s*(?:(?P<number>(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?[a-z]*)|(?P<name>[a-z_]\w*)|"
+                   r"(?P<symbol>\*\*|\S))", re.I)
+WORD = re.compile(r"(?:[^\s{}']|\{[^{}']*\}|'[^{}']*')+")
 
 # ngspice 45, under the kit's spinit (ngbehavior=hsa), ends a line at ";" or "//" anywhere and at "$" after a
 # space, tab or comma. "--" starts no comment.
 COMMENT = re.compile(r";|//|(?<=[ \t,])\$")
+ACCEPTED = "numbers with SPICE suffixes, .param names, + - * / and parentheses"
 IGNORED_KEYS = {"ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd", "mult", "m", "nf"}
 
 
@@ -69,13 +75,21 @@ class _Card:
 
 
 @dataclass
+class _Param:
+    text: str
+    card: _Card
+    value: Decimal | None = None
+    busy: bool = False
+
+
+@dataclass
 class _Block:
     name: str
     ports: list[str]
     file: str
     line: int
     cards: list[_Card] = field(default_factory=list)
-    params: dict[str, Decimal] = field(default_factory=dict)
+    params: dict[str, _Param] = field(default_factory=dict)
 
 
 # KIT DEVICES
@@ -162,17 +176,27 @@ def _cards(path, including=None):
         if not line:
             continue
 
+        words = _words(line[1:] if line.startswith("+") else line, path, number)
         if line.startswith("+"):
             if not cards:
                 raise NetlistError(f"{path}:{number}: continuation line with no line before it")
-            cards[-1].words += _split(line[1:])
+            cards[-1].words += words
         else:
-            cards.append(_Card(str(path), number, _split(line)))
+            cards.append(_Card(str(path), number, words))
     return cards
 
 
 def _split(text):
     return re.sub(r"\s*=\s*", "=", text).split()
+
+
+def _words(text, path, number):
+    """Words of a line, with each {...} and '...' kept whole."""
+    text = re.sub(r"\s*=\s*", "=", text)
+    left = WORD.sub(" ", text).strip()
+    if left:
+        raise NetlistError(f"{path}:{number}: unbalanced {left[0]}")
+    return WORD.findall(text)
 
 
 def _scan(path, blocks, params, open_files):
@@ -204,7 +228,7 @@ def _scan(path, blocks, params, open_files):
                 card.fail(f".ends {card.words[1]} closes .subckt {block.name}")
             block = None
         elif key == ".param":
-            _read_params(card, block.params if block else params, block.params if block else {}, params)
+            _read_params(card, block.params if block else params)
         elif key in (".include", ".inc"):
             if block or len(card.words) != 2:
                 card.fail("cannot read .include (one file name, outside .subckt)")
@@ -224,40 +248,157 @@ def _scan(path, blocks, params, open_files):
         raise NetlistError(f"{block.file}:{block.line}: .subckt {block.name} has no .ends")
 
 
-def _read_params(card, target, local, common):
+# PARAMETERS AND VALUES
+
+def _read_params(card, target):
     if len(card.words) < 2:
         card.fail("empty .param")
     for word in card.words[1:]:
         name, _, text = word.partition("=")
-        if not name or not text:
+        if not NAME.fullmatch(name) or not text:
             card.fail(f"cannot read parameter {word!r}")
-        target[name.lower()] = _value(card, text, local, common)
+        if name.lower() in target:
+            first = target[name.lower()].card
+            card.fail(f"parameter {name} defined twice (first at {first.file}:{first.line})")
+        target[name.lower()] = _Param(text, card)
 
 
-def _value(card, text, local, common):
-    bare = text.strip("{}'\"").lower()
-    if bare in local:
-        return local[bare]
-    if bare in common:
-        return common[bare]
+def _lookup(card, name, scopes):
+    """Value of a .param name, from the innermost scope that defines it, evaluated once."""
+    for index, scope in enumerate(scopes):
+        param = scope.get(name.lower())
+        if param is None:
+            continue
+        if param.value is None:
+            if param.busy:
+                param.card.fail(f"parameter {name} depends on itself")
+            param.busy = True
+            param.value = _value(param.card, param.text, scopes[index:])
+            param.busy = False
+        return param.value
+    card.fail(f"unknown name {name} (not a .param)")
+
+
+def _number(text, mil=False):
+    """A SPICE number, or None. Letters after the number are ignored past a scale factor."""
     match = NUMBER.fullmatch(text)
     if not match:
-        card.fail(f"cannot read value {text!r}")
+        return None
     try:
         number = Decimal(match[1])
     except InvalidOperation:
-        card.fail(f"cannot read value {text!r}")
-    return number * Decimal(SUFFIXES[match[2].lower()]) if match[2] else number
+        return None
+    letters = match[2].lower()
+    if letters.startswith("meg"):
+        return number * Decimal(SUFFIXES["meg"])
+    if mil and letters.startswith("mil"):
+        return number * MIL
+    return number * Decimal(SUFFIXES[letters[0]]) if letters[:1] in SUFFIXES else number
+
+
+def _value(card, text, scopes, mil=False):
+    """A number, a .param name, or arithmetic in {...} or '...'.
+
+    ngspice reads "mil" as 25.4e-6 in a bare R or C value (mil=True) and as milli everywhere else.
+    """
+    if len(text) > 1 and (text[0] + text[-1] == "{}" or text[0] == text[-1] == "'"):
+        return _Expression(card, text, scopes).value
+    if NAME.fullmatch(text):
+        return _lookup(card, text, scopes)
+    number = _number(text, mil)
+    if number is None:
+        card.fail(f"cannot read value {text!r}; accepted are a number, a .param name, or arithmetic of {ACCEPTED} "
+                  f"in {{...}} or '...'")
+    return number
+
+
+class _Expression:
+    """Arithmetic of a {...} or '...' value, parsed as ngspice parses it.
+
+    ngspice refuses a minus sign after an operator unless a number follows (2*-3 but not 2*-wn or 2*-(3)),
+    so the sign of a name or a parenthesis is taken only at the start of an expression.
+    """
+
+    def __init__(self, card, text, scopes):
+        self.card, self.text, self.scopes = card, text, scopes
+        self.tokens = []
+        for match in TOKEN.finditer(text[1:-1]):
+            kind = match.lastgroup
+            self.tokens.append((kind, match[kind]))
+        self.position = 0
+        if not self.tokens:
+            self.refuse("it is empty")
+        self.value = self.sum()
+        if self.peek():
+            kind, text = self.peek()
+            accepted = kind != "symbol" or text in "+-*/()"
+            self.refuse(f"{text} is {'not expected there' if accepted else 'not accepted'}")
+
+    def refuse(self, reason):
+        self.card.fail(f"cannot evaluate {self.text}: {reason}; accepted are {ACCEPTED}")
+
+    def peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else None
+
+    def take(self, *symbols):
+        token = self.peek()
+        if token and token[0] == "symbol" and token[1] in symbols:
+            self.position += 1
+            return token[1]
+        return None
+
+    def sum(self):
+        sign = self.take("+", "-")
+        value = self.product()
+        if sign == "-":
+            value = -value
+        while operator := self.take("+", "-"):
+            right = self.product()
+            value = value + right if operator == "+" else value - right
+        return value
+
+    def product(self):
+        value = self.factor()
+        while operator := self.take("*", "/"):
+            right = self.factor()
+            if operator == "/" and right == 0:
+                self.refuse("division by zero")
+            value = value * right if operator == "*" else value / right
+        return value
+
+    def factor(self):
+        token = self.peek()
+        if token is None:
+            self.refuse("it ends early")
+        self.position += 1
+        kind, text = token
+        if kind == "number":
+            return _number(text)
+        if kind == "name":
+            if self.take("("):
+                self.refuse(f"function calls such as {text}(...) are not accepted")
+            return _lookup(self.card, text, self.scopes)
+        if text == "(":
+            value = self.sum()
+            if not self.take(")"):
+                self.refuse("a ) is missing")
+            return value
+        if text == "-" and (self.peek() or ("",))[0] == "number":
+            self.position += 1
+            return -_number(self.tokens[self.position - 1][1])
+        if text in ("+", "-"):
+            self.refuse("a sign after an operator must be followed by a number (write 2*(-x), not 2*-x)")
+        self.refuse(f"{text} is not accepted")
 
 
 # DEVICE LINES
 
-def _mosfet(card, nodes, model, values, block, params):
+def _mosfet(card, nodes, model, values, scopes):
     sizes = {}
     for key, text in values.items():
-        value = _value(card, text, block.params, params)
+        value = _value(card, text, scopes)
         if key in ("w", "l"):
-            shown = text if NUMBER.fullmatch(text) else f"{text} ({float(value):g})"
+            shown = text if _number(text) is not None else f"{text} ({float(value):g})"
             if value < 0:
                 card.fail(f"{key}={shown} is negative")
             if value == 0:
@@ -295,7 +436,7 @@ def _parse_block(block, blocks, params, parsed):
             if target in kit_devices():
                 if len(plain) != 6:
                     card.fail(f"{target} needs 4 nodes, has {len(plain) - 2}")
-                mosfets.append(_mosfet(card, plain[1:5], target, values, block, params))
+                mosfets.append(_mosfet(card, plain[1:5], target, values, [block.params, params]))
             elif target.startswith(KIT_PREFIX):
                 card.fail(f"{plain[-1]} is not a MOSFET subcircuit of the kit's model files")
             elif target not in blocks:
@@ -314,7 +455,7 @@ def _parse_block(block, blocks, params, parsed):
         elif letter in "rc":
             if len(plain) != 4 or values:
                 card.fail(f"{letter.upper()} line needs two nodes and a value")
-            value = _value(card, plain[3], block.params, params)
+            value = _value(card, plain[3], [block.params, params], mil=True)
             passives.append(Passive(words[0], letter.upper(), plain[1], plain[2], float(value), card.file, card.line))
         else:
             card.fail(f"cannot read line starting {words[0]!r}")
@@ -338,6 +479,13 @@ def _flatten(name, blocks, parsed, prefix, nets, mosfets, passives):
 def _read(path):
     blocks, params = {}, {}
     _scan(path, blocks, params, [])
+
+    # every parameter evaluated, used or not, as ngspice does
+    for name, param in params.items():
+        _lookup(param.card, name, [params])
+    for block in blocks.values():
+        for name, param in block.params.items():
+            _lookup(param.card, name, [block.params, params])
     return blocks, params
 
 

@@ -6,7 +6,7 @@ import pytest
 
 from pimro.corners import corner
 from pimro.netlist import NetlistError, _cards, kit_devices, read_cell, read_netlist
-from pimro.spice import header, run_batch
+from pimro.spice import SpiceError, header, run_batch
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -54,8 +54,12 @@ def test_garbled_line(tmp_path):
              3, "cannot read line")
 
 
-@pytest.mark.parametrize("cell, message", [("negative_width", "w=-1 is negative"), ("zero_length", "l=0 is zero"),
-                                           ("negative_name", "w=wneg (-0.35) is negative")])
+@pytest.mark.parametrize("cell, message", [
+    ("negative_width", "w=-1 is negative"),
+    ("zero_length", "l=0 is zero"),
+    ("negative_name", "w=wneg (-0.35) is negative"),
+    ("negative_arithmetic", "w={wn - 1} (-0.35) is negative"),
+])
 def test_negative_or_zero_size_says_so(cell, message):
     with pytest.raises(NetlistError) as error:
         read_cell(CASES / "size_sign.spice", cell)
@@ -151,6 +155,7 @@ def test_inline_comments_read():
     ("X1 a,$ c", ["X1", "a,"]),
     ("X1 a$b $c", ["X1", "a$b"]),
     ("X1 a -- c", ["X1", "a", "--", "c"]),
+    ("X1 w={a + b} l='c * d' $ e", ["X1", "w={a + b}", "l='c * d'"]),
     ("X1 w = 1", ["X1", "w=1"]),
 ])
 def test_comment_rule(tmp_path, line, words):
@@ -158,10 +163,83 @@ def test_comment_rule(tmp_path, line, words):
         words + ["m=1"]]
 
 
-def test_line_beginning_with_dollar(tmp_path):
+@pytest.mark.parametrize("line, message", [
+    ("  $ comment", "a line may not begin with $ (begin a comment line with *)"),
+    ("X1 w={a ; b}", "unbalanced {"),
+    ("X1 w='a", "unbalanced '"),
+    ("X1 w={{a}}", "unbalanced {"),
+])
+def test_unreadable_line(tmp_path, line, message):
     with pytest.raises(NetlistError) as error:
-        _cards(write(tmp_path, "* top\n  $ comment\n"))
-    assert str(error.value) == f"{tmp_path / 'deck.spice'}:2: a line may not begin with $ (begin a comment line with *)"
+        _cards(write(tmp_path, f"* top\n{line}\n"))
+    assert str(error.value) == f"{tmp_path / 'deck.spice'}:2: {message}"
+
+
+# ARITHMETIC
+
+def test_param_arithmetic_read():
+    cell = read_cell(CASES / "param_arith.spice", "param_arith")
+    assert [(m.name, m.w, m.l) for m in cell.mosfets] == [
+        ("XN", pytest.approx(0.975), pytest.approx(0.15)), ("XP", pytest.approx(1.0), pytest.approx(0.15)),
+        ("XK", pytest.approx(0.95), pytest.approx(0.15))]
+    assert [(p.name, p.value) for p in cell.passives] == [
+        ("RL", pytest.approx(3e3)), ("CL", pytest.approx(3e-15)), ("RA", pytest.approx(4e9 * 25.4e-6))]
+
+
+def value_of(tmp_path, expression, params=".param wn=0.65 lx=0.15"):
+    path = write(tmp_path, f"{params}\n.param a={expression}\n.subckt c A B\nR1 A B {{a}}\n.ends\n")
+    return read_cell(path, "c").passives[0].value
+
+
+# hand values; test_ngspice_evaluates_the_same has ngspice evaluate each expression
+ARITHMETIC = [
+    ("{1/2*3}", 1.5), ("{8/2/2}", 2), ("{2-1-1}", 0), ("{1+2*3}", 7), ("{(1+2)*3-4/2}", 7),
+    ("{-wn*2+1}", -0.3), ("{2*-3}", -6), ("{--2}", 2), ("{+-2}", -2), ("{2--3}", 5), ("{-(-wn)}", 0.65),
+    ("{2*(-wn)}", -1.3), ("{- wn}", -0.65), ("{WN}", 0.65), ("'wn*0.5'", 0.325), ("' wn * 2 '", 1.3),
+    ("{1u*1e6}", 1), ("{1meg/1e6}", 1), ("{2.5MEG}", 2.5e6), ("{5M}", 5e-3), ("{1e3k}", 1e6),
+    ("{2ff*1e15}", 2), ("{1mil*1e6}", 1e3), ("{2e-1*3}", 0.6), ("{.5*2}", 1), ("{3.e0}", 3),
+    ("wn", 0.65), ("1.5k", 1.5e3), ("1mil", 1e-3),
+]
+
+
+@pytest.mark.parametrize("expression, value", ARITHMETIC)
+def test_arithmetic(tmp_path, expression, value):
+    assert value_of(tmp_path, expression) == pytest.approx(value, abs=1e-12)
+
+
+@pytest.mark.parametrize("expression, reason", [
+    ("{sqrt(4)}", "function calls such as sqrt(...) are not accepted"),
+    ("{wn**2}", "** is not accepted"),
+    ("{wn^2}", "^ is not accepted"),
+    ("{nosuch*2}", "unknown name nosuch"),
+    ("{wn/0}", "division by zero"),
+    ("{wn/(lx-lx)}", "division by zero"),
+    ("{2*-wn}", "a sign after an operator must be followed by a number"),
+    ("{wn - -lx}", "a sign after an operator must be followed by a number"),
+    ("{-+2}", "a sign after an operator must be followed by a number"),
+    ("{(wn}", "a ) is missing"),
+    ("{wn)}", ") is not expected there"),
+    ("{wn lx}", "lx is not expected there"),
+    ("{1.5.3}", ".3 is not expected there"),
+    ("{}", "it is empty"),
+    ("{wn*}", "it ends early"),
+    ("wn*2", "cannot read value 'wn*2'"),
+    ("nosuch", "unknown name nosuch"),
+])
+def test_arithmetic_refused(tmp_path, expression, reason):
+    with pytest.raises(NetlistError) as error:
+        value_of(tmp_path, expression)
+    assert str(error.value).startswith(f"{tmp_path / 'deck.spice'}:2: ")
+    assert reason in str(error.value)
+    assert "accepted" in str(error.value) or "unknown name" in reason
+
+
+def test_param_order_scope_and_cycles(tmp_path):
+    assert value_of(tmp_path, "{b*2}", ".param b=3") == 6
+    path = write(tmp_path, ".param a={b*2}\n.param b=3\n.subckt c A B\n.param b=5\nR1 A B {a+b}\n.ends\n")
+    assert read_cell(path, "c").passives[0].value == 11
+    fails_at(write(tmp_path, ".param a={b}\n.param b={a}\n"), 1, "parameter a depends on itself")
+    fails_at(write(tmp_path, ".param a=1\n.param a=2\n"), 2, "parameter a defined twice")
 
 
 # HIERARCHY
@@ -201,7 +279,7 @@ def test_xnor2_kit_equals_extracted():
 @pytest.fixture(scope="module")
 def ngspice_reading(tmp_path_factory):
     """Widths, lengths, values and the current drawn from A, as ngspice reads the cases."""
-    names = ("inline_comments",)
+    names = ("inline_comments", "param_arith")
     cells = [read_cell(CASES / f"{name}.spice", name) for name in names]
     lines = ["* PIMRO reader cases", header(corner("tt_025C_1v80"), [CASES / f"{name}.spice" for name in names]),
              "VPWR VPWR 0 1.8", "VGND VGND 0 0"]
@@ -228,7 +306,7 @@ def ngspice_reading(tmp_path_factory):
 
 
 @pytest.mark.spice
-@pytest.mark.parametrize("name", ["inline_comments"])
+@pytest.mark.parametrize("name", ["inline_comments", "param_arith"])
 def test_ngspice_reads_the_same(ngspice_reading, name):
     cells, rows = ngspice_reading
     cell = cells[name]
@@ -240,5 +318,31 @@ def test_ngspice_reads_the_same(ngspice_reading, name):
         assert rows[f"{name}.{p.name}"]["value"] == pytest.approx(p.value, rel=digits)
 
     # A sees only the resistors to VGND, in series through n$1 in the comment case
-    path = sum(p.value for p in cell.passives if p.name in ("R1", "R2"))
+    path = sum(p.value for p in cell.passives if p.name in ("R1", "R2", "RA"))
     assert rows[f"{name}.current"]["current"] == pytest.approx(1.8 / path, rel=digits)
+
+
+def arithmetic_deck(expressions):
+    lines = ["* PIMRO reader arithmetic", ".param wn=0.65 lx=0.15"]
+    for index, expression in enumerate(expressions):
+        lines += [f".param a{index}={expression}", f"V{index} n{index} 0 {{a{index}}}", f"R{index} n{index} 0 1"]
+    lines += [".control", 'echo "PIMRO_START"', "op"]
+    for index in range(len(expressions)):
+        lines += [f"let value = v(n{index})", f'echo "PIMRO run=a{index} value=$&value"']
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+
+@pytest.mark.spice
+def test_ngspice_evaluates_the_same(tmp_path):
+    result = run_batch(arithmetic_deck([expression for expression, _ in ARITHMETIC]), tmp_path / "run",
+                       [f"a{index}" for index in range(len(ARITHMETIC))])
+    rows = {row["run"]: row["value"] for row in result.rows}
+    for index, (expression, _) in enumerate(ARITHMETIC):
+        assert rows[f"a{index}"] == pytest.approx(value_of(tmp_path, expression), rel=1e-5, abs=1e-12), expression
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("expression", ["{2*-wn}", "{wn - -lx}", "{-+2}"])
+def test_ngspice_refuses_a_sign_after_an_operator(tmp_path, expression):
+    with pytest.raises(SpiceError, match=r"Formula\(\) error"):
+        run_batch(arithmetic_deck([expression]), tmp_path / "run", ["a0"])
