@@ -191,7 +191,7 @@ def value_of(tmp_path, expression, params=".param wn=0.65 lx=0.15"):
     return read_cell(path, "c").passives[0].value
 
 
-# hand values; test_ngspice_evaluates_the_same has ngspice evaluate each expression
+# test_ngspice_evaluates_the_same has ngspice evaluate each of these expressions
 ARITHMETIC = [
     ("{1/2*3}", 1.5), ("{8/2/2}", 2), ("{2-1-1}", 0), ("{1+2*3}", 7), ("{(1+2)*3-4/2}", 7),
     ("{-wn*2+1}", -0.3), ("{2*-3}", -6), ("{--2}", 2), ("{+-2}", -2), ("{2--3}", 5), ("{-(-wn)}", 0.65),
