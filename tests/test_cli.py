@@ -128,7 +128,8 @@ def test_publish_moves_every_file_or_none(tmp_path):
      r"1\d\d uA from VPWR there at 1.80 V; 1 of 4 input vectors has such a path\. A cell that is ratioed by design is "
      r"read with --ratioed$"),
     (["read", str(CASES / "nand2_cell.spice"), "--cell", "nosuch"], "read",
-     r"nand2_cell.spice:0: no subcircuit nosuch \(subcircuits: nand2\)$"),
+     rf"^pimro read: {re.escape(str((CASES / 'nand2_cell.spice').resolve()))}: no subcircuit nosuch "
+     r"\(subcircuits: nand2\)$"),
 ])
 def test_errors_are_one_line_with_the_traceback_only_under_debug(capsys, argv, command, expected):
     status, _, err = run(capsys, *argv)
