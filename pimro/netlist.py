@@ -280,7 +280,7 @@ def _lookup(card, name, scopes):
 
 
 def _number(text, mil=False):
-    """A SPICE number, or None. Letters after the number are ignored past a scale factor."""
+    """A SPICE number, or None. Letters after the number or its scale factor are ignored."""
     match = NUMBER.fullmatch(text)
     if not match:
         return None
