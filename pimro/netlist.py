@@ -22,6 +22,12 @@ WORD = re.compile(r"(?:[^\s{}']|\{[^{}']*\}|'[^{}']*')+")
 COMMENT = re.compile(r";|//|(?<=[ \t,])\$")
 ACCEPTED = "numbers with SPICE suffixes, .param names, + - * / and parentheses"
 IGNORED_KEYS = {"ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd", "mult", "m", "nf"}
+# Names that ngspice 45 reads as its own functions (an error as a parameter) or variables (silently taken in
+# place of the parameter: temper as the temperature, hertz and time as zero at an operating point)
+NGSPICE_FUNCTIONS = {"abs", "acos", "acosh", "agauss", "asin", "asinh", "atan", "atanh", "aunif", "ceil", "cos",
+                     "cosh", "exp", "floor", "gauss", "int", "limit", "ln", "log", "log10", "max", "min", "nint",
+                     "pow", "pwr", "sgn", "sin", "sinh", "sqrt", "tan", "tanh", "ternary_fcn", "unif"}
+NGSPICE_VARIABLES = {"temper", "hertz", "time"}
 
 
 class NetlistError(Exception):
@@ -257,6 +263,10 @@ def _read_params(card, target):
         name, _, text = word.partition("=")
         if not NAME.fullmatch(name) or not text:
             card.fail(f"cannot read parameter {word!r}")
+        if name.lower() in NGSPICE_FUNCTIONS | NGSPICE_VARIABLES:
+            kind = "function" if name.lower() in NGSPICE_FUNCTIONS else "variable"
+            card.fail(f"parameter {name} has the name of an ngspice {kind}, which ngspice reads in its place; "
+                      f"rename it")
         if name.lower() in target:
             first = target[name.lower()].card
             card.fail(f"parameter {name} defined twice (first at {first.file}:{first.line})")
@@ -419,6 +429,13 @@ def _parse_block(block, blocks, params, parsed):
     """Devices of one block and the instances it places, parsing the blocks that it needs."""
     parsed[block.name.lower()] = None
     mosfets, passives, instances = [], [], []
+
+    # ngspice ignores the case of node names, so each node keeps the spelling of its port or of its first use.
+    spelling = {port.lower(): port for port in block.ports}
+
+    def nodes(words):
+        return [spelling.setdefault(word.lower(), word) for word in words]
+
     for card in block.cards:
         words = card.words
         letter = words[0][0].lower()
@@ -436,7 +453,7 @@ def _parse_block(block, blocks, params, parsed):
             if target in kit_devices():
                 if len(plain) != 6:
                     card.fail(f"{target} needs 4 nodes, has {len(plain) - 2}")
-                mosfets.append(_mosfet(card, plain[1:5], target, values, [block.params, params]))
+                mosfets.append(_mosfet(card, nodes(plain[1:5]), target, values, [block.params, params]))
             elif target.startswith(KIT_PREFIX):
                 card.fail(f"{plain[-1]} is not a MOSFET subcircuit of the kit's model files")
             elif target not in blocks:
@@ -451,12 +468,12 @@ def _parse_block(block, blocks, params, parsed):
                     _parse_block(child, blocks, params, parsed)
                 elif parsed[target] is None:
                     card.fail(f"subcircuit {child.name} places itself")
-                instances.append((words[0], target, plain[1:-1]))
+                instances.append((words[0], target, nodes(plain[1:-1])))
         elif letter in "rc":
             if len(plain) != 4 or values:
                 card.fail(f"{letter.upper()} line needs two nodes and a value")
             value = _value(card, plain[3], [block.params, params], mil=True)
-            passives.append(Passive(words[0], letter.upper(), plain[1], plain[2], float(value), card.file, card.line))
+            passives.append(Passive(words[0], letter.upper(), *nodes(plain[1:3]), float(value), card.file, card.line))
         else:
             card.fail(f"cannot read line starting {words[0]!r}")
     parsed[block.name.lower()] = (mosfets, passives, instances)

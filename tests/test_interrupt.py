@@ -276,28 +276,11 @@ def test_out_naming_a_file_fails_before_any_simulation(tmp_path):
     assert taken.read_text() == "a file\n"
 
 
-@pytest.mark.skipif(os.geteuid() == 0, reason="root writes into a folder whatever its mode bits, so chmod "
-                    "cannot make one unwritable; test_out_is_checked_before_the_run covers the case")
-def test_out_naming_an_unwritable_folder_fails_before_any_simulation(tmp_path):
-    locked = tmp_path / "locked"
-    locked.mkdir()
-    locked.chmod(0o555)
-    try:
-        began = time.monotonic()
-        result = subprocess.run([str(PIMRO), *NAND2, "--out", str(locked), "--jobs", "2"], cwd=ROOT,
-                                capture_output=True, text=True, timeout=120)
-        assert time.monotonic() - began < 5
-    finally:
-        locked.chmod(0o755)
-    assert result.returncode == 1
-    assert result.stderr.splitlines() == [f"pimro characterise: {locked}: folder is not writable"]
-    assert not list(locked.iterdir())
-
-
 @pytest.fixture
 def denied(monkeypatch):
     """Folders that os.access reports as not writable, as it does for any user but root on a mode 555
-    folder."""
+    folder. CI runs as root, which writes into a folder whatever its mode bits, so the check is tested
+    through os.access, which it calls."""
     folders = set()
     access = os.access
 

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from pimro.corners import corner
-from pimro.netlist import NetlistError, _cards, kit_devices, read_cell, read_netlist
+from pimro.netlist import (NGSPICE_FUNCTIONS, NGSPICE_VARIABLES, NetlistError, _cards, kit_devices, read_cell,
+                           read_netlist)
 from pimro.spice import SpiceError, header, run_batch
 
 CASES = Path(__file__).parent / "cases"
@@ -346,3 +347,52 @@ def test_ngspice_evaluates_the_same(tmp_path):
 def test_ngspice_refuses_a_sign_after_an_operator(tmp_path, expression):
     with pytest.raises(SpiceError, match=r"Formula\(\) error"):
         run_batch(arithmetic_deck([expression]), tmp_path / "run", ["a0"])
+
+
+# NODE CASE AND RESERVED NAMES
+
+def test_node_names_ignore_case_as_ngspice_does():
+    cell = read_cell(CASES / "node_case.spice", "node_case")
+    nets = {net for m in cell.mosfets for net in (m.drain, m.gate, m.source, m.body)}
+    assert nets == {"A", "B", "Y", "VGND", "VNB", "VPB", "VPWR", "N1"}
+
+
+@pytest.mark.spice
+def test_ngspice_joins_the_nodes_of_either_case(tmp_path):
+    """A NAND only pulls Y low at A=B=1 when y and Y, n1 and N1 are one node each."""
+    lines = ["* PIMRO node case", header(corner("tt_025C_1v80"), [CASES / "node_case.spice"]), "VPWR VPWR 0 1.8",
+             "VH H 0 1.8", "VL L 0 0", "X1 H H Y1 0 0 VPWR VPWR node_case", "X2 L H Y2 0 0 VPWR VPWR node_case",
+             ".control", 'echo "PIMRO_START"', "op", 'echo "PIMRO run=op low=$&v(Y1) high=$&v(Y2)"', "quit", ".endc",
+             ".end", ""]
+    (row,) = run_batch("\n".join(lines), tmp_path / "run", ["op"]).rows
+    assert row["low"] < 0.01 and row["high"] > 1.79
+
+
+def test_parameter_named_as_an_ngspice_function_fails_at_its_line():
+    with pytest.raises(NetlistError, match=r"param_reserved\.spice:2: parameter ln has the name of an ngspice "
+                                           r"function, which ngspice reads in its place; rename it"):
+        read_cell(CASES / "param_reserved.spice", "param_reserved")
+
+
+def reserved_deck(names):
+    """One volt across a resistor of NAME kilohms per name, so ngspice reads each name in a resistor value."""
+    lines = ["* PIMRO reserved names", ".param " + " ".join(f"{name}=0.15" for name in names)]
+    lines += [f"V{index} n{index} 0 1\nR{index} n{index} 0 {{{name}*1k}}" for index, name in enumerate(names)]
+    lines += [".control", 'echo "PIMRO_START"', "op"]
+    lines += [f'let current = -v{index}#branch\necho "PIMRO run={name} current=$&current"'
+              for index, name in enumerate(names)]
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+
+@pytest.mark.spice
+def test_ngspice_takes_the_reserved_names_for_its_own(tmp_path):
+    """Every function name fails as a parameter in ngspice, and in a resistor value every variable name reads
+    another value than the parameter's (temper the temperature, hertz and time zero at an operating point)."""
+    for name in sorted(NGSPICE_FUNCTIONS):
+        with pytest.raises(SpiceError):
+            run_batch(reserved_deck([name]), tmp_path / name, [name])
+    variables = sorted(NGSPICE_VARIABLES)
+    rows = run_batch(reserved_deck(variables), tmp_path / "variables", variables).rows
+    assert len(rows) == 3 and all(abs(row["current"] - 1 / 150) > 1e-4 for row in rows), rows
+    (row,) = run_batch(reserved_deck(["lmin"]), tmp_path / "plain", ["lmin"]).rows
+    assert row["current"] == pytest.approx(1 / 150, rel=1e-5)

@@ -47,8 +47,8 @@ An input netlist must follow these rules:
 - Devices are X instances of the kit's MOSFET subcircuits (`sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8_hvt` and the others that the kit's model files define), not M cards.
 - Sizes are written as the kit writes them: `w=0.65 l=0.15` in micrometres, or `w=650000u l=150000u` under the kit's scale. A size outside 0.1 um to 100 um is an error.
 - The netlist may use `.subckt`, `.ends`, `.include`, `.param`, R and C lines and `+` continuations.
-- A port is listed once on its `.subckt` line. Case does not tell ports apart, as in ngspice, so `A a` is the same port twice and an error.
-- A size, an R or C value or a `.param` value is a number with an optional scale factor, a `.param` name, or arithmetic in `{...}` or `'...'`. The arithmetic takes numbers with scale factors, `.param` names, `+ - * /` and parentheses. A minus sign may begin an expression or a parenthesis, and after an operator it may only stand before a number (`2*-3`, not `2*-wn`, which ngspice refuses). Function calls, `**` and `^`, unknown names, division by zero and every other expression are errors at their line. A `.param` name may be used before the line that defines it, and a name defined twice in one scope is an error. ngspice reads `mil` as 25.4e-6 in a bare R or C value and as milli everywhere else, and so does PIMRO.
+- A port is listed once on its `.subckt` line. Case does not tell ports apart, as in ngspice, so `A a` is the same port twice and an error. Case does not tell nodes apart either, so `y` on a device line is the port `Y`.
+- A size, an R or C value or a `.param` value is a number with an optional scale factor, a `.param` name, or arithmetic in `{...}` or `'...'`. The arithmetic takes numbers with scale factors, `.param` names, `+ - * /` and parentheses. A minus sign may begin an expression or a parenthesis, and after an operator it may only stand before a number (`2*-3`, not `2*-wn`, which ngspice refuses). Function calls, `**` and `^`, unknown names, division by zero and every other expression are errors at their line. A `.param` name may be used before the line that defines it, and a name defined twice in one scope is an error. A `.param` may not take the name of an ngspice function (`ln`, `exp`, `min` and the others that ngspice's expressions know) or variable (`temper`, `hertz`, `time`), because ngspice reads its own in its place. ngspice reads `mil` as 25.4e-6 in a bare R or C value and as milli everywhere else, and so does PIMRO.
 - Comments are read as ngspice 45 reads them under the kit's spinit. A line that begins with `*` is a comment. A line ends at `;` or `//`, even inside a word (`a;b` is `a`), and at `$` after a space, tab or comma. A `$` inside a word is part of it (`n$1` is a node), and `--` starts no comment. A line must not begin with `$`, because ngspice warns about it.
 - Supply pins are VPWR, VGND, VPB and VNB by default. Other names are declared with `--supply`, for example `--supply VDD VSS`, and a type (`power`, `ground`, `nwell`, `pwell`) is given as `VDD=power` where the devices cannot tell it. A signal pin that reaches a source or drain and no gate (the input of a pass device) is declared with `--signal`.
 
