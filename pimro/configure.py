@@ -797,11 +797,14 @@ def read_data(path=DATA):
         raise ConfigureError(f"{path}{f':{number}' if number else ''}: {error}") from None
     lines = text.splitlines()
 
-    def line_of(pattern, after=0):
-        for number, line in enumerate(lines[after:], after + 1):
+    def line_of(pattern, after=None):
+        for number, line in enumerate(lines[after or 0:], (after or 0) + 1):
             if re.search(pattern, line):
                 return number
-        return 0
+        return None
+
+    def place(number):
+        return f"{path}:{number}" if number else str(path)
 
     stages = data.get("stage")
     if not isinstance(stages, dict) or not stages:
@@ -812,34 +815,34 @@ def read_data(path=DATA):
         head = line_of(rf"^\[stage\.{re.escape(stage)}\]")
         pins, candidates = table.get("pins"), table.get("candidates", {})
         if not isinstance(pins, list) or not all(isinstance(pin, str) for pin in pins):
-            raise ConfigureError(f"{path}:{head}: [stage.{stage}] needs pins, a list of names")
+            raise ConfigureError(f"{place(head)}: [stage.{stage}] needs pins, a list of names")
         unknown = sorted(set(table) - {"pins", "candidates"})
         if unknown or not isinstance(candidates, dict):
-            raise ConfigureError(f"{path}:{head}: [stage.{stage}] has {', '.join(unknown) or 'candidates'} that is "
+            raise ConfigureError(f"{place(head)}: [stage.{stage}] has {', '.join(unknown) or 'candidates'} that is "
                                  f"not pins or a table of candidates")
         found[stage] = []
         for name, entries in candidates.items():
             where = line_of(rf"^{re.escape(name)} = \[", head)
             parts = name.removeprefix(stage).split("_")[1:]
             if not name.startswith(stage) or len(parts) != len(pins) or any(part not in tags for part in parts):
-                raise ConfigureError(f"{path}:{where}: {name} is not {stage} followed by one of "
+                raise ConfigureError(f"{place(where)}: {name} is not {stage} followed by one of "
                                      f"{', '.join(tags)} for each of {', '.join(pins) or 'no pin'}")
             if not isinstance(entries, list) or not entries:
-                raise ConfigureError(f"{path}:{where}: {name} needs a list of one table per supply")
+                raise ConfigureError(f"{place(where)}: {name} needs a list of one table per supply")
             timings = {}
             for offset, entry in enumerate(entries, 1):
-                at = where + offset
+                at = where + offset if where else None
                 if not isinstance(entry, dict) or set(entry) != {"corner", *Timing.FIELDS}:
-                    raise ConfigureError(f"{path}:{at}: {name} needs corner and {', '.join(Timing.FIELDS)}")
+                    raise ConfigureError(f"{place(at)}: {name} needs corner and {', '.join(Timing.FIELDS)}")
                 corner_name = entry["corner"]
                 if corner_name not in STAGE_CORNERS:
-                    raise ConfigureError(f"{path}:{at}: {name}: {corner_name!r} is not one of "
+                    raise ConfigureError(f"{place(at)}: {name}: {corner_name!r} is not one of "
                                          f"{', '.join(STAGE_CORNERS)}")
                 if corner_name in timings:
-                    raise ConfigureError(f"{path}:{at}: {name} lists {corner_name} twice")
+                    raise ConfigureError(f"{place(at)}: {name} lists {corner_name} twice")
                 values = [entry[key] for key in Timing.FIELDS]
                 if not all(isinstance(value, float) and math.isfinite(value) and value > 0 for value in values):
-                    raise ConfigureError(f"{path}:{at}: {name} at {corner_name}: {values} are not all positive "
+                    raise ConfigureError(f"{place(at)}: {name} at {corner_name}: {values} are not all positive "
                                          f"numbers")
                 timings[corner_name] = Timing(*values)
             found[stage].append(Candidate(name, stage, {pin: tags[part] for pin, part in zip(pins, parts)}, timings))

@@ -249,7 +249,10 @@ def from_stage_file(cell, path=STAGE_FILE):
     if not isinstance(table, dict):
         cells = sorted(name for name, value in data.items() if isinstance(value, dict))
         raise RoleError(f"{path}: no table [{cell.name}] (cells {', '.join(cells) or 'none'})")
-    header, keys = _stage_layout(text).get(cell.name, (0, {}))
+    header, keys = _stage_layout(text).get(cell.name, (None, {}))
+
+    def place(number):
+        return f"{path}:{number}" if number else str(path)
 
     def line(key, index=None):
         number, strings = keys.get(key, (header, []))
@@ -260,28 +263,29 @@ def from_stage_file(cell, path=STAGE_FILE):
     declared, roles = {}, {key: [] for key in STAGE_KEYS}
     for key, value in table.items():
         if key not in STAGE_KEYS:
-            raise RoleError(f"{path}:{line(key)}: unknown key {key} in [{cell.name}] (keys {', '.join(STAGE_KEYS)})")
+            raise RoleError(f"{place(line(key))}: unknown key {key} in [{cell.name}] (keys {', '.join(STAGE_KEYS)})")
         if not isinstance(value, list) or not all(isinstance(item, str) for item in value):
-            raise RoleError(f"{path}:{line(key)}: {key} of [{cell.name}] is not a list of strings")
+            raise RoleError(f"{place(line(key))}: {key} of [{cell.name}] is not a list of strings")
         for index, item in enumerate(value):
-            name, kind = parse_supply(item, f"{path}:{line(key, index)}: supply") if key == "supply" else (item, None)
+            name, kind = parse_supply(item, f"{place(line(key, index))}: supply") if key == "supply" else (item, None)
             pin = ports.get(name.lower())
             if pin is None:
-                raise RoleError(f"{path}:{line(key, index)}: {STAGE_KEYS[key]} {name} is not a port of {cell.name} "
+                raise RoleError(f"{place(line(key, index))}: {STAGE_KEYS[key]} {name} is not a port of {cell.name} "
                                 f"(ports {' '.join(cell.ports)})")
             if pin in declared:
                 first_key, first_index = declared[pin]
-                raise RoleError(f"{path}:{line(key, index)}: {pin} of {cell.name} is declared {STAGE_KEYS[key]} "
-                                f"here and {STAGE_KEYS[first_key]} on line {line(first_key, first_index)}")
+                first = line(first_key, first_index)
+                raise RoleError(f"{place(line(key, index))}: {pin} of {cell.name} is declared {STAGE_KEYS[key]} "
+                                f"here and {STAGE_KEYS[first_key]}" + (f" on line {first}" if first else " before"))
             declared[pin] = key, index
             roles[key].append((pin, kind) if key == "supply" else pin)
 
     if "supply" not in table:
-        raise RoleError(f"{path}:{header}: [{cell.name}] has no supply list")
+        raise RoleError(f"{place(header)}: [{cell.name}] has no supply list")
     missing = [port for port in cell.ports if port not in declared]
     if missing:
-        raise RoleError(f"{path}:{header}: {' '.join(missing)} of {cell.name} declared in no role "
+        raise RoleError(f"{place(header)}: {' '.join(missing)} of {cell.name} declared in no role "
                         f"(keys {', '.join(STAGE_KEYS)})")
-    rails = _supplies(cell, dict(roles["supply"]), f"{path}:{line('supply')}")
-    return Roles(rails, tuple(roles["bias"]), tuple(roles["channel_input"]), f"{path}:{header}",
+    rails = _supplies(cell, dict(roles["supply"]), place(line("supply")))
+    return Roles(rails, tuple(roles["bias"]), tuple(roles["channel_input"]), place(header),
                  tuple(roles["input"]), tuple(roles["output"]), tuple(roles["bias_output"]))

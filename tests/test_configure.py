@@ -406,6 +406,7 @@ ENTRY = ('{ corner = "tt_025C_1v80", window = 2.0e-07, rise_delay = 4.1e-11, fal
     ('[stage.pimro_npass_inv]\npins = ["NGATE"]\n\n[stage.pimro_npass_inv.candidates]\n'
      'pimro_npass_inv_vdd = []\n', r"cf.toml:5: pimro_npass_inv_vdd needs a list of one table per supply"),
     ('[bias.x]\nvdd = 1.8\n', r"cf.toml: no \[stage.NAME\] table"),
+    ('stage = { pimro_npass_inv = { pins = "NGATE" } }\n', r"cf.toml: \[stage.pimro_npass_inv\] needs pins"),
 ])
 def test_garbled_data_file_fails_with_its_line(tmp_path, text, expected):
     path = tmp_path / "cf.toml"

@@ -98,6 +98,14 @@ def test_stage_file_fault_names_the_file_and_line(tmp_path, old, new, line, mess
     assert re.search(message, str(error.value))
 
 
+def test_stage_file_fault_without_a_table_header_has_no_line(tmp_path):
+    cell = read_cell(CASES / "nand2_cell.spice", "nand2")
+    path = tmp_path / "ports.toml"
+    path.write_text('nand2 = {supply = ["VGND=ground", "VNB=pwell", "VPB=nwell", "VPWR=power"], inputs = ["A", "B"]}\n')
+    with pytest.raises(RoleError, match=rf"^{re.escape(str(path))}: unknown key inputs in \[nand2\]"):
+        from_stage_file(cell, path)
+
+
 # TYPES FROM THE DEVICES
 
 def test_a_supply_on_both_device_types_must_be_declared():
