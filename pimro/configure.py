@@ -18,6 +18,7 @@ from .logic import BIAS_LEVELS, LogicError, input_reaches, recognise
 from .mismatch import threshold_sigmas
 from .netlist import read_cell
 from .spice import DECKS, header, render, run_batch
+from .text import plural
 
 ROOT = DECKS.parent
 STAGES = ROOT / "stages"
@@ -200,8 +201,8 @@ def switch_reason(recognition, reaches=True):
     by a fight or a loop is proposed, and ngspice decides it.
     """
     if len(recognition.inputs) != 1 or len(recognition.outputs) != 1:
-        return (f"{len(recognition.inputs)} signal inputs and {len(recognition.outputs)} outputs, a monitor stage "
-                f"has one of each")
+        return (f"{plural(len(recognition.inputs), 'signal input')} and {plural(len(recognition.outputs), 'output')}"
+                f", a monitor stage has one of each")
     (pin,), (related,) = recognition.outputs, recognition.inputs
     if not reaches:
         return f"{pin} does not depend on {related}, whose every channel a bias pin at a rail holds off"
@@ -1074,7 +1075,7 @@ def main(stages, jobs, check=False, command="pimro configure"):
                       status="failed" if differences else "passed", differences=differences)
     for name, count in counts.items():
         kept = ", ".join(f"{count['candidates'][c]} at {supply_text(c)}" for c in STAGE_CORNERS)
-        print(f"{name}: {count['assignments']} assignments, {count['proposed']} proposed, candidates {kept}, "
+        print(f"{name}: {plural(count['assignments'], 'assignment')}, {count['proposed']} proposed, candidates {kept}, "
               f"{count['library']} in the library")
     if differences:
         for line in differences:

@@ -5,6 +5,7 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from .spice import models_file
+from .text import plural
 
 KIT_PREFIX = "sky130_fd_pr__"
 SIZE_RANGE = (Decimal("0.1"), Decimal("100"))  # um
@@ -461,7 +462,8 @@ def _parse_block(block, blocks, params, parsed):
             else:
                 child = blocks[target]
                 if len(plain) - 2 != len(child.ports):
-                    card.fail(f"{plain[-1]} has {len(child.ports)} ports, {len(plain) - 2} nodes given")
+                    card.fail(f"{plain[-1]} has {plural(len(child.ports), 'port')}, "
+                              f"{plural(len(plain) - 2, 'node')} given")
                 if values:
                     card.fail("instance parameters are not supported")
                 if target not in parsed:

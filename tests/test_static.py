@@ -13,6 +13,7 @@ from pimro.roles import RoleError, from_lef, from_options
 from pimro.spice import header, run_batch
 from pimro.corners import corner
 from pimro.sweep import Sweep
+from pimro.text import plural
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -210,3 +211,9 @@ def test_kit_cells_have_no_static_path_and_no_undriven_gate():
     assert (recognised, len(failures)) == (330, 37)
     assert all("needs exactly one power supply" in text or "no output pin driven from a rail" in text
                for text in failures.values()), failures
+
+
+def test_plural_only_for_counts_other_than_one():
+    assert [plural(count, "batch", "batches") for count in (0, 1, 2)] == ["0 batches", "1 batch", "2 batches"]
+    assert plural(1, "ngspice process", "ngspice processes") == "1 ngspice process"
+    assert plural(3, "device") == "3 devices"
