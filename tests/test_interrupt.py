@@ -19,9 +19,7 @@ NAND2 = ["characterise", str(CASES / "nand2_cell.spice"), "--cell", "nand2", "--
 INTERRUPTED = re.compile(r"pimro (\w+): interrupted, (\d+) ngspice process(?:es)? ended(?: \(pids ([\d, ]+)\))?; "
                          r"run record (\S+)")
 
-# The largest load differs from run to run in its sixth digit (the decks keep six), so that the build cache
-# holds no characterisation batch of the interrupted run, even one that an earlier run finished.
-GRID = ["--slews", "0.017", "0.29", "--loads", "0.0009", f"{0.041 + time.time_ns() // 1000 % 1000 * 1e-7:.7f}"]
+GRID = ["--slews", "0.017", "0.29", "--loads", "0.0009", "0.041"]
 
 
 def run(capsys, *argv):
@@ -67,8 +65,13 @@ def read_record(line):
 
 @pytest.mark.spice
 def test_sigint_ends_the_run_within_seconds(tmp_path):
+    # The decks include the netlist by its path, so a copy in this test's own folder keeps the build cache from
+    # answering any batch of the interrupted run with the rows of an earlier one.
+    netlist = tmp_path / "nand2_cell.spice"
+    netlist.write_text((CASES / "nand2_cell.spice").read_text())
     out = tmp_path / "out"
-    process = subprocess.Popen([str(PIMRO), *NAND2, "--out", str(out), "--jobs", "2", *GRID], cwd=ROOT,
+    process = subprocess.Popen([str(PIMRO), "characterise", str(netlist), *NAND2[2:], "--out", str(out), "--jobs", "2",
+                                *GRID], cwd=ROOT,
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     try:
         # Up to 60 s for the first ngspice, which includes the confirming batch when it is not cached
