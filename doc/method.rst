@@ -437,9 +437,7 @@ on the wall. fa_1 alone is 8,748 of those transients at three corners, which is 
 
 ``.ci/run`` on a clean clone of commit 140d7ca, pinned to two cores (``taskset -c 0,1``) with an empty HOME, passed in
 1,698 s. Its library run of the CI sample (run library-20261220T135759-4383) took 289 s on the wall, pytest took 758 s
-(711 passed, 2 xfailed) and the configuration check (run configure-20261220T141653-4932) 457 s. The tests of static
-paths, of the reader against ngspice and of interrupts are most of the 221 s that pytest gained over the run of
-923c871 below.
+(711 passed, 2 xfailed) and the configuration check (run configure-20261220T141653-4932) 457 s.
 
 ``.ci/run`` on a clean clone of commit 923c871, pinned to two cores (``taskset -c 0,1``) with an empty HOME, passed in
 1,498 s. pytest took 537 s (582 passed, 2 xfailed), and the configuration check (run
