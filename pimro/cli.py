@@ -275,7 +275,7 @@ def one_line(error):
 
 def interrupted_line(command, records):
     ended, left = spice.reap_ended()
-    line = f"{command}: interrupted, {len(ended)} ngspice {'process' if len(ended) == 1 else 'processes'} ended"
+    line = f"{command}: interrupted, {plural(len(ended), 'ngspice process', 'ngspice processes')} ended"
     if ended:
         line += f" (pids {', '.join(map(str, ended))})"
     if left:

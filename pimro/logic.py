@@ -1,7 +1,7 @@
 import itertools
 import os
 from collections import deque
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import networkx as nx
 import numpy as np
@@ -554,8 +554,7 @@ def recognise(cell, bias={}, roles=None, sweep=None, point=None, static="fail"):
                                      f"joins {paths[vector].power} to {paths[vector].ground}, {pin} settles at "
                                      f"{level:.3f} V with {amps_text(amps)} from VPWR, further than "
                                      f"{RAIL_BAND:.0%} of {readings.vdd:.2f} V from a rail, so it is no logic level")
-            paths[vector] = StaticPath(paths[vector].devices, paths[vector].power, paths[vector].ground, amps,
-                                       volts)
+            paths[vector] = replace(paths[vector], amps=amps, volts=volts)
     elif settled:
         raise LogicError(f"{cell.name}: vectors with a conducting path from a supply to ground must be settled "
                          f"in ngspice, and no sweep was allowed")

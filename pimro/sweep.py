@@ -4,6 +4,7 @@ from pathlib import Path
 
 from .corners import corner as get_corner
 from .spice import DECKS, SpiceError, header, render, run_batch
+from .text import plural
 
 TYPICAL = "tt_025C_1v80"
 FOLDER = DECKS.parent / "build" / "sweep"
@@ -50,8 +51,8 @@ class Sweep:
             saves=" ".join([f"v({pin})" for pin in outputs] + ["i(VPWR)"]),
             runs="\n".join(_run(run, vector, outputs) for run, vector in zip(runs, vectors)))
         result = run_batch(deck, self.folder, runs)
-        print(f"pimro: batch sweep_{cell.name} done, 1 of 1, {result.transients} "
-              f"transient{'' if result.transients == 1 else 's'}", file=sys.stderr, flush=True)
+        print(f"pimro: batch sweep_{cell.name} done, 1 of 1, {plural(result.transients, 'transient')}",
+              file=sys.stderr, flush=True)
         volts, amps = read_rows(cell.name, result.rows, vectors, outputs, len(inputs))
         return Readings(corner.vdd, volts, amps)
 
