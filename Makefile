@@ -4,8 +4,8 @@ BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 
-.PHONY: venv extract build-sample sample paths configure configure-check signoff-ci signoff-committed compare pending test \
-	check library clean
+.PHONY: venv extract build-sample sample paths configure configure-check wrappers wrappers-check signoff-ci \
+	signoff-committed compare pending test check library clean
 
 venv: $(BIN)/pimro
 
@@ -36,6 +36,14 @@ configure: venv
 configure-check: venv
 	pimro configure --check --jobs $(JOBS)
 
+# Writes stages/wrappers/NAME.spice for every library assignment of stages/configurations.toml, the full monitor
+# scope and the generator entries of signoff/monitor_stages.toml; the check fails when the committed files differ.
+wrappers: venv
+	pimro wrappers
+
+wrappers-check: venv
+	pimro wrappers --check
+
 # Each signoff run keeps its output and report.json as build/signoff-NAME-SCOPE.*
 SIGNOFF = signoff run signoff/$(1).toml -D scope=$(2) | tee build/signoff-$(1)-$(2).txt; \
 	cp build/signoff/$(1)/report.json build/signoff-$(1)-$(2).json
@@ -61,7 +69,7 @@ pending: venv
 test: build-sample
 	pytest -q
 
-check: test sample configure-check signoff-committed compare pending
+check: test sample configure-check wrappers-check signoff-committed compare pending
 
 # WHOLE LIBRARY
 library: extract

@@ -716,5 +716,167 @@ that the switch model drops at 1.80 V, and none of them works there. The drops a
 
 The candidates and the measured levels are in ``stages/configurations.toml``, and ``reports/configurations.md``
 lists every dropped pair with its reason, levels and window. ``pimro configure --check`` compares the candidates of
-a new run with the committed file, and CI runs it. Each library assignment is to become a wrapper cell with its own
-Liberty, which is not built yet (``pimro:wrapper_cells``).
+a new run with the committed file, and CI runs it. Each library assignment is a wrapper cell with its own Liberty
+(next section).
+
+Wrapper cells
+-------------
+
+Every library assignment is a cell of the monitor library. Its netlist is a wrapper subcircuit,
+``stages/wrappers/NAME.spice``, which places the stage once, ties each bias pin at Vdd or Vss to VPWR or VGND inside,
+and brings each pin at Vbn or Vbp out as the port VBN or VBP. ``pimro wrappers`` (``pimro/wrappers.py``) writes one
+wrapper for each assignment that ``stages/configurations.toml`` holds at all three supplies (175 in run
+configure-20261220T110127-16142). It also writes the full scope, ``signoff/monitor_stages.full.toml``, and the
+generator entries, ``signoff/monitor_stages.generators.toml``, which every scope includes. Each of these files says
+in its first line that it is generated. ``pimro wrappers --check`` writes nothing and fails when a committed file
+differs from what it would write or when a wrapper is left over, and ``make check`` runs it.
+
+Names and ports
+~~~~~~~~~~~~~~~
+
+A cell name is the stage name followed by one tag per bias pin (vdd, vss, bn or bp), in the order of
+``stages/ports.toml``. ``pimro_custom_inv_vdd_vss_vss_bn`` has INVN at Vdd, INVP and CAPN at Vss, and CAPP at Vbn. A
+stage with no bias pin is its own cell, so ``stages/wrappers/pimro_inv.spice`` only includes the stage.
+``wrappers.parse`` turns a name back into its stage and levels, and it fails on a name that is not lower-case words
+joined by single underscores, on an unknown stage, on a wrong count of levels and on an unknown tag.
+
+The ports are those of the stage without its bias pins, with VBN and VBP added where used, in sorted order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - port
+     - role
+   * - A
+     - Signal input, or channel input of a pass stage, as in the stage.
+   * - Y
+     - Output.
+   * - VBN
+     - Bias input at Vbn, present when some bias pin is at Vbn. Pins that share the level share the port.
+   * - VBP
+     - Bias input at Vbp, likewise.
+   * - VPWR, VGND, VPB, VNB
+     - Supplies, as in the stage.
+
+Recognition takes the roles of the stage and declares VBN and VBP as bias pins at the levels that configure measured
+at 1.80 V. The switch model gives Y = !A for all 175 wrappers there, so no sweep is run with an undriven bias port,
+and a wrapper that it leaves undecided stops the build. In Liberty, VBN and VBP are input pins with no timing.
+Signoff's liberty check asks no capacitance of an input in a library of kind models, and a generator, not another
+cell, drives these pins, so none is written.
+
+Includes
+~~~~~~~~
+
+A wrapper includes its stage as ``../STAGE.spice``, relative to itself. A patch to ``stages/STAGE.spice`` in a copy of
+the project therefore reaches the copy's wrappers. The planted fault ``tests/faults/doubled_pass_length.patch``
+doubles the length of the NMOS pass device, and in
+``tests/test_wrappers.py::test_doubled_pass_length_fault_changes_what_is_simulated`` it moves the fall delay of
+``pimro_npass_inv_vdd`` at 1.80 V and 20 fF from 217.1 ps to 262.6 ps.
+
+ngspice 45 resolves a relative ``.include`` inside an included file against its own working folder first, and
+against the folder of the including file only when nothing is found there. This holds under the kit's spinit too
+(``test_ngspice_resolves_a_relative_include_from_the_folder_it_runs_in_first``). A file ``pimro_npass_inv.spice`` in
+the parent of the folder that ngspice runs in would therefore take the place of the stage. Our batches run in
+``build/runs/RUN/batches/BATCH/`` and signoff runs in its own folders under ``build/signoff/``, and neither has such
+a file. Our netlist reader, the batch cache and signoff's own reader all follow the including file's folder.
+
+Generators and fixtures
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The generators are never inside a wrapper (design review R5). In signoff each VBN and VBP is declared open with the
+``bias`` key, and the ``fixture`` key of the cell's ``[[cell]]`` entry places one generator for it:
+
+.. code-block:: toml
+
+   [[cell]]
+   name = "pimro_custom_inv_vdd_vss_vss_bn"
+   bias = { VBN = "open" }
+   fixture = """
+   EGEN GENPWR VGND VPWR VGND 1
+   XVBN VBN VGND VNB GENPWR pimro_vbn_gen
+   """
+
+The generator runs from GENPWR, an ideal copy of VPWR, because on the die one generator feeds a whole ring and its
+current is no part of any one cell. The Vbn generator draws 74 uA at 1.80 V (an operating point that was not kept),
+while ``pimro_custom_inv_vdd_vss_vss_bn`` leaks 2.7 pW and 38.8 pW there (trial build of six cells, run
+library-20261220T163457-25221). Signoff's leakage items of that cell matched these figures, which would have been
+seven orders of magnitude apart with the generator on VPWR. Both generators are cells of every scope, with the netlists of ``stages/`` and a Liberty
+that holds only their supplies and output, so that a ring netlist that places one can be linked.
+
+Our benches place the cell exactly as signoff does. ``pimro library`` and ``pimro confirm`` read the cell's
+``[[cell]]`` entry in ``signoff/monitor_stages.SCOPE.toml``, check it, and add its fixture lines and the generator
+netlists to every bench of the cell, so that VBN and VBP are driven by one generator each and never by a source.
+The check fails, naming the file and line, in these cases:
+
+- a VBN or VBP port is not declared open with the bias key, or is held at a voltage;
+- a VBN or VBP port is not driven by exactly one instance of its own generator;
+- a generator drives a port that the cell does not have, or the bias key names one;
+- an instance names a node that is neither a port of the cell nor made by the fixture;
+- an E line drives a port of the cell, or a line is neither a generator instance nor an E line.
+
+``tests/test_wrappers.py`` covers each case and counts the generators on the confirm, NLDM, pin capacitance and
+leakage benches of cells with none, one and both bias ports.
+
+Generator bench
+~~~~~~~~~~~~~~~
+
+Neither generator has logic, so signoff judges both through the bench ``signoff/generators.sp``. It prints VBN and
+VBP at the supply of each corner, and the thresholds of the starving devices by the method of ``pimro/bias.py``
+(largest transconductance at \|Vds\| 50 mV, swept to 1.80 V at every supply), reduced in ngspice. Its rows come from
+what configure requires and measures:
+
+- ``generator_overdrive_difference``: the overdrive of a starving nfet at Vbn less that of a starving pfet at Vbp lies
+  within plus and minus 50 mV at every supply (``AGREEMENT`` of ``pimro/bias.py``).
+- ``vbn_1v80`` to ``vbp_1v20``: each level lies within 1 mV of the level at which configure settled every candidate,
+  taken from ``stages/configurations.toml``. Configure writes the levels to 0.1 mV, so a level that moves by ten
+  times that means that the generator or its models changed after the candidates were settled.
+
+Signoff's run on the trial build gave these figures. The levels agree with
+configure's within 0.05 mV, and both thresholds with configure's within 0.1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply
+     - VBN
+     - VBP
+     - Vthn
+     - Vthp
+     - overdrive difference
+   * - 1.80 V
+     - 0.9008 V
+     - 0.8178 V
+     - 0.7111 V
+     - 0.8163 V
+     - +23.7 mV
+   * - 1.50 V
+     - 0.6729 V
+     - 0.7371 V
+     - 0.7111 V
+     - 0.8163 V
+     - +15.1 mV
+   * - 1.20 V
+     - 0.4536 V
+     - 0.6184 V
+     - 0.7111 V
+     - 0.8163 V
+     - -22.9 mV
+
+Signoff of the sample
+~~~~~~~~~~~~~~~~~~~~~
+
+The ci and committed scopes hold seven cells at all three supplies: ``pimro_inv``, ``pimro_npass_inv_vdd``,
+``pimro_ppass_inv_vss``, ``pimro_cmos_load_inv_vdd_vdd``, ``pimro_starved_inv_vdd_vss``,
+``pimro_custom_inv_vdd_vss_vss_bn`` (its load switch gated at Vbn) and the near-threshold
+``pimro_starved_inv_bp_vdd`` (its starving nfet gated at Vbp). Three of them cannot be built yet. With the fixed
+stage grid and time steps of today (design review U1 and U2), ``pimro_npass_inv_vdd``, ``pimro_ppass_inv_vss`` and
+``pimro_starved_inv_bp_vdd`` fail their NLDM runs at 1.20 V, where their slowest settled delays are 7.98 ns,
+26.8 ns and 9.02 ns. Before that, the confirming run of ``pimro_npass_inv_vdd`` at 1.80 V fails because ngspice
+reports the stop of its falling-input run as "Too many iterations without convergence". The same run without its
+stop condition converges and gives the same delay.
+
+A trial build of the four other cells together with ``pimro_cmos_load_inv_vdd_bp`` and
+``pimro_custom_inv_vdd_vss_bn_bp`` (run library-20261220T163153-23817, which signoff read with the generator Liberty
+of run library-20261220T163457-25221) passed every check of signoff 1.6c: liberty (84 items), logic (20), arcs
+(216), spec (7) and the ``flipped_sense`` fault.

@@ -75,6 +75,8 @@ class CellSpec:
     outputs: tuple
     supplies: tuple = ()       # (pin, pg_type); empty for the kit's VPWR, VGND, VPB and VNB
     rests: tuple = ()          # (input vector, output pin, volts) where a ratioed output rests off its rail
+    fixture: tuple = ()        # SPICE lines around the cell on every bench, as signoff places them
+    fixture_netlists: tuple = ()   # netlists of the subcircuits that the fixture places
 
     def bench_ports(self):
         """The bench net of each port: a supply goes to the bench rail of its type."""
@@ -247,10 +249,12 @@ def deck(cell, corner, kind, runs, pin):
         saves += [f"i(V{name})" for name in driven]
     load = "" if kind in ("outcap", "leakage") else f"CLOAD {pin} 0 'cload'"
     fixture = render(FIXTURES[bench], pin=pin) if bench in FIXTURES else ""
+    fixture = "\n".join(filter(None, [fixture, *cell.fixture]))
     blocks = [render(template(run), **run_values(cell, run, corner)) for run in runs]
     return render(
         "bench.sp", kind=kind, cell=cell.name, corner=corner.name,
-        header=header(corner, [cell.netlist]), tdel=f"{edge_start(bench):g}", levels=input_params(driven),
+        header=header(corner, [cell.netlist, *cell.fixture_netlists]), tdel=f"{edge_start(bench):g}",
+        levels=input_params(driven),
         vdd=f"{corner.vdd:g}", inputs=input_sources(driven), ports=" ".join(cell.bench_ports()), load=load,
         fixture=fixture, saves=" ".join(saves) if kind != "leakage" else "all", runs="\n".join(blocks))
 

@@ -19,9 +19,10 @@ from .roles import RoleError
 from .shipped import ShippedError
 from .spice import SpiceError, require_ngspice
 from .text import plural
+from .wrappers import WrapperError
 
 ERRORS = (ConfigureError, flow.FlowError, SpiceError, PendingError, ShippedError, NetlistError, LogicError, ArcError,
-          LibertyError, RoleError, CornerError, OSError)
+          LibertyError, RoleError, CornerError, WrapperError, OSError)
 SCOPES = ("ci", "committed", "full")
 
 
@@ -64,7 +65,7 @@ def confirm(args):
         specs = []
         for name in args.cell:
             library = "hd" if name.startswith("sky130_fd_sc_hd__") else "monitor"
-            spec, recognition = flow.cell_spec(name, library)
+            spec, recognition = flow.cell_spec(name, library, args.scope)
             specs.append((spec, flow.prepare(spec, recognition)))
         tally = flow.Tally("pimro confirm")
         flow.confirm(specs, folder, args.jobs, tally)
@@ -150,20 +151,21 @@ def pending(args):
     check(args.path)
 
 
-def paths(argv):
-    """Timed paths at the corners that a scope writes; other options go to pimro.paths."""
+def paths(args):
+    """Timed paths at the corners that a scope writes, or at the corners given."""
     from . import paths as paths_module
-    parser = argparse.ArgumentParser(prog="pimro paths", add_help=False)
-    parser.add_argument("--scope", choices=SCOPES)
-    known, rest = parser.parse_known_args(argv)
-    if "-h" not in rest and "--help" not in rest:
-        require_ngspice()
-    if known.scope and "--corner" not in rest:
+    require_ngspice()
+    if args.scope and not args.corner:
         corners = []
         for library in ("hd", "monitor"):
-            corners += flow.scope_cells(library, known.scope)[2]
-        rest += ["--corner", *dict.fromkeys(corners)]
-    return paths_module.main(rest)
+            corners += flow.scope_cells(library, args.scope)[2]
+        args.corner = list(dict.fromkeys(corners))
+    return paths_module.main(args, "pimro " + " ".join(sys.argv[1:]))
+
+
+def wrappers(args):
+    from .wrappers import main as wrappers_main
+    wrappers_main(args.check)
 
 
 # PARSER
@@ -218,11 +220,30 @@ def parser():
     sub.set_defaults(handler=library)
 
     sub = commands.add_parser("confirm", help="one confirming transient per arc and state at the typical corner")
-    sub.add_argument("cell", nargs="+", help="hd cells (sky130_fd_sc_hd__NAME) or monitor stages")
+    sub.add_argument("cell", nargs="+", help="hd cells (sky130_fd_sc_hd__NAME) or monitor cells")
+    sub.add_argument("--scope", default="ci", choices=SCOPES,
+                     help="scope file whose [[cell]] entries give the fixtures of monitor cells")
     add_jobs(sub)
     sub.set_defaults(handler=confirm)
 
-    commands.add_parser("paths", help="timed paths: OpenSTA against ngspice (pimro paths --help)", add_help=False)
+    sub = commands.add_parser("paths", help="timed paths: OpenSTA against ngspice",
+                              description="Map small designs with each library, time them with OpenSTA and "
+                              "simulate the same netlists in ngspice.")
+    sub.add_argument("--scope", choices=SCOPES, help="time the corners that the scope writes")
+    sub.add_argument("--library", nargs="+", default=list(flow.CONFIGURATIONS), choices=sorted(flow.CONFIGURATIONS),
+                     help="libraries whose designs are timed")
+    sub.add_argument("--corner", nargs="+", help="corners to time (default: every corner of each library)")
+    sub.add_argument("--liberty", default=str(flow.BUILD / "liberty"), help="folder holding LIBRARY/CELL__CORNER.lib")
+    sub.add_argument("--out", default=str(flow.BUILD / "paths"),
+                     help="folder for report.md, paths.json and one work folder per library and corner")
+    add_jobs(sub)
+    sub.set_defaults(handler=paths)
+
+    sub = commands.add_parser("wrappers", help="write the wrapper netlist of every library assignment, the full "
+                              "monitor scope and the generator entries from stages/configurations.toml")
+    sub.add_argument("--check", action="store_true",
+                     help="write nothing and fail when the committed files differ from what would be written")
+    sub.set_defaults(handler=wrappers)
 
     sub = commands.add_parser("report", help="write reports/library.md from the last library and signoff runs")
     sub.add_argument("--out", default="reports/library.md", help="report file")
@@ -302,10 +323,10 @@ def main(argv=None):
     if installed:
         previous = signal.signal(signal.SIGINT, spice.on_interrupt)
     try:
-        if argv[:1] == ["paths"]:
-            return paths(argv[1:])
         args = parser().parse_args(argv)
-        args.handler(args)
+        status = args.handler(args)
+        if status:
+            return status
     except KeyboardInterrupt:
         if debug:
             traceback.print_exc()

@@ -9,7 +9,7 @@ import time
 import tomllib
 import traceback
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -17,8 +17,10 @@ from . import arcs as arcs_module
 from . import characterise as ch
 from . import roles
 from . import spice
+from . import wrappers
 from .corners import corner as get_corner
-from .liberty import lef_area, write_liberty
+from .bias import GENERATORS
+from .liberty import lef_area, write_generator, write_liberty
 from .logic import recognise
 from .netlist import read_cell
 from .spice import SpiceError, pdk_root, run_batch
@@ -79,12 +81,11 @@ def netlist_path(name, library):
             raise FlowError(f"{netlist}: not found; {name} is a kit cell, and its netlist is written by "
                             f"`signoff extract signoff/hd_cells.toml` (make extract)")
         raise FlowError(f"no netlist of a cell named {name}: not in {netlist.parent} and not a subcircuit of {kit}")
-    netlist = ROOT / "stages" / f"{name}.spice"
+    netlist = wrappers.netlist_path(name)
     if not netlist.is_file():
-        stages = sorted(path.stem for path in (ROOT / "stages").glob("*.spice"))
-        raise FlowError(f"no netlist of a stage named {name}: {netlist} does not exist (stages: "
-                        f"{', '.join(stages) or 'none'}); for a netlist of your own use "
-                        f"`pimro characterise NETLIST --cell NAME`")
+        raise FlowError(f"no netlist of a monitor cell named {name}: {netlist} does not exist; `pimro wrappers` "
+                        f"writes one for every library assignment of stages/configurations.toml, and for a "
+                        f"netlist of your own use `pimro characterise NETLIST --cell NAME`")
     return netlist
 
 
@@ -93,21 +94,53 @@ def kit_lef():
 
 
 def cell_roles(subcircuit, library):
-    """Port roles: the kit's LEF for hd cells, stages/ports.toml for our stages."""
+    """Port roles: the kit's LEF for hd cells, stages/ports.toml for our stages and their wrappers."""
     if library == "hd":
         return roles.from_lef(subcircuit, kit_lef())
-    return roles.from_stage_file(subcircuit)
+    return wrappers.roles(subcircuit)
 
 
-def cell_spec(name, library):
+def scope_file(library, scope):
+    return ROOT / "signoff" / f"{CONFIGURATIONS[library]}.{scope}.toml"
+
+
+def cell_spec(name, library, scope="ci"):
+    """The cell as our benches place it. A monitor cell takes the fixture of its [[cell]] entry in the scope
+    file, which drives VBN and VBP by their generators as signoff does."""
     netlist = netlist_path(name, library)
     subcircuit = read_cell(netlist, name)
     declared = cell_roles(subcircuit, library)
+    if library == "hd":
+        recognition = recognise(subcircuit, roles=declared, static="fail")
+        return ch.CellSpec(name, library, str(netlist), tuple(subcircuit.ports), tuple(recognition.inputs),
+                           tuple(recognition.outputs), declared.supplies), recognition
+
     # A stage configuration may be ratioed; `pimro configure` settled each one in ngspice at every supply.
-    recognition = recognise(subcircuit, roles=declared, static="accept" if library == "monitor" else "fail")
-    spec = ch.CellSpec(name, library, str(netlist), tuple(subcircuit.ports),
-                       tuple(recognition.inputs), tuple(recognition.outputs), declared.supplies)
+    # VBN and VBP take the levels that configure measured at the typical corner, where the switch model
+    # decides every library assignment, so no sweep with an undriven bias port is run.
+    levels = wrappers.levels(declared)
+    point = wrappers.bias_points()[TYPICAL] if levels else None
+    recognition = recognise(subcircuit, levels, declared, sweep=False if levels else None, point=point,
+                            static="accept")
+    undecided = [vector for table in recognition.truth.values() for vector, level in table.items() if level == "X"]
+    if undecided:
+        raise FlowError(f"{netlist}: the switch model leaves {name} undecided at {len(undecided)} input vectors "
+                        f"with VBN and VBP at their levels of {TYPICAL}")
+    partial = ch.CellSpec(name, library, str(netlist), tuple(subcircuit.ports), tuple(recognition.inputs),
+                          tuple(recognition.outputs), declared.supplies)
+    nets = {name: dict(zip(partial.ports, partial.bench_ports()))}
+    try:
+        found = wrappers.check_scope(scope_file(library, scope), {name: list(subcircuit.ports)}, nets)[name]
+    except wrappers.WrapperError as error:
+        raise FlowError(str(error)) from None
+    spec = replace(partial, fixture=found.lines, fixture_netlists=tuple(str(path) for path in found.netlists))
     return spec, recognition
+
+
+def analog_pins(spec):
+    """Ports that are neither a signal nor a supply: VBN and VBP of a wrapper."""
+    supplies = {pin for pin, _ in spec.supplies}
+    return tuple(port for port in spec.ports if port not in spec.inputs + spec.outputs and port not in supplies)
 
 
 def cell_area(spec):
@@ -489,7 +522,7 @@ def _build_library(scope, out, jobs, libraries, command, run_id, folder):
         names, corner_names, written_corners[library] = scope_cells(library, scope)
         corners[library] = corner_names
         for name in names:
-            spec, recognition = cell_spec(name, library)
+            spec, recognition = cell_spec(name, library, scope)
             states = prepare(spec, recognition)
             cells.append((spec, states, recognition))
 
@@ -507,9 +540,22 @@ def _build_library(scope, out, jobs, libraries, command, run_id, folder):
             ch.write_json(BUILD / "tables" / f"{spec.name}__{corner_name}.json", tables)
             name = f"{spec.library}/{spec.name}__{corner_name}.lib"
             path = write_liberty(folder / "liberty" / name, spec.name, get_corner(corner_name), recognition,
-                                 groups, tables, area, "pimro library")
+                                 groups, tables, area, "pimro library", analog_pins(spec))
             measured[name] = path
             if corner_name in written_corners[spec.library]:
+                written[name] = path
+    # The generators are cells of every monitor scope, so that a ring that places one can be linked.
+    generators = GENERATORS if "monitor" in libraries else ()
+    for generator in generators:
+        subcircuit = read_cell(ROOT / "stages" / f"{generator}.spice", generator)
+        declared = roles.from_stage_file(subcircuit)
+        area = sum(device.w * device.l for device in subcircuit.mosfets)
+        for corner_name in corners["monitor"]:
+            name = f"monitor/{generator}__{corner_name}.lib"
+            path = write_generator(folder / "liberty" / name, generator, get_corner(corner_name), declared.supplies,
+                                   declared.bias_outputs[0], area, "pimro library", run_id)
+            measured[name] = path
+            if corner_name in written_corners["monitor"]:
                 written[name] = path
     measured_paths = publish(BUILD / "liberty", measured)
     written_paths = publish(out, written) if Path(out).resolve() != (BUILD / "liberty").resolve() \
@@ -518,7 +564,7 @@ def _build_library(scope, out, jobs, libraries, command, run_id, folder):
     record = write_record(
         folder, command=command, run=run_id, scope=scope, seeds=[],
         corners={library: corners[library] for library in corners},
-        cells=[spec.name for spec, _, _ in cells],
+        cells=[spec.name for spec, _, _ in cells], generators=list(generators),
         counts={"cells": len(cells), "states": sum(len(states) for _, states, _ in cells),
                 "libraries": len(written)},
         ngspice_processes=tally.processes, batches_reused=tally.reused, transients=tally.transients,

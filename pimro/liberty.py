@@ -97,15 +97,10 @@ def timing_group(group, tables_by_state, template, grid, indent=12):
     return lines
 
 
-def write_liberty(path, cell, corner, recognition, groups, tables, area, command):
-    """One library holding one cell at one corner."""
-    grid = tables["grid"]
-    template = f"delay_{len(grid['slews'])}x{len(grid['loads'])}"
-    tables_by_state = {state_key(state): state for state in tables["states"]}
-    name = f"{cell}__{corner.name}"
+def _head(name, corner, supplies, templates=()):
+    """Library attributes up to its first cell, with TEMPLATES after the operating conditions."""
     vdd = corner.vdd
     lines = [
-        f"/* Written by pimro from its own ngspice runs ({command}, run {tables['run']}). */",
         f'library ("{name}") {{',
         '    technology("cmos");',
         '    delay_model : "table_lookup";',
@@ -124,15 +119,8 @@ def write_liberty(path, cell, corner, recognition, groups, tables, area, command
         f"        temperature : {number(corner.temp)};",
         '        tree_type : "balanced_tree";',
         "    }",
-        f'    lu_table_template ("{template}") {{',
-        '        variable_1 : "input_net_transition";',
-        '        variable_2 : "total_output_net_capacitance";',
-        f"        index_1({index(grid['slews'])});",
-        f"        index_2({index(grid['loads'])});",
-        "    }",
+        *templates,
     ]
-    supplies = dict(sorted((recognition.supplies or KIT_SUPPLIES).items()))
-    pin_of = {kind: pin for pin, kind in supplies.items()}
     for net, kind in supplies.items():
         lines.append(f'    voltage_map("{net}", {number(vdd if kind in ("primary_power", "nwell") else 0.0)});')
     lines += [
@@ -148,6 +136,58 @@ def write_liberty(path, cell, corner, recognition, groups, tables, area, command
     for edge in ("fall", "rise"):
         lines.append(f"    slew_lower_threshold_pct_{edge} : 20.000000000;")
         lines.append(f"    slew_upper_threshold_pct_{edge} : 80.000000000;")
+    return lines
+
+
+def _pg_pins(supplies):
+    pin_of = {kind: pin for pin, kind in supplies.items()}
+    lines = []
+    for pg, kind in supplies.items():
+        lines += [f'        pg_pin ("{pg}") {{', f'            pg_type : "{kind}";']
+        if kind in WELL_OF and WELL_OF[kind] in pin_of:
+            lines.append(f'            related_bias_pin : "{pin_of[WELL_OF[kind]]}";')
+        elif kind not in WELL_OF:
+            lines.append('            physical_connection : "device_layer";')
+        lines += [f'            voltage_name : "{pg}";', "        }"]
+    return lines
+
+
+def write_generator(path, cell, corner, supplies, output, area, command, run):
+    """One library holding a bias generator at one corner: its supplies and its analog output, with no function,
+    timing or power, so that a ring netlist that places it can be linked."""
+    supplies = dict(sorted(supplies))
+    pin_of = {kind: pin for pin, kind in supplies.items()}
+    missing = [kind for kind in ("primary_power", "primary_ground") if kind not in pin_of]
+    if missing:
+        raise LibertyError(f"{cell}: no {' or '.join(missing)} supply")
+    lines = [f"/* Written by pimro ({command}, run {run}); the generator's level is judged by signoff's bench. */",
+             *_head(f"{cell}__{corner.name}", corner, supplies),
+             f'    cell ("{cell}") {{', f"        area : {number(area)};", *_pg_pins(supplies),
+             f'        pin ("{output}") {{', '            direction : "output";',
+             f'            related_ground_pin : "{pin_of["primary_ground"]}";',
+             f'            related_power_pin : "{pin_of["primary_power"]}";', "        }", "    }", "}", ""]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return path
+
+
+def write_liberty(path, cell, corner, recognition, groups, tables, area, command, analog=()):
+    """One library holding one cell at one corner. ANALOG pins (VBN, VBP) are inputs with no timing."""
+    grid = tables["grid"]
+    template = f"delay_{len(grid['slews'])}x{len(grid['loads'])}"
+    tables_by_state = {state_key(state): state for state in tables["states"]}
+    supplies = dict(sorted((recognition.supplies or KIT_SUPPLIES).items()))
+    pin_of = {kind: pin for pin, kind in supplies.items()}
+    lines = [f"/* Written by pimro from its own ngspice runs ({command}, run {tables['run']}). */",
+             *_head(f"{cell}__{corner.name}", corner, supplies, [
+                 f'    lu_table_template ("{template}") {{',
+                 '        variable_1 : "input_net_transition";',
+                 '        variable_2 : "total_output_net_capacitance";',
+                 f"        index_1({index(grid['slews'])});",
+                 f"        index_2({index(grid['loads'])});",
+                 "    }",
+             ])]
 
     lines += [f'    cell ("{cell}") {{']
     leakage = tables["leakage"]
@@ -160,13 +200,7 @@ def write_liberty(path, cell, corner, recognition, groups, tables, area, command
         lines.append("        }")
     lines += [f"        area : {number(area)};",
               f"        cell_leakage_power : {number(sum(e['value'] for e in leakage) / len(leakage))};"]
-    for pg, kind in supplies.items():
-        lines += [f'        pg_pin ("{pg}") {{', f'            pg_type : "{kind}";']
-        if kind in WELL_OF and WELL_OF[kind] in pin_of:
-            lines.append(f'            related_bias_pin : "{pin_of[WELL_OF[kind]]}";')
-        elif kind not in WELL_OF:
-            lines.append('            physical_connection : "device_layer";')
-        lines += [f'            voltage_name : "{pg}";', "        }"]
+    lines += _pg_pins(supplies)
     related = [f'            related_ground_pin : "{pin_of["primary_ground"]}";',
                f'            related_power_pin : "{pin_of["primary_power"]}";']
     for pin in recognition.inputs:
@@ -183,6 +217,9 @@ def write_liberty(path, cell, corner, recognition, groups, tables, area, command
             f"            rise_capacitance : {number(caps['rise'])};",
             "        }",
         ]
+    # A generator drives each bias pin, and no arc or capacitance is written for it.
+    for pin in analog:
+        lines += [f'        pin ("{pin}") {{', '            direction : "input";', *related, "        }"]
     for pin in recognition.outputs:
         lines.append(f'        pin ("{pin}") {{')
         if recognition.three_state.get(pin):

@@ -1,4 +1,3 @@
-import argparse
 import itertools
 import json
 import os
@@ -788,22 +787,9 @@ def write_report(path, rows, errors, run_id, command, costs):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def main(argv=None):
+def main(args, command):
+    """Time the designs of ARGS (library, corner, liberty, out, jobs, as pimro/cli.py parses them)."""
     from . import flow
-
-    parser = argparse.ArgumentParser(prog="pimro paths", description="timed paths: OpenSTA against ngspice")
-    parser.add_argument("--scope", choices=("ci", "committed", "full"),
-                        help="time the corners that the scope writes (read by pimro before this parser)")
-    parser.add_argument("--library", nargs="+", default=["hd", "monitor"], choices=sorted(DESIGNS),
-                        help="libraries whose designs are timed")
-    parser.add_argument("--corner", nargs="+", help="corners to time (default: every corner of each library)")
-    parser.add_argument("--liberty", default=str(BUILD / "liberty"), help="folder holding LIBRARY/CELL__CORNER.lib")
-    parser.add_argument("--out", default=str(BUILD / "paths"),
-                        help="folder for report.md, paths.json and one work folder per library and corner")
-    from .cli import add_jobs
-    add_jobs(parser)
-    args = parser.parse_args(argv)
-    command = "pimro paths " + " ".join(sys.argv[1:] if argv is None else argv)
 
     plan = {library: [name for name in (args.corner or LIBRARY_CORNERS[library]) if name in LIBRARY_CORNERS[library]]
             for library in args.library}
@@ -856,5 +842,3 @@ def main(argv=None):
     return 1 if failing or errors or not rows else 0
 
 
-if __name__ == "__main__":
-    sys.exit(main())

@@ -67,7 +67,8 @@ def two_cells(monkeypatch, tmp_path):
     monkeypatch.setattr(flow, "BUILD", tmp_path / "build")
     monkeypatch.setattr(flow, "scope_cells", lambda library, scope: (["good", "bad"], ["tt_025C_1v80"],
                                                                     ["tt_025C_1v80"]))
-    monkeypatch.setattr(flow, "cell_spec", lambda name, library: (ch.CellSpec(name, library, "", (), (), ()), None))
+    monkeypatch.setattr(flow, "cell_spec", lambda name, library, scope: (ch.CellSpec(name, library, "", (), (), ()),
+                                                                         None))
     monkeypatch.setattr(flow, "prepare", lambda spec, recognition: [])
     monkeypatch.setattr(flow, "confirm", lambda *args: {})
     monkeypatch.setattr(flow, "characterise", lambda *args: ([], {}))
@@ -247,7 +248,7 @@ def test_help_lists_every_command_and_every_option_has_help(capsys):
     parser = cli.parser()
     (commands,) = [action for action in parser._actions if action.dest == "command"]
     assert set(commands.choices) == {"read", "characterise", "configure", "library", "confirm", "paths", "report",
-                                     "verdict", "compare", "pending"}
+                                     "verdict", "compare", "pending", "wrappers"}
     with pytest.raises(SystemExit):
         cli.main(["--help"])
     listed = capsys.readouterr().out
@@ -264,9 +265,9 @@ def test_help_lists_every_command_and_every_option_has_help(capsys):
 # A CELL WITH NO NETLIST
 
 @pytest.mark.parametrize("name, expected", [
-    ("pimro_nosuch_inv", r"no netlist of a stage named pimro_nosuch_inv: \S+/stages/pimro_nosuch_inv.spice "
-                         r"does not exist \(stages: pimro_cmos_load_inv, pimro_custom_inv, pimro_inv, "
-                         r"pimro_npass_inv, pimro_ppass_inv, pimro_starved_inv, pimro_vbn_gen, pimro_vbp_gen\)"),
+    ("pimro_nosuch_inv", r"no netlist of a monitor cell named pimro_nosuch_inv: \S+/stages/wrappers/"
+                         r"pimro_nosuch_inv.spice does not exist; `pimro wrappers` writes one for every library "
+                         r"assignment"),
     ("sky130_fd_sc_hd__nosuch_1", r"no netlist of a cell named sky130_fd_sc_hd__nosuch_1: not in \S+/build/extracted "
                                   r"and not a subcircuit of \S+sky130_fd_sc_hd.spice"),
 ])

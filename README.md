@@ -19,6 +19,8 @@ Both create `.venv` with the Python dependencies (numpy, networkx, sympy, libert
 
 `pimro configure` judges every bias assignment of the monitor stages with the switch model, settles each proposal in ngspice at 1.80, 1.50 and 1.20 V in transient windows that grow by decades from 200 ns to 2 ms, and settles each pair that works again at the 16 extremes of its training range. Every (assignment, supply) pair that passes is a candidate monitor, written with the window it crossed in and its delays and output edges to `stages/configurations.toml`, and every dropped pair goes with its reason to `reports/configurations.md`. An assignment that is a candidate at all three supplies goes into the Liberty library. `pimro configure --check` writes nothing outside its run folder and fails when the candidates differ from the committed file, as CI does. The stages, their sizes and their configurations are described in `doc/stages.rst`.
 
+`pimro wrappers` writes a wrapper netlist for every library assignment into `stages/wrappers/`. Each ties the bias pins at Vdd or Vss to a rail and brings those at Vbn or Vbp out as the ports VBN and VBP, which signoff and our benches drive by one bias generator each, placed by the `fixture` of the cell's entry in the scope file. The command also writes the full monitor scope and the generator entries of `signoff/monitor_stages.toml`. `pimro wrappers --check` fails when the committed files differ from what it would write, and `make check` runs it.
+
 ## A netlist of your own
 
 `pimro read` shows what PIMRO makes of a cell, and `pimro characterise` writes its Liberty at one corner. Both work on the two-input NAND of `tests/cases/nand2_cell.spice`:
@@ -64,7 +66,7 @@ The project needs the `signoff` command of this machine. It judges the libraries
 |---|---|
 | `pimro/` | the Python package and the `pimro` command |
 | `decks/` | ngspice deck templates |
-| `stages/` | our monitor stage and bias generator netlists, and `ports.toml`, which declares the role of each of their ports |
+| `stages/` | our monitor stage and bias generator netlists, `ports.toml`, which declares the role of each of their ports, and `wrappers/`, the cell netlist of each library assignment |
 | `sta/`, `synth/` | OpenSTA Tcl and Yosys scripts for the timed paths |
 | `signoff/` | signoff configurations, locked limits, `pending` |
 | `liberty/` | committed Liberty, one file per cell and corner, written by `make library` |
