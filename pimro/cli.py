@@ -157,7 +157,7 @@ def paths(args):
     require_ngspice()
     if args.scope and not args.corner:
         corners = []
-        for library in ("hd", "monitor"):
+        for library in args.library:
             corners += flow.scope_cells(library, args.scope)[2]
         args.corner = list(dict.fromkeys(corners))
     return paths_module.main(args, "pimro " + " ".join(sys.argv[1:]))
