@@ -96,10 +96,12 @@ Design review of the architecture
    * - R8
      - ``reset`` silently undoes every ``alter``.
      - high
-     - Each run is ``alterparam``, ``reset``, every ``alter``, ``tran``, and prints back one altered value, which the
-       runner compares with the value asked for.
+     - The characterisation runs use no ``reset`` at all (see T1). A run that alters devices prints back one altered
+       value, which the runner compares with the value asked for, and a deck refuses a run that leaves a device of an
+       earlier run altered.
      - ``tests/test_spice.py``: read-back of one altered value per run, +50 mV on one xnor2_1 device moves the fall
-       delay, and an ``alter`` placed before ``reset`` is flagged.
+       delay, and an ``alter`` placed before ``reset`` is flagged. ``tests/test_three_state.py`` sets two devices per
+       run by ``alter`` and reads one back.
    * - R9
      - The CI sample took two to five times its budget.
      - high
@@ -202,8 +204,11 @@ Review of the third turn
        Each run deletes its stops, sets its own ``save`` list and prints its last time point and vector count, which
        the runner checks.
      - high
-     - Not built yet: every run still sets its grid point with ``alterparam`` and ``reset``, which keeps it clear of
-       this fault. Row ``pimro:runner:no_reset``.
+     - Fixed in ``pimro/characterise.py`` and ``pimro/spice.py``. Each run sets its sources, loads and fixtures by
+       ``alter``, starts with ``delete all`` and its own ``save``, and prints its last time point, output level and
+       vector count. The runner fails a run that ended before its own stop or stop time, or whose plot holds other
+       vectors than its save list. ``tests/test_runner.py`` runs fall, rise and no-stop runs in one process, and the
+       same with the deletion or the save list taken out of one run each, which fail.
    * - T2
      - A rule by terminal type or count cannot tell a ground pin from a pass stage's channel input. Every port gets
        a declared role, from the kit's LEF, a stage data file or the options of ``pimro read``.

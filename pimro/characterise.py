@@ -8,7 +8,7 @@ import numpy as np
 
 from .logic import when_string
 from .roles import Roles
-from .spice import SpiceError, header, render
+from .spice import Ending, SpiceError, header, render
 
 NS = 1e-9
 PF = 1e-12
@@ -24,15 +24,19 @@ CONFIRM_LOAD = 0.005           # pF
 PINCAP_SLEW = 0.1              # ns
 STOP_PAST = 0.05               # a transient stops this share of the supply past the last threshold
 SETTLED = 0.02                 # output within this share of its rail at the end of a charge run
+DISABLE_STOP = 0.25            # a disable run stops this share of the supply off its driven rail
 STEPS = 20                     # time steps over the input ramp or the output edge, whichever is shorter
 HOLD_LIMIT = 0.01              # a held three-state output sits this close to its rail when released
 PULL_LIMIT = 0.05              # a pulled three-state output sits this close to its driven rail before the edge
 LEAKAGE_GMIN = 1e-15          # S, the gmin of decks/leakage.run
 OUTCAP_SETTLE = 1e-9           # s after the ramp of a three-state output, for the inner nodes to settle
+PULL = 200e3                   # ohm, the pull of a disable run
+OFF = 1e18                     # ohm, an open fixture: the hold switch and the pull when not in use
+HOLD_OPEN = 1e15               # ohm, the hold switch of an enable run after its release
 
-# Bench of each timing type, with the fixture that enable and disable runs put on the output
+# Bench of each timing type; enable and disable runs switch on a fixture of the output (decks/hold.sp,
+# decks/pull.sp)
 BENCHES = {"combinational": "plain", "three_state_enable": "enable", "three_state_disable": "disable"}
-FIXTURES = {"enable": "hold.sp", "disable": "pull.sp"}
 
 
 @dataclass(frozen=True)
@@ -75,6 +79,7 @@ class CellSpec:
     outputs: tuple
     supplies: tuple = ()       # (pin, pg_type); empty for the kit's VPWR, VGND, VPB and VNB
     rests: tuple = ()          # (input vector, output pin, volts) where a ratioed output rests off its rail
+    three_state: tuple = ()    # outputs with a three_state condition, each with a hold and a pull fixture
 
     def bench_ports(self):
         """The bench net of each port: a supply goes to the bench rail of its type."""
@@ -97,6 +102,8 @@ class Run:
     estimate: float = FIRST_ESTIMATE
     edge_time: float = FIRST_ESTIMATE
     bench: str = "plain"       # plain, enable or disable
+    state: int = None          # index of the sensitising state
+    devices: tuple = ()        # (instance parameter, value) of every device the run alters
 
     def describe(self, cell):
         state = self.when or "no side input"
@@ -126,28 +133,95 @@ def driven_level(run, vdd):
     return vdd if run.table_edge == "fall" else 0.0
 
 
-def level_lines(cell, run, vdd):
-    start = 0.0 if run.related_edge == "rise" else vdd
-    end = vdd - start
+def pwl(start, ramp, low, high):
+    # The corners are written with every digit, because a breakpoint that moves by a part in 10^7 moves the
+    # time points of the edge and a transition by up to 0.1%.
+    return f"[ 0 {low:g} {start!r} {low:g} {start + ramp!r} {high:g} ]"
+
+
+def source_lines(cell, run, vdd):
+    """Every source, load and fixture of the bench set for RUN, so that nothing is left from the run before."""
+    start = edge_start(run.bench)
+    ramp = float(f"{run.slew * NS:.6g}") / 0.6 or NS
+    low = 0.0 if run.related_edge == "rise" else vdd
     sides = dict(run.side)
     lines = []
-    for pin in source_pins(cell, run.kind, run.pin):
+    for pin in cell.inputs:
         if pin == run.related:
-            low, high = start, end
+            lines.append(f"alter @V{pin}[pwl] = {pwl(start, ramp, low, vdd - low)}")
         else:
-            low = high = vdd * sides[pin]
-        lines.append(f"alterparam p_{pin}_0={low:g}")
-        lines.append(f"alterparam p_{pin}_1={high:g}")
-    if run.bench == "enable":
-        lines.append(f"alterparam p_hold={vdd - driven_level(run, vdd):g}")
-    elif run.bench == "disable":
-        lines.append(f"alterparam p_pull={vdd - driven_level(run, vdd):g}")
-    return "\n".join(lines)
+            lines.append(f"alter @V{pin}[pwl] = {pwl(start, ramp, vdd * sides[pin], vdd * sides[pin])}")
+    for pin in cell.outputs:
+        load = run.load * PF if pin == run.pin and run.kind not in ("outcap", "leakage") else 0.0
+        lines.append(f"alter @CLOAD_{pin}[capacitance] = {load:.6g}")
+    for pin in cell.three_state:
+        mine = pin == run.pin
+        if mine and run.kind == "outcap":
+            # The hold switch stays closed from the operating point on and ramps the disabled output.
+            hold, release = pwl(start, ramp, low, vdd - low), pwl(start, ramp, 1, 1)
+        elif mine and run.bench == "enable":
+            level = vdd - driven_level(run, vdd)
+            hold, release = pwl(start, ramp, level, level), f"[ 0 0 1p 1 {start!r} 1 {start + 1e-12!r} 0 ]"
+        else:
+            hold, release = pwl(start, ramp, 0, 0), pwl(start, ramp, 0, 0)
+        pulled = mine and run.bench == "disable"
+        # An enable run opens the hold switch to 1e15 Ohm as its own bench did, because 1e18 Ohm moved one
+        # of its transitions by 0.13% (run library-20261220T163044-23549). Every other run opens both
+        # fixtures to OFF, because at 1e15 Ohm they added 0.22% to a leakage of 3 pW of ebufn_2 (run
+        # library-20261220T162615-20305).
+        roff = HOLD_OPEN if mine and run.bench == "enable" else OFF
+        lines += [f"alter @VHOLD_{pin}[pwl] = {hold}", f"alter @VRELEASE_{pin}[pwl] = {release}",
+                  f"altermod hold_{pin} roff={roff:g}",
+                  f"alter VPULL_{pin} dc = {vdd - driven_level(run, vdd) if pulled else 0.0:g}",
+                  f"alter @RPULL_{pin}[resistance] = {PULL if pulled else OFF:g}"]
+    return lines
 
 
-def source_pins(cell, kind, pin):
-    """Pins with a source in the bench: the inputs, and the output itself in a three-state capacitance run."""
-    return cell.inputs + (pin,) if kind == "outcap" else cell.inputs
+def device_lines(run):
+    """Alters of the devices that RUN shifts, and the read-back of the first.
+
+    Without reset an altered device keeps its value into the next run, so a run must set every device that
+    an earlier run of its deck altered (the deck checks this), from its parse-time value plus its own shift.
+    """
+    lines = [f"alter {parameter} = {value:.9g}" for parameter, value in run.devices]
+    if run.devices:
+        parameter, value = run.devices[0]
+        lines += [f"let ask = {value:.9g}", f"let readback = {parameter}"]
+    return lines
+
+
+def saves(cell, run):
+    """Vectors that RUN saves: the sources' levels, the output, and the currents that a charge is taken from."""
+    if run.kind == "leakage":
+        return [f"i({source})" for source in leakage_sources(cell)]
+    found = [f"v({name})" for name in cell.inputs] + [f"v({run.pin})"]
+    if run.kind == "pincap":
+        found += [f"i(V{name})" for name in cell.inputs]
+    elif run.kind == "outcap":
+        found += [f"i(V{name})" for name in cell.inputs] + [f"i(VHOLD_{run.pin})"]
+    return found
+
+
+def setup(cell, run, vdd):
+    # Without reset the stops of earlier runs stay armed, and delete all also drops the save list, so every
+    # run deletes both and saves its own vectors again.
+    return "\n".join(["delete all", "save " + " ".join(saves(cell, run))] + source_lines(cell, run, vdd)
+                     + device_lines(run))
+
+
+def status(run, pin=None):
+    """Vector count and transient time of RUN, then its last time point and output level."""
+    if pin is None:
+        return render("status.op", run=run.id).rstrip("\n")
+    return render("status.tran", run=run.id, pin=pin).rstrip("\n")
+
+
+def printed(run, transient=True):
+    """Fields of a run's row besides its measurements."""
+    fields = ["last_time=$&last_time last_level=$&last_level"] if transient else []
+    if run.devices:
+        fields.append("ask=$&ask readback=$&readback")
+    return " ".join(fields)
 
 
 def round_down(value, digits=6):
@@ -161,14 +235,17 @@ def stop_level(vdd, rising):
     return (0.8 + STOP_PAST) * vdd if rising else (0.2 - STOP_PAST) * vdd
 
 
-def input_params(names):
-    return " ".join(f"p_{name}_0=0 p_{name}_1=0" for name in names)
+def run_stop(run, vdd):
+    """Output level at which RUN stops; a disable run stops DISABLE_STOP of the supply off its driven rail."""
+    if run.bench != "disable":
+        return stop_level(vdd, run.table_edge == "rise")
+    driven = driven_level(run, vdd)
+    return driven - DISABLE_STOP * vdd if driven > 0 else driven + DISABLE_STOP * vdd
 
 
 def input_sources(names):
-    """One ramp source per input; each run sets its start and end level with alterparam."""
-    return "\n".join(f"V{name} {name} 0 pwl(0 'p_{name}_0' 'tdel' 'p_{name}_0' 'tdel+slew/0.6' 'p_{name}_1')"
-                     for name in names)
+    """One ramp source per input; each run sets its points with alter."""
+    return "\n".join(f"V{name} {name} 0 pwl(0 0 1 0)" for name in names)
 
 
 def edge_start(bench):
@@ -179,7 +256,8 @@ def edge_start(bench):
 def run_values(cell, run, corner):
     vdd = corner.vdd
     if run.kind == "leakage":
-        return dict(run=run.id, levels=level_lines(cell, run, vdd), currents=current_fields(cell))
+        return dict(run=run.id, setup=setup(cell, run, vdd), status=status(run), fields=printed(run, False),
+                    currents=current_fields(cell))
     ramp = run.slew * NS / 0.6
     start = edge_start(run.bench)
     half_time = start + ramp / 2
@@ -196,13 +274,13 @@ def run_values(cell, run, corner):
     driven = driven_level(run, vdd)
     return dict(
         run=run.id,
-        levels=level_lines(cell, run, vdd),
-        slew=f"{run.slew * NS:.6g}",
-        cload=f"{run.load * PF:.6g}",
+        setup=setup(cell, run, vdd),
+        status=status(run, run.pin),
+        fields=printed(run),
         pin=run.pin,
         related=run.related,
         stop_test=">" if rising else "<",
-        stop_level=f"{stop_level(vdd, rising):.6g}",
+        stop_level=f"{run_stop(run, vdd):.6g}",
         t_half=f"{half_time:.6g}",
         t_edge=f"{start:.6g}",
         tstep=f"{step:.6g}",
@@ -214,16 +292,30 @@ def run_values(cell, run, corner):
         out_edge=run.table_edge,
         first=f"{low if rising else high:.6g}",
         last=f"{high if rising else low:.6g}",
-        driven=f"{driven:g}",
         toward="-" if driven > 0 else "+",
         vdd=f"{vdd:g}",
     )
 
 
+def ending(cell, run, corner):
+    """Where RUN must end: its own stop, or its stop time when it has none or the stop is never met."""
+    count = len(saves(cell, run))
+    if run.kind == "leakage":
+        return Ending(count)
+    values = run_values(cell, run, corner)
+    stop_time = float(values["tstop"])
+    if run.kind in ("pincap", "outcap"):
+        return Ending(count, stop_time)
+    return Ending(count, stop_time, float(values["stop_level"]), run.table_edge == "rise", float(values["t_half"]))
+
+
+def leakage_sources(cell):
+    return ["VPWR", "VPB", "VGND", "VNB"] + [f"V{name}" for name in cell.inputs]
+
+
 def current_fields(cell):
     """Echo fields of every source current of the bench, which leakage_power sums."""
-    sources = ["VPWR", "VPB", "VGND", "VNB"] + [f"V{name}" for name in cell.inputs]
-    return " ".join(f"i_{source}=$&i({source})" for source in sources)
+    return " ".join(f"i_{source}=$&i({source})" for source in leakage_sources(cell))
 
 
 def template(run):
@@ -232,27 +324,50 @@ def template(run):
     return f"{run.kind}.run"
 
 
-def deck(cell, corner, kind, runs, pin):
-    """One ngspice deck for RUNS, which share one kind and one bench."""
-    benches = {run.bench for run in runs}
-    if len(benches) != 1 or {run.kind for run in runs} != {kind}:
-        raise SpiceError(f"cell {cell.name}: one deck holds runs of one kind and one bench, not "
-                         f"{sorted({run.kind for run in runs})} on {sorted(benches)}")
-    bench = benches.pop()
-    driven = source_pins(cell, kind, pin)
-    saves = [f"v({name})" for name in driven]
-    if kind != "outcap":
-        saves.append(f"v({pin})")
-    if kind in ("pincap", "outcap"):
-        saves += [f"i(V{name})" for name in driven]
-    load = "" if kind in ("outcap", "leakage") else f"CLOAD {pin} 0 'cload'"
-    fixture = render(FIXTURES[bench], pin=pin) if bench in FIXTURES else ""
+def check_order(cell, runs):
+    """Runs that a deck cannot hold in this order: a three-state bench on an output without fixtures, a
+    repeated id, a transient after the leakage operating points (which lower gmin and reltol for good), or a
+    run that leaves a device of an earlier run altered."""
+    seen, altered, leakage = set(), set(), False
+    for run in runs:
+        where = f"cell {cell.name} run {run.id}"
+        if (run.bench != "plain" or run.kind == "outcap") and run.pin not in cell.three_state:
+            raise SpiceError(f"{where}: needs the fixtures of a three-state output, and {run.pin} is none")
+        if run.id in seen:
+            raise SpiceError(f"{where}: the deck holds a second run of this id")
+        seen.add(run.id)
+        if leakage and run.kind != "leakage":
+            raise SpiceError(f"{where}: comes after the leakage operating points, which change gmin and reltol")
+        leakage = leakage or run.kind == "leakage"
+        missing = sorted(altered - {parameter for parameter, _ in run.devices})
+        if missing:
+            raise SpiceError(f"{where}: leaves {', '.join(missing)} at the value of an earlier run")
+        altered |= {parameter for parameter, _ in run.devices}
+
+
+def order(runs):
+    """Transients first, then the leakage operating points."""
+    return sorted(runs, key=lambda run: run.kind == "leakage")
+
+
+def fixtures(cell):
+    return "\n".join(render(name, pin=pin, off=f"{OFF:g}") for pin in cell.three_state
+                     for name in ("hold.sp", "pull.sp"))
+
+
+def deck(cell, corner, step, runs):
+    """One ngspice deck for RUNS of CELL at CORNER, of any kind and bench, with no reset between them.
+
+    Every output has a load capacitor and every three-state output a hold and a pull fixture, which each run
+    sets by alter.
+    """
+    check_order(cell, runs)
     blocks = [render(template(run), **run_values(cell, run, corner)) for run in runs]
     return render(
-        "bench.sp", kind=kind, cell=cell.name, corner=corner.name,
-        header=header(corner, [cell.netlist]), tdel=f"{edge_start(bench):g}", levels=input_params(driven),
-        vdd=f"{corner.vdd:g}", inputs=input_sources(driven), ports=" ".join(cell.bench_ports()), load=load,
-        fixture=fixture, saves=" ".join(saves) if kind != "leakage" else "all", runs="\n".join(blocks))
+        "bench.sp", step=step, cell=cell.name, corner=corner.name, header=header(corner, [cell.netlist]),
+        vdd=f"{corner.vdd:g}", inputs=input_sources(cell.inputs), ports=" ".join(cell.bench_ports()),
+        loads="\n".join(f"CLOAD_{pin} {pin} 0 0" for pin in cell.outputs), fixtures=fixtures(cell),
+        runs="\n".join(blocks))
 
 
 # RUN LISTS
@@ -267,13 +382,13 @@ def output_scale(confirmed, load):
     return confirmed * max(1.0, load / CONFIRM_LOAD)
 
 
-def state_run(identifier, kind, state, edges, slew, load, confirmed=None):
-    """One run of a sensitising state on the bench of its timing type, timed from its confirmed delay."""
+def state_run(identifier, kind, state, index, edges, slew, load, confirmed=None):
+    """One run of sensitising state INDEX on the bench of its timing type, timed from its confirmed delay."""
     related_edge, table_edge = edges
     timing = {} if confirmed is None else {"estimate": estimate(confirmed, slew, load),
                                            "edge_time": output_scale(confirmed, load)}
     return Run(identifier, kind, state.related_pin, state.pin, related_edge, table_edge, state.side, slew, load,
-               state.when, bench=BENCHES[state.timing_type], **timing)
+               state.when, bench=BENCHES[state.timing_type], state=index, **timing)
 
 
 def confirm_runs(cell, states):
@@ -281,7 +396,8 @@ def confirm_runs(cell, states):
     for index, state in enumerate(states):
         check_state(cell, state)
         for edges in state.edges:
-            runs.append(state_run(f"c{index}{edges[0][0]}", "confirm", state, edges, CONFIRM_SLEW, CONFIRM_LOAD))
+            runs.append(state_run(f"c{index}{edges[0][0]}", "confirm", state, index, edges, CONFIRM_SLEW,
+                                  CONFIRM_LOAD))
     return runs
 
 
@@ -291,7 +407,7 @@ def nldm_runs(cell, state, index, grid, confirmed):
     for edges in state.edges:
         for i, slew in enumerate(grid.slews):
             for j, load in enumerate(grid.loads):
-                runs.append(state_run(f"n{index}{edges[0][0]}_{i}_{j}", "nldm", state, edges, slew, load,
+                runs.append(state_run(f"n{index}{edges[0][0]}_{i}_{j}", "nldm", state, index, edges, slew, load,
                                       confirmed[(index, edges[0])]))
     return runs
 
@@ -307,7 +423,7 @@ def pincap_runs(cell, states, grid, confirmed):
     for index, state in enumerate(states):
         check_state(cell, state)
         for edges in state.edges:
-            runs.append(state_run(f"p{index}{edges[0][0]}", "pincap", state, edges, PINCAP_SLEW, load,
+            runs.append(state_run(f"p{index}{edges[0][0]}", "pincap", state, index, edges, PINCAP_SLEW, load,
                                   confirmed[(index, edges[0])]))
     return runs
 
@@ -320,9 +436,11 @@ def outcap_runs(cell, recognition):
             if level != "Z":
                 continue
             side = tuple(zip(cell.inputs, vector))
+            # One deck holds every output's runs, so a cell with two of them names the pin.
+            named = f"_{pin}" if len(cell.outputs) > 1 else ""
             for edge in ("rise", "fall"):
-                runs.append(Run(f"z{''.join(map(str, vector))}{edge[0]}", "outcap", pin, pin, edge, edge, side,
-                                PINCAP_SLEW, 0.0, when_string(side), edge_time=PINCAP_SLEW * NS / 0.6))
+                runs.append(Run(f"z{''.join(map(str, vector))}{edge[0]}{named}", "outcap", pin, pin, edge, edge,
+                                side, PINCAP_SLEW, 0.0, when_string(side), edge_time=PINCAP_SLEW * NS / 0.6))
     return runs
 
 

@@ -73,8 +73,7 @@ def confirm(args):
         raise
     flow.write_record(folder, command=command, run=run_id, seeds=[], corners=[flow.TYPICAL],
                       cells=args.cell, ngspice_processes=tally.processes, batches_reused=tally.reused,
-                      transients=tally.transients, seconds_model_load=round(tally.seconds_load, 2),
-                      seconds_ngspice=round(tally.seconds_total, 2))
+                      transients=tally.transients, **tally.costs())
     processes = plural(tally.processes, "ngspice process", "ngspice processes")
     print(f"confirmed {', '.join(args.cell)} at {flow.TYPICAL}: {plural(len(tally.batches), 'batch', 'batches')}, "
           f"{plural(tally.transients, 'transient')} in {processes}, {plural(tally.reused, 'batch', 'batches')} "

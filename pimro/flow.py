@@ -1,5 +1,6 @@
 import hashlib
 import json
+import math
 import os
 import re
 import shutil
@@ -106,8 +107,13 @@ def cell_spec(name, library):
     # A stage configuration may be ratioed; `pimro configure` settled each one in ngspice at every supply.
     recognition = recognise(subcircuit, roles=declared, static="accept" if library == "monitor" else "fail")
     spec = ch.CellSpec(name, library, str(netlist), tuple(subcircuit.ports),
-                       tuple(recognition.inputs), tuple(recognition.outputs), declared.supplies)
+                       tuple(recognition.inputs), tuple(recognition.outputs), declared.supplies,
+                       three_state=three_state_outputs(recognition))
     return spec, recognition
+
+
+def three_state_outputs(recognition):
+    return tuple(pin for pin in recognition.outputs if recognition.three_state.get(pin))
 
 
 def cell_area(spec):
@@ -126,6 +132,7 @@ class Batch:
     cell: ch.CellSpec
     runs: list
     deck: str
+    endings: dict = field(default_factory=dict)     # run: spice.Ending
 
 
 @dataclass
@@ -137,16 +144,33 @@ class Tally:
     seconds_load: float = 0.0
     seconds_total: float = 0.0
     batches: list = field(default_factory=list)
-    simulated: list = field(default_factory=list)   # (cell, kind, seconds_load, seconds_total, transients)
+    simulated: list = field(default_factory=list)   # (cell, kind, seconds from mark to mark, seconds of analysis)
 
-    def transient_costs(self, kind="nldm"):
-        """Mean seconds of analysis per transient of each cell, over its simulated batches of KIND."""
+    def transient_costs(self, kind="nldm", part=2):
+        """Mean seconds per run of KIND for each cell, over its simulated runs: the whole run from its mark to
+        the next (PART 2) or ngspice's own analysis time (PART 3)."""
         sums = {}
-        for cell, batch_kind, load, total, transients in self.simulated:
-            if batch_kind == kind:
-                seconds, count = sums.get(cell, (0.0, 0))
-                sums[cell] = (seconds + total - load, count + transients)
+        for entry in self.simulated:
+            if entry[1] == kind and entry[part] is not None:
+                seconds, count = sums.get(entry[0], (0.0, 0))
+                sums[entry[0]] = (seconds + entry[part], count + 1)
         return {cell: round(seconds / count, 4) for cell, (seconds, count) in sums.items() if count}
+
+    def costs(self):
+        """Record fields of the ngspice time: the share of model load and the cost of a run and of an NLDM
+        transient, each against ngspice's own analysis time."""
+        timed = [entry[3] for entry in self.simulated if entry[3] is not None]
+        return {
+            "seconds_model_load": round(self.seconds_load, 2), "seconds_ngspice": round(self.seconds_total, 2),
+            "seconds_analyses": round(self.seconds_total - self.seconds_load, 2),
+            "model_load_share": round(self.seconds_load / self.seconds_total, 4) if self.seconds_total else None,
+            "seconds_transient_analysis": round(sum(timed), 2),
+            "seconds_per_run": round((self.seconds_total - self.seconds_load) / len(self.simulated), 4)
+            if self.simulated else None,
+            "seconds_per_transient_analysis": round(sum(timed) / len(timed), 4) if timed else None,
+            "seconds_per_nldm_transient": self.transient_costs(),
+            "seconds_per_nldm_analysis": self.transient_costs(part=3),
+        }
 
 
 INCLUDED = re.compile(r"^\.(include|lib)\s+(\S+)", re.M | re.I)
@@ -182,13 +206,13 @@ def run_one(batch, folder, cache):
     if stored.is_file():
         return batch.name, json.loads(stored.read_text()), None
     try:
-        result = run_batch(batch.deck, folder / batch.name, [run.id for run in batch.runs])
+        result = run_batch(batch.deck, folder / batch.name, [run.id for run in batch.runs], endings=batch.endings)
     except SpiceError as error:
         return batch.name, None, ch.failing(batch.cell, batch.runs, error)
     rows = {str(row["run"]): row for row in result.rows}
     stored.parent.mkdir(parents=True, exist_ok=True)
     stored.write_text(json.dumps(rows))
-    return batch.name, rows, (result.seconds_load, result.seconds_total, result.transients)
+    return batch.name, rows, result
 
 
 def execute(batches, run_folder, jobs, tally):
@@ -199,10 +223,12 @@ def execute(batches, run_folder, jobs, tally):
     """
     cache = BUILD / "cache"
     results, errors = {}, []
-    cells = {batch.name: batch.cell.name for batch in batches}
+    by_name = {batch.name: batch for batch in batches}
     pool = ThreadPoolExecutor(max_workers=jobs)
     try:
-        futures = [pool.submit(run_one, batch, run_folder / "batches", cache) for batch in batches]
+        # The largest batches go first, so that the last ones to end are short.
+        order = sorted(batches, key=lambda batch: -len(batch.runs))
+        futures = [pool.submit(run_one, batch, run_folder / "batches", cache) for batch in order]
         for done, future in enumerate(as_completed(futures), 1):
             name, rows, info = future.result()
             if rows is None:
@@ -215,10 +241,12 @@ def execute(batches, run_folder, jobs, tally):
                     state = "reused"
                 else:
                     tally.processes += 1
-                    tally.seconds_load += info[0]
-                    tally.seconds_total += info[1]
-                    tally.transients += info[2]
-                    tally.simulated.append((cells[name], name.split("_")[0], *info))
+                    tally.seconds_load += info.seconds_load
+                    tally.seconds_total += info.seconds_total
+                    tally.transients += info.transients
+                    batch = by_name[name]
+                    tally.simulated += [(batch.cell.name, run.kind, info.seconds_runs.get(run.id),
+                                         rows[run.id].get("seconds_analysis")) for run in batch.runs]
                     state = "done"
                 tally.batches.append(name)
             print(f"{tally.label}: batch {name} {state}, {done} of {len(batches)}, "
@@ -244,33 +272,52 @@ def prepare(spec, recognition):
     return states
 
 
-def split(runs):
-    """Runs of one kind grouped by output pin and bench, each group one deck."""
-    groups = {}
-    for run in runs:
-        groups.setdefault((run.pin, run.bench), []).append(run)
-    return groups
+PART_FLOOR = 100       # runs; a smaller part would spend about as long loading the models as simulating
+
+
+def parts(units, jobs):
+    """(unit index, name, runs) of every batch. A unit (name, runs) is cut into parts of about equal run count
+    only as far as JOBS processes need it, and never by time."""
+    total = sum(len(runs) for _, runs in units)
+    size = max(PART_FLOOR, math.ceil(total / jobs))
+    found = []
+    for index, (name, runs) in enumerate(units):
+        count = max(1, math.ceil(len(runs) / size))
+        step = math.ceil(len(runs) / count)
+        found += [(index, name if count == 1 else f"{name}_part{k + 1}", runs[k * step:(k + 1) * step])
+                  for k in range(count)]
+    return found
+
+
+def run_units(units, step, run_folder, jobs, tally):
+    """Run every unit (spec, corner, name, runs) in one ngspice process or a few, and return the rows of each
+    unit merged over its parts."""
+    batches, owners = [], []
+    for index, name, runs in parts([(name, runs) for _, _, name, runs in units], jobs):
+        spec, corner = units[index][:2]
+        batches.append(Batch(name, spec, runs, ch.deck(spec, corner, step, runs),
+                             {run.id: ch.ending(spec, run, corner) for run in runs}))
+        owners.append(index)
+    results = execute(batches, run_folder, jobs, tally)
+    merged = [{} for _ in units]
+    for index, batch in zip(owners, batches):
+        merged[index] |= results[batch.name]
+    return merged
 
 
 def confirm(cells, run_folder, jobs, tally):
     """One transient per arc, state and edge at the typical corner; any failure stops the cell."""
     corner = get_corner(TYPICAL)
-    batches = []
+    units = []
     for spec, states in cells:
         runs = ch.confirm_runs(spec, states)
         if not runs:
             raise FlowError(f"cell {spec.name}: no arc to confirm")
-        for (pin, bench), mine in split(runs).items():
-            batches.append(Batch(f"confirm_{spec.name}_{pin}_{bench}", spec, mine,
-                                 ch.deck(spec, corner, "confirm", mine, pin)))
-    results = execute(batches, run_folder, jobs, tally)
+        units.append((spec, corner, f"confirm_{spec.name}", runs))
     confirmed = {}
-    for spec, states in cells:
-        rows = {}
-        for batch in batches:
-            if batch.cell == spec:
-                rows |= results[batch.name]
-                ch.check_levels(spec, batch.runs, results[batch.name], corner.vdd)
+    for (spec, _, _, runs), rows, (_, states) in zip(units, run_units(units, "confirm", run_folder, jobs, tally),
+                                                     cells):
+        ch.check_levels(spec, runs, rows, corner.vdd)
         delays = {}
         for index, state in enumerate(states):
             for related_edge, _ in state.edges:
@@ -280,67 +327,52 @@ def confirm(cells, run_folder, jobs, tally):
 
 
 def characterise(cells, corners, confirmed, grids, run_folder, jobs, tally):
-    batches, plan = [], []
-
-    def add(name, spec, corner_name, kind, index, runs, pin):
-        batches.append(Batch(name, spec, runs, ch.deck(spec, get_corner(corner_name), kind, runs, pin)))
-        plan.append((spec.name, corner_name, kind, index, name, runs))
-
+    """Every run of each cell at each corner, one unit per cell and corner; returns (runs, rows) by (cell,
+    corner)."""
+    units = []
     for spec, states, recognition in cells:
         grid = grids[spec.library]
         for corner_name in corners[spec.library]:
-            for index, state in enumerate(states):
-                add(f"nldm_{spec.name}_{corner_name}_{index}", spec, corner_name, "nldm", index,
-                    ch.nldm_runs(spec, state, index, grid, confirmed[spec.name]), state.pin)
-            pincap = ch.pincap_runs(spec, states, grid, confirmed[spec.name])
-            for (pin, bench), runs in split(pincap).items():
-                add(f"pincap_{spec.name}_{corner_name}_{pin}_{bench}", spec, corner_name, "pincap", None, runs, pin)
-            for (pin, _), runs in split(ch.outcap_runs(spec, recognition)).items():
-                add(f"outcap_{spec.name}_{corner_name}_{pin}", spec, corner_name, "outcap", None, runs, pin)
-            add(f"leakage_{spec.name}_{corner_name}", spec, corner_name, "leakage", None, ch.leakage_runs(spec),
-                spec.outputs[0])
-    results = execute(batches, run_folder, jobs, tally)
-    return plan, results
+            runs = [run for index, state in enumerate(states)
+                    for run in ch.nldm_runs(spec, state, index, grid, confirmed[spec.name])]
+            runs += ch.pincap_runs(spec, states, grid, confirmed[spec.name])
+            runs += ch.outcap_runs(spec, recognition) + ch.leakage_runs(spec)
+            units.append((spec, get_corner(corner_name), f"characterise_{spec.name}_{corner_name}", ch.order(runs)))
+    merged = run_units(units, "characterise", run_folder, jobs, tally)
+    return {(spec.name, corner.name): (runs, rows) for (spec, corner, _, runs), rows in zip(units, merged)}
 
 
-def assemble(spec, states, corner_name, grid, plan, results, run_id):
+def assemble(spec, states, corner_name, grid, runs, rows, run_id):
     corner = get_corner(corner_name)
     entries, off_rail = [], {}
-    collected = {"pincap": ([], {}), "outcap": ([], {}), "leakage": ([], {})}
-    for cell, corner_, kind, index, name, runs in plan:
-        if cell != spec.name or corner_ != corner_name:
-            continue
-        rows = results[name]
-        if kind in collected:
-            collected[kind][0].extend(runs)
-            collected[kind][1].update(rows)
-            continue
-        state = states[index]
-        ch.check_levels(spec, runs, rows, corner.vdd)
-        for bench, share in ch.fixture_offsets(runs, rows, corner.vdd).items():
+    of_kind = {kind: [run for run in runs if run.kind == kind] for kind in ("nldm", "pincap", "outcap", "leakage")}
+    for index, state in enumerate(states):
+        mine = [run for run in of_kind["nldm"] if run.state == index]
+        ch.check_levels(spec, mine, rows, corner.vdd)
+        for bench, share in ch.fixture_offsets(mine, rows, corner.vdd).items():
             off_rail[bench] = max(off_rail.get(bench, 0.0), share)
         edges = {}
         for related_edge, table_edge in state.edges:
-            mine = [run for run in runs if run.related_edge == related_edge]
+            edge_runs = [run for run in mine if run.related_edge == related_edge]
             edges[table_edge] = {
                 "related_edge": related_edge,
-                "delay": ch.table(mine, rows, grid, "delay").tolist(),
+                "delay": ch.table(edge_runs, rows, grid, "delay").tolist(),
                 "transition": None if state.timing_type == "three_state_disable"
-                else ch.table(mine, rows, grid, "transition").tolist(),
+                else ch.table(edge_runs, rows, grid, "transition").tolist(),
             }
         entries.append({
             "related_pin": state.related_pin, "pin": state.pin, "timing_type": state.timing_type,
             "timing_sense": state.timing_sense, "when": state.when, "side": dict(state.side),
             "tables": edges,
         })
-    capacitance = ch.pin_capacitance(spec, *collected["pincap"], corner.vdd)
+    capacitance = ch.pin_capacitance(spec, of_kind["pincap"], rows, corner.vdd)
     if spec.library == "monitor":
         ch.check_fanout(spec.name, grid, capacitance)
-    leakage = ch.leakage_power(spec, *collected["leakage"], corner.vdd)
+    leakage = ch.leakage_power(spec, of_kind["leakage"], rows, corner.vdd)
     return {
         "cell": spec.name, "corner": corner_name, "run": run_id, "grid": grid.to_json(),
         "states": entries, "pin_capacitance": capacitance,
-        "output_capacitance": ch.output_capacitance(spec, *collected["outcap"], corner.vdd),
+        "output_capacitance": ch.output_capacitance(spec, of_kind["outcap"], rows, corner.vdd),
         "leakage": leakage,
         "fixture_off_rail": off_rail,
     }
@@ -495,7 +527,7 @@ def _build_library(scope, out, jobs, libraries, command, run_id, folder):
 
     tally = Tally("pimro library")
     confirmed = confirm([(spec, states) for spec, states, _ in cells], folder, jobs, tally)
-    plan, results = characterise(cells, corners, confirmed, grids, folder, jobs, tally)
+    measured_runs = characterise(cells, corners, confirmed, grids, folder, jobs, tally)
 
     # Every locked corner is measured into build/liberty; only the scope's corners are written to OUT.
     measured, written = {}, {}
@@ -503,7 +535,8 @@ def _build_library(scope, out, jobs, libraries, command, run_id, folder):
         groups = arcs_module.group_states(states)
         area = cell_area(spec)
         for corner_name in corners[spec.library]:
-            tables = assemble(spec, states, corner_name, grids[spec.library], plan, results, run_id)
+            tables = assemble(spec, states, corner_name, grids[spec.library],
+                              *measured_runs[(spec.name, corner_name)], run_id)
             ch.write_json(BUILD / "tables" / f"{spec.name}__{corner_name}.json", tables)
             name = f"{spec.library}/{spec.name}__{corner_name}.lib"
             path = write_liberty(folder / "liberty" / name, spec.name, get_corner(corner_name), recognition,
@@ -522,11 +555,8 @@ def _build_library(scope, out, jobs, libraries, command, run_id, folder):
         counts={"cells": len(cells), "states": sum(len(states) for _, states, _ in cells),
                 "libraries": len(written)},
         ngspice_processes=tally.processes, batches_reused=tally.reused, transients=tally.transients,
-        seconds_model_load=round(tally.seconds_load, 2), seconds_ngspice=round(tally.seconds_total, 2),
-        seconds_analyses=round(tally.seconds_total - tally.seconds_load, 2),
-        seconds_wall=round(time.monotonic() - started, 2), jobs=jobs, written=written_paths,
+        **tally.costs(), seconds_wall=round(time.monotonic() - started, 2), jobs=jobs, written=written_paths,
         measured=[str(Path(path).relative_to(ROOT)) for path in measured_paths],
-        seconds_per_nldm_transient=tally.transient_costs(),
         written_corners=written_corners,
     )
     return record
@@ -574,7 +604,8 @@ def _characterise_netlist(netlist, cell_name, corner_name, out, jobs, declared, 
                             static="settle" if ratioed else "fail")
     rests = tuple((vector, pin, volts) for vector, path in recognition.static.items() for pin, volts in path.volts)
     spec = ch.CellSpec(subcircuit.name, "user", str(Path(netlist).resolve()), tuple(subcircuit.ports),
-                       tuple(recognition.inputs), tuple(recognition.outputs), declared.supplies, rests)
+                       tuple(recognition.inputs), tuple(recognition.outputs), declared.supplies, rests,
+                       three_state_outputs(recognition))
     states = arcs_module.enumerate_arcs(recognition)
     if not states:
         raise FlowError(f"{subcircuit.file}:{subcircuit.line}: cell {subcircuit.name} has no arc (no output "
@@ -582,9 +613,9 @@ def _characterise_netlist(netlist, cell_name, corner_name, out, jobs, declared, 
 
     tally = Tally("pimro characterise")
     confirmed = confirm([(spec, states)], folder, jobs, tally)
-    plan, results = characterise([(spec, states, recognition)], {"user": [corner_name]}, confirmed,
-                                 {"user": grid}, folder, jobs, tally)
-    tables = assemble(spec, states, corner_name, grid, plan, results, run_id)
+    measured = characterise([(spec, states, recognition)], {"user": [corner_name]}, confirmed, {"user": grid},
+                            folder, jobs, tally)
+    tables = assemble(spec, states, corner_name, grid, *measured[(spec.name, corner_name)], run_id)
 
     stem = f"{spec.name}__{corner_name}"
     files = {
@@ -603,6 +634,5 @@ def _characterise_netlist(netlist, cell_name, corner_name, out, jobs, declared, 
                                     "declared_in": declared.source},
         ratioed=ratioed, static_vectors=len(recognition.static),
         counts={"states": len(states)}, ngspice_processes=tally.processes, batches_reused=tally.reused,
-        transients=tally.transients, seconds_model_load=round(tally.seconds_load, 2),
-        seconds_ngspice=round(tally.seconds_total, 2), seconds_wall=round(time.monotonic() - started, 2),
+        transients=tally.transients, **tally.costs(), seconds_wall=round(time.monotonic() - started, 2),
         jobs=jobs, written=placed)

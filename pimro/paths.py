@@ -511,6 +511,16 @@ class SpicePath:
     nets: list                 # (net, edge) after the start, in path order
 
 
+def input_params(names):
+    return " ".join(f"p_{name}_0=0 p_{name}_1=0" for name in names)
+
+
+def input_sources(names):
+    """One ramp source per input; each run sets its start and end level with alterparam."""
+    return "\n".join(f"V{name} {name} 0 pwl(0 'p_{name}_0' 'tdel' 'p_{name}_0' 'tdel+slew/0.6' 'p_{name}_1')"
+                     for name in names)
+
+
 def path_deck(design, corner, mapped, ports, netlist, spice_paths, inputs, output):
     vdd = corner.vdd
     ramp = design.slew * ch.NS / 0.6
@@ -558,11 +568,11 @@ def path_deck(design, corner, mapped, ports, netlist, spice_paths, inputs, outpu
             tstop=f"{ch.TDEL + ramp + ch.BOUND * entry.sta.arrival * ch.NS:.6g}", tmax=f"{step:.6g}",
             measures="\n".join(measures), printed=" ".join(printed)))
 
-    levels = ch.input_params(mapped.inputs)
+    levels = input_params(mapped.inputs)
     saves = " ".join(f"v({net})" for net in nets)
     return render("path.sp", design=design.top, cell=design.cell, corner=corner.name,
                   header=header(corner, [netlist]), slew=f"{design.slew * ch.NS:.6g}", tdel=f"{ch.TDEL:g}",
-                  levels=levels, vdd=f"{vdd:g}", sources=ch.input_sources(mapped.inputs),
+                  levels=levels, vdd=f"{vdd:g}", sources=input_sources(mapped.inputs),
                   instances="\n".join(lines), loads="\n".join(loads), saves=saves, runs="\n\n".join(blocks))
 
 

@@ -117,13 +117,16 @@ def write_report(out, scopes=("full", "committed")):
               f"| {library['ngspice_processes']} | {library['transients']} | {library['seconds_model_load']:.1f} | "
               f"{library['seconds_analyses']:.1f} | {share:.0f}% |", ""]
     costs = library.get("seconds_per_nldm_transient")
-    if not costs:
+    analyses = library.get("seconds_per_nldm_analysis")
+    if not costs or not analyses:
         raise FlowError(f"run {library['run']}: no cost per transient in its record")
     lines += ["## Cost of one transient", "",
-              f"Mean analysis time of one NLDM transient (with `stop when`), over every grid point, state and corner "
-              f"that run `{library['run']}` simulated, {library['jobs']} jobs at once.", "",
-              "| cell | ms per transient |", "|---|---|"]
-    lines += [f"| {cell} | {1000 * seconds:.0f} |" for cell, seconds in sorted(costs.items())]
+              f"Mean time of one NLDM run (with `stop when`), from its mark in the ngspice output to the next, and "
+              f"ngspice's own analysis time of its transient (`rusage trantime`), over every grid point, state and "
+              f"corner that run `{library['run']}` simulated, {library['jobs']} jobs at once.", "",
+              "| cell | ms per run | ms of analysis |", "|---|---|---|"]
+    lines += [f"| {cell} | {1000 * seconds:.1f} | {1000 * analyses[cell]:.1f} |"
+              for cell, seconds in sorted(costs.items())]
     lines.append("")
     Path(out).write_text("\n".join(lines))
     return out

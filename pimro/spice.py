@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -24,6 +25,16 @@ FAILURE = re.compile(
 ROW = re.compile(r"^PIMRO (.*)$")
 MARK = re.compile(r"^PIMRO_RUN (\S+)")
 FIELD = re.compile(r"(\w+)=(\S*)")
+
+# Status block of a run: the vectors of its plot (`display`) and ngspice's transient time so far (`rusage
+# trantime`), between these two marks
+STATUS = re.compile(r"^PIMRO_STATUS (\S+)$")
+STATUS_END = "PIMRO_STATUS_END"
+STATUS_HEAD = "Here are the vectors currently active:"
+PLOT = re.compile(r"^(Title|Name|Date): ")
+# A long name reaches the colon without the padding
+VECTOR = re.compile(r"^\S+?\s*: \w+, (real|complex), \d+ long( \[default scale\])?$")
+ANALYSIS = re.compile(r"^Transient analysis time = (\S+)$")
 
 
 class SpiceError(Exception):
@@ -86,6 +97,17 @@ class BatchResult:
     seconds_total: float = 0.0
     transients: int = 0
     log: str = ""
+    seconds_runs: dict = field(default_factory=dict)    # run: seconds from its mark to the next one
+
+
+@dataclass(frozen=True)
+class Ending:
+    """Where a run must end and what its plot may hold."""
+    saves: int                 # vectors of its save list
+    stop_time: float = None    # s; None for an operating point
+    level: float = None        # output level past which its own stop ends the transient
+    rising: bool = True
+    after: float = 0.0         # s; the stop holds only after this time
 
 
 def pdk_root():
@@ -165,16 +187,43 @@ def recovered(lines, index):
 
 
 def parse_output(text):
-    """Rows and failure lines; each failure names the run (PIMRO_RUN mark) it follows."""
-    rows, failures = [], []
-    run = None
+    """Rows and failure lines; each failure names the run (PIMRO_RUN mark) it follows.
+
+    A run's status block adds its vector count (`vectors`) and its own transient time (`seconds_analysis`, the
+    step of ngspice's running total since the block before) to the run's row.
+    """
+    rows, failures, status = [], [], {}
+    run, block, total = None, None, 0.0
     lines = text.splitlines()
     for number_, line in enumerate(lines, 1):
-        mark = MARK.match(line.strip())
+        stripped = line.strip()
+        if block is not None:
+            if stripped == STATUS_END:
+                problem = status_problem(block)
+                if problem:
+                    failures.append((block["run"], f"line {number_}: {problem}"))
+                elif block["run"] in status:
+                    failures.append((block["run"], f"line {number_}: a second status block"))
+                else:
+                    entry = {"vectors": block["vectors"]}
+                    if block["analysis"] is not None:
+                        entry["seconds_analysis"] = block["analysis"] - total
+                        total = block["analysis"]
+                    status[block["run"]] = entry
+                block = None
+            elif not read_status_line(block, stripped):
+                failures.append((block["run"], f"line {number_}: garbled status line: {stripped}"))
+                block["garbled"] = True
+            continue
+        opened = STATUS.match(stripped)
+        if opened:
+            block = {"run": opened.group(1), "head": False, "vectors": 0, "analysis": None, "garbled": False}
+            continue
+        mark = MARK.match(stripped)
         if mark:
             run = mark.group(1)
             continue
-        match = ROW.match(line.strip())
+        match = ROW.match(stripped)
         if match:
             row = {key: number(value) for key, value in FIELD.findall(match.group(1))}
             rows.append(row)
@@ -182,8 +231,42 @@ def parse_output(text):
         if any(pattern.search(line) for pattern in BENIGN) or recovered(lines, number_ - 1):
             continue
         if FAILURE.search(line):
-            failures.append((run, f"line {number_}: {line.strip()}"))
+            failures.append((run, f"line {number_}: {stripped}"))
+    if block is not None:
+        failures.append((block["run"], "status block not closed"))
+    for row in rows:
+        found = status.get(str(row.get("run")))
+        if found:
+            row.update(found)
     return rows, failures
+
+
+def read_status_line(block, line):
+    """Take one line of a status block; False when it is none of the lines that `display` and `rusage`
+    print."""
+    if not line or PLOT.match(line):
+        return True
+    if line == STATUS_HEAD:
+        block["head"] = True
+        return True
+    if VECTOR.match(line):
+        block["vectors"] += 1
+        return True
+    analysis = ANALYSIS.match(line)
+    if analysis and block["analysis"] is None:
+        value = number(analysis.group(1))
+        if isinstance(value, float) and value >= 0:
+            block["analysis"] = value
+            return True
+    return False
+
+
+def status_problem(block):
+    if block["garbled"]:
+        return "status block left unread"
+    if not block["head"]:
+        return "status block without the vector list"
+    return None
 
 
 def check_rows(rows, expect_runs):
@@ -208,8 +291,52 @@ def check_rows(rows, expect_runs):
     return problems
 
 
-def run_batch(deck, folder, expect_runs=None, timeout=3600):
-    """Run one ngspice process on DECK in FOLDER and return its PIMRO rows."""
+# Printed times and levels carry six digits
+PRINTED = 1e-5
+
+
+def ending_problems(run, row, ending):
+    """Why RUN ended where it should not have, or saved what it did not ask for; empty when it did neither."""
+    problems = []
+    vectors = row.get("vectors")
+    # A transient's plot holds its time scale besides the saved vectors
+    expected = ending.saves + (0 if ending.stop_time is None else 1)
+    if not isinstance(vectors, int):
+        problems.append("no vector count")
+    elif vectors != expected:
+        problems.append(f"{vectors} vectors in its plot, expected {expected} ({ending.saves} saved)")
+    if ending.stop_time is None:
+        return problems
+    last, level = row.get("last_time"), row.get("last_level")
+    if not isinstance(last, float):
+        return problems + ["no last time point"]
+    if last >= ending.stop_time * (1 - PRINTED):
+        return problems
+    if ending.level is not None and isinstance(level, float) and last > ending.after:
+        margin = PRINTED * max(abs(ending.level), 1e-3)
+        if (level >= ending.level - margin) if ending.rising else (level <= ending.level + margin):
+            return problems
+    own = "" if ending.level is None else (f"its stop (output {'above' if ending.rising else 'below'} "
+                                           f"{ending.level:g} V after {ending.after:g} s) and ")
+    return problems + [f"ended at {last:g} s with the output at {level} V, before {own}its stop time "
+                       f"{ending.stop_time:g} s"]
+
+
+def check_endings(rows, endings):
+    problems = []
+    for row in rows:
+        run = str(row.get("run"))
+        if run in endings:
+            problems += [(run, problem) for problem in ending_problems(run, row, endings[run])]
+    return problems
+
+
+def run_batch(deck, folder, expect_runs=None, timeout=3600, endings=None):
+    """Run one ngspice process on DECK in FOLDER and return its PIMRO rows.
+
+    ENDINGS (run: Ending) are checked against the last time point, the output level there and the vector count
+    that each of those runs prints.
+    """
     require_ngspice()
     if stopping:
         raise Interrupted(f"{folder}/deck.sp: not started, the run was interrupted")
@@ -222,6 +349,7 @@ def run_batch(deck, folder, expect_runs=None, timeout=3600):
     start = time.monotonic()
     loaded = None
     lines = []
+    marks = []          # (run, seconds since start) of every PIMRO_RUN mark
     # A session of its own keeps a terminal's Ctrl-C away from ngspice, so that only interrupt() ends it and
     # the batch is reported as interrupted, not as failed.
     process = subprocess.Popen(
@@ -238,6 +366,9 @@ def run_batch(deck, folder, expect_runs=None, timeout=3600):
             lines.append(line)
             if loaded is None and line.startswith("PIMRO_START"):
                 loaded = time.monotonic() - start
+            mark = MARK.match(line.strip())
+            if mark:
+                marks.append((mark.group(1), time.monotonic() - start))
             if time.monotonic() - start > timeout:
                 process.kill()
                 raise SpiceError(f"{folder}/deck.sp: ngspice ran past {timeout} s")
@@ -255,6 +386,9 @@ def run_batch(deck, folder, expect_runs=None, timeout=3600):
 
     rows, failures = parse_output(text)
     failures += check_rows(rows, expect_runs)
+    # A run that ended early fails its measurements too, so its ending is named first.
+    if endings is not None:
+        failures = check_endings(rows, endings) + failures
     if status != 0:
         failures.append((None, f"ngspice exit status {status}"))
     if loaded is None:
@@ -264,4 +398,7 @@ def run_batch(deck, folder, expect_runs=None, timeout=3600):
         more = f"\n  ... {len(failures) - 12} more" if len(failures) > 12 else ""
         raise SpiceError(f"{folder}/deck.sp failed (log {folder}/ngspice.log):\n  {shown}{more}",
                          runs=[run for run, _ in failures if run])
-    return BatchResult(rows, loaded, total, len(rows), text)
+    ends = [seconds for _, seconds in marks[1:]] + [total]
+    spans = {run: end - begun for (run, begun), end in zip(marks, ends)}
+    (folder / "seconds.json").write_text(json.dumps(spans, indent=0) + "\n")
+    return BatchResult(rows, loaded, total, len(rows), text, spans)

@@ -9,6 +9,7 @@ import pytest
 from pimro import cli, flow
 from pimro import characterise as ch
 from pimro.liberty import LibertyError
+from pimro.spice import BatchResult
 
 CASES = Path(__file__).parent / "cases"
 SMALL_GRID = ["--slews", "0.01", "0.5", "--loads", "0.0005", "0.05"]
@@ -70,7 +71,8 @@ def two_cells(monkeypatch, tmp_path):
     monkeypatch.setattr(flow, "cell_spec", lambda name, library: (ch.CellSpec(name, library, "", (), (), ()), None))
     monkeypatch.setattr(flow, "prepare", lambda spec, recognition: [])
     monkeypatch.setattr(flow, "confirm", lambda *args: {})
-    monkeypatch.setattr(flow, "characterise", lambda *args: ([], {}))
+    monkeypatch.setattr(flow, "characterise",
+                        lambda *args: {(name, "tt_025C_1v80"): ([], {}) for name in ("good", "bad")})
     monkeypatch.setattr(flow, "assemble", lambda *args: {})
     monkeypatch.setattr(flow, "cell_area", lambda spec: 1.0)
     monkeypatch.setattr(flow.ch, "write_json", lambda path, data: None)
@@ -281,7 +283,7 @@ def test_progress_line_per_batch(capsys, tmp_path):
     batch = flow.Batch("confirm_nand2_Y_plain", spec, [], "* deck\n")
     flow_run_one = flow.run_one
     try:
-        flow.run_one = lambda batch, folder, cache: (batch.name, {"c0r": {}}, (7.0, 8.0, 4))
+        flow.run_one = lambda batch, folder, cache: (batch.name, {"c0r": {}}, BatchResult([], 7.0, 8.0, 4))
         tally = flow.Tally("pimro confirm")
         flow.execute([batch, flow.Batch("confirm_nand2_Y_other", spec, [], "")], tmp_path, 2, tally)
     finally:

@@ -37,10 +37,12 @@ def test_output_just_inside_and_just_past_the_bound(xnor, tmp_path):
     the 50% crossing of Y at about 1.8 ns and 2.2 ns at tt."""
     inside = confirm_run("inside", 0.33)
     past = confirm_run("past", 0.42)
-    result = run_batch(ch.deck(xnor, TT, "confirm", [inside], "Y"), tmp_path / "inside", ["inside"])
+    result = run_batch(ch.deck(xnor, TT, "confirm", [inside]), tmp_path / "inside", ["inside"],
+                       endings={"inside": ch.ending(xnor, inside, TT)})
     delay = result.rows[0]["delay"]
     assert 1.6e-9 < delay < ch.BOUND * ch.FIRST_ESTIMATE
     with pytest.raises(SpiceError) as error:
-        run_batch(ch.deck(xnor, TT, "confirm", [past], "Y"), tmp_path / "past", ["past"])
+        run_batch(ch.deck(xnor, TT, "confirm", [past]), tmp_path / "past", ["past"],
+                  endings={"past": ch.ending(xnor, past, TT)})
     assert set(error.value.runs) == {"past"}
     assert "state !B" in ch.failing(xnor, [past], error.value)

@@ -68,9 +68,13 @@ def test_confirm_fails_on_a_cell_with_nothing_to_run(tmp_path):
         flow.confirm([(spec, [])], tmp_path, 1, flow.Tally())
 
 
-def test_transient_cost_is_the_mean_over_batches_of_one_kind():
-    tally = flow.Tally()
-    tally.simulated = [("a", "nldm", 7.0, 17.0, 100), ("a", "nldm", 7.0, 12.0, 100), ("a", "pincap", 7.0, 50.0, 2),
-                       ("b", "nldm", 7.0, 8.0, 10)]
+def test_transient_cost_is_the_mean_over_runs_of_one_kind():
+    tally = flow.Tally(seconds_load=14.0, seconds_total=20.0)
+    tally.simulated = [("a", "nldm", 0.08, 0.05), ("a", "nldm", 0.07, 0.03), ("a", "pincap", 0.5, 0.4),
+                       ("b", "nldm", 0.1, 0.06), ("b", "leakage", 0.02, None)]
     assert tally.transient_costs() == {"a": 0.075, "b": 0.1}
-    assert tally.transient_costs("leakage") == {}
+    assert tally.transient_costs(part=3) == {"a": 0.04, "b": 0.06}
+    assert tally.transient_costs("leakage", part=3) == {}
+    costs = tally.costs()
+    assert costs["model_load_share"] == 0.7 and costs["seconds_transient_analysis"] == 0.54
+    assert costs["seconds_per_run"] == 1.2 and costs["seconds_per_transient_analysis"] == 0.135

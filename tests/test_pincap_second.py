@@ -18,14 +18,13 @@ BOUND = 0.05                   # largest relative difference between the two met
 def current_blocks(spec, states, load):
     """One constant-current swing of A2 on the copy XDUT2 per state and edge, with XDUT held still."""
     template = (CASES / "current_drive.run").read_text()
-    levels = "\n".join(f"alterparam p_{pin}_{end}=0" for pin in spec.inputs for end in (0, 1))
     blocks = []
     for index, state in enumerate(states):
         ((side_pin, level),) = state.side
         for edge in ("rise", "fall"):
             rising = edge == "rise"
             blocks.append(template.format(
-                run=f"i{index}{edge[0]}", levels=levels, pin="A", side=f"{level * TT.vdd:g}",
+                run=f"i{index}{edge[0]}", pin="A", side=f"{level * TT.vdd:g}",
                 start=f"{0.0 if rising else TT.vdd:g}", current=f"{CURRENT if rising else -CURRENT:g}",
                 cload=f"{load * ch.PF:.6g}", stop_test=">" if rising else "<",
                 stop_level=f"{1.05 * TT.vdd if rising else -0.05 * TT.vdd:g}", step="1e-12", tstop="5e-9",
@@ -43,16 +42,17 @@ def measured(tmp_path_factory):
     # Pin-capacitance runs as the flow builds them; the first estimate stands in for the confirmed delays
     confirmed = {(index, edge): ch.FIRST_ESTIMATE for index in range(len(states)) for edge in ("rise", "fall")}
     runs = ch.pincap_runs(spec, states, ch.HD_GRID, confirmed)
-    deck = ch.deck(spec, TT, "pincap", runs, "Y")
+    deck = ch.deck(spec, TT, "pincap", runs)
 
     # Second bench: XDUT2 on its own nets, A2 charged by a constant current, B2 held at the side level
     ports = " ".join({"A": "A2", "B": "B2", "Y": "Y2"}.get(port, port) for port in spec.ports)
     bench = (CASES / "current_drive.sp").read_text().format(pin="A", side_pin="B", output="Y", ports=ports,
-                                                           cell=spec.name)
+                                                           cell=spec.name, tdel=f"{ch.TDEL:g}")
     blocks = current_blocks(spec, states, runs[0].load)
     deck = deck.replace(".control\n", bench + ".control\n").replace("quit\n", "\n".join(blocks) + "quit\n")
     result = run_batch(deck, tmp_path_factory.mktemp("pincap") / "run",
-                       [run.id for run in runs] + [f"i{run.id[1:]}" for run in runs])
+                       [run.id for run in runs] + [f"i{run.id[1:]}" for run in runs],
+                       endings={run.id: ch.ending(spec, run, TT) for run in runs})
     rows = {str(row["run"]): row for row in result.rows}
 
     product = {}

@@ -188,7 +188,7 @@ def probe_blocks(spec, state):
         "r8_before": (f"alter {PULL_DOWN} = $&ask", "", "ask=$&ask readback=$&readback"),
     }
     return [template.format(**ch.run_values(spec, replace(probe, id=name), TT), device=PULL_DOWN,
-                            before_reset=before, after_reset=after, fields=fields)
+                            before_reset=before, after_reset=after, probed=fields)
             for name, (before, after, fields) in steps.items()], list(steps)
 
 
@@ -210,7 +210,7 @@ def batches(tmp_path_factory):
     confirmed = {(0, "rise"): 90e-12, (0, "fall"): 90e-12}
     runs = [replace(item, edge_time=40e-12) for item in ch.nldm_runs(spec, state, 0, grid, confirmed)]
     assert len(runs) == 30
-    plain = re.sub(r"^\.save .*\n", "", ch.deck(spec, TT, "nldm", runs, "Y"), flags=re.M)
+    plain = re.sub(r"^save .*\n", "", ch.deck(spec, TT, "nldm", runs), flags=re.M)
     blocks, probes = probe_blocks(spec, state)
     with_destroy = plain.replace("quit\n", "\n".join(blocks) + "quit\n")
     without_destroy = plain.replace("destroy all\n", "")

@@ -10,27 +10,26 @@ CASES = Path(__file__).parent / "cases"
 TT = corner("tt_025C_1v80")
 VDD = TT.vdd
 CELL = ch.CellSpec("switch_tristate", "hd", str(CASES / "switch_tristate.spice"),
-                   ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"), ("A", "TE_B"), ("Z",))
+                   ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"), ("A", "TE_B"), ("Z",), three_state=("Z",))
 PULL = 200e3                   # ohm, decks/pull.sp
 
 
-def three_state_run(identifier, bench, table_edge, a):
+def three_state_run(identifier, bench, table_edge, a, devices=()):
     related_edge = "rise" if bench == "disable" else "fall"
     return ch.Run(identifier, "nldm", "TE_B", "Z", related_edge, table_edge, (("A", a),), 0.1, 0.005,
-                  "A" if a else "!A", 100e-12, 100e-12, bench)
+                  "A" if a else "!A", 100e-12, 100e-12, bench, 0, devices)
 
 
-def disable_run(identifier):
-    """TE_B rises with A high: Z leaves its driven 1 towards the pull at 0 V."""
-    return three_state_run(identifier, "disable", "fall", 1)
+def disable_run(identifier, knobs):
+    """TE_B rises with A high: Z leaves its driven 1 towards the pull at 0 V. The run sets the stage's ron and
+    rkeep by alter, and the deck makes every later run set both again."""
+    ron, rkeep = knobs[identifier]
+    return three_state_run(identifier, "disable", "fall", 1,
+                           (("@r.xdut.rdrive[resistance]", ron), ("@r.xdut.rkeep[resistance]", rkeep)))
 
 
-def with_knobs(deck, knobs):
-    """Sets the stage's ron and rkeep in each run, before its reset."""
-    for run, (ron, rkeep) in knobs.items():
-        mark = f'echo "PIMRO_RUN {run}"\n'
-        deck = deck.replace(mark, mark + f"alterparam ron={ron:g}\nalterparam rkeep={rkeep:g}\n")
-    return deck
+def disable_deck(runs):
+    return ch.deck(CELL, TT, "characterise", runs), {run.id: ch.ending(CELL, run, TT) for run in runs}
 
 
 # LEVEL CHECKS ON MEASURED ROWS
@@ -67,9 +66,9 @@ def disable_rows(tmp_path_factory):
     # Start levels of 4.90% and 5.10% off the rail (RDRIVE against the pull), and a final level 10.5% off it
     knobs = {"inside": (PULL * 0.049 / 0.951, 1e12), "droop": (PULL * 0.051 / 0.949, 1e12),
              "moved": (100, PULL * 0.105 / 0.895)}
-    runs = [disable_run(name) for name in knobs]
-    deck = with_knobs(ch.deck(CELL, TT, "nldm", runs, "Z"), knobs)
-    result = run_batch(deck, tmp_path_factory.mktemp("disable") / "run", list(knobs))
+    runs = [disable_run(name, knobs) for name in knobs]
+    deck, endings = disable_deck(runs)
+    result = run_batch(deck, tmp_path_factory.mktemp("disable") / "run", list(knobs), endings=endings)
     return runs, {row["run"]: row for row in result.rows}
 
 
@@ -88,13 +87,14 @@ def test_output_moving_just_past_ten_percent_has_a_delay(disable_rows):
     _, rows = disable_rows
     assert 0 < rows["moved"]["delay"] < 1e-9
     assert 0 < rows["inside"]["delay"] < 1e-9
+    assert rows["moved"]["readback"] == rows["moved"]["ask"] == pytest.approx(100)
 
 
 @pytest.mark.spice
 def test_output_moving_just_short_of_ten_percent_fails(tmp_path):
     knobs = {"short": (100, PULL * 0.095 / 0.905)}
-    deck = with_knobs(ch.deck(CELL, TT, "nldm", [disable_run("short")], "Z"), knobs)
+    deck, endings = disable_deck([disable_run("short", knobs)])
     with pytest.raises(SpiceError) as error:
-        run_batch(deck, tmp_path / "run", list(knobs))
+        run_batch(deck, tmp_path / "run", list(knobs), endings=endings)
     assert set(error.value.runs) == {"short"}
     assert "delay" in str(error.value)

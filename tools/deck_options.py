@@ -113,8 +113,11 @@ def after_tran(deck, line):
 
 
 def counters(log):
-    """Run -> ngspice's own Newton iterations, time points and analysis time of its transient."""
-    found, run = {}, None
+    """Run -> ngspice's own Newton iterations, time points and analysis time of its transient.
+
+    ngspice prints running totals of the process, so each run takes the step from the run before.
+    """
+    found, run, totals = {}, None, dict.fromkeys(COUNTERS, 0.0)
     for line in log.splitlines():
         mark = spice.MARK.match(line.strip())
         if mark:
@@ -122,9 +125,17 @@ def counters(log):
             continue
         for name, pattern in COUNTERS.items():
             match = pattern.match(line.strip())
-            if match and run is not None:
-                run[name] = float(match.group(1))
+            if match and run is not None and name not in run:
+                run[name] = float(match.group(1)) - totals[name]
+                totals[name] = float(match.group(1))
     return found
+
+
+def by_bench(runs):
+    groups = {}
+    for run in runs:
+        groups.setdefault(run.bench, []).append(run)
+    return groups
 
 
 @contextlib.contextmanager
@@ -169,12 +180,11 @@ class Batch:
 
 def confirmed_delays(spec, states, folder):
     """Confirming delays with the former decks, so every setting runs a point to the same stop time."""
-    delays = {}
-    for (pin, bench), runs in flow.split(ch.confirm_runs(spec, states)).items():
-        with applied(FORMER):
-            deck = ch.deck(spec, CORNER, "confirm", runs, pin)
-        result = spice.run_batch(deck, folder / f"confirm_{spec.name}_{bench}", [run.id for run in runs])
-        delays |= {row["run"]: row["delay"] for row in result.rows}
+    runs = ch.confirm_runs(spec, states)
+    with applied(FORMER):
+        deck = ch.deck(spec, CORNER, "confirm", runs)
+    result = spice.run_batch(deck, folder / f"confirm_{spec.name}", [run.id for run in runs])
+    delays = {row["run"]: row["delay"] for row in result.rows}
     return {(index, related): max(delays[f"c{index}{related[0]}"], 1e-12)
             for index, state in enumerate(states) for related, _ in state.edges}
 
@@ -201,10 +211,10 @@ def batches_of(settings, runs_of_cells, repeat=0):
     for setting in settings:
         with applied(setting):
             for cell, spec, runs in runs_of_cells:
-                for (pin, bench), mine in flow.split(runs).items():
+                for bench, mine in by_bench(runs).items():
                     name = f"{FOLDER_NAME.sub('_', setting.name).strip('_')}_{cell.name}_{bench}"
                     name += f"_repeat{repeat}" if repeat else ""
-                    deck = after_tran(ch.deck(spec, CORNER, "nldm", mine, pin), "rusage traniter tranpoints trantime")
+                    deck = after_tran(ch.deck(spec, CORNER, "nldm", mine), "rusage traniter tranpoints trantime")
                     batches.append(Batch(name, setting, cell, spec, mine, deck, repeat))
     return batches
 
@@ -334,7 +344,7 @@ def waveform(batches, key, setting, folder):
                  and any(point_key(batch.cell, run) == key for run in batch.runs))
     run = next(run for run in batch.runs if point_key(batch.cell, run) == key)
     with applied(setting):
-        deck = ch.deck(batch.spec, CORNER, "nldm", [run], run.pin)
+        deck = ch.deck(batch.spec, CORNER, "nldm", [run])
         tmax = float(ch.run_values(batch.spec, run, CORNER)["tmax"])
     place = folder / "waves" / f"{batch.name}_{run.id}"
     result = spice.run_batch(after_tran(deck, f"wrdata wave v({run.pin})"), place, [run.id])
