@@ -30,8 +30,8 @@ in ns and capacitance in pF.
        every sensitising state. The largest value of each edge is written as ``rise_capacitance`` and
        ``fall_capacitance``, and the larger of the two as ``capacitance``.
    * - three-state pin capacitance
-     - Charge drawn by a ramp on the output pin (0.1 ns) with its driver disabled, over the ramp and 1 ns after it,
-       divided by the supply. Every input vector that disables the output is run with both edges, and the largest
+     - Charge drawn by a ramp on the output pin (0.1 ns), through the closed hold switch of the enable bench, with its
+       driver disabled, over the ramp and 1 ns after it, divided by the supply. Every input vector that disables the output is run with both edges, and the largest
        value is written as the pin's ``capacitance``.
    * - enable delay and transition
      - As delay and transition, with the output held at the opposite rail until the enabling edge starts (see
@@ -143,7 +143,7 @@ A three-state output (``three_state`` in Liberty, the vectors where the switch m
 ``three_state_enable`` and a ``three_state_disable`` group for each input that moves it between Z and a driven level.
 The sense follows the edge of that input which enables or disables the output. For ebufn_2, TE_B falling enables Z
 and TE_B rising disables it, so the enable group is ``negative_unate`` and the disable group ``positive_unate``, as in
-the shipped Liberty. Both have their own bench, which adds a fixture on the output to the plain bench:
+the shipped Liberty. Both have their own bench, which switches on a fixture of the output:
 
 .. list-table::
    :header-rows: 1
@@ -160,6 +160,9 @@ the shipped Liberty. Both have their own bench, which adds a fixture on the outp
      - ``pull.sp``: 200 kOhm to the opposite rail, for the whole run. ``disable.run`` measures the level at the start
        of the ramp and the delay to a 10% move from it, and stops the run 25% of the supply off the driven rail.
      - The driven output is within 5% of the supply of its rail before the edge.
+
+Both fixtures sit on every three-state output in every deck of the cell, and each run sets them by ``alter``, so one
+process serves the plain, enable and disable benches (see Batches). A fixture that is not in use is open at 1e18 Ohm.
 
 A disabled output keeps its charge, and with leakage alone it sits at 0.45 V or 1.34 V in ebufn_2 (design review
 R3), so neither edge could be measured without a fixture. The pull moved the driven level of ebufn_2 by at most 2.15%
@@ -230,8 +233,8 @@ just past the 10% move.
 Leakage
 -------
 
-Leakage is taken at an operating point for every input vector, in one ngspice process per cell and corner
-(``decks/leakage.run``). The power is the sum over every source of the bench of its voltage times the current it
+Leakage is taken at an operating point for every input vector, at the end of the ngspice process of each cell and
+corner (``decks/leakage.run``). The power is the sum over every source of the bench of its voltage times the current it
 delivers: VPWR and VPB at the supply, VGND and VNB at 0 V (so they add nothing), and each input source at its level.
 At an operating point this equals the power dissipated in the cell. In the hd cells most of it comes from VPB, the
 reverse-biased junctions of the n-well. A disabled three-state output floats at the operating point.
@@ -397,43 +400,104 @@ rebuilds the two sample cells and compares them with the committed files.
 Budget
 ------
 
-The cost of one NLDM transient (with ``stop when`` and the ``reset`` before it) is the mean over every grid point,
-state and corner of run library-20261219T225021-13016 (``reltol=1e-3``), which ran 8 batches at once on 8 cores
-with nothing else on the machine. The deck-option study puts ``reltol=1e-4`` at about 12% more time per transient.
-The two library runs at ``reltol=1e-4`` (library-20261220T014818-31643 and library-20261220T021423-1525) shared the
-machine with three processes of that study, and their model loads took 3,487 s and 3,402 s against 1,809 s, so their
-costs per transient in ``reports/library.md`` do not compare with these:
+One ngspice process serves every run of a cell at a corner (see Batches), so the time goes to the analyses. The CI
+sample (``pimro library --scope ci --jobs 2``, 3,886 transients) was built both ways on this machine, which other
+work shared at a load average of 3 to 5 on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - runner
+     - run
+     - processes
+     - model load (s)
+     - ngspice time (s)
+     - share in model load
+     - wall (s)
+   * - ``alterparam`` and ``reset`` (commit a41a9ea)
+     - library-20261220T161706-16108
+     - 62
+     - 372.6
+     - 605.7
+     - 62%
+     - 311
+   * - ``alter``, no ``reset``
+     - library-20261220T165219-29210
+     - 12
+     - 86.8
+     - 257.6
+     - 34%
+     - 138
+
+In the second run ngspice reported 160.7 s of transient analysis (``rusage trantime``). Its time after the model
+loads came to 44.0 ms per run, against 41.7 ms of analysis per transient. Over every grid point, state and corner,
+an NLDM run took 5.8 ms from its mark in the output to the next on ``pimro_inv`` (4.5 ms of analysis), 33.0 ms on
+xnor2_1 (30.6 ms) and 68.0 ms on ebufn_2 (64.9 ms).
+
+The machine load moves such times by tens of percent from one run to the next, so the cost of ``reset`` was
+measured with both runners at once. ``tools/reset_cost.py`` runs the NLDM decks of one state of the first run, with
+``rusage trantime`` after each ``tran``, beside the same runs cut from the decks of the second, two processes at once
+(run reset-cost-20261220T165610-29857, tt_025C_1v80). The delays of the two agreed exactly:
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - sensitising states
-     - ms per transient
+     - state
+     - runs
+     - with ``reset``, ms per run
+     - of which analysis
+     - without, ms per run
+     - of which analysis
    * - ``pimro_inv``
-     - 1
-     - 36
+     - A->Y
+     - 126
+     - 24.5
+     - 4.8
+     - 5.2
+     - 3.8
    * - xnor2_1
-     - 4
-     - 63
-   * - a2bb2oi_1
-     - 12
-     - 73
-   * - maj3_1
-     - 6
-     - 86
-   * - mux2i_2
-     - 6
-     - 96
+     - A->Y !B
+     - 162
+     - 65.1
+     - 30.3
+     - 37.0
+     - 34.2
+   * - xnor2_1
+     - B->Y !A
+     - 162
+     - 60.1
+     - 28.5
+     - 33.6
+     - 31.1
    * - ebufn_2
-     - 5
-     - 113
-   * - fa_1
-     - 18
-     - 151
+     - A->Z !TE_B
+     - 162
+     - 53.5
+     - 21.2
+     - 22.5
+     - 20.4
+   * - ebufn_2
+     - TE_B->Z enable !A
+     - 81
+     - 84.3
+     - 53.0
+     - 61.3
+     - 57.7
+   * - ebufn_2
+     - TE_B->Z disable !A
+     - 81
+     - 105.0
+     - 70.0
+     - 71.9
+     - 69.1
 
-The whole run took 24,754 transients in 220 ngspice processes, 1,809 s of model load and 2,685 s of analyses, 580 s
-on the wall. fa_1 alone is 8,748 of those transients at three corners, which is why it stays out of the CI sample.
+``reset`` cost 19 ms per run on ``pimro_inv`` and 23 to 33 ms on the hd cells, which is 0.4 to 5 times the analysis
+itself. Without it a run costs its analysis and 1.4 to 3.6 ms of ``alter``, ``display`` and ``meas``.
+
+The last full library (run library-20261219T225021-13016, with ``reset`` and ``reltol=1e-3``, 8 batches at once on
+8 cores) took 24,754 transients in 220 ngspice processes, 1,809 s of model load and 2,685 s of analyses, 580 s on
+the wall. fa_1 alone is 8,748 of those transients at three corners, which is why it stays out of the CI sample.
 
 ``.ci/run`` on a clean clone of commit 140d7ca, pinned to two cores (``taskset -c 0,1``) with an empty HOME, passed in
 1,698 s. Its library run of the CI sample (run library-20261220T135759-4383) took 289 s on the wall, pytest took 758 s
@@ -463,18 +527,97 @@ are most of the growth from 128 s. The clean run of commit a67c125, before ``rel
 Batches
 -------
 
-One ngspice process serves a whole batch, because loading the models takes about 7 s. Inside the batch every run keeps
-this order:
+Loading the kit models takes about 7 s per ngspice process, so one process serves every run of a cell at a corner:
+every sensitising state, edge and grid point, and the pin capacitance, output capacitance and leakage runs.
+Confirmation has one process per cell at tt_025C_1v80, because the grid runs are timed from its delays. A cell at a
+corner is cut into parts of equal run count only as far as ``--jobs`` needs: a part holds at least the total run
+count divided by the jobs and never fewer than 100 runs, and the largest batches start first. Two cells never share
+a process, because every transient would then simulate both.
 
-#. ``alterparam`` for the grid point,
-#. ``reset``,
-#. every ``alter`` (shifts, samples),
-#. ``tran``.
+The decks have no ``reset``, which re-parses the whole expanded deck (8,598 lines for xnor2_1) before every
+transient. Each input is a PWL source, each output has its own load capacitor, and each three-state output has its
+hold and pull fixtures. Every run sets all of them, in this order:
 
-``reset`` restores every instance parameter that an ``alter`` changed, so an ``alter`` placed before it is lost
-without a message. Each run therefore prints back one altered value (a device's ``delvto`` or ``l``), and the runner
-fails the run when it differs from the value asked for. Each run saves only the measured nodes and ends with
-``destroy all``.
+#. ``delete all``, then the run's own ``save`` list,
+#. ``alter`` of the PWL vector of every input source (``alter @VA[pwl] = [ ... ]``), of every load capacitor and of
+   both fixtures of every three-state output,
+#. ``alter`` of every device that the run shifts or that an earlier run of the deck shifted,
+#. ``stop when`` and ``tran``,
+#. ``display`` and ``rusage trantime`` between two marks, then the last time point and the output level there,
+#. ``meas``, the result row and ``destroy all``.
+
+Without ``reset`` the ``stop`` conditions of earlier runs stay armed (design review T1). A rise run after a fall run
+stops at its first time point past the old condition, and a run with no stop of its own is cut by an old one.
+``delete all`` removes them, and it also removes the ``.save`` list, after which ngspice saves every vector, so each
+run sets its list again. The runner checks every run against the run list:
+
+- a transient that ends before its stop time must have met its own stop, with the output past its stop level after
+  its earliest stop time;
+- a charge run, which has no stop, must reach its stop time;
+- the plot must hold exactly the saved vectors and the time scale, counted from the lines of ``display``.
+
+A run that fails one of these fails its cell with its name, and so does a status block that is missing, not closed
+or holds a line that is neither a vector nor the analysis time. ``tests/test_runner.py`` runs a fall, a rise and a
+charge run of ``pimro_inv`` in one process, which end at their own stops and stop time, and then the same runs with
+``delete all`` taken out of the rise and the charge run and ``save`` out of a third. The rise run stops at the fall
+run's condition with its output still low, the charge run is cut before its stop time, the run without a save list
+holds every vector of the circuit, and all three fail by name. In run library-20261220T165219-29210 a run took 1.0
+to 3.2 ms more than its analysis, averaged over the first or the last 100 runs of a process, with no growth along
+the process. Stops that piled up had taken inv_1 from 29 ms to 95 ms per run over 1,500 runs (design review T1).
+
+An altered device keeps its value into the next run. A run that shifts devices must therefore set every device that
+an earlier run of its deck shifted, from its parse-time value plus its own shift, and the deck refuses a run that
+does not. No characterisation run shifts devices yet. ``tests/test_three_state.py`` sets the two resistors of its
+three-state stage in every run. Each such run prints back one altered value, and the runner fails the run when it
+differs from the value asked for. ``reset`` would restore every instance parameter, so an ``alter`` placed before it
+is lost without a message (design review R8, ``tests/test_spice.py``).
+
+The leakage operating points lower ``gmin`` and ``reltol``, which then hold for the rest of the process, so they run
+last and a deck refuses a transient after them.
+
+Every point of the CI sample was compared between the former decks (``alterparam`` and ``reset`` before every run,
+one process per kind, output and bench, run library-20261220T161706-16108 at commit a41a9ea) and the decks above
+(run library-20261220T165219-29210):
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - points
+     - largest difference
+   * - delay, plain and disable benches
+     - 3,294
+     - none
+   * - delay, enable bench
+     - 486
+     - 0.0019% (0.0012 ps)
+   * - transition, plain bench
+     - 2,808
+     - none
+   * - transition, enable bench
+     - 486
+     - 0.0050% (0.0018 ps)
+   * - pin capacitance
+     - 30
+     - 0.034% (ebufn_2 TE_B fall at ss_100C_1v60)
+   * - three-state pin capacitance
+     - 6
+     - 0.0036%
+   * - leakage
+     - 30
+     - 0.0079%
+
+The committed Liberty of xnor2_1 at tt_025C_1v80 and of ``pimro_inv`` at its three supplies came out the same from
+the second run except for the run named in the first line, and signoff's rebuilt check of the monitor files passed. Two details of the decks matter at this level:
+
+- The corners of the PWL vectors are written with every digit. With six digits the end of a ramp moved by parts in
+  10\ :sup:`7`, and one transition of xnor2_1 moved by 0.094% (63.43 ps to 63.49 ps, run
+  library-20261220T162615-20305).
+- A fixture that is not in use is open at 1e18 Ohm. At 1e15 Ohm the two fixtures added 6.6 fW (0.22%) to the
+  3.06 pW of ebufn_2 at A&!TE_B (tt) and moved an enable transition by 0.24% (31.94 ps to 31.87 ps at ff, run
+  library-20261220T162615-20305). With every fixture at 1e18 Ohm, enable transitions still moved by up to 0.13%
+  (run library-20261220T163044-23549), because the former enable bench had opened its switch to 1e15 Ohm. An enable
+  run therefore opens its hold switch to 1e15 Ohm after the release, as before.
 
 Stage sizing
 ------------

@@ -263,7 +263,7 @@ def read_status_line(block, line):
 
 def status_problem(block):
     if block["garbled"]:
-        return "status block left unread"
+        return "status block not taken, it holds a garbled line"
     if not block["head"]:
         return "status block without the vector list"
     return None
@@ -295,8 +295,9 @@ def check_rows(rows, expect_runs):
 PRINTED = 1e-5
 
 
-def ending_problems(run, row, ending):
-    """Why RUN ended where it should not have, or saved what it did not ask for; empty when it did neither."""
+def ending_problems(row, ending):
+    """Why the run of ROW ended where it should not have, or saved what it did not ask for; empty when it did
+    neither."""
     problems = []
     vectors = row.get("vectors")
     # A transient's plot holds its time scale besides the saved vectors
@@ -327,7 +328,7 @@ def check_endings(rows, endings):
     for row in rows:
         run = str(row.get("run"))
         if run in endings:
-            problems += [(run, problem) for problem in ending_problems(run, row, endings[run])]
+            problems += [(run, problem) for problem in ending_problems(row, endings[run])]
     return problems
 
 
