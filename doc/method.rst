@@ -430,9 +430,55 @@ work shared at a load average of 3 to 5 on 8 cores:
      - 138
 
 In the second run ngspice reported 160.7 s of transient analysis (``rusage trantime``). Its time after the model
-loads came to 44.0 ms per run, against 41.7 ms of analysis per transient. Over every grid point, state and corner,
-an NLDM run took 5.8 ms from its mark in the output to the next on ``pimro_inv`` (4.5 ms of analysis), 33.0 ms on
-xnor2_1 (30.6 ms) and 68.0 ms on ebufn_2 (64.9 ms).
+loads came to 44.0 ms per run, against 41.7 ms of analysis per transient. The other four hd cells were built the same
+way in run library-20261220T165815-31346 (scope ``committed``, with the batches of the CI sample taken from the
+cache): 20,868 transients in 16 processes, 105.6 s of model load in 1,187.6 s of ngspice time (8.9%) and 622 s on
+the wall. An NLDM run, from its mark in the output to the next, took on average over every grid point, state and
+corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sensitising states
+     - ms per run
+     - of which analysis
+     - run
+   * - ``pimro_inv``
+     - 1
+     - 5.8
+     - 4.5
+     - library-20261220T165219-29210
+   * - a2bb2oi_1
+     - 12
+     - 29.2
+     - 27.1
+     - library-20261220T165815-31346
+   * - xnor2_1
+     - 4
+     - 33.0
+     - 30.6
+     - library-20261220T165219-29210
+   * - maj3_1
+     - 6
+     - 35.0
+     - 32.7
+     - library-20261220T165815-31346
+   * - mux2i_2
+     - 6
+     - 36.9
+     - 34.3
+     - library-20261220T165815-31346
+   * - ebufn_2
+     - 5
+     - 68.0
+     - 64.9
+     - library-20261220T165219-29210
+   * - fa_1
+     - 18
+     - 74.4
+     - 70.7
+     - library-20261220T165815-31346
 
 The machine load moves such times by tens of percent from one run to the next, so the cost of ``reset`` was
 measured with both runners at once. ``tools/reset_cost.py`` runs the NLDM decks of one state of the first run, with
@@ -608,7 +654,9 @@ one process per kind, output and bench, run library-20261220T161706-16108 at com
      - 0.0079%
 
 The committed Liberty of xnor2_1 at tt_025C_1v80 and of ``pimro_inv`` at its three supplies came out the same from
-the second run except for the run named in the first line, and signoff's rebuilt check of the monitor files passed. Two details of the decks matter at this level:
+the second run except for the run named in the first line, and signoff's rebuilt check of the monitor files passed.
+Of the six committed hd files, run library-20261220T165815-31346 changed only ebufn_2, whose largest difference is
+0.034% on ``fall_capacitance`` of TE_B. Two details of the decks matter at this level:
 
 - The corners of the PWL vectors are written with every digit. With six digits the end of a ramp moved by parts in
   10\ :sup:`7`, and one transition of xnor2_1 moved by 0.094% (63.43 ps to 63.49 ps, run
