@@ -176,6 +176,7 @@ class Tally:
     transients: int = 0
     seconds_load: float = 0.0
     seconds_total: float = 0.0
+    stops_as_iterations: int = 0
     batches: list = field(default_factory=list)
     simulated: list = field(default_factory=list)   # (cell, kind, seconds from mark to mark, seconds of analysis)
 
@@ -277,6 +278,7 @@ def execute(batches, run_folder, jobs, tally):
                     tally.seconds_load += info.seconds_load
                     tally.seconds_total += info.seconds_total
                     tally.transients += info.transients
+                    tally.stops_as_iterations += info.stops_as_iterations
                     batch = by_name[name]
                     tally.simulated += [(batch.cell.name, run.kind, info.seconds_runs.get(run.id),
                                          rows[run.id].get("seconds_analysis")) for run in batch.runs]
@@ -601,6 +603,7 @@ def _build_library(scope, out, jobs, libraries, command, run_id, folder):
         counts={"cells": len(cells), "states": sum(len(states) for _, states, _ in cells),
                 "libraries": len(written)},
         ngspice_processes=tally.processes, batches_reused=tally.reused, transients=tally.transients,
+        stops_read_as_iterations=tally.stops_as_iterations,
         **tally.costs(), seconds_wall=round(time.monotonic() - started, 2), jobs=jobs, written=written_paths,
         measured=[str(Path(path).relative_to(ROOT)) for path in measured_paths],
         written_corners=written_corners,
@@ -680,5 +683,5 @@ def _characterise_netlist(netlist, cell_name, corner_name, out, jobs, declared, 
                                     "declared_in": declared.source},
         ratioed=ratioed, static_vectors=len(recognition.static),
         counts={"states": len(states)}, ngspice_processes=tally.processes, batches_reused=tally.reused,
-        transients=tally.transients, **tally.costs(), seconds_wall=round(time.monotonic() - started, 2),
-        jobs=jobs, written=placed)
+        transients=tally.transients, stops_read_as_iterations=tally.stops_as_iterations, **tally.costs(),
+        seconds_wall=round(time.monotonic() - started, 2), jobs=jobs, written=placed)

@@ -98,6 +98,7 @@ class BatchResult:
     transients: int = 0
     log: str = ""
     seconds_runs: dict = field(default_factory=dict)    # run: seconds from its mark to the next one
+    stops_as_iterations: int = 0   # runs whose own stop ngspice printed as too many iterations
 
 
 @dataclass(frozen=True)
@@ -323,6 +324,33 @@ def ending_problems(row, ending):
                        f"{ending.stop_time:g} s"]
 
 
+# ngspice 45 prints this in place of "pause requested" when a stop condition ends a transient whose operating
+# point needed gmin stepping (seen on pimro_npass_inv_vdd at 1.80 V; the same run without its stop gave the same
+# delay, 179.081 ps, and no message). It is taken as that stop only when the run ended at its own stop.
+STOPPED_AS_ITERATIONS = re.compile(r"^line \d+: doAnalyses: Too many iterations without convergence$")
+
+
+def stopped_at_own_stop(row, ending):
+    """Whether the run of ROW ended by its own stop condition, before its stop time, as ENDING asks."""
+    if ending is None or ending.level is None or ending_problems(row, ending):
+        return False
+    last = row.get("last_time")
+    return isinstance(last, float) and last < ending.stop_time * (1 - PRINTED)
+
+
+def excuse_stops(failures, rows, endings):
+    """FAILURES less the iteration lines that stand for a run's own stop, and how many were taken so."""
+    by_run = {str(row.get("run")): row for row in rows}
+    kept, excused = [], 0
+    for run, what in failures:
+        if run is not None and STOPPED_AS_ITERATIONS.match(what) and run in by_run and \
+                stopped_at_own_stop(by_run[run], (endings or {}).get(run)):
+            excused += 1
+            continue
+        kept.append((run, what))
+    return kept, excused
+
+
 def check_endings(rows, endings):
     problems = []
     for row in rows:
@@ -386,6 +414,7 @@ def run_batch(deck, folder, expect_runs=None, timeout=3600, endings=None):
     (folder / "ngspice.log").write_text(text)
 
     rows, failures = parse_output(text)
+    failures, excused = excuse_stops(failures, rows, endings)
     failures += check_rows(rows, expect_runs)
     # A run that ended early fails its measurements too, so its ending is named first.
     if endings is not None:
@@ -402,4 +431,4 @@ def run_batch(deck, folder, expect_runs=None, timeout=3600, endings=None):
     ends = [seconds for _, seconds in marks[1:]] + [total]
     spans = {run: end - begun for (run, begun), end in zip(marks, ends)}
     (folder / "seconds.json").write_text(json.dumps(spans, indent=0) + "\n")
-    return BatchResult(rows, loaded, total, len(rows), text, spans)
+    return BatchResult(rows, loaded, total, len(rows), text, spans, excused)

@@ -6,7 +6,7 @@ import pytest
 from pimro import characterise as ch
 from pimro import flow
 from pimro.corners import corner
-from pimro.spice import Ending, SpiceError, check_endings, parse_output, run_batch
+from pimro.spice import Ending, SpiceError, check_endings, excuse_stops, parse_output, run_batch
 
 TT = corner("tt_025C_1v80")
 VDD = TT.vdd
@@ -109,6 +109,27 @@ def test_own_stop_just_past_and_just_short(rising, level):
     assert problems({"vectors": 3, "last_time": 1e-9, "last_level": past}, ending) == []
     (found,) = problems({"vectors": 3, "last_time": 1e-9, "last_level": short}, ending)
     assert f"before its stop (output {'above' if rising else 'below'} {level:g} V after 1e-10 s)" in found
+
+
+ITERATIONS = "line 9: doAnalyses: Too many iterations without convergence"
+
+
+@pytest.mark.parametrize("rising, level", [(False, 0.27), (True, 1.53)])
+def test_iteration_line_is_a_stop_only_when_the_run_ended_at_its_own_stop(rising, level):
+    ending = falling(rising=rising, level=level)
+    past = level + (1e-4 if rising else -1e-4)
+    short = level - (1e-4 if rising else -1e-4)
+    stopped = {"run": "r1", "vectors": 3, "last_time": 1e-9, "last_level": past}
+    assert excuse_stops([("r1", ITERATIONS)], [stopped], {"r1": ending}) == ([], 1)
+    # Short of its level, at its stop time, with no stop of its own, no ending, or another line: kept
+    for row, endings in (({**stopped, "last_level": short}, {"r1": ending}),
+                         ({**stopped, "last_time": 3e-9, "last_level": short}, {"r1": ending}),
+                         (stopped, {"r1": Ending(2, stop_time=3e-9)}),
+                         (stopped, None), (stopped, {})):
+        assert excuse_stops([("r1", ITERATIONS)], [row], endings) == ([("r1", ITERATIONS)], 0)
+    other = "line 9: doAnalyses: TRAN:  Timestep too small"
+    assert excuse_stops([("r1", other)], [stopped], {"r1": ending}) == ([("r1", other)], 0)
+    assert excuse_stops([(None, ITERATIONS)], [stopped], {"r1": ending}) == ([(None, ITERATIONS)], 0)
 
 
 def test_stop_of_the_other_edge_fails_in_either_order():
