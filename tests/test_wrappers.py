@@ -301,7 +301,7 @@ def test_bench_holds_one_generator_per_bias_port_in_use(name, scope_name, analog
             "pincap": ch.pincap_runs(spec, states, ch.STAGE_GRID, {(0, "rise"): 1e-10, (0, "fall"): 1e-10}),
             "leakage": ch.leakage_runs(spec)}
     for kind, chosen in runs.items():
-        deck = ch.deck(spec, TYPICAL, kind, chosen, "Y")
+        deck = ch.deck(spec, TYPICAL, kind, chosen)
         placed = [line.split()[-1] for line in deck.splitlines() if re.match(r"X\S+ .*pimro_vb[np]_gen$", line)]
         assert sorted(placed) == sorted(wrappers.DRIVER[port] for port in analog), kind
         for port in analog:
