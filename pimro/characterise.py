@@ -49,8 +49,32 @@ def geometric(low, high, count):
 
 
 HD_GRID = Grid(geometric(0.01, 1.5, 9), geometric(0.0005, 0.125, 9))
-STAGE_GRID = Grid(geometric(0.01, 1.5, 9), geometric(0.015, 0.2, 7))
 STAGE_FANOUT = (1, 8)          # a stage's load index spans one to eight monitor inputs
+
+# Monitor grids
+SLEW_SPAN = (0.1, 2.0)         # slews from this share of the transition at one load to this share of it at eight
+SLEW_RATIO = 1.5               # largest ratio of neighbouring slews
+LOAD_RATIO = 1.5               # largest ratio of neighbouring loads
+
+
+def spread(low, high, ratio):
+    """Geometric series from LOW to HIGH with neighbours at most RATIO apart, rounded outwards at both ends
+    so that the series still covers the range."""
+    count = max(2, math.ceil(math.log(high / low) / math.log(ratio) - 1e-9) + 1)
+    values = np.geomspace(low, high, count)
+    inner = [float(f"{value:.6g}") for value in values[1:-1]]
+    return (round_down(low), *inner, round_up(high))
+
+
+def stage_grid(one_load, eight_loads, capacitance):
+    """Grid of a monitor configuration at one supply.
+
+    Loads run from one to eight of its own inputs (CAPACITANCE, pF), and slews from a tenth of the faster of
+    its output transitions at one load (ONE_LOAD, s) to twice the slower at eight (EIGHT_LOADS, s).
+    """
+    low, high = SLEW_SPAN[0] * min(one_load) / NS, SLEW_SPAN[1] * max(eight_loads) / NS
+    return Grid(spread(low, high, SLEW_RATIO),
+                spread(STAGE_FANOUT[0] * capacitance, STAGE_FANOUT[1] * capacitance, LOAD_RATIO))
 
 
 def check_fanout(cell, grid, capacitance):
@@ -151,9 +175,19 @@ def source_pins(cell, kind, pin):
 
 
 def round_down(value, digits=6):
-    """VALUE cut to DIGITS significant digits, never above VALUE, so that a written step stays a bound."""
-    factor = 10.0 ** (math.floor(math.log10(value)) - digits + 1)
-    return math.floor(value / factor) * factor
+    """VALUE to DIGITS significant digits, never above VALUE, so that a written step stays a bound."""
+    near = float(f"{value:.{digits}g}")
+    if near > value:
+        near = float(f"{near - 10.0 ** (math.floor(math.log10(value)) - digits + 1):.{digits}g}")
+    return near
+
+
+def round_up(value, digits=6):
+    """VALUE to DIGITS significant digits, never below VALUE."""
+    near = float(f"{value:.{digits}g}")
+    if near < value:
+        near = float(f"{near + 10.0 ** (math.floor(math.log10(value)) - digits + 1):.{digits}g}")
+    return near
 
 
 def stop_level(vdd, rising):
@@ -185,13 +219,12 @@ def run_values(cell, run, corner):
     half_time = start + ramp / 2
     rising = run.table_edge == "rise"
     if run.kind == "confirm":
-        stop_time = half_time + BOUND * FIRST_ESTIMATE
+        stop_time = half_time + BOUND * run.estimate
     elif run.kind == "outcap":
         stop_time = start + ramp + OUTCAP_SETTLE
     else:
         stop_time = start + ramp + BOUND * run.estimate
-    # A slow input can drive a fast output edge, so the step follows the faster of the two.
-    step = round_down(max(0.1e-12, min(ramp, run.edge_time) / STEPS))
+    step = round_down(max(0.1e-12, largest_step(cell, ramp, run.edge_time)))
     low, high = 0.2 * vdd, 0.8 * vdd
     driven = driven_level(run, vdd)
     return dict(
@@ -218,6 +251,20 @@ def run_values(cell, run, corner):
         toward="-" if driven > 0 else "+",
         vdd=f"{vdd:g}",
     )
+
+
+def largest_step(cell, ramp, edge_time):
+    """Largest time step of a run with an input ramp of RAMP s and an expected output edge of EDGE_TIME s.
+
+    A slow input can drive a fast output edge, so the step follows the faster of the two. A monitor
+    configuration's edge and its input ramp can be ten thousand times apart, and there the step follows the
+    slower of the two, which keeps the run to about two hundred time points. A ramp much shorter than the edge is
+    still resolved, because its pwl corners are breakpoints at which ngspice cuts its step to a tenth of the
+    ramp. An output edge much shorter than the ramp falls inside it, where the truncation error sets the step.
+    """
+    if cell.library == "monitor":
+        return max(ramp, edge_time) / STEPS
+    return min(ramp, edge_time) / STEPS
 
 
 def current_fields(cell):
@@ -267,21 +314,77 @@ def output_scale(confirmed, load):
     return confirmed * max(1.0, load / CONFIRM_LOAD)
 
 
+@dataclass(frozen=True)
+class Expected:
+    """Delay and output edge (s) of a monitor configuration's settle transient, which drove one of its own
+    inputs (LOAD, pF, None until measured)."""
+    delay: float
+    edge: float
+    load: float | None = None
+
+    def scale(self, load):
+        if not load:
+            return 1.0
+        if self.load is None:
+            raise SpiceError(f"a run at {load:g} pF is timed from a settle transient whose load is not measured")
+        return max(1.0, load / self.load)
+
+
+def settle_timing(name, corner_name, candidates):
+    """Settle timing of configuration NAME at CORNER_NAME from `pimro configure`'s candidates by stage."""
+    found = [candidate for pool in candidates.values() for candidate in pool if candidate.name == name]
+    if not found:
+        raise SpiceError(f"configuration {name}: no candidate of that name in the configuration data, so its "
+                         f"delays and edges are unknown")
+    timing = found[0].timings.get(corner_name)
+    if timing is None:
+        raise SpiceError(f"configuration {name}: no settle timing at {corner_name} (it settled at "
+                         f"{', '.join(found[0].timings) or 'no corner'})")
+    values = [getattr(timing, key, None) for key in ("rise_delay", "fall_delay", "rise_edge", "fall_edge")]
+    if not all(isinstance(value, float) and math.isfinite(value) and value > 0 for value in values):
+        raise SpiceError(f"configuration {name} at {corner_name}: settle delays and edges {values} are not all "
+                         f"positive numbers")
+    return timing
+
+
+def settle_expected(states, timing, capacitance=None):
+    """Expected timing of every state and input edge of a monitor configuration, by the output edge it drives."""
+    expected = {}
+    for index, state in enumerate(states):
+        for related_edge, table_edge in state.edges:
+            if table_edge == "rise":
+                expected[(index, related_edge)] = Expected(timing.rise_delay, timing.rise_edge, capacitance)
+            else:
+                expected[(index, related_edge)] = Expected(timing.fall_delay, timing.fall_edge, capacitance)
+    return expected
+
+
+def expected_at(confirmed, slew, load):
+    """Expected delay and output edge at a point, from a confirmed delay (a float) or a settle timing."""
+    if isinstance(confirmed, Expected):
+        scale = confirmed.scale(load)
+        return {"estimate": confirmed.delay * scale + 0.5 * slew * NS / 0.6, "edge_time": confirmed.edge * scale}
+    return {"estimate": estimate(confirmed, slew, load), "edge_time": output_scale(confirmed, load)}
+
+
 def state_run(identifier, kind, state, edges, slew, load, confirmed=None):
-    """One run of a sensitising state on the bench of its timing type, timed from its confirmed delay."""
+    """One run of a sensitising state on the bench of its timing type, timed from its confirmed delay or its
+    settle timing."""
     related_edge, table_edge = edges
-    timing = {} if confirmed is None else {"estimate": estimate(confirmed, slew, load),
-                                           "edge_time": output_scale(confirmed, load)}
+    timing = {} if confirmed is None else expected_at(confirmed, slew, load)
     return Run(identifier, kind, state.related_pin, state.pin, related_edge, table_edge, state.side, slew, load,
                state.when, bench=BENCHES[state.timing_type], **timing)
 
 
-def confirm_runs(cell, states):
+def confirm_runs(cell, states, expected=None):
+    """One run per state and input edge, bounded by a first estimate or by EXPECTED by (state, edge)."""
     runs = []
     for index, state in enumerate(states):
         check_state(cell, state)
         for edges in state.edges:
-            runs.append(state_run(f"c{index}{edges[0][0]}", "confirm", state, edges, CONFIRM_SLEW, CONFIRM_LOAD))
+            timing = None if expected is None else expected[(index, edges[0])]
+            runs.append(state_run(f"c{index}{edges[0][0]}", "confirm", state, edges, CONFIRM_SLEW, CONFIRM_LOAD,
+                                  timing))
     return runs
 
 
@@ -296,19 +399,34 @@ def nldm_runs(cell, state, index, grid, confirmed):
     return runs
 
 
-def pincap_runs(cell, states, grid, confirmed):
-    """Every sensitising state of every input, both edges, at one slew and a mid-grid load.
+def pincap_runs(cell, states, grid, confirmed, load=None):
+    """Every sensitising state of every input, both edges, at one slew and a mid-grid load or LOAD.
 
     A three-state arc is run on its own bench, so an enable pin gets its falling and rising edge from the
     enable and disable states.
     """
-    load = grid.loads[len(grid.loads) // 2]
+    if load is None:
+        load = grid.loads[len(grid.loads) // 2]
     runs = []
     for index, state in enumerate(states):
         check_state(cell, state)
         for edges in state.edges:
             runs.append(state_run(f"p{index}{edges[0][0]}", "pincap", state, edges, PINCAP_SLEW, load,
                                   confirmed[(index, edges[0])]))
+    return runs
+
+
+def eight_load_runs(cell, states, expected, capacitance):
+    """Transition of every state and output edge at eight loads of CAPACITANCE pF, driven by the configuration's
+    own transition at one load of the edge that drives it (the other output edge)."""
+    runs = []
+    for index, state in enumerate(states):
+        check_state(cell, state)
+        related_of = {table_edge: related_edge for related_edge, table_edge in state.edges}
+        for related_edge, table_edge in state.edges:
+            driver = expected[(index, related_of[related_edge])]
+            runs.append(state_run(f"e{index}{related_edge[0]}", "nldm", state, (related_edge, table_edge),
+                                  driver.edge / NS, STAGE_FANOUT[1] * capacitance, expected[(index, related_edge)]))
     return runs
 
 

@@ -17,6 +17,7 @@ from . import arcs as arcs_module
 from . import characterise as ch
 from . import roles
 from . import spice
+from .configure import read_data as read_configurations
 from .corners import corner as get_corner
 from .liberty import lef_area, write_liberty
 from .logic import recognise
@@ -279,27 +280,101 @@ def confirm(cells, run_folder, jobs, tally):
     return confirmed
 
 
-def characterise(cells, corners, confirmed, grids, run_folder, jobs, tally):
+# MONITOR GRIDS
+
+def settle_timings(specs, corners):
+    """Settle timing of every monitor configuration of SPECS at each of its corners, by (cell, corner)."""
+    if not specs:
+        return {}
+    candidates = read_configurations()
+    return {(spec.name, corner_name): ch.settle_timing(spec.name, corner_name, candidates)
+            for spec in specs for corner_name in corners[spec.library]}
+
+
+def monitor_grids(cells, corners, run_folder, jobs, tally):
+    """Grid and expected timing of every monitor configuration at each of its corners, by (cell, corner).
+
+    They come from its settle transient and from three kinds of runs of its own: pin capacitance first, which
+    sets the loads, then the confirming runs and the transition at eight loads, which sets the largest slew.
+    The pin-capacitance plan and results are returned too, because the tables reuse them.
+    """
+    for spec, states in cells:
+        if not any(state.edges for state in states):
+            raise FlowError(f"cell {spec.name}: no arc to confirm")
+    timings = settle_timings([spec for spec, _ in cells], corners)
+    points = [(spec, states, corner_name) for spec, states in cells for corner_name in corners[spec.library]]
+
+    # Pin capacitance, at no load, since the charge drawn depends on where the output settles and not on its way
     batches, plan = [], []
+    for spec, states, corner_name in points:
+        expected = ch.settle_expected(states, timings[(spec.name, corner_name)])
+        for (pin, bench), runs in split(ch.pincap_runs(spec, states, None, expected, load=0.0)).items():
+            name = f"pincap_{spec.name}_{corner_name}_{pin}_{bench}"
+            batches.append(Batch(name, spec, runs, ch.deck(spec, get_corner(corner_name), "pincap", runs, pin)))
+            plan.append((spec.name, corner_name, "pincap", None, name, runs))
+    measured = execute(batches, run_folder, jobs, tally)
+    capacitance = {}
+    for spec, states, corner_name in points:
+        runs, rows = [], {}
+        for cell, corner_, _, _, name, mine in plan:
+            if (cell, corner_) == (spec.name, corner_name):
+                runs += mine
+                rows |= measured[name]
+        values = ch.pin_capacitance(spec, runs, rows, get_corner(corner_name).vdd)
+        capacitance[(spec.name, corner_name)] = max(max(edges.values()) for edges in values.values())
+
+    # Confirming runs and the transition at eight loads
+    timed, batches, owners = {}, [], {}
+    for spec, states, corner_name in points:
+        key = (spec.name, corner_name)
+        timed[key] = ch.settle_expected(states, timings[key], capacitance[key])
+        confirming = ch.confirm_runs(spec, states, timed[key])
+        spanning = ch.eight_load_runs(spec, states, timed[key], capacitance[key])
+        for kind, prefix, runs in (("confirm", "confirm", confirming), ("nldm", "span", spanning)):
+            for (pin, bench), mine in split(runs).items():
+                name = f"{prefix}_{spec.name}_{corner_name}_{pin}_{bench}"
+                batches.append(Batch(name, spec, mine, ch.deck(spec, get_corner(corner_name), kind, mine, pin)))
+                owners[name] = key
+    results = execute(batches, run_folder, jobs, tally)
+    grids = {}
+    for spec, states, corner_name in points:
+        key = (spec.name, corner_name)
+        eight = []
+        for batch in batches:
+            if owners[batch.name] == key:
+                ch.check_levels(spec, batch.runs, results[batch.name], get_corner(corner_name).vdd)
+                if batch.name.startswith("span_"):
+                    eight += [results[batch.name][run.id]["transition"] for run in batch.runs]
+        timing = timings[key]
+        grids[key] = ch.stage_grid((timing.rise_edge, timing.fall_edge), eight, capacitance[key])
+    return grids, timed, (plan, measured)
+
+
+def characterise(cells, corners, confirmed, grids, run_folder, jobs, tally, taken=((), {})):
+    """Tables of every cell at each of its corners; CONFIRMED and GRIDS are by (cell, corner), and TAKEN holds
+    the plan and results of pin-capacitance runs already made."""
+    batches, plan = [], list(taken[0])
+    done = {(cell, corner_name) for cell, corner_name, *_ in plan}
 
     def add(name, spec, corner_name, kind, index, runs, pin):
         batches.append(Batch(name, spec, runs, ch.deck(spec, get_corner(corner_name), kind, runs, pin)))
         plan.append((spec.name, corner_name, kind, index, name, runs))
 
     for spec, states, recognition in cells:
-        grid = grids[spec.library]
         for corner_name in corners[spec.library]:
+            grid, timed = grids[(spec.name, corner_name)], confirmed[(spec.name, corner_name)]
             for index, state in enumerate(states):
                 add(f"nldm_{spec.name}_{corner_name}_{index}", spec, corner_name, "nldm", index,
-                    ch.nldm_runs(spec, state, index, grid, confirmed[spec.name]), state.pin)
-            pincap = ch.pincap_runs(spec, states, grid, confirmed[spec.name])
-            for (pin, bench), runs in split(pincap).items():
-                add(f"pincap_{spec.name}_{corner_name}_{pin}_{bench}", spec, corner_name, "pincap", None, runs, pin)
+                    ch.nldm_runs(spec, state, index, grid, timed), state.pin)
+            if (spec.name, corner_name) not in done:
+                for (pin, bench), runs in split(ch.pincap_runs(spec, states, grid, timed)).items():
+                    add(f"pincap_{spec.name}_{corner_name}_{pin}_{bench}", spec, corner_name, "pincap", None,
+                        runs, pin)
             for (pin, _), runs in split(ch.outcap_runs(spec, recognition)).items():
                 add(f"outcap_{spec.name}_{corner_name}_{pin}", spec, corner_name, "outcap", None, runs, pin)
             add(f"leakage_{spec.name}_{corner_name}", spec, corner_name, "leakage", None, ch.leakage_runs(spec),
                 spec.outputs[0])
-    results = execute(batches, run_folder, jobs, tally)
+    results = execute(batches, run_folder, jobs, tally) | taken[1]
     return plan, results
 
 
@@ -483,7 +558,6 @@ def _build_library(scope, out, jobs, libraries, command, run_id, folder):
     started = time.monotonic()
     check_out(out, libraries)
     check_out(BUILD / "liberty", libraries)
-    grids = {"hd": ch.HD_GRID, "monitor": ch.STAGE_GRID}
     cells, corners, written_corners = [], {}, {}
     for library in libraries:
         names, corner_names, written_corners[library] = scope_cells(library, scope)
@@ -494,8 +568,20 @@ def _build_library(scope, out, jobs, libraries, command, run_id, folder):
             cells.append((spec, states, recognition))
 
     tally = Tally("pimro library")
-    confirmed = confirm([(spec, states) for spec, states, _ in cells], folder, jobs, tally)
-    plan, results = characterise(cells, corners, confirmed, grids, folder, jobs, tally)
+    grids, timed, taken = {}, {}, ((), {})
+    kit = [(spec, states) for spec, states, _ in cells if spec.library != "monitor"]
+    if kit:
+        confirmed = confirm(kit, folder, jobs, tally)
+        for spec, _ in kit:
+            for corner_name in corners[spec.library]:
+                grids[(spec.name, corner_name)] = ch.HD_GRID
+                timed[(spec.name, corner_name)] = confirmed[spec.name]
+    monitors = [(spec, states) for spec, states, _ in cells if spec.library == "monitor"]
+    if monitors:
+        monitor_grid, monitor_timed, taken = monitor_grids(monitors, corners, folder, jobs, tally)
+        grids |= monitor_grid
+        timed |= monitor_timed
+    plan, results = characterise(cells, corners, timed, grids, folder, jobs, tally, taken)
 
     # Every locked corner is measured into build/liberty; only the scope's corners are written to OUT.
     measured, written = {}, {}
@@ -503,7 +589,7 @@ def _build_library(scope, out, jobs, libraries, command, run_id, folder):
         groups = arcs_module.group_states(states)
         area = cell_area(spec)
         for corner_name in corners[spec.library]:
-            tables = assemble(spec, states, corner_name, grids[spec.library], plan, results, run_id)
+            tables = assemble(spec, states, corner_name, grids[(spec.name, corner_name)], plan, results, run_id)
             ch.write_json(BUILD / "tables" / f"{spec.name}__{corner_name}.json", tables)
             name = f"{spec.library}/{spec.name}__{corner_name}.lib"
             path = write_liberty(folder / "liberty" / name, spec.name, get_corner(corner_name), recognition,
@@ -582,8 +668,9 @@ def _characterise_netlist(netlist, cell_name, corner_name, out, jobs, declared, 
 
     tally = Tally("pimro characterise")
     confirmed = confirm([(spec, states)], folder, jobs, tally)
-    plan, results = characterise([(spec, states, recognition)], {"user": [corner_name]}, confirmed,
-                                 {"user": grid}, folder, jobs, tally)
+    key = (spec.name, corner_name)
+    plan, results = characterise([(spec, states, recognition)], {"user": [corner_name]},
+                                 {key: confirmed[spec.name]}, {key: grid}, folder, jobs, tally)
     tables = assemble(spec, states, corner_name, grid, plan, results, run_id)
 
     stem = f"{spec.name}__{corner_name}"

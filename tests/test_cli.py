@@ -69,7 +69,7 @@ def two_cells(monkeypatch, tmp_path):
                                                                     ["tt_025C_1v80"]))
     monkeypatch.setattr(flow, "cell_spec", lambda name, library: (ch.CellSpec(name, library, "", (), (), ()), None))
     monkeypatch.setattr(flow, "prepare", lambda spec, recognition: [])
-    monkeypatch.setattr(flow, "confirm", lambda *args: {})
+    monkeypatch.setattr(flow, "confirm", lambda *args: {"good": {}, "bad": {}})
     monkeypatch.setattr(flow, "characterise", lambda *args: ([], {}))
     monkeypatch.setattr(flow, "assemble", lambda *args: {})
     monkeypatch.setattr(flow, "cell_area", lambda spec: 1.0)

@@ -48,10 +48,12 @@ class Cell:
     grid: ch.Grid
 
 
+STAGE_GRID = ch.Grid(ch.geometric(0.01, 1.5, 9), ch.geometric(0.015, 0.2, 7))   # one grid for every stage then
+
 CELLS = (
     Cell("sky130_fd_sc_hd__xnor2_1", "hd", ch.HD_GRID),
     Cell("sky130_fd_sc_hd__ebufn_2", "hd", ch.HD_GRID),
-    Cell("pimro_inv", "monitor", ch.STAGE_GRID),
+    Cell("pimro_inv", "monitor", STAGE_GRID),
 )
 
 # xnor2_1 fall_transition at 0.80 ns and 62.7 fF: cell, related pin, when, output edge, slew, load
