@@ -19,6 +19,7 @@ from . import characterise as ch
 from . import roles
 from . import spice
 from . import wrappers
+from .configure import read_data as read_configurations
 from .corners import corner as get_corner
 from .bias import GENERATORS
 from .liberty import lef_area, write_generator, write_liberty
@@ -361,20 +362,82 @@ def confirm(cells, run_folder, jobs, tally):
     return confirmed
 
 
-def characterise(cells, corners, confirmed, grids, run_folder, jobs, tally):
+# MONITOR GRIDS
+
+def settle_timings(specs, corners):
+    """Settle timing of every monitor configuration of SPECS at each of its corners, by (cell, corner)."""
+    if not specs:
+        return {}
+    candidates = read_configurations()
+    return {(spec.name, corner_name): ch.settle_timing(spec.name, corner_name, candidates)
+            for spec in specs for corner_name in corners[spec.library]}
+
+
+def monitor_grids(cells, corners, run_folder, jobs, tally):
+    """Grid and expected timing of every monitor configuration at each of its corners, by (cell, corner).
+
+    They come from its settle transient and from runs of its own: pin capacitance first, which sets the loads,
+    then the confirming runs and the transition at eight loads, which sets the largest slew. The pin-capacitance
+    runs and rows are returned too, by (cell, corner), because the tables reuse them.
+    """
+    for spec, states in cells:
+        if not any(state.edges for state in states):
+            raise FlowError(f"cell {spec.name}: no arc to confirm")
+    timings = settle_timings([spec for spec, _ in cells], corners)
+    points = [(spec, states, corner_name) for spec, states in cells for corner_name in corners[spec.library]]
+
+    # Pin capacitance, at no load, since the charge drawn depends on where the output settles and not on its way
+    units = [(spec, get_corner(corner_name), f"pincap_{spec.name}_{corner_name}",
+              ch.pincap_runs(spec, states, None, ch.settle_expected(states, timings[(spec.name, corner_name)]),
+                             load=0.0))
+             for spec, states, corner_name in points]
+    measured = run_units(units, "pincap", run_folder, jobs, tally)
+    capacitance, taken = {}, {}
+    for (spec, corner, _, runs), rows in zip(units, measured):
+        values = ch.pin_capacitance(spec, runs, rows, corner.vdd)
+        capacitance[(spec.name, corner.name)] = max(max(edges.values()) for edges in values.values())
+        taken[(spec.name, corner.name)] = (runs, rows)
+
+    # Confirming runs and the transition at eight loads
+    timed, units = {}, []
+    for spec, states, corner_name in points:
+        key = (spec.name, corner_name)
+        timed[key] = ch.settle_expected(states, timings[key], capacitance[key])
+        runs = ch.confirm_runs(spec, states, timed[key]) + ch.eight_load_runs(spec, states, timed[key],
+                                                                               capacitance[key])
+        units.append((spec, get_corner(corner_name), f"span_{spec.name}_{corner_name}", runs))
+    grids = {}
+    for (spec, corner, _, runs), rows in zip(units, run_units(units, "span", run_folder, jobs, tally)):
+        key = (spec.name, corner.name)
+        ch.check_levels(spec, runs, rows, corner.vdd)
+        eight = [rows[run.id]["transition"] for run in runs if run.kind == "nldm"]
+        timing = timings[key]
+        grids[key] = ch.stage_grid((timing.rise_edge, timing.fall_edge), eight, capacitance[key])
+    return grids, timed, taken
+
+
+def characterise(cells, corners, confirmed, grids, run_folder, jobs, tally, taken=None):
     """Every run of each cell at each corner, one unit per cell and corner; returns (runs, rows) by (cell,
-    corner)."""
+    corner). CONFIRMED and GRIDS are by (cell, corner), and TAKEN holds the pin-capacitance runs and rows
+    already made, by (cell, corner)."""
+    taken = taken or {}
     units = []
     for spec, states, recognition in cells:
-        grid = grids[spec.library]
         for corner_name in corners[spec.library]:
+            key = (spec.name, corner_name)
+            grid, timed = grids[key], confirmed[key]
             runs = [run for index, state in enumerate(states)
-                    for run in ch.nldm_runs(spec, state, index, grid, confirmed[spec.name])]
-            runs += ch.pincap_runs(spec, states, grid, confirmed[spec.name])
+                    for run in ch.nldm_runs(spec, state, index, grid, timed)]
+            if key not in taken:
+                runs += ch.pincap_runs(spec, states, grid, timed)
             runs += ch.outcap_runs(spec, recognition) + ch.leakage_runs(spec)
             units.append((spec, get_corner(corner_name), f"characterise_{spec.name}_{corner_name}", ch.order(runs)))
     merged = run_units(units, "characterise", run_folder, jobs, tally)
-    return {(spec.name, corner.name): (runs, rows) for (spec, corner, _, runs), rows in zip(units, merged)}
+    found = {}
+    for (spec, corner, _, runs), rows in zip(units, merged):
+        before_runs, before_rows = taken.get((spec.name, corner.name), ([], {}))
+        found[(spec.name, corner.name)] = (list(before_runs) + runs, {**before_rows, **rows})
+    return found
 
 
 def assemble(spec, states, corner_name, grid, runs, rows, run_id):
@@ -550,7 +613,6 @@ def _build_library(scope, out, jobs, libraries, command, run_id, folder):
     started = time.monotonic()
     check_out(out, libraries)
     check_out(BUILD / "liberty", libraries)
-    grids = {"hd": ch.HD_GRID, "monitor": ch.STAGE_GRID}
     cells, corners, written_corners = [], {}, {}
     for library in libraries:
         names, corner_names, written_corners[library] = scope_cells(library, scope)
@@ -561,8 +623,20 @@ def _build_library(scope, out, jobs, libraries, command, run_id, folder):
             cells.append((spec, states, recognition))
 
     tally = Tally("pimro library")
-    confirmed = confirm([(spec, states) for spec, states, _ in cells], folder, jobs, tally)
-    measured_runs = characterise(cells, corners, confirmed, grids, folder, jobs, tally)
+    grids, timed, taken = {}, {}, {}
+    kit = [(spec, states) for spec, states, _ in cells if spec.library != "monitor"]
+    if kit:
+        confirmed = confirm(kit, folder, jobs, tally)
+        for spec, _ in kit:
+            for corner_name in corners[spec.library]:
+                grids[(spec.name, corner_name)] = ch.HD_GRID
+                timed[(spec.name, corner_name)] = confirmed[spec.name]
+    monitors = [(spec, states) for spec, states, _ in cells if spec.library == "monitor"]
+    if monitors:
+        monitor_grid, monitor_timed, taken = monitor_grids(monitors, corners, folder, jobs, tally)
+        grids |= monitor_grid
+        timed |= monitor_timed
+    measured_runs = characterise(cells, corners, timed, grids, folder, jobs, tally, taken)
 
     # Every locked corner is measured into build/liberty; only the scope's corners are written to OUT.
     measured, written = {}, {}
@@ -570,7 +644,7 @@ def _build_library(scope, out, jobs, libraries, command, run_id, folder):
         groups = arcs_module.group_states(states)
         area = cell_area(spec)
         for corner_name in corners[spec.library]:
-            tables = assemble(spec, states, corner_name, grids[spec.library],
+            tables = assemble(spec, states, corner_name, grids[(spec.name, corner_name)],
                               *measured_runs[(spec.name, corner_name)], run_id)
             ch.write_json(BUILD / "tables" / f"{spec.name}__{corner_name}.json", tables)
             name = f"{spec.library}/{spec.name}__{corner_name}.lib"
@@ -662,9 +736,10 @@ def _characterise_netlist(netlist, cell_name, corner_name, out, jobs, declared, 
 
     tally = Tally("pimro characterise")
     confirmed = confirm([(spec, states)], folder, jobs, tally)
-    measured = characterise([(spec, states, recognition)], {"user": [corner_name]}, confirmed, {"user": grid},
-                            folder, jobs, tally)
-    tables = assemble(spec, states, corner_name, grid, *measured[(spec.name, corner_name)], run_id)
+    key = (spec.name, corner_name)
+    measured = characterise([(spec, states, recognition)], {"user": [corner_name]}, {key: confirmed[spec.name]},
+                            {key: grid}, folder, jobs, tally)
+    tables = assemble(spec, states, corner_name, grid, *measured[key], run_id)
 
     stem = f"{spec.name}__{corner_name}"
     files = {

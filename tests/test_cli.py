@@ -71,7 +71,7 @@ def two_cells(monkeypatch, tmp_path):
     monkeypatch.setattr(flow, "cell_spec", lambda name, library, scope: (ch.CellSpec(name, library, "", (), (), ()),
                                                                          None))
     monkeypatch.setattr(flow, "prepare", lambda spec, recognition: [])
-    monkeypatch.setattr(flow, "confirm", lambda *args: {})
+    monkeypatch.setattr(flow, "confirm", lambda *args: {"good": {}, "bad": {}})
     monkeypatch.setattr(flow, "characterise",
                         lambda *args: {(name, "tt_025C_1v80"): ([], {}) for name in ("good", "bad")})
     monkeypatch.setattr(flow, "assemble", lambda *args: {})
