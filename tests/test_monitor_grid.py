@@ -124,7 +124,7 @@ def test_eight_load_runs_are_driven_by_the_edge_of_a_like_stage():
 def monitor_run(slew, load, related_edge="rise", kind="nldm"):
     table_edge = "fall" if related_edge == "rise" else "rise"
     expected = ch.settle_expected([STATE], TIMING, 0.02)
-    return ch.state_run("n0", kind, STATE, (related_edge, table_edge), slew, load, expected[(0, related_edge)])
+    return ch.state_run("n0", kind, STATE, 0, (related_edge, table_edge), slew, load, expected[(0, related_edge)])
 
 
 def test_step_at_a_slow_point_follows_the_output_edge():

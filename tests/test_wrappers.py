@@ -296,9 +296,10 @@ def test_bench_holds_one_generator_per_bias_port_in_use(name, scope_name, analog
     spec, recognition = flow.cell_spec(name, "monitor", scope_name)
     assert flow.analog_pins(spec) == analog
     states = enumerate_arcs(recognition)
-    runs = {"confirm": ch.confirm_runs(spec, states), "nldm": ch.nldm_runs(spec, states[0], 0, ch.STAGE_GRID,
+    grid = ch.Grid((0.01, 0.1), (0.02, 0.16))
+    runs = {"confirm": ch.confirm_runs(spec, states), "nldm": ch.nldm_runs(spec, states[0], 0, grid,
                                                                               {(0, "rise"): 1e-10, (0, "fall"): 1e-10}),
-            "pincap": ch.pincap_runs(spec, states, ch.STAGE_GRID, {(0, "rise"): 1e-10, (0, "fall"): 1e-10}),
+            "pincap": ch.pincap_runs(spec, states, grid, {(0, "rise"): 1e-10, (0, "fall"): 1e-10}),
             "leakage": ch.leakage_runs(spec)}
     for kind, chosen in runs.items():
         deck = ch.deck(spec, TYPICAL, kind, chosen)
