@@ -4,8 +4,8 @@ BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 
-.PHONY: venv extract build-sample sample paths configure configure-check signoff-ci signoff-committed compare pending test \
-	check library clean
+.PHONY: venv extract build-sample sample paths rings configure configure-check signoff-ci signoff-committed compare \
+	pending test check library clean
 
 venv: $(BIN)/pimro
 
@@ -26,6 +26,10 @@ sample: build-sample paths signoff-ci
 
 paths: build-sample
 	pimro paths --scope ci --jobs $(JOBS)
+
+# Ring oscillators of stages/rings.toml against their prediction from build/liberty/monitor
+rings: build-sample
+	pimro rings --out build/rings.md --jobs $(JOBS)
 
 # MONITOR STAGE CONFIGURATIONS
 # Writes stages/configurations.toml and reports/configurations.md; the check settles every stage again and
@@ -61,7 +65,7 @@ pending: venv
 test: build-sample
 	pytest -q
 
-check: test sample configure-check signoff-committed compare pending
+check: test sample rings configure-check signoff-committed compare pending
 
 # WHOLE LIBRARY
 library: extract

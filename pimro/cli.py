@@ -150,6 +150,12 @@ def pending(args):
     check(args.path)
 
 
+def rings(args):
+    from .rings import main as rings_main
+    require_ngspice()
+    rings_main(args)
+
+
 def paths(argv):
     """Timed paths at the corners that a scope writes; other options go to pimro.paths."""
     from . import paths as paths_module
@@ -238,6 +244,17 @@ def parser():
                      "(default: liberty and build/liberty for committed, else build/liberty)")
     sub.add_argument("--pending", default="signoff/pending", help="the pending list")
     sub.set_defaults(handler=compare)
+
+    sub = commands.add_parser("rings", help="run the ring oscillators of stages/rings.toml, predict each period from "
+                              "the Liberty and fail when one misses by more than 10%%")
+    sub.add_argument("--rings", default="stages/rings.toml", help="ring list")
+    sub.add_argument("--liberty", nargs="+", default=["build/liberty/monitor"], metavar="DIR",
+                     help="folders searched in turn for CELL__CORNER.lib")
+    sub.add_argument("--netlists", nargs="+", default=[], metavar="DIR",
+                     help="folders searched for CELL.spice before stages/wrappers and stages")
+    sub.add_argument("--out", default="reports/rings.md", help="report file")
+    add_jobs(sub)
+    sub.set_defaults(handler=rings)
 
     sub = commands.add_parser("pending", help="print signoff/pending; fail when an accuracy gate stands on it")
     sub.add_argument("path", nargs="?", default="signoff/pending", help="the pending list")

@@ -232,7 +232,7 @@ def test_failed_paths_run_keeps_the_previous_report(capsys, tmp_path):
 
 # ARGUMENTS
 
-@pytest.mark.parametrize("command", [["library"], ["confirm", "pimro_inv"], ["paths"],
+@pytest.mark.parametrize("command", [["library"], ["confirm", "pimro_inv"], ["paths"], ["rings"],
                                      ["characterise", "x.spice", "--cell", "x", "--corner", "tt_025C_1v80",
                                       "--out", "x"]])
 @pytest.mark.parametrize("jobs", ["0", "-3", "two"])
@@ -247,7 +247,7 @@ def test_help_lists_every_command_and_every_option_has_help(capsys):
     parser = cli.parser()
     (commands,) = [action for action in parser._actions if action.dest == "command"]
     assert set(commands.choices) == {"read", "characterise", "configure", "library", "confirm", "paths", "report",
-                                     "verdict", "compare", "pending"}
+                                     "verdict", "compare", "pending", "rings"}
     with pytest.raises(SystemExit):
         cli.main(["--help"])
     listed = capsys.readouterr().out

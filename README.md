@@ -19,6 +19,8 @@ Both create `.venv` with the Python dependencies (numpy, networkx, sympy, libert
 
 `pimro configure` judges every bias assignment of the monitor stages with the switch model, settles each proposal in ngspice at 1.80, 1.50 and 1.20 V in transient windows that grow by decades from 200 ns to 2 ms, and settles each pair that works again at the 16 extremes of its training range. Every (assignment, supply) pair that passes is a candidate monitor, written with the window it crossed in and its delays and output edges to `stages/configurations.toml`, and every dropped pair goes with its reason to `reports/configurations.md`. An assignment that is a candidate at all three supplies goes into the Liberty library. `pimro configure --check` writes nothing outside its run folder and fails when the candidates differ from the committed file, as CI does. The stages, their sizes and their configurations are described in `doc/stages.rst`.
 
+`pimro rings` runs the ring oscillators of `stages/rings.toml` in ngspice, one process per ring, and predicts each period from the stage's Liberty in `build/liberty/monitor` (`--liberty` gives other folders in its place, and `--netlists` folders that are searched for `CELL.spice` before `stages/wrappers` and `stages`). It writes `reports/rings.md` (or `--out`) and a run record, and fails when a prediction is more than 10% off the measured period or a ring cannot be measured or predicted. Configurations that missed the gate are listed in the same file under `[[left_out]]` with the figures of the run that measured them, and are not part of the library. `make rings`, which CI runs, writes the report to `build/rings.md`. The method and the results are in `doc/stages.rst` (Rings).
+
 ## A netlist of your own
 
 `pimro read` shows what PIMRO makes of a cell, and `pimro characterise` writes its Liberty at one corner. Both work on the two-input NAND of `tests/cases/nand2_cell.spice`:
