@@ -718,3 +718,169 @@ The candidates and the measured levels are in ``stages/configurations.toml``, an
 lists every dropped pair with its reason, levels and window. ``pimro configure --check`` compares the candidates of
 a new run with the committed file, and CI runs it. Each library assignment is to become a wrapper cell with its own
 Liberty, which is not built yet (``pimro:wrapper_cells``).
+
+Rings
+-----
+
+A ring is an odd loop of identical stage cells, each driving only the input A of the next. ``pimro rings``
+(``pimro/rings.py``, ``decks/ring.*``) runs the rings of ``stages/rings.toml`` in ngspice and predicts each period
+from the cell's own Liberty. The prediction must lie within 10% of the measured period for every stage (design review
+S1). A configuration that misses is left out of the library and listed under ``[[left_out]]`` in the same file, with
+the figures and the run that measured it.
+
+Each ring runs in an ngspice process of its own. A cell with a VBN or VBP port gets one ``pimro_vbn_gen`` or
+``pimro_vbp_gen`` for the whole ring, never one per stage (design review R5). One node starts at 0 V and is the only
+node saved. The transient covers 14 periods estimated from the stage's settled delays in
+``stages/configurations.toml``, with a largest step of a twentieth of the faster settled output edge. A deck can hold
+several rings, each run in turn with the others unpowered, but the unpowered rings are still evaluated at every time
+point. In runs that were not kept, the inverter and PMOS-pass rings took 21.0 s of analysis in one process against
+3.7 and 6.2 s apart, which is more than the 6 s of model load that sharing saves.
+
+The period is read from the rising crossings of half the supply, linear between time points. The first two periods
+are discarded and the next five are averaged. Fewer than seven whole periods, or a swing that does not come within
+10% of both rails over the averaged periods, fails the ring.
+
+The prediction takes two stage delays per period. Each stage is loaded by the rise or fall capacitance of A, for the
+edge that it drives into the next stage, and its input slew is the output transition of the other edge. The slews
+are passed round until they change by less than one part in a million, at most 50 times, and the period is the
+stage count times the sum of the rise and fall delays at the settled slews. This is the procedure of design review
+R4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring at tt_025C_1v80
+     - measured
+     - predicted
+     - error
+     - run
+   * - ``pimro_inv``, 11 stages
+     - 0.5546 ns
+     - 0.5381 ns
+     - -2.98%
+     - rings-20261220T165841-31676 (``reports/rings.md``)
+   * - ``pimro_npass_inv_vdd``, 11 stages
+     - 3.6409 ns
+     - 4.2029 ns
+     - +15.43%
+     - rings-20261220T165813-31324
+   * - ``pimro_ppass_inv_vss``, 11 stages
+     - 10.4536 ns
+     - 14.1551 ns
+     - +35.41%
+     - rings-20261220T165813-31324
+
+The wrapper cells of the pass configurations are not built yet (``pimro:wrapper_cells``), so for run
+rings-20261220T165813-31324 we wrote wrappers under ``build/`` (NGATE tied to VPWR, PGATE to VGND) and characterised
+them with ``pimro characterise`` on grids of our own (runs characterise-20261220T161700-16038 and
+characterise-20261220T161952-16811). ngspice 45 prints ``doAnalyses: Too many iterations without convergence`` when
+a stop condition ends a transient whose operating point needed gmin stepping, and the runner fails on that line. The
+confirming run of the NMOS-pass wrapper printed it (run characterise-20261220T161619-15826). The same run without its stop condition gave the same delay
+(179.08 ps) and no such line, so for these two characterisations only we accepted the line directly after a stop.
+
+``tests/test_rings.py`` covers the reader with synthetic waves (a known period, the two discarded periods, seven
+whole periods against six, a swing just inside and just past 10% of each rail, and missing or garbled files), the
+prediction against a hand calculation on straight-line tables (3.695214 ns, and 3.634714 ns with the two
+capacitances exchanged), slews that never settle, the gate just inside and just past 10% in both directions, the
+ring list, and the generator count of a deck with biased rings. It also runs the 11-stage ``pimro_inv`` ring, whose
+period the reader gave as 0.55460 ns against 0.55459 ns from ngspice's own ``meas`` on a second run at half the
+time step.
+
+Pass stages
+~~~~~~~~~~~
+
+The pass stages miss because the input A drives the channel of the pass device, and the pass device conducts over
+only part of the input edge. The restorer holds N1 of ``pimro_npass_inv`` at VPWR, so on a falling A the pass device
+turns on only once A is a threshold below VPWR. The stage that drives A sees almost no load over the first part of
+its output fall and the whole of N1 after it. The PMOS pass device turns on once a rising A is a threshold above
+VGND, which is near half of 1.80 V. Such an edge moves quickly to 50% and then slowly, and a lumped capacitance cannot
+give both its delay and its transition. In runs that were not kept, a ``pimro_npass_inv_vdd`` stage driving the next
+stage's input took 88.4 ps to 50% of a falling output, as into 0.5 fF (87.6 ps), while its 20% to 80% fall took
+139 ps, as into about 11 fF. From 90% to 50% it took 49 ps (47 ps unloaded), and from 50% to 20% 102 ps (36 ps
+unloaded). In the rings the delay moves from the driving stage to the next one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring
+     - output edge
+     - delay in the ring
+     - delay from the tables at the settled slews
+   * - ``pimro_npass_inv_vdd``
+     - fall
+     - 88.6 ps
+     - 176.1 ps
+   * - ``pimro_npass_inv_vdd``
+     - rise
+     - 242.3 ps
+     - 205.9 ps
+   * - ``pimro_ppass_inv_vss``
+     - rise
+     - 309.1 ps
+     - 719.1 ps
+   * - ``pimro_ppass_inv_vss``
+     - fall
+     - 640.7 ps
+     - 567.8 ps
+
+We tried the pin capacitance of a channel input, the input edge and the stage itself, each at tt_025C_1v80 on
+11-stage rings, in runs that were not kept. A new capacitance or input edge was judged against the measured periods
+above, and a changed stage against a ring of the changed stage. The input edge is one shape for every cell of a
+library (signoff's ``[models] waveform``), so it was applied to ``pimro_inv`` as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - ``pimro_inv``
+     - ``pimro_npass_inv_vdd``
+     - ``pimro_ppass_inv_vss``
+   * - none (charge over the whole swing)
+     - -2.98%
+     - +15.43%
+     - +35.41%
+   * - capacitance from the charge until A crosses 50%, at the slews of the ring
+     -
+     - -20.6%
+     - -15.2%
+   * - capacitance from the charge during the input ramp, at the slews of the ring
+     -
+     - +4.8%
+     - +30.0%
+   * - input edge shaped like the NMOS-pass ring's falling A (fast to 50%, slow after it)
+     - +12.6%
+     - +30.7%
+     - +52.4%
+   * - the mirror of that shape (slow to 50%, fast after it)
+     - -17.2%
+     - +2.3%
+     - +19.3%
+   * - NMOS-pass stage without its restorer
+     -
+     - +16.3%
+     -
+   * - NMOS pass device 4/0.165 um (drawn 1/0.215 um)
+     -
+     - -5.8%
+     -
+   * - PMOS pass device 12/0.165 um or 1/0.165 um (drawn 4/0.165 um)
+     -
+     -
+     - +12.7%, +53.3%
+   * - PMOS-pass inverter pfet 4 or 2 um wide (drawn 8 um)
+     -
+     -
+     - +48.1%, +56.9%
+
+The charge drawn during a 0.1 ns ramp happens to predict both pass rings within 4%, but it is not a property of the
+pin. On a falling A of the NMOS-pass stage it grows from 4.3 to 10.8 fF between a 0.05 ns and a 0.2 ns ramp. Signoff
+measures the charge over the swing too (5.25 to 11.84 fF for the NMOS-pass input and 9.45 to 23.21 fF for the
+PMOS-pass input, in a signoff run of our own on the wrappers) and holds the Liberty capacitance within a factor of
+1.35 of it, so a capacitance from the charge up to 50% (0.49 fF on the falling edge) could not pass signoff.
+
+The only change that brought a pass ring inside the gate was an NMOS pass device four times as strong. The pass
+device then no longer sets the stage delay. Lowering the threshold magnitude of the pass device alone by 20 mV
+shortened the period by 2.4%, against 4.5% with the drawn device, all nfets of the stage 6.0% against 9.6%, and all
+pfets 2.0% against 1.3%. The PMOS pass device cannot grow past 0.66 um\ :sup:`2` under the generator rule (design
+review T4), and at 12/0.165 um it still missed. We therefore kept the stages as drawn. ``pimro_npass_inv_vdd`` and
+``pimro_ppass_inv_vss`` are left out of the library with the errors of run rings-20261220T165813-31324.
