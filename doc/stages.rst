@@ -638,6 +638,14 @@ afford, so this part stands in ``signoff/pending`` as ``pimro:configure:extremes
 (``tests/cases/ratioed_inv.spice``) that passes at nominal and at 15 extremes, and fails only with the nfet threshold
 four sigmas up and its low side weakened. The same shift four sigmas down passes.
 
+The 48 benches of one assignment (16 extremes at three supplies) are solved together in one run of the deck. When
+ngspice cannot solve a run, for example when every gmin and source stepping method fails at a point of the DC sweep,
+the assignment is dropped at every supply where it settled, with the first failure line of its run as the reason.
+The other assignments of the batch are then settled again without it in a second process (folder
+``without_failed``). A failure that names no run, or every run of the batch, still stops the step, because it more
+likely comes from the deck than from the assignments. ``tests/test_configure.py`` covers a failed first and last
+run, a failure past the lines that the runner shows, and failures that name no run, an unknown run or every run.
+
 Results
 ~~~~~~~
 

@@ -17,7 +17,7 @@ from .corners import corner as get_corner
 from .logic import BIAS_LEVELS, LogicError, input_reaches, recognise
 from .mismatch import threshold_sigmas
 from .netlist import read_cell
-from .spice import DECKS, header, render, run_batch
+from .spice import DECKS, SpiceError, header, render, run_batch
 from .text import plural
 
 ROOT = DECKS.parent
@@ -573,11 +573,43 @@ def extreme_netlist(cell, sides, sigmas, path):
     Path(path).write_text("\n".join(texts + list(loads.values())) + "\n")
 
 
+def run_failures(error, runs):
+    """First failure line of each run of RUNS that a SpiceError names, as {run: text}."""
+    named = [run for run in runs if run in error.runs]
+    found = {}
+    for run in named:
+        match = re.search(rf"^\s*run {re.escape(run)}: (.*)$", str(error), re.M)
+        found[run] = match.group(1) if match else "failed, past the lines shown"
+    return found
+
+
 def settle_extremes(cell, roles, sides, points, chosen, sigmas, generator_levels, folder):
     """DC readings of every proposal of CHOSEN at every extreme of the training range, at every bias point,
-    from one ngspice process, as {(name, corner, extreme name): (low, high)}."""
+    from one ngspice process, as {(name, corner, extreme name): (low, high)}.
+
+    A proposal whose run ngspice cannot solve gets the failure text in place of each reading, and the others
+    are settled again without it in a second process. A failure that names no run, or every run, is raised.
+    """
     if not chosen:
         return {}, None
+    try:
+        return _settle_extremes(cell, roles, sides, points, chosen, sigmas, generator_levels, folder)
+    except SpiceError as error:
+        failed = run_failures(error, [f"r{number}" for number in range(len(chosen))])
+        if not failed or len(failed) == len(chosen):
+            raise
+    kept = [proposal for number, proposal in enumerate(chosen) if f"r{number}" not in failed]
+    found, result = _settle_extremes(cell, roles, sides, points, kept, sigmas, generator_levels,
+                                     Path(folder) / "without_failed")
+    for number, proposal in enumerate(chosen):
+        if f"r{number}" in failed:
+            reason = f"ngspice run failed: {failed[f'r{number}']}"
+            found |= {(proposal.assignment.name, point.corner, extreme.name): reason
+                      for point in points for extreme in extremes_module.EXTREMES}
+    return found, result
+
+
+def _settle_extremes(cell, roles, sides, points, chosen, sigmas, generator_levels, folder):
     folder = Path(folder)
     netlist = folder / "extremes.spice"
     extreme_netlist(cell, sides, sigmas, netlist)
@@ -733,13 +765,18 @@ def _judge_extremes(result, chosen, found, points):
                 inverting = levels.dc_low > levels.dc_high
             failures, margins = [], []
             for extreme in extremes_module.EXTREMES:
-                low, high = found[(name, corner_name, extreme.name)]
+                reading = found[(name, corner_name, extreme.name)]
+                if isinstance(reading, str):
+                    failures.append((extreme.name, reading))
+                    continue
+                low, high = reading
                 reason = judge_dc(point.vdd, inverting, low, high)
                 if reason:
                     failures.append((extreme.name, reason))
                 margins.append((rail_margin(point.vdd, inverting, low, high), extreme.name))
             result.extremes[(name, corner_name)] = failures
-            result.margins[(name, corner_name)] = min(margins)
+            if margins:
+                result.margins[(name, corner_name)] = min(margins)
 
 
 # DATA FILE
@@ -902,6 +939,8 @@ def _dropped_rows(result, corner_names):
             if failures:
                 shown = "; ".join(f"{extreme}: {reason}" for extreme, reason in failures[:3])
                 more = f"; {len(failures) - 3} more" if len(failures) > 3 else ""
+                if len(failures) > 1 and len({reason for _, reason in failures}) == 1:
+                    shown, more = f"all: {failures[0][1]}", ""
                 rows.append((f"`{name}`", supply_text(corner_name), f"training range, {len(failures)} of "
                              f"{len(extremes_module.EXTREMES)} extremes: {shown}{more}",
                              _levels_text(settled.levels), window_text(settled.window)))

@@ -365,6 +365,87 @@ def test_pair_that_fails_one_extreme_is_no_candidate():
                      "below 1.080 V", configure._levels_text(levels(1.8)), "200 ns")]
 
 
+
+# TRAINING RUNS THAT NGSPICE CANNOT SOLVE
+
+def spice_failure(*runs, shown=None):
+    lines = [f"run {run}: line {40 + index}: Warning: True gmin stepping failed"
+             for index, run in enumerate(shown if shown is not None else runs)]
+    return SpiceError("x/deck.sp failed (log x/ngspice.log):\n  " + "\n  ".join(lines + ["ngspice exit status 1"]),
+                      runs=runs)
+
+
+def test_failure_text_of_each_named_run():
+    error = spice_failure("r2", "r0", shown=["r2"])
+    assert configure.run_failures(error, ["r0", "r1", "r2"]) == {
+        "r0": "failed, past the lines shown", "r2": "line 40: Warning: True gmin stepping failed"}
+    assert configure.run_failures(spice_failure(), ["r0", "r1"]) == {}
+    assert configure.run_failures(spice_failure("r12"), ["r0", "r1"]) == {}
+
+
+def proposals(count):
+    pins = ("INVN", "CAPP")
+    return [configure.Proposal(Assignment("pimro_starved_inv", pins, bias), {corner: None for corner in POINTS},
+                               "Y = !A", [], True)
+            for bias in itertools.islice(itertools.product(configure.LEVELS, repeat=2), count)]
+
+
+def failing_batch(monkeypatch, failed):
+    """_settle_extremes whose first call fails naming the runs FAILED, and which reads 1.8/0.0 V after it."""
+    calls = []
+
+    def fake(cell, roles, sides, points, chosen, sigmas, generator_levels, folder):
+        calls.append(([proposal.assignment.name for proposal in chosen], Path(folder).name))
+        if len(calls) == 1:
+            raise spice_failure(*failed)
+        return {(proposal.assignment.name, point.corner, extreme.name): (1.8, 0.0)
+                for proposal in chosen for point in points for extreme in extremes.EXTREMES}, "batch"
+
+    monkeypatch.setattr(configure, "_settle_extremes", fake)
+    return calls
+
+
+@pytest.mark.parametrize("failed", ["r0", "r2"])
+def test_proposal_whose_training_run_fails_is_dropped_and_the_others_settled_again(monkeypatch, failed):
+    chosen = proposals(3)
+    calls = failing_batch(monkeypatch, [failed])
+    found, batch = configure.settle_extremes(None, None, None, list(POINTS.values()), chosen, None, None,
+                                             Path("x/extremes_0"))
+    dropped = chosen[int(failed[1:])].assignment.name
+    kept = [proposal.assignment.name for proposal in chosen if proposal.assignment.name != dropped]
+    assert calls == [([proposal.assignment.name for proposal in chosen], "extremes_0"), (kept, "without_failed")]
+    assert batch == "batch"
+    assert len(found) == 3 * len(POINTS) * len(extremes.EXTREMES)
+    reason = "ngspice run failed: line 40: Warning: True gmin stepping failed"
+    assert {value for key, value in found.items() if key[0] == dropped} == {reason}
+    assert {value for key, value in found.items() if key[0] != dropped} == {(1.8, 0.0)}
+
+    result = configure.StageResult("pimro_starved_inv", ("INVN", "CAPP"), chosen)
+    for proposal in chosen:
+        for corner in POINTS:
+            result.settled[(proposal.assignment.name, corner)] = configure.Settled(levels(1.8), 2e-7, None, TIMING)
+    configure._judge_extremes(result, chosen, found, POINTS)
+    assert set(result.candidates()) == set(kept)
+    assert len(result.extremes[(dropped, "tt_025C_1v80")]) == len(extremes.EXTREMES)
+    assert (dropped, "tt_025C_1v80") not in result.margins
+    rows = [row for row in configure._dropped_rows(result, ["tt_025C_1v80"]) if row[0] == f"`{dropped}`"]
+    assert [row[2] for row in rows] == [f"training range, 16 of 16 extremes: all: {reason}"]
+
+
+@pytest.mark.parametrize("failed, shown", [([], ["r1"]), (["r5"], None), (["r0", "r1"], None), (["r1", "r0"], None)])
+def test_training_failure_of_no_run_or_every_run_is_raised(monkeypatch, failed, shown):
+    calls = []
+
+    def fake(*args):
+        calls.append(args)
+        raise spice_failure(*failed, shown=shown)
+
+    monkeypatch.setattr(configure, "_settle_extremes", fake)
+    with pytest.raises(SpiceError, match="True gmin stepping failed"):
+        configure.settle_extremes(None, None, None, list(POINTS.values()), proposals(2), None, None,
+                                  Path("x/extremes_0"))
+    assert len(calls) == 1
+
 def test_differences_from_the_committed_pool_both_ways(tmp_path):
     path = tmp_path / "configurations.toml"
     configure.write_data(path, "run-x", POINTS, {"pimro_starved_inv": result_with({("VBN", "VPWR"): list(POINTS)})})
