@@ -618,7 +618,7 @@ because the seed is fixed every run of the tests gives the same figures.
    * - nfet_01v8
      - 1
      - 0.215
-     - pass device, load switches
+     - load switches
      - 14.99
      - 14.23
      - 1.054
@@ -639,7 +639,7 @@ because the seed is fixed every run of the tests gives the same figures.
    * - nfet_01v8
      - 4
      - 0.165
-     - inverter and starving devices
+     - inverter, starving and NMOS pass devices
      - 6.53
      - 6.34
      - 1.030

@@ -114,14 +114,21 @@ The plain inverter is the reference stage.
 pimro_npass_inv
 ~~~~~~~~~~~~~~~
 
-A reaches the inverter input N1 through an NMOS pass device gated by NGATE. The pass device is smaller than the
-inverter devices, so its own variation sets most of the stage delay, as the paper's Appendix says of RO#2. At 1.20 V
-an NMOS pass device lifts N1 to well under half the supply (design review R2 and T3). The inverter is therefore
-skewed low to trip on the degraded high level, and a PMOS restorer gated by Y pulls N1 to VPWR once Y has fallen.
+A reaches the inverter input N1 through an NMOS pass device gated by NGATE. At 1.20 V an NMOS pass device lifts N1
+to well under half the supply (design review R2 and T3). The inverter is therefore skewed low to trip on the degraded
+high level, and a PMOS restorer gated by Y pulls N1 to VPWR once Y has fallen.
 
-The restorer has about a tenth of the pass device's strength, counting a pfet's W/L divided by the mobility ratio of
-the switch model (Method notes, Pass logic and fights). The pass device wins the fight when A falls, and the ratio
-is well past the four times that the switch model needs to decide the fight from W/L.
+The pass device has the size of the inverter pull-down. The paper's Appendix makes the pass device of RO#2 smaller
+than the inverter devices, so that its own variation sets most of the stage delay, and our first drawing did so
+with a 1/0.215 um device. Its ring then ran 15% off the prediction from its own tables, and the 4/0.165 um device
+brings the ring within the gate at the cost of part of the pass device's own sensitivity (Rings, Pass stages).
+
+The restorer has about a fiftieth of the pass device's strength, counting a pfet's W/L divided by the mobility ratio
+of the switch model (Method notes, Pass logic and fights). The pass device wins the fight when A falls, and the ratio
+is well past the four times that the switch model needs to decide the fight from W/L. With NGATE at a generator
+level at 1.80 V the pass device keeps 17% of its drive at Vbn and 10% at Vbp, still 9.4 and 5.3 times the restorer,
+so the switch model decides both fights
+(``tests/test_configure.py::test_nmos_pass_device_outweighs_its_restorer_at_a_generator_level``).
 
 .. list-table::
    :header-rows: 1
@@ -147,8 +154,8 @@ is well past the four times that the switch model needs to decide the fight from
      - purpose
    * - XPASS
      - nfet
-     - 1
-     - 0.215
+     - 4
+     - 0.165
      - Pass device from A to N1, gated by NGATE.
    * - XN
      - nfet

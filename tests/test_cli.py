@@ -352,6 +352,6 @@ def test_read_prints_each_assignment_of_a_stage(capsys):
     assert "pimro_npass_inv_vdd (NGATE=vdd): proposed, Y = !A, A -> Y combinational negative_unate" in out
     assert "pimro_npass_inv_vss (NGATE=vss): dropped, Y does not depend on A, whose every channel a bias pin at a " \
            "rail holds off at 1.80 V, 1.50 V, 1.20 V" in out
-    assert "pimro_npass_inv_bn (NGATE=bn): proposed, Y is X at A=0 (ngspice settles it)" in out
+    assert "pimro_npass_inv_bn (NGATE=bn): proposed, Y = !A, A -> Y combinational negative_unate" in out
     assert "3 of 4 assignments proposed" in out
     assert "pimro read: batch bias_tt_025C_1v80 done, 1 of 1" in err

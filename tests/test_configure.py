@@ -112,14 +112,14 @@ def test_near_threshold_stage_is_proposed_at_1v20():
 
 
 def test_pass_stage_at_a_generator_level_goes_to_ngspice():
-    """NGATE at Vbn leaves the restorer fight undecided, which the switch model proposes; NGATE at Vss
+    """PGATE at Vbn leaves the restorer fight undecided, which the switch model proposes; PGATE at Vdd
     holds the pass device off, so A reaches nothing."""
-    cell, roles = stage_cell("pimro_npass_inv")
+    cell, roles = stage_cell("pimro_ppass_inv")
     proposals = {p.assignment.name: p for p in propose(cell, roles, POINTS)}
-    weak = proposals["pimro_npass_inv_bn"]
-    assert weak.proposed_at("tt_025C_1v80") and weak.function.startswith("Y is X at A=0")
+    weak = proposals["pimro_ppass_inv_bn"]
+    assert weak.proposed_at("tt_025C_1v80") and weak.function == "Y is X at A=1 (ngspice settles it)"
     assert weak.inverting is True
-    off = proposals["pimro_npass_inv_vss"]
+    off = proposals["pimro_ppass_inv_vdd"]
     assert not off.proposed and "does not depend on A" in off.reason()
 
 
@@ -162,11 +162,23 @@ def test_generator_level_needs_a_bias_point_and_a_gate():
 
 
 def test_weak_pass_device_leaves_the_restorer_fight_undecided():
-    """At Vbn the pass device keeps 15% of its drive, under four times the restorer's strength."""
+    """At Vbn the PMOS pass device keeps 8% of its drive, 0.84 times the restorer's strength."""
+    cell, roles = stage_cell("pimro_ppass_inv")
+    recognition = recognise(cell, {"PGATE": "VBN"}, roles, False, POINTS["tt_025C_1v80"])
+    assert recognition.truth["Y"][(1,)] == "X"
+    recognition = recognise(cell, {"PGATE": "VGND"}, roles, False, POINTS["tt_025C_1v80"])
+    assert recognition.truth["Y"] == {(0,): "1", (1,): "0"}
+
+
+@pytest.mark.parametrize("level, share", [("VBN", 0.1745), ("VBP", 0.0983)])
+def test_nmos_pass_device_outweighs_its_restorer_at_a_generator_level(level, share):
+    """The 4/0.165 um NMOS pass device keeps 17% of its drive at Vbn and 10% at Vbp, 9.4 and 5.3 times the
+    restorer's strength, so the switch model decides both fights."""
     cell, roles = stage_cell("pimro_npass_inv")
-    recognition = recognise(cell, {"NGATE": "VBN"}, roles, False, POINTS["tt_025C_1v80"])
-    assert recognition.truth["Y"][(0,)] == "X"
-    recognition = recognise(cell, {"NGATE": "VPWR"}, roles, False, POINTS["tt_025C_1v80"])
+    point = POINTS["tt_025C_1v80"]
+    scale = logic._analog_scale(cell, {"NGATE": getattr(point, level.lower())}, point)
+    assert scale == {"XPASS": pytest.approx(share, abs=1e-4)}
+    recognition = recognise(cell, {"NGATE": level}, roles, False, point)
     assert recognition.truth["Y"] == {(0,): "1", (1,): "0"}
 
 

@@ -17,11 +17,11 @@ ROOT = Path(__file__).parent.parent
 RING = 21              # stages of the longest ring; the generator's mismatch is not averaged over them
 TYPICAL = "tt_025C_1v80"
 
-# Proposals of the switch model at 1.80 V that ngspice rejects there, with the words of the reason. A pass
-# device at a generator level fights its restorer, which the switch model leaves to ngspice, and the
-# restorer holds N1 so that Y never reaches the far rail, or never leaves it once A has moved.
-REJECTED_AT_1V80 = {"pimro_npass_inv_bn": "DC: Y", "pimro_npass_inv_bp": "rose only to", "pimro_ppass_inv_bn": "DC: Y",
-                    "pimro_ppass_inv_bp": "DC: Y"}
+# Proposals of the switch model at 1.80 V that ngspice rejects there, with the words of the reason. The PMOS
+# pass device at a generator level fights its restorer, which the switch model leaves to ngspice, and the
+# restorer holds N1 so that Y never reaches the far rail. The NMOS pass device outweighs its restorer at both
+# generator levels, and both settle at 1.80 V.
+REJECTED_AT_1V80 = {"pimro_ppass_inv_bn": "DC: Y", "pimro_ppass_inv_bp": "DC: Y"}
 
 
 # GENERATOR AREAS (design review T4)
@@ -258,8 +258,8 @@ def test_thresholds_come_from_the_starving_devices():
 
 
 @pytest.mark.parametrize("named, words", [
-    ((("pimro_starved_inv", "XSTARVE"), ("pimro_npass_inv", "XPASS")), "differ in model or size"),
-    ((("pimro_npass_inv", "XPASS"), ("pimro_starved_inv", "XSTARVE")), "differ in model or size"),
+    ((("pimro_starved_inv", "XSTARVE"), ("pimro_cmos_load_inv", "XSN")), "differ in model or size"),
+    ((("pimro_cmos_load_inv", "XSN"), ("pimro_starved_inv", "XSTARVE")), "differ in model or size"),
     ((("pimro_starved_inv", "XSTARVEN"),), "has no device XSTARVEN"),
     ((("pimro_custom_inv", "XSTARVEP"),), "is a pfet, not an nfet"),
     ((), "no starving nfet"),
