@@ -649,7 +649,7 @@ The 48 benches of one assignment (16 extremes at three supplies) are solved toge
 ngspice cannot solve a run, for example when every gmin and source stepping method fails at a point of the DC sweep,
 the assignment is dropped at every supply where it settled, with the first failure line of its run as the reason.
 The other assignments of the batch are then settled again without it in a second process (folder
-``without_failed``). A failure that names no run, or every run of the batch, still stops the step, because it more
+``without_failed``). The cost line of the report counts the pairs read and the processes that gave them, so the failed process is left out. A failure that names no run, or every run of the batch, still stops the step, because it more
 likely comes from the deck than from the assignments. ``tests/test_configure.py`` covers a failed first and last
 run, a failure past the lines that the runner shows, and failures that name no run, an unknown run or every run.
 

@@ -609,6 +609,11 @@ def settle_extremes(cell, roles, sides, points, chosen, sigmas, generator_levels
     return found, result
 
 
+def settled_pairs(found):
+    """Readings of SETTLE_EXTREMES that ngspice gave, leaving out the failure texts."""
+    return sum(not isinstance(reading, str) for reading in found.values())
+
+
 def _settle_extremes(cell, roles, sides, points, chosen, sigmas, generator_levels, folder):
     folder = Path(folder)
     netlist = folder / "extremes.spice"
@@ -742,8 +747,7 @@ def configure(names, corner_names, folder, jobs=1, label="pimro configure", trai
         for name, index, chunk, future in futures:
             found, result = future.result()
             _judge_extremes(results[name], chunk, found, points)
-            training_tally.add(f"extremes_{name}_{index}", result,
-                               len(chunk) * len(point_list) * len(extremes_module.EXTREMES))
+            training_tally.add(f"extremes_{name}_{index}", result, settled_pairs(found))
     return points, results, {"nominal": nominal, "training": training_tally, "sigmas": sigmas,
                              "generator_levels": generator_levels}
 

@@ -428,6 +428,7 @@ def test_proposal_whose_training_run_fails_is_dropped_and_the_others_settled_aga
     assert calls == [([proposal.assignment.name for proposal in chosen], "extremes_0"), (kept, "without_failed")]
     assert batch == "batch"
     assert len(found) == 3 * len(POINTS) * len(extremes.EXTREMES)
+    assert configure.settled_pairs(found) == 2 * len(POINTS) * len(extremes.EXTREMES)
     reason = "ngspice run failed: line 40: Warning: True gmin stepping failed"
     assert {value for key, value in found.items() if key[0] == dropped} == {reason}
     assert {value for key, value in found.items() if key[0] != dropped} == {(1.8, 0.0)}
