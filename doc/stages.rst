@@ -178,7 +178,7 @@ pimro_ppass_inv
 
 This is the complement of ``pimro_npass_inv``. A PMOS pass device gated by PGATE passes a degraded low level, the
 inverter is skewed high with a weak, long nfet, and an NMOS restorer gated by Y pulls N1 to VGND once Y has risen.
-The restorer again has about a tenth of the pass device's strength.
+The restorer has about a tenth of the pass device's strength.
 
 .. list-table::
    :header-rows: 1
@@ -545,7 +545,7 @@ levels:
 
 A generator's mismatch is not averaged over the 21 stages of a ring, so every generator device has at least 21
 times the gate area of the largest stage device whose gate is a bias pin (design review T4). That device is 0.66
-um\ :sup:`2` (the starving devices and the pass device of ``pimro_ppass_inv``), and the generator devices have 15 and
+um\ :sup:`2` (the starving devices and the pass devices of both pass stages), and the generator devices have 15 and
 18 um\ :sup:`2` (``pimro_vbn_gen``) and 17.1 and 14.4 um\ :sup:`2` (``pimro_vbp_gen``) against the 13.9 um\ :sup:`2`
 needed (``tests/test_stages.py::test_generator_devices_outweigh_every_bias_gated_device``).
 
@@ -649,8 +649,9 @@ The 48 benches of one assignment (16 extremes at three supplies) are solved toge
 ngspice cannot solve a run, for example when every gmin and source stepping method fails at a point of the DC sweep,
 the assignment is dropped at every supply where it settled, with the first failure line of its run as the reason.
 The other assignments of the batch are then settled again without it in a second process (folder
-``without_failed``). The cost line of the report counts the pairs read and the processes that gave them, so the failed process is left out. A failure that names no run, or every run of the batch, still stops the step, because it more
-likely comes from the deck than from the assignments. ``tests/test_configure.py`` covers a failed first and last
+``without_failed``). The cost line of the report counts the pairs read and the processes that gave them, so the
+failed process is left out. A failure that names no run, or every run of the batch, still stops the step, because it
+more likely comes from the deck than from the assignments. ``tests/test_configure.py`` covers a failed first and last
 run, a failure past the lines that the runner shows, and failures that name no run, an unknown run or every run.
 
 Results
@@ -658,8 +659,13 @@ Results
 
 Run configure-20261220T110127-16142 measured the levels of the Bias generators section and kept 175 candidate pairs at
 each supply, against 91 configurations that the switch model of the first generators and a 200 ns window had kept.
-Every candidate is one at all three supplies, so the library holds the same 175 assignments. The slowest stage
-delay is the larger of the rise and fall delay at fan-out one.
+Every candidate is one at all three supplies, so the library holds the same 175 assignments. Run
+configure-20261220T173857-5833 settled every stage again after the NMOS pass device was redrawn (``pimro_npass_inv``).
+It kept the same 175 pairs, and only the delays and edges of ``pimro_npass_inv_vdd`` changed in
+``stages/configurations.toml``. The threshold mismatch sigmas of the training range in ``reports/configurations.md``
+moved by up to 15% as well (pfet 8/0.165 um from 4.45 to 5.11 mV), because the nfet 1/0.215 um no longer takes
+mismatch and the 200 draws of seed 1 now fall on a different set of sizes. No candidate and no least margin changed.
+The slowest stage delay is the larger of the rise and fall delay at fan-out one, from the later run.
 
 .. list-table::
    :header-rows: 1
@@ -682,9 +688,9 @@ delay is the larger of the rise and fall delay at fan-out one.
      - 4
      - 3
      - 1
-     - 170 ps
-     - 528 ps
-     - 7.98 ns
+     - 208 ps
+     - 289 ps
+     - 4.05 ns
    * - ``pimro_ppass_inv``
      - 4
      - 3
@@ -722,12 +728,17 @@ the reason: the pfet at Vbp is 235 mV under its threshold at 1.20 V, where the f
 left it 589 mV under.
 
 The pass stages keep only a full gate (``pimro_npass_inv_vdd`` and ``pimro_ppass_inv_vss``). A pass device at a
-generator level fights its restorer, and the switch model proposes it with Y at X. ngspice rejects all four at
-every supply: the restorer holds N1 so that Y never reaches its far rail (for example NGATE at Vbn, with Y at
-0.330 V for A at 0 V at 1.80 V), or holds Y once A has moved (NGATE at Vbp at 1.80 V, no rise within 2 ms).
-``tests/test_stages.py::test_switch_model_against_ngspice_at_1v80`` expects exactly these four rejections at
-1.80 V. In the other direction, ``test_switch_model_drops_nothing_that_works_at_1v80`` settles every assignment
-that the switch model drops at 1.80 V, and none of them works there. The drops at 1.50 and 1.20 V are not settled.
+generator level fights its restorer. The PMOS pass device has 0.84 and 1.7 times the restorer's strength at Vbn and Vbp
+at 1.80 V, so the switch model proposes it with Y at X, and ngspice rejects both at every supply because the restorer
+holds N1 so that Y never reaches its far rail. The NMOS pass device outweighs its restorer at both levels and is
+proposed with Y = !A. Both settle at 1.80 V, slowly (fall delays of 36 us at Vbn and 158 us at Vbp in that run), and
+neither does at 1.50 or 1.20 V. At 1.80 V NGATE at Vbn then fails its training range with the nfet threshold four sigmas
+up (Y at 0.492 and 0.348 V for A at 0 V, below 1.620 V), and ngspice cannot solve the DC sweep of NGATE at Vbp at the
+extremes, where every gmin and source stepping method fails at one point, so that pair is dropped with the failure line.
+No NGATE assignment at a generator level is therefore a candidate at any supply.
+``tests/test_stages.py::test_switch_model_against_ngspice_at_1v80`` expects exactly the two PMOS rejections at 1.80 V.
+In the other direction, ``test_switch_model_drops_nothing_that_works_at_1v80`` settles every assignment that the switch
+model drops at 1.80 V, and none of them works there. The drops at 1.50 and 1.20 V are not settled.
 
 The candidates and the measured levels are in ``stages/configurations.toml``, and ``reports/configurations.md``
 lists every dropped pair with its reason, levels and window. ``pimro configure --check`` compares the candidates of
@@ -773,8 +784,13 @@ R4.
      - 0.5546 ns
      - 0.5381 ns
      - -2.98%
-     - rings-20261220T165841-31676 (``reports/rings.md``)
+     - rings-20261220T174907-6204 (``reports/rings.md``)
    * - ``pimro_npass_inv_vdd``, 11 stages
+     - 3.2730 ns
+     - 3.0838 ns
+     - -5.78%
+     - rings-20261220T174907-6204 (``reports/rings.md``)
+   * - ``pimro_npass_inv_vdd`` with the first pass device (1/0.215 um), 11 stages
      - 3.6409 ns
      - 4.2029 ns
      - +15.43%
@@ -790,8 +806,20 @@ rings-20261220T165813-31324 we wrote wrappers under ``build/`` (NGATE tied to VP
 them with ``pimro characterise`` on grids of our own (runs characterise-20261220T161700-16038 and
 characterise-20261220T161952-16811). ngspice 45 prints ``doAnalyses: Too many iterations without convergence`` when
 a stop condition ends a transient whose operating point needed gmin stepping, and the runner fails on that line. The
-confirming run of the NMOS-pass wrapper printed it (run characterise-20261220T161619-15826). The same run without its stop condition gave the same delay
-(179.08 ps) and no such line, so for these two characterisations only we accepted the line directly after a stop.
+confirming run of the NMOS-pass wrapper printed it (run characterise-20261220T161619-15826). The same run without its
+stop condition gave the same delay (179.08 ps) and no such line, so for these two characterisations only we accepted
+the line directly after a stop.
+
+For run rings-20261220T174907-6204 the wrapper of the redrawn ``pimro_npass_inv_vdd`` was characterised on the same
+grid by run characterise-20261220T172202-4280 (the Liberty was written again at commit 38e551c by run
+characterise-20261220T174905-6191, from the cached batches of that run). The runner accepted it as it stands, because
+ngspice printed no such line. A second run of that ring at half the time step, in a run that was not kept, gave
+3.27355 ns from ngspice's own ``meas`` against 3.27298 ns from the reader.
+
+The wrapper cells are not part of the CI sample, so ``make rings`` finds no netlist or Liberty of
+``pimro_npass_inv_vdd`` and fails on that ring until the wrapper cells are built (``pimro:wrapper_cells``). The
+figures above come from runs with ``--netlists`` and ``--liberty`` pointed at the wrapper and Liberty under
+``build/``.
 
 ``tests/test_rings.py`` covers the reader with synthetic waves (a known period, the two discarded periods, seven
 whole periods against six, a swing just inside and just past 10% of each rail, and missing or garbled files), the
@@ -804,14 +832,15 @@ time step.
 Pass stages
 ~~~~~~~~~~~
 
-The pass stages miss because the input A drives the channel of the pass device, and the pass device conducts over
-only part of the input edge. The restorer holds N1 of ``pimro_npass_inv`` at VPWR, so on a falling A the pass device
-turns on only once A is a threshold below VPWR. The stage that drives A sees almost no load over the first part of
-its output fall and the whole of N1 after it. The PMOS pass device turns on once a rising A is a threshold above
-VGND, which is near half of 1.80 V. Such an edge moves quickly to 50% and then slowly, and a lumped capacitance cannot
-give both its delay and its transition. In runs that were not kept, a ``pimro_npass_inv_vdd`` stage driving the next
-stage's input took 88.4 ps to 50% of a falling output, as into 0.5 fF (87.6 ps), while its 20% to 80% fall took
-139 ps, as into about 11 fF. From 90% to 50% it took 49 ps (47 ps unloaded), and from 50% to 20% 102 ps (36 ps
+With the first NMOS pass device (1/0.215 um) both pass stages missed, and the figures of this section were measured with
+it unless a row names another size. The pass stages miss because the input A drives the channel of the pass device, and
+the pass device conducts over only part of the input edge. The restorer holds N1 of ``pimro_npass_inv`` at VPWR, so on a
+falling A the pass device turns on only once A is a threshold below VPWR. The stage that drives A sees almost no load
+over the first part of its output fall and the whole of N1 after it. The PMOS pass device turns on once a rising A is a
+threshold above VGND, which is near half of 1.80 V. Such an edge moves quickly to 50% and then slowly, and a lumped
+capacitance cannot give both its delay and its transition. In runs that were not kept, a ``pimro_npass_inv_vdd`` stage
+driving the next stage's input took 88.4 ps to 50% of a falling output, as into 0.5 fF (87.6 ps), while its 20% to 80%
+fall took 139 ps, as into about 11 fF. From 90% to 50% it took 49 ps (47 ps unloaded), and from 50% to 20% 102 ps (36 ps
 unloaded). In the rings the delay moves from the driving stage to the next one:
 
 .. list-table::
@@ -893,9 +922,35 @@ measures the charge over the swing too (5.25 to 11.84 fF for the NMOS-pass input
 PMOS-pass input, in a signoff run of our own on the wrappers) and holds the Liberty capacitance within a factor of
 1.35 of it, so a capacitance from the charge up to 50% (0.49 fF on the falling edge) could not pass signoff.
 
-The only change that brought a pass ring inside the gate was an NMOS pass device four times as strong. The pass
-device then no longer sets the stage delay. Lowering the threshold magnitude of the pass device alone by 20 mV
-shortened the period by 2.4%, against 4.5% with the drawn device, all nfets of the stage 6.0% against 9.6%, and all
-pfets 2.0% against 1.3%. The PMOS pass device cannot grow past 0.66 um\ :sup:`2` under the generator rule (design
-review T4), and at 12/0.165 um it still missed. We therefore kept the stages as drawn. ``pimro_npass_inv_vdd`` and
-``pimro_ppass_inv_vss`` are left out of the library with the errors of run rings-20261220T165813-31324.
+The only change that brought a pass ring inside the gate was an NMOS pass device four times as strong, so
+``pimro_npass_inv`` is now drawn with a 4/0.165 um pass device, the size of its inverter pull-down. The area is
+0.66 um\ :sup:`2`, the same as a starving device, so the generator devices still have more than 21 times it. Its ring
+is predicted 5.78% fast (run rings-20261220T174907-6204), so ``pimro_npass_inv_vdd`` is no longer left out.
+
+The cost is sensitivity. The pass device no longer sets most of the stage delay, so the ring follows its threshold,
+and Vthn as a whole, less closely. We lowered the threshold magnitude of chosen devices by 20 mV, with a DC source in
+series with each gate, in 11-stage rings at tt_025C_1v80 of both drawings, in runs that were not kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices shifted
+     - period change, 1/0.215 um pass device
+     - period change, 4/0.165 um pass device
+   * - pass device alone
+     - -4.49%
+     - -2.43%
+   * - every nfet of the stage
+     - -9.61%
+     - -5.95%
+   * - every pfet of the stage
+     - -1.32%
+     - -1.96%
+
+The redrawn ring thus keeps about 60% of its Vthn sensitivity and about half of the pass device's own share. Its
+Vthp sensitivity grows, so the ratio of Vthn to Vthp sensitivity falls from 7.3 to 3.0, and the ring tells Vthn from
+Vthp less well than the first drawing would have. Its nominal period is 3.273 ns against 3.641 ns.
+
+The PMOS pass device cannot grow past 0.66 um\ :sup:`2` under the generator rule (design review T4), and at
+12/0.165 um it still missed. ``pimro_ppass_inv_vss`` is therefore left out of the library with the error of run
+rings-20261220T165813-31324.

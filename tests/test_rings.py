@@ -223,16 +223,16 @@ RING = '[[ring]]\ncell = "pimro_inv"\nstages = 11\ncorner = "tt_025C_1v80"\n'
 
 
 def left_out(measured, predicted):
-    return (f'[[left_out]]\ncell = "pimro_npass_inv_vdd"\nstages = 11\ncorner = "tt_025C_1v80"\n'
+    return (f'[[left_out]]\ncell = "pimro_ppass_inv_vss"\nstages = 11\ncorner = "tt_025C_1v80"\n'
             f'measured_ns = {measured}\npredicted_ns = {predicted}\nrun = "rings-test"\n')
 
 
 def test_ring_list_reads(tmp_path):
     path = tmp_path / "rings.toml"
-    path.write_text(RING + left_out(3.64, 4.20))
+    path.write_text(RING + left_out(10.45, 14.16))
     found, out = rings.read_rings(path)
     assert found == [Ring("pimro_inv", 11, "tt_025C_1v80")]
-    assert out[0].ring.cell == "pimro_npass_inv_vdd" and out[0].error == pytest.approx(4.20 / 3.64 - 1)
+    assert out[0].ring.cell == "pimro_ppass_inv_vss" and out[0].error == pytest.approx(14.16 / 10.45 - 1)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -263,8 +263,9 @@ def test_left_out_just_past_the_gate_in_both_directions(tmp_path):
 
 
 def test_committed_ring_list_reads():
-    found, _ = rings.read_rings()
-    assert found
+    found, out = rings.read_rings()
+    assert [ring.cell for ring in found] == ["pimro_inv", "pimro_npass_inv_vdd"]
+    assert [entry.ring.cell for entry in out] == ["pimro_ppass_inv_vss"]
 
 
 # DECKS

@@ -1,4 +1,4 @@
-Written by `pimro rings` (run `rings-20261220T165841-31676`, `pimro rings --jobs 2`, commit f5a4e76bbf1c).
+Written by `pimro rings` (run `rings-20261220T174907-6204`, `pimro rings --liberty build/liberty/monitor build/npass/lib --netlists build/npass/wrappers --jobs 2`, commit 38e551ccf259).
 
 # Ring oscillators
 
@@ -7,12 +7,14 @@ Each ring is a loop of identical stage cells, each driving only the input A of t
 | ring | stages | corner | measured ns | predicted ns | error % | verdict |
 |---|---|---|---|---|---|---|
 | pimro_inv | 11 | tt_025C_1v80 | 0.5546 | 0.5381 | -2.98 | pass |
+| pimro_npass_inv_vdd | 11 | tt_025C_1v80 | 3.2730 | 3.0838 | -5.78 | pass |
 
 ## Prediction at the settled slews
 
 | ring | A rise pF | A fall pF | rise slew ns | fall slew ns | rise delay ns | fall delay ns | slew passes | Liberty |
 |---|---|---|---|---|---|---|---|---|
 | pimro_inv | 0.02063 | 0.02062 | 0.0184 | 0.0167 | 0.0239 | 0.0250 | 3 | `build/liberty/monitor/pimro_inv__tt_025C_1v80.lib` |
+| pimro_npass_inv_vdd | 0.00958 | 0.01673 | 0.1429 | 0.0981 | 0.1848 | 0.0956 | 5 | `build/npass/lib/pimro_npass_inv_vdd__tt_025C_1v80.lib` |
 
 ## Left out of the library
 
@@ -20,9 +22,8 @@ These configurations missed the gate in the runs named, so they are out of the m
 
 | ring | stages | corner | measured ns | predicted ns | error % | run |
 |---|---|---|---|---|---|---|
-| pimro_npass_inv_vdd | 11 | tt_025C_1v80 | 3.6409 | 4.2029 | +15.43 | `rings-20261220T165813-31324` |
 | pimro_ppass_inv_vss | 11 | tt_025C_1v80 | 10.4536 | 14.1551 | +35.41 | `rings-20261220T165813-31324` |
 
 ## Cost
 
-1 ngspice process, 9.4 s of ngspice time, 6.1 s of it loading the models.
+2 ngspice processes, 25.2 s of ngspice time, 13.7 s of it loading the models.
