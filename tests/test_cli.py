@@ -235,7 +235,7 @@ def test_failed_paths_run_keeps_the_previous_report(capsys, tmp_path):
 
 # ARGUMENTS
 
-@pytest.mark.parametrize("command", [["library"], ["confirm", "pimro_inv"], ["paths"],
+@pytest.mark.parametrize("command", [["library"], ["confirm", "pimro_inv"], ["paths"], ["rings"],
                                      ["characterise", "x.spice", "--cell", "x", "--corner", "tt_025C_1v80",
                                       "--out", "x"]])
 @pytest.mark.parametrize("jobs", ["0", "-3", "two"])
@@ -250,7 +250,7 @@ def test_help_lists_every_command_and_every_option_has_help(capsys):
     parser = cli.parser()
     (commands,) = [action for action in parser._actions if action.dest == "command"]
     assert set(commands.choices) == {"read", "characterise", "configure", "library", "confirm", "paths", "report",
-                                     "verdict", "compare", "pending", "wrappers"}
+                                     "verdict", "compare", "pending", "wrappers", "rings"}
     with pytest.raises(SystemExit):
         cli.main(["--help"])
     listed = capsys.readouterr().out
@@ -355,6 +355,6 @@ def test_read_prints_each_assignment_of_a_stage(capsys):
     assert "pimro_npass_inv_vdd (NGATE=vdd): proposed, Y = !A, A -> Y combinational negative_unate" in out
     assert "pimro_npass_inv_vss (NGATE=vss): dropped, Y does not depend on A, whose every channel a bias pin at a " \
            "rail holds off at 1.80 V, 1.50 V, 1.20 V" in out
-    assert "pimro_npass_inv_bn (NGATE=bn): proposed, Y is X at A=0 (ngspice settles it)" in out
+    assert "pimro_npass_inv_bn (NGATE=bn): proposed, Y = !A, A -> Y combinational negative_unate" in out
     assert "3 of 4 assignments proposed" in out
     assert "pimro read: batch bias_tt_025C_1v80 done, 1 of 1" in err

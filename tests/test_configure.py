@@ -112,14 +112,14 @@ def test_near_threshold_stage_is_proposed_at_1v20():
 
 
 def test_pass_stage_at_a_generator_level_goes_to_ngspice():
-    """NGATE at Vbn leaves the restorer fight undecided, which the switch model proposes; NGATE at Vss
+    """PGATE at Vbn leaves the restorer fight undecided, which the switch model proposes; PGATE at Vdd
     holds the pass device off, so A reaches nothing."""
-    cell, roles = stage_cell("pimro_npass_inv")
+    cell, roles = stage_cell("pimro_ppass_inv")
     proposals = {p.assignment.name: p for p in propose(cell, roles, POINTS)}
-    weak = proposals["pimro_npass_inv_bn"]
-    assert weak.proposed_at("tt_025C_1v80") and weak.function.startswith("Y is X at A=0")
+    weak = proposals["pimro_ppass_inv_bn"]
+    assert weak.proposed_at("tt_025C_1v80") and weak.function == "Y is X at A=1 (ngspice settles it)"
     assert weak.inverting is True
-    off = proposals["pimro_npass_inv_vss"]
+    off = proposals["pimro_ppass_inv_vdd"]
     assert not off.proposed and "does not depend on A" in off.reason()
 
 
@@ -162,11 +162,23 @@ def test_generator_level_needs_a_bias_point_and_a_gate():
 
 
 def test_weak_pass_device_leaves_the_restorer_fight_undecided():
-    """At Vbn the pass device keeps 15% of its drive, under four times the restorer's strength."""
+    """At Vbn the PMOS pass device keeps 8% of its drive, 0.84 times the restorer's strength."""
+    cell, roles = stage_cell("pimro_ppass_inv")
+    recognition = recognise(cell, {"PGATE": "VBN"}, roles, False, POINTS["tt_025C_1v80"])
+    assert recognition.truth["Y"][(1,)] == "X"
+    recognition = recognise(cell, {"PGATE": "VGND"}, roles, False, POINTS["tt_025C_1v80"])
+    assert recognition.truth["Y"] == {(0,): "1", (1,): "0"}
+
+
+@pytest.mark.parametrize("level, share", [("VBN", 0.1745), ("VBP", 0.0983)])
+def test_nmos_pass_device_outweighs_its_restorer_at_a_generator_level(level, share):
+    """The 4/0.165 um NMOS pass device keeps 17% of its drive at Vbn and 10% at Vbp, 9.4 and 5.3 times the
+    restorer's strength, so the switch model decides both fights."""
     cell, roles = stage_cell("pimro_npass_inv")
-    recognition = recognise(cell, {"NGATE": "VBN"}, roles, False, POINTS["tt_025C_1v80"])
-    assert recognition.truth["Y"][(0,)] == "X"
-    recognition = recognise(cell, {"NGATE": "VPWR"}, roles, False, POINTS["tt_025C_1v80"])
+    point = POINTS["tt_025C_1v80"]
+    scale = logic._analog_scale(cell, {"NGATE": getattr(point, level.lower())}, point)
+    assert scale == {"XPASS": pytest.approx(share, abs=1e-4)}
+    recognition = recognise(cell, {"NGATE": level}, roles, False, point)
     assert recognition.truth["Y"] == {(0,): "1", (1,): "0"}
 
 
@@ -364,6 +376,88 @@ def test_pair_that_fails_one_extreme_is_no_candidate():
     assert rows == [(f"`{name}`", "1.20 V", "training range, 1 of 16 extremes: vthp+4s/high: DC: Y 0.828 V at A 0 V, "
                      "below 1.080 V", configure._levels_text(levels(1.8)), "200 ns")]
 
+
+
+# TRAINING RUNS THAT NGSPICE CANNOT SOLVE
+
+def spice_failure(*runs, shown=None):
+    lines = [f"run {run}: line {40 + index}: Warning: True gmin stepping failed"
+             for index, run in enumerate(shown if shown is not None else runs)]
+    return SpiceError("x/deck.sp failed (log x/ngspice.log):\n  " + "\n  ".join(lines + ["ngspice exit status 1"]),
+                      runs=runs)
+
+
+def test_failure_text_of_each_named_run():
+    error = spice_failure("r2", "r0", shown=["r2"])
+    assert configure.run_failures(error, ["r0", "r1", "r2"]) == {
+        "r0": "failed, past the lines shown", "r2": "line 40: Warning: True gmin stepping failed"}
+    assert configure.run_failures(spice_failure(), ["r0", "r1"]) == {}
+    assert configure.run_failures(spice_failure("r12"), ["r0", "r1"]) == {}
+
+
+def proposals(count):
+    pins = ("INVN", "CAPP")
+    return [configure.Proposal(Assignment("pimro_starved_inv", pins, bias), {corner: None for corner in POINTS},
+                               "Y = !A", [], True)
+            for bias in itertools.islice(itertools.product(configure.LEVELS, repeat=2), count)]
+
+
+def failing_batch(monkeypatch, failed):
+    """_settle_extremes whose first call fails naming the runs FAILED, and which reads 1.8/0.0 V after it."""
+    calls = []
+
+    def fake(cell, roles, sides, points, chosen, sigmas, generator_levels, folder):
+        calls.append(([proposal.assignment.name for proposal in chosen], Path(folder).name))
+        if len(calls) == 1:
+            raise spice_failure(*failed)
+        return {(proposal.assignment.name, point.corner, extreme.name): (1.8, 0.0)
+                for proposal in chosen for point in points for extreme in extremes.EXTREMES}, "batch"
+
+    monkeypatch.setattr(configure, "_settle_extremes", fake)
+    return calls
+
+
+@pytest.mark.parametrize("failed", ["r0", "r2"])
+def test_proposal_whose_training_run_fails_is_dropped_and_the_others_settled_again(monkeypatch, failed):
+    chosen = proposals(3)
+    calls = failing_batch(monkeypatch, [failed])
+    found, batch = configure.settle_extremes(None, None, None, list(POINTS.values()), chosen, None, None,
+                                             Path("x/extremes_0"))
+    dropped = chosen[int(failed[1:])].assignment.name
+    kept = [proposal.assignment.name for proposal in chosen if proposal.assignment.name != dropped]
+    assert calls == [([proposal.assignment.name for proposal in chosen], "extremes_0"), (kept, "without_failed")]
+    assert batch == "batch"
+    assert len(found) == 3 * len(POINTS) * len(extremes.EXTREMES)
+    assert configure.settled_pairs(found) == 2 * len(POINTS) * len(extremes.EXTREMES)
+    reason = "ngspice run failed: line 40: Warning: True gmin stepping failed"
+    assert {value for key, value in found.items() if key[0] == dropped} == {reason}
+    assert {value for key, value in found.items() if key[0] != dropped} == {(1.8, 0.0)}
+
+    result = configure.StageResult("pimro_starved_inv", ("INVN", "CAPP"), chosen)
+    for proposal in chosen:
+        for corner in POINTS:
+            result.settled[(proposal.assignment.name, corner)] = configure.Settled(levels(1.8), 2e-7, None, TIMING)
+    configure._judge_extremes(result, chosen, found, POINTS)
+    assert set(result.candidates()) == set(kept)
+    assert len(result.extremes[(dropped, "tt_025C_1v80")]) == len(extremes.EXTREMES)
+    assert (dropped, "tt_025C_1v80") not in result.margins
+    rows = [row for row in configure._dropped_rows(result, ["tt_025C_1v80"]) if row[0] == f"`{dropped}`"]
+    assert [row[2] for row in rows] == [f"training range, 16 of 16 extremes: all: {reason}"]
+
+
+@pytest.mark.parametrize("failed, shown", [([], ["r1"]), (["r5"], None), (["r0", "r1"], None), (["r1", "r0"], None)])
+def test_training_failure_of_no_run_or_every_run_is_raised(monkeypatch, failed, shown):
+    calls = []
+
+    def fake(*args):
+        calls.append(args)
+        raise spice_failure(*failed, shown=shown)
+
+    monkeypatch.setattr(configure, "_settle_extremes", fake)
+    with pytest.raises(SpiceError, match="True gmin stepping failed"):
+        configure.settle_extremes(None, None, None, list(POINTS.values()), proposals(2), None, None,
+                                  Path("x/extremes_0"))
+    assert len(calls) == 1
 
 def test_differences_from_the_committed_pool_both_ways(tmp_path):
     path = tmp_path / "configurations.toml"
