@@ -614,10 +614,18 @@ def _build_library(scope, out, jobs, libraries, command, run_id, folder):
     check_out(out, libraries)
     check_out(BUILD / "liberty", libraries)
     cells, corners, written_corners = [], {}, {}
+    left_out = left_out_cells() if "monitor" in libraries else {}
+    skipped = {}
     for library in libraries:
         names, corner_names, written_corners[library] = scope_cells(library, scope)
         corners[library] = corner_names
         for name in names:
+            if library == "monitor" and name in left_out:
+                remove_left_out(name, (out, BUILD / "liberty"))
+                skipped[name] = left_out[name]
+                print(f"pimro library: {name} left out, its ring missed the prediction by "
+                      f"{100 * left_out[name].error:+.1f}% (run {left_out[name].run})", file=sys.stderr)
+                continue
             spec, recognition = cell_spec(name, library, scope)
             states = prepare(spec, recognition)
             cells.append((spec, states, recognition))
@@ -674,6 +682,7 @@ def _build_library(scope, out, jobs, libraries, command, run_id, folder):
         folder, command=command, run=run_id, scope=scope, seeds=[],
         corners={library: corners[library] for library in corners},
         cells=[spec.name for spec, _, _ in cells], generators=list(generators),
+        left_out={name: {"error": round(entry.error, 4), "run": entry.run} for name, entry in skipped.items()},
         counts={"cells": len(cells), "states": sum(len(states) for _, states, _ in cells),
                 "libraries": len(written)},
         ngspice_processes=tally.processes, batches_reused=tally.reused, transients=tally.transients,
@@ -683,6 +692,20 @@ def _build_library(scope, out, jobs, libraries, command, run_id, folder):
         written_corners=written_corners,
     )
     return record
+
+
+def left_out_cells():
+    """Monitor configurations whose rings missed the prediction gate, by cell, from stages/rings.toml."""
+    from .rings import read_rings
+    return {entry.ring.cell: entry for entry in read_rings()[1]}
+
+
+def remove_left_out(cell, folders):
+    """Take the Liberty of a left-out configuration out of every library folder, so that no earlier build of
+    it is read."""
+    for folder in folders:
+        for path in (Path(folder) / "monitor").glob(f"{cell}__*.lib"):
+            path.unlink()
 
 
 # ONE NETLIST OF THE USER'S OWN

@@ -121,10 +121,11 @@ def test_patched_stage_in_a_copy_reaches_its_wrapper(tmp_path):
     copy = tmp_path / "project" / "stages"
     shutil.copytree(ROOT / "stages", copy)
     stage = copy / "pimro_npass_inv.spice"
-    stage.write_text(stage.read_text().replace("XPASS A NGATE N1 VNB sky130_fd_pr__nfet_01v8 w=1 l=0.215",
-                                               "XPASS A NGATE N1 VNB sky130_fd_pr__nfet_01v8 w=1 l=0.43"))
+    drawn = "XPASS A NGATE N1 VNB sky130_fd_pr__nfet_01v8 w=4 l=0.165"
+    assert drawn in stage.read_text()
+    stage.write_text(stage.read_text().replace(drawn, "XPASS A NGATE N1 VNB sky130_fd_pr__nfet_01v8 w=4 l=0.33"))
     cell = read_cell(copy / "wrappers" / "pimro_npass_inv_vdd.spice", "pimro_npass_inv_vdd")
-    assert next(device.l for device in cell.mosfets if device.name == "XSTAGE_XPASS") == 0.43
+    assert next(device.l for device in cell.mosfets if device.name == "XSTAGE_XPASS") == 0.33
     assert flow.cache_key((f".include {copy / 'wrappers' / 'pimro_npass_inv_vdd.spice'}\n")) != \
         flow.cache_key(f".include {wrappers.netlist_path('pimro_npass_inv_vdd')}\n")
 
@@ -132,7 +133,7 @@ def test_patched_stage_in_a_copy_reaches_its_wrapper(tmp_path):
 @pytest.mark.spice
 def test_doubled_pass_length_fault_changes_what_is_simulated(tmp_path):
     """The planted fault, applied to a copy of the stages, slows the pass stage's wrapper at 1.80 V by more than
-    twice the 5% within which signoff's arcs check holds a delay (217.1 ps drawn, 262.6 ps doubled)."""
+    twice the 5% within which signoff's arcs check holds a delay (107.4 ps drawn, 135.0 ps doubled)."""
     copy = tmp_path / "project"
     shutil.copytree(ROOT / "stages", copy / "stages")
     patch = ROOT / "tests" / "faults" / "doubled_pass_length.patch"
