@@ -798,7 +798,7 @@ A wrapper includes its stage as ``../STAGE.spice``, relative to itself. A patch 
 the project therefore reaches the copy's wrappers. The planted fault ``tests/faults/doubled_pass_length.patch``
 doubles the length of the NMOS pass device, and in
 ``tests/test_wrappers.py::test_doubled_pass_length_fault_changes_what_is_simulated`` it moves the fall delay of
-``pimro_npass_inv_vdd`` at 1.80 V and 20 fF from 217.1 ps to 262.6 ps.
+``pimro_npass_inv_vdd`` at 1.80 V and 20 fF from 107.4 ps to 135.0 ps.
 
 ngspice 45 resolves a relative ``.include`` inside an included file against its own working folder first, and
 against the folder of the including file only when nothing is found there. This holds under the kit's spinit too
