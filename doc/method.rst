@@ -129,12 +129,14 @@ related pin, output, timing type and sense into one timing group without ``when`
 each table entry is the delay of the slowest state at that grid point, with the transition of that same state. A
 binate input (xnor2_1 A and B) therefore gets one ``positive_unate`` and one ``negative_unate`` group.
 
-Before any table is run, every state and input edge gets one confirming transient at tt_025C_1v80 (input slew
-0.1 ns, load 5 fF), which must cross 50% of the supply in the predicted direction within 20 times a first estimate
-of 100 ps. Three-state states are confirmed on their own benches (see Three-state arcs). A cell with no arc to confirm,
-a state that leaves an input undriven, or a transient that fails stops the cell with a message that names the cell,
-arc and state. A cell whose output only floats for some vectors (a pull-up network alone) is a three-state cell and
-is confirmed through its enable and disable arcs (``tests/cases/pullup_only.spice``).
+Before any table is run, every state and input edge gets one confirming transient at tt_025C_1v80 (input slew 0.1 ns,
+load 5 fF), which must cross 50% of the supply in the predicted direction within 20 times a first estimate of 100 ps. A
+monitor configuration is confirmed at each supply it is built at instead, at the same slew and load, within 20 times its
+own expected delay there (see Monitor grids and time steps). Three-state states are confirmed on their own benches (see
+Three-state arcs). A cell with no arc to confirm, a state that leaves an input undriven, or a transient that fails stops
+the cell with a message that names the cell, arc and state. A cell whose output only floats for some vectors (a pull-up
+network alone) is a three-state cell and is confirmed through its enable and disable arcs
+(``tests/cases/pullup_only.spice``).
 
 Three-state arcs
 ----------------
@@ -266,43 +268,127 @@ the one difference today. CI runs the comparison for the committed scope.
 Grids and simulator settings
 ----------------------------
 
-The index grids cover the ranges of the shipped hd tables with geometric series:
+The index grids of the hd cells cover the ranges of the shipped hd tables with geometric series of 9 points, input
+transitions from 0.01 ns to 1.5 ns and loads from 0.0005 pF to 0.125 pF. With 9 points per axis, signoff's check between
+grid points passed for all six hd cells at all three hd corners (full scope after run library-20261219T225021-13016),
+so no point was added. The monitor configurations have grids of their own (next section).
 
-.. list-table::
-   :header-rows: 1
+Every deck uses ``.option method=gear reltol=1e-4 trtol=0.15``. With the default ``trtol`` a slow input ramp driving a
+light load gave 20% to 80% output edges up to 90% long, which signoff's arcs check found on the library of run
+library-20261219T195845-9934 (64 ps where a 1 ps step gives 34 ps, xnor2_1 at 0.43 ns and 1 fF). For the hd cells and a
+user's cell, the largest time step is 1/20 of the input ramp or of the expected output edge, whichever is shorter, and
+the stop time is the ramp plus 20 expected delays, scaled from the confirming run by load. The leakage operating points
+keep ``reltol=1e-3``, because at 1e-4 two of them at ff_n40C_1v95 did not converge (xnor2_1 at A&B and mux2i_2 at
+!A0&A1&!S, run library-20261220T012859-30035).
 
-   * - library
-     - input transition (ns)
-     - load (pF)
-   * - hd
-     - 9 points, 0.01 to 1.5
-     - 9 points, 0.0005 to 0.125
-   * - monitor
-     - 9 points, 0.01 to 1.5
-     - 7 points, 0.015 to 0.2, which spans one to eight inputs of ``pimro_inv`` (20.6 fF each at 1.80 V in run library-20261219T203219-23888)
-
-With 9 points per axis, signoff's check between grid points passed for all six hd cells at all three hd corners and
-at all three stage supplies (full scope after run library-20261219T225021-13016), so no point was added. A flow check fails a stage whose load index does not span one to eight of its own
-inputs.
-
-Every deck uses ``.option method=gear reltol=1e-4 trtol=0.15``. With the default ``trtol`` a slow input ramp
-driving a light load gave 20% to 80% output edges up to 90% long, which signoff's arcs check found on the library of
-run library-20261219T195845-9934 (64 ps where a 1 ps step gives 34 ps, xnor2_1 at 0.43 ns and 1 fF). The largest
-time step is 1/20 of the input ramp or of the expected output edge, whichever is shorter. The stop time is the ramp
-plus 20 expected delays, scaled from the confirming run by load. The leakage operating points keep ``reltol=1e-3``,
-because at 1e-4 two of them at ff_n40C_1v95 did not converge (xnor2_1 at A&B and mux2i_2 at !A0&A1&!S, run
-library-20261220T012859-30035).
-
-Pin capacitance is taken at an input transition of 0.1 ns and the middle load of the grid, for both edges at every
-sensitising state. It is compared at one point with a second bench that charges the input from a constant current
-(``tests/test_pincap_second.py``). The two agreed within 3.1% on xnor2_1 A at tt when the test was written, which
-catches a factor of 2. Rise
-and fall capacitance of that pin differ by only 0.1%, so the comparison cannot tell a swapped edge; that test is a
-listed miss.
+Pin capacitance is taken at an input transition of 0.1 ns and the middle load of the grid (no load for a monitor
+configuration), for both edges at every sensitising state. It is compared at one point with a second bench that charges
+the input from a constant current (``tests/test_pincap_second.py``). The two agreed within 3.1% on xnor2_1 A at tt when
+the test was written, which catches a factor of 2. Rise and fall capacitance of that pin differ by only 0.1%, so the
+comparison cannot tell a swapped edge; that test is a listed miss.
 
 Batches are cached by the text of their deck under ``build/cache``, so that a rebuild after a change that leaves a
 deck unchanged (the Liberty writer, the sense label of an arc) runs no simulation again. A failed batch is never
 cached.
+
+Monitor grids and time steps
+----------------------------
+
+A monitor configuration switches in 21 ps to 0.78 us per edge at fan-out 1 (``stages/configurations.toml``), so it has
+its own grid and time step at each supply. ``pimro library`` makes them before any table is run
+(``flow.monitor_grids``), from the settle transient that ``pimro configure`` ran at fan-out 1 and from three kinds of
+runs of the configuration itself:
+
+#. Pin capacitance of A at no load, both edges, whose larger value is one input. The charge drawn from the input
+   depends on where the output settles and not on how it gets there, so the load does not enter it.
+#. The confirming runs, at 0.1 ns and 5 fF, each bounded by 20 expected delays.
+#. One run of each output edge at eight inputs, driven by the transition at one load of the other edge, which is what
+   a like stage drives into it. It gives the transition at eight loads.
+
+The loads then run from one to eight inputs, and the input transitions from a tenth of the faster transition at one load
+to twice the slower one at eight loads. Both are geometric series whose neighbours are at most 1.5 apart. Their ends are
+rounded outwards, so that the fan-out check passes on the very capacitance that was measured. Each Liberty file holds
+one cell at one corner with its own templates. The grids of the fastest and the slowest configuration in run
+monitor-grid-20261220T175318-6920:
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration, supply
+     - transition at one load (rise, fall)
+     - input transition (ns)
+     - load (fF)
+   * - ``pimro_inv``, 1.80 V
+     - 26.6 ps, 23.9 ps
+     - 13 points, 0.00239 to 0.242
+     - 7 points, 20.6 to 165
+   * - ``pimro_custom_inv_bn_bn_vdd_vss``, 1.20 V
+     - 16.0 ns, 781 ns
+     - 22 points, 1.60 to 6,670
+     - 7 points, 18.1 to 145
+
+The spacing comes from ``tools/monitor_grid.py`` (run monitor-grid-20261220T175318-6920, ``reports/monitor_grid.md``).
+It took the configuration of each stage with the longest settle delay at each supply, ran its grid with neighbours at
+most 1.5, 2 and 3 apart and a point in the middle of every cell, and compared the middle with the bilinear interpolation
+of the four corners. Signoff's arcs check allows 5% or 2 ps between grid points, and we keep the interpolation within
+half of that, which leaves the other half to the table's own error. At 1.5 on both axes the largest error was 0.41 of
+the allowance for transitions and 0.44 for delays. A load ratio of 2 gave 0.60 for delays, and 2 on both axes gave 1.01.
+In the same run the pin capacitance of ``pimro_custom_inv_bn_bn_vdd_vss`` at 1.20 V was 18.1 fF (rise) and 18.11 fF
+(fall) at no load against 18.12 fF and 18.11 fF at eight inputs. ``flow.assemble`` still fails a configuration whose
+load index does not span one to eight of its own inputs, by the capacitance in its tables.
+
+One kind of table misses that allowance at any spacing we can afford. When the fast edge of an asymmetric configuration
+is driven by an input ramp tens of times longer than the edge itself, the output crosses half the supply before the
+input does, and the delay changes sign as the slew grows. Near that crossing 5% of the delay is no allowance, and the
+interpolation error reached 30 times the allowance at a ratio of 1.5 (the rise of ``pimro_starved_inv_bn_vss`` at
+1.20 V, at 730 ns and 61.8 fF). Four tables of the study change sign: the falls of ``pimro_custom_inv_vdd_bn_vdd_vss`` at
+1.80 V and ``pimro_custom_inv_vdd_bp_vdd_vss`` at 1.50 V, and the rises of ``pimro_custom_inv_bn_bn_vdd_vss`` and
+``pimro_starved_inv_bn_vss`` at 1.20 V. These slews are ring conditions: in a ring of ``pimro_custom_inv_bn_bn_vdd_vss``
+at 1.20 V the rise is driven by a 781 ns fall. Signoff's check between points will fail such a cell whenever its point
+lands in that band.
+
+The largest time step of a monitor run is the longer of the input ramp (0 to 100%) and the expected output edge, over
+20. When the ramp is the shorter, its pwl corners are breakpoints, at which ngspice cuts its step to a tenth of the
+ramp, and after the ramp the step follows the edge. When the ramp is the longer, the output edge falls inside it, where
+the truncation error sets the step. The expected delay and edge are those of the settle transient at that supply, scaled
+by the load in inputs (never below one input), and the expected delay adds half the ramp. The stop time stays the ramp
+plus 20 expected delays. In run monitor-grid-20261220T175318-6920 a run at a tenth of this step moved no delay or
+transition at the four corners of any grid by more than 0.48%. The point of design review U1's kind, the smallest slew
+into the largest load of ``pimro_custom_inv_bn_bn_vdd_vss`` at 1.20 V on its falling output (1.595 ns, 144.8 fF), was
+also run under the hd rule and at a tenth of it, which resolves the ramp without the breakpoints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - largest step
+     - delay (us)
+     - transition (us)
+     - time points
+     - ngspice analysis (s)
+   * - longer of ramp and edge, over 20
+     - 2.502
+     - 3.335
+     - 180
+     - 0.020
+   * - shorter of ramp and edge, over 20 (hd cells)
+     - 2.501
+     - 3.335
+     - 36,446
+     - 2.06
+   * - shorter of ramp and edge, over 200
+     - 2.501
+     - 3.335
+     - 364,063
+     - 18.2
+
+Our rule is within 0.032% in delay and 0.020% in transition of the last row. ``tests/test_monitor_grid.py``
+(``test_near_threshold_point_agrees_with_a_ten_times_finer_step``) repeats that comparison in every CI run on
+``pimro_custom_inv_bn_bp_vss_vdd`` at 1.20 V, a test wrapper with its generators inside (``tests/cases/``), at the
+smallest slew and largest load of the grid that the flow makes for it, within 1%.
+
+In that run ``pimro_npass_inv_vdd`` at 1.80 V stopped before its grid: after the run with a rising input, ngspice
+printed ``doAnalyses: Too many iterations without convergence`` when ``stop when`` ended the run with a falling input,
+and the runner fails a run on that line (``reports/monitor_grid.md``).
 
 Transition accuracy
 -------------------
@@ -434,6 +520,112 @@ costs per transient in ``reports/library.md`` do not compare with these:
 
 The whole run took 24,754 transients in 220 ngspice processes, 1,809 s of model load and 2,685 s of analyses, 580 s
 on the wall. fa_1 alone is 8,748 of those transients at three corners, which is why it stays out of the CI sample.
+
+A monitor configuration costs three more ngspice processes at each supply before its tables, one for the pin capacitance
+and then two side by side for the confirming and the eight-load runs, each with about 7 s of model load. One grid
+transient of the slowest configuration of each stage at each supply costs, in run monitor-grid-20261220T175318-6920 (two
+processes at once, model load excluded, with ``reset``), the wall time of its grid batch over its transients, with the
+time points that ngspice reports:
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply
+     - configuration
+     - grid transients
+     - ms per transient
+     - time points, mean and largest
+   * - 1.80 V
+     - ``pimro_custom_inv_vdd_bn_vdd_vss``
+     - 336
+     - 43
+     - 175, 235
+   * - 1.80 V
+     - ``pimro_starved_inv_bp_vss``
+     - 294
+     - 35
+     - 134, 174
+   * - 1.80 V
+     - ``pimro_ppass_inv_vss``
+     - 224
+     - 31
+     - 155, 196
+   * - 1.80 V
+     - ``pimro_cmos_load_inv_vdd_vss``
+     - 182
+     - 31
+     - 140, 178
+   * - 1.80 V
+     - ``pimro_inv``
+     - 182
+     - 22
+     - 134, 173
+   * - 1.50 V
+     - ``pimro_custom_inv_vdd_bp_vdd_vss``
+     - 392
+     - 42
+     - 166, 230
+   * - 1.50 V
+     - ``pimro_starved_inv_bn_vss``
+     - 364
+     - 33
+     - 132, 200
+   * - 1.50 V
+     - ``pimro_ppass_inv_vss``
+     - 238
+     - 25
+     - 168, 199
+   * - 1.50 V
+     - ``pimro_npass_inv_vdd``
+     - 238
+     - 32
+     - 139, 172
+   * - 1.50 V
+     - ``pimro_cmos_load_inv_vdd_vss``
+     - 196
+     - 35
+     - 129, 168
+   * - 1.50 V
+     - ``pimro_inv``
+     - 196
+     - 24
+     - 125, 163
+   * - 1.20 V
+     - ``pimro_custom_inv_bn_bn_vdd_vss``
+     - 308
+     - 42
+     - 161, 205
+   * - 1.20 V
+     - ``pimro_starved_inv_bn_vss``
+     - 518
+     - 29
+     - 127, 207
+   * - 1.20 V
+     - ``pimro_ppass_inv_vss``
+     - 308
+     - 24
+     - 175, 214
+   * - 1.20 V
+     - ``pimro_npass_inv_vdd``
+     - 308
+     - 22
+     - 160, 195
+   * - 1.20 V
+     - ``pimro_cmos_load_inv_vdd_vss``
+     - 210
+     - 27
+     - 118, 153
+   * - 1.20 V
+     - ``pimro_inv``
+     - 210
+     - 20
+     - 116, 161
+
+The slowest library configuration at each supply is the first row of that supply. ``pimro_npass_inv_vdd`` at 1.80 V has
+no figure, because it stopped before its grid (see Monitor grids and time steps). The CI sample built with these grids
+(run library-20261220T173044-5331, on the code of commit adc7c56 before it was committed, two jobs, not pinned) took
+364 s on the wall in 67 ngspice processes, with ``pimro_inv`` at 24.5 ms per NLDM transient and 182 grid transients at
+each supply, where the former stage grid had 126.
 
 ``.ci/run`` on a clean clone of commit 140d7ca, pinned to two cores (``taskset -c 0,1``) with an empty HOME, passed in
 1,698 s. Its library run of the CI sample (run library-20261220T135759-4383) took 289 s on the wall, pytest took 758 s

@@ -69,7 +69,7 @@ The project needs the `signoff` command of this machine. It judges the libraries
 | `signoff/` | signoff configurations, locked limits, `pending` |
 | `liberty/` | committed Liberty, one file per cell and corner, written by `make library` |
 | `reports/` | short reports written by `pimro` or a study in `tools/`, each naming its run |
-| `tools/` | studies behind a setting, such as `deck_options.py` for the simulator options |
+| `tools/` | studies behind a setting, such as `deck_options.py` for the simulator options and `monitor_grid.py` for the grids and time steps of the monitor configurations |
 | `doc/` | method notes, `stages.rst` (monitor stages and bias generators) and `design_review.rst` |
 | `tests/` | pytest, with `cases/` (our inputs) and `faults/` (planted faults) |
 
