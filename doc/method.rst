@@ -335,7 +335,9 @@ half of that, which leaves the other half to the table's own error. At 1.5 on bo
 the allowance for transitions and 0.44 for delays. A load ratio of 2 gave 0.60 for delays, and 2 on both axes gave 1.01.
 In the same run the pin capacitance of ``pimro_custom_inv_bn_bn_vdd_vss`` at 1.20 V was 18.1 fF (rise) and 18.11 fF
 (fall) at no load against 18.12 fF and 18.11 fF at eight inputs. ``flow.assemble`` still fails a configuration whose
-load index does not span one to eight of its own inputs, by the capacitance in its tables.
+load index does not span one to eight of its own inputs, by the capacitance in its tables. With these grids signoff
+passed all 36 arcs items of ``pimro_inv`` at its three supplies, the items between grid points included (committed
+scope, Liberty of run library-20261220T181132-9765).
 
 One kind of table misses that allowance at any spacing we can afford. When the fast edge of an asymmetric configuration
 is driven by an input ramp tens of times longer than the edge itself, the output crosses half the supply before the
@@ -710,9 +712,9 @@ least 1.74 um of width. We draw ``pimro_inv`` with each width well inside its bi
      - 4.34
      - 7 to 1010
 
-The width ratio of 3 keeps rise and fall delays close. In the committed Liberty (run library-20261219T203219-23888),
-at 0.122 ns input transition and the smallest load of the index (15 fF), cell_rise is 53.6 ps and cell_fall 42.7 ps at 1.80 V,
-and 113.5 ps and 92.1 ps at 1.20 V.
+The width ratio of 3 keeps rise and fall delays close. In the committed Liberty (run library-20261220T181132-9765),
+at a load of one input, cell_rise is 57.3 ps and cell_fall 47.7 ps at 1.80 V and an input transition of 0.112 ns, and
+124.8 ps and 101.1 ps at 1.20 V and 0.133 ns.
 
 ``tests/test_stage_sizing.py`` reads every device size of ``stages/*.spice`` and, in one ngspice process at tt, 25 C and
 1.80, 1.50 and 1.20 V, re-reads each device at both ends of its range and at its drawn length, each with steps of

@@ -1,4 +1,4 @@
-/* Written by pimro from its own ngspice runs (pimro library, run library-20261220T023149-1968). */
+/* Written by pimro from its own ngspice runs (pimro library, run library-20261220T181132-9765). */
 library ("pimro_inv__tt_025C_1v50") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -17,11 +17,11 @@ library ("pimro_inv__tt_025C_1v50") {
         temperature : 25.0000000000;
         tree_type : "balanced_tree";
     }
-    lu_table_template ("delay_9x7") {
+    lu_table_template ("delay_14x7") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1("0.0100000000, 0.0187073000, 0.0349964000, 0.0654688000, 0.1224740000, 0.2291170000, 0.4286160000, 0.8018250000, 1.5000000000");
-        index_2("0.0150000000, 0.0230984000, 0.0355689000, 0.0547723000, 0.0843433000, 0.1298790000, 0.2000000000");
+        index_1("0.0022656000, 0.0033266400, 0.0048846000, 0.0071722000, 0.0105311000, 0.0154632000, 0.0227050000, 0.0333383000, 0.0489516000, 0.0718770000, 0.1055390000, 0.1549660000, 0.2275410000, 0.3341040000");
+        index_2("0.0195845000, 0.0276967000, 0.0391691000, 0.0553934000, 0.0783381000, 0.1107870000, 0.1566770000");
     }
     voltage_map("VGND", 0.000000e+00);
     voltage_map("VNB", 0.000000e+00);
@@ -72,72 +72,92 @@ library ("pimro_inv__tt_025C_1v50") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0195914000;
+            capacitance : 0.0195845333;
             direction : "input";
-            fall_capacitance : 0.0195766000;
+            fall_capacitance : 0.0195781333;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0195914000;
+            rise_capacitance : 0.0195845333;
         }
         pin ("Y") {
             direction : "output";
             function : "!A";
-            max_capacitance : 0.2000000000;
+            max_capacitance : 0.1566770000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
-                cell_fall ("delay_9x7") {
-                    index_1("0.0100000000, 0.0187073000, 0.0349964000, 0.0654688000, 0.1224740000, 0.2291170000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2("0.0150000000, 0.0230984000, 0.0355689000, 0.0547723000, 0.0843433000, 0.1298790000, 0.2000000000");
-                    values("0.0237546000, 0.0292674000, 0.0374891000, 0.0499229000, 0.0689014000, 0.0980072000, 0.1427440000", \
-                           "0.0270725000, 0.0326833000, 0.0410134000, 0.0535444000, 0.0726027000, 0.1017690000, 0.1465460000", \
-                           "0.0337053000, 0.0393490000, 0.0477751000, 0.0604033000, 0.0795663000, 0.1088230000, 0.1536700000", \
-                           "0.0455845000, 0.0522135000, 0.0607856000, 0.0734951000, 0.0927433000, 0.1220840000, 0.1670220000", \
-                           "0.0621534000, 0.0715410000, 0.0834334000, 0.0982846000, 0.1177250000, 0.1471250000, 0.1921190000", \
-                           "0.0849035000, 0.0982583000, 0.1151520000, 0.1362170000, 0.1622850000, 0.1944800000, 0.2394520000", \
-                           "0.1151870000, 0.1346060000, 0.1588380000, 0.1889160000, 0.2258860000, 0.2713310000, 0.3270280000", \
-                           "0.1530930000, 0.1818810000, 0.2174050000, 0.2608580000, 0.3138980000, 0.3786190000, 0.4574480000", \
-                           "0.1949370000, 0.2383390000, 0.2914120000, 0.3556250000, 0.4329020000, 0.5261390000, 0.6387300000");
+                cell_fall ("delay_14x7") {
+                    index_1("0.0022656000, 0.0033266400, 0.0048846000, 0.0071722000, 0.0105311000, 0.0154632000, 0.0227050000, 0.0333383000, 0.0489516000, 0.0718770000, 0.1055390000, 0.1549660000, 0.2275410000, 0.3341040000");
+                    index_2("0.0195845000, 0.0276967000, 0.0391691000, 0.0553934000, 0.0783381000, 0.1107870000, 0.1566770000");
+                    values("0.0240854000, 0.0293569000, 0.0367440000, 0.0471358000, 0.0617991000, 0.0825126000, 0.1117800000", \
+                           "0.0244600000, 0.0297567000, 0.0371627000, 0.0475761000, 0.0622505000, 0.0829622000, 0.1122400000", \
+                           "0.0250161000, 0.0303490000, 0.0377847000, 0.0482156000, 0.0629057000, 0.0836362000, 0.1129110000", \
+                           "0.0258486000, 0.0312285000, 0.0387007000, 0.0491613000, 0.0638715000, 0.0846149000, 0.1139050000", \
+                           "0.0271030000, 0.0325356000, 0.0400509000, 0.0505461000, 0.0652893000, 0.0860592000, 0.1153650000", \
+                           "0.0290006000, 0.0344816000, 0.0420558000, 0.0525973000, 0.0673769000, 0.0881749000, 0.1175040000", \
+                           "0.0318762000, 0.0374078000, 0.0450312000, 0.0556250000, 0.0704546000, 0.0912936000, 0.1206550000", \
+                           "0.0362327000, 0.0417917000, 0.0494607000, 0.0601120000, 0.0749905000, 0.0958774000, 0.1252820000", \
+                           "0.0428255000, 0.0483826000, 0.0560747000, 0.0667689000, 0.0817008000, 0.1026310000, 0.1320850000", \
+                           "0.0518444000, 0.0581865000, 0.0659578000, 0.0766847000, 0.0916419000, 0.1126040000, 0.1421050000", \
+                           "0.0628043000, 0.0706565000, 0.0800989000, 0.0913949000, 0.1063750000, 0.1273710000, 0.1568700000", \
+                           "0.0762048000, 0.0859230000, 0.0976127000, 0.1115730000, 0.1281810000, 0.1492120000, 0.1787390000", \
+                           "0.0924637000, 0.1045770000, 0.1190510000, 0.1363390000, 0.1568480000, 0.1811430000, 0.2110060000", \
+                           "0.1120280000, 0.1271380000, 0.1452050000, 0.1666510000, 0.1920540000, 0.2220990000, 0.2575440000");
                 }
-                cell_rise ("delay_9x7") {
-                    index_1("0.0100000000, 0.0187073000, 0.0349964000, 0.0654688000, 0.1224740000, 0.2291170000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2("0.0150000000, 0.0230984000, 0.0355689000, 0.0547723000, 0.0843433000, 0.1298790000, 0.2000000000");
-                    values("0.0253471000, 0.0316098000, 0.0410111000, 0.0552785000, 0.0770814000, 0.1105320000, 0.1619560000", \
-                           "0.0294654000, 0.0357567000, 0.0452180000, 0.0595536000, 0.0814210000, 0.1149220000, 0.1663850000", \
-                           "0.0375755000, 0.0438226000, 0.0532868000, 0.0676714000, 0.0896002000, 0.1231710000, 0.1746890000", \
-                           "0.0531498000, 0.0594101000, 0.0687873000, 0.0831175000, 0.1050760000, 0.1386950000, 0.1902740000", \
-                           "0.0771599000, 0.0865108000, 0.0980549000, 0.1125610000, 0.1344200000, 0.1679890000, 0.2195810000", \
-                           "0.1127720000, 0.1267860000, 0.1439470000, 0.1647900000, 0.1899250000, 0.2232890000, 0.2748060000", \
-                           "0.1652380000, 0.1863900000, 0.2122150000, 0.2433350000, 0.2805380000, 0.3249460000, 0.3788490000", \
-                           "0.2418450000, 0.2740650000, 0.3131180000, 0.3599670000, 0.4157430000, 0.4817450000, 0.5599100000", \
-                           "0.3525720000, 0.4016100000, 0.4610560000, 0.5321480000, 0.6163100000, 0.7152460000, 0.8318380000");
+                cell_rise ("delay_14x7") {
+                    index_1("0.0022656000, 0.0033266400, 0.0048846000, 0.0071722000, 0.0105311000, 0.0154632000, 0.0227050000, 0.0333383000, 0.0489516000, 0.0718770000, 0.1055390000, 0.1549660000, 0.2275410000, 0.3341040000");
+                    index_2("0.0195845000, 0.0276967000, 0.0391691000, 0.0553934000, 0.0783381000, 0.1107870000, 0.1566770000");
+                    values("0.0254741000, 0.0315401000, 0.0400482000, 0.0520074000, 0.0688737000, 0.0926894000, 0.1263110000", \
+                           "0.0259277000, 0.0320213000, 0.0405412000, 0.0525177000, 0.0693928000, 0.0931931000, 0.1268670000", \
+                           "0.0266065000, 0.0327262000, 0.0412748000, 0.0532677000, 0.0701569000, 0.0939909000, 0.1276480000", \
+                           "0.0276261000, 0.0337818000, 0.0423580000, 0.0543738000, 0.0712838000, 0.0951197000, 0.1287840000", \
+                           "0.0291645000, 0.0353516000, 0.0439565000, 0.0560113000, 0.0729408000, 0.0967921000, 0.1304760000", \
+                           "0.0314858000, 0.0376993000, 0.0463468000, 0.0584301000, 0.0753949000, 0.0992669000, 0.1330000000", \
+                           "0.0349979000, 0.0412159000, 0.0498863000, 0.0620031000, 0.0790029000, 0.1029310000, 0.1366370000", \
+                           "0.0402882000, 0.0465012000, 0.0551691000, 0.0673101000, 0.0843414000, 0.1082910000, 0.1420630000", \
+                           "0.0482286000, 0.0543853000, 0.0630497000, 0.0751693000, 0.0922213000, 0.1162180000, 0.1500160000", \
+                           "0.0601044000, 0.0661880000, 0.0747783000, 0.0868783000, 0.1039050000, 0.1278980000, 0.1617360000", \
+                           "0.0756032000, 0.0832385000, 0.0922052000, 0.1042270000, 0.1212340000, 0.1451700000, 0.1790100000", \
+                           "0.0953821000, 0.1051050000, 0.1165570000, 0.1299600000, 0.1468430000, 0.1707010000, 0.2045020000", \
+                           "0.1205640000, 0.1330210000, 0.1476380000, 0.1646810000, 0.1844840000, 0.2085020000, 0.2422060000", \
+                           "0.1525750000, 0.1685880000, 0.1873170000, 0.2090490000, 0.2342430000, 0.2633230000, 0.2977720000");
                 }
-                fall_transition ("delay_9x7") {
-                    index_1("0.0100000000, 0.0187073000, 0.0349964000, 0.0654688000, 0.1224740000, 0.2291170000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2("0.0150000000, 0.0230984000, 0.0355689000, 0.0547723000, 0.0843433000, 0.1298790000, 0.2000000000");
-                    values("0.0163700000, 0.0230894000, 0.0334369000, 0.0493764000, 0.0739219000, 0.1117250000, 0.1699370000", \
-                           "0.0163746000, 0.0230965000, 0.0334507000, 0.0493875000, 0.0739295000, 0.1117290000, 0.1699430000", \
-                           "0.0168832000, 0.0231699000, 0.0334551000, 0.0494076000, 0.0739564000, 0.1117580000, 0.1699520000", \
-                           "0.0217881000, 0.0266384000, 0.0352867000, 0.0498768000, 0.0739670000, 0.1117960000, 0.1700040000", \
-                           "0.0317716000, 0.0376740000, 0.0452802000, 0.0568348000, 0.0773197000, 0.1123780000, 0.1700610000", \
-                           "0.0470265000, 0.0550726000, 0.0653844000, 0.0783854000, 0.0952894000, 0.1238970000, 0.1746040000", \
-                           "0.0710972000, 0.0820089000, 0.0958101000, 0.1135520000, 0.1359280000, 0.1639250000, 0.2035060000", \
-                           "0.1100890000, 0.1249630000, 0.1437610000, 0.1674020000, 0.1975350000, 0.2349500000, 0.2829160000", \
-                           "0.1740650000, 0.1948380000, 0.2205310000, 0.2527130000, 0.2929790000, 0.3438560000, 0.4078110000");
+                fall_transition ("delay_14x7") {
+                    index_1("0.0022656000, 0.0033266400, 0.0048846000, 0.0071722000, 0.0105311000, 0.0154632000, 0.0227050000, 0.0333383000, 0.0489516000, 0.0718770000, 0.1055390000, 0.1549660000, 0.2275410000, 0.3341040000");
+                    index_2("0.0195845000, 0.0276967000, 0.0391691000, 0.0553934000, 0.0783381000, 0.1107870000, 0.1566770000");
+                    values("0.0201790000, 0.0269152000, 0.0364473000, 0.0499170000, 0.0689858000, 0.0959489000, 0.1340700000", \
+                           "0.0201781000, 0.0269103000, 0.0364382000, 0.0499265000, 0.0689894000, 0.0959486000, 0.1340740000", \
+                           "0.0201759000, 0.0269114000, 0.0364408000, 0.0499197000, 0.0689852000, 0.0959458000, 0.1340810000", \
+                           "0.0201800000, 0.0269127000, 0.0364395000, 0.0499255000, 0.0689895000, 0.0959508000, 0.1340820000", \
+                           "0.0201800000, 0.0269153000, 0.0364415000, 0.0499174000, 0.0689883000, 0.0959426000, 0.1340760000", \
+                           "0.0201804000, 0.0269116000, 0.0364429000, 0.0499201000, 0.0689832000, 0.0959430000, 0.1340610000", \
+                           "0.0201805000, 0.0269119000, 0.0364433000, 0.0499243000, 0.0689823000, 0.0959472000, 0.1340700000", \
+                           "0.0202788000, 0.0269198000, 0.0364488000, 0.0499248000, 0.0689869000, 0.0959437000, 0.1340680000", \
+                           "0.0217867000, 0.0277030000, 0.0366238000, 0.0499313000, 0.0689873000, 0.0959506000, 0.1340700000", \
+                           "0.0257229000, 0.0307410000, 0.0386501000, 0.0507275000, 0.0690201000, 0.0959430000, 0.1340700000", \
+                           "0.0322396000, 0.0372890000, 0.0439159000, 0.0545343000, 0.0711835000, 0.0963407000, 0.1340550000", \
+                           "0.0405861000, 0.0467124000, 0.0540251000, 0.0631907000, 0.0776233000, 0.1003430000, 0.1353510000", \
+                           "0.0515573000, 0.0587940000, 0.0676915000, 0.0783121000, 0.0914695000, 0.1110340000, 0.1421960000", \
+                           "0.0659829000, 0.0746663000, 0.0854260000, 0.0983592000, 0.1137520000, 0.1327430000, 0.1593970000");
                 }
-                rise_transition ("delay_9x7") {
-                    index_1("0.0100000000, 0.0187073000, 0.0349964000, 0.0654688000, 0.1224740000, 0.2291170000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2("0.0150000000, 0.0230984000, 0.0355689000, 0.0547723000, 0.0843433000, 0.1298790000, 0.2000000000");
-                    values("0.0205801000, 0.0289434000, 0.0418306000, 0.0616643000, 0.0922028000, 0.1392260000, 0.2116360000", \
-                           "0.0205838000, 0.0289538000, 0.0418423000, 0.0616717000, 0.0922093000, 0.1392300000, 0.2116390000", \
-                           "0.0206718000, 0.0289634000, 0.0418540000, 0.0617092000, 0.0922362000, 0.1392400000, 0.2116450000", \
-                           "0.0247328000, 0.0312384000, 0.0425761000, 0.0617193000, 0.0922848000, 0.1392650000, 0.2116650000", \
-                           "0.0367281000, 0.0421329000, 0.0504478000, 0.0660632000, 0.0934978000, 0.1393510000, 0.2117530000", \
-                           "0.0563927000, 0.0637762000, 0.0733492000, 0.0854296000, 0.1065690000, 0.1454690000, 0.2126830000", \
-                           "0.0888925000, 0.0991857000, 0.1119530000, 0.1281170000, 0.1485870000, 0.1772950000, 0.2319060000", \
-                           "0.1422570000, 0.1570430000, 0.1752200000, 0.1974100000, 0.2250320000, 0.2593220000, 0.3031240000", \
-                           "0.2282110000, 0.2509140000, 0.2779540000, 0.3101910000, 0.3489760000, 0.3960490000, 0.4544150000");
+                rise_transition ("delay_14x7") {
+                    index_1("0.0022656000, 0.0033266400, 0.0048846000, 0.0071722000, 0.0105311000, 0.0154632000, 0.0227050000, 0.0333383000, 0.0489516000, 0.0718770000, 0.1055390000, 0.1549660000, 0.2275410000, 0.3341040000");
+                    index_2("0.0195845000, 0.0276967000, 0.0391691000, 0.0553934000, 0.0783381000, 0.1107870000, 0.1566770000");
+                    values("0.0253303000, 0.0337102000, 0.0455813000, 0.0623412000, 0.0860838000, 0.1196070000, 0.1670440000", \
+                           "0.0253271000, 0.0337234000, 0.0455760000, 0.0623555000, 0.0860594000, 0.1196220000, 0.1670650000", \
+                           "0.0253320000, 0.0337160000, 0.0455811000, 0.0623445000, 0.0860611000, 0.1196060000, 0.1670630000", \
+                           "0.0253338000, 0.0337194000, 0.0455854000, 0.0623430000, 0.0860841000, 0.1196220000, 0.1670470000", \
+                           "0.0253337000, 0.0337166000, 0.0455866000, 0.0623604000, 0.0860885000, 0.1196230000, 0.1670500000", \
+                           "0.0253332000, 0.0337133000, 0.0455839000, 0.0623513000, 0.0860585000, 0.1196230000, 0.1670190000", \
+                           "0.0253275000, 0.0337122000, 0.0455886000, 0.0623515000, 0.0860603000, 0.1196320000, 0.1670540000", \
+                           "0.0253289000, 0.0337186000, 0.0455815000, 0.0623564000, 0.0860862000, 0.1196060000, 0.1670270000", \
+                           "0.0261948000, 0.0339065000, 0.0455806000, 0.0623613000, 0.0860702000, 0.1196340000, 0.1670260000", \
+                           "0.0294034000, 0.0361129000, 0.0465589000, 0.0623965000, 0.0860825000, 0.1196060000, 0.1670140000", \
+                           "0.0361510000, 0.0415242000, 0.0504830000, 0.0647515000, 0.0866662000, 0.1196270000, 0.1670690000", \
+                           "0.0466746000, 0.0523654000, 0.0594024000, 0.0713867000, 0.0908353000, 0.1211460000, 0.1670590000", \
+                           "0.0604802000, 0.0672496000, 0.0754751000, 0.0854616000, 0.1015520000, 0.1282590000, 0.1701340000", \
+                           "0.0792418000, 0.0874172000, 0.0972565000, 0.1090590000, 0.1234160000, 0.1452180000, 0.1819260000");
                 }
                 related_pin : "A";
                 timing_sense : "negative_unate";
