@@ -919,7 +919,7 @@ the figures and the run that measured it.
 Each ring runs in an ngspice process of its own. A cell with a VBN or VBP port gets one ``pimro_vbn_gen`` or
 ``pimro_vbp_gen`` for the whole ring, never one per stage (design review R5). One node starts at 0 V and is the only
 node saved. The transient covers 14 periods estimated from the stage's settled delays in
-``stages/configurations.toml``, with a largest step of a twentieth of the faster settled output edge. A deck can hold
+``stages/configurations.toml``, with a largest step of a twentieth of the slower settled output edge. A deck can hold
 several rings, each run in turn with the others unpowered, but the unpowered rings are still evaluated at every time
 point. In runs that were not kept, the inverter and PMOS-pass rings took 21.0 s of analysis in one process against
 3.7 and 6.2 s apart, which is more than the 6 s of model load that sharing saves.

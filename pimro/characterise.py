@@ -70,15 +70,18 @@ def spread(low, high, ratio):
     return (round_down(low), *inner, round_up(high))
 
 
-def stage_grid(one_load, eight_loads, capacitance):
+def stage_grid(one_load, eight_loads, capacitance, least=None):
     """Grid of a monitor configuration at one supply.
 
-    Loads run from one to eight of its own inputs (CAPACITANCE, pF), and slews from a tenth of the faster of
-    its output transitions at one load (ONE_LOAD, s) to twice the slower at eight (EIGHT_LOADS, s).
+    Loads run from one of its own inputs to eight (CAPACITANCE, pF, the larger edge), and slews from a tenth of
+    the faster of its output transitions at one load (ONE_LOAD, s) to twice the slower at eight (EIGHT_LOADS, s).
+    A channel input takes less charge on one edge than on the other (LEAST, pF), and a ring loads each stage
+    with the capacitance of the edge it drives, so the loads start there.
     """
     low, high = SLEW_SPAN[0] * min(one_load) / NS, SLEW_SPAN[1] * max(eight_loads) / NS
+    first = capacitance if least is None else min(least, capacitance)
     return Grid(spread(low, high, SLEW_RATIO),
-                spread(STAGE_FANOUT[0] * capacitance, STAGE_FANOUT[1] * capacitance, LOAD_RATIO))
+                spread(STAGE_FANOUT[0] * first, STAGE_FANOUT[1] * capacitance, LOAD_RATIO))
 
 
 def check_fanout(cell, grid, capacitance):

@@ -392,10 +392,11 @@ def monitor_grids(cells, corners, run_folder, jobs, tally):
                              load=0.0))
              for spec, states, corner_name in points]
     measured = run_units(units, "pincap", run_folder, jobs, tally)
-    capacitance, taken = {}, {}
+    capacitance, least, taken = {}, {}, {}
     for (spec, corner, _, runs), rows in zip(units, measured):
         values = ch.pin_capacitance(spec, runs, rows, corner.vdd)
         capacitance[(spec.name, corner.name)] = max(max(edges.values()) for edges in values.values())
+        least[(spec.name, corner.name)] = min(min(edges.values()) for edges in values.values())
         taken[(spec.name, corner.name)] = (runs, rows)
 
     # Confirming runs and the transition at eight loads
@@ -412,7 +413,7 @@ def monitor_grids(cells, corners, run_folder, jobs, tally):
         ch.check_levels(spec, runs, rows, corner.vdd)
         eight = [rows[run.id]["transition"] for run in runs if run.kind == "nldm"]
         timing = timings[key]
-        grids[key] = ch.stage_grid((timing.rise_edge, timing.fall_edge), eight, capacitance[key])
+        grids[key] = ch.stage_grid((timing.rise_edge, timing.fall_edge), eight, capacitance[key], least[key])
     return grids, timed, taken
 
 

@@ -26,7 +26,7 @@ AVERAGED = 5                   # periods averaged after them
 NEEDED = DISCARDED + AVERAGED
 SWING = 0.10                   # the node must come this close to each rail, share of the supply
 WINDOW = 14                    # transient length in periods estimated from the stage's own delays
-STEPS = 20                     # largest time step: the faster estimated output edge over this
+STEPS = 20                     # largest time step: the slower estimated output edge over this
 ITERATIONS = 50                # slew passes of the prediction before it counts as not settling
 SETTLED = 1e-6                 # relative slew change that ends the passes
 
@@ -191,7 +191,10 @@ def plan_ring(ring, index, folders=(), configurations=CONFIGURATIONS):
 
     estimate = stage_estimate(ring.cell, ring.corner, configurations)
     period = ring.stages * (estimate["rise_delay"] + estimate["fall_delay"])
-    tmax = min(estimate["rise_edge"], estimate["fall_edge"]) / STEPS
+    # The step follows the slower edge, as on the monitor grids: the truncation error still cuts it at the fast
+    # edge. The near-threshold ring of pimro_starved_inv_bp_vdd at 1.20 V gave 120.004 ns so in 8,408 time points
+    # against 120.030 ns in 729,699 with the step of the faster edge (deck of run rings-20261220T181357-10508).
+    tmax = max(estimate["rise_edge"], estimate["fall_edge"]) / STEPS
     bench = render("ring.bench", ring=prefix, count=ring.stages, cell=ring.cell, vdd=f"{corner.vdd:g}",
                    generators="\n".join(generator_lines), stages="\n".join(stage_lines))
     return Plan(ring, netlist, f"{prefix}_n0", prefix, float(f"{WINDOW * period:.4g}"), float(f"{tmax:.4g}"), bench,

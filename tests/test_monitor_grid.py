@@ -96,6 +96,17 @@ def test_grid_ends_take_the_faster_and_the_slower_edge_in_either_order(one_load,
     assert (grid.slews[0], grid.slews[-1]) == (0.004, 6.4)
 
 
+@pytest.mark.parametrize("least, first", [(0.01, 0.01), (0.02, 0.02), (0.03, 0.02)])
+def test_loads_start_at_the_lesser_edge_capacitance_of_a_channel_input(least, first):
+    # 10 fF on one edge and 20 fF on the other: from 10 to 160 fF in 7 steps (1.5^6 = 11.4) of 16^(1/7)
+    grid = ch.stage_grid((40e-12, 560e-12), (150e-12, 3.2e-9), 0.02, least)
+    assert grid.loads[0] == pytest.approx(first) and grid.loads[-1] == pytest.approx(0.16)
+    if least == 0.01:
+        assert len(grid.loads) == 8
+        for low, high in zip(grid.loads, grid.loads[1:]):
+            assert high / low == pytest.approx(16 ** (1 / 7), rel=1e-4)
+
+
 def test_grid_covers_one_to_eight_inputs_of_an_unrounded_capacitance():
     capacitance = 0.0181234567
     grid = ch.stage_grid((40e-12, 560e-12), (150e-12, 3.2e-9), capacitance)
