@@ -11,8 +11,10 @@ capacitance, the enable and disable benches, three-state output capacitance, lea
 writer, the comparison with the shipped Liberty, the signoff scopes and the batch runner. The monitor stages and
 the two bias generators, complementary in overdrive, are drawn in ``stages/`` (``doc/stages.rst``), and
 ``pimro configure`` settles every bias assignment of the stages at their three supplies, in windows that grow by
-decades, and again at the extremes of the training range, and writes the candidate pool. The wrapper cells of the
-configurations, their Liberty and the rings are not built yet.
+decades, and again at the extremes of the training range, and writes the candidate pool. The configurations are
+wrapper cells (``pimro wrappers``) with VBN and VBP driven by one generator each, seven of them have Liberty at the
+three supplies on grids of their own, and ``pimro rings`` checks 11-stage rings against the prediction from our own
+tables.
 
 Design review of the architecture
 ---------------------------------
@@ -67,16 +69,22 @@ Design review of the architecture
      - medium
      - Pass-stage rings are run as soon as the stages are drawn. The gate is 10% for every stage (S1), and a
        configuration that misses is left out and listed by name with its measured error.
-     - Not built yet (``pimro:rings``).
+     - ``pimro rings`` (``stages/rings.toml``, ``tests/test_rings.py``), which CI runs. The ring of the first
+       drawing of ``pimro_npass_inv_vdd`` missed by +15.4% and that of ``pimro_ppass_inv_vss`` by +35.4% (run
+       rings-20261220T165813-31324). The cause is the channel input (``doc/stages.rst``, Pass stages). The NMOS pass
+       device was redrawn at 4/0.165 um, and its ring is now predicted -6.9% off (run rings-20261220T182102-11270).
+       ``pimro_ppass_inv_vss`` is left out of the library and listed by name with its error in ``signoff/pending``.
    * - R5
      - A ring of wrapper cells held one bias generator per stage.
      - medium
      - Generators stay out of the stage cells, VBN and VBP are analog ports, and every ring, chain bench and virtual
        chip has one generator per ring.
-     - The generators are drawn as cells of their own (``stages/pimro_vbn_gen.spice``, ``stages/pimro_vbp_gen.spice``).
-       The wrapper cells with VBN and VBP ports, the generators as signoff fixtures, the rings and the chips are not
-       built yet (``pimro:wrapper_cells``, ``pimro:generator:vbn:signoff``, ``pimro:generator:vbp:signoff``,
-       ``pimro:rings``, ``pimro:chips``).
+     - ``pimro wrappers`` writes the wrapper cells with VBN and VBP as ports, and signoff and our benches drive each
+       through the ``fixture`` of its ``[[cell]]`` entry by one generator
+       (``tests/test_wrappers.py::test_bench_holds_one_generator_per_bias_port_in_use``, and the refusal of an entry
+       that leaves VBN undriven). Each ring deck holds one generator per bias port in use
+       (``tests/test_rings.py::test_one_generator_per_bias_port_for_each_ring``). The chips are not built yet
+       (``pimro:chips``).
    * - R6
      - CI signed off corners that it never builds.
      - high
@@ -273,18 +281,31 @@ slow. Its text gives U4 as minor and no severity for the others, so those are ou
        confirmation stops before the edge. The expected delay and edge of each configuration and supply come from
        its settle transient, and the step is tied to the ramp while it lasts and to that edge after it.
      - high
-     - The settle transient's delays and output edges are in ``stages/configurations.toml`` for every candidate
-       (run configure-20261220T110127-16142).
-       ``tests/test_stages.py::test_starved_stage_timing_against_a_bench_of_its_own`` compares one candidate's four
-       figures with a plain bench at a ten times finer step within 10%, and
-       ``tests/test_configure.py`` maps the first and second edge to fall and rise by the sense in both orders. The
-       time step of the characterisation is not built yet (``pimro:stage_library:slow_stages``).
+     - Fixed in ``pimro/characterise.py`` and ``pimro/flow.py``. A monitor run takes its expected delay and edge from
+       the settle transient of its configuration and supply (``stages/configurations.toml``), scaled by load from
+       one measured input. Its largest step is the longer of the input ramp and that edge over 20, because the pwl
+       corners are breakpoints at which ngspice cuts its step, so a short ramp is still resolved. Each configuration
+       is confirmed at every supply against 20 of its own expected delays. At the slowest configuration at 1.20 V
+       the rule gave 180 time points against 364,063 for a step a tenth of the ramp's, within 0.032% in delay and
+       0.020% in transition, and at every grid corner of 17 configurations and supplies a ten times finer step moved
+       nothing by more than 0.478% (run monitor-grid-20261220T175318-6920, ``reports/monitor_grid.md``).
+       ``tests/test_monitor_grid.py``: ``test_near_threshold_point_agrees_with_a_ten_times_finer_step``, the step
+       rule at a slow and a fast point and just either side of an edge as long as the ramp, and
+       ``test_monitor_confirm_is_bounded_by_its_own_settle_delay``. The rings take the step of the slower edge too
+       (``pimro/rings.py``).
    * - U2
      - The hd slew grid ends far below the transitions of slow stages, so OpenSTA extrapolates off the table in ring
        prediction. Each configuration gets its own grid at each supply, from its settle transient.
      - high
-     - The figures the grids need are written as for U1. The grids are not built yet
-       (``pimro:stage_library:slow_stages``).
+     - Fixed in ``pimro/characterise.py`` (``stage_grid``) and ``pimro/flow.py`` (``monitor_grids``). The pin
+       capacitance of A is measured first, then the transition at eight loads, and the grid runs from one input (the
+       lesser edge) to eight in load and from a tenth of the faster one-load transition to twice the slower
+       eight-load transition in slew, neighbours at most 1.5 apart, a ratio chosen from the interpolation error
+       between points (``reports/monitor_grid.md``). ``tests/test_monitor_grid.py`` computes grids by hand (both
+       ends, both orders of the edges, the lesser capacitance) and fails a missing, absent or garbled settle timing.
+       The near-threshold ring of ``pimro_starved_inv_bp_vdd`` is checked at all three supplies, within 6.4% (run
+       rings-20261220T182102-11270). A delay table that changes sign under a slow input cannot meet the 5%
+       allowance between points (``pimro:stage_library:sign_changing_delay``).
    * - U3
      - A candidate that settles at nominal stops inverting inside the training range. Every candidate is settled again
        at the extremes of its range, and a pair that fails is dropped with the extreme named.

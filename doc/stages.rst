@@ -895,17 +895,18 @@ Signoff of the sample
 The ci and committed scopes hold seven cells at all three supplies: ``pimro_inv``, ``pimro_npass_inv_vdd``,
 ``pimro_ppass_inv_vss``, ``pimro_cmos_load_inv_vdd_vdd``, ``pimro_starved_inv_vdd_vss``,
 ``pimro_custom_inv_vdd_vss_vss_bn`` (its load switch gated at Vbn) and the near-threshold
-``pimro_starved_inv_bp_vdd`` (its starving nfet gated at Vbp). Three of them cannot be built yet. With the fixed
-stage grid and time steps of today (design review U1 and U2), ``pimro_npass_inv_vdd``, ``pimro_ppass_inv_vss`` and
-``pimro_starved_inv_bp_vdd`` fail their NLDM runs at 1.20 V, where their slowest settled delays are 7.98 ns,
-26.8 ns and 9.02 ns. Before that, the confirming run of ``pimro_npass_inv_vdd`` at 1.80 V fails because ngspice
-reports the stop of its falling-input run as "Too many iterations without convergence". The same run without its
-stop condition converges and gives the same delay.
+``pimro_starved_inv_bp_vdd`` (its starving nfet gated at Vbp). Each has a grid of its own at each supply (Method
+notes, Monitor grids and time steps). ``pimro_ppass_inv_vss`` is left out of the written library because its ring
+misses the prediction gate (Rings), so signoff finds no Liberty of it and its rows in ``signoff/pending`` keep the
+verdict open. The planted fault ``doubled_pass_length`` is a ``[[fault]]`` of both scopes, judged against the
+Liberty built before the patch, and signoff's arcs check must fail on it.
 
-A trial build of the four other cells together with ``pimro_cmos_load_inv_vdd_bp`` and
-``pimro_custom_inv_vdd_vss_bn_bp`` (run library-20261220T163153-23817, which signoff read with the generator Liberty
-of run library-20261220T163457-25221) passed every check of signoff 1.6c: liberty (84 items), logic (20), arcs
-(216), spec (7) and the ``flipped_sense`` fault.
+Some runs of ``pimro_npass_inv_vdd`` end with ngspice's line ``doAnalyses: Too many iterations without
+convergence``. ngspice 45 prints it in place of "pause requested" when a stop condition ends a transient whose
+operating point needed gmin stepping, and the same run without its stop gave the same delay (179.08 ps) and no such
+line. The runner takes that line as the run's own stop only where the run's last time point and output level show
+that it ended at that stop, and counts it in the run record (``stops_read_as_iterations``). Any other case fails
+(``tests/test_runner.py``).
 
 Rings
 -----
@@ -934,54 +935,87 @@ are passed round until they change by less than one part in a million, at most 5
 stage count times the sum of the rise and fall delays at the settled slews. This is the procedure of design review
 R4.
 
+Every configuration of the CI sample has an 11-stage ring at 1.80 V in ``stages/rings.toml``, and the near-threshold
+``pimro_starved_inv_bp_vdd`` has one at each supply. Run rings-20261220T182102-11270 read the Liberty of the CI
+sample (run library-20261220T182014-11160):
+
 .. list-table::
    :header-rows: 1
 
-   * - ring at tt_025C_1v80
-     - measured
-     - predicted
+   * - ring, 11 stages
+     - corner
+     - measured ns
+     - predicted ns
+     - error
+   * - ``pimro_inv``
+     - tt_025C_1v80
+     - 0.5546
+     - 0.5385
+     - -2.91%
+   * - ``pimro_npass_inv_vdd``
+     - tt_025C_1v80
+     - 3.2729
+     - 3.0475
+     - -6.89%
+   * - ``pimro_cmos_load_inv_vdd_vdd``
+     - tt_025C_1v80
+     - 0.6192
+     - 0.5810
+     - -6.17%
+   * - ``pimro_starved_inv_vdd_vss``
+     - tt_025C_1v80
+     - 0.7651
+     - 0.7492
+     - -2.07%
+   * - ``pimro_custom_inv_vdd_vss_vss_bn``
+     - tt_025C_1v80
+     - 1.5228
+     - 1.5960
+     - +4.80%
+   * - ``pimro_starved_inv_bp_vdd``
+     - tt_025C_1v80
+     - 5.1051
+     - 4.9033
+     - -3.95%
+   * - ``pimro_starved_inv_bp_vdd``
+     - tt_025C_1v50
+     - 14.1631
+     - 13.2649
+     - -6.34%
+   * - ``pimro_starved_inv_bp_vdd``
+     - tt_025C_1v20
+     - 120.0039
+     - 114.9421
+     - -4.22%
+
+The first drawings of both pass stages missed the gate, measured on wrappers and Liberty of our own under ``build/``
+before the wrapper cells existed (runs characterise-20261220T161700-16038 and characterise-20261220T161952-16811, on
+the grid that all stages then shared):
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring at tt_025C_1v80, 11 stages
+     - measured ns
+     - predicted ns
      - error
      - run
-   * - ``pimro_inv``, 11 stages
-     - 0.5546 ns
-     - 0.5381 ns
-     - -2.98%
-     - rings-20261220T174907-6204 (``reports/rings.md``)
-   * - ``pimro_npass_inv_vdd``, 11 stages
-     - 3.2730 ns
-     - 3.0838 ns
-     - -5.78%
-     - rings-20261220T174907-6204 (``reports/rings.md``)
-   * - ``pimro_npass_inv_vdd`` with the first pass device (1/0.215 um), 11 stages
-     - 3.6409 ns
-     - 4.2029 ns
+   * - ``pimro_npass_inv_vdd``, pass device 1/0.215 um
+     - 3.6409
+     - 4.2029
      - +15.43%
      - rings-20261220T165813-31324
-   * - ``pimro_ppass_inv_vss``, 11 stages
-     - 10.4536 ns
-     - 14.1551 ns
+   * - ``pimro_ppass_inv_vss``
+     - 10.4536
+     - 14.1551
      - +35.41%
      - rings-20261220T165813-31324
 
-The wrapper cells of the pass configurations are not built yet (``pimro:wrapper_cells``), so for run
-rings-20261220T165813-31324 we wrote wrappers under ``build/`` (NGATE tied to VPWR, PGATE to VGND) and characterised
-them with ``pimro characterise`` on grids of our own (runs characterise-20261220T161700-16038 and
-characterise-20261220T161952-16811). ngspice 45 prints ``doAnalyses: Too many iterations without convergence`` when
-a stop condition ends a transient whose operating point needed gmin stepping, and the runner fails on that line. The
-confirming run of the NMOS-pass wrapper printed it (run characterise-20261220T161619-15826). The same run without its
-stop condition gave the same delay (179.08 ps) and no such line, so for these two characterisations only we accepted
-the line directly after a stop.
-
-For run rings-20261220T174907-6204 the wrapper of the redrawn ``pimro_npass_inv_vdd`` was characterised on the same
-grid by run characterise-20261220T172202-4280 (the Liberty was written again at commit 38e551c by run
-characterise-20261220T174905-6191, from the cached batches of that run). The runner accepted it as it stands, because
-ngspice printed no such line. A second run of that ring at half the time step, in a run that was not kept, gave
-3.27355 ns from ngspice's own ``meas`` against 3.27298 ns from the reader.
-
-The wrapper cells are not part of the CI sample, so ``make rings`` finds no netlist or Liberty of
-``pimro_npass_inv_vdd`` and fails on that ring until the wrapper cells are built (``pimro:wrapper_cells``). The
-figures above come from runs with ``--netlists`` and ``--liberty`` pointed at the wrapper and Liberty under
-``build/``.
+The NMOS pass device was redrawn at 4/0.165 um (next section), and ``pimro_ppass_inv_vss`` is left out of the library
+and listed in ``signoff/pending`` with its error. A second run of the redrawn NMOS-pass ring at half the time step, in
+a run that was not kept, gave 3.27355 ns from ngspice's own ``meas`` against 3.27298 ns from the reader. The ring
+of the near-threshold stage at 1.20 V gave 120.004 ns with the step of its slower edge and 120.030 ns with a step
+tied to its faster edge, in 8,408 against 729,699 time points (the deck of run rings-20261220T181357-10508).
 
 ``tests/test_rings.py`` covers the reader with synthetic waves (a known period, the two discarded periods, seven
 whole periods against six, a swing just inside and just past 10% of each rail, and missing or garbled files), the

@@ -1,4 +1,4 @@
-/* Written by pimro from its own ngspice runs (pimro library, run library-20261220T181132-9765). */
+/* Written by pimro from its own ngspice runs (pimro library, run library-20261220T182242-11481). */
 library ("pimro_inv__tt_025C_1v50") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -21,7 +21,7 @@ library ("pimro_inv__tt_025C_1v50") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1("0.0022656000, 0.0033266400, 0.0048846000, 0.0071722000, 0.0105311000, 0.0154632000, 0.0227050000, 0.0333383000, 0.0489516000, 0.0718770000, 0.1055390000, 0.1549660000, 0.2275410000, 0.3341040000");
-        index_2("0.0195845000, 0.0276967000, 0.0391691000, 0.0553934000, 0.0783381000, 0.1107870000, 0.1566770000");
+        index_2("0.0195781000, 0.0276892000, 0.0391605000, 0.0553844000, 0.0783296000, 0.1107810000, 0.1566770000");
     }
     voltage_map("VGND", 0.000000e+00);
     voltage_map("VNB", 0.000000e+00);
@@ -89,75 +89,75 @@ library ("pimro_inv__tt_025C_1v50") {
             timing () {
                 cell_fall ("delay_14x7") {
                     index_1("0.0022656000, 0.0033266400, 0.0048846000, 0.0071722000, 0.0105311000, 0.0154632000, 0.0227050000, 0.0333383000, 0.0489516000, 0.0718770000, 0.1055390000, 0.1549660000, 0.2275410000, 0.3341040000");
-                    index_2("0.0195845000, 0.0276967000, 0.0391691000, 0.0553934000, 0.0783381000, 0.1107870000, 0.1566770000");
-                    values("0.0240854000, 0.0293569000, 0.0367440000, 0.0471358000, 0.0617991000, 0.0825126000, 0.1117800000", \
-                           "0.0244600000, 0.0297567000, 0.0371627000, 0.0475761000, 0.0622505000, 0.0829622000, 0.1122400000", \
-                           "0.0250161000, 0.0303490000, 0.0377847000, 0.0482156000, 0.0629057000, 0.0836362000, 0.1129110000", \
-                           "0.0258486000, 0.0312285000, 0.0387007000, 0.0491613000, 0.0638715000, 0.0846149000, 0.1139050000", \
-                           "0.0271030000, 0.0325356000, 0.0400509000, 0.0505461000, 0.0652893000, 0.0860592000, 0.1153650000", \
-                           "0.0290006000, 0.0344816000, 0.0420558000, 0.0525973000, 0.0673769000, 0.0881749000, 0.1175040000", \
-                           "0.0318762000, 0.0374078000, 0.0450312000, 0.0556250000, 0.0704546000, 0.0912936000, 0.1206550000", \
-                           "0.0362327000, 0.0417917000, 0.0494607000, 0.0601120000, 0.0749905000, 0.0958774000, 0.1252820000", \
-                           "0.0428255000, 0.0483826000, 0.0560747000, 0.0667689000, 0.0817008000, 0.1026310000, 0.1320850000", \
-                           "0.0518444000, 0.0581865000, 0.0659578000, 0.0766847000, 0.0916419000, 0.1126040000, 0.1421050000", \
-                           "0.0628043000, 0.0706565000, 0.0800989000, 0.0913949000, 0.1063750000, 0.1273710000, 0.1568700000", \
-                           "0.0762048000, 0.0859230000, 0.0976127000, 0.1115730000, 0.1281810000, 0.1492120000, 0.1787390000", \
-                           "0.0924637000, 0.1045770000, 0.1190510000, 0.1363390000, 0.1568480000, 0.1811430000, 0.2110060000", \
-                           "0.1120280000, 0.1271380000, 0.1452050000, 0.1666510000, 0.1920540000, 0.2220990000, 0.2575440000");
+                    index_2("0.0195781000, 0.0276892000, 0.0391605000, 0.0553844000, 0.0783296000, 0.1107810000, 0.1566770000");
+                    values("0.0240812000, 0.0293516000, 0.0367379000, 0.0471302000, 0.0617970000, 0.0825092000, 0.1117800000", \
+                           "0.0244558000, 0.0297518000, 0.0371575000, 0.0475700000, 0.0622446000, 0.0829581000, 0.1122400000", \
+                           "0.0250119000, 0.0303460000, 0.0377804000, 0.0482099000, 0.0629020000, 0.0836323000, 0.1129110000", \
+                           "0.0258443000, 0.0312246000, 0.0386958000, 0.0491559000, 0.0638656000, 0.0846049000, 0.1139050000", \
+                           "0.0270987000, 0.0325307000, 0.0400447000, 0.0505411000, 0.0652835000, 0.0860554000, 0.1153650000", \
+                           "0.0289961000, 0.0344766000, 0.0420502000, 0.0525904000, 0.0673716000, 0.0881711000, 0.1175040000", \
+                           "0.0318718000, 0.0374027000, 0.0450269000, 0.0556191000, 0.0704494000, 0.0912898000, 0.1206550000", \
+                           "0.0362284000, 0.0417860000, 0.0494539000, 0.0601033000, 0.0749856000, 0.0958735000, 0.1252820000", \
+                           "0.0428211000, 0.0483775000, 0.0560684000, 0.0667629000, 0.0816952000, 0.1026280000, 0.1320850000", \
+                           "0.0518387000, 0.0581839000, 0.0659529000, 0.0766787000, 0.0916363000, 0.1126010000, 0.1421050000", \
+                           "0.0627976000, 0.0706501000, 0.0800924000, 0.0913889000, 0.1063700000, 0.1273670000, 0.1568700000", \
+                           "0.0761965000, 0.0859145000, 0.0976046000, 0.1115650000, 0.1281750000, 0.1492080000, 0.1787390000", \
+                           "0.0924533000, 0.1045660000, 0.1190410000, 0.1363300000, 0.1568410000, 0.1811390000, 0.2110060000", \
+                           "0.1120150000, 0.1271250000, 0.1451930000, 0.1666400000, 0.1920450000, 0.2220930000, 0.2575440000");
                 }
                 cell_rise ("delay_14x7") {
                     index_1("0.0022656000, 0.0033266400, 0.0048846000, 0.0071722000, 0.0105311000, 0.0154632000, 0.0227050000, 0.0333383000, 0.0489516000, 0.0718770000, 0.1055390000, 0.1549660000, 0.2275410000, 0.3341040000");
-                    index_2("0.0195845000, 0.0276967000, 0.0391691000, 0.0553934000, 0.0783381000, 0.1107870000, 0.1566770000");
-                    values("0.0254741000, 0.0315401000, 0.0400482000, 0.0520074000, 0.0688737000, 0.0926894000, 0.1263110000", \
-                           "0.0259277000, 0.0320213000, 0.0405412000, 0.0525177000, 0.0693928000, 0.0931931000, 0.1268670000", \
-                           "0.0266065000, 0.0327262000, 0.0412748000, 0.0532677000, 0.0701569000, 0.0939909000, 0.1276480000", \
-                           "0.0276261000, 0.0337818000, 0.0423580000, 0.0543738000, 0.0712838000, 0.0951197000, 0.1287840000", \
-                           "0.0291645000, 0.0353516000, 0.0439565000, 0.0560113000, 0.0729408000, 0.0967921000, 0.1304760000", \
-                           "0.0314858000, 0.0376993000, 0.0463468000, 0.0584301000, 0.0753949000, 0.0992669000, 0.1330000000", \
-                           "0.0349979000, 0.0412159000, 0.0498863000, 0.0620031000, 0.0790029000, 0.1029310000, 0.1366370000", \
-                           "0.0402882000, 0.0465012000, 0.0551691000, 0.0673101000, 0.0843414000, 0.1082910000, 0.1420630000", \
-                           "0.0482286000, 0.0543853000, 0.0630497000, 0.0751693000, 0.0922213000, 0.1162180000, 0.1500160000", \
-                           "0.0601044000, 0.0661880000, 0.0747783000, 0.0868783000, 0.1039050000, 0.1278980000, 0.1617360000", \
-                           "0.0756032000, 0.0832385000, 0.0922052000, 0.1042270000, 0.1212340000, 0.1451700000, 0.1790100000", \
-                           "0.0953821000, 0.1051050000, 0.1165570000, 0.1299600000, 0.1468430000, 0.1707010000, 0.2045020000", \
-                           "0.1205640000, 0.1330210000, 0.1476380000, 0.1646810000, 0.1844840000, 0.2085020000, 0.2422060000", \
-                           "0.1525750000, 0.1685880000, 0.1873170000, 0.2090490000, 0.2342430000, 0.2633230000, 0.2977720000");
+                    index_2("0.0195781000, 0.0276892000, 0.0391605000, 0.0553844000, 0.0783296000, 0.1107810000, 0.1566770000");
+                    values("0.0254693000, 0.0315343000, 0.0400422000, 0.0520015000, 0.0688661000, 0.0926848000, 0.1263110000", \
+                           "0.0259229000, 0.0320153000, 0.0405346000, 0.0525111000, 0.0693866000, 0.0931884000, 0.1268670000", \
+                           "0.0266016000, 0.0327191000, 0.0412684000, 0.0532611000, 0.0701511000, 0.0939866000, 0.1276480000", \
+                           "0.0276213000, 0.0337745000, 0.0423520000, 0.0543676000, 0.0712778000, 0.0951160000, 0.1287840000", \
+                           "0.0291596000, 0.0353497000, 0.0439539000, 0.0560051000, 0.0729348000, 0.0967874000, 0.1304760000", \
+                           "0.0314808000, 0.0376940000, 0.0463404000, 0.0584234000, 0.0753887000, 0.0992602000, 0.1330000000", \
+                           "0.0349930000, 0.0412111000, 0.0498785000, 0.0619961000, 0.0789966000, 0.1029270000, 0.1366370000", \
+                           "0.0402832000, 0.0464955000, 0.0551627000, 0.0673034000, 0.0843351000, 0.1082890000, 0.1420630000", \
+                           "0.0482239000, 0.0543796000, 0.0630433000, 0.0751626000, 0.0922154000, 0.1162150000, 0.1500160000", \
+                           "0.0600995000, 0.0661824000, 0.0747719000, 0.0868707000, 0.1038980000, 0.1278940000, 0.1617360000", \
+                           "0.0755969000, 0.0832322000, 0.0921988000, 0.1042210000, 0.1212280000, 0.1451660000, 0.1790100000", \
+                           "0.0953735000, 0.1050960000, 0.1165490000, 0.1299540000, 0.1468360000, 0.1706970000, 0.2045020000", \
+                           "0.1205530000, 0.1330100000, 0.1476280000, 0.1646720000, 0.1844770000, 0.2084980000, 0.2422060000", \
+                           "0.1525610000, 0.1685750000, 0.1873050000, 0.2090380000, 0.2342350000, 0.2633180000, 0.2977720000");
                 }
                 fall_transition ("delay_14x7") {
                     index_1("0.0022656000, 0.0033266400, 0.0048846000, 0.0071722000, 0.0105311000, 0.0154632000, 0.0227050000, 0.0333383000, 0.0489516000, 0.0718770000, 0.1055390000, 0.1549660000, 0.2275410000, 0.3341040000");
-                    index_2("0.0195845000, 0.0276967000, 0.0391691000, 0.0553934000, 0.0783381000, 0.1107870000, 0.1566770000");
-                    values("0.0201790000, 0.0269152000, 0.0364473000, 0.0499170000, 0.0689858000, 0.0959489000, 0.1340700000", \
-                           "0.0201781000, 0.0269103000, 0.0364382000, 0.0499265000, 0.0689894000, 0.0959486000, 0.1340740000", \
-                           "0.0201759000, 0.0269114000, 0.0364408000, 0.0499197000, 0.0689852000, 0.0959458000, 0.1340810000", \
-                           "0.0201800000, 0.0269127000, 0.0364395000, 0.0499255000, 0.0689895000, 0.0959508000, 0.1340820000", \
-                           "0.0201800000, 0.0269153000, 0.0364415000, 0.0499174000, 0.0689883000, 0.0959426000, 0.1340760000", \
-                           "0.0201804000, 0.0269116000, 0.0364429000, 0.0499201000, 0.0689832000, 0.0959430000, 0.1340610000", \
-                           "0.0201805000, 0.0269119000, 0.0364433000, 0.0499243000, 0.0689823000, 0.0959472000, 0.1340700000", \
-                           "0.0202788000, 0.0269198000, 0.0364488000, 0.0499248000, 0.0689869000, 0.0959437000, 0.1340680000", \
-                           "0.0217867000, 0.0277030000, 0.0366238000, 0.0499313000, 0.0689873000, 0.0959506000, 0.1340700000", \
-                           "0.0257229000, 0.0307410000, 0.0386501000, 0.0507275000, 0.0690201000, 0.0959430000, 0.1340700000", \
-                           "0.0322396000, 0.0372890000, 0.0439159000, 0.0545343000, 0.0711835000, 0.0963407000, 0.1340550000", \
-                           "0.0405861000, 0.0467124000, 0.0540251000, 0.0631907000, 0.0776233000, 0.1003430000, 0.1353510000", \
-                           "0.0515573000, 0.0587940000, 0.0676915000, 0.0783121000, 0.0914695000, 0.1110340000, 0.1421960000", \
-                           "0.0659829000, 0.0746663000, 0.0854260000, 0.0983592000, 0.1137520000, 0.1327430000, 0.1593970000");
+                    index_2("0.0195781000, 0.0276892000, 0.0391605000, 0.0553844000, 0.0783296000, 0.1107810000, 0.1566770000");
+                    values("0.0201716000, 0.0269076000, 0.0364379000, 0.0499120000, 0.0689825000, 0.0959394000, 0.1340700000", \
+                           "0.0201727000, 0.0269041000, 0.0364319000, 0.0499186000, 0.0689826000, 0.0959435000, 0.1340740000", \
+                           "0.0201707000, 0.0269090000, 0.0364373000, 0.0499124000, 0.0689793000, 0.0959411000, 0.1340810000", \
+                           "0.0201747000, 0.0269090000, 0.0364410000, 0.0499148000, 0.0689784000, 0.0959416000, 0.1340820000", \
+                           "0.0201746000, 0.0269090000, 0.0364312000, 0.0499123000, 0.0689807000, 0.0959389000, 0.1340760000", \
+                           "0.0201750000, 0.0269046000, 0.0364359000, 0.0499104000, 0.0689765000, 0.0959381000, 0.1340610000", \
+                           "0.0201752000, 0.0269057000, 0.0364401000, 0.0499168000, 0.0689786000, 0.0959423000, 0.1340700000", \
+                           "0.0202793000, 0.0269135000, 0.0364423000, 0.0499122000, 0.0689821000, 0.0959386000, 0.1340680000", \
+                           "0.0217779000, 0.0276973000, 0.0366157000, 0.0499238000, 0.0689805000, 0.0959455000, 0.1340700000", \
+                           "0.0257197000, 0.0307360000, 0.0386455000, 0.0507214000, 0.0690133000, 0.0959385000, 0.1340700000", \
+                           "0.0322356000, 0.0372878000, 0.0439104000, 0.0545262000, 0.0711766000, 0.0963356000, 0.1340550000", \
+                           "0.0405809000, 0.0467048000, 0.0540201000, 0.0631841000, 0.0776052000, 0.1003370000, 0.1353510000", \
+                           "0.0515511000, 0.0587860000, 0.0676877000, 0.0783016000, 0.0914651000, 0.1110290000, 0.1421960000", \
+                           "0.0659762000, 0.0746597000, 0.0854186000, 0.0983525000, 0.1137500000, 0.1327380000, 0.1593970000");
                 }
                 rise_transition ("delay_14x7") {
                     index_1("0.0022656000, 0.0033266400, 0.0048846000, 0.0071722000, 0.0105311000, 0.0154632000, 0.0227050000, 0.0333383000, 0.0489516000, 0.0718770000, 0.1055390000, 0.1549660000, 0.2275410000, 0.3341040000");
-                    index_2("0.0195845000, 0.0276967000, 0.0391691000, 0.0553934000, 0.0783381000, 0.1107870000, 0.1566770000");
-                    values("0.0253303000, 0.0337102000, 0.0455813000, 0.0623412000, 0.0860838000, 0.1196070000, 0.1670440000", \
-                           "0.0253271000, 0.0337234000, 0.0455760000, 0.0623555000, 0.0860594000, 0.1196220000, 0.1670650000", \
-                           "0.0253320000, 0.0337160000, 0.0455811000, 0.0623445000, 0.0860611000, 0.1196060000, 0.1670630000", \
-                           "0.0253338000, 0.0337194000, 0.0455854000, 0.0623430000, 0.0860841000, 0.1196220000, 0.1670470000", \
-                           "0.0253337000, 0.0337166000, 0.0455866000, 0.0623604000, 0.0860885000, 0.1196230000, 0.1670500000", \
-                           "0.0253332000, 0.0337133000, 0.0455839000, 0.0623513000, 0.0860585000, 0.1196230000, 0.1670190000", \
-                           "0.0253275000, 0.0337122000, 0.0455886000, 0.0623515000, 0.0860603000, 0.1196320000, 0.1670540000", \
-                           "0.0253289000, 0.0337186000, 0.0455815000, 0.0623564000, 0.0860862000, 0.1196060000, 0.1670270000", \
-                           "0.0261948000, 0.0339065000, 0.0455806000, 0.0623613000, 0.0860702000, 0.1196340000, 0.1670260000", \
-                           "0.0294034000, 0.0361129000, 0.0465589000, 0.0623965000, 0.0860825000, 0.1196060000, 0.1670140000", \
-                           "0.0361510000, 0.0415242000, 0.0504830000, 0.0647515000, 0.0866662000, 0.1196270000, 0.1670690000", \
-                           "0.0466746000, 0.0523654000, 0.0594024000, 0.0713867000, 0.0908353000, 0.1211460000, 0.1670590000", \
-                           "0.0604802000, 0.0672496000, 0.0754751000, 0.0854616000, 0.1015520000, 0.1282590000, 0.1701340000", \
-                           "0.0792418000, 0.0874172000, 0.0972565000, 0.1090590000, 0.1234160000, 0.1452180000, 0.1819260000");
+                    index_2("0.0195781000, 0.0276892000, 0.0391605000, 0.0553844000, 0.0783296000, 0.1107810000, 0.1566770000");
+                    values("0.0253235000, 0.0337048000, 0.0455743000, 0.0623305000, 0.0860779000, 0.1196030000, 0.1670440000", \
+                           "0.0253208000, 0.0337145000, 0.0455665000, 0.0623446000, 0.0860506000, 0.1196130000, 0.1670650000", \
+                           "0.0253253000, 0.0337031000, 0.0455721000, 0.0623354000, 0.0860489000, 0.1195970000, 0.1670630000", \
+                           "0.0253271000, 0.0337046000, 0.0455744000, 0.0623313000, 0.0860745000, 0.1196160000, 0.1670470000", \
+                           "0.0253272000, 0.0337172000, 0.0455794000, 0.0623496000, 0.0860802000, 0.1196170000, 0.1670500000", \
+                           "0.0253264000, 0.0337012000, 0.0455750000, 0.0623406000, 0.0860490000, 0.1196140000, 0.1670190000", \
+                           "0.0253207000, 0.0337064000, 0.0455788000, 0.0623433000, 0.0860516000, 0.1196270000, 0.1670540000", \
+                           "0.0253223000, 0.0337110000, 0.0455728000, 0.0623470000, 0.0860774000, 0.1195970000, 0.1670270000", \
+                           "0.0261892000, 0.0338994000, 0.0455721000, 0.0623521000, 0.0860608000, 0.1196260000, 0.1670260000", \
+                           "0.0293981000, 0.0361065000, 0.0465507000, 0.0623881000, 0.0860737000, 0.1196000000, 0.1670140000", \
+                           "0.0361456000, 0.0415199000, 0.0504758000, 0.0647430000, 0.0866578000, 0.1196210000, 0.1670690000", \
+                           "0.0466700000, 0.0523605000, 0.0593963000, 0.0713797000, 0.0908280000, 0.1211400000, 0.1670590000", \
+                           "0.0604747000, 0.0672436000, 0.0754696000, 0.0854563000, 0.1015460000, 0.1282540000, 0.1701340000", \
+                           "0.0792344000, 0.0874105000, 0.0972498000, 0.1090530000, 0.1234040000, 0.1452140000, 0.1819260000");
                 }
                 related_pin : "A";
                 timing_sense : "negative_unate";
