@@ -72,7 +72,7 @@ Design review of the architecture
      - ``pimro rings`` (``stages/rings.toml``, ``tests/test_rings.py``), which CI runs. The ring of the first
        drawing of ``pimro_npass_inv_vdd`` missed by +15.4% and that of ``pimro_ppass_inv_vss`` by +35.4% (run
        rings-20261220T165813-31324). The cause is the channel input (``doc/stages.rst``, Pass stages). The NMOS pass
-       device was redrawn at 4/0.165 um, and its ring is now predicted -6.9% off (run rings-20261220T182102-11270).
+       device was redrawn at 4/0.165 um, and its ring is now predicted -6.9% off (run rings-20261220T182635-12789).
        ``pimro_ppass_inv_vss`` is left out of the library and listed by name with its error in ``signoff/pending``.
    * - R5
      - A ring of wrapper cells held one bias generator per stage.
@@ -304,7 +304,7 @@ slow. Its text gives U4 as minor and no severity for the others, so those are ou
        between points (``reports/monitor_grid.md``). ``tests/test_monitor_grid.py`` computes grids by hand (both
        ends, both orders of the edges, the lesser capacitance) and fails a missing, absent or garbled settle timing.
        The near-threshold ring of ``pimro_starved_inv_bp_vdd`` is checked at all three supplies, within 6.4% (run
-       rings-20261220T182102-11270). A delay table that changes sign under a slow input cannot meet the 5%
+       rings-20261220T182635-12789). A delay table that changes sign under a slow input cannot meet the 5%
        allowance between points (``pimro:stage_library:sign_changing_delay``).
    * - U3
      - A candidate that settles at nominal stops inverting inside the training range. Every candidate is settled again

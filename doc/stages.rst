@@ -936,7 +936,7 @@ stage count times the sum of the rise and fall delays at the settled slews. This
 R4.
 
 Every configuration of the CI sample has an 11-stage ring at 1.80 V in ``stages/rings.toml``, and the near-threshold
-``pimro_starved_inv_bp_vdd`` has one at each supply. Run rings-20261220T182102-11270 read the Liberty of the CI
+``pimro_starved_inv_bp_vdd`` has one at each supply. Run rings-20261220T182635-12789 read the Liberty of the CI
 sample (run library-20261220T182014-11160):
 
 .. list-table::
