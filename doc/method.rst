@@ -633,8 +633,12 @@ The last full library (run library-20261219T225021-13016, with ``reset`` and ``r
 8 cores) took 24,754 transients in 220 ngspice processes, 1,809 s of model load and 2,685 s of analyses, 580 s on
 the wall. fa_1 alone is 8,748 of those transients at three corners, which is why it stays out of the CI sample.
 
-A monitor configuration costs three more ngspice processes at each supply before its tables, one for the pin capacitance
-and then two side by side for the confirming and the eight-load runs, each with about 7 s of model load. One grid
+A monitor configuration takes three ngspice processes at each supply, one for the pin capacitance, one for the
+confirming and the eight-load runs and one for its tables, because each sizes the next, and each pays about 7 s of
+model load for under a second of analysis. In the CI sample of seven configurations (run library-20261220T180251-8190,
+63 processes, 5,166 transients) model load was 368 s of 404 s of ngspice time (91%), against 36 s of analysis. The
+targets of under 10% of ngspice time in model load and of total ngspice time within 1.5 times the analysis time are
+therefore not met for monitor cells (``pimro:runner:model_load`` in ``signoff/pending``). One grid
 transient of the slowest configuration of each stage at each supply costs, in run monitor-grid-20261220T175318-6920 (two
 processes at once, model load excluded, with ``reset``), the wall time of its grid batch over its transients, with the
 time points that ngspice reports:
