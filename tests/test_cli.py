@@ -358,3 +358,49 @@ def test_read_prints_each_assignment_of_a_stage(capsys):
     assert "pimro_npass_inv_bn (NGATE=bn): proposed, Y = !A, A -> Y combinational negative_unate" in out
     assert "3 of 4 assignments proposed" in out
     assert "pimro read: batch bias_tt_025C_1v80 done, 1 of 1" in err
+
+
+def test_left_out_configuration_is_not_built_and_its_earlier_liberty_goes(monkeypatch, tmp_path):
+    from pimro.rings import LeftOut, Ring
+
+    corner = "tt_025C_1v80"
+    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    monkeypatch.setattr(flow, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(flow, "GENERATORS", ())
+    monkeypatch.setattr(flow, "scope_cells", lambda library, scope: (["kept", "missed"], [corner], [corner]))
+    monkeypatch.setattr(flow, "left_out_cells",
+                        lambda: {"missed": LeftOut(Ring("missed", 11, corner), 10.0, 14.0, "rings-test")})
+    built = []
+
+    def spec_of(name, library, scope):
+        built.append(name)
+        return ch.CellSpec(name, library, "", (), (), ()), None
+
+    monkeypatch.setattr(flow, "cell_spec", spec_of)
+    monkeypatch.setattr(flow, "prepare", lambda spec, recognition: [])
+    monkeypatch.setattr(flow, "monitor_grids", lambda cells, *args: (
+        {(spec.name, corner): None for spec, _ in cells}, {(spec.name, corner): {} for spec, _ in cells}, {}))
+    monkeypatch.setattr(flow, "characterise", lambda cells, *args: {(spec.name, corner): ([], {})
+                                                                    for spec, _, _ in cells})
+    monkeypatch.setattr(flow, "assemble", lambda *args: {})
+    monkeypatch.setattr(flow, "cell_area", lambda spec: 1.0)
+    monkeypatch.setattr(flow.ch, "write_json", lambda path, data: None)
+
+    def write(path, cell, *args):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"library ({cell}) {{}}\n")
+        return path
+
+    monkeypatch.setattr(flow, "write_liberty", write)
+    out = tmp_path / "out"
+    for folder in (out, flow.BUILD / "liberty"):
+        (folder / "monitor").mkdir(parents=True)
+        (folder / "monitor" / f"missed__{corner}.lib").write_text("earlier\n")
+
+    record = flow.build_library("ci", out, 1, ("monitor",), command="pimro library")
+    assert built == ["kept"]
+    for folder in (out, flow.BUILD / "liberty"):
+        names = sorted(path.name for path in (folder / "monitor").glob("*.lib"))
+        assert f"kept__{corner}.lib" in names and f"missed__{corner}.lib" not in names
+    assert record["left_out"] == {"missed": {"error": 0.4, "run": "rings-test"}}
+    assert record["cells"] == ["kept"]
