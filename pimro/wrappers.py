@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import roles as roles_module
 from .bias import GENERATORS, BiasPoint
-from .configure import DATA, LEVELS, TAGS, ConfigureError, read_data, stage_tables
+from .configure import DATA, LEVELS, TAGS, Assignment, ConfigureError, read_data, stage_tables
 from .corners import STAGE_CORNERS
 from .corners import corner as get_corner
 from .netlist import read_cell
@@ -37,19 +37,9 @@ class WrapperError(Exception):
 
 
 @dataclass(frozen=True)
-class Wrapper:
-    """One configuration of a stage: a level for each bias pin, in the order of stages/ports.toml."""
-    stage: str
-    pins: tuple
-    levels: tuple           # VPWR, VGND, VBN or VBP
-
-    @property
-    def name(self):
-        return "_".join([self.stage, *(TAGS[level] for level in self.levels)])
-
-    @property
-    def bias(self):
-        return dict(zip(self.pins, self.levels))
+class Wrapper(Assignment):
+    """One configuration of a stage: a level (VPWR, VGND, VBN or VBP) for each bias pin, in the order of
+    stages/ports.toml."""
 
     @property
     def analog(self):

@@ -214,6 +214,14 @@ def test_fixture_lines_take_the_nets_of_our_bench(tmp_path):
     assert found.lines == ("EGEN GENPWR GROUND RAIL GROUND 1", "XVBN VBN GROUND WELL GENPWR pimro_vbn_gen")
 
 
+def refused(tmp_path, bias, fixture, line, words):
+    """The scope entry of pimro_custom_inv_vdd_vss_vss_bn with BIAS and FIXTURE fails at LINE with WORDS."""
+    path = scope(tmp_path, bias, fixture)
+    with pytest.raises(WrapperError, match=rf"{re.escape(str(path))}:{line}: pimro_custom_inv_vdd_vss_vss_bn: "
+                                           rf"{re.escape(words)}"):
+        wrappers.check_scope(path, CELLS)
+
+
 @pytest.mark.parametrize("bias, fixture, line, words", [
     # VBN left undriven: no generator, or the generator on another net
     ('{ VBN = "open" }', "EGEN GENPWR VGND VPWR VGND 1", 7,
@@ -233,10 +241,7 @@ def test_fixture_lines_take_the_nets_of_our_bench(tmp_path):
      "pimro_inv is not a bias generator"),
 ])
 def test_configuration_whose_vbn_is_left_undriven_fails(tmp_path, bias, fixture, line, words):
-    path = scope(tmp_path, bias, fixture)
-    with pytest.raises(WrapperError, match=rf"{re.escape(str(path))}:{line}: pimro_custom_inv_vdd_vss_vss_bn: "
-                                           rf"{re.escape(words)}"):
-        wrappers.check_scope(path, CELLS)
+    refused(tmp_path, bias, fixture, line, words)
 
 
 def test_cell_with_vbn_and_no_entry_fails_at_its_name(tmp_path):
@@ -260,10 +265,7 @@ def test_cell_with_vbn_and_no_entry_fails_at_its_name(tmp_path):
     ('{ VBN = "open" }', "XVBN VBN VGND VPWR pimro_vbn_gen", 8, "pimro_vbn_gen has ports VBN VGND VNB VPWR, and 3"),
 ])
 def test_fixture_naming_a_port_the_cell_does_not_have_fails(tmp_path, bias, fixture, line, words):
-    path = scope(tmp_path, bias, fixture)
-    with pytest.raises(WrapperError, match=rf"{re.escape(str(path))}:{line}: pimro_custom_inv_vdd_vss_vss_bn: "
-                                           rf"{re.escape(words)}"):
-        wrappers.check_scope(path, CELLS)
+    refused(tmp_path, bias, fixture, line, words)
 
 
 def test_fixture_on_a_cell_without_bias_ports_fails(tmp_path):
