@@ -301,8 +301,9 @@ slow. Its text gives U4 as minor and no severity for the others, so those are ou
        capacitance of A is measured first, then the transition at eight loads, and the grid runs from one input (the
        lesser edge) to eight in load and from a tenth of the faster one-load transition to twice the slower
        eight-load transition in slew, neighbours at most 1.5 apart, a ratio chosen from the interpolation error
-       between points (``reports/monitor_grid.md``). ``tests/test_monitor_grid.py`` computes grids by hand (both
-       ends, both orders of the edges, the lesser capacitance) and fails a missing, absent or garbled settle timing.
+       between points (``reports/monitor_grid.md``). ``tests/test_monitor_grid.py`` checks grids against figures
+       worked out in the test (both ends, both orders of the edges, the lesser capacitance) and fails a missing,
+       absent or garbled settle timing.
        The near-threshold ring of ``pimro_starved_inv_bp_vdd`` is checked at all three supplies, within 6.4% (run
        rings-20261220T182635-12789). A delay table that changes sign under a slow input cannot meet the 5%
        allowance between points (``pimro:stage_library:sign_changing_delay``).
