@@ -84,6 +84,7 @@ library: extract
 	-$(call SIGNOFF,monitor_stages,full)
 	$(MAKE) --no-print-directory signoff-committed
 	pimro report --out reports/library.md
+	pimro report --monitor
 
 clean:
 	rm -rf build

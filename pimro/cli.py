@@ -251,7 +251,10 @@ def parser():
     sub.set_defaults(handler=wrappers)
 
     sub = commands.add_parser("report", help="write reports/library.md from the last library and signoff runs")
-    sub.add_argument("--out", default="reports/library.md", help="report file")
+    sub.add_argument("--out", help="report file (default: reports/library.md, or reports/monitor_library.md with "
+                     "--monitor)")
+    sub.add_argument("--monitor", action="store_true",
+                     help="report the full monitor scope alone: counts, costs and the signoff verdict")
     sub.set_defaults(handler=report)
 
     sub = commands.add_parser("verdict", help="fail unless every signoff output ends in PASS or OPEN")

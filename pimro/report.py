@@ -132,6 +132,59 @@ def write_report(out, scopes=("full", "committed")):
     return out
 
 
+def failing_items(data):
+    """(check, item, text) of every item that did not pass, in check order."""
+    found = []
+    for check, entry in data.get("checks", {}).items():
+        for item in entry.get("items", []):
+            if item.get("status") not in ("pass", "n/a"):
+                found.append((check, item.get("name", ""), item.get("text", "")))
+    return found
+
+
+def write_monitor_report(out):
+    """Counts, costs and signoff verdict of the last full build of the monitor library."""
+    library = latest_record("library", "full")
+    if "monitor" not in library.get("corners", {}):
+        raise FlowError(f"build/runs/{library['run']}: the last full library run built no monitor cell")
+    verdict, data = signoff_result("monitor_stages", "full")
+    left_out = library.get("left_out", {})
+    lines = [
+        f"Written by `pimro report --monitor` from run `{library['run']}` and the signoff run that followed it.", "",
+        "# Monitor library, full scope", "",
+        f"Run `{library['run']}` (`{library['command']}`, commit {library['commit'][:12]}) characterised "
+        f"{len(library['cells'])} configurations at {', '.join(library['corners']['monitor'])} and wrote "
+        f"{library['counts']['libraries']} Liberty files, the bias generators included.", "",
+        "| figure | value |", "|---|---|",
+        f"| configurations characterised | {len(library['cells'])} |",
+        f"| configurations left out by their rings | {len(left_out)} |",
+        f"| transients | {library['transients']:,} |",
+        f"| ngspice processes | {library['ngspice_processes']:,} |",
+        f"| ngspice time, s | {library['seconds_ngspice']:,.0f} |",
+        f"| model load, s | {library['seconds_model_load']:,.0f} ({100 * library['model_load_share']:.0f}%) |",
+        f"| transient analysis that ngspice reports, s | {library['seconds_transient_analysis']:,.0f} |",
+        f"| wall, s ({library['jobs']} jobs) | {library['seconds_wall']:,.0f} |", "",
+    ]
+    if left_out:
+        lines += ["Left out of the written library, with the error of the ring that missed:", ""]
+        lines += [f"- {name}: {100 * entry['error']:+.1f}% (run {entry['run']})"
+                  for name, entry in sorted(left_out.items())]
+        lines.append("")
+    lines += ["## Signoff", "", f"`signoff run signoff/monitor_stages.toml -D scope=full`: {verdict}", ""]
+    failed = failing_items(data)
+    if failed:
+        lines += ["| check | item | text |", "|---|---|---|"]
+        lines += [f"| {check} | {name} | {text.replace('|', '/')} |" for check, name, text in failed]
+        lines.append("")
+    Path(out).write_text("\n".join(lines))
+    return out
+
+
 def main(args):
+    if args.monitor:
+        write_monitor_report(args.out or "reports/monitor_library.md")
+        print(f"wrote {args.out or 'reports/monitor_library.md'} (commit {commit_id()[:12]})")
+        return
+    args.out = args.out or "reports/library.md"
     write_report(args.out)
     print(f"wrote {args.out} (commit {commit_id()[:12]})")

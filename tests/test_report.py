@@ -78,3 +78,46 @@ def test_report_refuses_a_library_run_that_did_not_pass(build, last):
     folder.mkdir()
     (folder / "record.json").write_text(json.dumps({"run": folder.name, "status": "passed", "scope": "full"}))
     assert report.latest_record("library", "full")["run"] == folder.name
+
+
+def monitor_run(build, corners=None, left_out=None):
+    folder = build / "runs" / "library-20261220T000003-1"
+    folder.mkdir(parents=True)
+    record = {"run": folder.name, "status": "passed", "scope": "full", "command": "pimro library --scope full",
+              "commit": "0123456789abcdef", "cells": ["pimro_inv", "pimro_npass_inv_vdd"],
+              "corners": corners or {"monitor": ["tt_025C_1v80", "tt_025C_1v20"]}, "counts": {"libraries": 8},
+              "left_out": left_out or {}, "transients": 1200, "ngspice_processes": 12, "seconds_ngspice": 100.0,
+              "seconds_model_load": 84.0, "model_load_share": 0.84, "seconds_transient_analysis": 12.0,
+              "seconds_wall": 40.0, "jobs": 4}
+    (folder / "record.json").write_text(json.dumps(record))
+
+
+def signoff_files(build, items):
+    (build / "signoff-monitor_stages-full.txt").write_text("PASS  lock\nSIGNOFF FAIL monitor_stages: 5 passed\n")
+    checks = {"arcs": {"status": "fail", "items": items}, "lock": {"status": "pass", "items": []}}
+    (build / "signoff-monitor_stages-full.json").write_text(json.dumps({"checks": checks}))
+
+
+def test_monitor_report_gives_counts_left_out_cells_and_every_failing_item(build, tmp_path):
+    monitor_run(build, left_out={"pimro_ppass_inv_vss": {"error": 0.354, "run": "rings-1"}})
+    signoff_files(build, [{"name": "pimro_inv/tt_025C_1v80/cell_rise", "status": "pass", "text": "within 1%"},
+                          {"name": "pimro_npass_inv_vdd/tt_025C_1v20/between", "status": "fail",
+                           "text": "table 12 ps | ngspice 9 ps"}])
+    text = report.write_monitor_report(tmp_path / "out.md").read_text()
+    assert text.startswith("Written by `pimro report --monitor` from run `library-20261220T000003-1`")
+    assert "| configurations characterised | 2 |" in text and "| model load, s | 84 (84%) |" in text
+    assert "- pimro_ppass_inv_vss: +35.4% (run rings-1)" in text
+    assert "SIGNOFF FAIL monitor_stages: 5 passed" in text
+    assert "| arcs | pimro_npass_inv_vdd/tt_025C_1v20/between | table 12 ps / ngspice 9 ps |" in text
+    assert "pimro_inv/tt_025C_1v80/cell_rise" not in text
+
+
+def test_monitor_report_needs_a_monitor_build_and_its_signoff(build, tmp_path):
+    monitor_run(build, corners={"hd": ["tt_025C_1v80"]})
+    with pytest.raises(FlowError, match="built no monitor cell"):
+        report.write_monitor_report(tmp_path / "out.md")
+    (build / "runs" / "library-20261220T000003-1" / "record.json").unlink()
+    (build / "runs" / "library-20261220T000003-1").rmdir()
+    monitor_run(build)
+    with pytest.raises(FlowError, match="signoff-monitor_stages-full.txt: not found"):
+        report.write_monitor_report(tmp_path / "out.md")
