@@ -743,6 +743,12 @@ no figure, because it stopped before its grid (see Monitor grids and time steps)
 364 s on the wall in 67 ngspice processes, with ``pimro_inv`` at 24.5 ms per NLDM transient and 182 grid transients at
 each supply, where the former stage grid had 126.
 
+``.ci/run`` on a clean clone of commit c8391b4, pinned to two cores (``taskset -c 0,1``) with an empty HOME, passed in
+2,289 s against 45 minutes, on a machine that built the full monitor scope on four other cores at the same time.
+pytest took 863 s (898 passed, 2 xfailed), the library run of the CI sample with its seven monitor configurations
+(run library-20261220T182913-13986) 291 s on the wall in 62 ngspice processes (7,894 transients, 66% of 571 s of
+ngspice time in model load), and the configuration check (run configure-20261220T185404-16380) 512 s.
+
 ``.ci/run`` on a clean clone of commit 140d7ca, pinned to two cores (``taskset -c 0,1``) with an empty HOME, passed in
 1,698 s. Its library run of the CI sample (run library-20261220T135759-4383) took 289 s on the wall, pytest took 758 s
 (711 passed, 2 xfailed) and the configuration check (run configure-20261220T141653-4932) 457 s.
