@@ -314,7 +314,9 @@ def ending_problems(row, ending):
         return problems + ["no last time point"]
     if last >= ending.stop_time * (1 - PRINTED):
         return problems
-    if ending.level is not None and isinstance(level, float) and last > ending.after:
+    # The stop holds from the first time point past AFTER, which six printed digits can show as AFTER itself
+    # when the output has passed its level before the input's midpoint (a fast edge under a slow ramp).
+    if ending.level is not None and isinstance(level, float) and last >= ending.after * (1 - PRINTED):
         margin = PRINTED * max(abs(ending.level), 1e-3)
         if (level >= ending.level - margin) if ending.rising else (level <= ending.level + margin):
             return problems

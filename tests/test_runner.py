@@ -142,7 +142,16 @@ def test_stop_of_the_other_edge_fails_in_either_order():
 def test_stop_level_before_the_stop_may_hold_fails():
     ending = falling()
     assert problems({"vectors": 3, "last_time": 1.01e-10, "last_level": 0.2}, ending) == []
-    assert len(problems({"vectors": 3, "last_time": 1e-10, "last_level": 0.2}, ending)) == 1
+    assert len(problems({"vectors": 3, "last_time": 1e-10 * (1 - 1.1e-5), "last_level": 0.2}, ending)) == 1
+
+
+def test_stop_at_the_first_point_past_its_time_prints_as_that_time():
+    """A fast fall under a slow ramp has passed its level before the input's midpoint, so its stop holds at the
+    first time point past that midpoint, which six digits print as the midpoint itself (pimro_custom_inv_vdd_bp_vdd_bn
+    at 1.20 V, slew 1254 ns: stop after 1.04543e-06 s, last time point printed 1.04543E-06)."""
+    ending = falling(after=1.04543e-06, stop_time=2.30018e-05, level=0.18)
+    assert problems({"vectors": 3, "last_time": 1.04543e-06, "last_level": 0.0052993}, ending) == []
+    assert len(problems({"vectors": 3, "last_time": 1.04543e-06, "last_level": 0.181}, ending)) == 1
 
 
 def test_charge_run_has_no_stop_level():
