@@ -160,6 +160,7 @@ def write_monitor_report(out):
         f"| configurations left out by their rings | {len(left_out)} |",
         f"| transients | {library['transients']:,} |",
         f"| ngspice processes | {library['ngspice_processes']:,} |",
+        f"| batches reused from earlier runs of the same decks | {library.get('batches_reused', 0):,} |",
         f"| ngspice time, s | {library['seconds_ngspice']:,.0f} |",
         f"| model load, s | {library['seconds_model_load']:,.0f} ({100 * library['model_load_share']:.0f}%) |",
         f"| transient analysis that ngspice reports, s | {library['seconds_transient_analysis']:,.0f} |",

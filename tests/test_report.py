@@ -88,7 +88,7 @@ def monitor_run(build, corners=None, left_out=None):
               "corners": corners or {"monitor": ["tt_025C_1v80", "tt_025C_1v20"]}, "counts": {"libraries": 8},
               "left_out": left_out or {}, "transients": 1200, "ngspice_processes": 12, "seconds_ngspice": 100.0,
               "seconds_model_load": 84.0, "model_load_share": 0.84, "seconds_transient_analysis": 12.0,
-              "seconds_wall": 40.0, "jobs": 4}
+              "seconds_wall": 40.0, "jobs": 4, "batches_reused": 3}
     (folder / "record.json").write_text(json.dumps(record))
 
 
@@ -106,6 +106,7 @@ def test_monitor_report_gives_counts_left_out_cells_and_every_failing_item(build
     text = report.write_monitor_report(tmp_path / "out.md").read_text()
     assert text.startswith("Written by `pimro report --monitor` from run `library-20261220T000003-1`")
     assert "| configurations characterised | 2 |" in text and "| model load, s | 84 (84%) |" in text
+    assert "| batches reused from earlier runs of the same decks | 3 |" in text
     assert "- pimro_ppass_inv_vss: +35.4% (run rings-1)" in text
     assert "SIGNOFF FAIL monitor_stages: 5 passed" in text
     assert "| arcs | pimro_npass_inv_vdd/tt_025C_1v20/between | table 12 ps / ngspice 9 ps |" in text
