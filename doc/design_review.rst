@@ -305,8 +305,9 @@ slow. Its text gives U4 as minor and no severity for the others, so those are ou
        worked out in the test (both ends, both orders of the edges, the lesser capacitance) and fails a missing,
        absent or garbled settle timing.
        The near-threshold ring of ``pimro_starved_inv_bp_vdd`` is checked at all three supplies, within 6.4% (run
-       rings-20261220T182635-12789). A delay table that changes sign under a slow input cannot meet the 5%
-       allowance between points (``pimro:stage_library:sign_changing_delay``).
+       rings-20261220T182635-12789). In the full scope, 19 delay items of 17 custom-stage configurations whose
+       delay changes sign under a slow input miss signoff's allowance (run library-20261220T191455-18533,
+       ``reports/monitor_library.md``, ``pimro:full_scope``).
    * - U3
      - A candidate that settles at nominal stops inverting inside the training range. Every candidate is settled again
        at the extremes of its range, and a pair that fails is dropped with the extreme named.

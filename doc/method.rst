@@ -743,6 +743,12 @@ no figure, because it stopped before its grid (see Monitor grids and time steps)
 364 s on the wall in 67 ngspice processes, with ``pimro_inv`` at 24.5 ms per NLDM transient and 182 grid transients at
 each supply, where the former stage grid had 126.
 
+The first build of the full monitor scope (run library-20261220T182214-11392, commit d66821c, four jobs on cores
+shared with a CI run) took 1,563 ngspice processes and 52 minutes on the wall before it failed on three runs whose stop
+held at the first time point past the input's midpoint, which the runner read as early (fixed in 0d66a66). A failed
+run writes no cost figures. Run library-20261220T191455-18533 then simulated the three batches again and took the
+other 1,563 from the cache.
+
 ``.ci/run`` on a clean clone of commit c8391b4, pinned to two cores (``taskset -c 0,1``) with an empty HOME, passed in
 2,289 s against 45 minutes, on a machine that built the full monitor scope on four other cores at the same time.
 pytest took 863 s (898 passed, 2 xfailed), the library run of the CI sample with its seven monitor configurations
