@@ -744,7 +744,7 @@ no figure, because it stopped before its grid (see Monitor grids and time steps)
 each supply, where the former stage grid had 126.
 
 The first build of the full monitor scope (run library-20261220T182214-11392, commit d66821c, four jobs on cores
-shared with a CI run) took 1,563 ngspice processes and 52 minutes on the wall before it failed on three runs whose stop
+shared with a CI run) took 1,566 ngspice processes and 52 minutes on the wall before it failed on three runs whose stop
 held at the first time point past the input's midpoint, which the runner read as early (fixed in 0d66a66). A failed
 run writes no cost figures. Run library-20261220T191455-18533 then simulated the three batches again and took the
 other 1,563 from the cache.
