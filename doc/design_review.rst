@@ -35,20 +35,22 @@ Design review of the architecture
      - ``tests/test_logic.py`` on the pass-device cases ``tests/cases/npass_inv.spice`` and ``ppass_inv.spice``. The
        drawn pass stages, restorers included, are recognised as Y = !A with A as their channel input:
        ``pimro read stages/pimro_npass_inv.spice --cell pimro_npass_inv`` shows this with NGATE at Vdd, and run
-       configure-20261220T054130-13489 proposed and kept ``pimro_npass_inv_vdd`` and ``pimro_ppass_inv_vss``. Their
-       Liberty waits for the wrapper cells (``pimro:stage:pimro_npass_inv:liberty``,
-       ``pimro:stage:pimro_ppass_inv:liberty``).
+       configure-20261220T173857-5833 proposed and kept ``pimro_npass_inv_vdd`` and ``pimro_ppass_inv_vss``.
+       ``pimro_npass_inv_vdd`` has Liberty at the three supplies (``liberty/monitor/``), and ``pimro_ppass_inv_vss`` is
+       left out by its ring (R4).
    * - R2
      - Pass-device configurations are kept that cannot switch.
      - high
      - The switch model only proposes. ngspice settles each configuration at 1.80, 1.50 and 1.20 V, and only one that
        works at all three is kept. The inverter after a pass device is skewed towards the degraded level and has a
        level restorer, so that it trips at 1.20 V.
-     - ``pimro configure``. Run configure-20261220T110127-16142 settled every proposal at the three supplies and at
-       the extremes of its training range and kept 175 candidate pairs at each supply (``reports/configurations.md``,
-       ``stages/configurations.toml``), and CI compares a new run with the committed file
-       (``pimro configure --check``). ``tests/test_stages.py::test_switch_model_against_ngspice_at_1v80`` finds the
-       four proposals that ngspice rejects at 1.80 V, every pass device at a generator level, and no other. The
+     - ``pimro configure``. Run configure-20261220T173857-5833, after the NMOS pass device was redrawn at 4/0.165 um,
+       settled every proposal at the three supplies and at the extremes of its training range and kept 175 candidate
+       pairs at each supply (``reports/configurations.md``, ``stages/configurations.toml``), and CI compares a new run
+       with the committed file (``pimro configure --check``).
+       ``tests/test_stages.py::test_switch_model_against_ngspice_at_1v80`` finds the two proposals that ngspice
+       rejects at 1.80 V, the PMOS pass device at either generator level, and no other. NGATE at Vbn and at Vbp
+       settle at 1.80 V at nominal and fail their training range there. The
        settle-limit tests of ``tests/test_configure.py`` take the DC readings just inside and just past the 10% limit
        on each side, and check that each transient edge starts beyond one of the 20% and 80% thresholds and reaches
        past the other.
@@ -235,15 +237,18 @@ Review of the third turn
      - Fixed in ``pimro/logic.py`` and ``pimro/sweep.py``. Loops are relaxed from X to a fixed point, fights of
        strong drives are decided at a W/L ratio of 4 (pfets over a mobility ratio of 4.36), and what stays X is
        settled by a slow ngspice transient that takes each input away and back, because ``.dc`` did not hold the
-       state of ``tests/cases/nor_latch.spice`` (Method notes, Pass logic and fights). The restorers of
-       ``pimro_npass_inv`` and ``pimro_ppass_inv`` have about a tenth of their pass device's strength, and both
-       stages are recognised as Y = !A with the pass gate at its full level (run configure-20261220T110127-16142).
+       state of ``tests/cases/nor_latch.spice`` (Method notes, Pass logic and fights). The restorer of
+       ``pimro_ppass_inv`` has about a tenth of its pass device's strength and that of the redrawn
+       ``pimro_npass_inv`` about a fiftieth, and both stages are recognised as Y = !A with the pass gate at its full
+       level (run configure-20261220T173857-5833).
        Tests: ``tests/test_logic.py`` (the T3 stage with its restorer recognised as Y = !A with no ngspice run,
        fights just past and just inside the ratio in both orders, series and parallel pulls, a transmission-gate mux
        and XOR, the latch rejected through ngspice, both constants measured again in ngspice, and
        ``test_dc_sweep_loses_the_latch_state`` for the reason the sweep was replaced), and
-       ``tests/test_configure.py::test_weak_pass_device_leaves_the_restorer_fight_undecided`` (the drawn
-       ``pimro_npass_inv`` decided with NGATE at Vdd, and left undecided with the pass device at Vbn). A fight
+       ``tests/test_configure.py::test_weak_pass_device_leaves_the_restorer_fight_undecided`` (``pimro_ppass_inv``
+       left undecided with its pass device at Vbn) and
+       ``tests/test_configure.py::test_nmos_pass_device_outweighs_its_restorer_at_a_generator_level`` (the redrawn
+       NMOS pass device decides its fight at Vbn and Vbp). A fight
        between a pull-up and a pull-down is also a static path from supply to ground, which fails recognition of a
        netlist of the user's own unless it is read with ``--ratioed``, when ngspice settles it whatever the ratio
        gave (Method notes, Static paths; ``tests/test_static.py``). A restorer that fights an input is no such path.
