@@ -168,6 +168,12 @@ def paths(args):
     return paths_module.main(args, "pimro " + " ".join(sys.argv[1:]))
 
 
+def point(args):
+    from .point import main as point_main
+    require_ngspice()
+    point_main(args)
+
+
 def wrappers(args):
     from .wrappers import main as wrappers_main
     wrappers_main(args.check)
@@ -278,6 +284,19 @@ def parser():
     sub.add_argument("--out", default="reports/rings.md", help="report file")
     add_jobs(sub)
     sub.set_defaults(handler=rings)
+
+    sub = commands.add_parser("point", help="one point of a cell's tables against a direct ngspice run, printed as "
+                              "NAME = VALUE lines for a signoff bench",
+                              description="The output edges of the cell's one arc at one input transition, each "
+                              "output loaded by its input's capacitance of that edge. Under signoff the corner, "
+                              "models, netlist and folder come from SIGNOFF_CORNER, SIGNOFF_HEADER, "
+                              "SIGNOFF_NETLIST and SIGNOFF_DIR.")
+    sub.add_argument("cell", help="a cell with one input and one output (a monitor configuration)")
+    sub.add_argument("--liberty", required=True, help="the cell's Liberty, or a folder holding CELL__CORNER.lib")
+    sub.add_argument("--corner", help="default: SIGNOFF_CORNER")
+    sub.add_argument("--slew", type=float, metavar="NS",
+                     help="input transition (default: the input's max_transition)")
+    sub.set_defaults(handler=point)
 
     sub = commands.add_parser("pending", help="print signoff/pending; fail when an accuracy gate stands on it")
     sub.add_argument("path", nargs="?", default="signoff/pending", help="the pending list")

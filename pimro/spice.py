@@ -139,15 +139,13 @@ def spiceinit_text():
     return "\n".join(lines + ["set num_threads=1", ""])
 
 
+# A tight truncation-error bound, because the default lets 20-80% edges under slow inputs read 30% long.
+# reltol 1e-4 puts every transition within 1 ps or 1% of a 0.5 ps run for 12% more time (reports/deck_options.md).
+OPTIONS = ".option method=gear reltol=1e-4 trtol=0.15"
+
+
 def header(corner, netlists):
-    lines = [
-        f".lib {models_file()} {corner.process}",
-        f".temp {corner.temp:g}",
-        # A tight truncation-error bound, because the default lets 20-80% edges under slow inputs read 30% long.
-        # reltol 1e-4 puts every transition within 1 ps or 1% of a 0.5 ps run for 12% more time
-        # (reports/deck_options.md).
-        ".option method=gear reltol=1e-4 trtol=0.15",
-    ]
+    lines = [f".lib {models_file()} {corner.process}", f".temp {corner.temp:g}", OPTIONS]
     lines += [f".include {Path(path).resolve()}" for path in netlists]
     return "\n".join(lines)
 
