@@ -308,7 +308,9 @@ slow. Its text gives U4 as minor and no severity for the others, so those are ou
        eight-load transition in slew, neighbours at most 1.5 apart, a ratio chosen from the interpolation error
        between points (``reports/monitor_grid.md``). ``tests/test_monitor_grid.py`` checks grids against figures
        worked out in the test (both ends, both orders of the edges, the lesser capacitance) and fails a missing,
-       absent or garbled settle timing.
+       absent or garbled settle timing. Slew indices reach at least 1.5 ns, and each cell declares its last index as
+       ``max_transition``; the signoff bench ``max_transition`` (``pimro point``) holds ``pimro_inv`` there at every
+       supply, and ``tests/test_liberty.py`` checks every committed file.
        The near-threshold ring of ``pimro_starved_inv_bp_vdd`` is checked at all three supplies, within 6.4% (run
        rings-20261220T182635-12789). In the full scope, 19 delay items of 17 custom-stage configurations whose
        delay changes sign under a slow input miss signoff's allowance (run library-20261220T191455-18533,

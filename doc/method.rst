@@ -309,10 +309,16 @@ runs of the configuration itself:
    a like stage drives into it. It gives the transition at eight loads.
 
 The loads then run from one to eight inputs, and the input transitions from a tenth of the faster transition at one load
-to twice the slower one at eight loads. Both are geometric series whose neighbours are at most 1.5 apart. Their ends are
-rounded outwards, so that the fan-out check passes on the very capacitance that was measured. Each Liberty file holds
-one cell at one corner with its own templates. The grids of the fastest and the slowest configuration in run
-monitor-grid-20261220T175318-6920:
+to twice the slower one at eight loads, or to 1.5 ns where that is longer. The last point of the hd index is 1.5 ns, so
+an hd cell within its own limits drives any stage inside its tables. Both are geometric series whose neighbours are at
+most 1.5 apart. Their ends are rounded outwards, so that the fan-out check passes on the very capacitance that was
+measured. Each Liberty file holds one cell at one corner with its own templates, and declares the last slew index as
+the ``max_transition`` of its input and as the library's ``default_max_transition``. A timer takes any input
+transition up to that value without a message, and past the last index OpenSTA extrapolates from the last interval.
+Signoff's arcs check takes no point there, so the bench ``max_transition`` of the monitor scopes (``pimro point``) runs
+``pimro_inv`` at its declared value and one input of load at each supply. On the committed Liberty of run
+library-20261221T033540-8058 every table lies within 0.1 of the allowance of 5% or 2 ps there. The grids of the fastest
+and the slowest configuration:
 
 .. list-table::
    :header-rows: 1
@@ -323,12 +329,16 @@ monitor-grid-20261220T175318-6920:
      - load (fF)
    * - ``pimro_inv``, 1.80 V
      - 26.6 ps, 23.9 ps
-     - 13 points, 0.00239 to 0.242
+     - 17 points, 0.00239 to 1.50
      - 7 points, 20.6 to 165
    * - ``pimro_custom_inv_bn_bn_vdd_vss``, 1.20 V
      - 16.0 ns, 781 ns
      - 22 points, 1.60 to 6,670
      - 7 points, 18.1 to 145
+
+The first row is the committed Liberty of run library-20261221T033540-8058 and the second comes from run
+monitor-grid-20261220T175318-6920, whose grids ended at twice the eight-load transition alone. That rule changes
+nothing for a configuration whose slew index already ended past 1.5 ns.
 
 The spacing comes from ``tools/monitor_grid.py`` (run monitor-grid-20261220T175318-6920, ``reports/monitor_grid.md``).
 It took the configuration of each stage with the longest settle delay at each supply, ran its grid with neighbours at
@@ -738,10 +748,13 @@ time points that ngspice reports:
      - 116, 161
 
 The slowest library configuration at each supply is the first row of that supply. ``pimro_npass_inv_vdd`` at 1.80 V has
-no figure, because it stopped before its grid (see Monitor grids and time steps). The CI sample built with these grids
-(run library-20261220T173044-5331, on the code of commit adc7c56 before it was committed, two jobs, not pinned) took
-364 s on the wall in 67 ngspice processes, with ``pimro_inv`` at 24.5 ms per NLDM transient and 182 grid transients at
-each supply, where the former stage grid had 126.
+no figure, because it stopped before its grid (see Monitor grids and time steps). The CI sample built with the grids of
+that run (run library-20261220T173044-5331, on the code of commit adc7c56 before it was committed, two jobs, not
+pinned) took 364 s on the wall in 67 ngspice processes, with ``pimro_inv`` at 24.5 ms per NLDM transient and 182 grid
+transients at each supply, where the former stage grid had 126. Slew indices that reach 1.5 ns give ``pimro_inv`` 238
+grid transients at 1.80 V and 1.20 V and 252 at 1.50 V. The six configurations of the committed monitor library took
+4,792 transients in 54 ngspice processes with them, 477 s of model load against 61 s of analysis (run
+library-20261221T033540-8058, seven jobs, not pinned).
 
 The first build of the full monitor scope (run library-20261220T182214-11392, commit d66821c, four jobs on cores
 shared with a CI run) took 1,566 ngspice processes and 52 minutes on the wall before it failed on three runs whose stop

@@ -57,6 +57,7 @@ STAGE_FANOUT = (1, 8)          # a stage's load index spans one to eight monitor
 
 # Monitor grids
 SLEW_SPAN = (0.1, 2.0)         # slews from this share of the transition at one load to this share of it at eight
+LEAST_TOP_SLEW = HD_GRID.slews[-1]   # ns; no slew index ends below the hd one, so an hd edge drives any stage
 SLEW_RATIO = 1.5               # largest ratio of neighbouring slews
 LOAD_RATIO = 1.5               # largest ratio of neighbouring loads
 
@@ -74,11 +75,13 @@ def stage_grid(one_load, eight_loads, capacitance, least=None):
     """Grid of a monitor configuration at one supply.
 
     Loads run from one of its own inputs to eight (CAPACITANCE, pF, the larger edge), and slews from a tenth of
-    the faster of its output transitions at one load (ONE_LOAD, s) to twice the slower at eight (EIGHT_LOADS, s).
-    A channel input takes less charge on one edge than on the other (LEAST, pF), and a ring loads each stage
-    with the capacitance of the edge it drives, so the loads start there.
+    the faster of its output transitions at one load (ONE_LOAD, s) to twice the slower at eight (EIGHT_LOADS, s),
+    or to LEAST_TOP_SLEW where that is longer. A channel input takes less charge on one edge than on the other
+    (LEAST, pF), and a ring loads each stage with the capacitance of the edge it drives, so the loads start
+    there.
     """
-    low, high = SLEW_SPAN[0] * min(one_load) / NS, SLEW_SPAN[1] * max(eight_loads) / NS
+    low = SLEW_SPAN[0] * min(one_load) / NS
+    high = max(SLEW_SPAN[1] * max(eight_loads) / NS, LEAST_TOP_SLEW)
     first = capacitance if least is None else min(least, capacitance)
     return Grid(spread(low, high, SLEW_RATIO),
                 spread(STAGE_FANOUT[0] * first, STAGE_FANOUT[1] * capacitance, LOAD_RATIO))

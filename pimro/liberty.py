@@ -8,7 +8,6 @@ from .roles import RoleError, lef_macro
 
 KIT_SUPPLIES = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
 WELL_OF = {"primary_ground": "pwell", "primary_power": "nwell"}
-MAX_TRANSITION = 1.5           # ns, the top of every slew index
 
 
 class LibertyError(Exception):
@@ -97,8 +96,9 @@ def timing_group(group, tables_by_state, template, grid, indent=12):
     return lines
 
 
-def _head(name, corner, supplies, templates=()):
-    """Library attributes up to its first cell, with TEMPLATES after the operating conditions."""
+def _head(name, corner, supplies, templates=(), max_transition=None):
+    """Library attributes up to its first cell, with TEMPLATES after the operating conditions. A library with no
+    table (MAX_TRANSITION None) declares no default_max_transition."""
     vdd = corner.vdd
     lines = [
         f'library ("{name}") {{',
@@ -111,7 +111,7 @@ def _head(name, corner, supplies, templates=()):
         '    current_unit : "1mA";',
         '    pulling_resistance_unit : "1kohm";',
         '    capacitive_load_unit(1.0000000000, "pf");',
-        f"    default_max_transition : {number(MAX_TRANSITION)};",
+        *([] if max_transition is None else [f"    default_max_transition : {number(max_transition)};"]),
         f'    default_operating_conditions : "{corner.name}";',
         f'    operating_conditions ("{corner.name}") {{',
         f"        voltage : {number(vdd)};",
@@ -187,7 +187,7 @@ def write_liberty(path, cell, corner, recognition, groups, tables, area, command
                  f"        index_1({index(grid['slews'])});",
                  f"        index_2({index(grid['loads'])});",
                  "    }",
-             ])]
+             ], grid["slews"][-1])]
 
     lines += [f'    cell ("{cell}") {{']
     leakage = tables["leakage"]
@@ -212,7 +212,7 @@ def write_liberty(path, cell, corner, recognition, groups, tables, area, command
             f"            capacitance : {number(max(caps['rise'], caps['fall']))};",
             '            direction : "input";',
             f"            fall_capacitance : {number(caps['fall'])};",
-            f"            max_transition : {number(MAX_TRANSITION)};",
+            f"            max_transition : {number(grid['slews'][-1])};",
             *related,
             f"            rise_capacitance : {number(caps['rise'])};",
             "        }",

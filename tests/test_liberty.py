@@ -1,5 +1,6 @@
 import itertools
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,6 +10,8 @@ from pimro.arcs import enumerate_arcs, group_states
 from pimro.corners import corner
 from pimro.liberty import LibertyError, lef_area, write_liberty
 from pimro.logic import Recognition, when_string
+
+ROOT = Path(__file__).resolve().parent.parent
 
 CELL = "a21oi_test"
 CORNER = corner("ss_100C_1v60")
@@ -117,6 +120,35 @@ def test_missing_pin_capacitance_fails(tmp_path, design):
     tables = dict(design[3], pin_capacitance={"A1": CAPACITANCE["A1"], "B1": CAPACITANCE["B1"]})
     with pytest.raises(LibertyError, match="no capacitance measured for input A2"):
         written(tmp_path, design, tables=tables)
+
+
+def test_max_transition_is_the_last_slew_index(tmp_path, design):
+    # A monitor grid whose slew index ends below the hd top
+    grid = {"slews": [0.0024, 0.03, 0.73], "loads": GRID["loads"]}
+    library = parse_liberty(written(tmp_path, design, tables=dict(design[3], grid=grid)))
+    assert library["default_max_transition"] == pytest.approx(0.73)
+    for pin in ("A1", "A2", "B1"):
+        assert library.get_group("cell", CELL).get_group("pin", pin)["max_transition"] == pytest.approx(0.73)
+
+
+def test_every_committed_table_reaches_the_declared_max_transition():
+    """A timer takes any input transition up to max_transition without a message, so every table of every
+    committed library must reach it."""
+    for path in sorted((ROOT / "liberty").glob("*/*.lib")):
+        library = parse_liberty(path.read_text())
+        cell = library.get_groups("cell")[0]
+        timings = [timing for pin in cell.get_groups("pin") for timing in pin.get_groups("timing")]
+        tables = [table for timing in timings for table in timing.groups
+                  if table.args and text(table.args[0]) != "scalar"]
+        if not tables:
+            assert "default_max_transition" not in library.attributes, path.name
+            continue
+        related = {text(timing["related_pin"]) for timing in timings}
+        declared = {library["default_max_transition"]}
+        declared |= {cell.get_group("pin", pin)["max_transition"] for pin in related}
+        tops = {table.get_array("index_1")[0][-1] for table in tables}
+        tops.add(library.get_group("lu_table_template").get_array("index_1")[0][-1])
+        assert len(declared) == 1 and declared == tops, path.name
 
 
 # TIMING GROUPS

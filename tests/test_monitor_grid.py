@@ -96,6 +96,16 @@ def test_grid_ends_take_the_faster_and_the_slower_edge_in_either_order(one_load,
     assert (grid.slews[0], grid.slews[-1]) == (0.004, 6.4)
 
 
+@pytest.mark.parametrize("eight_loads, top", [((150e-12, 0.7499e-9), 1.5), ((150e-12, 0.7501e-9), 1.5002)])
+def test_slews_reach_the_top_of_the_hd_index_at_least(eight_loads, top):
+    # A fast configuration (20 ps at one load) whose slower edge at eight loads is just either side of 0.75 ns
+    assert ch.LEAST_TOP_SLEW == ch.HD_GRID.slews[-1] == 1.5
+    grid = ch.stage_grid((20e-12, 30e-12), eight_loads, 0.02)
+    assert (grid.slews[0], grid.slews[-1]) == (0.002, top)
+    for low, high in zip(grid.slews, grid.slews[1:]):
+        assert high / low <= ch.SLEW_RATIO
+
+
 @pytest.mark.parametrize("least, first", [(0.01, 0.01), (0.02, 0.02), (0.03, 0.02)])
 def test_loads_start_at_the_lesser_edge_capacitance_of_a_channel_input(least, first):
     # 10 fF on one edge and 20 fF on the other: from 10 to 160 fF in 7 steps (1.5^6 = 11.4) of 16^(1/7)

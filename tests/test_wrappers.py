@@ -388,6 +388,7 @@ def test_generator_liberty_holds_its_supplies_and_output_only(tmp_path):
     assert (pin.args[0], pin["direction"]) == ("VBP", "output")
     assert not pin.get_groups("timing") and "function" not in pin.attributes
     assert group["area"] == 31.5 and library["nom_voltage"] == 1.2
+    assert "default_max_transition" not in library.attributes
     with pytest.raises(LibertyError, match="pimro_vbp_gen: no primary_ground supply"):
         write_generator(tmp_path / "bad.lib", cell.name, TYPICAL, (("VPWR", "primary_power"),), "VBP", 1.0, "a test",
                         "run-1")
