@@ -74,7 +74,7 @@ Design review of the architecture
      - ``pimro rings`` (``stages/rings.toml``, ``tests/test_rings.py``), which CI runs. The ring of the first
        drawing of ``pimro_npass_inv_vdd`` missed by +15.4% and that of ``pimro_ppass_inv_vss`` by +35.4% (run
        rings-20261220T165813-31324). The cause is the channel input (``doc/stages.rst``, Pass stages). The NMOS pass
-       device was redrawn at 4/0.165 um, and its ring is now predicted -6.9% off (run rings-20261220T182635-12789).
+       device was redrawn at 4/0.165 um, and its ring is now predicted -6.9% off (run rings-20261221T034457-9990).
        ``pimro_ppass_inv_vss`` is left out of the library and listed by name with its error in ``signoff/pending``.
    * - R5
      - A ring of wrapper cells held one bias generator per stage.
@@ -312,7 +312,7 @@ slow. Its text gives U4 as minor and no severity for the others, so those are ou
        ``max_transition``; the signoff bench ``max_transition`` (``pimro point``) holds ``pimro_inv`` there at every
        supply, and ``tests/test_liberty.py`` checks every committed file.
        The near-threshold ring of ``pimro_starved_inv_bp_vdd`` is checked at all three supplies, within 6.4% (run
-       rings-20261220T182635-12789). In the full scope, 19 delay items of 17 custom-stage configurations whose
+       rings-20261221T034457-9990). In the full scope, 19 delay items of 17 custom-stage configurations whose
        delay changes sign under a slow input miss signoff's allowance (run library-20261220T191455-18533,
        ``reports/monitor_library.md``, ``pimro:full_scope``).
    * - U3

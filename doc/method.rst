@@ -317,7 +317,7 @@ the ``max_transition`` of its input and as the library's ``default_max_transitio
 transition up to that value without a message, and past the last index OpenSTA extrapolates from the last interval.
 Signoff's arcs check takes no point there, so the bench ``max_transition`` of the monitor scopes (``pimro point``) runs
 ``pimro_inv`` at its declared value and one input of load at each supply. On the committed Liberty of run
-library-20261221T033540-8058 every table lies within 0.1 of the allowance of 5% or 2 ps there. The grids of the fastest
+library-20261221T034315-9864 every table lies within 0.1 of the allowance of 5% or 2 ps there. The grids of the fastest
 and the slowest configuration:
 
 .. list-table::
@@ -336,7 +336,7 @@ and the slowest configuration:
      - 22 points, 1.60 to 6,670
      - 7 points, 18.1 to 145
 
-The first row is the committed Liberty of run library-20261221T033540-8058 and the second comes from run
+The first row is the committed Liberty of run library-20261221T034315-9864 and the second comes from run
 monitor-grid-20261220T175318-6920, whose grids ended at twice the eight-load transition alone. That rule changes
 nothing for a configuration whose slew index already ended past 1.5 ns.
 
@@ -350,7 +350,7 @@ In the same run the pin capacitance of ``pimro_custom_inv_bn_bn_vdd_vss`` at 1.2
 (fall) at no load against 18.12 fF and 18.11 fF at eight inputs. ``flow.assemble`` still fails a configuration whose
 load index does not span one to eight of its own inputs, by the capacitance in its tables. With these grids signoff
 passed all 36 arcs items of ``pimro_inv`` at its three supplies, the items between grid points included (committed
-scope, Liberty of run library-20261220T181132-9765).
+scope, Liberty of run library-20261221T034315-9864).
 
 One kind of table misses that allowance at any spacing we can afford. When the fast edge of an asymmetric configuration
 is driven by an input ramp tens of times longer than the edge itself, the output crosses half the supply before the
@@ -753,8 +753,8 @@ that run (run library-20261220T173044-5331, on the code of commit adc7c56 before
 pinned) took 364 s on the wall in 67 ngspice processes, with ``pimro_inv`` at 24.5 ms per NLDM transient and 182 grid
 transients at each supply, where the former stage grid had 126. Slew indices that reach 1.5 ns give ``pimro_inv`` 238
 grid transients at 1.80 V and 1.20 V and 252 at 1.50 V. The six configurations of the committed monitor library took
-4,792 transients in 54 ngspice processes with them, 477 s of model load against 61 s of analysis (run
-library-20261221T033540-8058, seven jobs, not pinned).
+4,792 transients in 54 ngspice processes with them, 480 s of model load against 60 s of analysis (run
+library-20261221T034315-9864, seven jobs, not pinned).
 
 The first build of the full monitor scope (run library-20261220T182214-11392, commit d66821c, four jobs on cores
 shared with a CI run) took 1,566 ngspice processes and 52 minutes on the wall before it failed on three runs whose stop
@@ -932,9 +932,9 @@ least 1.74 um of width. We draw ``pimro_inv`` with each width well inside its bi
      - 4.34
      - 7 to 1010
 
-The width ratio of 3 keeps rise and fall delays close. In the committed Liberty (run library-20261220T181132-9765),
-at a load of one input, cell_rise is 57.3 ps and cell_fall 47.7 ps at 1.80 V and an input transition of 0.112 ns, and
-124.8 ps and 101.1 ps at 1.20 V and 0.133 ns.
+The width ratio of 3 keeps rise and fall delays close. In the committed Liberty (run library-20261221T034315-9864),
+at a load of one input, cell_rise is 62.7 ps and cell_fall 50.7 ps at 1.80 V and an input transition of 0.134 ns, and
+127.0 ps and 102.9 ps at 1.20 V and 0.136 ns.
 
 ``tests/test_stage_sizing.py`` reads every device size of ``stages/*.spice`` and, in one ngspice process at tt, 25 C and
 1.80, 1.50 and 1.20 V, re-reads each device at both ends of its range and at its drawn length, each with steps of

@@ -945,8 +945,8 @@ stage count times the sum of the rise and fall delays at the settled slews. This
 R4.
 
 Every configuration of the CI sample has an 11-stage ring at 1.80 V in ``stages/rings.toml``, and the near-threshold
-``pimro_starved_inv_bp_vdd`` has one at each supply. Run rings-20261220T182635-12789 read the Liberty of the CI
-sample (run library-20261220T182014-11160):
+``pimro_starved_inv_bp_vdd`` has one at each supply. Run rings-20261221T034457-9990 read the Liberty of the committed
+monitor library (run library-20261221T034315-9864):
 
 .. list-table::
    :header-rows: 1
@@ -959,8 +959,8 @@ sample (run library-20261220T182014-11160):
    * - ``pimro_inv``
      - tt_025C_1v80
      - 0.5546
-     - 0.5385
-     - -2.91%
+     - 0.5383
+     - -2.93%
    * - ``pimro_npass_inv_vdd``
      - tt_025C_1v80
      - 3.2729
@@ -969,18 +969,18 @@ sample (run library-20261220T182014-11160):
    * - ``pimro_cmos_load_inv_vdd_vdd``
      - tt_025C_1v80
      - 0.6192
-     - 0.5810
+     - 0.5811
      - -6.17%
    * - ``pimro_starved_inv_vdd_vss``
      - tt_025C_1v80
      - 0.7651
-     - 0.7492
-     - -2.07%
+     - 0.7491
+     - -2.09%
    * - ``pimro_custom_inv_vdd_vss_vss_bn``
      - tt_025C_1v80
      - 1.5228
-     - 1.5960
-     - +4.80%
+     - 1.5966
+     - +4.85%
    * - ``pimro_starved_inv_bp_vdd``
      - tt_025C_1v80
      - 5.1051

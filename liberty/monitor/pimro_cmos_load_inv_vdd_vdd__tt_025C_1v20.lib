@@ -1,4 +1,4 @@
-/* Written by pimro from its own ngspice runs (pimro library, run library-20261220T182242-11481). */
+/* Written by pimro from its own ngspice runs (pimro library, run library-20261221T034315-9864). */
 library ("pimro_cmos_load_inv_vdd_vdd__tt_025C_1v20") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -17,10 +17,10 @@ library ("pimro_cmos_load_inv_vdd_vdd__tt_025C_1v20") {
         temperature : 25.0000000000;
         tree_type : "balanced_tree";
     }
-    lu_table_template ("delay_15x7") {
+    lu_table_template ("delay_17x7") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1("0.0027217000, 0.0040298100, 0.0059666300, 0.0088343200, 0.0130803000, 0.0193670000, 0.0286752000, 0.0424571000, 0.0628630000, 0.0930764000, 0.1378110000, 0.2040460000, 0.3021150000, 0.4473190000, 0.6623100000");
+        index_1("0.0027217000, 0.0040380200, 0.0059909600, 0.0088884300, 0.0131872000, 0.0195651000, 0.0290275000, 0.0430663000, 0.0638948000, 0.0947969000, 0.1406440000, 0.2086650000, 0.3095840000, 0.4593110000, 0.6814510000, 1.0110300000, 1.5000000000");
         index_2("0.0180862000, 0.0255805000, 0.0361799000, 0.0511714000, 0.0723748000, 0.1023640000, 0.1447800000");
     }
     voltage_map("VGND", 0.000000e+00);
@@ -87,81 +87,89 @@ library ("pimro_cmos_load_inv_vdd_vdd__tt_025C_1v20") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
-                cell_fall ("delay_15x7") {
-                    index_1("0.0027217000, 0.0040298100, 0.0059666300, 0.0088343200, 0.0130803000, 0.0193670000, 0.0286752000, 0.0424571000, 0.0628630000, 0.0930764000, 0.1378110000, 0.2040460000, 0.3021150000, 0.4473190000, 0.6623100000");
+                cell_fall ("delay_17x7") {
+                    index_1("0.0027217000, 0.0040380200, 0.0059909600, 0.0088884300, 0.0131872000, 0.0195651000, 0.0290275000, 0.0430663000, 0.0638948000, 0.0947969000, 0.1406440000, 0.2086650000, 0.3095840000, 0.4593110000, 0.6814510000, 1.0110300000, 1.5000000000");
                     index_2("0.0180862000, 0.0255805000, 0.0361799000, 0.0511714000, 0.0723748000, 0.1023640000, 0.1447800000");
                     values("0.0343999000, 0.0418246000, 0.0522663000, 0.0669927000, 0.0877836000, 0.1171700000, 0.1586990000", \
-                           "0.0350460000, 0.0424891000, 0.0529452000, 0.0676801000, 0.0884733000, 0.1178660000, 0.1594100000", \
-                           "0.0360098000, 0.0434711000, 0.0539470000, 0.0686946000, 0.0895048000, 0.1188980000, 0.1604380000", \
-                           "0.0374452000, 0.0449308000, 0.0554319000, 0.0702010000, 0.0910216000, 0.1204180000, 0.1619820000", \
-                           "0.0395843000, 0.0471084000, 0.0576332000, 0.0724316000, 0.0932689000, 0.1226920000, 0.1642460000", \
-                           "0.0427750000, 0.0503507000, 0.0609075000, 0.0757382000, 0.0966087000, 0.1260420000, 0.1676220000", \
-                           "0.0475484000, 0.0551724000, 0.0657797000, 0.0806406000, 0.1015430000, 0.1310030000, 0.1725990000", \
-                           "0.0546837000, 0.0623760000, 0.0730389000, 0.0879386000, 0.1088750000, 0.1383700000, 0.1799970000", \
-                           "0.0653743000, 0.0731143000, 0.0838543000, 0.0988024000, 0.1197780000, 0.1493170000, 0.1909590000", \
-                           "0.0814185000, 0.0891634000, 0.0999320000, 0.1149480000, 0.1359750000, 0.1655500000, 0.2072300000", \
-                           "0.1043530000, 0.1130860000, 0.1239330000, 0.1389770000, 0.1600720000, 0.1896400000, 0.2313510000", \
-                           "0.1345750000, 0.1456240000, 0.1588990000, 0.1747440000, 0.1958480000, 0.2254890000, 0.2672010000", \
-                           "0.1745330000, 0.1885750000, 0.2053780000, 0.2253420000, 0.2489800000, 0.2786600000, 0.3203970000", \
-                           "0.2274350000, 0.2454460000, 0.2668560000, 0.2921630000, 0.3219580000, 0.3570040000, 0.3994150000", \
-                           "0.2974000000, 0.3207550000, 0.3483080000, 0.3806490000, 0.4184380000, 0.4626730000, 0.5142740000");
+                           "0.0350500000, 0.0424931000, 0.0529497000, 0.0676830000, 0.0884779000, 0.1178710000, 0.1594140000", \
+                           "0.0360218000, 0.0434819000, 0.0539594000, 0.0687096000, 0.0895166000, 0.1189130000, 0.1604510000", \
+                           "0.0374720000, 0.0449570000, 0.0554599000, 0.0702249000, 0.0910523000, 0.1204460000, 0.1620090000", \
+                           "0.0396382000, 0.0471619000, 0.0576893000, 0.0724878000, 0.0933274000, 0.1227480000, 0.1643080000", \
+                           "0.0428721000, 0.0504527000, 0.0610109000, 0.0758393000, 0.0967075000, 0.1261490000, 0.1677170000", \
+                           "0.0477256000, 0.0553606000, 0.0659609000, 0.0808277000, 0.1017270000, 0.1311900000, 0.1727930000", \
+                           "0.0550026000, 0.0626911000, 0.0733608000, 0.0882616000, 0.1092070000, 0.1387050000, 0.1803290000", \
+                           "0.0659200000, 0.0736612000, 0.0843941000, 0.0993518000, 0.1203340000, 0.1498630000, 0.1915220000", \
+                           "0.0823349000, 0.0900836000, 0.1008560000, 0.1158880000, 0.1369180000, 0.1664750000, 0.2081520000", \
+                           "0.1057210000, 0.1145580000, 0.1254590000, 0.1405140000, 0.1615850000, 0.1911840000, 0.2328960000", \
+                           "0.1365710000, 0.1477610000, 0.1612050000, 0.1772490000, 0.1983360000, 0.2279980000, 0.2697440000", \
+                           "0.1774060000, 0.1916660000, 0.2087220000, 0.2289780000, 0.2529290000, 0.2827270000, 0.3244660000", \
+                           "0.2315570000, 0.2498690000, 0.2716470000, 0.2973740000, 0.3276450000, 0.3632370000, 0.4059420000", \
+                           "0.3032880000, 0.3270880000, 0.3551760000, 0.3880830000, 0.4265710000, 0.4715570000, 0.5240320000", \
+                           "0.3980040000, 0.4293210000, 0.4659440000, 0.5085150000, 0.5578040000, 0.6150700000, 0.6814090000", \
+                           "0.5225250000, 0.5642190000, 0.6125850000, 0.6682320000, 0.7320650000, 0.8055570000, 0.8902710000");
                 }
-                cell_rise ("delay_15x7") {
-                    index_1("0.0027217000, 0.0040298100, 0.0059666300, 0.0088343200, 0.0130803000, 0.0193670000, 0.0286752000, 0.0424571000, 0.0628630000, 0.0930764000, 0.1378110000, 0.2040460000, 0.3021150000, 0.4473190000, 0.6623100000");
+                cell_rise ("delay_17x7") {
+                    index_1("0.0027217000, 0.0040380200, 0.0059909600, 0.0088884300, 0.0131872000, 0.0195651000, 0.0290275000, 0.0430663000, 0.0638948000, 0.0947969000, 0.1406440000, 0.2086650000, 0.3095840000, 0.4593110000, 0.6814510000, 1.0110300000, 1.5000000000");
                     index_2("0.0180862000, 0.0255805000, 0.0361799000, 0.0511714000, 0.0723748000, 0.1023640000, 0.1447800000");
                     values("0.0545108000, 0.0666706000, 0.0836134000, 0.1073390000, 0.1406480000, 0.1875860000, 0.2537210000", \
-                           "0.0552018000, 0.0673858000, 0.0843440000, 0.1080650000, 0.1414080000, 0.1883350000, 0.2545080000", \
-                           "0.0562467000, 0.0684499000, 0.0854348000, 0.1091850000, 0.1425210000, 0.1894700000, 0.2556620000", \
-                           "0.0578054000, 0.0700475000, 0.0870565000, 0.1108320000, 0.1441780000, 0.1911240000, 0.2573600000", \
-                           "0.0601388000, 0.0724189000, 0.0894642000, 0.1132680000, 0.1466670000, 0.1936460000, 0.2598600000", \
-                           "0.0636486000, 0.0759614000, 0.0930462000, 0.1168980000, 0.1503150000, 0.1973010000, 0.2635720000", \
-                           "0.0689209000, 0.0812675000, 0.0984000000, 0.1222920000, 0.1557470000, 0.2027990000, 0.2690900000", \
-                           "0.0768508000, 0.0892089000, 0.1063800000, 0.1303170000, 0.1638430000, 0.2109340000, 0.2772450000", \
-                           "0.0887698000, 0.1011200000, 0.1182950000, 0.1422750000, 0.1758260000, 0.2229910000, 0.2893040000", \
-                           "0.1066780000, 0.1189790000, 0.1361310000, 0.1601090000, 0.1937030000, 0.2408950000, 0.3072640000", \
-                           "0.1335330000, 0.1456920000, 0.1627730000, 0.1867120000, 0.2202970000, 0.2674650000, 0.3339450000", \
-                           "0.1738260000, 0.1857150000, 0.2025720000, 0.2263730000, 0.2598890000, 0.3070770000, 0.3735300000", \
-                           "0.2309210000, 0.2450480000, 0.2620670000, 0.2855460000, 0.3188720000, 0.3659010000, 0.4323440000", \
-                           "0.3077210000, 0.3261580000, 0.3481050000, 0.3739230000, 0.4068010000, 0.4535510000, 0.5197420000", \
-                           "0.4113280000, 0.4355690000, 0.4642540000, 0.4979430000, 0.5370500000, 0.5840020000, 0.6497680000");
+                           "0.0552063000, 0.0673899000, 0.0843486000, 0.1080710000, 0.1414150000, 0.1883400000, 0.2545190000", \
+                           "0.0562598000, 0.0684633000, 0.0854495000, 0.1091990000, 0.1425240000, 0.1894860000, 0.2556760000", \
+                           "0.0578344000, 0.0700750000, 0.0870871000, 0.1108540000, 0.1442200000, 0.1911630000, 0.2573920000", \
+                           "0.0602017000, 0.0724793000, 0.0895261000, 0.1133320000, 0.1467290000, 0.1937080000, 0.2599200000", \
+                           "0.0637579000, 0.0760763000, 0.0931604000, 0.1170060000, 0.1504390000, 0.1974320000, 0.2636900000", \
+                           "0.0691216000, 0.0814692000, 0.0985996000, 0.1224890000, 0.1559630000, 0.2029830000, 0.2692520000", \
+                           "0.0772031000, 0.0895605000, 0.1067250000, 0.1306760000, 0.1641930000, 0.2112950000, 0.2775690000", \
+                           "0.0893800000, 0.1017340000, 0.1189090000, 0.1428740000, 0.1764530000, 0.2235760000, 0.2899380000", \
+                           "0.1076950000, 0.1200000000, 0.1371510000, 0.1611200000, 0.1947220000, 0.2418870000, 0.3083370000", \
+                           "0.1352480000, 0.1474020000, 0.1644660000, 0.1883990000, 0.2219890000, 0.2691870000, 0.3356150000", \
+                           "0.1766530000, 0.1885200000, 0.2053450000, 0.2291330000, 0.2626550000, 0.3098350000, 0.3762800000", \
+                           "0.2350610000, 0.2494190000, 0.2666270000, 0.2900730000, 0.3233850000, 0.3704160000, 0.4368010000", \
+                           "0.3137740000, 0.3325590000, 0.3548870000, 0.3811690000, 0.4140960000, 0.4607600000, 0.5269580000", \
+                           "0.4201320000, 0.4448700000, 0.4741150000, 0.5084540000, 0.5483520000, 0.5956820000, 0.6613650000", \
+                           "0.5638390000, 0.5966250000, 0.6352980000, 0.6804000000, 0.7325960000, 0.7925950000, 0.8617810000", \
+                           "0.7577580000, 0.8016390000, 0.8531720000, 0.9129230000, 0.9816330000, 1.0601900000, 1.1498900000");
                 }
-                fall_transition ("delay_15x7") {
-                    index_1("0.0027217000, 0.0040298100, 0.0059666300, 0.0088343200, 0.0130803000, 0.0193670000, 0.0286752000, 0.0424571000, 0.0628630000, 0.0930764000, 0.1378110000, 0.2040460000, 0.3021150000, 0.4473190000, 0.6623100000");
+                fall_transition ("delay_17x7") {
+                    index_1("0.0027217000, 0.0040380200, 0.0059909600, 0.0088884300, 0.0131872000, 0.0195651000, 0.0290275000, 0.0430663000, 0.0638948000, 0.0947969000, 0.1406440000, 0.2086650000, 0.3095840000, 0.4593110000, 0.6814510000, 1.0110300000, 1.5000000000");
                     index_2("0.0180862000, 0.0255805000, 0.0361799000, 0.0511714000, 0.0723748000, 0.1023640000, 0.1447800000");
                     values("0.0307440000, 0.0404187000, 0.0541137000, 0.0734984000, 0.1008970000, 0.1396720000, 0.1944740000", \
-                           "0.0307416000, 0.0404255000, 0.0541267000, 0.0734991000, 0.1009080000, 0.1396730000, 0.1944760000", \
-                           "0.0307442000, 0.0404265000, 0.0541257000, 0.0734959000, 0.1008990000, 0.1396730000, 0.1944560000", \
-                           "0.0307334000, 0.0404333000, 0.0541164000, 0.0735032000, 0.1009080000, 0.1396490000, 0.1944700000", \
-                           "0.0307371000, 0.0404215000, 0.0541236000, 0.0734966000, 0.1009010000, 0.1396760000, 0.1944510000", \
-                           "0.0307387000, 0.0404224000, 0.0541229000, 0.0735028000, 0.1009090000, 0.1396680000, 0.1944450000", \
-                           "0.0307464000, 0.0404205000, 0.0541195000, 0.0734965000, 0.1008980000, 0.1396400000, 0.1944710000", \
-                           "0.0307520000, 0.0404368000, 0.0541274000, 0.0735020000, 0.1009070000, 0.1396500000, 0.1944810000", \
-                           "0.0308588000, 0.0404271000, 0.0541334000, 0.0735007000, 0.1009090000, 0.1396760000, 0.1944550000", \
-                           "0.0329178000, 0.0414823000, 0.0544204000, 0.0735045000, 0.1009140000, 0.1396510000, 0.1944830000", \
-                           "0.0386991000, 0.0459451000, 0.0573416000, 0.0748349000, 0.1010430000, 0.1396900000, 0.1944880000", \
-                           "0.0493596000, 0.0561538000, 0.0656016000, 0.0806613000, 0.1042560000, 0.1405330000, 0.1944870000", \
-                           "0.0640610000, 0.0720018000, 0.0819292000, 0.0946377000, 0.1150350000, 0.1470530000, 0.1969130000", \
-                           "0.0840258000, 0.0937129000, 0.1056510000, 0.1201440000, 0.1379070000, 0.1649220000, 0.2086620000", \
-                           "0.1118410000, 0.1232460000, 0.1375350000, 0.1547770000, 0.1755790000, 0.2011140000, 0.2375240000");
+                           "0.0307415000, 0.0404223000, 0.0541266000, 0.0734948000, 0.1009060000, 0.1396710000, 0.1944720000", \
+                           "0.0307419000, 0.0404266000, 0.0541263000, 0.0735035000, 0.1008910000, 0.1396780000, 0.1944560000", \
+                           "0.0307323000, 0.0404315000, 0.0541158000, 0.0734867000, 0.1009130000, 0.1396460000, 0.1944830000", \
+                           "0.0307428000, 0.0404278000, 0.0541260000, 0.0734963000, 0.1008930000, 0.1396720000, 0.1944450000", \
+                           "0.0307525000, 0.0404332000, 0.0541247000, 0.0734974000, 0.1009150000, 0.1396720000, 0.1944550000", \
+                           "0.0307555000, 0.0404355000, 0.0541201000, 0.0735035000, 0.1009070000, 0.1396480000, 0.1944800000", \
+                           "0.0307547000, 0.0404362000, 0.0541288000, 0.0734979000, 0.1009130000, 0.1396720000, 0.1944820000", \
+                           "0.0308886000, 0.0404382000, 0.0541322000, 0.0735102000, 0.1008910000, 0.1396430000, 0.1944780000", \
+                           "0.0330504000, 0.0415914000, 0.0544369000, 0.0735066000, 0.1009180000, 0.1396710000, 0.1944800000", \
+                           "0.0391310000, 0.0463236000, 0.0576275000, 0.0749919000, 0.1011260000, 0.1396910000, 0.1944880000", \
+                           "0.0500516000, 0.0570180000, 0.0661809000, 0.0812851000, 0.1045820000, 0.1406900000, 0.1944740000", \
+                           "0.0651424000, 0.0731723000, 0.0832359000, 0.0958299000, 0.1157480000, 0.1476320000, 0.1970290000", \
+                           "0.0855981000, 0.0954240000, 0.1073760000, 0.1221710000, 0.1400850000, 0.1667170000, 0.2102170000", \
+                           "0.1142540000, 0.1257180000, 0.1402790000, 0.1577430000, 0.1788050000, 0.2047120000, 0.2405490000", \
+                           "0.1548410000, 0.1686090000, 0.1854920000, 0.2063070000, 0.2315350000, 0.2618750000, 0.2994270000", \
+                           "0.2130700000, 0.2292610000, 0.2489060000, 0.2731990000, 0.3033390000, 0.3396330000, 0.3839610000");
                 }
-                rise_transition ("delay_15x7") {
-                    index_1("0.0027217000, 0.0040298100, 0.0059666300, 0.0088343200, 0.0130803000, 0.0193670000, 0.0286752000, 0.0424571000, 0.0628630000, 0.0930764000, 0.1378110000, 0.2040460000, 0.3021150000, 0.4473190000, 0.6623100000");
+                rise_transition ("delay_17x7") {
+                    index_1("0.0027217000, 0.0040380200, 0.0059909600, 0.0088884300, 0.0131872000, 0.0195651000, 0.0290275000, 0.0430663000, 0.0638948000, 0.0947969000, 0.1406440000, 0.2086650000, 0.3095840000, 0.4593110000, 0.6814510000, 1.0110300000, 1.5000000000");
                     index_2("0.0180862000, 0.0255805000, 0.0361799000, 0.0511714000, 0.0723748000, 0.1023640000, 0.1447800000");
                     values("0.0553617000, 0.0716593000, 0.0946784000, 0.1273310000, 0.1734920000, 0.2388560000, 0.3312400000", \
-                           "0.0553865000, 0.0716641000, 0.0946879000, 0.1273640000, 0.1735290000, 0.2387610000, 0.3311920000", \
-                           "0.0553750000, 0.0716750000, 0.0947005000, 0.1273630000, 0.1734950000, 0.2388650000, 0.3312440000", \
-                           "0.0553935000, 0.0716551000, 0.0947126000, 0.1273200000, 0.1734560000, 0.2388060000, 0.3312150000", \
-                           "0.0554015000, 0.0716537000, 0.0946867000, 0.1273340000, 0.1735500000, 0.2388620000, 0.3310830000", \
-                           "0.0553843000, 0.0716797000, 0.0947295000, 0.1273630000, 0.1734780000, 0.2388250000, 0.3311060000", \
-                           "0.0553773000, 0.0716613000, 0.0947096000, 0.1273630000, 0.1734680000, 0.2387570000, 0.3311850000", \
-                           "0.0553759000, 0.0716432000, 0.0947052000, 0.1273180000, 0.1735660000, 0.2388630000, 0.3310820000", \
-                           "0.0552852000, 0.0716276000, 0.0946877000, 0.1273570000, 0.1734630000, 0.2388460000, 0.3312360000", \
-                           "0.0550823000, 0.0715340000, 0.0946361000, 0.1273590000, 0.1735590000, 0.2388210000, 0.3312380000", \
-                           "0.0559683000, 0.0714630000, 0.0945575000, 0.1273220000, 0.1734640000, 0.2388200000, 0.3312600000", \
-                           "0.0616509000, 0.0752035000, 0.0959529000, 0.1272450000, 0.1735010000, 0.2388930000, 0.3312650000", \
-                           "0.0755273000, 0.0864061000, 0.1041510000, 0.1319230000, 0.1746060000, 0.2387380000, 0.3312730000", \
-                           "0.1006090000, 0.1106220000, 0.1241060000, 0.1470680000, 0.1843920000, 0.2426090000, 0.3313560000", \
-                           "0.1356240000, 0.1480210000, 0.1628740000, 0.1807570000, 0.2105320000, 0.2605220000, 0.3401680000");
+                           "0.0553866000, 0.0716654000, 0.0946880000, 0.1273650000, 0.1735390000, 0.2387620000, 0.3311580000", \
+                           "0.0553741000, 0.0716750000, 0.0947128000, 0.1273630000, 0.1734460000, 0.2388660000, 0.3312450000", \
+                           "0.0553951000, 0.0716750000, 0.0947133000, 0.1273450000, 0.1735030000, 0.2387900000, 0.3312170000", \
+                           "0.0553866000, 0.0716499000, 0.0946916000, 0.1273190000, 0.1735530000, 0.2388620000, 0.3311100000", \
+                           "0.0553992000, 0.0716521000, 0.0946948000, 0.1273450000, 0.1735180000, 0.2388480000, 0.3311020000", \
+                           "0.0553805000, 0.0716629000, 0.0947309000, 0.1273480000, 0.1735110000, 0.2388180000, 0.3312420000", \
+                           "0.0553475000, 0.0716588000, 0.0947115000, 0.1273220000, 0.1735230000, 0.2388430000, 0.3312290000", \
+                           "0.0552725000, 0.0715937000, 0.0946810000, 0.1273460000, 0.1735560000, 0.2387920000, 0.3312520000", \
+                           "0.0550720000, 0.0715309000, 0.0946321000, 0.1272830000, 0.1735580000, 0.2388040000, 0.3311980000", \
+                           "0.0561319000, 0.0715348000, 0.0945466000, 0.1273060000, 0.1735430000, 0.2387880000, 0.3312540000", \
+                           "0.0620861000, 0.0756013000, 0.0962610000, 0.1273430000, 0.1734440000, 0.2388220000, 0.3311790000", \
+                           "0.0767627000, 0.0874679000, 0.1049440000, 0.1324940000, 0.1749030000, 0.2388110000, 0.3311650000", \
+                           "0.1025950000, 0.1128170000, 0.1261440000, 0.1487040000, 0.1854170000, 0.2432370000, 0.3314590000", \
+                           "0.1388350000, 0.1512970000, 0.1663360000, 0.1841760000, 0.2133270000, 0.2625740000, 0.3415640000", \
+                           "0.1901010000, 0.2056120000, 0.2238310000, 0.2455050000, 0.2708320000, 0.3083920000, 0.3744150000", \
+                           "0.2637260000, 0.2828980000, 0.3052510000, 0.3313090000, 0.3624530000, 0.3989160000, 0.4480490000");
                 }
                 related_pin : "A";
                 timing_sense : "negative_unate";

@@ -1,4 +1,4 @@
-/* Written by pimro from its own ngspice runs (pimro library, run library-20261220T182242-11481). */
+/* Written by pimro from its own ngspice runs (pimro library, run library-20261221T034315-9864). */
 library ("pimro_custom_inv_vdd_vss_vss_bn__tt_025C_1v20") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -9,7 +9,7 @@ library ("pimro_custom_inv_vdd_vss_vss_bn__tt_025C_1v20") {
     current_unit : "1mA";
     pulling_resistance_unit : "1kohm";
     capacitive_load_unit(1.0000000000, "pf");
-    default_max_transition : 1.5000000000;
+    default_max_transition : 3.1515400000;
     default_operating_conditions : "tt_025C_1v20";
     operating_conditions ("tt_025C_1v20") {
         voltage : 1.2000000000;
@@ -75,7 +75,7 @@ library ("pimro_custom_inv_vdd_vss_vss_bn__tt_025C_1v20") {
             capacitance : 0.0181015000;
             direction : "input";
             fall_capacitance : 0.0180952500;
-            max_transition : 1.5000000000;
+            max_transition : 3.1515400000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.0181015000;

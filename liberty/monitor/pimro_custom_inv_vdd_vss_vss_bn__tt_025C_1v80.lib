@@ -1,4 +1,4 @@
-/* Written by pimro from its own ngspice runs (pimro library, run library-20261220T182242-11481). */
+/* Written by pimro from its own ngspice runs (pimro library, run library-20261221T034315-9864). */
 library ("pimro_custom_inv_vdd_vss_vss_bn__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -17,10 +17,10 @@ library ("pimro_custom_inv_vdd_vss_vss_bn__tt_025C_1v80") {
         temperature : 25.0000000000;
         tree_type : "balanced_tree";
     }
-    lu_table_template ("delay_16x7") {
+    lu_table_template ("delay_17x7") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1("0.0026957900, 0.0040141000, 0.0059770800, 0.0089000000, 0.0132523000, 0.0197329000, 0.0293827000, 0.0437515000, 0.0651469000, 0.0970051000, 0.1444430000, 0.2150780000, 0.3202560000, 0.4768670000, 0.7100650000, 1.0573100000");
+        index_1("0.0026957900, 0.0040019800, 0.0059410500, 0.0088196400, 0.0130930000, 0.0194369000, 0.0288545000, 0.0428353000, 0.0635901000, 0.0944011000, 0.1401410000, 0.2080430000, 0.3088450000, 0.4584880000, 0.6806370000, 1.0104200000, 1.5000000000");
         index_2("0.0206235000, 0.0291661000, 0.0412472000, 0.0583325000, 0.0824947000, 0.1166650000, 0.1649910000");
     }
     voltage_map("VGND", 0.000000e+00);
@@ -92,85 +92,89 @@ library ("pimro_custom_inv_vdd_vss_vss_bn__tt_025C_1v80") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
-                cell_fall ("delay_16x7") {
-                    index_1("0.0026957900, 0.0040141000, 0.0059770800, 0.0089000000, 0.0132523000, 0.0197329000, 0.0293827000, 0.0437515000, 0.0651469000, 0.0970051000, 0.1444430000, 0.2150780000, 0.3202560000, 0.4768670000, 0.7100650000, 1.0573100000");
+                cell_fall ("delay_17x7") {
+                    index_1("0.0026957900, 0.0040019800, 0.0059410500, 0.0088196400, 0.0130930000, 0.0194369000, 0.0288545000, 0.0428353000, 0.0635901000, 0.0944011000, 0.1401410000, 0.2080430000, 0.3088450000, 0.4584880000, 0.6806370000, 1.0104200000, 1.5000000000");
                     index_2("0.0206235000, 0.0291661000, 0.0412472000, 0.0583325000, 0.0824947000, 0.1166650000, 0.1649910000");
                     values("0.0344320000, 0.0416862000, 0.0517659000, 0.0658755000, 0.0857344000, 0.1137340000, 0.1532750000", \
-                           "0.0349364000, 0.0422613000, 0.0523970000, 0.0665556000, 0.0864408000, 0.1144660000, 0.1540160000", \
-                           "0.0356056000, 0.0430145000, 0.0532257000, 0.0674348000, 0.0873676000, 0.1154260000, 0.1549960000", \
-                           "0.0365096000, 0.0440029000, 0.0543047000, 0.0685930000, 0.0885834000, 0.1166800000, 0.1562790000", \
-                           "0.0377857000, 0.0453689000, 0.0557623000, 0.0701413000, 0.0902039000, 0.1183560000, 0.1580100000", \
-                           "0.0396744000, 0.0473254000, 0.0578156000, 0.0722959000, 0.0924445000, 0.1206800000, 0.1603860000", \
-                           "0.0425461000, 0.0502532000, 0.0608188000, 0.0754035000, 0.0956552000, 0.1239740000, 0.1637590000", \
-                           "0.0469678000, 0.0547077000, 0.0653434000, 0.0800098000, 0.1003740000, 0.1287940000, 0.1686620000", \
-                           "0.0538103000, 0.0615492000, 0.0722126000, 0.0869560000, 0.1074030000, 0.1359280000, 0.1759050000", \
-                           "0.0620240000, 0.0713433000, 0.0827230000, 0.0974778000, 0.1179950000, 0.1466100000, 0.1866890000", \
-                           "0.0709186000, 0.0823239000, 0.0962500000, 0.1131760000, 0.1340280000, 0.1626950000, 0.2028390000", \
-                           "0.0801685000, 0.0941164000, 0.1111720000, 0.1318760000, 0.1568110000, 0.1869540000, 0.2271120000", \
-                           "0.0892120000, 0.1062710000, 0.1271380000, 0.1524220000, 0.1829480000, 0.2196140000, 0.2636280000", \
-                           "0.0972001000, 0.1179190000, 0.1433330000, 0.1742480000, 0.2115840000, 0.2563570000, 0.3100250000", \
-                           "0.1027400000, 0.1278470000, 0.1586320000, 0.1962190000, 0.2417770000, 0.2966040000, 0.3621580000", \
-                           "0.1034450000, 0.1337460000, 0.1710100000, 0.2165990000, 0.2719390000, 0.3386750000, 0.4186560000");
+                           "0.0349318000, 0.0422557000, 0.0523905000, 0.0665446000, 0.0864346000, 0.1144600000, 0.1540130000", \
+                           "0.0355943000, 0.0430016000, 0.0532113000, 0.0674247000, 0.0873518000, 0.1154070000, 0.1549800000", \
+                           "0.0364859000, 0.0439794000, 0.0542760000, 0.0685630000, 0.0885490000, 0.1166470000, 0.1562510000", \
+                           "0.0377402000, 0.0453192000, 0.0557112000, 0.0700884000, 0.0901438000, 0.1182960000, 0.1579490000", \
+                           "0.0395875000, 0.0472364000, 0.0577230000, 0.0721976000, 0.0923513000, 0.1205740000, 0.1602810000", \
+                           "0.0423901000, 0.0500923000, 0.0606530000, 0.0752341000, 0.0954785000, 0.1238010000, 0.1635790000", \
+                           "0.0466816000, 0.0544227000, 0.0650538000, 0.0797149000, 0.1000710000, 0.1284900000, 0.1683560000", \
+                           "0.0533249000, 0.0610485000, 0.0717120000, 0.0864480000, 0.1068890000, 0.1354100000, 0.1753790000", \
+                           "0.0614348000, 0.0706239000, 0.0818514000, 0.0966157000, 0.1171230000, 0.1457350000, 0.1858120000", \
+                           "0.0702311000, 0.0814502000, 0.0951711000, 0.1118470000, 0.1325590000, 0.1612350000, 0.2013720000", \
+                           "0.0794041000, 0.0931171000, 0.1098880000, 0.1302420000, 0.1547810000, 0.1845090000, 0.2246960000", \
+                           "0.0884082000, 0.1051490000, 0.1256300000, 0.1505180000, 0.1804280000, 0.2164310000, 0.2597140000", \
+                           "0.0964930000, 0.1168060000, 0.1417460000, 0.1720610000, 0.2086560000, 0.2525880000, 0.3051600000", \
+                           "0.1023340000, 0.1269120000, 0.1570900000, 0.1940090000, 0.2385280000, 0.2921700000, 0.3563010000", \
+                           "0.1036950000, 0.1333550000, 0.1698510000, 0.2144620000, 0.2685570000, 0.3337050000, 0.4119950000", \
+                           "0.0969112000, 0.1327650000, 0.1768650000, 0.2306240000, 0.2959660000, 0.3752770000, 0.4703770000");
                 }
-                cell_rise ("delay_16x7") {
-                    index_1("0.0026957900, 0.0040141000, 0.0059770800, 0.0089000000, 0.0132523000, 0.0197329000, 0.0293827000, 0.0437515000, 0.0651469000, 0.0970051000, 0.1444430000, 0.2150780000, 0.3202560000, 0.4768670000, 0.7100650000, 1.0573100000");
+                cell_rise ("delay_17x7") {
+                    index_1("0.0026957900, 0.0040019800, 0.0059410500, 0.0088196400, 0.0130930000, 0.0194369000, 0.0288545000, 0.0428353000, 0.0635901000, 0.0944011000, 0.1401410000, 0.2080430000, 0.3088450000, 0.4584880000, 0.6806370000, 1.0104200000, 1.5000000000");
                     index_2("0.0206235000, 0.0291661000, 0.0412472000, 0.0583325000, 0.0824947000, 0.1166650000, 0.1649910000");
                     values("0.0799814000, 0.0994563000, 0.1267040000, 0.1650260000, 0.2190410000, 0.2953010000, 0.4030740000", \
-                           "0.0799322000, 0.0995317000, 0.1268950000, 0.1652960000, 0.2193790000, 0.2956860000, 0.4034660000", \
-                           "0.0798034000, 0.0995735000, 0.1270600000, 0.1655800000, 0.2197390000, 0.2961040000, 0.4039620000", \
-                           "0.0796708000, 0.0996346000, 0.1273160000, 0.1659630000, 0.2202320000, 0.2966970000, 0.4046090000", \
-                           "0.0797093000, 0.0998775000, 0.1277570000, 0.1665820000, 0.2210170000, 0.2975940000, 0.4056020000", \
-                           "0.0802537000, 0.1005620000, 0.1286350000, 0.1676840000, 0.2223040000, 0.2990460000, 0.4071710000", \
-                           "0.0818127000, 0.1021740000, 0.1303830000, 0.1696230000, 0.2244550000, 0.3014010000, 0.4096950000", \
-                           "0.0851345000, 0.1054010000, 0.1336320000, 0.1730110000, 0.2280260000, 0.3051870000, 0.4136760000", \
-                           "0.0912571000, 0.1112950000, 0.1393970000, 0.1787550000, 0.2338840000, 0.3112110000, 0.4199090000", \
-                           "0.1016240000, 0.1213190000, 0.1491230000, 0.1882850000, 0.2433410000, 0.3207290000, 0.4295890000", \
-                           "0.1183210000, 0.1375710000, 0.1649150000, 0.2036970000, 0.2584790000, 0.3357360000, 0.4445950000", \
-                           "0.1396070000, 0.1619430000, 0.1898970000, 0.2280770000, 0.2823460000, 0.3592050000, 0.4678220000", \
-                           "0.1658480000, 0.1921960000, 0.2250390000, 0.2660260000, 0.3194960000, 0.3956450000, 0.5037020000", \
-                           "0.1980310000, 0.2293040000, 0.2681230000, 0.3163060000, 0.3759400000, 0.4517890000, 0.5588650000", \
-                           "0.2381000000, 0.2749520000, 0.3209420000, 0.3780050000, 0.4483490000, 0.5350490000, 0.6433950000", \
-                           "0.2893660000, 0.3321830000, 0.3862680000, 0.4537050000, 0.5370100000, 0.6394830000, 0.7653730000");
+                           "0.0799330000, 0.0995364000, 0.1268940000, 0.1652950000, 0.2193760000, 0.2956840000, 0.4034710000", \
+                           "0.0798048000, 0.0995707000, 0.1270660000, 0.1655680000, 0.2197410000, 0.2961020000, 0.4039540000", \
+                           "0.0796750000, 0.0996437000, 0.1273040000, 0.1659520000, 0.2202160000, 0.2966880000, 0.4046000000", \
+                           "0.0797047000, 0.0998655000, 0.1277380000, 0.1665630000, 0.2209860000, 0.2975510000, 0.4055640000", \
+                           "0.0802217000, 0.1005230000, 0.1285980000, 0.1676350000, 0.2222380000, 0.2989750000, 0.4070900000", \
+                           "0.0817152000, 0.1020700000, 0.1302800000, 0.1695160000, 0.2243310000, 0.3012640000, 0.4095510000", \
+                           "0.0848987000, 0.1051670000, 0.1334120000, 0.1727800000, 0.2277990000, 0.3049370000, 0.4134220000", \
+                           "0.0907758000, 0.1108270000, 0.1389520000, 0.1783120000, 0.2334420000, 0.3107540000, 0.4194440000", \
+                           "0.1007430000, 0.1204680000, 0.1482920000, 0.1874740000, 0.2425410000, 0.3199390000, 0.4287840000", \
+                           "0.1168890000, 0.1360470000, 0.1634400000, 0.2022570000, 0.2570680000, 0.3343440000, 0.4432160000", \
+                           "0.1376430000, 0.1596900000, 0.1873610000, 0.2255950000, 0.2799130000, 0.3568110000, 0.4654630000", \
+                           "0.1632040000, 0.1891870000, 0.2215400000, 0.2618450000, 0.3153910000, 0.3916250000, 0.4997380000", \
+                           "0.1945090000, 0.2252240000, 0.2635030000, 0.3108990000, 0.3695700000, 0.4451210000, 0.5523060000", \
+                           "0.2333740000, 0.2695490000, 0.3147860000, 0.3708600000, 0.4399430000, 0.5251500000, 0.6326020000", \
+                           "0.2827850000, 0.3249240000, 0.3779930000, 0.4442590000, 0.5259700000, 0.6264940000, 0.7500300000", \
+                           "0.3472820000, 0.3958340000, 0.4574860000, 0.5348810000, 0.6314220000, 0.7504710000, 0.8962080000");
                 }
-                fall_transition ("delay_16x7") {
-                    index_1("0.0026957900, 0.0040141000, 0.0059770800, 0.0089000000, 0.0132523000, 0.0197329000, 0.0293827000, 0.0437515000, 0.0651469000, 0.0970051000, 0.1444430000, 0.2150780000, 0.3202560000, 0.4768670000, 0.7100650000, 1.0573100000");
+                fall_transition ("delay_17x7") {
+                    index_1("0.0026957900, 0.0040019800, 0.0059410500, 0.0088196400, 0.0130930000, 0.0194369000, 0.0288545000, 0.0428353000, 0.0635901000, 0.0944011000, 0.1401410000, 0.2080430000, 0.3088450000, 0.4584880000, 0.6806370000, 1.0104200000, 1.5000000000");
                     index_2("0.0206235000, 0.0291661000, 0.0412472000, 0.0583325000, 0.0824947000, 0.1166650000, 0.1649910000");
                     values("0.0290783000, 0.0383212000, 0.0513737000, 0.0698829000, 0.0959900000, 0.1329440000, 0.1851760000", \
-                           "0.0290788000, 0.0383263000, 0.0513956000, 0.0698760000, 0.0959828000, 0.1329260000, 0.1851690000", \
-                           "0.0290871000, 0.0383292000, 0.0513908000, 0.0698887000, 0.0960237000, 0.1329290000, 0.1851990000", \
-                           "0.0290919000, 0.0383269000, 0.0514024000, 0.0698946000, 0.0959765000, 0.1329320000, 0.1852110000", \
-                           "0.0290946000, 0.0383386000, 0.0514083000, 0.0698951000, 0.0960144000, 0.1329640000, 0.1851980000", \
-                           "0.0290991000, 0.0383507000, 0.0514034000, 0.0698976000, 0.0960367000, 0.1329450000, 0.1851420000", \
-                           "0.0291120000, 0.0383485000, 0.0514267000, 0.0698848000, 0.0960344000, 0.1329580000, 0.1852070000", \
-                           "0.0293336000, 0.0383555000, 0.0514202000, 0.0699144000, 0.0960191000, 0.1329800000, 0.1851810000", \
-                           "0.0317909000, 0.0398162000, 0.0518992000, 0.0699092000, 0.0960242000, 0.1329920000, 0.1851240000", \
-                           "0.0379901000, 0.0449056000, 0.0555572000, 0.0719335000, 0.0964866000, 0.1329210000, 0.1851570000", \
-                           "0.0461690000, 0.0544022000, 0.0646688000, 0.0789643000, 0.1010090000, 0.1347790000, 0.1852600000", \
-                           "0.0572532000, 0.0667248000, 0.0787447000, 0.0938094000, 0.1133160000, 0.1435050000, 0.1898400000", \
-                           "0.0717371000, 0.0830952000, 0.0971004000, 0.1144780000, 0.1361580000, 0.1637420000, 0.2048940000", \
-                           "0.0902876000, 0.1040520000, 0.1207570000, 0.1413060000, 0.1666070000, 0.1979180000, 0.2373200000", \
-                           "0.1142460000, 0.1308660000, 0.1511010000, 0.1758270000, 0.2058450000, 0.2424980000, 0.2879110000", \
-                           "0.1454230000, 0.1654460000, 0.1900670000, 0.2199090000, 0.2560880000, 0.2999060000, 0.3530250000");
+                           "0.0290833000, 0.0383253000, 0.0513992000, 0.0698852000, 0.0959834000, 0.1329280000, 0.1851950000", \
+                           "0.0290891000, 0.0383316000, 0.0513947000, 0.0698622000, 0.0960232000, 0.1329540000, 0.1851970000", \
+                           "0.0290938000, 0.0383341000, 0.0514079000, 0.0698945000, 0.0960007000, 0.1329330000, 0.1851950000", \
+                           "0.0290970000, 0.0383396000, 0.0514013000, 0.0698860000, 0.0960315000, 0.1329660000, 0.1851990000", \
+                           "0.0290989000, 0.0383483000, 0.0514106000, 0.0698954000, 0.0959903000, 0.1329540000, 0.1851450000", \
+                           "0.0291130000, 0.0383453000, 0.0514302000, 0.0698822000, 0.0960407000, 0.1329590000, 0.1851250000", \
+                           "0.0292891000, 0.0383432000, 0.0514347000, 0.0699106000, 0.0960287000, 0.1329720000, 0.1852190000", \
+                           "0.0315422000, 0.0396515000, 0.0518322000, 0.0699057000, 0.0960159000, 0.1329780000, 0.1851290000", \
+                           "0.0374412000, 0.0444076000, 0.0551991000, 0.0716614000, 0.0963917000, 0.1329820000, 0.1852150000", \
+                           "0.0454140000, 0.0536044000, 0.0637271000, 0.0781703000, 0.1004870000, 0.1345160000, 0.1852030000", \
+                           "0.0561885000, 0.0655843000, 0.0774066000, 0.0923541000, 0.1119670000, 0.1424190000, 0.1891420000", \
+                           "0.0702464000, 0.0813894000, 0.0951049000, 0.1122870000, 0.1338320000, 0.1612250000, 0.2029790000", \
+                           "0.0882540000, 0.1016880000, 0.1182480000, 0.1382600000, 0.1630160000, 0.1940590000, 0.2330310000", \
+                           "0.1113970000, 0.1277080000, 0.1475410000, 0.1717210000, 0.2011890000, 0.2372870000, 0.2819440000", \
+                           "0.1414860000, 0.1610450000, 0.1851120000, 0.2143050000, 0.2497630000, 0.2924660000, 0.3447730000", \
+                           "0.1813050000, 0.2047240000, 0.2332740000, 0.2685580000, 0.3110090000, 0.3629260000, 0.4254320000");
                 }
-                rise_transition ("delay_16x7") {
-                    index_1("0.0026957900, 0.0040141000, 0.0059770800, 0.0089000000, 0.0132523000, 0.0197329000, 0.0293827000, 0.0437515000, 0.0651469000, 0.0970051000, 0.1444430000, 0.2150780000, 0.3202560000, 0.4768670000, 0.7100650000, 1.0573100000");
+                rise_transition ("delay_17x7") {
+                    index_1("0.0026957900, 0.0040019800, 0.0059410500, 0.0088196400, 0.0130930000, 0.0194369000, 0.0288545000, 0.0428353000, 0.0635901000, 0.0944011000, 0.1401410000, 0.2080430000, 0.3088450000, 0.4584880000, 0.6806370000, 1.0104200000, 1.5000000000");
                     index_2("0.0206235000, 0.0291661000, 0.0412472000, 0.0583325000, 0.0824947000, 0.1166650000, 0.1649910000");
                     values("0.0945984000, 0.1203450000, 0.1567060000, 0.2081380000, 0.2806580000, 0.3834530000, 0.5284270000", \
-                           "0.0945931000, 0.1203370000, 0.1566590000, 0.2081340000, 0.2806200000, 0.3834080000, 0.5284210000", \
-                           "0.0945789000, 0.1203550000, 0.1567100000, 0.2080060000, 0.2807490000, 0.3833420000, 0.5284340000", \
-                           "0.0945788000, 0.1202800000, 0.1567530000, 0.2081380000, 0.2806780000, 0.3834360000, 0.5285450000", \
-                           "0.0945943000, 0.1203120000, 0.1567070000, 0.2081240000, 0.2806890000, 0.3833870000, 0.5284590000", \
-                           "0.0945942000, 0.1202880000, 0.1567030000, 0.2081070000, 0.2807850000, 0.3834110000, 0.5285100000", \
-                           "0.0945810000, 0.1203600000, 0.1567500000, 0.2081220000, 0.2807490000, 0.3833740000, 0.5285190000", \
-                           "0.0945725000, 0.1203550000, 0.1567200000, 0.2081330000, 0.2807470000, 0.3833980000, 0.5285350000", \
-                           "0.0943743000, 0.1203090000, 0.1566930000, 0.2080440000, 0.2806300000, 0.3834110000, 0.5284790000", \
-                           "0.0964303000, 0.1206580000, 0.1566820000, 0.2080950000, 0.2807090000, 0.3834730000, 0.5285170000", \
-                           "0.1034100000, 0.1254420000, 0.1586170000, 0.2081380000, 0.2807850000, 0.3833520000, 0.5284300000", \
-                           "0.1175500000, 0.1372100000, 0.1672420000, 0.2129060000, 0.2815890000, 0.3833150000, 0.5285660000", \
-                           "0.1343970000, 0.1592790000, 0.1862200000, 0.2275360000, 0.2907180000, 0.3862970000, 0.5285020000", \
-                           "0.1522190000, 0.1804940000, 0.2165120000, 0.2572300000, 0.3145440000, 0.4020520000, 0.5351370000", \
-                           "0.1783300000, 0.2096450000, 0.2492500000, 0.2990990000, 0.3603160000, 0.4399130000, 0.5614970000", \
-                           "0.2127180000, 0.2484960000, 0.2935670000, 0.3498770000, 0.4201710000, 0.5092680000, 0.6210460000");
+                           "0.0945953000, 0.1203580000, 0.1566530000, 0.2081510000, 0.2806640000, 0.3834050000, 0.5286090000", \
+                           "0.0945929000, 0.1203570000, 0.1567570000, 0.2081170000, 0.2806500000, 0.3833680000, 0.5284300000", \
+                           "0.0946000000, 0.1203560000, 0.1567570000, 0.2081420000, 0.2807480000, 0.3833760000, 0.5284090000", \
+                           "0.0945606000, 0.1203350000, 0.1567570000, 0.2080860000, 0.2807230000, 0.3834450000, 0.5284500000", \
+                           "0.0945982000, 0.1203270000, 0.1567360000, 0.2080290000, 0.2806790000, 0.3834100000, 0.5286150000", \
+                           "0.0945951000, 0.1203540000, 0.1567580000, 0.2080340000, 0.2807610000, 0.3834790000, 0.5285460000", \
+                           "0.0945769000, 0.1203610000, 0.1567560000, 0.2080770000, 0.2806860000, 0.3834230000, 0.5284420000", \
+                           "0.0943571000, 0.1202630000, 0.1567240000, 0.2080970000, 0.2806500000, 0.3834020000, 0.5284490000", \
+                           "0.0961275000, 0.1205190000, 0.1566020000, 0.2080160000, 0.2806360000, 0.3834100000, 0.5285040000", \
+                           "0.1026640000, 0.1248630000, 0.1582910000, 0.2080160000, 0.2807870000, 0.3834600000, 0.5284010000", \
+                           "0.1159890000, 0.1357820000, 0.1661270000, 0.2122680000, 0.2813780000, 0.3834190000, 0.5284360000", \
+                           "0.1332550000, 0.1567340000, 0.1839790000, 0.2257420000, 0.2894200000, 0.3856420000, 0.5286290000", \
+                           "0.1501060000, 0.1780940000, 0.2139550000, 0.2535920000, 0.3113400000, 0.3997120000, 0.5339170000", \
+                           "0.1751810000, 0.2060710000, 0.2451220000, 0.2946210000, 0.3541820000, 0.4346510000, 0.5575460000", \
+                           "0.2083500000, 0.2435630000, 0.2878370000, 0.3433590000, 0.4126410000, 0.4995980000, 0.6121730000", \
+                           "0.2507390000, 0.2913010000, 0.3424790000, 0.4064720000, 0.4858350000, 0.5845530000, 0.7088810000");
                 }
                 related_pin : "A";
                 timing_sense : "negative_unate";

@@ -1,4 +1,4 @@
-/* Written by pimro from its own ngspice runs (pimro library, run library-20261220T182242-11481). */
+/* Written by pimro from its own ngspice runs (pimro library, run library-20261221T034315-9864). */
 library ("pimro_inv__tt_025C_1v50") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -17,10 +17,10 @@ library ("pimro_inv__tt_025C_1v50") {
         temperature : 25.0000000000;
         tree_type : "balanced_tree";
     }
-    lu_table_template ("delay_14x7") {
+    lu_table_template ("delay_18x7") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1("0.0022656000, 0.0033266400, 0.0048846000, 0.0071722000, 0.0105311000, 0.0154632000, 0.0227050000, 0.0333383000, 0.0489516000, 0.0718770000, 0.1055390000, 0.1549660000, 0.2275410000, 0.3341040000");
+        index_1("0.0022656000, 0.0033198500, 0.0048646900, 0.0071283700, 0.0104454000, 0.0153060000, 0.0224284000, 0.0328650000, 0.0481581000, 0.0705676000, 0.1034050000, 0.1515220000, 0.2220300000, 0.3253480000, 0.4767430000, 0.6985860000, 1.0236600000, 1.5000000000");
         index_2("0.0195781000, 0.0276892000, 0.0391605000, 0.0553844000, 0.0783296000, 0.1107810000, 0.1566770000");
     }
     voltage_map("VGND", 0.000000e+00);
@@ -87,77 +87,93 @@ library ("pimro_inv__tt_025C_1v50") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
-                cell_fall ("delay_14x7") {
-                    index_1("0.0022656000, 0.0033266400, 0.0048846000, 0.0071722000, 0.0105311000, 0.0154632000, 0.0227050000, 0.0333383000, 0.0489516000, 0.0718770000, 0.1055390000, 0.1549660000, 0.2275410000, 0.3341040000");
+                cell_fall ("delay_18x7") {
+                    index_1("0.0022656000, 0.0033198500, 0.0048646900, 0.0071283700, 0.0104454000, 0.0153060000, 0.0224284000, 0.0328650000, 0.0481581000, 0.0705676000, 0.1034050000, 0.1515220000, 0.2220300000, 0.3253480000, 0.4767430000, 0.6985860000, 1.0236600000, 1.5000000000");
                     index_2("0.0195781000, 0.0276892000, 0.0391605000, 0.0553844000, 0.0783296000, 0.1107810000, 0.1566770000");
                     values("0.0240812000, 0.0293516000, 0.0367379000, 0.0471302000, 0.0617970000, 0.0825092000, 0.1117800000", \
-                           "0.0244558000, 0.0297518000, 0.0371575000, 0.0475700000, 0.0622446000, 0.0829581000, 0.1122400000", \
-                           "0.0250119000, 0.0303460000, 0.0377804000, 0.0482099000, 0.0629020000, 0.0836323000, 0.1129110000", \
-                           "0.0258443000, 0.0312246000, 0.0386958000, 0.0491559000, 0.0638656000, 0.0846049000, 0.1139050000", \
-                           "0.0270987000, 0.0325307000, 0.0400447000, 0.0505411000, 0.0652835000, 0.0860554000, 0.1153650000", \
-                           "0.0289961000, 0.0344766000, 0.0420502000, 0.0525904000, 0.0673716000, 0.0881711000, 0.1175040000", \
-                           "0.0318718000, 0.0374027000, 0.0450269000, 0.0556191000, 0.0704494000, 0.0912898000, 0.1206550000", \
-                           "0.0362284000, 0.0417860000, 0.0494539000, 0.0601033000, 0.0749856000, 0.0958735000, 0.1252820000", \
-                           "0.0428211000, 0.0483775000, 0.0560684000, 0.0667629000, 0.0816952000, 0.1026280000, 0.1320850000", \
-                           "0.0518387000, 0.0581839000, 0.0659529000, 0.0766787000, 0.0916363000, 0.1126010000, 0.1421050000", \
-                           "0.0627976000, 0.0706501000, 0.0800924000, 0.0913889000, 0.1063700000, 0.1273670000, 0.1568700000", \
-                           "0.0761965000, 0.0859145000, 0.0976046000, 0.1115650000, 0.1281750000, 0.1492080000, 0.1787390000", \
-                           "0.0924533000, 0.1045660000, 0.1190410000, 0.1363300000, 0.1568410000, 0.1811390000, 0.2110060000", \
-                           "0.1120150000, 0.1271250000, 0.1451930000, 0.1666400000, 0.1920450000, 0.2220930000, 0.2575440000");
+                           "0.0244534000, 0.0297491000, 0.0371546000, 0.0475670000, 0.0622418000, 0.0829533000, 0.1122370000", \
+                           "0.0250045000, 0.0303372000, 0.0377733000, 0.0482028000, 0.0628878000, 0.0836233000, 0.1129040000", \
+                           "0.0258280000, 0.0312052000, 0.0386778000, 0.0491365000, 0.0638465000, 0.0845941000, 0.1138850000", \
+                           "0.0270671000, 0.0324971000, 0.0400098000, 0.0505056000, 0.0652469000, 0.0860183000, 0.1153280000", \
+                           "0.0289355000, 0.0344147000, 0.0419874000, 0.0525275000, 0.0673065000, 0.0881039000, 0.1174370000", \
+                           "0.0317597000, 0.0372894000, 0.0449124000, 0.0555044000, 0.0703268000, 0.0911688000, 0.1205340000", \
+                           "0.0360319000, 0.0415902000, 0.0492608000, 0.0599035000, 0.0747840000, 0.0956670000, 0.1250760000", \
+                           "0.0424821000, 0.0480400000, 0.0557297000, 0.0664272000, 0.0813506000, 0.1022830000, 0.1317390000", \
+                           "0.0513628000, 0.0576475000, 0.0653856000, 0.0761105000, 0.0910642000, 0.1120230000, 0.1415230000", \
+                           "0.0621606000, 0.0699212000, 0.0792597000, 0.0904507000, 0.1054340000, 0.1264310000, 0.1559410000", \
+                           "0.0753376000, 0.0849384000, 0.0964844000, 0.1102640000, 0.1266760000, 0.1476760000, 0.1772110000", \
+                           "0.0913212000, 0.1032570000, 0.1175690000, 0.1345880000, 0.1548330000, 0.1787990000, 0.2085500000", \
+                           "0.1105410000, 0.1254340000, 0.1431970000, 0.1643390000, 0.1893940000, 0.2189780000, 0.2539190000", \
+                           "0.1333110000, 0.1520130000, 0.1742620000, 0.2005850000, 0.2316170000, 0.2682760000, 0.3113300000", \
+                           "0.1596530000, 0.1833780000, 0.2113160000, 0.2443420000, 0.2830230000, 0.3284640000, 0.3818810000", \
+                           "0.1891180000, 0.2193420000, 0.2548080000, 0.2964500000, 0.3449370000, 0.4017610000, 0.4678750000", \
+                           "0.2202570000, 0.2589790000, 0.3043290000, 0.3571480000, 0.4185030000, 0.4897040000, 0.5724000000");
                 }
-                cell_rise ("delay_14x7") {
-                    index_1("0.0022656000, 0.0033266400, 0.0048846000, 0.0071722000, 0.0105311000, 0.0154632000, 0.0227050000, 0.0333383000, 0.0489516000, 0.0718770000, 0.1055390000, 0.1549660000, 0.2275410000, 0.3341040000");
+                cell_rise ("delay_18x7") {
+                    index_1("0.0022656000, 0.0033198500, 0.0048646900, 0.0071283700, 0.0104454000, 0.0153060000, 0.0224284000, 0.0328650000, 0.0481581000, 0.0705676000, 0.1034050000, 0.1515220000, 0.2220300000, 0.3253480000, 0.4767430000, 0.6985860000, 1.0236600000, 1.5000000000");
                     index_2("0.0195781000, 0.0276892000, 0.0391605000, 0.0553844000, 0.0783296000, 0.1107810000, 0.1566770000");
                     values("0.0254693000, 0.0315343000, 0.0400422000, 0.0520015000, 0.0688661000, 0.0926848000, 0.1263110000", \
-                           "0.0259229000, 0.0320153000, 0.0405346000, 0.0525111000, 0.0693866000, 0.0931884000, 0.1268670000", \
-                           "0.0266016000, 0.0327191000, 0.0412684000, 0.0532611000, 0.0701511000, 0.0939866000, 0.1276480000", \
-                           "0.0276213000, 0.0337745000, 0.0423520000, 0.0543676000, 0.0712778000, 0.0951160000, 0.1287840000", \
-                           "0.0291596000, 0.0353497000, 0.0439539000, 0.0560051000, 0.0729348000, 0.0967874000, 0.1304760000", \
-                           "0.0314808000, 0.0376940000, 0.0463404000, 0.0584234000, 0.0753887000, 0.0992602000, 0.1330000000", \
-                           "0.0349930000, 0.0412111000, 0.0498785000, 0.0619961000, 0.0789966000, 0.1029270000, 0.1366370000", \
-                           "0.0402832000, 0.0464955000, 0.0551627000, 0.0673034000, 0.0843351000, 0.1082890000, 0.1420630000", \
-                           "0.0482239000, 0.0543796000, 0.0630433000, 0.0751626000, 0.0922154000, 0.1162150000, 0.1500160000", \
-                           "0.0600995000, 0.0661824000, 0.0747719000, 0.0868707000, 0.1038980000, 0.1278940000, 0.1617360000", \
-                           "0.0755969000, 0.0832322000, 0.0921988000, 0.1042210000, 0.1212280000, 0.1451660000, 0.1790100000", \
-                           "0.0953735000, 0.1050960000, 0.1165490000, 0.1299540000, 0.1468360000, 0.1706970000, 0.2045020000", \
-                           "0.1205530000, 0.1330100000, 0.1476280000, 0.1646720000, 0.1844770000, 0.2084980000, 0.2422060000", \
-                           "0.1525610000, 0.1685750000, 0.1873050000, 0.2090380000, 0.2342350000, 0.2633180000, 0.2977720000");
+                           "0.0259198000, 0.0320115000, 0.0405320000, 0.0525077000, 0.0693833000, 0.0932048000, 0.1268630000", \
+                           "0.0265930000, 0.0327124000, 0.0412588000, 0.0532514000, 0.0701415000, 0.0939769000, 0.1276330000", \
+                           "0.0276015000, 0.0337559000, 0.0423306000, 0.0543473000, 0.0712558000, 0.0950866000, 0.1287570000", \
+                           "0.0291199000, 0.0353080000, 0.0439159000, 0.0559631000, 0.0728896000, 0.0967454000, 0.1304340000", \
+                           "0.0314048000, 0.0376233000, 0.0462628000, 0.0583443000, 0.0753112000, 0.0991973000, 0.1329050000", \
+                           "0.0348571000, 0.0410783000, 0.0497455000, 0.0618633000, 0.0788634000, 0.1027790000, 0.1365100000", \
+                           "0.0400420000, 0.0462589000, 0.0549234000, 0.0670655000, 0.0840904000, 0.1080470000, 0.1418270000", \
+                           "0.0478198000, 0.0539894000, 0.0626397000, 0.0747595000, 0.0918227000, 0.1157980000, 0.1496190000", \
+                           "0.0594188000, 0.0655045000, 0.0740987000, 0.0861891000, 0.1032260000, 0.1272360000, 0.1610500000", \
+                           "0.0746741000, 0.0822124000, 0.0910907000, 0.1031020000, 0.1201060000, 0.1440690000, 0.1779100000", \
+                           "0.0940707000, 0.1036710000, 0.1149580000, 0.1281530000, 0.1450230000, 0.1689590000, 0.2027160000", \
+                           "0.1187570000, 0.1310240000, 0.1454060000, 0.1621960000, 0.1817020000, 0.2056150000, 0.2393470000", \
+                           "0.1501030000, 0.1658330000, 0.1842520000, 0.2056140000, 0.2303940000, 0.2589980000, 0.2931620000", \
+                           "0.1897750000, 0.2100180000, 0.2336510000, 0.2609990000, 0.2925640000, 0.3288840000, 0.3707350000", \
+                           "0.2398140000, 0.2659450000, 0.2963450000, 0.3314810000, 0.3718790000, 0.4181830000, 0.4712880000", \
+                           "0.3027110000, 0.3364820000, 0.3757020000, 0.4208910000, 0.4728110000, 0.5321210000, 0.5998480000", \
+                           "0.3815330000, 0.4251780000, 0.4757360000, 0.5340250000, 0.6008940000, 0.6770340000, 0.7636690000");
                 }
-                fall_transition ("delay_14x7") {
-                    index_1("0.0022656000, 0.0033266400, 0.0048846000, 0.0071722000, 0.0105311000, 0.0154632000, 0.0227050000, 0.0333383000, 0.0489516000, 0.0718770000, 0.1055390000, 0.1549660000, 0.2275410000, 0.3341040000");
+                fall_transition ("delay_18x7") {
+                    index_1("0.0022656000, 0.0033198500, 0.0048646900, 0.0071283700, 0.0104454000, 0.0153060000, 0.0224284000, 0.0328650000, 0.0481581000, 0.0705676000, 0.1034050000, 0.1515220000, 0.2220300000, 0.3253480000, 0.4767430000, 0.6985860000, 1.0236600000, 1.5000000000");
                     index_2("0.0195781000, 0.0276892000, 0.0391605000, 0.0553844000, 0.0783296000, 0.1107810000, 0.1566770000");
                     values("0.0201716000, 0.0269076000, 0.0364379000, 0.0499120000, 0.0689825000, 0.0959394000, 0.1340700000", \
-                           "0.0201727000, 0.0269041000, 0.0364319000, 0.0499186000, 0.0689826000, 0.0959435000, 0.1340740000", \
-                           "0.0201707000, 0.0269090000, 0.0364373000, 0.0499124000, 0.0689793000, 0.0959411000, 0.1340810000", \
-                           "0.0201747000, 0.0269090000, 0.0364410000, 0.0499148000, 0.0689784000, 0.0959416000, 0.1340820000", \
-                           "0.0201746000, 0.0269090000, 0.0364312000, 0.0499123000, 0.0689807000, 0.0959389000, 0.1340760000", \
-                           "0.0201750000, 0.0269046000, 0.0364359000, 0.0499104000, 0.0689765000, 0.0959381000, 0.1340610000", \
-                           "0.0201752000, 0.0269057000, 0.0364401000, 0.0499168000, 0.0689786000, 0.0959423000, 0.1340700000", \
-                           "0.0202793000, 0.0269135000, 0.0364423000, 0.0499122000, 0.0689821000, 0.0959386000, 0.1340680000", \
-                           "0.0217779000, 0.0276973000, 0.0366157000, 0.0499238000, 0.0689805000, 0.0959455000, 0.1340700000", \
-                           "0.0257197000, 0.0307360000, 0.0386455000, 0.0507214000, 0.0690133000, 0.0959385000, 0.1340700000", \
-                           "0.0322356000, 0.0372878000, 0.0439104000, 0.0545262000, 0.0711766000, 0.0963356000, 0.1340550000", \
-                           "0.0405809000, 0.0467048000, 0.0540201000, 0.0631841000, 0.0776052000, 0.1003370000, 0.1353510000", \
-                           "0.0515511000, 0.0587860000, 0.0676877000, 0.0783016000, 0.0914651000, 0.1110290000, 0.1421960000", \
-                           "0.0659762000, 0.0746597000, 0.0854186000, 0.0983525000, 0.1137500000, 0.1327380000, 0.1593970000");
+                           "0.0201731000, 0.0269045000, 0.0364315000, 0.0499179000, 0.0689826000, 0.0959422000, 0.1340760000", \
+                           "0.0201741000, 0.0269039000, 0.0364412000, 0.0499157000, 0.0689682000, 0.0959444000, 0.1340820000", \
+                           "0.0201735000, 0.0269054000, 0.0364339000, 0.0499155000, 0.0689821000, 0.0959445000, 0.1340820000", \
+                           "0.0201684000, 0.0269089000, 0.0364305000, 0.0499093000, 0.0689804000, 0.0959408000, 0.1340680000", \
+                           "0.0201742000, 0.0269039000, 0.0364399000, 0.0499140000, 0.0689792000, 0.0959387000, 0.1340630000", \
+                           "0.0201749000, 0.0269033000, 0.0364375000, 0.0499162000, 0.0689782000, 0.0959457000, 0.1340790000", \
+                           "0.0202616000, 0.0269133000, 0.0364411000, 0.0499109000, 0.0689781000, 0.0959344000, 0.1340710000", \
+                           "0.0217168000, 0.0276370000, 0.0365710000, 0.0499234000, 0.0689753000, 0.0959416000, 0.1340760000", \
+                           "0.0254573000, 0.0305169000, 0.0384083000, 0.0506679000, 0.0689925000, 0.0959380000, 0.1340800000", \
+                           "0.0318581000, 0.0368419000, 0.0435287000, 0.0541904000, 0.0709594000, 0.0963535000, 0.1340750000", \
+                           "0.0400314000, 0.0459637000, 0.0534046000, 0.0625390000, 0.0770478000, 0.0999008000, 0.1352160000", \
+                           "0.0507523000, 0.0578674000, 0.0667058000, 0.0774045000, 0.0903075000, 0.1100870000, 0.1418030000", \
+                           "0.0648167000, 0.0733560000, 0.0841001000, 0.0968179000, 0.1120630000, 0.1307640000, 0.1577430000", \
+                           "0.0832582000, 0.0939869000, 0.1065360000, 0.1216850000, 0.1403080000, 0.1624880000, 0.1888220000", \
+                           "0.1080690000, 0.1207450000, 0.1360580000, 0.1542120000, 0.1760610000, 0.2032130000, 0.2351630000", \
+                           "0.1416890000, 0.1570130000, 0.1752740000, 0.1973300000, 0.2237880000, 0.2553770000, 0.2940570000", \
+                           "0.1867880000, 0.2052710000, 0.2274190000, 0.2538910000, 0.2860690000, 0.3242200000, 0.3695000000");
                 }
-                rise_transition ("delay_14x7") {
-                    index_1("0.0022656000, 0.0033266400, 0.0048846000, 0.0071722000, 0.0105311000, 0.0154632000, 0.0227050000, 0.0333383000, 0.0489516000, 0.0718770000, 0.1055390000, 0.1549660000, 0.2275410000, 0.3341040000");
+                rise_transition ("delay_18x7") {
+                    index_1("0.0022656000, 0.0033198500, 0.0048646900, 0.0071283700, 0.0104454000, 0.0153060000, 0.0224284000, 0.0328650000, 0.0481581000, 0.0705676000, 0.1034050000, 0.1515220000, 0.2220300000, 0.3253480000, 0.4767430000, 0.6985860000, 1.0236600000, 1.5000000000");
                     index_2("0.0195781000, 0.0276892000, 0.0391605000, 0.0553844000, 0.0783296000, 0.1107810000, 0.1566770000");
                     values("0.0253235000, 0.0337048000, 0.0455743000, 0.0623305000, 0.0860779000, 0.1196030000, 0.1670440000", \
-                           "0.0253208000, 0.0337145000, 0.0455665000, 0.0623446000, 0.0860506000, 0.1196130000, 0.1670650000", \
-                           "0.0253253000, 0.0337031000, 0.0455721000, 0.0623354000, 0.0860489000, 0.1195970000, 0.1670630000", \
-                           "0.0253271000, 0.0337046000, 0.0455744000, 0.0623313000, 0.0860745000, 0.1196160000, 0.1670470000", \
-                           "0.0253272000, 0.0337172000, 0.0455794000, 0.0623496000, 0.0860802000, 0.1196170000, 0.1670500000", \
-                           "0.0253264000, 0.0337012000, 0.0455750000, 0.0623406000, 0.0860490000, 0.1196140000, 0.1670190000", \
-                           "0.0253207000, 0.0337064000, 0.0455788000, 0.0623433000, 0.0860516000, 0.1196270000, 0.1670540000", \
-                           "0.0253223000, 0.0337110000, 0.0455728000, 0.0623470000, 0.0860774000, 0.1195970000, 0.1670270000", \
-                           "0.0261892000, 0.0338994000, 0.0455721000, 0.0623521000, 0.0860608000, 0.1196260000, 0.1670260000", \
-                           "0.0293981000, 0.0361065000, 0.0465507000, 0.0623881000, 0.0860737000, 0.1196000000, 0.1670140000", \
-                           "0.0361456000, 0.0415199000, 0.0504758000, 0.0647430000, 0.0866578000, 0.1196210000, 0.1670690000", \
-                           "0.0466700000, 0.0523605000, 0.0593963000, 0.0713797000, 0.0908280000, 0.1211400000, 0.1670590000", \
-                           "0.0604747000, 0.0672436000, 0.0754696000, 0.0854563000, 0.1015460000, 0.1282540000, 0.1701340000", \
-                           "0.0792344000, 0.0874105000, 0.0972498000, 0.1090530000, 0.1234040000, 0.1452140000, 0.1819260000");
+                           "0.0253222000, 0.0337130000, 0.0455681000, 0.0623478000, 0.0860499000, 0.1195820000, 0.1670650000", \
+                           "0.0253265000, 0.0337067000, 0.0455714000, 0.0623344000, 0.0860477000, 0.1196110000, 0.1670580000", \
+                           "0.0253271000, 0.0337129000, 0.0455715000, 0.0623336000, 0.0860754000, 0.1196090000, 0.1670440000", \
+                           "0.0253271000, 0.0337145000, 0.0455730000, 0.0623501000, 0.0860761000, 0.1196180000, 0.1670490000", \
+                           "0.0253279000, 0.0337175000, 0.0455777000, 0.0623312000, 0.0860472000, 0.1196210000, 0.1670550000", \
+                           "0.0253179000, 0.0337102000, 0.0455660000, 0.0623395000, 0.0860482000, 0.1196180000, 0.1670410000", \
+                           "0.0253232000, 0.0337081000, 0.0455792000, 0.0623513000, 0.0860747000, 0.1196160000, 0.1670170000", \
+                           "0.0260924000, 0.0338729000, 0.0455719000, 0.0623509000, 0.0860730000, 0.1196130000, 0.1670690000", \
+                           "0.0291594000, 0.0358915000, 0.0464488000, 0.0623608000, 0.0860709000, 0.1196020000, 0.1670510000", \
+                           "0.0356972000, 0.0411591000, 0.0501276000, 0.0644952000, 0.0865528000, 0.1196180000, 0.1670660000", \
+                           "0.0459794000, 0.0515492000, 0.0586750000, 0.0708271000, 0.0904029000, 0.1209290000, 0.1670740000", \
+                           "0.0594480000, 0.0660819000, 0.0742929000, 0.0842683000, 0.1006170000, 0.1276010000, 0.1698410000", \
+                           "0.0777661000, 0.0858086000, 0.0955132000, 0.1071500000, 0.1214430000, 0.1436450000, 0.1806470000", \
+                           "0.1027600000, 0.1124640000, 0.1240660000, 0.1381210000, 0.1549520000, 0.1754580000, 0.2057950000", \
+                           "0.1364970000, 0.1484130000, 0.1627320000, 0.1797180000, 0.1999970000, 0.2242640000, 0.2537300000", \
+                           "0.1819090000, 0.1970790000, 0.2148790000, 0.2356820000, 0.2605150000, 0.2897950000, 0.3246860000", \
+                           "0.2427640000, 0.2621790000, 0.2847010000, 0.3111470000, 0.3418720000, 0.3776380000, 0.4198450000");
                 }
                 related_pin : "A";
                 timing_sense : "negative_unate";

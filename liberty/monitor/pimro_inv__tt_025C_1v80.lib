@@ -1,4 +1,4 @@
-/* Written by pimro from its own ngspice runs (pimro library, run library-20261220T182242-11481). */
+/* Written by pimro from its own ngspice runs (pimro library, run library-20261221T034315-9864). */
 library ("pimro_inv__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -17,10 +17,10 @@ library ("pimro_inv__tt_025C_1v80") {
         temperature : 25.0000000000;
         tree_type : "balanced_tree";
     }
-    lu_table_template ("delay_13x7") {
+    lu_table_template ("delay_17x7") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1("0.0023933000, 0.0035165000, 0.0051668200, 0.0075916500, 0.0111545000, 0.0163894000, 0.0240810000, 0.0353825000, 0.0519878000, 0.0763861000, 0.1122350000, 0.1649070000, 0.2423000000");
+        index_1("0.0023933000, 0.0035794400, 0.0053534500, 0.0080066800, 0.0119749000, 0.0179097000, 0.0267860000, 0.0400614000, 0.0599162000, 0.0896113000, 0.1340240000, 0.2004470000, 0.2997900000, 0.4483700000, 0.6705860000, 1.0029400000, 1.5000000000");
         index_2("0.0206237000, 0.0291667000, 0.0412484000, 0.0583347000, 0.0824987000, 0.1166720000, 0.1650010000");
     }
     voltage_map("VGND", 0.000000e+00);
@@ -87,73 +87,89 @@ library ("pimro_inv__tt_025C_1v80") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
-                cell_fall ("delay_13x7") {
-                    index_1("0.0023933000, 0.0035165000, 0.0051668200, 0.0075916500, 0.0111545000, 0.0163894000, 0.0240810000, 0.0353825000, 0.0519878000, 0.0763861000, 0.1122350000, 0.1649070000, 0.2423000000");
+                cell_fall ("delay_17x7") {
+                    index_1("0.0023933000, 0.0035794400, 0.0053534500, 0.0080066800, 0.0119749000, 0.0179097000, 0.0267860000, 0.0400614000, 0.0599162000, 0.0896113000, 0.1340240000, 0.2004470000, 0.2997900000, 0.4483700000, 0.6705860000, 1.0029400000, 1.5000000000");
                     index_2("0.0206237000, 0.0291667000, 0.0412484000, 0.0583347000, 0.0824987000, 0.1166720000, 0.1650010000");
                     values("0.0203684000, 0.0248463000, 0.0310935000, 0.0398611000, 0.0522046000, 0.0696383000, 0.0942598000", \
-                           "0.0206419000, 0.0251556000, 0.0314330000, 0.0402231000, 0.0525901000, 0.0700258000, 0.0946660000", \
-                           "0.0210623000, 0.0256188000, 0.0319357000, 0.0407571000, 0.0531472000, 0.0705976000, 0.0952492000", \
-                           "0.0217167000, 0.0263237000, 0.0326868000, 0.0415455000, 0.0539685000, 0.0714521000, 0.0961125000", \
-                           "0.0227399000, 0.0273959000, 0.0338083000, 0.0427175000, 0.0551799000, 0.0726949000, 0.0973813000", \
-                           "0.0243454000, 0.0290339000, 0.0354986000, 0.0444616000, 0.0569679000, 0.0745304000, 0.0992415000", \
-                           "0.0268563000, 0.0315568000, 0.0380524000, 0.0470681000, 0.0596332000, 0.0772376000, 0.1019950000", \
-                           "0.0307497000, 0.0354302000, 0.0419364000, 0.0509787000, 0.0635907000, 0.0812468000, 0.1060600000", \
-                           "0.0358047000, 0.0412141000, 0.0478219000, 0.0568628000, 0.0694974000, 0.0871896000, 0.1120560000", \
-                           "0.0414569000, 0.0480640000, 0.0560784000, 0.0657104000, 0.0783320000, 0.0960448000, 0.1209320000", \
-                           "0.0476830000, 0.0557594000, 0.0655425000, 0.0773314000, 0.0914725000, 0.1092230000, 0.1340880000", \
-                           "0.0542947000, 0.0641627000, 0.0761435000, 0.0905502000, 0.1078110000, 0.1284140000, 0.1536530000", \
-                           "0.0609439000, 0.0729976000, 0.0876361000, 0.1052750000, 0.1263450000, 0.1515640000, 0.1815010000");
+                           "0.0206573000, 0.0251738000, 0.0314521000, 0.0402433000, 0.0526042000, 0.0700463000, 0.0946850000", \
+                           "0.0211109000, 0.0256744000, 0.0319937000, 0.0408176000, 0.0532091000, 0.0706631000, 0.0953175000", \
+                           "0.0218325000, 0.0264471000, 0.0328150000, 0.0416823000, 0.0541049000, 0.0715934000, 0.0962634000", \
+                           "0.0229853000, 0.0276490000, 0.0340685000, 0.0429860000, 0.0554584000, 0.0729835000, 0.0976743000", \
+                           "0.0248298000, 0.0295200000, 0.0359958000, 0.0449723000, 0.0574977000, 0.0750655000, 0.0997923000", \
+                           "0.0277699000, 0.0324707000, 0.0389670000, 0.0479934000, 0.0605778000, 0.0781934000, 0.1029670000", \
+                           "0.0323440000, 0.0370775000, 0.0435760000, 0.0526188000, 0.0652459000, 0.0829085000, 0.1077380000", \
+                           "0.0378194000, 0.0436352000, 0.0506868000, 0.0597191000, 0.0723516000, 0.0900567000, 0.1149310000", \
+                           "0.0439821000, 0.0511556000, 0.0598616000, 0.0703554000, 0.0831820000, 0.1008730000, 0.1257680000", \
+                           "0.0507057000, 0.0595539000, 0.0702979000, 0.0832214000, 0.0987391000, 0.1173000000, 0.1421790000", \
+                           "0.0576997000, 0.0686176000, 0.0818682000, 0.0978324000, 0.1169600000, 0.1397860000, 0.1669450000", \
+                           "0.0644411000, 0.0779038000, 0.0942155000, 0.1139220000, 0.1375480000, 0.1656840000, 0.1991150000", \
+                           "0.0701614000, 0.0866214000, 0.1066680000, 0.1309320000, 0.1600580000, 0.1947680000, 0.2360530000", \
+                           "0.0736959000, 0.0936727000, 0.1181520000, 0.1478480000, 0.1836150000, 0.2264870000, 0.2773660000", \
+                           "0.0731544000, 0.0972620000, 0.1268920000, 0.1630090000, 0.2067240000, 0.2592960000, 0.3220090000", \
+                           "0.0655273000, 0.0944976000, 0.1302470000, 0.1738690000, 0.2270070000, 0.2910820000, 0.3680020000");
                 }
-                cell_rise ("delay_13x7") {
-                    index_1("0.0023933000, 0.0035165000, 0.0051668200, 0.0075916500, 0.0111545000, 0.0163894000, 0.0240810000, 0.0353825000, 0.0519878000, 0.0763861000, 0.1122350000, 0.1649070000, 0.2423000000");
+                cell_rise ("delay_17x7") {
+                    index_1("0.0023933000, 0.0035794400, 0.0053534500, 0.0080066800, 0.0119749000, 0.0179097000, 0.0267860000, 0.0400614000, 0.0599162000, 0.0896113000, 0.1340240000, 0.2004470000, 0.2997900000, 0.4483700000, 0.6705860000, 1.0029400000, 1.5000000000");
                     index_2("0.0206237000, 0.0291667000, 0.0412484000, 0.0583347000, 0.0824987000, 0.1166720000, 0.1650010000");
                     values("0.0183260000, 0.0226829000, 0.0287672000, 0.0373099000, 0.0493414000, 0.0663174000, 0.0902793000", \
-                           "0.0187161000, 0.0231003000, 0.0292073000, 0.0377623000, 0.0498105000, 0.0667972000, 0.0907851000", \
-                           "0.0193172000, 0.0237271000, 0.0298581000, 0.0384401000, 0.0504849000, 0.0674875000, 0.0915124000", \
-                           "0.0202347000, 0.0246700000, 0.0308289000, 0.0394290000, 0.0515220000, 0.0685419000, 0.0925476000", \
-                           "0.0216411000, 0.0260944000, 0.0322867000, 0.0409157000, 0.0530278000, 0.0700700000, 0.0940830000", \
-                           "0.0238002000, 0.0282565000, 0.0344618000, 0.0431233000, 0.0552623000, 0.0723326000, 0.0963919000", \
-                           "0.0270932000, 0.0315274000, 0.0377292000, 0.0464103000, 0.0585754000, 0.0756669000, 0.0997356000", \
-                           "0.0320908000, 0.0364768000, 0.0426453000, 0.0513061000, 0.0634804000, 0.0806080000, 0.1047160000", \
-                           "0.0389677000, 0.0439080000, 0.0500095000, 0.0586404000, 0.0707955000, 0.0878884000, 0.1119980000", \
-                           "0.0472413000, 0.0534139000, 0.0607753000, 0.0695639000, 0.0816615000, 0.0987575000, 0.1228690000", \
-                           "0.0573345000, 0.0650210000, 0.0741748000, 0.0850218000, 0.0978168000, 0.1148400000, 0.1389060000", \
-                           "0.0695505000, 0.0791694000, 0.0905831000, 0.1040790000, 0.1199780000, 0.1386830000, 0.1626260000", \
-                           "0.0843448000, 0.0962941000, 0.1105590000, 0.1274230000, 0.1472010000, 0.1704220000, 0.1976550000");
+                           "0.0187408000, 0.0231261000, 0.0292321000, 0.0377839000, 0.0498374000, 0.0668242000, 0.0907921000", \
+                           "0.0193847000, 0.0238013000, 0.0299346000, 0.0385145000, 0.0505765000, 0.0675523000, 0.0915780000", \
+                           "0.0203948000, 0.0248365000, 0.0309931000, 0.0396044000, 0.0516938000, 0.0686996000, 0.0927096000", \
+                           "0.0219722000, 0.0264352000, 0.0326255000, 0.0412533000, 0.0533623000, 0.0704225000, 0.0944330000", \
+                           "0.0244439000, 0.0288949000, 0.0350945000, 0.0437665000, 0.0559167000, 0.0729926000, 0.0970275000", \
+                           "0.0282780000, 0.0327044000, 0.0389017000, 0.0475772000, 0.0597416000, 0.0768436000, 0.1009270000", \
+                           "0.0341927000, 0.0385549000, 0.0447088000, 0.0533549000, 0.0655197000, 0.0826379000, 0.1067770000", \
+                           "0.0418266000, 0.0472074000, 0.0535691000, 0.0621694000, 0.0743114000, 0.0914203000, 0.1155500000", \
+                           "0.0511943000, 0.0579489000, 0.0660000000, 0.0755428000, 0.0876064000, 0.1046550000, 0.1287540000", \
+                           "0.0626845000, 0.0711996000, 0.0813374000, 0.0933266000, 0.1074810000, 0.1246760000, 0.1487150000", \
+                           "0.0766964000, 0.0874464000, 0.1002300000, 0.1153380000, 0.1330920000, 0.1539530000, 0.1787680000", \
+                           "0.0938583000, 0.1073240000, 0.1233850000, 0.1424270000, 0.1648210000, 0.1910300000, 0.2216850000", \
+                           "0.1150560000, 0.1316640000, 0.1517350000, 0.1756030000, 0.2038110000, 0.2368300000, 0.2753750000", \
+                           "0.1417040000, 0.1619450000, 0.1866490000, 0.2163290000, 0.2515750000, 0.2931300000, 0.3417540000", \
+                           "0.1758710000, 0.2002520000, 0.2301600000, 0.2665280000, 0.3102820000, 0.3621180000, 0.4231950000", \
+                           "0.2204140000, 0.2495140000, 0.2854900000, 0.3294740000, 0.3828600000, 0.4469760000, 0.5230640000");
                 }
-                fall_transition ("delay_13x7") {
-                    index_1("0.0023933000, 0.0035165000, 0.0051668200, 0.0075916500, 0.0111545000, 0.0163894000, 0.0240810000, 0.0353825000, 0.0519878000, 0.0763861000, 0.1122350000, 0.1649070000, 0.2423000000");
+                fall_transition ("delay_17x7") {
+                    index_1("0.0023933000, 0.0035794400, 0.0053534500, 0.0080066800, 0.0119749000, 0.0179097000, 0.0267860000, 0.0400614000, 0.0599162000, 0.0896113000, 0.1340240000, 0.2004470000, 0.2997900000, 0.4483700000, 0.6705860000, 1.0029400000, 1.5000000000");
                     index_2("0.0206237000, 0.0291667000, 0.0412484000, 0.0583347000, 0.0824987000, 0.1166720000, 0.1650010000");
                     values("0.0166926000, 0.0223327000, 0.0303096000, 0.0415953000, 0.0575446000, 0.0801090000, 0.1120460000", \
-                           "0.0166923000, 0.0223274000, 0.0303090000, 0.0415949000, 0.0575552000, 0.0801072000, 0.1120480000", \
-                           "0.0166910000, 0.0223297000, 0.0303053000, 0.0415927000, 0.0575538000, 0.0801223000, 0.1120290000", \
-                           "0.0166925000, 0.0223276000, 0.0303081000, 0.0415886000, 0.0575537000, 0.0801234000, 0.1120460000", \
-                           "0.0166886000, 0.0223282000, 0.0303116000, 0.0415930000, 0.0575559000, 0.0801282000, 0.1120340000", \
-                           "0.0166900000, 0.0223280000, 0.0303111000, 0.0415905000, 0.0575536000, 0.0801198000, 0.1120310000", \
-                           "0.0168335000, 0.0223343000, 0.0303122000, 0.0415913000, 0.0575522000, 0.0801278000, 0.1120200000", \
-                           "0.0181766000, 0.0230765000, 0.0304919000, 0.0415960000, 0.0575561000, 0.0801062000, 0.1120460000", \
-                           "0.0215208000, 0.0256821000, 0.0322648000, 0.0423820000, 0.0576150000, 0.0801123000, 0.1120450000", \
-                           "0.0267564000, 0.0311516000, 0.0367198000, 0.0456300000, 0.0594831000, 0.0805532000, 0.1120490000", \
-                           "0.0333065000, 0.0386044000, 0.0450306000, 0.0529622000, 0.0650048000, 0.0839553000, 0.1131470000", \
-                           "0.0416104000, 0.0480360000, 0.0557897000, 0.0651060000, 0.0765399000, 0.0929851000, 0.1191620000", \
-                           "0.0520858000, 0.0598767000, 0.0693382000, 0.0806796000, 0.0943239000, 0.1107050000, 0.1332960000");
+                           "0.0166933000, 0.0223290000, 0.0303090000, 0.0415918000, 0.0575529000, 0.0801150000, 0.1120300000", \
+                           "0.0166933000, 0.0223324000, 0.0303081000, 0.0415925000, 0.0575464000, 0.0801228000, 0.1120350000", \
+                           "0.0166924000, 0.0223294000, 0.0303121000, 0.0415934000, 0.0575409000, 0.0801095000, 0.1120490000", \
+                           "0.0166896000, 0.0223308000, 0.0303066000, 0.0415965000, 0.0575571000, 0.0801290000, 0.1120460000", \
+                           "0.0166924000, 0.0223300000, 0.0303048000, 0.0415978000, 0.0575510000, 0.0801212000, 0.1120300000", \
+                           "0.0170449000, 0.0223647000, 0.0303120000, 0.0415849000, 0.0575544000, 0.0801245000, 0.1120250000", \
+                           "0.0190051000, 0.0236681000, 0.0308574000, 0.0416154000, 0.0575494000, 0.0801195000, 0.1120250000", \
+                           "0.0233540000, 0.0273018000, 0.0335290000, 0.0432071000, 0.0579799000, 0.0801162000, 0.1120450000", \
+                           "0.0292936000, 0.0340209000, 0.0397876000, 0.0480547000, 0.0611747000, 0.0815025000, 0.1121330000", \
+                           "0.0369381000, 0.0426404000, 0.0496885000, 0.0582082000, 0.0693778000, 0.0872413000, 0.1152050000", \
+                           "0.0466239000, 0.0536663000, 0.0621965000, 0.0725953000, 0.0849668000, 0.1006520000, 0.1250460000", \
+                           "0.0589708000, 0.0677493000, 0.0782786000, 0.0908731000, 0.1060870000, 0.1241140000, 0.1464920000", \
+                           "0.0746021000, 0.0854481000, 0.0984214000, 0.1139450000, 0.1326970000, 0.1547050000, 0.1814300000", \
+                           "0.0947197000, 0.1079940000, 0.1240410000, 0.1433510000, 0.1660840000, 0.1936550000, 0.2256760000", \
+                           "0.1213300000, 0.1372550000, 0.1567690000, 0.1803770000, 0.2086690000, 0.2421290000, 0.2824550000", \
+                           "0.1567200000, 0.1759020000, 0.1991700000, 0.2279750000, 0.2624060000, 0.3040860000, 0.3536100000");
                 }
-                rise_transition ("delay_13x7") {
-                    index_1("0.0023933000, 0.0035165000, 0.0051668200, 0.0075916500, 0.0111545000, 0.0163894000, 0.0240810000, 0.0353825000, 0.0519878000, 0.0763861000, 0.1122350000, 0.1649070000, 0.2423000000");
+                rise_transition ("delay_17x7") {
+                    index_1("0.0023933000, 0.0035794400, 0.0053534500, 0.0080066800, 0.0119749000, 0.0179097000, 0.0267860000, 0.0400614000, 0.0599162000, 0.0896113000, 0.1340240000, 0.2004470000, 0.2997900000, 0.4483700000, 0.6705860000, 1.0029400000, 1.5000000000");
                     index_2("0.0206237000, 0.0291667000, 0.0412484000, 0.0583347000, 0.0824987000, 0.1166720000, 0.1650010000");
                     values("0.0183987000, 0.0244844000, 0.0330921000, 0.0452546000, 0.0624505000, 0.0867609000, 0.1211850000", \
-                           "0.0184006000, 0.0244845000, 0.0330893000, 0.0452510000, 0.0624514000, 0.0867651000, 0.1211470000", \
-                           "0.0183987000, 0.0244849000, 0.0330986000, 0.0452548000, 0.0624552000, 0.0867778000, 0.1211500000", \
-                           "0.0183988000, 0.0244898000, 0.0330924000, 0.0452609000, 0.0624481000, 0.0867619000, 0.1211720000", \
-                           "0.0183996000, 0.0244894000, 0.0330884000, 0.0452509000, 0.0624441000, 0.0867654000, 0.1211600000", \
-                           "0.0184002000, 0.0244898000, 0.0330906000, 0.0452523000, 0.0624472000, 0.0867689000, 0.1211580000", \
-                           "0.0185488000, 0.0244899000, 0.0330971000, 0.0452498000, 0.0624518000, 0.0867645000, 0.1211360000", \
-                           "0.0200393000, 0.0252647000, 0.0332313000, 0.0452602000, 0.0624527000, 0.0867692000, 0.1211580000", \
-                           "0.0234250000, 0.0278734000, 0.0349618000, 0.0459095000, 0.0624638000, 0.0867840000, 0.1211810000", \
-                           "0.0294640000, 0.0332678000, 0.0392686000, 0.0489223000, 0.0640040000, 0.0870101000, 0.1211800000", \
-                           "0.0366887000, 0.0417392000, 0.0476820000, 0.0557188000, 0.0689963000, 0.0898789000, 0.1218480000", \
-                           "0.0462237000, 0.0522106000, 0.0595001000, 0.0683100000, 0.0794991000, 0.0977957000, 0.1267130000", \
-                           "0.0584416000, 0.0658740000, 0.0747158000, 0.0852088000, 0.0981222000, 0.1140180000, 0.1392350000");
+                           "0.0183989000, 0.0244857000, 0.0330893000, 0.0452610000, 0.0624519000, 0.0867648000, 0.1211710000", \
+                           "0.0183988000, 0.0244849000, 0.0330906000, 0.0452528000, 0.0624459000, 0.0867858000, 0.1211450000", \
+                           "0.0183991000, 0.0244846000, 0.0330896000, 0.0452635000, 0.0624427000, 0.0867819000, 0.1211720000", \
+                           "0.0184008000, 0.0244892000, 0.0330898000, 0.0452588000, 0.0624617000, 0.0867664000, 0.1211840000", \
+                           "0.0184039000, 0.0244913000, 0.0330908000, 0.0452513000, 0.0624519000, 0.0867651000, 0.1211610000", \
+                           "0.0188280000, 0.0244977000, 0.0330873000, 0.0452562000, 0.0624423000, 0.0867664000, 0.1211700000", \
+                           "0.0208905000, 0.0258717000, 0.0335836000, 0.0452619000, 0.0624572000, 0.0867826000, 0.1211580000", \
+                           "0.0253459000, 0.0295097000, 0.0362007000, 0.0466876000, 0.0627340000, 0.0867733000, 0.1211660000", \
+                           "0.0322200000, 0.0367391000, 0.0421803000, 0.0511650000, 0.0655881000, 0.0877269000, 0.1211860000", \
+                           "0.0407280000, 0.0462347000, 0.0528397000, 0.0607408000, 0.0730291000, 0.0927441000, 0.1233270000", \
+                           "0.0520591000, 0.0586772000, 0.0667249000, 0.0763036000, 0.0879816000, 0.1047570000, 0.1318780000", \
+                           "0.0665462000, 0.0749571000, 0.0849215000, 0.0969106000, 0.1108760000, 0.1279860000, 0.1509570000", \
+                           "0.0847299000, 0.0956713000, 0.1083480000, 0.1233350000, 0.1408720000, 0.1613010000, 0.1860280000", \
+                           "0.1077840000, 0.1216060000, 0.1380460000, 0.1571670000, 0.1792180000, 0.2050870000, 0.2349500000", \
+                           "0.1372380000, 0.1545040000, 0.1753190000, 0.1998680000, 0.2283660000, 0.2608860000, 0.2987010000", \
+                           "0.1759390000, 0.1969950000, 0.2227140000, 0.2537940000, 0.2900520000, 0.3322960000, 0.3807350000");
                 }
                 related_pin : "A";
                 timing_sense : "negative_unate";

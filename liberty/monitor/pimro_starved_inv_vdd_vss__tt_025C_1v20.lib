@@ -1,4 +1,4 @@
-/* Written by pimro from its own ngspice runs (pimro library, run library-20261220T182242-11481). */
+/* Written by pimro from its own ngspice runs (pimro library, run library-20261221T034315-9864). */
 library ("pimro_starved_inv_vdd_vss__tt_025C_1v20") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -17,10 +17,10 @@ library ("pimro_starved_inv_vdd_vss__tt_025C_1v20") {
         temperature : 25.0000000000;
         tree_type : "balanced_tree";
     }
-    lu_table_template ("delay_14x7") {
+    lu_table_template ("delay_16x7") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1("0.0045666000, 0.0067481500, 0.0099718800, 0.0147356000, 0.0217751000, 0.0321776000, 0.0475494000, 0.0702647000, 0.1038310000, 0.1534340000, 0.2267320000, 0.3350470000, 0.4951050000, 0.7316260000");
+        index_1("0.0045666000, 0.0067198500, 0.0098884000, 0.0145510000, 0.0214121000, 0.0315084000, 0.0463652000, 0.0682274000, 0.1003980000, 0.1477380000, 0.2173990000, 0.3199080000, 0.4707510000, 0.6927210000, 1.0193500000, 1.5000000000");
         index_2("0.0180934000, 0.0255882000, 0.0361874000, 0.0511772000, 0.0723761000, 0.1023560000, 0.1447550000");
     }
     voltage_map("VGND", 0.000000e+00);
@@ -87,77 +87,85 @@ library ("pimro_starved_inv_vdd_vss__tt_025C_1v20") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
-                cell_fall ("delay_14x7") {
-                    index_1("0.0045666000, 0.0067481500, 0.0099718800, 0.0147356000, 0.0217751000, 0.0321776000, 0.0475494000, 0.0702647000, 0.1038310000, 0.1534340000, 0.2267320000, 0.3350470000, 0.4951050000, 0.7316260000");
+                cell_fall ("delay_16x7") {
+                    index_1("0.0045666000, 0.0067198500, 0.0098884000, 0.0145510000, 0.0214121000, 0.0315084000, 0.0463652000, 0.0682274000, 0.1003980000, 0.1477380000, 0.2173990000, 0.3199080000, 0.4707510000, 0.6927210000, 1.0193500000, 1.5000000000");
                     index_2("0.0180934000, 0.0255882000, 0.0361874000, 0.0511772000, 0.0723761000, 0.1023560000, 0.1447550000");
                     values("0.0667797000, 0.0814683000, 0.1019220000, 0.1305430000, 0.1707190000, 0.2272360000, 0.3069140000", \
-                           "0.0674963000, 0.0822376000, 0.1027350000, 0.1313850000, 0.1715750000, 0.2281210000, 0.3077940000", \
-                           "0.0686952000, 0.0835091000, 0.1040590000, 0.1327590000, 0.1729860000, 0.2295420000, 0.3092460000", \
-                           "0.0706154000, 0.0855227000, 0.1061510000, 0.1349130000, 0.1751840000, 0.2317710000, 0.3114980000", \
-                           "0.0736170000, 0.0886223000, 0.1093490000, 0.1381920000, 0.1785320000, 0.2351770000, 0.3149220000", \
-                           "0.0782253000, 0.0933591000, 0.1141850000, 0.1431310000, 0.1835570000, 0.2402470000, 0.3200500000", \
-                           "0.0852818000, 0.1005130000, 0.1214470000, 0.1505050000, 0.1910310000, 0.2478110000, 0.3276730000", \
-                           "0.0960626000, 0.1113330000, 0.1323750000, 0.1615200000, 0.2021480000, 0.2590260000, 0.3389700000", \
-                           "0.1124500000, 0.1276990000, 0.1487670000, 0.1779840000, 0.2187120000, 0.2756990000, 0.3556980000", \
-                           "0.1372600000, 0.1523510000, 0.1733680000, 0.2026300000, 0.2433860000, 0.3004120000, 0.3805280000", \
-                           "0.1733090000, 0.1894170000, 0.2101820000, 0.2393200000, 0.2800780000, 0.3371950000, 0.4173400000", \
-                           "0.2206450000, 0.2404130000, 0.2645290000, 0.2941450000, 0.3347320000, 0.3918300000, 0.4720370000", \
-                           "0.2825600000, 0.3071020000, 0.3368710000, 0.3728120000, 0.4162030000, 0.4730280000, 0.5531650000", \
-                           "0.3635920000, 0.3944210000, 0.4315800000, 0.4761450000, 0.5295150000, 0.5932930000, 0.6736150000");
+                           "0.0674859000, 0.0822262000, 0.1027200000, 0.1313740000, 0.1715660000, 0.2281110000, 0.3077780000", \
+                           "0.0686619000, 0.0834742000, 0.1040240000, 0.1327210000, 0.1729480000, 0.2295130000, 0.3092070000", \
+                           "0.0705375000, 0.0854433000, 0.1060700000, 0.1348260000, 0.1751020000, 0.2316870000, 0.3114110000", \
+                           "0.0734597000, 0.0884632000, 0.1091830000, 0.1380180000, 0.1783600000, 0.2350010000, 0.3147440000", \
+                           "0.0779214000, 0.0930509000, 0.1138710000, 0.1428100000, 0.1832280000, 0.2399250000, 0.3197210000", \
+                           "0.0847263000, 0.0999567000, 0.1208880000, 0.1499290000, 0.1904520000, 0.2472240000, 0.3270870000", \
+                           "0.0950829000, 0.1103570000, 0.1313950000, 0.1605270000, 0.2011460000, 0.2580330000, 0.3379490000", \
+                           "0.1107580000, 0.1260080000, 0.1470780000, 0.1762870000, 0.2170090000, 0.2739880000, 0.3539960000", \
+                           "0.1343930000, 0.1494990000, 0.1705190000, 0.1997700000, 0.2405260000, 0.2975710000, 0.3776780000", \
+                           "0.1689360000, 0.1846660000, 0.2054720000, 0.2346320000, 0.2754040000, 0.3324760000, 0.4126560000", \
+                           "0.2143510000, 0.2336420000, 0.2571520000, 0.2864290000, 0.3270680000, 0.3841970000, 0.4643570000", \
+                           "0.2736190000, 0.2974660000, 0.3263870000, 0.3613830000, 0.4037630000, 0.4606490000, 0.5407830000", \
+                           "0.3509030000, 0.3807550000, 0.4167740000, 0.4599740000, 0.5117610000, 0.5738100000, 0.6537380000", \
+                           "0.4514480000, 0.4892360000, 0.5346180000, 0.5886450000, 0.6527820000, 0.7292210000, 0.8199370000", \
+                           "0.5818030000, 0.6303980000, 0.6879810000, 0.7563520000, 0.8368520000, 0.9316520000, 1.0436000000");
                 }
-                cell_rise ("delay_14x7") {
-                    index_1("0.0045666000, 0.0067481500, 0.0099718800, 0.0147356000, 0.0217751000, 0.0321776000, 0.0475494000, 0.0702647000, 0.1038310000, 0.1534340000, 0.2267320000, 0.3350470000, 0.4951050000, 0.7316260000");
+                cell_rise ("delay_16x7") {
+                    index_1("0.0045666000, 0.0067198500, 0.0098884000, 0.0145510000, 0.0214121000, 0.0315084000, 0.0463652000, 0.0682274000, 0.1003980000, 0.1477380000, 0.2173990000, 0.3199080000, 0.4707510000, 0.6927210000, 1.0193500000, 1.5000000000");
                     index_2("0.0180934000, 0.0255882000, 0.0361874000, 0.0511772000, 0.0723761000, 0.1023560000, 0.1447550000");
                     values("0.0509073000, 0.0627827000, 0.0794379000, 0.1028420000, 0.1358760000, 0.1825010000, 0.2483560000", \
-                           "0.0521568000, 0.0640762000, 0.0807564000, 0.1041970000, 0.1372380000, 0.1838760000, 0.2497260000", \
-                           "0.0539778000, 0.0659377000, 0.0826548000, 0.1061310000, 0.1391920000, 0.1858500000, 0.2517130000", \
-                           "0.0566380000, 0.0686578000, 0.0854221000, 0.1089380000, 0.1420320000, 0.1886840000, 0.2546400000", \
-                           "0.0605752000, 0.0726578000, 0.0894854000, 0.1130510000, 0.1461840000, 0.1929030000, 0.2588230000", \
-                           "0.0664340000, 0.0785745000, 0.0954790000, 0.1191140000, 0.1523020000, 0.1990420000, 0.2650280000", \
-                           "0.0752222000, 0.0874149000, 0.1043730000, 0.1280730000, 0.1613330000, 0.2081500000, 0.2741900000", \
-                           "0.0883994000, 0.1006140000, 0.1176100000, 0.1413740000, 0.1747050000, 0.2216000000, 0.2876880000", \
-                           "0.1082370000, 0.1203450000, 0.1373340000, 0.1611450000, 0.1945280000, 0.2414690000, 0.3076520000", \
-                           "0.1379490000, 0.1499520000, 0.1668540000, 0.1905490000, 0.2239850000, 0.2709680000, 0.3371620000", \
-                           "0.1816140000, 0.1941330000, 0.2108460000, 0.2343990000, 0.2677570000, 0.3147660000, 0.3809540000", \
-                           "0.2405950000, 0.2570610000, 0.2763060000, 0.2997890000, 0.3328530000, 0.3797140000, 0.4459280000", \
-                           "0.3199770000, 0.3415720000, 0.3667110000, 0.3957780000, 0.4297750000, 0.4762890000, 0.5422860000", \
-                           "0.4267980000, 0.4553970000, 0.4884030000, 0.5264060000, 0.5699790000, 0.6198480000, 0.6852940000");
+                           "0.0521410000, 0.0640605000, 0.0807395000, 0.1041790000, 0.1372030000, 0.1838580000, 0.2497150000", \
+                           "0.0539322000, 0.0658901000, 0.0826065000, 0.1060780000, 0.1391270000, 0.1857900000, 0.2517050000", \
+                           "0.0565346000, 0.0685526000, 0.0853155000, 0.1088290000, 0.1419230000, 0.1885980000, 0.2545030000", \
+                           "0.0603704000, 0.0724495000, 0.0892743000, 0.1128380000, 0.1459760000, 0.1926910000, 0.2586270000", \
+                           "0.0660549000, 0.0781976000, 0.0950861000, 0.1187200000, 0.1519020000, 0.1986660000, 0.2646350000", \
+                           "0.0745360000, 0.0867262000, 0.1036830000, 0.1273790000, 0.1606450000, 0.2074290000, 0.2734800000", \
+                           "0.0872345000, 0.0994204000, 0.1164190000, 0.1401760000, 0.1735040000, 0.2203700000, 0.2864430000", \
+                           "0.1061820000, 0.1183510000, 0.1353390000, 0.1591060000, 0.1924880000, 0.2394530000, 0.3055900000", \
+                           "0.1345250000, 0.1465270000, 0.1634820000, 0.1872160000, 0.2205760000, 0.2675560000, 0.3338090000", \
+                           "0.1762370000, 0.1884840000, 0.2052380000, 0.2288470000, 0.2622210000, 0.3091760000, 0.3753650000", \
+                           "0.2326560000, 0.2486080000, 0.2672550000, 0.2905930000, 0.3237290000, 0.3707130000, 0.4368630000", \
+                           "0.3083580000, 0.3291780000, 0.3534520000, 0.3815770000, 0.4150080000, 0.4616390000, 0.5276230000", \
+                           "0.4099110000, 0.4373190000, 0.4691060000, 0.5057200000, 0.5476760000, 0.5961830000, 0.6618000000", \
+                           "0.5459830000, 0.5824870000, 0.6244220000, 0.6724130000, 0.7271370000, 0.7892990000, 0.8601970000", \
+                           "0.7281410000, 0.7769950000, 0.8329130000, 0.8962440000, 0.9680240000, 1.0491900000, 1.1410700000");
                 }
-                fall_transition ("delay_14x7") {
-                    index_1("0.0045666000, 0.0067481500, 0.0099718800, 0.0147356000, 0.0217751000, 0.0321776000, 0.0475494000, 0.0702647000, 0.1038310000, 0.1534340000, 0.2267320000, 0.3350470000, 0.4951050000, 0.7316260000");
+                fall_transition ("delay_16x7") {
+                    index_1("0.0045666000, 0.0067198500, 0.0098884000, 0.0145510000, 0.0214121000, 0.0315084000, 0.0463652000, 0.0682274000, 0.1003980000, 0.1477380000, 0.2173990000, 0.3199080000, 0.4707510000, 0.6927210000, 1.0193500000, 1.5000000000");
                     index_2("0.0180934000, 0.0255882000, 0.0361874000, 0.0511772000, 0.0723761000, 0.1023560000, 0.1447550000");
                     values("0.0598364000, 0.0780711000, 0.1038070000, 0.1401020000, 0.1912710000, 0.2636170000, 0.3657070000", \
-                           "0.0598614000, 0.0781295000, 0.1038560000, 0.1401290000, 0.1913260000, 0.2636280000, 0.3657950000", \
-                           "0.0599043000, 0.0781290000, 0.1038460000, 0.1401430000, 0.1913240000, 0.2636290000, 0.3657560000", \
-                           "0.0599519000, 0.0782047000, 0.1038840000, 0.1401640000, 0.1913470000, 0.2636320000, 0.3658310000", \
-                           "0.0600168000, 0.0782285000, 0.1039200000, 0.1401760000, 0.1913480000, 0.2636230000, 0.3657680000", \
-                           "0.0600763000, 0.0783189000, 0.1039850000, 0.1402350000, 0.1913340000, 0.2636480000, 0.3657640000", \
-                           "0.0601247000, 0.0783442000, 0.1040050000, 0.1402420000, 0.1914070000, 0.2636770000, 0.3657580000", \
-                           "0.0600835000, 0.0783476000, 0.1040380000, 0.1402720000, 0.1913820000, 0.2636710000, 0.3658130000", \
-                           "0.0600477000, 0.0782044000, 0.1039780000, 0.1402310000, 0.1913600000, 0.2636230000, 0.3658350000", \
-                           "0.0629247000, 0.0794630000, 0.1039140000, 0.1401090000, 0.1913280000, 0.2635530000, 0.3658130000", \
-                           "0.0717436000, 0.0859640000, 0.1079860000, 0.1412330000, 0.1910970000, 0.2635270000, 0.3657470000", \
-                           "0.0884306000, 0.1016960000, 0.1202250000, 0.1497530000, 0.1951280000, 0.2640180000, 0.3656560000", \
-                           "0.1112000000, 0.1266820000, 0.1460650000, 0.1710950000, 0.2106880000, 0.2728570000, 0.3679890000", \
-                           "0.1424190000, 0.1605610000, 0.1829570000, 0.2110650000, 0.2462730000, 0.2995740000, 0.3847250000");
+                           "0.0598541000, 0.0781008000, 0.1038190000, 0.1401260000, 0.1913220000, 0.2636250000, 0.3658050000", \
+                           "0.0598836000, 0.0781393000, 0.1038450000, 0.1401110000, 0.1913270000, 0.2636290000, 0.3657570000", \
+                           "0.0599309000, 0.0782049000, 0.1038990000, 0.1401670000, 0.1912910000, 0.2636340000, 0.3657440000", \
+                           "0.0600155000, 0.0782601000, 0.1039230000, 0.1401990000, 0.1913340000, 0.2636110000, 0.3657640000", \
+                           "0.0600563000, 0.0783128000, 0.1039800000, 0.1402230000, 0.1913870000, 0.2636650000, 0.3657230000", \
+                           "0.0601197000, 0.0783493000, 0.1040340000, 0.1402610000, 0.1913960000, 0.2636600000, 0.3657940000", \
+                           "0.0600856000, 0.0783430000, 0.1040470000, 0.1402600000, 0.1913930000, 0.2636400000, 0.3658450000", \
+                           "0.0599877000, 0.0782559000, 0.1039820000, 0.1402370000, 0.1913940000, 0.2635940000, 0.3657510000", \
+                           "0.0625131000, 0.0791664000, 0.1038520000, 0.1401220000, 0.1913190000, 0.2636050000, 0.3657910000", \
+                           "0.0704307000, 0.0849421000, 0.1072400000, 0.1409320000, 0.1911780000, 0.2634950000, 0.3657810000", \
+                           "0.0862566000, 0.0992267000, 0.1182050000, 0.1482620000, 0.1941790000, 0.2636180000, 0.3656730000", \
+                           "0.1079160000, 0.1230490000, 0.1420840000, 0.1674610000, 0.2078810000, 0.2710130000, 0.3669600000", \
+                           "0.1374840000, 0.1551120000, 0.1772520000, 0.2045970000, 0.2396710000, 0.2943630000, 0.3810630000", \
+                           "0.1777140000, 0.1988000000, 0.2249750000, 0.2565390000, 0.2959530000, 0.3452670000, 0.4195200000", \
+                           "0.2337330000, 0.2589060000, 0.2897080000, 0.3272400000, 0.3727480000, 0.4290530000, 0.4989020000");
                 }
-                rise_transition ("delay_14x7") {
-                    index_1("0.0045666000, 0.0067481500, 0.0099718800, 0.0147356000, 0.0217751000, 0.0321776000, 0.0475494000, 0.0702647000, 0.1038310000, 0.1534340000, 0.2267320000, 0.3350470000, 0.4951050000, 0.7316260000");
+                rise_transition ("delay_16x7") {
+                    index_1("0.0045666000, 0.0067198500, 0.0098884000, 0.0145510000, 0.0214121000, 0.0315084000, 0.0463652000, 0.0682274000, 0.1003980000, 0.1477380000, 0.2173990000, 0.3199080000, 0.4707510000, 0.6927210000, 1.0193500000, 1.5000000000");
                     index_2("0.0180934000, 0.0255882000, 0.0361874000, 0.0511772000, 0.0723761000, 0.1023560000, 0.1447550000");
                     values("0.0505444000, 0.0668718000, 0.0899496000, 0.1225900000, 0.1687380000, 0.2340190000, 0.3263100000", \
-                           "0.0505476000, 0.0668435000, 0.0899534000, 0.1225500000, 0.1687090000, 0.2340150000, 0.3262760000", \
-                           "0.0505476000, 0.0668583000, 0.0899494000, 0.1225410000, 0.1687570000, 0.2339950000, 0.3262470000", \
-                           "0.0505475000, 0.0668627000, 0.0899527000, 0.1225480000, 0.1687450000, 0.2339520000, 0.3263390000", \
-                           "0.0505425000, 0.0668680000, 0.0899533000, 0.1225600000, 0.1686590000, 0.2340230000, 0.3263020000", \
-                           "0.0505584000, 0.0668721000, 0.0899472000, 0.1225460000, 0.1686600000, 0.2339220000, 0.3261970000", \
-                           "0.0505751000, 0.0668650000, 0.0899534000, 0.1225740000, 0.1686760000, 0.2340160000, 0.3263240000", \
-                           "0.0505713000, 0.0668546000, 0.0899213000, 0.1225790000, 0.1686590000, 0.2340200000, 0.3263190000", \
-                           "0.0506558000, 0.0668739000, 0.0900057000, 0.1226000000, 0.1686590000, 0.2339850000, 0.3263310000", \
-                           "0.0539159000, 0.0682882000, 0.0900657000, 0.1226180000, 0.1688370000, 0.2339700000, 0.3262350000", \
-                           "0.0631320000, 0.0751442000, 0.0941949000, 0.1238480000, 0.1688180000, 0.2340440000, 0.3263250000", \
-                           "0.0823891000, 0.0910933000, 0.1065120000, 0.1319920000, 0.1723650000, 0.2342900000, 0.3262870000", \
-                           "0.1108350000, 0.1210010000, 0.1330400000, 0.1528730000, 0.1869220000, 0.2419880000, 0.3278660000", \
-                           "0.1509590000, 0.1630830000, 0.1777700000, 0.1953730000, 0.2209320000, 0.2665850000, 0.3421530000");
+                           "0.0505475000, 0.0668527000, 0.0899534000, 0.1225480000, 0.1687200000, 0.2340190000, 0.3262150000", \
+                           "0.0505463000, 0.0668570000, 0.0899501000, 0.1225830000, 0.1687200000, 0.2339640000, 0.3263080000", \
+                           "0.0505476000, 0.0668517000, 0.0899539000, 0.1225570000, 0.1686820000, 0.2340170000, 0.3263060000", \
+                           "0.0505452000, 0.0668714000, 0.0899511000, 0.1225730000, 0.1686920000, 0.2340240000, 0.3263330000", \
+                           "0.0505560000, 0.0668402000, 0.0899115000, 0.1225810000, 0.1687600000, 0.2340000000, 0.3263200000", \
+                           "0.0505638000, 0.0668949000, 0.0899383000, 0.1225810000, 0.1687220000, 0.2339150000, 0.3262810000", \
+                           "0.0505652000, 0.0669064000, 0.0899844000, 0.1225630000, 0.1687620000, 0.2339830000, 0.3263000000", \
+                           "0.0505821000, 0.0669133000, 0.0899305000, 0.1226380000, 0.1687570000, 0.2340050000, 0.3262120000", \
+                           "0.0534521000, 0.0679850000, 0.0900084000, 0.1226520000, 0.1687480000, 0.2339480000, 0.3263360000", \
+                           "0.0618277000, 0.0739963000, 0.0934657000, 0.1234040000, 0.1688350000, 0.2340720000, 0.3262300000", \
+                           "0.0795675000, 0.0885518000, 0.1044740000, 0.1305460000, 0.1714330000, 0.2341800000, 0.3263740000", \
+                           "0.1066250000, 0.1165010000, 0.1285850000, 0.1491440000, 0.1841630000, 0.2403020000, 0.3270740000", \
+                           "0.1444170000, 0.1561950000, 0.1706050000, 0.1876730000, 0.2146560000, 0.2618420000, 0.3389040000", \
+                           "0.1981450000, 0.2123020000, 0.2293890000, 0.2497660000, 0.2745510000, 0.3100540000, 0.3735790000", \
+                           "0.2748740000, 0.2914890000, 0.3118180000, 0.3365590000, 0.3660540000, 0.4013500000, 0.4488920000");
                 }
                 related_pin : "A";
                 timing_sense : "negative_unate";

@@ -1,4 +1,4 @@
-/* Written by pimro from its own ngspice runs (pimro library, run library-20261220T182242-11481). */
+/* Written by pimro from its own ngspice runs (pimro library, run library-20261221T034315-9864). */
 library ("pimro_starved_inv_vdd_vss__tt_025C_1v50") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -17,10 +17,10 @@ library ("pimro_starved_inv_vdd_vss__tt_025C_1v50") {
         temperature : 25.0000000000;
         tree_type : "balanced_tree";
     }
-    lu_table_template ("delay_14x7") {
+    lu_table_template ("delay_17x7") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1("0.0026436000, 0.0039378300, 0.0058656600, 0.0087373100, 0.0130148000, 0.0193865000, 0.0288775000, 0.0430151000, 0.0640740000, 0.0954426000, 0.1421680000, 0.2117700000, 0.3154460000, 0.4698780000");
+        index_1("0.0026436000, 0.0039292900, 0.0058402700, 0.0086806300, 0.0129024000, 0.0191773000, 0.0285040000, 0.0423667000, 0.0629714000, 0.0935970000, 0.1391170000, 0.2067750000, 0.3073390000, 0.4568100000, 0.6789760000, 1.0091900000, 1.5000000000");
         index_2("0.0195794000, 0.0276905000, 0.0391618000, 0.0553852000, 0.0783295000, 0.1107790000, 0.1566710000");
     }
     voltage_map("VGND", 0.000000e+00);
@@ -87,77 +87,89 @@ library ("pimro_starved_inv_vdd_vss__tt_025C_1v50") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
-                cell_fall ("delay_14x7") {
-                    index_1("0.0026436000, 0.0039378300, 0.0058656600, 0.0087373100, 0.0130148000, 0.0193865000, 0.0288775000, 0.0430151000, 0.0640740000, 0.0954426000, 0.1421680000, 0.2117700000, 0.3154460000, 0.4698780000");
+                cell_fall ("delay_17x7") {
+                    index_1("0.0026436000, 0.0039292900, 0.0058402700, 0.0086806300, 0.0129024000, 0.0191773000, 0.0285040000, 0.0423667000, 0.0629714000, 0.0935970000, 0.1391170000, 0.2067750000, 0.3073390000, 0.4568100000, 0.6789760000, 1.0091900000, 1.5000000000");
                     index_2("0.0195794000, 0.0276905000, 0.0391618000, 0.0553852000, 0.0783295000, 0.1107790000, 0.1566710000");
                     values("0.0426321000, 0.0520210000, 0.0650456000, 0.0832081000, 0.1086610000, 0.1444130000, 0.1947630000", \
-                           "0.0428789000, 0.0523227000, 0.0653867000, 0.0835825000, 0.1090570000, 0.1448320000, 0.1951820000", \
-                           "0.0433230000, 0.0528334000, 0.0659563000, 0.0841996000, 0.1097040000, 0.1455010000, 0.1958630000", \
-                           "0.0440790000, 0.0536748000, 0.0668717000, 0.0851728000, 0.1107230000, 0.1465550000, 0.1969420000", \
-                           "0.0453324000, 0.0550200000, 0.0683049000, 0.0866867000, 0.1122960000, 0.1481710000, 0.1986120000", \
-                           "0.0473727000, 0.0571450000, 0.0705214000, 0.0890021000, 0.1146940000, 0.1506320000, 0.2011140000", \
-                           "0.0506509000, 0.0604823000, 0.0739487000, 0.0925242000, 0.1183140000, 0.1543310000, 0.2048880000", \
-                           "0.0558966000, 0.0657233000, 0.0792295000, 0.0978835000, 0.1237680000, 0.1598940000, 0.2105140000", \
-                           "0.0641495000, 0.0738859000, 0.0873843000, 0.1060590000, 0.1320230000, 0.1682400000, 0.2189740000", \
-                           "0.0768432000, 0.0865406000, 0.0999069000, 0.1185550000, 0.1445140000, 0.1808000000, 0.2316320000", \
-                           "0.0931006000, 0.1047760000, 0.1190870000, 0.1375610000, 0.1634740000, 0.1997270000, 0.2505950000", \
-                           "0.1130140000, 0.1272690000, 0.1447060000, 0.1659560000, 0.1921500000, 0.2282990000, 0.2791250000", \
-                           "0.1371870000, 0.1547200000, 0.1761520000, 0.2020750000, 0.2334480000, 0.2713980000, 0.3221000000", \
-                           "0.1661360000, 0.1879480000, 0.2143800000, 0.2463130000, 0.2847940000, 0.3309910000, 0.3865730000");
+                           "0.0428784000, 0.0523200000, 0.0653845000, 0.0835800000, 0.1090530000, 0.1448290000, 0.1951810000", \
+                           "0.0433169000, 0.0528272000, 0.0659492000, 0.0841901000, 0.1096890000, 0.1454910000, 0.1958540000", \
+                           "0.0440631000, 0.0536580000, 0.0668520000, 0.0851551000, 0.1107030000, 0.1465340000, 0.1969210000", \
+                           "0.0452974000, 0.0549838000, 0.0682675000, 0.0866463000, 0.1122500000, 0.1481340000, 0.1985620000", \
+                           "0.0473034000, 0.0570724000, 0.0704506000, 0.0889265000, 0.1146100000, 0.1505550000, 0.2010280000", \
+                           "0.0505213000, 0.0603493000, 0.0738149000, 0.0923856000, 0.1181700000, 0.1541840000, 0.2047350000", \
+                           "0.0556502000, 0.0654720000, 0.0789840000, 0.0976317000, 0.1235160000, 0.1596400000, 0.2102690000", \
+                           "0.0637104000, 0.0734555000, 0.0869479000, 0.1056270000, 0.1315920000, 0.1678100000, 0.2185340000", \
+                           "0.0761285000, 0.0857839000, 0.0991559000, 0.1178120000, 0.1437760000, 0.1800550000, 0.2308710000", \
+                           "0.0921226000, 0.1036840000, 0.1178240000, 0.1363060000, 0.1622310000, 0.1984950000, 0.2493460000", \
+                           "0.1117040000, 0.1257900000, 0.1430300000, 0.1640170000, 0.1900790000, 0.2262510000, 0.2770590000", \
+                           "0.1354690000, 0.1527720000, 0.1738960000, 0.1994770000, 0.2304450000, 0.2680000000, 0.3187160000", \
+                           "0.1639270000, 0.1853950000, 0.2114180000, 0.2429470000, 0.2808470000, 0.3263740000, 0.3812000000", \
+                           "0.1972970000, 0.2240820000, 0.2565170000, 0.2955370000, 0.3423320000, 0.3981900000, 0.4650430000", \
+                           "0.2354440000, 0.2690940000, 0.3097550000, 0.3584760000, 0.4165970000, 0.4858020000, 0.5680000000", \
+                           "0.2771290000, 0.3198590000, 0.3710920000, 0.4323320000, 0.5052470000, 0.5913420000, 0.6932000000");
                 }
-                cell_rise ("delay_14x7") {
-                    index_1("0.0026436000, 0.0039378300, 0.0058656600, 0.0087373100, 0.0130148000, 0.0193865000, 0.0288775000, 0.0430151000, 0.0640740000, 0.0954426000, 0.1421680000, 0.2117700000, 0.3154460000, 0.4698780000");
+                cell_rise ("delay_17x7") {
+                    index_1("0.0026436000, 0.0039292900, 0.0058402700, 0.0086806300, 0.0129024000, 0.0191773000, 0.0285040000, 0.0423667000, 0.0629714000, 0.0935970000, 0.1391170000, 0.2067750000, 0.3073390000, 0.4568100000, 0.6789760000, 1.0091900000, 1.5000000000");
                     index_2("0.0195794000, 0.0276905000, 0.0391618000, 0.0553852000, 0.0783295000, 0.1107790000, 0.1566710000");
                     values("0.0262468000, 0.0323323000, 0.0408442000, 0.0528112000, 0.0696840000, 0.0935060000, 0.1271500000", \
-                           "0.0268698000, 0.0329837000, 0.0415202000, 0.0535053000, 0.0703882000, 0.0942091000, 0.1278680000", \
-                           "0.0277730000, 0.0339216000, 0.0424836000, 0.0544894000, 0.0713968000, 0.0952391000, 0.1288980000", \
-                           "0.0291063000, 0.0352987000, 0.0438973000, 0.0559338000, 0.0728624000, 0.0967204000, 0.1303780000", \
-                           "0.0311010000, 0.0373451000, 0.0459904000, 0.0580610000, 0.0750127000, 0.0988817000, 0.1325870000", \
-                           "0.0341313000, 0.0404088000, 0.0491044000, 0.0612208000, 0.0782084000, 0.1021240000, 0.1358540000", \
-                           "0.0387590000, 0.0450531000, 0.0537727000, 0.0659394000, 0.0829818000, 0.1069160000, 0.1406920000", \
-                           "0.0458110000, 0.0520860000, 0.0608320000, 0.0730251000, 0.0900982000, 0.1140890000, 0.1479030000", \
-                           "0.0565541000, 0.0627665000, 0.0714661000, 0.0836810000, 0.1007770000, 0.1248160000, 0.1586330000", \
-                           "0.0717132000, 0.0788936000, 0.0875552000, 0.0997178000, 0.1168170000, 0.1408310000, 0.1747010000", \
-                           "0.0910856000, 0.1002940000, 0.1111490000, 0.1238590000, 0.1408640000, 0.1649060000, 0.1987240000", \
-                           "0.1160100000, 0.1278880000, 0.1418320000, 0.1581050000, 0.1770630000, 0.2009180000, 0.2347510000", \
-                           "0.1480120000, 0.1633740000, 0.1813780000, 0.2023180000, 0.2265740000, 0.2546830000, 0.2886810000", \
-                           "0.1889480000, 0.2089250000, 0.2322440000, 0.2592970000, 0.2905270000, 0.3265170000, 0.3679850000");
+                           "0.0268658000, 0.0329790000, 0.0415167000, 0.0535012000, 0.0703839000, 0.0941980000, 0.1278660000", \
+                           "0.0277612000, 0.0339094000, 0.0424710000, 0.0544735000, 0.0713823000, 0.0952232000, 0.1288790000", \
+                           "0.0290800000, 0.0352707000, 0.0438711000, 0.0559010000, 0.0728343000, 0.0966933000, 0.1303770000", \
+                           "0.0310492000, 0.0372908000, 0.0459352000, 0.0580083000, 0.0749500000, 0.0988430000, 0.1325220000", \
+                           "0.0340306000, 0.0403117000, 0.0490036000, 0.0611192000, 0.0781036000, 0.1020190000, 0.1357260000", \
+                           "0.0385781000, 0.0448660000, 0.0535952000, 0.0657507000, 0.0827932000, 0.1067380000, 0.1405050000", \
+                           "0.0454754000, 0.0517588000, 0.0605045000, 0.0726958000, 0.0897775000, 0.1137710000, 0.1475710000", \
+                           "0.0559893000, 0.0622034000, 0.0709048000, 0.0831169000, 0.1002150000, 0.1242330000, 0.1580850000", \
+                           "0.0708827000, 0.0779810000, 0.0866013000, 0.0987420000, 0.1158430000, 0.1398860000, 0.1737660000", \
+                           "0.0898995000, 0.0989803000, 0.1096880000, 0.1222750000, 0.1392970000, 0.1633320000, 0.1971770000", \
+                           "0.1143370000, 0.1260340000, 0.1397500000, 0.1557940000, 0.1744520000, 0.1983590000, 0.2321420000", \
+                           "0.1456750000, 0.1607720000, 0.1784700000, 0.1990770000, 0.2229490000, 0.2505910000, 0.2844030000", \
+                           "0.1857090000, 0.2053140000, 0.2282130000, 0.2548100000, 0.2854570000, 0.3208450000, 0.3615560000", \
+                           "0.2366990000, 0.2622180000, 0.2919800000, 0.3263360000, 0.3659580000, 0.4113900000, 0.4635200000", \
+                           "0.3013840000, 0.3346210000, 0.3733270000, 0.4179930000, 0.4692690000, 0.5279780000, 0.5950690000", \
+                           "0.3830190000, 0.4263930000, 0.4768950000, 0.5349820000, 0.6015840000, 0.6776220000, 0.7642940000");
                 }
-                fall_transition ("delay_14x7") {
-                    index_1("0.0026436000, 0.0039378300, 0.0058656600, 0.0087373100, 0.0130148000, 0.0193865000, 0.0288775000, 0.0430151000, 0.0640740000, 0.0954426000, 0.1421680000, 0.2117700000, 0.3154460000, 0.4698780000");
+                fall_transition ("delay_17x7") {
+                    index_1("0.0026436000, 0.0039292900, 0.0058402700, 0.0086806300, 0.0129024000, 0.0191773000, 0.0285040000, 0.0423667000, 0.0629714000, 0.0935970000, 0.1391170000, 0.2067750000, 0.3073390000, 0.4568100000, 0.6789760000, 1.0091900000, 1.5000000000");
                     index_2("0.0195794000, 0.0276905000, 0.0391618000, 0.0553852000, 0.0783295000, 0.1107790000, 0.1566710000");
                     values("0.0385904000, 0.0503589000, 0.0668817000, 0.0901977000, 0.1230370000, 0.1693790000, 0.2348590000", \
-                           "0.0385877000, 0.0503722000, 0.0669110000, 0.0901976000, 0.1230400000, 0.1694060000, 0.2348830000", \
-                           "0.0386136000, 0.0503622000, 0.0669044000, 0.0901980000, 0.1230420000, 0.1694090000, 0.2348580000", \
-                           "0.0386313000, 0.0504046000, 0.0669172000, 0.0902015000, 0.1230520000, 0.1694130000, 0.2348970000", \
-                           "0.0386512000, 0.0503995000, 0.0669352000, 0.0902142000, 0.1230330000, 0.1694090000, 0.2349200000", \
-                           "0.0386595000, 0.0504419000, 0.0669804000, 0.0902490000, 0.1230270000, 0.1694160000, 0.2348370000", \
-                           "0.0386480000, 0.0504257000, 0.0669870000, 0.0902570000, 0.1230760000, 0.1693980000, 0.2348960000", \
-                           "0.0385731000, 0.0503898000, 0.0669590000, 0.0902367000, 0.1230550000, 0.1694230000, 0.2348740000", \
-                           "0.0394110000, 0.0504623000, 0.0668389000, 0.0901715000, 0.1230450000, 0.1693840000, 0.2349360000", \
-                           "0.0433113000, 0.0531530000, 0.0679727000, 0.0902071000, 0.1229610000, 0.1693690000, 0.2348940000", \
-                           "0.0519363000, 0.0603559000, 0.0734154000, 0.0934810000, 0.1238390000, 0.1692590000, 0.2347580000", \
-                           "0.0635209000, 0.0734859000, 0.0858746000, 0.1032650000, 0.1304450000, 0.1722530000, 0.2349400000", \
-                           "0.0791248000, 0.0907326000, 0.1050960000, 0.1232970000, 0.1469900000, 0.1839990000, 0.2416140000", \
-                           "0.0999698000, 0.1136930000, 0.1305970000, 0.1515240000, 0.1778930000, 0.2112810000, 0.2617210000");
+                           "0.0385952000, 0.0503710000, 0.0669098000, 0.0901975000, 0.1230380000, 0.1694070000, 0.2348700000", \
+                           "0.0386134000, 0.0503835000, 0.0669097000, 0.0901970000, 0.1230280000, 0.1694090000, 0.2348640000", \
+                           "0.0386246000, 0.0503908000, 0.0669272000, 0.0901773000, 0.1230520000, 0.1694120000, 0.2348960000", \
+                           "0.0386351000, 0.0504251000, 0.0669284000, 0.0902149000, 0.1230480000, 0.1694130000, 0.2349310000", \
+                           "0.0386624000, 0.0504373000, 0.0669528000, 0.0902132000, 0.1230600000, 0.1694220000, 0.2348720000", \
+                           "0.0386563000, 0.0504387000, 0.0669609000, 0.0902420000, 0.1230450000, 0.1694020000, 0.2348290000", \
+                           "0.0385791000, 0.0503988000, 0.0669597000, 0.0902455000, 0.1230710000, 0.1694260000, 0.2349510000", \
+                           "0.0393104000, 0.0504467000, 0.0668750000, 0.0901952000, 0.1230460000, 0.1693750000, 0.2349450000", \
+                           "0.0430386000, 0.0529354000, 0.0678316000, 0.0902335000, 0.1229700000, 0.1693560000, 0.2348660000", \
+                           "0.0514471000, 0.0597896000, 0.0729003000, 0.0932147000, 0.1237140000, 0.1692830000, 0.2348300000", \
+                           "0.0627431000, 0.0726222000, 0.0848861000, 0.1024030000, 0.1298570000, 0.1717430000, 0.2348260000", \
+                           "0.0780129000, 0.0894329000, 0.1036510000, 0.1217910000, 0.1454990000, 0.1828570000, 0.2406710000", \
+                           "0.0983413000, 0.1118410000, 0.1285130000, 0.1493340000, 0.1752890000, 0.2087510000, 0.2595030000", \
+                           "0.1254860000, 0.1416040000, 0.1615420000, 0.1858740000, 0.2159120000, 0.2535030000, 0.3007320000", \
+                           "0.1617560000, 0.1815460000, 0.2053360000, 0.2344380000, 0.2698910000, 0.3135140000, 0.3674320000", \
+                           "0.2106470000, 0.2346520000, 0.2638420000, 0.2988220000, 0.3413490000, 0.3927900000, 0.4555550000");
                 }
-                rise_transition ("delay_14x7") {
-                    index_1("0.0026436000, 0.0039378300, 0.0058656600, 0.0087373100, 0.0130148000, 0.0193865000, 0.0288775000, 0.0430151000, 0.0640740000, 0.0954426000, 0.1421680000, 0.2117700000, 0.3154460000, 0.4698780000");
+                rise_transition ("delay_17x7") {
+                    index_1("0.0026436000, 0.0039292900, 0.0058402700, 0.0086806300, 0.0129024000, 0.0191773000, 0.0285040000, 0.0423667000, 0.0629714000, 0.0935970000, 0.1391170000, 0.2067750000, 0.3073390000, 0.4568100000, 0.6789760000, 1.0091900000, 1.5000000000");
                     index_2("0.0195794000, 0.0276905000, 0.0391618000, 0.0553852000, 0.0783295000, 0.1107790000, 0.1566710000");
                     values("0.0260019000, 0.0344182000, 0.0463374000, 0.0631591000, 0.0869642000, 0.1206200000, 0.1682110000", \
-                           "0.0260013000, 0.0344213000, 0.0463402000, 0.0631729000, 0.0869648000, 0.1206160000, 0.1682070000", \
-                           "0.0260090000, 0.0344192000, 0.0463341000, 0.0631515000, 0.0869655000, 0.1206200000, 0.1682040000", \
-                           "0.0260002000, 0.0344247000, 0.0463367000, 0.0631625000, 0.0869671000, 0.1206180000, 0.1682180000", \
-                           "0.0260143000, 0.0344205000, 0.0463407000, 0.0631632000, 0.0869618000, 0.1205960000, 0.1682110000", \
-                           "0.0260167000, 0.0344320000, 0.0463386000, 0.0631627000, 0.0869528000, 0.1205920000, 0.1681840000", \
-                           "0.0260148000, 0.0344375000, 0.0463307000, 0.0631512000, 0.0869637000, 0.1206030000, 0.1681800000", \
-                           "0.0262440000, 0.0344381000, 0.0463389000, 0.0631723000, 0.0869626000, 0.1206080000, 0.1681490000", \
-                           "0.0285867000, 0.0357259000, 0.0466178000, 0.0631626000, 0.0869706000, 0.1206210000, 0.1682160000", \
-                           "0.0342655000, 0.0400349000, 0.0495644000, 0.0644411000, 0.0870289000, 0.1206350000, 0.1682120000", \
-                           "0.0445711000, 0.0496164000, 0.0571795000, 0.0698327000, 0.0901022000, 0.1213120000, 0.1682100000", \
-                           "0.0582708000, 0.0645764000, 0.0723860000, 0.0823874000, 0.0993460000, 0.1270960000, 0.1700340000", \
-                           "0.0771053000, 0.0848485000, 0.0941187000, 0.1056310000, 0.1195270000, 0.1424560000, 0.1801550000", \
-                           "0.1032800000, 0.1125920000, 0.1239510000, 0.1375840000, 0.1541230000, 0.1742610000, 0.2052340000");
+                           "0.0260009000, 0.0344259000, 0.0463407000, 0.0631729000, 0.0869650000, 0.1206080000, 0.1682020000", \
+                           "0.0260063000, 0.0344210000, 0.0463340000, 0.0631488000, 0.0869637000, 0.1206170000, 0.1682130000", \
+                           "0.0260008000, 0.0344356000, 0.0463401000, 0.0631540000, 0.0869675000, 0.1206210000, 0.1681580000", \
+                           "0.0260124000, 0.0344331000, 0.0463407000, 0.0631719000, 0.0869602000, 0.1206130000, 0.1682170000", \
+                           "0.0260209000, 0.0344291000, 0.0463399000, 0.0631697000, 0.0869639000, 0.1205950000, 0.1682170000", \
+                           "0.0260159000, 0.0344295000, 0.0463329000, 0.0631474000, 0.0869691000, 0.1206020000, 0.1681470000", \
+                           "0.0261823000, 0.0344410000, 0.0463458000, 0.0631606000, 0.0869694000, 0.1206230000, 0.1681750000", \
+                           "0.0284342000, 0.0355986000, 0.0465849000, 0.0631780000, 0.0869748000, 0.1206010000, 0.1682010000", \
+                           "0.0338580000, 0.0397428000, 0.0492958000, 0.0643225000, 0.0869758000, 0.1206280000, 0.1681980000", \
+                           "0.0439128000, 0.0489452000, 0.0565836000, 0.0694069000, 0.0897825000, 0.1212040000, 0.1682130000", \
+                           "0.0573227000, 0.0636383000, 0.0713432000, 0.0814262000, 0.0986436000, 0.1265200000, 0.1697230000", \
+                           "0.0756718000, 0.0832908000, 0.0925309000, 0.1038520000, 0.1178400000, 0.1409990000, 0.1791310000", \
+                           "0.1011610000, 0.1103200000, 0.1215090000, 0.1350440000, 0.1514650000, 0.1713740000, 0.2027050000", \
+                           "0.1359020000, 0.1473590000, 0.1610260000, 0.1775420000, 0.1972290000, 0.2210740000, 0.2496810000", \
+                           "0.1836070000, 0.1980350000, 0.2152090000, 0.2354040000, 0.2595460000, 0.2883770000, 0.3229790000", \
+                           "0.2487540000, 0.2669280000, 0.2887880000, 0.3144630000, 0.3444740000, 0.3798410000, 0.4215620000");
                 }
                 related_pin : "A";
                 timing_sense : "negative_unate";

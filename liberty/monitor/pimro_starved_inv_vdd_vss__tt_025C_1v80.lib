@@ -1,4 +1,4 @@
-/* Written by pimro from its own ngspice runs (pimro library, run library-20261220T182242-11481). */
+/* Written by pimro from its own ngspice runs (pimro library, run library-20261221T034315-9864). */
 library ("pimro_starved_inv_vdd_vss__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -17,10 +17,10 @@ library ("pimro_starved_inv_vdd_vss__tt_025C_1v80") {
         temperature : 25.0000000000;
         tree_type : "balanced_tree";
     }
-    lu_table_template ("delay_14x7") {
+    lu_table_template ("delay_17x7") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1("0.0025058000, 0.0036831300, 0.0054136300, 0.0079571800, 0.0116958000, 0.0171910000, 0.0252681000, 0.0371401000, 0.0545901000, 0.0802388000, 0.1179380000, 0.1733510000, 0.2547990000, 0.3745140000");
+        index_1("0.0025058000, 0.0037369600, 0.0055730100, 0.0083111500, 0.0123946000, 0.0184843000, 0.0275661000, 0.0411100000, 0.0613082000, 0.0914304000, 0.1363520000, 0.2033450000, 0.3032530000, 0.4522480000, 0.6744480000, 1.0058200000, 1.5000000000");
         index_2("0.0206223000, 0.0291648000, 0.0412456000, 0.0583307000, 0.0824928000, 0.1166640000, 0.1649890000");
     }
     voltage_map("VGND", 0.000000e+00);
@@ -87,77 +87,89 @@ library ("pimro_starved_inv_vdd_vss__tt_025C_1v80") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
-                cell_fall ("delay_14x7") {
-                    index_1("0.0025058000, 0.0036831300, 0.0054136300, 0.0079571800, 0.0116958000, 0.0171910000, 0.0252681000, 0.0371401000, 0.0545901000, 0.0802388000, 0.1179380000, 0.1733510000, 0.2547990000, 0.3745140000");
+                cell_fall ("delay_17x7") {
+                    index_1("0.0025058000, 0.0037369600, 0.0055730100, 0.0083111500, 0.0123946000, 0.0184843000, 0.0275661000, 0.0411100000, 0.0613082000, 0.0914304000, 0.1363520000, 0.2033450000, 0.3032530000, 0.4522480000, 0.6744480000, 1.0058200000, 1.5000000000");
                     index_2("0.0206223000, 0.0291648000, 0.0412456000, 0.0583307000, 0.0824928000, 0.1166640000, 0.1649890000");
                     values("0.0338297000, 0.0413256000, 0.0516759000, 0.0660648000, 0.0861854000, 0.1144180000, 0.1541510000", \
-                           "0.0339471000, 0.0415016000, 0.0519011000, 0.0663280000, 0.0864732000, 0.1147310000, 0.1544630000", \
-                           "0.0341862000, 0.0418109000, 0.0522714000, 0.0667506000, 0.0869357000, 0.1152180000, 0.1549840000", \
-                           "0.0346301000, 0.0423287000, 0.0528612000, 0.0674097000, 0.0876444000, 0.1159700000, 0.1557670000", \
-                           "0.0354156000, 0.0431834000, 0.0537977000, 0.0684227000, 0.0887279000, 0.1171060000, 0.1569400000", \
-                           "0.0367604000, 0.0445769000, 0.0552638000, 0.0699748000, 0.0903621000, 0.1188060000, 0.1586830000", \
-                           "0.0389977000, 0.0468241000, 0.0575620000, 0.0723469000, 0.0928127000, 0.1213460000, 0.1612940000", \
-                           "0.0426516000, 0.0504109000, 0.0611469000, 0.0759758000, 0.0965223000, 0.1251290000, 0.1651550000", \
-                           "0.0484552000, 0.0560757000, 0.0667212000, 0.0815239000, 0.1021080000, 0.1307890000, 0.1709060000", \
-                           "0.0563095000, 0.0647445000, 0.0753139000, 0.0900006000, 0.1105440000, 0.1392570000, 0.1794450000", \
-                           "0.0651698000, 0.0752415000, 0.0876641000, 0.1029000000, 0.1232990000, 0.1519400000, 0.1921470000", \
-                           "0.0749355000, 0.0870368000, 0.1019590000, 0.1202110000, 0.1424780000, 0.1709830000, 0.2111190000", \
-                           "0.0853253000, 0.0999141000, 0.1178780000, 0.1398640000, 0.1666040000, 0.1990070000, 0.2394260000", \
-                           "0.0958271000, 0.1133730000, 0.1350720000, 0.1616080000, 0.1938110000, 0.2329090000, 0.2800450000");
+                           "0.0339545000, 0.0415113000, 0.0519116000, 0.0663387000, 0.0864899000, 0.1147460000, 0.1544830000", \
+                           "0.0342109000, 0.0418396000, 0.0523061000, 0.0667871000, 0.0869799000, 0.1152550000, 0.1550260000", \
+                           "0.0346974000, 0.0424038000, 0.0529503000, 0.0674985000, 0.0877411000, 0.1160640000, 0.1558730000", \
+                           "0.0355752000, 0.0433517000, 0.0539823000, 0.0686169000, 0.0889319000, 0.1173210000, 0.1571600000", \
+                           "0.0371001000, 0.0449208000, 0.0556213000, 0.0703497000, 0.0907498000, 0.1192090000, 0.1591010000", \
+                           "0.0396787000, 0.0474964000, 0.0582391000, 0.0730368000, 0.0935293000, 0.1220750000, 0.1620460000", \
+                           "0.0439358000, 0.0516697000, 0.0623861000, 0.0772161000, 0.0977786000, 0.1264070000, 0.1664560000", \
+                           "0.0507587000, 0.0583301000, 0.0689323000, 0.0837092000, 0.1042940000, 0.1329920000, 0.1731270000", \
+                           "0.0591911000, 0.0681526000, 0.0791648000, 0.0937868000, 0.1142920000, 0.1429960000, 0.1832030000", \
+                           "0.0687361000, 0.0795437000, 0.0928377000, 0.1091350000, 0.1296340000, 0.1582340000, 0.1984140000", \
+                           "0.0791806000, 0.0922880000, 0.1083870000, 0.1280650000, 0.1520550000, 0.1814350000, 0.2214900000", \
+                           "0.0900836000, 0.1059610000, 0.1255370000, 0.1494600000, 0.1785510000, 0.2137950000, 0.2564740000", \
+                           "0.1007670000, 0.1199780000, 0.1437200000, 0.1728150000, 0.2082200000, 0.2510090000, 0.3026590000", \
+                           "0.1103330000, 0.1334220000, 0.1620640000, 0.1973310000, 0.2403580000, 0.2924320000, 0.3552910000", \
+                           "0.1174010000, 0.1448740000, 0.1791960000, 0.2216980000, 0.2737530000, 0.3370340000, 0.4135420000", \
+                           "0.1197320000, 0.1523150000, 0.1930800000, 0.2438340000, 0.3064090000, 0.3829800000, 0.4757590000");
                 }
-                cell_rise ("delay_14x7") {
-                    index_1("0.0025058000, 0.0036831300, 0.0054136300, 0.0079571800, 0.0116958000, 0.0171910000, 0.0252681000, 0.0371401000, 0.0545901000, 0.0802388000, 0.1179380000, 0.1733510000, 0.2547990000, 0.3745140000");
+                cell_rise ("delay_17x7") {
+                    index_1("0.0025058000, 0.0037369600, 0.0055730100, 0.0083111500, 0.0123946000, 0.0184843000, 0.0275661000, 0.0411100000, 0.0613082000, 0.0914304000, 0.1363520000, 0.2033450000, 0.3032530000, 0.4522480000, 0.6744480000, 1.0058200000, 1.5000000000");
                     index_2("0.0206223000, 0.0291648000, 0.0412456000, 0.0583307000, 0.0824928000, 0.1166640000, 0.1649890000");
                     values("0.0188912000, 0.0232567000, 0.0293488000, 0.0378925000, 0.0499258000, 0.0668996000, 0.0908663000", \
-                           "0.0193534000, 0.0237489000, 0.0298591000, 0.0384228000, 0.0504623000, 0.0674518000, 0.0914439000", \
-                           "0.0200217000, 0.0244510000, 0.0305869000, 0.0391716000, 0.0512243000, 0.0682312000, 0.0922236000", \
-                           "0.0210075000, 0.0254728000, 0.0316453000, 0.0402548000, 0.0523396000, 0.0693423000, 0.0933542000", \
-                           "0.0224974000, 0.0269869000, 0.0331938000, 0.0418294000, 0.0539434000, 0.0709913000, 0.0950102000", \
-                           "0.0247511000, 0.0292559000, 0.0354926000, 0.0441741000, 0.0563179000, 0.0733756000, 0.0974194000", \
-                           "0.0281753000, 0.0326748000, 0.0389186000, 0.0476251000, 0.0598024000, 0.0768874000, 0.1009670000", \
-                           "0.0333715000, 0.0378257000, 0.0440517000, 0.0527602000, 0.0649572000, 0.0820984000, 0.1061950000", \
-                           "0.0404555000, 0.0455678000, 0.0517488000, 0.0604324000, 0.0726336000, 0.0897665000, 0.1138930000", \
-                           "0.0489677000, 0.0553168000, 0.0628861000, 0.0718605000, 0.0840133000, 0.1011560000, 0.1252860000", \
-                           "0.0593186000, 0.0672367000, 0.0766601000, 0.0878147000, 0.1009530000, 0.1180290000, 0.1421200000", \
-                           "0.0718398000, 0.0817273000, 0.0934847000, 0.1073850000, 0.1237530000, 0.1430060000, 0.1670890000", \
-                           "0.0869424000, 0.0992431000, 0.1139190000, 0.1312790000, 0.1516800000, 0.1756060000, 0.2036340000", \
-                           "0.1052190000, 0.1204090000, 0.1386350000, 0.1603060000, 0.1857560000, 0.2156070000, 0.2504170000");
+                           "0.0193760000, 0.0237690000, 0.0298834000, 0.0384466000, 0.0504863000, 0.0674656000, 0.0914485000", \
+                           "0.0200794000, 0.0245153000, 0.0306493000, 0.0392423000, 0.0513059000, 0.0683065000, 0.0922919000", \
+                           "0.0211471000, 0.0256125000, 0.0317921000, 0.0404005000, 0.0524938000, 0.0695047000, 0.0935124000", \
+                           "0.0227791000, 0.0272756000, 0.0334843000, 0.0421362000, 0.0542504000, 0.0712901000, 0.0953072000", \
+                           "0.0252942000, 0.0297972000, 0.0360401000, 0.0447248000, 0.0568691000, 0.0739436000, 0.0979964000", \
+                           "0.0291709000, 0.0336611000, 0.0399084000, 0.0486179000, 0.0607962000, 0.0779105000, 0.1019910000", \
+                           "0.0351374000, 0.0395708000, 0.0457932000, 0.0544982000, 0.0667064000, 0.0838356000, 0.1079540000", \
+                           "0.0428445000, 0.0482970000, 0.0547360000, 0.0634115000, 0.0756018000, 0.0927521000, 0.1168740000", \
+                           "0.0522555000, 0.0590925000, 0.0672427000, 0.0768942000, 0.0890362000, 0.1061390000, 0.1302710000", \
+                           "0.0637657000, 0.0723730000, 0.0826082000, 0.0947300000, 0.1090160000, 0.1263220000, 0.1503990000", \
+                           "0.0777547000, 0.0885846000, 0.1014830000, 0.1167270000, 0.1346560000, 0.1556920000, 0.1806400000", \
+                           "0.0947640000, 0.1083070000, 0.1245140000, 0.1437010000, 0.1662710000, 0.1926860000, 0.2235830000", \
+                           "0.1155880000, 0.1323550000, 0.1525560000, 0.1766570000, 0.2050150000, 0.2382720000, 0.2770880000", \
+                           "0.1414140000, 0.1618940000, 0.1868020000, 0.2167300000, 0.2522890000, 0.2940950000, 0.3429910000", \
+                           "0.1739550000, 0.1987240000, 0.2290920000, 0.2658330000, 0.3099030000, 0.3621750000, 0.4235570000", \
+                           "0.2154530000, 0.2452810000, 0.2819280000, 0.3266230000, 0.3806350000, 0.4453220000, 0.5218430000");
                 }
-                fall_transition ("delay_14x7") {
-                    index_1("0.0025058000, 0.0036831300, 0.0054136300, 0.0079571800, 0.0116958000, 0.0171910000, 0.0252681000, 0.0371401000, 0.0545901000, 0.0802388000, 0.1179380000, 0.1733510000, 0.2547990000, 0.3745140000");
+                fall_transition ("delay_17x7") {
+                    index_1("0.0025058000, 0.0037369600, 0.0055730100, 0.0083111500, 0.0123946000, 0.0184843000, 0.0275661000, 0.0411100000, 0.0613082000, 0.0914304000, 0.1363520000, 0.2033450000, 0.3032530000, 0.4522480000, 0.6744480000, 1.0058200000, 1.5000000000");
                     index_2("0.0206223000, 0.0291648000, 0.0412456000, 0.0583307000, 0.0824928000, 0.1166640000, 0.1649890000");
                     values("0.0308352000, 0.0402251000, 0.0534159000, 0.0719757000, 0.0981162000, 0.1350140000, 0.1872390000", \
-                           "0.0308307000, 0.0402270000, 0.0534260000, 0.0719404000, 0.0980869000, 0.1350130000, 0.1872450000", \
-                           "0.0308443000, 0.0402444000, 0.0534232000, 0.0719710000, 0.0981331000, 0.1350110000, 0.1872530000", \
-                           "0.0308524000, 0.0402480000, 0.0534273000, 0.0719804000, 0.0980921000, 0.1349950000, 0.1872320000", \
-                           "0.0308396000, 0.0402431000, 0.0534303000, 0.0719696000, 0.0980890000, 0.1350300000, 0.1871730000", \
-                           "0.0308321000, 0.0402553000, 0.0534310000, 0.0720021000, 0.0981095000, 0.1349980000, 0.1872420000", \
-                           "0.0307993000, 0.0402327000, 0.0534223000, 0.0719939000, 0.0981432000, 0.1350130000, 0.1872600000", \
-                           "0.0309291000, 0.0401352000, 0.0533787000, 0.0719655000, 0.0981049000, 0.1350330000, 0.1872390000", \
-                           "0.0328560000, 0.0411411000, 0.0535551000, 0.0718949000, 0.0980774000, 0.1350010000, 0.1872080000", \
-                           "0.0376142000, 0.0448913000, 0.0560369000, 0.0728910000, 0.0980045000, 0.1349590000, 0.1871300000", \
-                           "0.0451190000, 0.0527528000, 0.0624879000, 0.0775836000, 0.1006840000, 0.1354720000, 0.1871430000", \
-                           "0.0545276000, 0.0632968000, 0.0743706000, 0.0882110000, 0.1087460000, 0.1405380000, 0.1887920000", \
-                           "0.0665614000, 0.0768029000, 0.0895516000, 0.1056260000, 0.1255150000, 0.1537740000, 0.1976180000", \
-                           "0.0817970000, 0.0940020000, 0.1091720000, 0.1276800000, 0.1508600000, 0.1795830000, 0.2185700000");
+                           "0.0308357000, 0.0402334000, 0.0534283000, 0.0719758000, 0.0980968000, 0.1350070000, 0.1872210000", \
+                           "0.0308432000, 0.0402253000, 0.0534088000, 0.0719812000, 0.0981282000, 0.1350370000, 0.1872200000", \
+                           "0.0308368000, 0.0402308000, 0.0534324000, 0.0719740000, 0.0981262000, 0.1350600000, 0.1872600000", \
+                           "0.0308427000, 0.0402368000, 0.0534532000, 0.0719959000, 0.0980986000, 0.1350030000, 0.1871940000", \
+                           "0.0308266000, 0.0402463000, 0.0534330000, 0.0720018000, 0.0980932000, 0.1350050000, 0.1872380000", \
+                           "0.0307813000, 0.0402130000, 0.0534207000, 0.0719540000, 0.0981142000, 0.1350150000, 0.1871780000", \
+                           "0.0312524000, 0.0401713000, 0.0533633000, 0.0719228000, 0.0981254000, 0.1349930000, 0.1872430000", \
+                           "0.0339154000, 0.0419519000, 0.0539912000, 0.0718630000, 0.0980144000, 0.1349870000, 0.1872450000", \
+                           "0.0401106000, 0.0469999000, 0.0576893000, 0.0739827000, 0.0984930000, 0.1349200000, 0.1871680000", \
+                           "0.0483816000, 0.0564642000, 0.0664263000, 0.0807405000, 0.1028760000, 0.1365780000, 0.1872080000", \
+                           "0.0591737000, 0.0684465000, 0.0802483000, 0.0948612000, 0.1143650000, 0.1447440000, 0.1913000000", \
+                           "0.0729937000, 0.0841848000, 0.0978798000, 0.1148730000, 0.1361750000, 0.1635400000, 0.2050350000", \
+                           "0.0905155000, 0.1040060000, 0.1205430000, 0.1407530000, 0.1654560000, 0.1963760000, 0.2353150000", \
+                           "0.1126660000, 0.1290140000, 0.1491280000, 0.1735580000, 0.2032060000, 0.2391800000, 0.2840040000", \
+                           "0.1409500000, 0.1606840000, 0.1848960000, 0.2147320000, 0.2507140000, 0.2938510000, 0.3467710000", \
+                           "0.1780730000, 0.2014730000, 0.2306560000, 0.2662860000, 0.3099240000, 0.3625840000, 0.4262850000");
                 }
-                rise_transition ("delay_14x7") {
-                    index_1("0.0025058000, 0.0036831300, 0.0054136300, 0.0079571800, 0.0116958000, 0.0171910000, 0.0252681000, 0.0371401000, 0.0545901000, 0.0802388000, 0.1179380000, 0.1733510000, 0.2547990000, 0.3745140000");
+                rise_transition ("delay_17x7") {
+                    index_1("0.0025058000, 0.0037369600, 0.0055730100, 0.0083111500, 0.0123946000, 0.0184843000, 0.0275661000, 0.0411100000, 0.0613082000, 0.0914304000, 0.1363520000, 0.2033450000, 0.3032530000, 0.4522480000, 0.6744480000, 1.0058200000, 1.5000000000");
                     index_2("0.0206223000, 0.0291648000, 0.0412456000, 0.0583307000, 0.0824928000, 0.1166640000, 0.1649890000");
                     values("0.0190184000, 0.0251484000, 0.0337977000, 0.0460602000, 0.0633559000, 0.0878674000, 0.1224860000", \
-                           "0.0190092000, 0.0251458000, 0.0338006000, 0.0460563000, 0.0633681000, 0.0878261000, 0.1224810000", \
-                           "0.0190092000, 0.0251382000, 0.0338144000, 0.0460601000, 0.0633708000, 0.0878395000, 0.1224720000", \
-                           "0.0190184000, 0.0251448000, 0.0337966000, 0.0460528000, 0.0633547000, 0.0878573000, 0.1224850000", \
-                           "0.0190105000, 0.0251456000, 0.0338014000, 0.0460415000, 0.0633630000, 0.0878522000, 0.1224720000", \
-                           "0.0190132000, 0.0251439000, 0.0338140000, 0.0460599000, 0.0633548000, 0.0878559000, 0.1224680000", \
-                           "0.0191530000, 0.0251435000, 0.0338098000, 0.0460496000, 0.0633571000, 0.0878479000, 0.1224780000", \
-                           "0.0207059000, 0.0259439000, 0.0339588000, 0.0460476000, 0.0633814000, 0.0878320000, 0.1224680000", \
-                           "0.0242827000, 0.0287029000, 0.0358046000, 0.0467924000, 0.0633624000, 0.0878703000, 0.1224870000", \
-                           "0.0306342000, 0.0345268000, 0.0404344000, 0.0500254000, 0.0651603000, 0.0881546000, 0.1224910000", \
-                           "0.0383667000, 0.0434268000, 0.0493596000, 0.0574574000, 0.0705584000, 0.0913696000, 0.1233780000", \
-                           "0.0485898000, 0.0545780000, 0.0618106000, 0.0708659000, 0.0820398000, 0.1001390000, 0.1288320000", \
-                           "0.0618284000, 0.0692501000, 0.0780165000, 0.0887634000, 0.1016250000, 0.1176520000, 0.1425160000", \
-                           "0.0786735000, 0.0879709000, 0.0989817000, 0.1122020000, 0.1278050000, 0.1463620000, 0.1690010000");
+                           "0.0190130000, 0.0251454000, 0.0337976000, 0.0460568000, 0.0633576000, 0.0878446000, 0.1224800000", \
+                           "0.0190183000, 0.0251374000, 0.0338063000, 0.0460567000, 0.0633545000, 0.0878555000, 0.1224850000", \
+                           "0.0190116000, 0.0251478000, 0.0337967000, 0.0460480000, 0.0633541000, 0.0878366000, 0.1224850000", \
+                           "0.0190080000, 0.0251401000, 0.0338130000, 0.0460611000, 0.0633578000, 0.0878706000, 0.1224850000", \
+                           "0.0190137000, 0.0251435000, 0.0337987000, 0.0460608000, 0.0633684000, 0.0878383000, 0.1224830000", \
+                           "0.0193773000, 0.0251457000, 0.0338031000, 0.0460568000, 0.0633652000, 0.0878566000, 0.1224800000", \
+                           "0.0214120000, 0.0264623000, 0.0342412000, 0.0460561000, 0.0633668000, 0.0878570000, 0.1224740000", \
+                           "0.0259315000, 0.0300896000, 0.0368322000, 0.0474410000, 0.0636070000, 0.0878618000, 0.1224800000", \
+                           "0.0330157000, 0.0374569000, 0.0429055000, 0.0519821000, 0.0664580000, 0.0887671000, 0.1224910000", \
+                           "0.0418946000, 0.0472626000, 0.0537831000, 0.0616454000, 0.0739698000, 0.0938189000, 0.1248000000", \
+                           "0.0536611000, 0.0601637000, 0.0681068000, 0.0776583000, 0.0892323000, 0.1060070000, 0.1333340000", \
+                           "0.0689613000, 0.0771463000, 0.0868668000, 0.0984740000, 0.1125280000, 0.1294770000, 0.1526760000", \
+                           "0.0884318000, 0.0989540000, 0.1113120000, 0.1259130000, 0.1430760000, 0.1635060000, 0.1881970000", \
+                           "0.1135360000, 0.1267800000, 0.1424700000, 0.1611410000, 0.1827710000, 0.2081450000, 0.2378100000", \
+                           "0.1461690000, 0.1625880000, 0.1824960000, 0.2060360000, 0.2337420000, 0.2656870000, 0.3034460000", \
+                           "0.1895760000, 0.2095560000, 0.2341410000, 0.2635950000, 0.2988210000, 0.3396020000, 0.3869040000");
                 }
                 related_pin : "A";
                 timing_sense : "negative_unate";

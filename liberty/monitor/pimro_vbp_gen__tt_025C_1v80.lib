@@ -1,4 +1,4 @@
-/* Written by pimro (pimro library, run library-20261220T182242-11481); the generator's level is judged by signoff's bench. */
+/* Written by pimro (pimro library, run library-20261221T034315-9864); the generator's level is judged by signoff's bench. */
 library ("pimro_vbp_gen__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -9,7 +9,6 @@ library ("pimro_vbp_gen__tt_025C_1v80") {
     current_unit : "1mA";
     pulling_resistance_unit : "1kohm";
     capacitive_load_unit(1.0000000000, "pf");
-    default_max_transition : 1.5000000000;
     default_operating_conditions : "tt_025C_1v80";
     operating_conditions ("tt_025C_1v80") {
         voltage : 1.8000000000;

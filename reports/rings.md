@@ -1,4 +1,4 @@
-Written by `pimro rings` (run `rings-20261220T182635-12789`, `pimro rings --jobs 2`, commit 2a68c63062d9).
+Written by `pimro rings` (run `rings-20261221T034457-9990`, `pimro rings --jobs 4`, commit 39fc52a2fe4e).
 
 # Ring oscillators
 
@@ -6,11 +6,11 @@ Each ring is a loop of identical stage cells, each driving only the input A of t
 
 | ring | stages | corner | measured ns | predicted ns | error % | verdict |
 |---|---|---|---|---|---|---|
-| pimro_inv | 11 | tt_025C_1v80 | 0.5546 | 0.5385 | -2.91 | pass |
+| pimro_inv | 11 | tt_025C_1v80 | 0.5546 | 0.5383 | -2.93 | pass |
 | pimro_npass_inv_vdd | 11 | tt_025C_1v80 | 3.2729 | 3.0475 | -6.89 | pass |
-| pimro_cmos_load_inv_vdd_vdd | 11 | tt_025C_1v80 | 0.6192 | 0.5810 | -6.17 | pass |
-| pimro_starved_inv_vdd_vss | 11 | tt_025C_1v80 | 0.7651 | 0.7492 | -2.07 | pass |
-| pimro_custom_inv_vdd_vss_vss_bn | 11 | tt_025C_1v80 | 1.5228 | 1.5960 | +4.80 | pass |
+| pimro_cmos_load_inv_vdd_vdd | 11 | tt_025C_1v80 | 0.6192 | 0.5811 | -6.17 | pass |
+| pimro_starved_inv_vdd_vss | 11 | tt_025C_1v80 | 0.7651 | 0.7491 | -2.09 | pass |
+| pimro_custom_inv_vdd_vss_vss_bn | 11 | tt_025C_1v80 | 1.5228 | 1.5966 | +4.85 | pass |
 | pimro_starved_inv_bp_vdd | 11 | tt_025C_1v80 | 5.1051 | 4.9033 | -3.95 | pass |
 | pimro_starved_inv_bp_vdd | 11 | tt_025C_1v50 | 14.1631 | 13.2649 | -6.34 | pass |
 | pimro_starved_inv_bp_vdd | 11 | tt_025C_1v20 | 120.0039 | 114.9421 | -4.22 | pass |
@@ -23,7 +23,7 @@ Each ring is a loop of identical stage cells, each driving only the input A of t
 | pimro_npass_inv_vdd | 0.00952 | 0.01618 | 0.1422 | 0.0960 | 0.1833 | 0.0938 | 5 | `build/liberty/monitor/pimro_npass_inv_vdd__tt_025C_1v80.lib` |
 | pimro_cmos_load_inv_vdd_vdd | 0.02063 | 0.02062 | 0.0212 | 0.0180 | 0.0265 | 0.0263 | 5 | `build/liberty/monitor/pimro_cmos_load_inv_vdd_vdd__tt_025C_1v80.lib` |
 | pimro_starved_inv_vdd_vss | 0.02062 | 0.02062 | 0.0199 | 0.0308 | 0.0306 | 0.0375 | 5 | `build/liberty/monitor/pimro_starved_inv_vdd_vss__tt_025C_1v80.lib` |
-| pimro_custom_inv_vdd_vss_vss_bn | 0.02062 | 0.02062 | 0.0946 | 0.0375 | 0.0837 | 0.0614 | 5 | `build/liberty/monitor/pimro_custom_inv_vdd_vss_vss_bn__tt_025C_1v80.lib` |
+| pimro_custom_inv_vdd_vss_vss_bn | 0.02062 | 0.02062 | 0.0946 | 0.0375 | 0.0837 | 0.0615 | 5 | `build/liberty/monitor/pimro_custom_inv_vdd_vss_vss_bn__tt_025C_1v80.lib` |
 | pimro_starved_inv_bp_vdd | 0.02063 | 0.02063 | 0.0841 | 0.4258 | 0.1102 | 0.3356 | 7 | `build/liberty/monitor/pimro_starved_inv_bp_vdd__tt_025C_1v80.lib` |
 | pimro_starved_inv_bp_vdd | 0.01959 | 0.01958 | 0.1955 | 1.1397 | 0.3236 | 0.8823 | 7 | `build/liberty/monitor/pimro_starved_inv_bp_vdd__tt_025C_1v50.lib` |
 | pimro_starved_inv_bp_vdd | 0.01809 | 0.01809 | 1.5731 | 10.2655 | 2.9468 | 7.5024 | 9 | `build/liberty/monitor/pimro_starved_inv_bp_vdd__tt_025C_1v20.lib` |
@@ -38,4 +38,4 @@ These configurations missed the gate in the runs named, so they are out of the m
 
 ## Cost
 
-8 ngspice processes, 114.8 s of ngspice time, 51.1 s of it loading the models.
+8 ngspice processes, 168.1 s of ngspice time, 74.8 s of it loading the models.
