@@ -250,7 +250,7 @@ def test_help_lists_every_command_and_every_option_has_help(capsys):
     parser = cli.parser()
     (commands,) = [action for action in parser._actions if action.dest == "command"]
     assert set(commands.choices) == {"read", "characterise", "configure", "library", "confirm", "paths", "report",
-                                     "verdict", "compare", "pending", "wrappers", "rings"}
+                                     "verdict", "compare", "pending", "wrappers", "rings", "point"}
     with pytest.raises(SystemExit):
         cli.main(["--help"])
     listed = capsys.readouterr().out
