@@ -15,6 +15,10 @@ STEPS = 100                    # time steps over the shorter of the input ramp a
 BOUND = 20                     # stop time is the ramp plus this many of the largest expected delay or edge
 SETTLED = 0.02                 # output within this share of the supply from its rail at the stop time
 KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+# Thresholds that the deck measures at, which are also Liberty's defaults
+THRESHOLDS = {f"{kind}_{edge}": value for edge in ("rise", "fall")
+              for kind, value in (("input_threshold_pct", 50.0), ("output_threshold_pct", 50.0),
+                                  ("slew_lower_threshold_pct", 20.0), ("slew_upper_threshold_pct", 80.0))}
 LEVELS = {"primary_power": 1.0, "nwell": 1.0, "primary_ground": 0.0, "pwell": 0.0}
 
 
@@ -78,6 +82,11 @@ def plan(path, cell, corner_name, slew=None):
     if voltage is None or abs(voltage - corner.vdd) > 1e-6:
         raise PointError(f"{library.where()}: nom_voltage {voltage} is not the supply of {corner.name} "
                          f"({corner.vdd:g} V)")
+    for name, expected in THRESHOLDS.items():
+        value = number(library, name)
+        if value is not None and value != expected:
+            raise PointError(f"{path}:{library.attribute_line(name)}: {name} is {value:g}, and this bench measures "
+                             f"at {expected:g}")
     group = lib.cell_group(library, cell)
     pins = {pin.names[0]: pin for pin in group.children("pin") if pin.names}
     outputs = [name for name, pin in pins.items() if pin.value("direction") == "output"]
@@ -94,6 +103,8 @@ def plan(path, cell, corner_name, slew=None):
                          f"this bench takes one unate arc")
     tables = lib.timing_tables(library, cell, related, pin, senses[0])
     slew = declared_slew(library, pins[related]) if slew is None else slew
+    if slew <= 0:
+        raise PointError(f"an input transition of {slew:g} ns is no point of a table")
     loads = {edge: lib.pin_capacitance(library, cell, related, edge) for edge in ("rise", "fall")}
     values = {kind: tables[kind].lookup(slew, loads[edge_of(kind)]) for kind in KINDS}
     if min(values["rise_transition"], values["fall_transition"]) <= 0:

@@ -16,6 +16,7 @@ library ("tiny__tt_025C_1v80") {{
     delay_model : "table_lookup";
     time_unit : "1ns";
     capacitive_load_unit(1.0, "pf");
+    slew_lower_threshold_pct_rise : {lower};
     {default}
     nom_voltage : {voltage};
     lu_table_template ("grid") {{
@@ -74,9 +75,10 @@ library ("tiny__tt_025C_1v80") {{
 
 
 def liberty(tmp_path, maximum="max_transition : 0.2;", default="default_max_transition : 0.05;", voltage=1.8,
-            power="primary_power", sense="negative_unate"):
+            power="primary_power", sense="negative_unate", lower=20):
     path = tmp_path / "tinv__tt_025C_1v80.lib"
-    path.write_text(LIBERTY.format(maximum=maximum, default=default, voltage=voltage, power=power, sense=sense))
+    path.write_text(LIBERTY.format(maximum=maximum, default=default, voltage=voltage, power=power, sense=sense,
+                                   lower=lower))
     return path
 
 
@@ -131,10 +133,17 @@ def test_given_slew_past_the_grid_is_extrapolated(tmp_path):
     (dict(voltage=1.5), "nom_voltage 1.5 is not the supply of tt_025C_1v80"),
     (dict(power="internal_power"), "pg_type 'internal_power', which this bench cannot drive"),
     (dict(sense="non_unate"), "this bench takes one unate arc"),
+    (dict(lower=10), r"tinv__tt_025C_1v80.lib:\d+: slew_lower_threshold_pct_rise is 10, and this bench measures at 20"),
 ])
 def test_garbled_liberty_fails(tmp_path, keywords, message):
     with pytest.raises(point.PointError, match=message):
         point.plan(liberty(tmp_path, **keywords), "tinv", "tt_025C_1v80")
+
+
+@pytest.mark.parametrize("slew", [0.0, -0.2])
+def test_input_transition_that_is_no_point_fails(tmp_path, slew):
+    with pytest.raises(point.PointError, match="is no point of a table"):
+        point.plan(liberty(tmp_path), "tinv", "tt_025C_1v80", slew=slew)
 
 
 def test_missing_liberty_fails(tmp_path):
