@@ -313,7 +313,7 @@ slow. Its text gives U4 as minor and no severity for the others, so those are ou
        supply, and ``tests/test_liberty.py`` checks every committed file.
        The near-threshold ring of ``pimro_starved_inv_bp_vdd`` is checked at all three supplies, within 6.4% (run
        rings-20261221T034457-9990). In the full scope, 19 delay items of 17 custom-stage configurations whose
-       delay changes sign under a slow input miss signoff's allowance (run library-20261220T191455-18533,
+       delay changes sign under a slow input miss signoff's allowance (run library-20261221T034555-10108,
        ``reports/monitor_library.md``, ``pimro:full_scope``).
    * - U3
      - A candidate that settles at nominal stops inverting inside the training range. Every candidate is settled again

@@ -760,7 +760,9 @@ The first build of the full monitor scope (run library-20261220T182214-11392, co
 shared with a CI run) took 1,566 ngspice processes and 52 minutes on the wall before it failed on three runs whose stop
 held at the first time point past the input's midpoint, which the runner read as early (fixed in 0d66a66). A failed
 run writes no cost figures. Run library-20261220T191455-18533 then simulated the three batches again and took the
-other 1,563 from the cache.
+other 1,563 from the cache. Run library-20261221T034555-10108 (the code of commit 39fc52a, six jobs on cores 2 to 7,
+with the 54 batches of the committed scope taken from the cache) took 1,512 ngspice processes, 145,628 transients and
+2,629 s on the wall. Model load was 12,291 s of 15,129 s of ngspice time (81%), against 2,387 s of transient analysis.
 
 ``.ci/run`` on a clean clone of commit c8391b4, pinned to two cores (``taskset -c 0,1``) with an empty HOME, passed in
 2,289 s against 45 minutes, on a machine that built the full monitor scope on four other cores at the same time.

@@ -901,9 +901,8 @@ misses the prediction gate (Rings), so signoff finds no Liberty of it and its ro
 verdict open. The planted fault ``doubled_pass_length`` is a ``[[fault]]`` of both scopes, judged against the
 Liberty built before the patch, and signoff's arcs check must fail on it.
 
-The full scope holds the 175 library assignments. Run library-20261220T191455-18533 (commit fc3ee1f, which is
-commit d66821c with the runner fix of 0d66a66, and with the batches of the failed run library-20261220T182214-11392
-reused) wrote Liberty of 174 of them at the three supplies, ``pimro_ppass_inv_vss`` being left out by its ring.
+The full scope holds the 175 library assignments. Run library-20261221T034555-10108 (the code of commit 39fc52a)
+wrote Liberty of 174 of them at the three supplies, ``pimro_ppass_inv_vss`` being left out by its ring.
 Signoff fails that scope (``reports/monitor_library.md``): 6,245 of 6,264 arcs items pass, and the 19 that miss are
 delay items of 17 custom-stage configurations where a fast output edge is driven by a much slower input, so the delay
 crosses zero as the slew grows. 18 of them lie between grid points and one on a point (``pimro_custom_inv_bn_bn_bn_bp``

@@ -1,20 +1,20 @@
-Written by `pimro report --monitor` from run `library-20261220T191455-18533` and the signoff run that followed it.
+Written by `pimro report --monitor` from run `library-20261221T034555-10108` and the signoff run that followed it.
 
 # Monitor library, full scope
 
-Run `library-20261220T191455-18533` (`pimro library --scope full --library monitor --jobs 6`, commit fc3ee1ff8bae) characterised 174 configurations at tt_025C_1v80, tt_025C_1v50, tt_025C_1v20 and wrote 528 Liberty files, the bias generators included.
+Run `library-20261221T034555-10108` (`pimro library --scope full --library monitor --jobs 6`, commit 630f616d674e) characterised 174 configurations at tt_025C_1v80, tt_025C_1v50, tt_025C_1v20 and wrote 528 Liberty files, the bias generators included.
 
 | figure | value |
 |---|---|
 | configurations characterised | 174 |
 | configurations left out by their rings | 1 |
-| transients | 1,098 |
-| ngspice processes | 3 |
-| batches reused from earlier runs of the same decks | 1,563 |
-| ngspice time, s | 38 |
-| model load, s | 20 (52%) |
-| transient analysis that ngspice reports, s | 16 |
-| wall, s (6 jobs) | 62 |
+| transients | 145,628 |
+| ngspice processes | 1,512 |
+| batches reused from earlier runs of the same decks | 54 |
+| ngspice time, s | 15,129 |
+| model load, s | 12,291 (81%) |
+| transient analysis that ngspice reports, s | 2,387 |
+| wall, s (6 jobs) | 2,629 |
 
 Left out of the written library, with the error of the ring that missed:
 
@@ -22,7 +22,7 @@ Left out of the written library, with the error of the ring that missed:
 
 ## Signoff
 
-`signoff run signoff/monitor_stages.toml -D scope=full`: SIGNOFF FAIL monitor_stages (not signed off): 3 passed; failed: liberty, arcs; not applicable: reference, rebuilt, goals, faults
+`signoff run signoff/monitor_stages.toml -D scope=full`: SIGNOFF FAIL monitor_stages (not signed off): 3 passed; failed: arcs; open: liberty; not applicable: reference, rebuilt, goals, faults
 
 | check | item | text |
 |---|---|---|
