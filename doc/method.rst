@@ -302,8 +302,10 @@ its own grid and time step at each supply. ``pimro library`` makes them before a
 (``flow.monitor_grids``), from the settle transient that ``pimro configure`` ran at fan-out 1 and from three kinds of
 runs of the configuration itself:
 
-#. Pin capacitance of A at no load, both edges, whose larger value is one input. The charge drawn from the input
-   depends on where the output settles and not on how it gets there, so the load does not enter it.
+#. Pin capacitance of A at no load, both edges, whose larger value is one input. At a gate input the charge drawn
+   depends on where the output settles and not on how it gets there, so the load does not enter it. At a channel
+   input the restorer's current also flows through A until Y switches, so the charge of a falling A grows with the
+   load and the input transition, and the written capacitance holds at no load and 0.1 ns only.
 #. The confirming runs, at 0.1 ns and 5 fF, each bounded by 20 expected delays.
 #. One run of each output edge at eight inputs, driven by the transition at one load of the other edge, which is what
    a like stage drives into it. It gives the transition at eight loads.

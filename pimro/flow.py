@@ -386,7 +386,8 @@ def monitor_grids(cells, corners, run_folder, jobs, tally):
     timings = settle_timings([spec for spec, _ in cells], corners)
     points = [(spec, states, corner_name) for spec, states in cells for corner_name in corners[spec.library]]
 
-    # Pin capacitance, at no load, since the charge drawn depends on where the output settles and not on its way
+    # Pin capacitance at no load and 0.1 ns. A gate input's charge does not depend on the load; a channel input's
+    # falling charge grows with load and input transition, as the restorer's current flows through A until Y switches
     units = [(spec, get_corner(corner_name), f"pincap_{spec.name}_{corner_name}",
               ch.pincap_runs(spec, states, None, ch.settle_expected(states, timings[(spec.name, corner_name)]),
                              load=0.0))

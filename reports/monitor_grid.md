@@ -62,7 +62,7 @@ These configurations stopped before their grid was made:
 
 ## Pin capacitance and load
 
-The flow measures pin capacitance at no load, because the charge drawn from the input depends on where the output settles. The same runs at the largest load of the grid:
+The flow measures pin capacitance at no load and 0.1 ns. At a gate input the charge drawn depends on where the output settles, so the load does not enter it. At a channel input the charge of a falling edge grows with the load and the input transition. The same runs at the largest load of the grid:
 
 | supply | configuration | edge | no load fF | eight loads fF |
 |---|---|---|---|---|
