@@ -943,8 +943,7 @@ are passed round until they change by less than one part in a million, at most 5
 stage count times the sum of the rise and fall delays at the settled slews. This is the procedure of design review
 R4.
 
-Every configuration of the CI sample has an 11-stage ring at 1.80 V in ``stages/rings.toml``, and the near-threshold
-``pimro_starved_inv_bp_vdd`` has one at each supply. Run rings-20261221T034457-9990 read the Liberty of the committed
+Every configuration of the CI sample has an 11-stage ring at each supply in ``stages/rings.toml``. Run rings-20261221T034457-9990 read the Liberty of the committed
 monitor library (run library-20261221T034315-9864):
 
 .. list-table::

@@ -264,10 +264,11 @@ def test_left_out_just_past_the_gate_in_both_directions(tmp_path):
 
 def test_committed_ring_list_reads():
     found, out = rings.read_rings()
-    assert [ring.cell for ring in found] == ["pimro_inv", "pimro_npass_inv_vdd", "pimro_cmos_load_inv_vdd_vdd",
-                                             "pimro_starved_inv_vdd_vss", "pimro_custom_inv_vdd_vss_vss_bn"] + \
-        ["pimro_starved_inv_bp_vdd"] * 3
-    assert [ring.corner for ring in found][-3:] == ["tt_025C_1v80", "tt_025C_1v50", "tt_025C_1v20"]
+    cells = ["pimro_inv", "pimro_npass_inv_vdd", "pimro_cmos_load_inv_vdd_vdd", "pimro_starved_inv_vdd_vss",
+             "pimro_custom_inv_vdd_vss_vss_bn", "pimro_starved_inv_bp_vdd"]
+    corners = ["tt_025C_1v80", "tt_025C_1v50", "tt_025C_1v20"]
+    assert [(ring.cell, ring.corner, ring.stages) for ring in found] == \
+        [(cell, corner, 11) for corner in corners for cell in cells]
     assert [entry.ring.cell for entry in out] == ["pimro_ppass_inv_vss"]
 
 
