@@ -34,6 +34,15 @@ PULL = 200e3                   # ohm, the pull of a disable run
 OFF = 1e18                     # ohm, an open fixture: the hold switch and the pull when not in use
 HOLD_OPEN = 1e15               # ohm, the hold switch of an enable run after its release
 
+# Input edge of a plain stage (inputs on gates only, bias pins at rails): (time, share of the swing), time in 20% to
+# 80% transitions. It is the mean of the 44 edges at the 11 nodes of the pimro_inv ring at tt_025C_1v80 and
+# tt_025C_1v20, rising and falling, with the 0.5% and 99% points taken as the rails; tests/test_stage_edge.py runs
+# the ring again. A straight ramp lacks its tails outside 20% to 80%. The Liberty declares it as the library's
+# normalized_driver_waveform, by which signoff drives the cell too.
+STAGE_WAVEFORM = ((0.0, 0.0), (0.01, 0.01), (0.031, 0.02), (0.088, 0.05), (0.177, 0.1), (0.339, 0.2), (0.491, 0.3),
+                  (0.641, 0.4), (0.793, 0.5), (0.953, 0.6), (1.129, 0.7), (1.339, 0.8), (1.673, 0.9),
+                  (2.059, 0.95), (2.712, 0.98), (3.407, 1.0))
+
 # Bench of each timing type; enable and disable runs switch on a fixture of the output (decks/hold.sp,
 # decks/pull.sp)
 BENCHES = {"combinational": "plain", "three_state_enable": "enable", "three_state_disable": "disable"}
@@ -112,6 +121,7 @@ class CellSpec:
     fixture: tuple = ()        # SPICE lines around the cell on every bench, as signoff places them
     fixture_netlists: tuple = ()   # netlists of the subcircuits that the fixture places
     three_state: tuple = ()    # outputs with a three_state condition, each with a hold and a pull fixture
+    waveform: tuple = None     # normalised input edge (STAGE_WAVEFORM), or None for a straight ramp
 
     def bench_ports(self):
         """The bench net of each port: a supply goes to the bench rail of its type."""
@@ -122,7 +132,7 @@ class CellSpec:
 class Run:
     """One transient of a batch, with what it stands for."""
     id: str
-    kind: str                  # confirm, nldm or pincap
+    kind: str                  # confirm, nldm, pincap, threshold, outcap or leakage
     related: str
     pin: str
     related_edge: str
@@ -171,6 +181,51 @@ def pwl(start, ramp, low, high):
     return f"[ 0 {low:g} {start!r} {low:g} {start + ramp!r} {high:g} ]"
 
 
+def waveform(cell):
+    """Normalised input edge of CELL's runs, or None for a straight ramp."""
+    return None if cell.waveform is None else check_waveform(cell.waveform)
+
+
+def share_time(shape, share):
+    """Time at which SHAPE reaches SHARE of the swing, linear between its points."""
+    for (t0, v0), (t1, v1) in zip(shape, shape[1:]):
+        if v0 <= share <= v1 and v1 > v0:
+            return t0 + (share - v0) * (t1 - t0) / (v1 - v0)
+    raise SpiceError(f"input waveform {shape} never reaches {share:g} of the swing")
+
+
+def check_waveform(shape):
+    """A waveform starts at 0 and time 0, rises strictly in time and never falls in share, and ends at 1."""
+    if len(shape) < 2 or tuple(shape[0]) != (0.0, 0.0) or shape[-1][1] != 1.0:
+        raise SpiceError(f"input waveform {shape}: must start at (0, 0) and end at share 1")
+    for (t0, v0), (t1, v1) in zip(shape, shape[1:]):
+        if t1 <= t0 or v1 < v0:
+            raise SpiceError(f"input waveform {shape}: time must rise and share must not fall, at {t1:g}")
+    return shape
+
+
+def edge_scale(shape, slew):
+    """Seconds per waveform time unit for a 20% to 80% transition of SLEW s."""
+    return slew / (share_time(shape, 0.8) - share_time(shape, 0.2))
+
+
+def shaped_pwl(start, slew, shape, low, high):
+    """Points of SHAPE from START with a 20% to 80% transition of SLEW s, from LOW to HIGH volts."""
+    scale = edge_scale(shape, slew)
+    points = " ".join(f"{start + time * scale!r} {low + share * (high - low):g}" for time, share in shape)
+    return f"[ 0 {low:g} {points} ]"
+
+
+def input_edge(cell, slew):
+    """Length of the input edge and its time to half the swing (s) for a 20% to 80% transition of SLEW s."""
+    shape = waveform(cell)
+    if shape is None:
+        ramp = slew / 0.6
+        return ramp, ramp / 2
+    scale = edge_scale(shape, slew)
+    return shape[-1][0] * scale, share_time(shape, 0.5) * scale
+
+
 def source_lines(cell, run, vdd):
     """Every source, load and fixture of the bench set for RUN, so that nothing is left from the run before."""
     start = edge_start(run.bench)
@@ -178,8 +233,12 @@ def source_lines(cell, run, vdd):
     low = 0.0 if run.related_edge == "rise" else vdd
     sides = dict(run.side)
     lines = []
+    shape = waveform(cell)
     for pin in cell.inputs:
-        if pin == run.related:
+        if pin == run.related and shape is not None:
+            slew = float(f"{run.slew * NS:.6g}") or NS
+            lines.append(f"alter @V{pin}[pwl] = {shaped_pwl(start, slew, shape, low, vdd - low)}")
+        elif pin == run.related:
             lines.append(f"alter @V{pin}[pwl] = {pwl(start, ramp, low, vdd - low)}")
         else:
             lines.append(f"alter @V{pin}[pwl] = {pwl(start, ramp, vdd * sides[pin], vdd * sides[pin])}")
@@ -227,7 +286,7 @@ def saves(cell, run):
     if run.kind == "leakage":
         return [f"i({source})" for source in leakage_sources(cell)]
     found = [f"v({name})" for name in cell.inputs] + [f"v({run.pin})"]
-    if run.kind == "pincap":
+    if run.kind in ("pincap", "threshold"):
         found += [f"i(V{name})" for name in cell.inputs]
     elif run.kind == "outcap":
         found += [f"i(V{name})" for name in cell.inputs] + [f"i(VHOLD_{run.pin})"]
@@ -300,16 +359,18 @@ def run_values(cell, run, corner):
     if run.kind == "leakage":
         return dict(run=run.id, setup=setup(cell, run, vdd), status=status(run), fields=printed(run, False),
                     currents=current_fields(cell))
+    # A shaped edge is longer than the straight ramp of its transition, which still sets the time step.
     ramp = run.slew * NS / 0.6
+    span, half = input_edge(cell, run.slew * NS)
     start = edge_start(run.bench)
-    half_time = start + ramp / 2
+    half_time = start + half
     rising = run.table_edge == "rise"
     if run.kind == "confirm":
         stop_time = half_time + BOUND * run.estimate
     elif run.kind == "outcap":
-        stop_time = start + ramp + OUTCAP_SETTLE
+        stop_time = start + span + OUTCAP_SETTLE
     else:
-        stop_time = start + ramp + BOUND * run.estimate
+        stop_time = start + span + BOUND * run.estimate
     step = round_down(max(0.1e-12, largest_step(cell, ramp, run.edge_time)))
     low, high = 0.2 * vdd, 0.8 * vdd
     driven = driven_level(run, vdd)
@@ -345,7 +406,7 @@ def ending(cell, run, corner):
         return Ending(count)
     values = run_values(cell, run, corner)
     stop_time = float(values["tstop"])
-    if run.kind in ("pincap", "outcap"):
+    if run.kind in ("pincap", "threshold", "outcap"):
         return Ending(count, stop_time)
     return Ending(count, stop_time, float(values["stop_level"]), run.table_edge == "rise", float(values["t_half"]))
 
@@ -542,6 +603,21 @@ def pincap_runs(cell, states, grid, confirmed, load=None):
     return runs
 
 
+def threshold_runs(cell, states, expected, load):
+    """Every sensitising state of every input, both edges, driven by the configuration's own output edge of the
+    same sense (EXPECTED, from its settle transient) and loaded by one input (LOAD, pF): the charge that a like
+    stage draws from its driver until the driver's output reaches half the swing."""
+    runs = []
+    for index, state in enumerate(states):
+        check_state(cell, state)
+        related_of = {table_edge: related_edge for related_edge, table_edge in state.edges}
+        for edges in state.edges:
+            driver = expected[(index, related_of[edges[0]])]
+            runs.append(state_run(f"q{index}{edges[0][0]}", "threshold", state, index, edges, driver.edge / NS, load,
+                                  expected[(index, edges[0])]))
+    return runs
+
+
 def eight_load_runs(cell, states, expected, capacitance):
     """Transition of every state and output edge at eight loads of CAPACITANCE pF, driven by the configuration's
     own transition at one load of the edge that drives it (the other output edge)."""
@@ -671,6 +747,19 @@ def pin_capacitance(cell, runs, rows, vdd):
     def value(run):
         settled(cell, run, rows[run.id], vdd)
         return charge_capacitance(cell, run, rows[run.id]["charge"], vdd)
+
+    return larger_per_edge(cell, runs, value)
+
+
+def threshold_capacitance(cell, runs, rows, vdd):
+    """Charge to the delay threshold over half the swing for each run; per pin, the larger over states of each
+    edge."""
+    def value(run):
+        row = rows[run.id]
+        if "charge_half" not in row:
+            raise SpiceError(f"{run.describe(cell.name)}: no charge to the delay threshold in its row")
+        settled(cell, run, row, vdd)
+        return charge_capacitance(cell, run, row["charge_half"], vdd / 2)
 
     return larger_per_edge(cell, runs, value)
 

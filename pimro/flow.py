@@ -136,7 +136,11 @@ def cell_spec(name, library, scope="ci"):
         found = wrappers.check_scope(scope_file(library, scope), {name: list(subcircuit.ports)}, nets)[name]
     except wrappers.WrapperError as error:
         raise FlowError(str(error)) from None
-    spec = replace(partial, fixture=found.lines, fixture_netlists=tuple(str(path) for path in found.netlists))
+    # A plain stage is driven by the edge of its own kind in a ring, and its input takes the charge to the delay
+    # threshold. A channel input or a bias generator gives other edges, so those cells keep a straight ramp.
+    plain = not found.lines and not declared.signals
+    spec = replace(partial, fixture=found.lines, fixture_netlists=tuple(str(path) for path in found.netlists),
+                   waveform=ch.STAGE_WAVEFORM if plain else None)
     return spec, recognition
 
 
@@ -376,9 +380,11 @@ def settle_timings(specs, corners):
 def monitor_grids(cells, corners, run_folder, jobs, tally):
     """Grid and expected timing of every monitor configuration at each of its corners, by (cell, corner).
 
-    They come from its settle transient and from runs of its own: pin capacitance first, which sets the loads,
-    then the confirming runs and the transition at eight loads, which sets the largest slew. The pin-capacitance
-    runs and rows are returned too, by (cell, corner), because the tables reuse them.
+    They come from its settle transient and from runs of its own: the charge over the swing at no load first,
+    then the confirming runs and the transition at eight loads, which sets the largest slew. The capacitance
+    that is written sets the loads: the charge over the swing, or for a plain stage the charge to the delay
+    threshold under its own edge at one load. The capacitance runs and rows are returned too, by (cell, corner),
+    because the tables reuse them.
     """
     for spec, states in cells:
         if not any(state.edges for state in states):
@@ -393,28 +399,38 @@ def monitor_grids(cells, corners, run_folder, jobs, tally):
                              load=0.0))
              for spec, states, corner_name in points]
     measured = run_units(units, "pincap", run_folder, jobs, tally)
-    capacitance, least, taken = {}, {}, {}
+    capacitance, written, taken = {}, {}, {}
     for (spec, corner, _, runs), rows in zip(units, measured):
         values = ch.pin_capacitance(spec, runs, rows, corner.vdd)
         capacitance[(spec.name, corner.name)] = max(max(edges.values()) for edges in values.values())
-        least[(spec.name, corner.name)] = min(min(edges.values()) for edges in values.values())
+        written[(spec.name, corner.name)] = values
         taken[(spec.name, corner.name)] = (runs, rows)
 
-    # Confirming runs and the transition at eight loads
+    # Confirming runs, the transition at eight loads and the charge to the delay threshold
     timed, units = {}, []
     for spec, states, corner_name in points:
         key = (spec.name, corner_name)
         timed[key] = ch.settle_expected(states, timings[key], capacitance[key])
         runs = ch.confirm_runs(spec, states, timed[key]) + ch.eight_load_runs(spec, states, timed[key],
                                                                                capacitance[key])
+        if spec.waveform is not None:
+            runs += ch.threshold_runs(spec, states, timed[key], capacitance[key])
         units.append((spec, get_corner(corner_name), f"span_{spec.name}_{corner_name}", runs))
     grids = {}
     for (spec, corner, _, runs), rows in zip(units, run_units(units, "span", run_folder, jobs, tally)):
         key = (spec.name, corner.name)
         ch.check_levels(spec, runs, rows, corner.vdd)
         eight = [rows[run.id]["transition"] for run in runs if run.kind == "nldm"]
+        threshold = [run for run in runs if run.kind == "threshold"]
+        if threshold:
+            written[key] = ch.threshold_capacitance(spec, threshold, rows, corner.vdd)
+            before_runs, before_rows = taken[key]
+            taken[key] = (before_runs + threshold, {**before_rows, **{run.id: rows[run.id] for run in threshold}})
+        values = written[key]
         timing = timings[key]
-        grids[key] = ch.stage_grid((timing.rise_edge, timing.fall_edge), eight, capacitance[key], least[key])
+        grids[key] = ch.stage_grid((timing.rise_edge, timing.fall_edge), eight,
+                                   max(max(edges.values()) for edges in values.values()),
+                                   min(min(edges.values()) for edges in values.values()))
     return grids, timed, taken
 
 
@@ -445,7 +461,8 @@ def characterise(cells, corners, confirmed, grids, run_folder, jobs, tally, take
 def assemble(spec, states, corner_name, grid, runs, rows, run_id):
     corner = get_corner(corner_name)
     entries, off_rail = [], {}
-    of_kind = {kind: [run for run in runs if run.kind == kind] for kind in ("nldm", "pincap", "outcap", "leakage")}
+    of_kind = {kind: [run for run in runs if run.kind == kind]
+               for kind in ("nldm", "pincap", "threshold", "outcap", "leakage")}
     for index, state in enumerate(states):
         mine = [run for run in of_kind["nldm"] if run.state == index]
         ch.check_levels(spec, mine, rows, corner.vdd)
@@ -465,13 +482,17 @@ def assemble(spec, states, corner_name, grid, runs, rows, run_id):
             "timing_sense": state.timing_sense, "when": state.when, "side": dict(state.side),
             "tables": edges,
         })
-    capacitance = ch.pin_capacitance(spec, of_kind["pincap"], rows, corner.vdd)
+    if spec.waveform is not None:
+        capacitance = ch.threshold_capacitance(spec, of_kind["threshold"], rows, corner.vdd)
+    else:
+        capacitance = ch.pin_capacitance(spec, of_kind["pincap"], rows, corner.vdd)
     if spec.library == "monitor":
         ch.check_fanout(spec.name, grid, capacitance)
     leakage = ch.leakage_power(spec, of_kind["leakage"], rows, corner.vdd)
     return {
         "cell": spec.name, "corner": corner_name, "run": run_id, "grid": grid.to_json(),
         "states": entries, "pin_capacitance": capacitance,
+        "waveform": None if spec.waveform is None else [list(point) for point in spec.waveform],
         "output_capacitance": ch.output_capacitance(spec, of_kind["outcap"], rows, corner.vdd),
         "leakage": leakage,
         "fixture_off_rail": off_rail,

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .characterise import slowest
+from .characterise import edge_scale, slowest
 from .roles import RoleError, lef_macro
 
 KIT_SUPPLIES = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
@@ -96,9 +96,31 @@ def timing_group(group, tables_by_state, template, grid, indent=12):
     return lines
 
 
-def _head(name, corner, supplies, templates=(), max_transition=None):
+def driver_waveform(shape, slews):
+    """The template and normalized_driver_waveform of SHAPE (time, share of the swing) at each slew index (ns):
+    each row gives the times of the shares for a 20% to 80% transition of its slew."""
+    template = f"driver_waveform_{len(slews)}x{len(shape)}"
+    shares = [share for _, share in shape]
+    times = np.array([[time * edge_scale(shape, slew) for time, _ in shape] for slew in slews])
+    return [
+        f'    lu_table_template ("{template}") {{',
+        '        variable_1 : "input_net_transition";',
+        '        variable_2 : "normalized_voltage";',
+        f"        index_1({index(slews)});",
+        f"        index_2({index(shares)});",
+        "    }",
+        f'    normalized_driver_waveform ("{template}") {{',
+        f"        index_1({index(slews)});",
+        f"        index_2({index(shares)});",
+        f"        {values_block(times, 8)}",
+        "    }",
+    ]
+
+
+def _head(name, corner, supplies, templates=(), max_transition=None, ramp=True):
     """Library attributes up to its first cell, with TEMPLATES after the operating conditions. A library with no
-    table (MAX_TRANSITION None) declares no default_max_transition."""
+    table (MAX_TRANSITION None) declares no default_max_transition, and one whose TEMPLATES hold a driver
+    waveform (RAMP false) does not say ramp."""
     vdd = corner.vdd
     lines = [
         f'library ("{name}") {{',
@@ -124,7 +146,7 @@ def _head(name, corner, supplies, templates=(), max_transition=None):
     for net, kind in supplies.items():
         lines.append(f'    voltage_map("{net}", {number(vdd if kind in ("primary_power", "nwell") else 0.0)});')
     lines += [
-        '    driver_model : "ramp";',
+        *(['    driver_model : "ramp";'] if ramp else []),
         f"    nom_process : 1.0000000000;",
         f"    nom_temperature : {number(corner.temp)};",
         f"    nom_voltage : {number(vdd)};",
@@ -179,6 +201,9 @@ def write_liberty(path, cell, corner, recognition, groups, tables, area, command
     tables_by_state = {state_key(state): state for state in tables["states"]}
     supplies = dict(sorted((recognition.supplies or KIT_SUPPLIES).items()))
     pin_of = {kind: pin for pin, kind in supplies.items()}
+    # A cell characterised with a shaped input edge declares it, so that a timer or signoff drives it the same way
+    shape = tables.get("waveform")
+    waveform = [] if shape is None else driver_waveform(shape, grid["slews"])
     lines = [f"/* Written by pimro from its own ngspice runs ({command}, run {tables['run']}). */",
              *_head(f"{cell}__{corner.name}", corner, supplies, [
                  f'    lu_table_template ("{template}") {{',
@@ -187,7 +212,8 @@ def write_liberty(path, cell, corner, recognition, groups, tables, area, command
                  f"        index_1({index(grid['slews'])});",
                  f"        index_2({index(grid['loads'])});",
                  "    }",
-             ], grid["slews"][-1])]
+                 *waveform,
+             ], grid["slews"][-1], ramp=shape is None)]
 
     lines += [f'    cell ("{cell}") {{']
     leakage = tables["leakage"]

@@ -40,6 +40,7 @@ class Point:
     loads: dict                # pF by output edge
     table: dict                # ns by table kind
     supplies: dict             # volts by pg_pin
+    waveform: tuple = None     # (ns from the start, share of the swing) of the input edge; None for a straight ramp
 
 
 def allowance(spice_ns):
@@ -71,6 +72,28 @@ def declared_slew(library, pin):
             return value
     raise PointError(f"{pin.where()}: pin {pin.names[0]} has no max_transition and the library no "
                      f"default_max_transition")
+
+
+def driver_waveform(library, slew):
+    """(ns, share of the swing) of the library's normalized_driver_waveform at SLEW ns, linear in the slew
+    between its rows and past its end rows, as OpenSTA reads tables; None when the library declares none."""
+    groups = library.children("normalized_driver_waveform")
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise PointError(f"{groups[1].where()}: a second normalized_driver_waveform; this bench drives one edge")
+    table = lib.read_table(groups[0], library)
+    if table.variables != ("input_net_transition", "normalized_voltage"):
+        raise PointError(f"{table.where}: normalized_driver_waveform has axes {', '.join(table.variables)}, not "
+                         f"input_net_transition and normalized_voltage")
+    slews, shares = table.indices
+    if shares[0] != 0.0 or shares[-1] != 1.0:
+        raise PointError(f"{table.where}: normalized_voltage runs from {shares[0]:g} to {shares[-1]:g}, not 0 to 1")
+    times = [lib.interpolate_1d(slews, [row[column] for row in table.values], slew)
+             for column in range(len(shares))]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise PointError(f"{table.where}: the times of normalized_driver_waveform do not rise at {slew:g} ns")
+    return tuple(zip(times, shares))
 
 
 def plan(path, cell, corner_name, slew=None):
@@ -117,7 +140,8 @@ def plan(path, cell, corner_name, slew=None):
             raise PointError(f"{pg.where()}: pg_pin {pg.names[0]} has pg_type {kind!r}, which this bench cannot "
                              f"drive")
         supplies[pg.names[0]] = LEVELS[kind] * corner.vdd
-    return Point(cell, corner.name, corner.vdd, related, pin, senses[0], slew, loads, values, supplies)
+    return Point(cell, corner.name, corner.vdd, related, pin, senses[0], slew, loads, values, supplies,
+                 driver_waveform(library, slew))
 
 
 def edge_of(kind):
@@ -131,10 +155,12 @@ def input_edge(point, output_edge):
 
 
 def ramp(point, output_edge):
-    """The input source of the instance whose output makes OUTPUT_EDGE."""
-    length = point.slew * 1e-9 / 0.6
+    """The input source of the instance whose output makes OUTPUT_EDGE: the library's driver waveform, or a
+    straight ramp."""
     low, high = (0.0, point.vdd) if input_edge(point, output_edge) == "rise" else (point.vdd, 0.0)
-    return f"pwl(0 {low:g} {TDEL!r} {low:g} {TDEL + length!r} {high:g})"
+    shape = point.waveform or ((0.0, 0.0), (point.slew / 0.6, 1.0))
+    points = " ".join(f"{TDEL + time * 1e-9!r} {low + share * (high - low):g}" for time, share in shape)
+    return f"pwl(0 {low:g} {points})"
 
 
 def instance_ports(ports, point, output_edge):
@@ -156,9 +182,10 @@ def instance_ports(ports, point, output_edge):
 def point_deck(point, ports, lines):
     """ngspice deck of POINT, with LINES (models, options, netlist) as its header."""
     ramp_ns = point.slew / 0.6
+    length = point.waveform[-1][0] if point.waveform else ramp_ns
     expected = max(abs(value) for value in point.table.values())
     step = min(ramp_ns, point.table["rise_transition"], point.table["fall_transition"]) / STEPS
-    stop = TDEL / 1e-9 + ramp_ns + BOUND * max(expected, ramp_ns)
+    stop = TDEL / 1e-9 + length + BOUND * max(expected, ramp_ns)
     supplies = "\n".join(f"V{name} {name} 0 {level:g}" for name, level in sorted(point.supplies.items()))
     return render("point.sp", cell=point.cell, corner=point.corner, slew=f"{point.slew:g}", header=lines,
                   supplies=supplies, wave_rise=ramp(point, "rise"), wave_fall=ramp(point, "fall"),

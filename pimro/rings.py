@@ -3,7 +3,7 @@ import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -25,7 +25,8 @@ DISCARDED = 2                  # periods after the start that are not averaged
 AVERAGED = 5                   # periods averaged after them
 NEEDED = DISCARDED + AVERAGED
 SWING = 0.10                   # the node must come this close to each rail, share of the supply
-WINDOW = 14                    # transient length in periods estimated from the stage's own delays
+WINDOW = 14                    # transient length in periods estimated from the stage's own delays, or in the
+                               # periods of the ring's first run where that found too few
 STEPS = 20                     # largest time step: the slower estimated output edge over this
 ITERATIONS = 50                # slew passes of the prediction before it counts as not settling
 SETTLED = 1e-6                 # relative slew change that ends the passes
@@ -36,6 +37,10 @@ RAILS = {"VGND": "VGND", "VNB": "VNB"}
 
 class RingError(flow.FlowError):
     pass
+
+
+class ShortWindow(RingError):
+    """A window that held fewer than NEEDED whole periods."""
 
 
 # RING LIST
@@ -278,14 +283,27 @@ def rising_crossings(times, volts, level):
     return times[index] + share * (times[index + 1] - times[index])
 
 
+def found_period(times, volts, vdd):
+    """Mean of the whole periods found between rising crossings of half the supply, or None with fewer than two
+    crossings."""
+    crossings = rising_crossings(np.asarray(times, dtype=float), np.asarray(volts, dtype=float), vdd / 2)
+    return float(np.mean(np.diff(crossings))) if len(crossings) >= 2 else None
+
+
+def longer_window(plan, period):
+    """PLAN again with WINDOW periods of PERIOD s, the ring's own, where its first window held too few."""
+    tstop = float(f"{WINDOW * period:.4g}")
+    return replace(plan, tstop=tstop) if tstop > plan.tstop else None
+
+
 def ring_period(name, times, volts, vdd):
     """Mean of the five periods between rising crossings of half the supply that follow the first two."""
     times, volts = np.asarray(times, dtype=float), np.asarray(volts, dtype=float)
     crossings = rising_crossings(times, volts, vdd / 2)
     periods = np.diff(crossings)
     if len(periods) < NEEDED:
-        raise RingError(f"ring {name}: {plural(len(periods), 'whole period')} found, {NEEDED} needed "
-                        f"({DISCARDED} discarded, {AVERAGED} averaged)")
+        raise ShortWindow(f"ring {name}: {plural(len(periods), 'whole period')} found, {NEEDED} needed "
+                          f"({DISCARDED} discarded, {AVERAGED} averaged)")
     start, end = crossings[DISCARDED], crossings[NEEDED]
     inside = (times >= start) & (times <= end)
     low, high = float(np.min(volts[inside])), float(np.max(volts[inside]))
@@ -384,29 +402,30 @@ def split(plans):
 
 
 def measure(plans, folder, jobs):
-    """Reading or error text for every planned ring, with the cost of each deck."""
+    """Reading or error text for every planned ring, with the cost of each deck. A ring whose window, estimated
+    from its stage's settle delays, held fewer than NEEDED periods is run once more over WINDOW of the periods
+    that it did show."""
     results, costs = {}, []
 
-    def run(index, group):
-        where = Path(folder) / f"deck{index}"
+    def run(name, group):
+        where = Path(folder) / f"deck{name}"
         try:
             result = run_batch(ring_deck(group), where, [plan.run for plan in group])
         except (SpiceError, RingError) as error:
-            return index, group, None, str(error)
-        return index, group, result, None
+            return name, group, None, str(error)
+        return name, group, result, None
 
-    groups = split(plans)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        done = list(pool.map(lambda item: run(*item), enumerate(groups)))
-    for index, group, result, error in done:
+    def read(name, group, result, error, first=True):
+        """Reading or error text of each ring of GROUP, and, after a FIRST run, the plans to run again over a
+        longer window."""
+        again = []
         if result is None:
-            for plan in group:
-                results[plan.ring.name] = error
-            continue
-        costs.append({"deck": index, "rings": [plan.ring.name for plan in group],
+            return {plan.ring.name: error for plan in group}, again
+        costs.append({"deck": name, "rings": [plan.ring.name for plan in group],
                       "seconds_model_load": round(result.seconds_load, 2),
                       "seconds_ngspice": round(result.seconds_total, 2)})
         rows = {str(row["run"]): row for row in result.rows}
+        found = {}
         for plan in group:
             row = rows[plan.run]
             vdd = get_corner(plan.ring.corner).vdd
@@ -414,10 +433,36 @@ def measure(plans, folder, jobs):
                 if row["last"] < plan.tstop * (1 - 1e-6):
                     raise RingError(f"ring {plan.ring.name}: transient ended at {row['last']:.4g} s, "
                                     f"before {plan.tstop:.4g} s")
-                times, volts = read_waveform(Path(folder) / f"deck{index}" / f"{plan.run}.txt")
-                results[plan.ring.name] = ring_period(plan.ring.name, times, volts, vdd)
+                times, volts = read_waveform(Path(folder) / f"deck{name}" / f"{plan.run}.txt")
+                try:
+                    found[plan.ring.name] = ring_period(plan.ring.name, times, volts, vdd)
+                except ShortWindow as short:
+                    if not first:
+                        raise RingError(f"{short}, in a window of {plan.tstop:.4g} s, {WINDOW} of the periods "
+                                        f"that its first run showed") from None
+                    period = found_period(times, volts, vdd)
+                    longer = None if period is None else longer_window(plan, period)
+                    if longer is None:
+                        raise
+                    again.append(longer)
             except RingError as error:
-                results[plan.ring.name] = str(error)
+                found[plan.ring.name] = str(error)
+        return found, again
+
+    groups = split(plans)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        done = list(pool.map(lambda item: run(*item), enumerate(groups)))
+    again = []
+    for item in done:
+        found, longer = read(*item)
+        results.update(found)
+        again += longer
+    if again:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            done = list(pool.map(lambda item: run(f"{item[0]}_longer", item[1]), enumerate(split(again))))
+        for item in done:
+            found, _ = read(*item, first=False)
+            results.update(found)
     return results, costs
 
 

@@ -1,3 +1,4 @@
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -232,3 +233,115 @@ def test_bench_agrees_with_the_characterised_table_on_a_grid_point(tmp_path):
     spice_ns = point.simulate(found, ROOT / "stages" / "pimro_inv.spice", tmp_path)
     for kind in point.KINDS:
         assert spice_ns[kind] == pytest.approx(found.table[kind], rel=0.02), kind
+
+
+# DRIVER WAVEFORM
+
+# Made-up times (ns) at shares 0, 0.3, 0.7 and 1 of the swing, one row per slew. No row is a scaling of
+# another and every corner differs, so a wrong row, column or interval moves the result.
+DRIVER_TEMPLATE = """    lu_table_template ("driver") {
+        variable_1 : "input_net_transition";
+        variable_2 : "normalized_voltage";
+        index_1("0.05, 0.2, 0.6");
+        index_2("0, 0.3, 0.7, 1");
+    }
+"""
+DRIVER_GROUP = """    normalized_driver_waveform ("driver") {
+        values("0.004, 0.031, 0.052, 0.094", \\
+               "0.012, 0.118, 0.207, 0.361", \\
+               "0.030, 0.356, 0.640, 1.055");
+    }
+"""
+
+
+def driven(tmp_path, waveform=DRIVER_TEMPLATE + DRIVER_GROUP):
+    """The test library with WAVEFORM among its library-level groups."""
+    path = liberty(tmp_path)
+    path.write_text(path.read_text().replace('    cell ("tinv")', waveform + '    cell ("tinv")'))
+    return path
+
+
+def line_of(path, text, occurrence=1):
+    """Line of the OCCURRENCE-th TEXT in the file at PATH."""
+    content = path.read_text()
+    position = -1
+    for _ in range(occurrence):
+        position = content.index(text, position + 1)
+    return content.count("\n", 0, position) + 1
+
+
+@pytest.mark.parametrize("slew, times", [
+    # Middle interval, a quarter of the way: row 0.2 + 0.25 * (row 0.6 - row 0.2)
+    # 0.012 + 0.25 * 0.018, 0.118 + 0.25 * 0.238, 0.207 + 0.25 * 0.433, 0.361 + 0.25 * 0.694
+    (0.3, [0.0165, 0.1775, 0.31525, 0.5345]),
+    # Past the last index, from the last interval: row 0.2 + 1.5 * (row 0.6 - row 0.2)
+    # 0.012 + 1.5 * 0.018, 0.118 + 1.5 * 0.238, 0.207 + 1.5 * 0.433, 0.361 + 1.5 * 0.694
+    (0.8, [0.039, 0.475, 0.8565, 1.402]),
+])
+def test_driver_waveform_is_linear_in_the_slew_between_and_past_its_rows(tmp_path, slew, times):
+    found = point.plan(driven(tmp_path), "tinv", "tt_025C_1v80", slew=slew)
+    assert [time for time, _ in found.waveform] == pytest.approx(times, abs=1e-12)
+    assert [share for _, share in found.waveform] == [0.0, 0.3, 0.7, 1.0]
+
+
+def test_library_without_driver_waveform_gets_a_straight_ramp(tmp_path):
+    found = point.plan(liberty(tmp_path), "tinv", "tt_025C_1v80")
+    assert found.waveform is None
+    assert point.ramp(found, "rise") == f"pwl(0 1.8 5e-11 1.8 {5e-11 + 0.2 / 0.6 * 1e-9!r} 0)"
+    assert point.ramp(found, "fall") == f"pwl(0 0 5e-11 0 {5e-11 + 0.2 / 0.6 * 1e-9!r} 1.8)"
+
+
+def pwl_points(source):
+    """(s, V) pairs of a pwl source."""
+    words = [float(word) for word in source.removeprefix("pwl(").removesuffix(")").split()]
+    return list(zip(words[::2], words[1::2]))
+
+
+def test_ramp_writes_every_point_of_the_waveform_on_both_edges(tmp_path):
+    found = point.plan(driven(tmp_path), "tinv", "tt_025C_1v80")
+    times = [0.0] + [point.TDEL + ns * 1e-9 for ns in (0.012, 0.118, 0.207, 0.361)]
+    # negative_unate: the rising output comes from a falling input
+    falling, rising = pwl_points(point.ramp(found, "rise")), pwl_points(point.ramp(found, "fall"))
+    assert [time for time, _ in falling] == pytest.approx(times, abs=1e-18)
+    assert [time for time, _ in rising] == pytest.approx(times, abs=1e-18)
+    assert [volts for _, volts in falling] == pytest.approx([1.8, 1.8, 1.26, 0.54, 0.0])
+    assert [volts for _, volts in rising] == pytest.approx([0.0, 0.0, 0.54, 1.26, 1.8])
+
+
+@pytest.mark.parametrize("change, message", [
+    ({'"normalized_voltage"': '"total_output_net_capacitance"'},
+     "normalized_driver_waveform has axes input_net_transition, total_output_net_capacitance, not "
+     "input_net_transition and normalized_voltage"),
+    ({'variable_1 : "input_net_transition"': 'variable_1 : "normalized_voltage"',
+      'variable_2 : "normalized_voltage"': 'variable_2 : "input_net_transition"'},
+     "normalized_driver_waveform has axes normalized_voltage, input_net_transition, not"),
+    ({'"0, 0.3, 0.7, 1"': '"0.1, 0.3, 0.7, 1"'}, "normalized_voltage runs from 0.1 to 1, not 0 to 1"),
+    ({'"0, 0.3, 0.7, 1"': '"0, 0.3, 0.7, 0.9"'}, "normalized_voltage runs from 0 to 0.9, not 0 to 1"),
+    # At the declared 0.2 ns, the row of 0.2 ns
+    ({"0.118, 0.207": "0.118, 0.107"}, "the times of normalized_driver_waveform do not rise at 0.2 ns"),
+    ({"0.118, 0.207": "0.118, 0.118"}, "the times of normalized_driver_waveform do not rise at 0.2 ns"),
+])
+def test_unusable_driver_waveform_fails_at_its_group(tmp_path, change, message):
+    waveform = DRIVER_TEMPLATE + DRIVER_GROUP
+    for old, new in change.items():
+        waveform = waveform.replace(old, new)
+    path = driven(tmp_path, waveform)
+    line = line_of(path, "normalized_driver_waveform (")
+    with pytest.raises(point.PointError, match=re.escape(f"{path}:{line}: {message}")):
+        point.plan(path, "tinv", "tt_025C_1v80")
+
+
+def test_second_driver_waveform_fails_at_the_second(tmp_path):
+    path = driven(tmp_path, DRIVER_TEMPLATE + DRIVER_GROUP + DRIVER_GROUP)
+    line = line_of(path, "normalized_driver_waveform (", 2)
+    with pytest.raises(point.PointError, match=re.escape(f"{path}:{line}: a second normalized_driver_waveform")):
+        point.plan(path, "tinv", "tt_025C_1v80")
+
+
+def test_garbled_number_in_driver_waveform_fails_in_the_table_reader(tmp_path):
+    """The table reader's LibertyError, not a PointError, as for the timing tables."""
+    path = driven(tmp_path, DRIVER_TEMPLATE + DRIVER_GROUP.replace("0.207", "0.2o7"))
+    line = line_of(path, 'values("0.004')
+    with pytest.raises(lib.LibertyError, match=re.escape(
+            f"{path}:{line}: values of normalized_driver_waveform holds '0.2o7', not a number")):
+        point.plan(path, "tinv", "tt_025C_1v80")

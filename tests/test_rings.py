@@ -1,5 +1,7 @@
 import re
+from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -366,3 +368,124 @@ def test_inverter_ring_against_a_second_simulation_and_its_prediction(tmp_path):
 
     assert row["measured_ns"] == pytest.approx(second, rel=0.005)
     assert abs(row["error_pct"]) <= 10
+
+
+# LONGER WINDOW
+
+def one_edge(stop):
+    """A node that rises once through half the supply and stays up, over STOP s."""
+    times = np.linspace(0.0, stop, 200)
+    return times, np.interp(times, [0.0, stop / 2, stop * 0.51, stop], [0.0, 0.0, VDD, VDD])
+
+
+def still(stop):
+    times = np.linspace(0.0, stop, 200)
+    return times, np.zeros(200)
+
+
+def oscillating(period):
+    """A wave of PERIOD s over as many periods as fit in the stop time."""
+    def wave(stop):
+        times, volts = square_wave([period] * (int(stop / period) + 1), start=period / 4)
+        return times[times <= stop], volts[times <= stop]
+    return wave
+
+
+def test_one_crossing_is_no_period():
+    assert rings.found_period(*one_edge(10e-9), VDD) is None
+
+
+def test_two_crossings_give_their_period():
+    times, volts = square_wave([1.234e-9])
+    assert len(rings.rising_crossings(times, volts, VDD / 2)) == 2
+    assert rings.found_period(times, volts, VDD) == pytest.approx(1.234e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("periods", [[1.0e-9, 1.6e-9, 1.1e-9], [1.1e-9, 1.6e-9, 1.0e-9]])
+def test_unequal_periods_give_their_mean(periods):
+    assert rings.found_period(*square_wave(periods), VDD) == pytest.approx(3.7e-9 / 3, rel=1e-9)
+
+
+def test_window_of_four_periods_grows_to_window_periods():
+    plan = rings.plan_ring(Ring("pimro_inv", 11, "tt_025C_1v80"), 0)
+    period = plan.tstop / 4
+    longer = rings.longer_window(plan, period)
+    assert longer.tstop == float(f"{rings.WINDOW * period:.4g}")
+    assert longer.tstop == pytest.approx(rings.WINDOW / 4 * plan.tstop, rel=1e-3)
+    assert replace(longer, tstop=plan.tstop) == plan
+
+
+@pytest.mark.parametrize("share, grows", [
+    (1.0, False),              # the same window after rounding
+    (1.001, True),             # just past it at four digits
+    (0.5, False),
+])
+def test_window_grows_only_when_longer_at_four_digits(share, grows):
+    plan = rings.plan_ring(Ring("pimro_inv", 11, "tt_025C_1v80"), 0)
+    longer = rings.longer_window(plan, share * plan.tstop / rings.WINDOW)
+    assert (longer is not None) is grows
+
+
+def fake_batch(waves, decks):
+    """run_batch without ngspice: the Nth deck's run writes WAVES[N] over the deck's tstop, and its folder goes
+    into DECKS."""
+    def run_batch(deck, folder, runs):
+        stop = float(re.search(r"^tran \S+ (\S+)", deck, re.M)[1])
+        times, volts = waves[len(decks)](stop)
+        decks.append(Path(folder).name)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        np.savetxt(Path(folder) / f"{runs[0]}.txt", np.column_stack([times, volts]))
+        return SimpleNamespace(rows=[{"run": runs[0], "last": stop}], seconds_load=1.0, seconds_total=2.0)
+    return run_batch
+
+
+@pytest.mark.parametrize("periods_in_window", [4, 1.5])   # 1.5: two crossings, just enough
+def test_ring_slower_than_its_estimate_reads_in_a_longer_window(tmp_path, monkeypatch, periods_in_window):
+    plan = rings.plan_ring(Ring("pimro_inv", 11, "tt_025C_1v80"), 0)
+    period = plan.tstop / periods_in_window
+    decks = []
+    monkeypatch.setattr(rings, "run_batch", fake_batch([oscillating(period)] * 2, decks))
+    results, costs = rings.measure([plan], tmp_path, 1)
+    assert decks == ["deck0", "deck0_longer"]
+    with pytest.raises(RingError, match="whole periods? found, 7 needed"):
+        rings.ring_period("first", *rings.read_waveform(tmp_path / "deck0" / "r0.txt"), VDD)
+    assert results[plan.ring.name].period == pytest.approx(period, rel=1e-9)
+    assert [cost["deck"] for cost in costs] == [0, "0_longer"]
+
+
+@pytest.mark.parametrize("second, found", [(still, 0), (oscillating(1.5e-8), 2)])
+def test_ring_short_of_periods_in_the_longer_window_fails_with_that_window(tmp_path, monkeypatch, second, found):
+    plan = rings.plan_ring(Ring("pimro_inv", 11, "tt_025C_1v80"), 0)
+    period = plan.tstop / 4
+    decks = []
+    monkeypatch.setattr(rings, "run_batch", fake_batch([oscillating(period), second], decks))
+    results, _ = rings.measure([plan], tmp_path, 1)
+    assert decks == ["deck0", "deck0_longer"]
+    window = float(f"{rings.WINDOW * period:.4g}")
+    assert results[plan.ring.name] == (f"ring {plan.ring.name}: {found} whole periods found, 7 needed (2 discarded, "
+                                       f"5 averaged), in a window of {window:.4g} s, {rings.WINDOW} of the periods "
+                                       f"that its first run showed")
+
+
+def test_a_swing_short_of_the_rails_is_not_run_again(tmp_path, monkeypatch):
+    plan = rings.plan_ring(Ring("pimro_inv", 11, "tt_025C_1v80"), 0)
+
+    def shallow(stop):
+        times, volts = oscillating(plan.tstop / 10)(stop)
+        return times, 0.3 * VDD + 0.4 * volts
+    decks = []
+    monkeypatch.setattr(rings, "run_batch", fake_batch([shallow], decks))
+    results, _ = rings.measure([plan], tmp_path, 1)
+    assert decks == ["deck0"]
+    assert "not within 10% of both rails" in results[plan.ring.name]
+
+
+@pytest.mark.parametrize("first", [still, one_edge])
+def test_ring_without_two_crossings_keeps_its_error_and_is_not_run_again(tmp_path, monkeypatch, first):
+    plan = rings.plan_ring(Ring("pimro_inv", 11, "tt_025C_1v80"), 0)
+    decks = []
+    monkeypatch.setattr(rings, "run_batch", fake_batch([first], decks))
+    results, _ = rings.measure([plan], tmp_path, 1)
+    assert decks == ["deck0"]
+    assert results[plan.ring.name] == (f"ring {plan.ring.name}: 0 whole periods found, 7 needed (2 discarded, "
+                                       f"5 averaged)")
