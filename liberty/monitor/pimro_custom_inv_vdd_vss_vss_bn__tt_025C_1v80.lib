@@ -1,4 +1,4 @@
-/* Written by pimro from its own ngspice runs (pimro library, run library-20261221T034315-9864). */
+/* Written by pimro from its own ngspice runs (pimro library, run library-20261221T091151-2678). */
 library ("pimro_custom_inv_vdd_vss_vss_bn__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";

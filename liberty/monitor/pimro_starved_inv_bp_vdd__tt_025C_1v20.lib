@@ -1,4 +1,4 @@
-/* Written by pimro from its own ngspice runs (pimro library, run library-20261221T034315-9864). */
+/* Written by pimro from its own ngspice runs (pimro library, run library-20261221T091151-2678). */
 library ("pimro_starved_inv_bp_vdd__tt_025C_1v20") {
     technology("cmos");
     delay_model : "table_lookup";

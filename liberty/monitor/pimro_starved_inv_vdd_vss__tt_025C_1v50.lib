@@ -1,4 +1,4 @@
-/* Written by pimro from its own ngspice runs (pimro library, run library-20261221T034315-9864). */
+/* Written by pimro from its own ngspice runs (pimro library, run library-20261221T091151-2678). */
 library ("pimro_starved_inv_vdd_vss__tt_025C_1v50") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -21,13 +21,39 @@ library ("pimro_starved_inv_vdd_vss__tt_025C_1v50") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1("0.0026436000, 0.0039292900, 0.0058402700, 0.0086806300, 0.0129024000, 0.0191773000, 0.0285040000, 0.0423667000, 0.0629714000, 0.0935970000, 0.1391170000, 0.2067750000, 0.3073390000, 0.4568100000, 0.6789760000, 1.0091900000, 1.5000000000");
-        index_2("0.0195794000, 0.0276905000, 0.0391618000, 0.0553852000, 0.0783295000, 0.1107790000, 0.1566710000");
+        index_2("0.0149152000, 0.0218470000, 0.0320004000, 0.0468726000, 0.0686567000, 0.1005650000, 0.1473030000");
+    }
+    lu_table_template ("driver_waveform_17x16") {
+        variable_1 : "input_net_transition";
+        variable_2 : "normalized_voltage";
+        index_1("0.0026436000, 0.0039292900, 0.0058402700, 0.0086806300, 0.0129024000, 0.0191773000, 0.0285040000, 0.0423667000, 0.0629714000, 0.0935970000, 0.1391170000, 0.2067750000, 0.3073390000, 0.4568100000, 0.6789760000, 1.0091900000, 1.5000000000");
+        index_2("0.000000e+00, 0.0100000000, 0.0200000000, 0.0500000000, 0.1000000000, 0.2000000000, 0.3000000000, 0.4000000000, 0.5000000000, 0.6000000000, 0.7000000000, 0.8000000000, 0.9000000000, 0.9500000000, 0.9800000000, 1.0000000000");
+    }
+    normalized_driver_waveform ("driver_waveform_17x16") {
+        index_1("0.0026436000, 0.0039292900, 0.0058402700, 0.0086806300, 0.0129024000, 0.0191773000, 0.0285040000, 0.0423667000, 0.0629714000, 0.0935970000, 0.1391170000, 0.2067750000, 0.3073390000, 0.4568100000, 0.6789760000, 1.0091900000, 1.5000000000");
+        index_2("0.000000e+00, 0.0100000000, 0.0200000000, 0.0500000000, 0.1000000000, 0.2000000000, 0.3000000000, 0.4000000000, 0.5000000000, 0.6000000000, 0.7000000000, 0.8000000000, 0.9000000000, 0.9500000000, 0.9800000000, 1.0000000000");
+        values("0.000000e+00, 2.643600e-05, 8.195160e-05, 0.0002326368, 0.0004679172, 0.0008961804, 0.0012980076, 0.0016945476, 0.0020963748, 0.0025193508, 0.0029846244, 0.0035397804, 0.0044227428, 0.0054431724, 0.0071694432, 0.0090067452", \
+               "0.000000e+00, 3.929290e-05, 0.0001218080, 0.0003457775, 0.0006954843, 0.0013320293, 0.0019292814, 0.0025186749, 0.0031159270, 0.0037446134, 0.0044361684, 0.0052613193, 0.0065737022, 0.0080904081, 0.0106562345, 0.0133870910", \
+               "0.000000e+00, 5.840270e-05, 0.0001810484, 0.0005139438, 0.0010337278, 0.0019798515, 0.0028675726, 0.0037436131, 0.0046313341, 0.0055657773, 0.0065936648, 0.0078201215, 0.0097707717, 0.0120251159, 0.0158388122, 0.0198977999", \
+               "0.000000e+00, 8.680630e-05, 0.0002690995, 0.0007638954, 0.0015364715, 0.0029427336, 0.0042621893, 0.0055642838, 0.0068837396, 0.0082726404, 0.0098004313, 0.0116233636, 0.0145226940, 0.0178734172, 0.0235418686, 0.0295749064", \
+               "0.000000e+00, 0.0001290240, 0.0003999744, 0.0011354112, 0.0022837248, 0.0043739136, 0.0063350784, 0.0082704384, 0.0102316032, 0.0122959872, 0.0145668096, 0.0172763136, 0.0215857152, 0.0265660416, 0.0349913088, 0.0439584768", \
+               "0.000000e+00, 0.0001917730, 0.0005944963, 0.0016876024, 0.0033943821, 0.0065011047, 0.0094160543, 0.0122926493, 0.0152075989, 0.0182759669, 0.0216511717, 0.0256784047, 0.0320836229, 0.0394860607, 0.0520088376, 0.0653370611", \
+               "0.000000e+00, 0.0002850400, 0.0008836240, 0.0025083520, 0.0050452080, 0.0096628560, 0.0139954640, 0.0182710640, 0.0226036720, 0.0271643120, 0.0321810160, 0.0381668560, 0.0476871920, 0.0586897360, 0.0773028480, 0.0971131280", \
+               "0.000000e+00, 0.0004236670, 0.0013133677, 0.0037282696, 0.0074989059, 0.0143623113, 0.0208020497, 0.0271570547, 0.0335967931, 0.0403754651, 0.0478320043, 0.0567290113, 0.0708794891, 0.0872330353, 0.1148984904, 0.1443433469", \
+               "0.000000e+00, 0.0006297140, 0.0019521134, 0.0055414832, 0.0111459378, 0.0213473046, 0.0309189574, 0.0403646674, 0.0499363202, 0.0600117442, 0.0710947106, 0.0843187046, 0.1053511522, 0.1296581126, 0.1707784368, 0.2145435598", \
+               "0.000000e+00, 0.0009359700, 0.0029015070, 0.0082365360, 0.0165666690, 0.0317293830, 0.0459561270, 0.0599956770, 0.0742224210, 0.0891979410, 0.1056710130, 0.1253263830, 0.1565877810, 0.1927162230, 0.2538350640, 0.3188849790", \
+               "0.000000e+00, 0.0013911700, 0.0043126270, 0.0122422960, 0.0246237090, 0.0471606630, 0.0683064470, 0.0891739970, 0.1103197810, 0.1325785010, 0.1570630930, 0.1862776630, 0.2327427410, 0.2864419030, 0.3772853040, 0.4739716190", \
+               "0.000000e+00, 0.0020677500, 0.0064100250, 0.0181962000, 0.0365991750, 0.0700967250, 0.1015265250, 0.1325427750, 0.1639725750, 0.1970565750, 0.2334489750, 0.2768717250, 0.3459345750, 0.4257497250, 0.5607738000, 0.7044824250", \
+               "0.000000e+00, 0.0030733900, 0.0095275090, 0.0270458320, 0.0543990030, 0.1041879210, 0.1509034490, 0.1970042990, 0.2437198270, 0.2928940670, 0.3469857310, 0.4115269210, 0.5141781470, 0.6328110010, 0.8335033680, 1.0471039730", \
+               "0.000000e+00, 0.0045681000, 0.0141611100, 0.0401992800, 0.0808553700, 0.1548585900, 0.2242937100, 0.2928152100, 0.3622503300, 0.4353399300, 0.5157384900, 0.6116685900, 0.7642431300, 0.9405717900, 1.2388687200, 1.5563516700", \
+               "0.000000e+00, 0.0067897600, 0.0210482560, 0.0597498880, 0.1201787520, 0.2301728640, 0.3333772160, 0.4352236160, 0.5384279680, 0.6470641280, 0.7665639040, 0.9091488640, 1.1359268480, 1.3980115840, 1.8413829120, 2.3132712320", \
+               "0.000000e+00, 0.0100919000, 0.0312848900, 0.0888087200, 0.1786266300, 0.3421154100, 0.4955122900, 0.6468907900, 0.8002876700, 0.9617580700, 1.1393755100, 1.3513054100, 1.6883748700, 2.0779222100, 2.7369232800, 3.4383103300", \
+               "0.000000e+00, 0.0150000000, 0.0465000000, 0.1320000000, 0.2655000000, 0.5085000000, 0.7365000000, 0.9615000000, 1.1895000000, 1.4295000000, 1.6935000000, 2.0085000000, 2.5095000000, 3.0885000000, 4.0680000000, 5.1105000000");
     }
     voltage_map("VGND", 0.000000e+00);
     voltage_map("VNB", 0.000000e+00);
     voltage_map("VPB", 1.5000000000);
     voltage_map("VPWR", 1.5000000000);
-    driver_model : "ramp";
     nom_process : 1.0000000000;
     nom_temperature : 25.0000000000;
     nom_voltage : 1.5000000000;
@@ -72,104 +98,104 @@ library ("pimro_starved_inv_vdd_vss__tt_025C_1v50") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0195838667;
+            capacitance : 0.0184128000;
             direction : "input";
-            fall_capacitance : 0.0195794000;
+            fall_capacitance : 0.0149152000;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0195838667;
+            rise_capacitance : 0.0184128000;
         }
         pin ("Y") {
             direction : "output";
             function : "!A";
-            max_capacitance : 0.1566710000;
+            max_capacitance : 0.1473030000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
                 cell_fall ("delay_17x7") {
                     index_1("0.0026436000, 0.0039292900, 0.0058402700, 0.0086806300, 0.0129024000, 0.0191773000, 0.0285040000, 0.0423667000, 0.0629714000, 0.0935970000, 0.1391170000, 0.2067750000, 0.3073390000, 0.4568100000, 0.6789760000, 1.0091900000, 1.5000000000");
-                    index_2("0.0195794000, 0.0276905000, 0.0391618000, 0.0553852000, 0.0783295000, 0.1107790000, 0.1566710000");
-                    values("0.0426321000, 0.0520210000, 0.0650456000, 0.0832081000, 0.1086610000, 0.1444130000, 0.1947630000", \
-                           "0.0428784000, 0.0523200000, 0.0653845000, 0.0835800000, 0.1090530000, 0.1448290000, 0.1951810000", \
-                           "0.0433169000, 0.0528272000, 0.0659492000, 0.0841901000, 0.1096890000, 0.1454910000, 0.1958540000", \
-                           "0.0440631000, 0.0536580000, 0.0668520000, 0.0851551000, 0.1107030000, 0.1465340000, 0.1969210000", \
-                           "0.0452974000, 0.0549838000, 0.0682675000, 0.0866463000, 0.1122500000, 0.1481340000, 0.1985620000", \
-                           "0.0473034000, 0.0570724000, 0.0704506000, 0.0889265000, 0.1146100000, 0.1505550000, 0.2010280000", \
-                           "0.0505213000, 0.0603493000, 0.0738149000, 0.0923856000, 0.1181700000, 0.1541840000, 0.2047350000", \
-                           "0.0556502000, 0.0654720000, 0.0789840000, 0.0976317000, 0.1235160000, 0.1596400000, 0.2102690000", \
-                           "0.0637104000, 0.0734555000, 0.0869479000, 0.1056270000, 0.1315920000, 0.1678100000, 0.2185340000", \
-                           "0.0761285000, 0.0857839000, 0.0991559000, 0.1178120000, 0.1437760000, 0.1800550000, 0.2308710000", \
-                           "0.0921226000, 0.1036840000, 0.1178240000, 0.1363060000, 0.1622310000, 0.1984950000, 0.2493460000", \
-                           "0.1117040000, 0.1257900000, 0.1430300000, 0.1640170000, 0.1900790000, 0.2262510000, 0.2770590000", \
-                           "0.1354690000, 0.1527720000, 0.1738960000, 0.1994770000, 0.2304450000, 0.2680000000, 0.3187160000", \
-                           "0.1639270000, 0.1853950000, 0.2114180000, 0.2429470000, 0.2808470000, 0.3263740000, 0.3812000000", \
-                           "0.1972970000, 0.2240820000, 0.2565170000, 0.2955370000, 0.3423320000, 0.3981900000, 0.4650430000", \
-                           "0.2354440000, 0.2690940000, 0.3097550000, 0.3584760000, 0.4165970000, 0.4858020000, 0.5680000000", \
-                           "0.2771290000, 0.3198590000, 0.3710920000, 0.4323320000, 0.5052470000, 0.5913420000, 0.6932000000");
+                    index_2("0.0149152000, 0.0218470000, 0.0320004000, 0.0468726000, 0.0686567000, 0.1005650000, 0.1473030000");
+                    values("0.0375678000, 0.0457477000, 0.0574045000, 0.0741667000, 0.0984110000, 0.1336350000, 0.1849570000", \
+                           "0.0380045000, 0.0462468000, 0.0579574000, 0.0747577000, 0.0990351000, 0.1342750000, 0.1855960000", \
+                           "0.0387372000, 0.0470575000, 0.0588326000, 0.0756890000, 0.1000050000, 0.1352760000, 0.1866120000", \
+                           "0.0399433000, 0.0483459000, 0.0602066000, 0.0771289000, 0.1014950000, 0.1368090000, 0.1881690000", \
+                           "0.0419040000, 0.0503843000, 0.0623331000, 0.0793406000, 0.1037790000, 0.1391380000, 0.1905370000", \
+                           "0.0449690000, 0.0535833000, 0.0656090000, 0.0827049000, 0.1072190000, 0.1426420000, 0.1941080000", \
+                           "0.0491747000, 0.0582007000, 0.0706086000, 0.0878101000, 0.1124050000, 0.1479130000, 0.1994400000", \
+                           "0.0550408000, 0.0644451000, 0.0774442000, 0.0953443000, 0.1202290000, 0.1558050000, 0.2074020000", \
+                           "0.0630307000, 0.0731062000, 0.0866955000, 0.1054460000, 0.1314150000, 0.1676390000, 0.2193020000", \
+                           "0.0736700000, 0.0846650000, 0.0993200000, 0.1191890000, 0.1463330000, 0.1841710000, 0.2370840000", \
+                           "0.0869553000, 0.0995704000, 0.1160740000, 0.1375430000, 0.1666270000, 0.2061810000, 0.2614710000", \
+                           "0.1038960000, 0.1182860000, 0.1371060000, 0.1617090000, 0.1934810000, 0.2361110000, 0.2940010000", \
+                           "0.1244280000, 0.1417730000, 0.1637680000, 0.1918290000, 0.2284100000, 0.2755890000, 0.3381430000", \
+                           "0.1491820000, 0.1700150000, 0.1965740000, 0.2300630000, 0.2719890000, 0.3263260000, 0.3963060000", \
+                           "0.1781480000, 0.2038760000, 0.2360730000, 0.2764350000, 0.3269780000, 0.3897030000, 0.4702330000", \
+                           "0.2108200000, 0.2428360000, 0.2829190000, 0.3322970000, 0.3932790000, 0.4692100000, 0.5629420000", \
+                           "0.2462850000, 0.2861430000, 0.3362540000, 0.3979460000, 0.4732180000, 0.5650620000, 0.6785440000");
                 }
                 cell_rise ("delay_17x7") {
                     index_1("0.0026436000, 0.0039292900, 0.0058402700, 0.0086806300, 0.0129024000, 0.0191773000, 0.0285040000, 0.0423667000, 0.0629714000, 0.0935970000, 0.1391170000, 0.2067750000, 0.3073390000, 0.4568100000, 0.6789760000, 1.0091900000, 1.5000000000");
-                    index_2("0.0195794000, 0.0276905000, 0.0391618000, 0.0553852000, 0.0783295000, 0.1107790000, 0.1566710000");
-                    values("0.0262468000, 0.0323323000, 0.0408442000, 0.0528112000, 0.0696840000, 0.0935060000, 0.1271500000", \
-                           "0.0268658000, 0.0329790000, 0.0415167000, 0.0535012000, 0.0703839000, 0.0941980000, 0.1278660000", \
-                           "0.0277612000, 0.0339094000, 0.0424710000, 0.0544735000, 0.0713823000, 0.0952232000, 0.1288790000", \
-                           "0.0290800000, 0.0352707000, 0.0438711000, 0.0559010000, 0.0728343000, 0.0966933000, 0.1303770000", \
-                           "0.0310492000, 0.0372908000, 0.0459352000, 0.0580083000, 0.0749500000, 0.0988430000, 0.1325220000", \
-                           "0.0340306000, 0.0403117000, 0.0490036000, 0.0611192000, 0.0781036000, 0.1020190000, 0.1357260000", \
-                           "0.0385781000, 0.0448660000, 0.0535952000, 0.0657507000, 0.0827932000, 0.1067380000, 0.1405050000", \
-                           "0.0454754000, 0.0517588000, 0.0605045000, 0.0726958000, 0.0897775000, 0.1137710000, 0.1475710000", \
-                           "0.0559893000, 0.0622034000, 0.0709048000, 0.0831169000, 0.1002150000, 0.1242330000, 0.1580850000", \
-                           "0.0708827000, 0.0779810000, 0.0866013000, 0.0987420000, 0.1158430000, 0.1398860000, 0.1737660000", \
-                           "0.0898995000, 0.0989803000, 0.1096880000, 0.1222750000, 0.1392970000, 0.1633320000, 0.1971770000", \
-                           "0.1143370000, 0.1260340000, 0.1397500000, 0.1557940000, 0.1744520000, 0.1983590000, 0.2321420000", \
-                           "0.1456750000, 0.1607720000, 0.1784700000, 0.1990770000, 0.2229490000, 0.2505910000, 0.2844030000", \
-                           "0.1857090000, 0.2053140000, 0.2282130000, 0.2548100000, 0.2854570000, 0.3208450000, 0.3615560000", \
-                           "0.2366990000, 0.2622180000, 0.2919800000, 0.3263360000, 0.3659580000, 0.4113900000, 0.4635200000", \
-                           "0.3013840000, 0.3346210000, 0.3733270000, 0.4179930000, 0.4692690000, 0.5279780000, 0.5950690000", \
-                           "0.3830190000, 0.4263930000, 0.4768950000, 0.5349820000, 0.6015840000, 0.6776220000, 0.7642940000");
+                    index_2("0.0149152000, 0.0218470000, 0.0320004000, 0.0468726000, 0.0686567000, 0.1005650000, 0.1473030000");
+                    values("0.0233995000, 0.0286593000, 0.0362386000, 0.0472368000, 0.0632743000, 0.0866985000, 0.1209870000", \
+                           "0.0243430000, 0.0296385000, 0.0372422000, 0.0482608000, 0.0643131000, 0.0877393000, 0.1220370000", \
+                           "0.0257318000, 0.0310661000, 0.0387077000, 0.0497532000, 0.0658099000, 0.0892734000, 0.1235660000", \
+                           "0.0278049000, 0.0331838000, 0.0408595000, 0.0519287000, 0.0680260000, 0.0915026000, 0.1258140000", \
+                           "0.0308264000, 0.0363426000, 0.0440510000, 0.0551620000, 0.0712850000, 0.0947824000, 0.1291060000", \
+                           "0.0348026000, 0.0407178000, 0.0488036000, 0.0599739000, 0.0761223000, 0.0996457000, 0.1339940000", \
+                           "0.0401615000, 0.0464998000, 0.0551527000, 0.0669817000, 0.0833318000, 0.1068850000, 0.1412400000", \
+                           "0.0475174000, 0.0544176000, 0.0636109000, 0.0762900000, 0.0936608000, 0.1176710000, 0.1520640000", \
+                           "0.0573611000, 0.0650024000, 0.0752413000, 0.0887607000, 0.1073380000, 0.1328750000, 0.1681660000", \
+                           "0.0702497000, 0.0793051000, 0.0906730000, 0.1058080000, 0.1257700000, 0.1530340000, 0.1905690000", \
+                           "0.0868014000, 0.0976289000, 0.1113810000, 0.1284700000, 0.1508010000, 0.1803270000, 0.2203150000", \
+                           "0.1086970000, 0.1214650000, 0.1378280000, 0.1585440000, 0.1842250000, 0.2171360000, 0.2607730000", \
+                           "0.1366030000, 0.1528330000, 0.1724800000, 0.1970220000, 0.2280560000, 0.2664670000, 0.3149860000", \
+                           "0.1721250000, 0.1926170000, 0.2176160000, 0.2476930000, 0.2843610000, 0.3306260000, 0.3877320000", \
+                           "0.2177600000, 0.2434470000, 0.2749340000, 0.3130670000, 0.3585170000, 0.4132620000, 0.4819960000", \
+                           "0.2752330000, 0.3085630000, 0.3483660000, 0.3962540000, 0.4538880000, 0.5222110000, 0.6036130000", \
+                           "0.3473410000, 0.3904420000, 0.4421170000, 0.5030740000, 0.5753720000, 0.6618380000, 0.7639410000");
                 }
                 fall_transition ("delay_17x7") {
                     index_1("0.0026436000, 0.0039292900, 0.0058402700, 0.0086806300, 0.0129024000, 0.0191773000, 0.0285040000, 0.0423667000, 0.0629714000, 0.0935970000, 0.1391170000, 0.2067750000, 0.3073390000, 0.4568100000, 0.6789760000, 1.0091900000, 1.5000000000");
-                    index_2("0.0195794000, 0.0276905000, 0.0391618000, 0.0553852000, 0.0783295000, 0.1107790000, 0.1566710000");
-                    values("0.0385904000, 0.0503589000, 0.0668817000, 0.0901977000, 0.1230370000, 0.1693790000, 0.2348590000", \
-                           "0.0385952000, 0.0503710000, 0.0669098000, 0.0901975000, 0.1230380000, 0.1694070000, 0.2348700000", \
-                           "0.0386134000, 0.0503835000, 0.0669097000, 0.0901970000, 0.1230280000, 0.1694090000, 0.2348640000", \
-                           "0.0386246000, 0.0503908000, 0.0669272000, 0.0901773000, 0.1230520000, 0.1694120000, 0.2348960000", \
-                           "0.0386351000, 0.0504251000, 0.0669284000, 0.0902149000, 0.1230480000, 0.1694130000, 0.2349310000", \
-                           "0.0386624000, 0.0504373000, 0.0669528000, 0.0902132000, 0.1230600000, 0.1694220000, 0.2348720000", \
-                           "0.0386563000, 0.0504387000, 0.0669609000, 0.0902420000, 0.1230450000, 0.1694020000, 0.2348290000", \
-                           "0.0385791000, 0.0503988000, 0.0669597000, 0.0902455000, 0.1230710000, 0.1694260000, 0.2349510000", \
-                           "0.0393104000, 0.0504467000, 0.0668750000, 0.0901952000, 0.1230460000, 0.1693750000, 0.2349450000", \
-                           "0.0430386000, 0.0529354000, 0.0678316000, 0.0902335000, 0.1229700000, 0.1693560000, 0.2348660000", \
-                           "0.0514471000, 0.0597896000, 0.0729003000, 0.0932147000, 0.1237140000, 0.1692830000, 0.2348300000", \
-                           "0.0627431000, 0.0726222000, 0.0848861000, 0.1024030000, 0.1298570000, 0.1717430000, 0.2348260000", \
-                           "0.0780129000, 0.0894329000, 0.1036510000, 0.1217910000, 0.1454990000, 0.1828570000, 0.2406710000", \
-                           "0.0983413000, 0.1118410000, 0.1285130000, 0.1493340000, 0.1752890000, 0.2087510000, 0.2595030000", \
-                           "0.1254860000, 0.1416040000, 0.1615420000, 0.1858740000, 0.2159120000, 0.2535030000, 0.3007320000", \
-                           "0.1617560000, 0.1815460000, 0.2053360000, 0.2344380000, 0.2698910000, 0.3135140000, 0.3674320000", \
-                           "0.2106470000, 0.2346520000, 0.2638420000, 0.2988220000, 0.3413490000, 0.3927900000, 0.4555550000");
+                    index_2("0.0149152000, 0.0218470000, 0.0320004000, 0.0468726000, 0.0686567000, 0.1005650000, 0.1473030000");
+                    values("0.0317778000, 0.0418945000, 0.0565827000, 0.0779654000, 0.1091860000, 0.1547930000, 0.2214500000", \
+                           "0.0317985000, 0.0418873000, 0.0565975000, 0.0779838000, 0.1091960000, 0.1547740000, 0.2215300000", \
+                           "0.0317975000, 0.0419199000, 0.0566031000, 0.0779735000, 0.1092000000, 0.1547720000, 0.2215070000", \
+                           "0.0318043000, 0.0419115000, 0.0566221000, 0.0780173000, 0.1092190000, 0.1547640000, 0.2214890000", \
+                           "0.0319594000, 0.0419708000, 0.0566072000, 0.0779945000, 0.1091830000, 0.1548220000, 0.2214990000", \
+                           "0.0326681000, 0.0424646000, 0.0568768000, 0.0780382000, 0.1092030000, 0.1547950000, 0.2214530000", \
+                           "0.0339647000, 0.0437111000, 0.0578428000, 0.0786797000, 0.1094190000, 0.1548060000, 0.2214820000", \
+                           "0.0357490000, 0.0457204000, 0.0599280000, 0.0803825000, 0.1105900000, 0.1553820000, 0.2214810000", \
+                           "0.0388679000, 0.0485980000, 0.0629140000, 0.0836591000, 0.1134320000, 0.1574780000, 0.2226660000", \
+                           "0.0434767000, 0.0535942000, 0.0677042000, 0.0883436000, 0.1185100000, 0.1620500000, 0.2262220000", \
+                           "0.0505060000, 0.0608152000, 0.0752573000, 0.0960479000, 0.1259040000, 0.1697240000, 0.2334890000", \
+                           "0.0597432000, 0.0711210000, 0.0865420000, 0.1075370000, 0.1378510000, 0.1811950000, 0.2452120000", \
+                           "0.0730758000, 0.0852162000, 0.1018430000, 0.1247530000, 0.1554330000, 0.1995480000, 0.2629480000", \
+                           "0.0907973000, 0.1049470000, 0.1232320000, 0.1475140000, 0.1812170000, 0.2263420000, 0.2907300000", \
+                           "0.1145270000, 0.1310570000, 0.1525250000, 0.1799340000, 0.2154380000, 0.2648790000, 0.3314040000", \
+                           "0.1463310000, 0.1664300000, 0.1910340000, 0.2231110000, 0.2639190000, 0.3161920000, 0.3885460000", \
+                           "0.1889110000, 0.2135200000, 0.2433930000, 0.2806010000, 0.3279910000, 0.3886370000, 0.4656300000");
                 }
                 rise_transition ("delay_17x7") {
                     index_1("0.0026436000, 0.0039292900, 0.0058402700, 0.0086806300, 0.0129024000, 0.0191773000, 0.0285040000, 0.0423667000, 0.0629714000, 0.0935970000, 0.1391170000, 0.2067750000, 0.3073390000, 0.4568100000, 0.6789760000, 1.0091900000, 1.5000000000");
-                    index_2("0.0195794000, 0.0276905000, 0.0391618000, 0.0553852000, 0.0783295000, 0.1107790000, 0.1566710000");
-                    values("0.0260019000, 0.0344182000, 0.0463374000, 0.0631591000, 0.0869642000, 0.1206200000, 0.1682110000", \
-                           "0.0260009000, 0.0344259000, 0.0463407000, 0.0631729000, 0.0869650000, 0.1206080000, 0.1682020000", \
-                           "0.0260063000, 0.0344210000, 0.0463340000, 0.0631488000, 0.0869637000, 0.1206170000, 0.1682130000", \
-                           "0.0260008000, 0.0344356000, 0.0463401000, 0.0631540000, 0.0869675000, 0.1206210000, 0.1681580000", \
-                           "0.0260124000, 0.0344331000, 0.0463407000, 0.0631719000, 0.0869602000, 0.1206130000, 0.1682170000", \
-                           "0.0260209000, 0.0344291000, 0.0463399000, 0.0631697000, 0.0869639000, 0.1205950000, 0.1682170000", \
-                           "0.0260159000, 0.0344295000, 0.0463329000, 0.0631474000, 0.0869691000, 0.1206020000, 0.1681470000", \
-                           "0.0261823000, 0.0344410000, 0.0463458000, 0.0631606000, 0.0869694000, 0.1206230000, 0.1681750000", \
-                           "0.0284342000, 0.0355986000, 0.0465849000, 0.0631780000, 0.0869748000, 0.1206010000, 0.1682010000", \
-                           "0.0338580000, 0.0397428000, 0.0492958000, 0.0643225000, 0.0869758000, 0.1206280000, 0.1681980000", \
-                           "0.0439128000, 0.0489452000, 0.0565836000, 0.0694069000, 0.0897825000, 0.1212040000, 0.1682130000", \
-                           "0.0573227000, 0.0636383000, 0.0713432000, 0.0814262000, 0.0986436000, 0.1265200000, 0.1697230000", \
-                           "0.0756718000, 0.0832908000, 0.0925309000, 0.1038520000, 0.1178400000, 0.1409990000, 0.1791310000", \
-                           "0.1011610000, 0.1103200000, 0.1215090000, 0.1350440000, 0.1514650000, 0.1713740000, 0.2027050000", \
-                           "0.1359020000, 0.1473590000, 0.1610260000, 0.1775420000, 0.1972290000, 0.2210740000, 0.2496810000", \
-                           "0.1836070000, 0.1980350000, 0.2152090000, 0.2354040000, 0.2595460000, 0.2883770000, 0.3229790000", \
-                           "0.2487540000, 0.2669280000, 0.2887880000, 0.3144630000, 0.3444740000, 0.3798410000, 0.4215620000");
+                    index_2("0.0149152000, 0.0218470000, 0.0320004000, 0.0468726000, 0.0686567000, 0.1005650000, 0.1473030000");
+                    values("0.0211661000, 0.0283636000, 0.0388958000, 0.0543329000, 0.0769350000, 0.1100280000, 0.1584480000", \
+                           "0.0211768000, 0.0283603000, 0.0389064000, 0.0543343000, 0.0769353000, 0.1100350000, 0.1584970000", \
+                           "0.0211702000, 0.0283618000, 0.0388957000, 0.0543426000, 0.0769156000, 0.1100310000, 0.1584790000", \
+                           "0.0213796000, 0.0284336000, 0.0389088000, 0.0543292000, 0.0769382000, 0.1100250000, 0.1584400000", \
+                           "0.0220854000, 0.0289577000, 0.0392062000, 0.0543997000, 0.0769385000, 0.1100280000, 0.1584620000", \
+                           "0.0234507000, 0.0302038000, 0.0401963000, 0.0550580000, 0.0771977000, 0.1100420000, 0.1584650000", \
+                           "0.0252885000, 0.0322491000, 0.0421870000, 0.0567380000, 0.0783673000, 0.1106270000, 0.1585520000", \
+                           "0.0278469000, 0.0349363000, 0.0452790000, 0.0599777000, 0.0810255000, 0.1126300000, 0.1596270000", \
+                           "0.0322422000, 0.0392455000, 0.0494546000, 0.0645079000, 0.0860489000, 0.1167670000, 0.1628380000", \
+                           "0.0382675000, 0.0457441000, 0.0562558000, 0.0710057000, 0.0928169000, 0.1243920000, 0.1693800000", \
+                           "0.0473390000, 0.0551482000, 0.0657770000, 0.0813007000, 0.1029010000, 0.1346320000, 0.1807420000", \
+                           "0.0591275000, 0.0681201000, 0.0800374000, 0.0955939000, 0.1182940000, 0.1499240000, 0.1961780000", \
+                           "0.0760338000, 0.0856143000, 0.0991194000, 0.1167540000, 0.1396790000, 0.1728300000, 0.2190370000", \
+                           "0.1000300000, 0.1109010000, 0.1249890000, 0.1448130000, 0.1710370000, 0.2048300000, 0.2531460000", \
+                           "0.1321490000, 0.1455530000, 0.1623320000, 0.1833890000, 0.2124740000, 0.2512470000, 0.3012800000", \
+                           "0.1757370000, 0.1920840000, 0.2129260000, 0.2384020000, 0.2698430000, 0.3124350000, 0.3700460000", \
+                           "0.2355320000, 0.2560160000, 0.2815290000, 0.3127130000, 0.3508020000, 0.3977040000, 0.4601750000");
                 }
                 related_pin : "A";
                 timing_sense : "negative_unate";

@@ -1,4 +1,4 @@
-/* Written by pimro (pimro library, run library-20261221T034315-9864); the generator's level is judged by signoff's bench. */
+/* Written by pimro (pimro library, run library-20261221T091151-2678); the generator's level is judged by signoff's bench. */
 library ("pimro_vbp_gen__tt_025C_1v50") {
     technology("cmos");
     delay_model : "table_lookup";
