@@ -1,9 +1,10 @@
 Design review findings
 ======================
 
-Each finding of the design review, of the second review of the plan, of the review of the third turn and of the
-review of the near-threshold change needs a test or a run that covers it. A finding whose part is not built yet
-names its row in ``signoff/pending``. The rules themselves are written in ``doc/method.rst``.
+Each finding of the design review, of the second review of the plan, of the review of the third turn, of the
+review of the near-threshold change and of the review of the fourth turn needs a test or a run that covers it. A
+finding whose part is not built yet names its row in ``signoff/pending``. The rules themselves are written in
+``doc/method.rst``.
 
 Built so far: the netlist reader, function recognition (with the pass-device cases of R1), arc enumeration with
 three-state arcs, the six hd cells and ``pimro_inv`` characterised at their three corners each, NLDM tables, pin
@@ -337,3 +338,23 @@ slow. Its text gives U4 as minor and no severity for the others, so those are ou
        ``tests/test_configure.py::test_windows_grow_by_decades_with_a_thousandth_step``. In run
        configure-20261220T110127-16142 the slowest candidate crossed in the 2 us window, and the settling of all 537
        proposed pairs took 269 s of ngspice time, 49 s of it loading the models.
+
+Review of the fourth turn
+-------------------------
+
+Only V2 of this review is entered here so far. V1, V3, V4 and V5 are not. The review gives V2 no severity, so that one
+is ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 7 48
+
+   * - id
+     - finding
+     - severity
+     - status
+   * - V2
+     - Stage families that miss the ring gate stay out, with no route to a model.
+     - medium
+     - Plain stages take their own ring edge and the charge to the delay threshold (``tests/test_stage_edge.py``).
+       Every ring passes (run rings-20261221T091331-2816).

@@ -23,12 +23,14 @@ in ns and capacitance in pF.
    * - transition
      - Output 20% to 80% of the supply (rise) or 80% to 20% (fall).
    * - input ramp
-     - Straight ramp whose 20% to 80% time is the index value, so the full swing takes index / 0.6.
+     - Straight ramp whose 20% to 80% time is the index value, so the full swing takes index / 0.6. A plain monitor
+       stage is driven by the stage edge instead, with the same 20% to 80% time (Monitor grids and time steps).
    * - pin capacitance
      - Charge drawn from the input source, divided by the supply, over a window that covers the whole input ramp and
        the settling of the output (within 2% of its rail at the end of the window). Each input edge is measured at
        every sensitising state. The largest value of each edge is written as ``rise_capacitance`` and
-       ``fall_capacitance``, and the larger of the two as ``capacitance``.
+       ``fall_capacitance``, and the larger of the two as ``capacitance``. A plain monitor stage writes the charge
+       to the delay threshold instead (Monitor grids and time steps).
    * - three-state pin capacitance
      - Charge drawn by a ramp on the output pin (0.1 ns), through the closed hold switch of the enable bench, with its
        driver disabled, over the ramp and 1 ns after it, divided by the supply. Every input vector that disables the output is run with both edges, and the largest
@@ -309,6 +311,10 @@ runs of the configuration itself:
 #. The confirming runs, at 0.1 ns and 5 fF, each bounded by 20 expected delays.
 #. One run of each output edge at eight inputs, driven by the transition at one load of the other edge, which is what
    a like stage drives into it. It gives the transition at eight loads.
+#. For a plain stage only, the charge to the delay threshold of each edge of A: the charge drawn until A reaches half
+   the supply, over half the supply, with A driven by the stage edge at the settle transient's edge of the same sense
+   and the output loaded by one input of the first kind. This is the capacitance written for the stage, and one
+   input is its larger edge.
 
 The loads then run from one to eight inputs, and the input transitions from a tenth of the faster transition at one load
 to twice the slower one at eight loads, or to 1.5 ns where that is longer. The last point of the hd index is 1.5 ns, so
@@ -319,7 +325,7 @@ the ``max_transition`` of its input and as the library's ``default_max_transitio
 transition up to that value without a message, and past the last index OpenSTA extrapolates from the last interval.
 Signoff's arcs check takes no point there, so the bench ``max_transition`` of the monitor scopes (``pimro point``) runs
 ``pimro_inv`` at its declared value and one input of load at each supply. On the committed Liberty of run
-library-20261221T034315-9864 every table lies within 0.1 of the allowance of 5% or 2 ps there. The grids of the fastest
+library-20261221T091151-2678 every table lies within 0.09 of the allowance of 5% or 2 ps there. The grids of the fastest
 and the slowest configuration:
 
 .. list-table::
@@ -364,15 +370,41 @@ interpolation error reached 30 times the allowance at a ratio of 1.5 (the rise o
 at 1.20 V the rise is driven by a 781 ns fall. Signoff's check between points will fail such a cell whenever its point
 lands in that band.
 
+A plain stage is a configuration whose input A reaches gates only and whose bias pins sit at rails, which in the
+committed library are ``pimro_inv``, ``pimro_cmos_load_inv_vdd_vdd`` and ``pimro_starved_inv_vdd_vss``. In a ring it is
+driven by an edge with slow tails outside 20% to 80%, and the next stage draws less charge up to the delay threshold
+than over the swing, because its own output has hardly moved by then. The two act against each other and cancel at
+1.80 V only. In runs that were not kept, one ``pimro_inv`` stage at 1.20 V, driven by the edge of its own ring instead
+of a straight ramp of the same transition, fell 18% later (66.3 against 56.2 ps into the written capacitance), and
+loaded by a like stage instead of that capacitance, 7.5% sooner. At 1.80 V both were 11%. The two together gave the
+delay in the ring within 0.3% at both supplies, with the load taken as the charge to the delay threshold.
+
+So a plain stage is characterised with the stage edge, ``characterise.STAGE_WAVEFORM``, the mean normalised edge of
+the 11-stage ``pimro_inv`` ring at 1.80 V and 1.20 V, and its written capacitance is the charge to the delay threshold
+(item 4 above). Each of its Liberty files declares the edge as the library's ``normalized_driver_waveform`` at every
+slew index. Signoff's arcs check drives every cell with its own Liberty's driver waveform, or a straight ramp where
+there is none, and ``pimro point`` does the same. Signoff's capacitance check compares the charge over the swing
+within a factor of 1.35, and for ``pimro_inv`` at 1.20 V it is 18.1 fF against 16.77 fF written.
+``tests/test_stage_edge.py`` runs the ring again against the edge, and a chain of three ``pimro_inv`` against the
+written capacitance.
+
+A channel input, or a stage whose bias comes from a generator, makes edges of other shapes. With the stage edge and
+the charge to the delay threshold, the rings of ``pimro_npass_inv_vdd`` and ``pimro_starved_inv_bp_vdd`` were
+predicted 15% to 31% fast at every supply that run could judge, and that of ``pimro_custom_inv_vdd_vss_vss_bn`` within
+3.2% (run rings-20261221T083914-29268, on Liberty built that way and not kept). These cells keep a straight ramp and
+the charge over the swing, under which their rings pass.
+
 The largest time step of a monitor run is the longer of the input ramp (0 to 100%) and the expected output edge, over
-20. When the ramp is the shorter, its pwl corners are breakpoints, at which ngspice cuts its step to a tenth of the
-ramp, and after the ramp the step follows the edge. When the ramp is the longer, the output edge falls inside it, where
-the truncation error sets the step. The expected delay and edge are those of the settle transient at that supply, scaled
-by the load in inputs (never below one input), and the expected delay adds half the ramp. The stop time stays the ramp
-plus 20 expected delays. In run monitor-grid-20261220T175318-6920 a run at a tenth of this step moved no delay or
-transition at the four corners of any grid by more than 0.48%. The point of design review U1's kind, the smallest slew
-into the largest load of ``pimro_custom_inv_bn_bn_vdd_vss`` at 1.20 V on its falling output (1.595 ns, 144.8 fF), was
-also run under the hd rule and at a tenth of it, which resolves the ramp without the breakpoints:
+20. Under the stage edge the ramp is the straight ramp of the same transition, and the stop time covers the whole edge,
+3.41 transitions long. When the ramp is the shorter, its pwl corners are breakpoints, at which ngspice cuts its step to
+a tenth of the ramp, and after the ramp the step follows the edge. When the ramp is the longer, the output edge falls
+inside it, where the truncation error sets the step. The expected delay and edge are those of the settle transient at
+that supply, scaled by the load in inputs (never below one input), and the expected delay adds half the ramp. The stop
+time stays the whole input edge plus 20 expected delays. In run monitor-grid-20261220T175318-6920 a run at a tenth of
+this step moved no delay or transition at the four corners of any grid by more than 0.48%. The point of design review
+U1's kind, the smallest slew into the largest load of ``pimro_custom_inv_bn_bn_vdd_vss`` at 1.20 V on its falling output
+(1.595 ns, 144.8 fF), was also run under the hd rule and at a tenth of it, which resolves the ramp without the
+breakpoints:
 
 .. list-table::
    :header-rows: 1

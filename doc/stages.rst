@@ -928,7 +928,11 @@ the figures and the run that measured it.
 Each ring runs in an ngspice process of its own. A cell with a VBN or VBP port gets one ``pimro_vbn_gen`` or
 ``pimro_vbp_gen`` for the whole ring, never one per stage (design review R5). One node starts at 0 V and is the only
 node saved. The transient covers 14 periods estimated from the stage's settled delays in
-``stages/configurations.toml``, with a largest step of a twentieth of the slower settled output edge. A deck can hold
+``stages/configurations.toml``, with a largest step of a twentieth of the slower settled output edge. Where that
+window holds fewer than seven whole periods but at least one, the ring runs once more over 14 of the periods it showed,
+with the same step. The ``pimro_npass_inv_vdd`` ring at 1.20 V needs it, because its settled delays give a period of
+50.7 ns and the ring runs at 157 ns. There the step is a 266th of the period, and a run at a 785th of it, which was
+not kept, gave 157.14 ns against 156.83 ns. A deck can hold
 several rings, each run in turn with the others unpowered, but the unpowered rings are still evaluated at every time
 point. In runs that were not kept, the inverter and PMOS-pass rings took 21.0 s of analysis in one process against
 3.7 and 6.2 s apart, which is more than the 6 s of model load that sharing saves.
@@ -943,8 +947,11 @@ are passed round until they change by less than one part in a million, at most 5
 stage count times the sum of the rise and fall delays at the settled slews. This is the procedure of design review
 R4.
 
-Every configuration of the CI sample has an 11-stage ring at each supply in ``stages/rings.toml``. Run rings-20261221T034457-9990 read the Liberty of the committed
-monitor library (run library-20261221T034315-9864):
+Every configuration of the CI sample has an 11-stage ring at each supply in ``stages/rings.toml``. Run
+rings-20261221T091331-2816 read the Liberty of the committed monitor library (run library-20261221T091151-2678).
+The plain stages (``pimro_inv``, ``pimro_cmos_load_inv_vdd_vdd`` and ``pimro_starved_inv_vdd_vss``) are
+characterised with the stage edge and the charge to the delay threshold, and the others with a straight ramp and the
+charge over the swing (Method notes, Monitor grids and time steps):
 
 .. list-table::
    :header-rows: 1
@@ -957,8 +964,8 @@ monitor library (run library-20261221T034315-9864):
    * - ``pimro_inv``
      - tt_025C_1v80
      - 0.5546
-     - 0.5383
-     - -2.93%
+     - 0.5523
+     - -0.41%
    * - ``pimro_npass_inv_vdd``
      - tt_025C_1v80
      - 3.2729
@@ -967,13 +974,13 @@ monitor library (run library-20261221T034315-9864):
    * - ``pimro_cmos_load_inv_vdd_vdd``
      - tt_025C_1v80
      - 0.6192
-     - 0.5811
-     - -6.17%
+     - 0.6038
+     - -2.49%
    * - ``pimro_starved_inv_vdd_vss``
      - tt_025C_1v80
      - 0.7651
-     - 0.7491
-     - -2.09%
+     - 0.7450
+     - -2.62%
    * - ``pimro_custom_inv_vdd_vss_vss_bn``
      - tt_025C_1v80
      - 1.5228
@@ -984,11 +991,61 @@ monitor library (run library-20261221T034315-9864):
      - 5.1051
      - 4.9033
      - -3.95%
+   * - ``pimro_inv``
+     - tt_025C_1v50
+     - 0.7740
+     - 0.7737
+     - -0.04%
+   * - ``pimro_npass_inv_vdd``
+     - tt_025C_1v50
+     - 10.9003
+     - 10.6875
+     - -1.95%
+   * - ``pimro_cmos_load_inv_vdd_vdd``
+     - tt_025C_1v50
+     - 0.8656
+     - 0.8468
+     - -2.18%
+   * - ``pimro_starved_inv_vdd_vss``
+     - tt_025C_1v50
+     - 1.0833
+     - 1.0584
+     - -2.30%
+   * - ``pimro_custom_inv_vdd_vss_vss_bn``
+     - tt_025C_1v50
+     - 2.3136
+     - 2.3905
+     - +3.32%
    * - ``pimro_starved_inv_bp_vdd``
      - tt_025C_1v50
      - 14.1631
      - 13.2649
      - -6.34%
+   * - ``pimro_inv``
+     - tt_025C_1v20
+     - 1.4511
+     - 1.4809
+     - +2.05%
+   * - ``pimro_npass_inv_vdd``
+     - tt_025C_1v20
+     - 156.8253
+     - 142.6879
+     - -9.01%
+   * - ``pimro_cmos_load_inv_vdd_vdd``
+     - tt_025C_1v20
+     - 1.6166
+     - 1.6200
+     - +0.21%
+   * - ``pimro_starved_inv_vdd_vss``
+     - tt_025C_1v20
+     - 2.0338
+     - 2.0575
+     - +1.16%
+   * - ``pimro_custom_inv_vdd_vss_vss_bn``
+     - tt_025C_1v20
+     - 4.9932
+     - 5.1024
+     - +2.19%
    * - ``pimro_starved_inv_bp_vdd``
      - tt_025C_1v20
      - 120.0039

@@ -21,9 +21,9 @@ Both create `.venv` with the Python dependencies (numpy, networkx, sympy, libert
 
 `pimro wrappers` writes a wrapper netlist for every library assignment into `stages/wrappers/`. Each ties the bias pins at Vdd or Vss to a rail and brings those at Vbn or Vbp out as the ports VBN and VBP, which signoff and our benches drive by one bias generator each, placed by the `fixture` of the cell's entry in the scope file. The command also writes the full monitor scope and the generator entries of `signoff/monitor_stages.toml`. `pimro wrappers --check` fails when the committed files differ from what it would write, and `make check` runs it.
 
-`pimro rings` runs the ring oscillators of `stages/rings.toml` in ngspice, one process per ring, and predicts each period from the stage's Liberty in `build/liberty/monitor` (`--liberty` gives other folders in its place, and `--netlists` folders that are searched for `CELL.spice` before `stages/wrappers` and `stages`). It writes `reports/rings.md` (or `--out`) and a run record, and fails when a prediction is more than 10% off the measured period or a ring cannot be measured or predicted. Configurations that missed the gate are listed in the same file under `[[left_out]]` with the figures of the run that measured them, and `pimro library` writes no Liberty of them. `make rings`, which CI runs, writes the report to `build/rings.md`. The method and the results are in `doc/stages.rst` (Rings).
+`pimro rings` runs the ring oscillators of `stages/rings.toml` in ngspice, one process per ring (and once more over 14 of its own periods where the window estimated from its settle delays held fewer than seven), and predicts each period from the stage's Liberty in `build/liberty/monitor` (`--liberty` gives other folders in its place, and `--netlists` folders that are searched for `CELL.spice` before `stages/wrappers` and `stages`). It writes `reports/rings.md` (or `--out`) and a run record, and fails when a prediction is more than 10% off the measured period or a ring cannot be measured or predicted. Configurations that missed the gate are listed in the same file under `[[left_out]]` with the figures of the run that measured them, and `pimro library` writes no Liberty of them. `make rings`, which CI runs, writes the report to `build/rings.md`. The method and the results are in `doc/stages.rst` (Rings).
 
-`pimro point CELL --liberty DIR --corner CORNER` runs a cell's one arc in a deck of its own at the input's declared `max_transition` (or `--slew`), each output loaded by its input's capacitance of that edge, and prints the table's value, ngspice's and their distance as a share of 5% or 2 ps for each of the four tables. Signoff runs it on `pimro_inv` at every supply as the bench `max_transition` of the ci and committed monitor scopes. Each monitor Liberty declares the last index of its own slew tables as `max_transition` (`doc/method.rst`, Monitor grids and time steps).
+`pimro point CELL --liberty DIR --corner CORNER` runs a cell's one arc in a deck of its own at the input's declared `max_transition` (or `--slew`), driven by the Liberty's `normalized_driver_waveform` where it declares one and by a straight ramp elsewhere, each output loaded by its input's capacitance of that edge, and prints the table's value, ngspice's and their distance as a share of 5% or 2 ps for each of the four tables. Signoff runs it on `pimro_inv` at every supply as the bench `max_transition` of the ci and committed monitor scopes. Each monitor Liberty declares the last index of its own slew tables as `max_transition` (`doc/method.rst`, Monitor grids and time steps).
 
 ## A netlist of your own
 
