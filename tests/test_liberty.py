@@ -147,7 +147,9 @@ def test_every_committed_table_reaches_the_declared_max_transition():
         declared = {library["default_max_transition"]}
         declared |= {cell.get_group("pin", pin)["max_transition"] for pin in related}
         tops = {table.get_array("index_1")[0][-1] for table in tables}
-        tops.add(library.get_group("lu_table_template").get_array("index_1")[0][-1])
+        # The delay template, and the driver waveform's template and group where the cell declares one
+        holders = library.get_groups("lu_table_template") + library.get_groups("normalized_driver_waveform")
+        tops |= {holder.get_array("index_1")[0][-1] for holder in holders}
         assert len(declared) == 1 and declared == tops, path.name
 
 
