@@ -416,8 +416,8 @@ def measure(plans, folder, jobs):
         return name, group, result, None
 
     def read(name, group, result, error, first=True):
-        """Reading or error text of each ring of GROUP, and, after a FIRST run, the plans to run again over a
-        longer window."""
+        """Reading or error text of each ring of GROUP, and, after a FIRST run, the decks (name, plans) to run
+        again over a longer window."""
         again = []
         if result is None:
             return {plan.ring.name: error for plan in group}, again
@@ -444,7 +444,7 @@ def measure(plans, folder, jobs):
                     longer = None if period is None else longer_window(plan, period)
                     if longer is None:
                         raise
-                    again.append(longer)
+                    again.append((f"{name}_longer", [longer]))
             except RingError as error:
                 found[plan.ring.name] = str(error)
         return found, again
@@ -459,7 +459,7 @@ def measure(plans, folder, jobs):
         again += longer
     if again:
         with ThreadPoolExecutor(max_workers=jobs) as pool:
-            done = list(pool.map(lambda item: run(f"{item[0]}_longer", item[1]), enumerate(split(again))))
+            done = list(pool.map(lambda item: run(*item), again))
         for item in done:
             found, _ = read(*item, first=False)
             results.update(found)

@@ -453,6 +453,19 @@ def test_ring_slower_than_its_estimate_reads_in_a_longer_window(tmp_path, monkey
     assert [cost["deck"] for cost in costs] == [0, "0_longer"]
 
 
+def test_only_the_short_ring_runs_again_in_a_deck_named_after_its_own(tmp_path, monkeypatch):
+    plans = [rings.plan_ring(Ring("pimro_inv", 11, corner), index)
+             for index, corner in enumerate(("tt_025C_1v80", "tt_025C_1v20"))]
+    quick, slow = plans[0].tstop / 20, plans[1].tstop / 4
+    decks = []
+    monkeypatch.setattr(rings, "run_batch", fake_batch([oscillating(quick), oscillating(slow), oscillating(slow)],
+                                                       decks))
+    results, _ = rings.measure(plans, tmp_path, 1)
+    assert decks == ["deck0", "deck1", "deck1_longer"]
+    assert results[plans[0].ring.name].period == pytest.approx(quick, rel=1e-9)
+    assert results[plans[1].ring.name].period == pytest.approx(slow, rel=1e-9)
+
+
 @pytest.mark.parametrize("second, found", [(still, 0), (oscillating(1.5e-8), 2)])
 def test_ring_short_of_periods_in_the_longer_window_fails_with_that_window(tmp_path, monkeypatch, second, found):
     plan = rings.plan_ring(Ring("pimro_inv", 11, "tt_025C_1v80"), 0)
