@@ -502,12 +502,16 @@ Timed paths
 
 Yosys maps a small design onto one cell of each written library (a 4-input parity tree onto three xnor2_1, a
 5-stage chain onto ``pimro_inv``), OpenSTA times it with our Liberty, and ngspice simulates the same mapped netlist
-built from the same transistor netlists with the same input ramp (0.1 ns) and output load. ngspice holds the other
-inputs at levels under which exactly the path that OpenSTA reports switches. Arrivals must agree within 10%. OpenSTA
+built from the same transistor netlists with the same input transition (0.1 ns) and output load. The input edge is
+a straight ramp, or the library's ``normalized_driver_waveform`` where its Liberty declares one, as for the plain
+stages. ngspice holds the other inputs at levels under which exactly the path that OpenSTA reports switches. Arrivals must agree within 10%. OpenSTA
 gives each net the largest slew of all arcs into it, and on a binate cell without ``when`` that is often the slew of
 the other sense. In run paths-20261219T203221-23919 this made the hd paths up to 8.85% pessimistic at tt_025C_1v80,
-while a walk through our tables with each path's own slews stayed within 1.91% of ngspice. The monitor chain agreed
-within 5.4% at all three supplies.
+while a walk through our tables with each path's own slews stayed within 1.91% of ngspice. The monitor chain of
+``pimro_inv``, characterised with the stage edge, agreed within 2.81% at all three supplies when driven by that edge
+(run paths-20261221T101733-6720, on the committed Liberty). Driven by a straight ramp of 0.1 ns it was 10.92% slow at
+1.20 V on the falling input (run paths-20261221T100750-6104), because its first stage then sees an edge that its
+tables do not assume.
 
 Scopes and corners
 ------------------

@@ -16,6 +16,7 @@ from .corners import HD_CORNERS, STAGE_CORNERS, corner as get_corner
 from .flow import FlowError, netlist_path
 from .logic import LogicError, liberty_ones
 from .netlist import NetlistError, read_cell
+from .point import PointError, driver_waveform
 from .spice import SpiceError, header, render, run_batch
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -514,15 +515,29 @@ def input_params(names):
     return " ".join(f"p_{name}_0=0 p_{name}_1=0" for name in names)
 
 
-def input_sources(names):
-    """One ramp source per input; each run sets its start and end level with alterparam."""
-    return "\n".join(f"V{name} {name} 0 pwl(0 'p_{name}_0' 'tdel' 'p_{name}_0' 'tdel+slew/0.6' 'p_{name}_1')"
-                     for name in names)
+def input_sources(names, waveform=None):
+    """One source per input, a straight ramp or WAVEFORM ((ns, share of the swing) from the start); each run sets
+    its start and end level with alterparam."""
+    if waveform is None:
+        return "\n".join(f"V{name} {name} 0 pwl(0 'p_{name}_0' 'tdel' 'p_{name}_0' 'tdel+slew/0.6' 'p_{name}_1')"
+                         for name in names)
+    lines = []
+    for name in names:
+        points = " ".join(f"'tdel+{time * ch.NS!r}' 'p_{name}_0+(p_{name}_1-p_{name}_0)*{share!r}'"
+                          for time, share in waveform)
+        lines.append(f"V{name} {name} 0 pwl(0 'p_{name}_0' {points})")
+    return "\n".join(lines)
 
 
-def path_deck(design, corner, mapped, ports, netlist, spice_paths, inputs, output):
+def path_deck(design, corner, mapped, ports, netlist, spice_paths, inputs, output, waveform=None):
+    """The deck of every path, its inputs driven by the library's driver WAVEFORM ((ns, share of the swing)) or
+    by a straight ramp."""
     vdd = corner.vdd
     ramp = design.slew * ch.NS / 0.6
+    if waveform is None:
+        length, to_half = ramp, ramp / 2
+    else:
+        length, to_half = waveform[-1][0] * ch.NS, ch.share_time(waveform, 0.5) * ch.NS
     half = vdd / 2
 
     lines = []
@@ -563,15 +578,15 @@ def path_deck(design, corner, mapped, ports, netlist, spice_paths, inputs, outpu
         blocks.append(render(
             "path.run", run=entry.run, levels="\n".join(levels), output=end,
             stop_test=">" if rising else "<", stop_level=f"{ch.stop_level(vdd, rising):.6g}",
-            t_half=f"{ch.TDEL + ramp / 2:.6g}", tstep=f"{step:.6g}",
-            tstop=f"{ch.TDEL + ramp + ch.BOUND * entry.sta.arrival * ch.NS:.6g}", tmax=f"{step:.6g}",
+            t_half=f"{ch.TDEL + to_half:.6g}", tstep=f"{step:.6g}",
+            tstop=f"{ch.TDEL + length + ch.BOUND * entry.sta.arrival * ch.NS:.6g}", tmax=f"{step:.6g}",
             measures="\n".join(measures), printed=" ".join(printed)))
 
     levels = input_params(mapped.inputs)
     saves = " ".join(f"v({net})" for net in nets)
     return render("path.sp", design=design.top, cell=design.cell, corner=corner.name,
                   header=header(corner, [netlist]), slew=f"{design.slew * ch.NS:.6g}", tdel=f"{ch.TDEL:g}",
-                  levels=levels, vdd=f"{vdd:g}", sources=input_sources(mapped.inputs),
+                  levels=levels, vdd=f"{vdd:g}", sources=input_sources(mapped.inputs, waveform),
                   instances="\n".join(lines), loads="\n".join(loads), saves=saves, runs="\n\n".join(blocks))
 
 
@@ -622,6 +637,11 @@ def time_corner(library, corner_name, liberty_dir=BUILD / "liberty", out=BUILD /
         raise PathError(str(error)) from None
     inputs, output, table = truth_table(liberty, design.cell)
     check_gate(design, inputs, table)
+    # A library that declares its driver waveform was characterised with it, so the path's inputs follow it too
+    try:
+        waveform = driver_waveform(liberty, design.slew)
+    except (PointError, lib.LibertyError) as error:
+        raise PathError(str(error)) from None
 
     started = time.monotonic()
     mapped = map_design(design, liberty_path, inputs, output, folder)
@@ -652,7 +672,7 @@ def time_corner(library, corner_name, liberty_dir=BUILD / "liberty", out=BUILD /
         ports = read_cell(netlist, design.cell).ports
     except NetlistError as error:
         raise PathError(str(error)) from None
-    deck = path_deck(design, corner, mapped, ports, netlist, entries, inputs, output)
+    deck = path_deck(design, corner, mapped, ports, netlist, entries, inputs, output, waveform)
     try:
         result = run_batch(deck, folder, [entry.run for entry in entries])
     except SpiceError as error:

@@ -1,8 +1,10 @@
 import itertools
+import re
 
 import pytest
 
 from pimro import paths
+from pimro.corners import corner as get_corner
 from pimro.paths import Instance, Mapped, PathError
 from pimro.table import parse_liberty
 
@@ -311,3 +313,40 @@ def test_hd_paths_at_ss_agree_with_ngspice(tmp_path):
     for row in rows:
         assert row["walk_passed"]
         assert row["passed"], f"{row['path']} {row['input_edge']}/{row['output_edge']}: {row['error_pct']}%"
+
+
+# INPUT EDGE
+
+WAVEFORM = ((0.0, 0.0), (0.02, 0.2), (0.05, 0.5), (0.08, 0.8), (0.12, 1.0))
+
+
+def test_inputs_follow_the_driver_waveform_of_the_library():
+    line = paths.input_sources(["a"], WAVEFORM)
+    points = re.search(r"pwl\((.*)\)", line)[1].split()
+    assert points[:2] == ["0", "'p_a_0'"]
+    times = [float(re.fullmatch(r"'tdel\+(\S+)'", word)[1]) for word in points[2::2]]
+    shares = [float(re.fullmatch(r"'p_a_0\+\(p_a_1-p_a_0\)\*(\S+)'", word)[1]) for word in points[3::2]]
+    assert times == pytest.approx([time * 1e-9 for time, _ in WAVEFORM])
+    assert shares == [share for _, share in WAVEFORM]
+
+
+def test_inputs_without_a_driver_waveform_take_a_straight_ramp():
+    assert paths.input_sources(["a", "b"]).splitlines()[1] == \
+        "Vb b 0 pwl(0 'p_b_0' 'tdel' 'p_b_0' 'tdel+slew/0.6' 'p_b_1')"
+
+
+def parity_deck(waveform):
+    sta = paths.parse_sta(REPORT, [REQUEST])["p0"]
+    entry = paths.SpicePath("p0", REQUEST, sta, {"b": 0, "c": 0, "d": 0}, [("_1_", "fall"), ("y", "rise")])
+    return paths.path_deck(paths.DESIGNS["hd"], get_corner("tt_025C_1v80"), parity(),
+                           ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], "xnor2_1.spice", [entry],
+                           ["A", "B"], "Y", waveform)
+
+
+@pytest.mark.parametrize("waveform, half, length", [(None, 0.1 / 1.2, 0.1 / 0.6), (WAVEFORM, 0.05, 0.12)])
+def test_path_deck_times_its_run_from_the_input_edge(waveform, half, length):
+    """The stop condition waits for half the input edge, and the run covers the whole edge and 20 arrivals."""
+    deck = parity_deck(waveform)
+    assert f"when time > {50e-12 + half * 1e-9:.6g}" in deck
+    assert re.search(r"^tran \S+ (\S+) ", deck, re.M)[1] == f"{50e-12 + (length + 20 * 0.348333) * 1e-9:.6g}"
+    assert ("*0.5'" in deck) is (waveform is not None)
