@@ -370,14 +370,15 @@ interpolation error reached 30 times the allowance at a ratio of 1.5 (the rise o
 at 1.20 V the rise is driven by a 781 ns fall. Signoff's check between points will fail such a cell whenever its point
 lands in that band.
 
-A plain stage is a configuration whose input A reaches gates only and whose bias pins sit at rails, which in the
-committed library are ``pimro_inv``, ``pimro_cmos_load_inv_vdd_vdd`` and ``pimro_starved_inv_vdd_vss``. In a ring it is
-driven by an edge with slow tails outside 20% to 80%, and the next stage draws less charge up to the delay threshold
-than over the swing, because its own output has hardly moved by then. The two act against each other and cancel at
-1.80 V only. In runs that were not kept, one ``pimro_inv`` stage at 1.20 V, driven by the edge of its own ring instead
-of a straight ramp of the same transition, fell 18% later (66.3 against 56.2 ps into the written capacitance), and
-loaded by a like stage instead of that capacitance, 7.5% sooner. At 1.80 V both were 11%. The two together gave the
-delay in the ring within 0.3% at both supplies, with the load taken as the charge to the delay threshold.
+A plain stage is a configuration of ``pimro_inv``, ``pimro_cmos_load_inv`` or ``pimro_starved_inv`` whose bias pins sit
+at rails (``flow.EDGE_STAGES``), which in the committed library are ``pimro_inv``, ``pimro_cmos_load_inv_vdd_vdd`` and
+``pimro_starved_inv_vdd_vss``. In a ring it is driven by an edge with slow tails outside 20% to 80%, and the next stage
+draws less charge up to the delay threshold than over the swing, because its own output has hardly moved by then. The
+two act against each other and cancel at 1.80 V only. In runs that were not kept, one ``pimro_inv`` stage at 1.20 V,
+driven by the edge of its own ring instead of a straight ramp of the same transition, fell 18% later (66.3 against 56.2
+ps into the written capacitance), and loaded by a like stage instead of that capacitance, 7.5% sooner. At 1.80 V both
+were 11%. The two together gave the delay in the ring within 0.3% at both supplies, with the load taken as the charge to
+the delay threshold.
 
 So a plain stage is characterised with the stage edge, ``characterise.STAGE_WAVEFORM``, the mean normalised edge of
 the 11-stage ``pimro_inv`` ring at 1.80 V and 1.20 V, and its written capacitance is the charge to the delay threshold
@@ -392,7 +393,10 @@ A channel input, or a stage whose bias comes from a generator, makes edges of ot
 the charge to the delay threshold, the rings of ``pimro_npass_inv_vdd`` and ``pimro_starved_inv_bp_vdd`` were
 predicted 15% to 31% fast at every supply that run could judge, and that of ``pimro_custom_inv_vdd_vss_vss_bn`` within
 3.2% (run rings-20261221T083914-29268, on Liberty built that way and not kept). These cells keep a straight ramp and
-the charge over the swing, under which their rings pass.
+the charge over the swing, under which their rings pass. So does the custom stage with its bias pins at rails: in the
+full scope built with the stage edge (run library-20261221T093721-4185), the charge to the delay threshold of a falling
+A in its four such configurations was 0.71 to 0.73 of the charge over the swing at 1.80 V and 1.50 V, outside
+signoff's capacitance check, and those eight items failed it.
 
 The largest time step of a monitor run is the longer of the input ramp (0 to 100%) and the expected output edge, over
 20. Under the stage edge the ramp is the straight ramp of the same transition, and the stop time covers the whole edge,
@@ -500,17 +504,17 @@ errors are 4.01 ps, which is 0.29% of 1,392.6 ps (xnor2_1 B->Y rise at 1.5 ns an
 Timed paths
 -----------
 
-Yosys maps a small design onto one cell of each written library (a 4-input parity tree onto three xnor2_1, a
-5-stage chain onto ``pimro_inv``), OpenSTA times it with our Liberty, and ngspice simulates the same mapped netlist
-built from the same transistor netlists with the same input transition (0.1 ns) and output load. The input edge is
-a straight ramp, or the library's ``normalized_driver_waveform`` where its Liberty declares one, as for the plain
-stages. ngspice holds the other inputs at levels under which exactly the path that OpenSTA reports switches. Arrivals must agree within 10%. OpenSTA
-gives each net the largest slew of all arcs into it, and on a binate cell without ``when`` that is often the slew of
-the other sense. In run paths-20261219T203221-23919 this made the hd paths up to 8.85% pessimistic at tt_025C_1v80,
-while a walk through our tables with each path's own slews stayed within 1.91% of ngspice. The monitor chain of
-``pimro_inv``, characterised with the stage edge, agreed within 2.81% at all three supplies when driven by that edge
-(run paths-20261221T101733-6720, on the committed Liberty). Driven by a straight ramp of 0.1 ns it was 10.92% slow at
-1.20 V on the falling input (run paths-20261221T100750-6104), because its first stage then sees an edge that its
+Yosys maps a small design onto one cell of each written library (a 4-input parity tree onto three xnor2_1, a 5-stage
+chain onto ``pimro_inv``), OpenSTA times it with our Liberty, and ngspice simulates the same mapped netlist built from
+the same transistor netlists with the same input transition (0.1 ns) and output load. The input edge is a straight ramp,
+or the library's ``normalized_driver_waveform`` where its Liberty declares one, as for the plain stages. ngspice holds
+the other inputs at levels under which exactly the path that OpenSTA reports switches. Arrivals must agree within 10%.
+OpenSTA gives each net the largest slew of all arcs into it, and on a binate cell without ``when`` that is often the
+slew of the other sense. In run paths-20261219T203221-23919 this made the hd paths up to 8.85% pessimistic at
+tt_025C_1v80, while a walk through our tables with each path's own slews stayed within 1.91% of ngspice. The monitor
+chain of ``pimro_inv``, characterised with the stage edge, agreed within 2.81% at all three supplies when driven by that
+edge (run paths-20261221T101733-6720, on the committed Liberty). Driven by a straight ramp of 0.1 ns it was 10.92% slow
+at 1.20 V on the falling input (run paths-20261221T100750-6104), because its first stage then sees an edge that its
 tables do not assume.
 
 Scopes and corners

@@ -907,7 +907,9 @@ Signoff fails that scope (``reports/monitor_library.md``): 6,245 of 6,264 arcs i
 delay items of 17 custom-stage configurations where a fast output edge is driven by a much slower input, so the delay
 crosses zero as the slew grows. 18 of them lie between grid points and one on a point (``pimro_custom_inv_bn_bn_bn_bp``
 at 1.20 V, -410 ps in the table against -617 ps from signoff's ngspice run at a slew of 825 ns). They stand by name
-with their errors in ``signoff/pending`` (``pimro:full_scope``).
+with their errors in ``signoff/pending`` (``pimro:full_scope``). With the plain configurations on the stage edge,
+signoff of run library-20261221T103333-10221, whose batches were all reused from earlier runs of the same decks, finds
+the same 19 items and passes the other 6,245.
 
 Some runs of ``pimro_npass_inv_vdd`` end with ngspice's line ``doAnalyses: Too many iterations without
 convergence``. ngspice 45 prints it in place of "pause requested" when a stop condition ends a transient whose

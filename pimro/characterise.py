@@ -34,7 +34,7 @@ PULL = 200e3                   # ohm, the pull of a disable run
 OFF = 1e18                     # ohm, an open fixture: the hold switch and the pull when not in use
 HOLD_OPEN = 1e15               # ohm, the hold switch of an enable run after its release
 
-# Input edge of a plain stage (inputs on gates only, bias pins at rails): (time, share of the swing), time in 20% to
+# Input edge of a plain stage (flow.EDGE_STAGES, bias pins at rails): (time, share of the swing), time in 20% to
 # 80% transitions. It is the mean of the 44 edges at the 11 nodes of the pimro_inv ring at tt_025C_1v80 and
 # tt_025C_1v20, rising and falling, with the 0.5% and 99% points taken as the rails; tests/test_stage_edge.py runs
 # the ring again. A straight ramp lacks its tails outside 20% to 80%. The Liberty declares it as the library's

@@ -33,6 +33,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 CONFIGURATIONS = {"hd": "hd_cells", "monitor": "monitor_stages"}
 TYPICAL = "tt_025C_1v80"
+# Stages whose configurations, with every bias pin at a rail, are characterised with the stage edge
+EDGE_STAGES = ("pimro_inv", "pimro_cmos_load_inv", "pimro_starved_inv")
 
 
 class FlowError(Exception):
@@ -137,8 +139,13 @@ def cell_spec(name, library, scope="ci"):
     except wrappers.WrapperError as error:
         raise FlowError(str(error)) from None
     # A plain stage is driven by the edge of its own kind in a ring, and its input takes the charge to the delay
-    # threshold. A channel input or a bias generator gives other edges, so those cells keep a straight ramp.
-    plain = not found.lines and not declared.signals
+    # threshold. A channel input or a bias generator gives other edges, so those cells keep a straight ramp, and
+    # so does the custom stage, whose threshold charge lies outside signoff's capacitance check.
+    try:
+        stage = wrappers.parse(name).stage
+    except wrappers.WrapperError as error:
+        raise FlowError(str(error)) from None
+    plain = stage in EDGE_STAGES and not found.lines and not declared.signals
     spec = replace(partial, fixture=found.lines, fixture_netlists=tuple(str(path) for path in found.netlists),
                    waveform=ch.STAGE_WAVEFORM if plain else None)
     return spec, recognition

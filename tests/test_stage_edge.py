@@ -152,9 +152,10 @@ def test_threshold_capacitance_fails_on_a_missing_or_garbled_row(row, message):
     ("pimro_inv", True), ("pimro_cmos_load_inv_vdd_vdd", True), ("pimro_starved_inv_vdd_vss", True),
     ("pimro_npass_inv_vdd", False), ("pimro_ppass_inv_vss", False),
     ("pimro_custom_inv_vdd_vss_vss_bn", False), ("pimro_starved_inv_bp_vdd", False),
+    ("pimro_custom_inv_vdd_vss_vss_vss", False), ("pimro_cmos_load_inv_vss_vdd", True),
 ])
 def test_plain_stages_take_the_stage_edge_and_the_others_a_straight_ramp(name, plain):
-    spec, _ = flow.cell_spec(name, "monitor", "ci")
+    spec, _ = flow.cell_spec(name, "monitor", "full")
     assert spec.waveform == (ch.STAGE_WAVEFORM if plain else None)
 
 
