@@ -929,15 +929,14 @@ the figures and the run that measured it.
 
 Each ring runs in an ngspice process of its own. A cell with a VBN or VBP port gets one ``pimro_vbn_gen`` or
 ``pimro_vbp_gen`` for the whole ring, never one per stage (design review R5). One node starts at 0 V and is the only
-node saved. The transient covers 14 periods estimated from the stage's settled delays in
-``stages/configurations.toml``, with a largest step of a twentieth of the slower settled output edge. Where that
-window holds fewer than seven whole periods but at least one, the ring runs once more over 14 of the periods it showed,
-with the same step. The ``pimro_npass_inv_vdd`` ring at 1.20 V needs it, because its settled delays give a period of
-50.7 ns and the ring runs at 157 ns. There the step is a 266th of the period, and a run at a 785th of it, which was
-not kept, gave 157.14 ns against 156.83 ns. A deck can hold
-several rings, each run in turn with the others unpowered, but the unpowered rings are still evaluated at every time
-point. In runs that were not kept, the inverter and PMOS-pass rings took 21.0 s of analysis in one process against
-3.7 and 6.2 s apart, which is more than the 6 s of model load that sharing saves.
+node saved. The transient covers 14 periods estimated from the stage's settled delays in ``stages/configurations.toml``,
+with a largest step of a twentieth of the slower settled output edge. Where that window holds fewer than seven whole
+periods but at least one, the ring runs once more over 14 of the periods it showed, with the same step. The
+``pimro_npass_inv_vdd`` ring at 1.20 V needs it, because its settled delays give a period of 50.7 ns and the ring runs
+at 157 ns. There the step is a 266th of the period, and a run at a 785th of it, which was not kept, gave 157.14 ns
+against 156.83 ns. A deck can hold several rings, each run in turn with the others unpowered, but the unpowered rings
+are still evaluated at every time point. In runs that were not kept, the inverter and PMOS-pass rings took 21.0 s of
+analysis in one process against 3.7 and 6.2 s apart, which is more than the 6 s of model load that sharing saves.
 
 The period is read from the rising crossings of half the supply, linear between time points. The first two periods
 are discarded and the next five are averaged. Fewer than seven whole periods, or a swing that does not come within
