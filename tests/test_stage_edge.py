@@ -15,7 +15,7 @@ from pimro.configure import Timing
 from pimro.corners import corner
 from pimro.spice import SpiceError, header, run_batch
 
-from test_liberty import CELL, CORNER, design, written  # noqa: F401
+from test_liberty import design, written  # noqa: F401
 
 ROOT = Path(__file__).resolve().parent.parent
 LOW = corner("tt_025C_1v20")
